@@ -79,13 +79,16 @@ def band_overlap_pct(table, low=0.2, high=0.5):
     """
     if len(table) < 2:
         raise MeasureError("overlap needs two bands or more")
+    curves = []
+    for band, points in enumerate(table):
+        volts, frequencies = map(np.asarray, zip(*sorted(points)))
+        if volts[0] > low or volts[-1] < high or np.any(np.diff(frequencies) <= 0):
+            raise MeasureError(f"band {band} does not rise over {low} to {high} V")
+        curves.append((volts, frequencies))
     shares = []
     for band in range(1, len(table)):
-        volts, slow = map(np.asarray, zip(*sorted(table[band])))
-        _, fast = map(np.asarray, zip(*sorted(table[band - 1])))
-        if volts[0] > low or volts[-1] < high or np.any(np.diff(slow) <= 0):
-            raise MeasureError(f"band {band} does not rise over {low} to {high} V")
-        target = fast[0]
+        volts, slow = curves[band]
+        target = curves[band - 1][1][0]
         if target >= slow[-1]:
             share = (slow[-1] - target) / (slow[-1] - slow[0])
         elif target <= slow[0]:

@@ -1,0 +1,27 @@
+* Behavioural ring: a phase integrator with eight outputs 45 degrees apart.
+* The phase beyond fcenter*time is kept on node phase, in cycles, so the integrator
+* holds small numbers and its truncation error stays far below a picosecond.
+.subckt ring_behavioural vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
++ fcenter=5e9 vcenter=0.35 kvco=3.25e9 kvco2=0 phase0=0
+Bintegrate vss phase I={1e-12*(kvco*(v(vctrl)-vcenter) + kvco2*(v(vctrl)-vcenter)**2)}
+Cintegrate phase vss 1e-12
+.ic v(phase)=phase0
+
+* OUTPUTS
+Bp0 q0 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)))))}
+Bp1 q1 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)) - 1*pi/4)))}
+Bp2 q2 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)) - 2*pi/4)))}
+Bp3 q3 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)) - 3*pi/4)))}
+Bp4 q4 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)) - 4*pi/4)))}
+Bp5 q5 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)) - 5*pi/4)))}
+Bp6 q6 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)) - 6*pi/4)))}
+Bp7 q7 vss V={v(vdd)/2*(1+tanh(4*sin(2*pi*(fcenter*time + v(phase)) - 7*pi/4)))}
+Rp0 q0 p0 200
+Rp1 q1 p1 200
+Rp2 q2 p2 200
+Rp3 q3 p3 200
+Rp4 q4 p4 200
+Rp5 q5 p5 200
+Rp6 q6 p6 200
+Rp7 q7 p7 200
+.ends

@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from diglane import measure
+
+
+def square(frequency, stop, delay=0.0, points_per_cycle=200, high=0.7):
+    t = np.arange(0, stop, 1 / (frequency * points_per_cycle))
+    v = np.where(np.sin(2 * np.pi * frequency * (t - delay)) > 0, high, 0.0)
+    return t, v
+
+
+# CROSSINGS AND FREQUENCY
+def test_crossings_interpolate_a_ramp():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_frequency_of_a_known_clock():
+    t, v = square(5e9, 4e-9)
+    assert measure.frequency(t, v, 0.35) == pytest.approx(5e9, rel=1e-3)
+
+
+def test_frequency_is_not_half_or_double():
+    t, v = square(2.5e9, 8e-9)
+    found = measure.frequency(t, v, 0.35)
+    assert abs(found / 2.5e9 - 1) < 0.01
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([0, 1e-9, 2e-9], [0.0, 0.0, 0.0], 0.35)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0.0, float("nan"), 1.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 2, 1], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0.0], 0.5)
+
+
+# PHASE ERROR
+def test_phase_error_sign_follows_the_lagging_clock():
+    reference = np.arange(10) * 3.2e-9
+    assert measure.phase_errors(reference, reference + 30e-12) == pytest.approx(np.full(10, 30e-12))
+    assert measure.phase_errors(reference, reference - 30e-12) == pytest.approx(np.full(10, -30e-12))
+
+
+def test_lock_figures_pick_the_worst_of_either_sign():
+    reference = np.arange(40) * 3.2e-9
+    errors = np.zeros(40)
+    errors[-5], errors[-10] = 8e-12, -12e-12
+    worst, _ = measure.lock_figures(reference, reference + errors)
+    assert worst == pytest.approx(12e-12)
+    worst, _ = measure.lock_figures(reference, reference - errors)
+    assert worst == pytest.approx(12e-12)
+
+
+def test_lock_figures_frequency_error():
+    reference = np.arange(40) * 3.2e-9
+    feedback = np.arange(40) * 3.2e-9 * (1 + 100e-6)
+    feedback += reference[-33] - feedback[-33]
+    _, ppm = measure.lock_figures(reference, feedback)
+    assert ppm == pytest.approx(100, rel=0.01)
+
+
+def test_lock_figures_need_enough_edges():
+    reference = np.arange(20) * 3.2e-9
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures(reference, reference)
+    reference = np.arange(40) * 3.2e-9
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures(reference, reference[:30])
+
+
+# BAND OVERLAP
+def band(f_low, f_high):
+    return [(0.2, f_low), (0.35, (f_low + f_high) / 2), (0.5, f_high)]
+
+
+def test_overlap_of_known_bands():
+    # The faster band starts where the slower one is 60% of its way up, so 40% is shared.
+    table = [band(5.6, 6.6), band(5.0, 6.0)]
+    assert measure.band_overlap_pct(table) == pytest.approx(40.0)
+
+
+def test_overlap_takes_the_least_in_either_order():
+    table = [band(5.6, 6.6), band(5.0, 6.0), band(4.2, 5.2)]
+    assert measure.band_overlap_pct(table) == pytest.approx(20.0)
+    table = [band(5.8, 6.8), band(5.2, 6.2), band(4.8, 5.8)]
+    assert measure.band_overlap_pct(table) == pytest.approx(40.0)
+
+
+def test_overlap_gap_is_negative():
+    table = [band(6.5, 7.5), band(5.0, 6.0)]
+    assert measure.band_overlap_pct(table) == pytest.approx(-50.0)
+
+
+def test_overlap_refuses_a_falling_band():
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([band(6.0, 5.0), band(5.0, 6.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([band(5.0, 6.0)])
+
+
+# PUMP MISMATCH
+def test_mismatch_statistic_known_answer():
+    samples = np.array([[0.01, 0.0], [0.03, 0.0], [0.02, 0.0]])
+    # mean 2%, sigma 1% at the first point
+    assert measure.mismatch_3sigma_pct(samples) == pytest.approx(5.0)
+
+
+def test_mismatch_statistic_counts_a_negative_mean():
+    samples = np.array([[-0.01, 0.0], [-0.03, 0.0], [-0.02, 0.0]])
+    assert measure.mismatch_3sigma_pct(samples) == pytest.approx(5.0)
+
+
+def test_mismatch_statistic_worst_point_in_either_order():
+    samples = np.array([[0.00, 0.01], [0.00, 0.03], [0.00, 0.02]])
+    assert measure.mismatch_3sigma_pct(samples) == pytest.approx(5.0)
+    assert measure.mismatch_3sigma_pct(samples[:, ::-1]) == pytest.approx(5.0)
+
+
+def test_mismatch_statistic_needs_seeds():
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_3sigma_pct([[0.01, 0.02]])
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_3sigma_pct([[0.01], [float("nan")]])
+
+
+# REFERENCE SPUR
+def test_ripple_amplitude_of_a_known_tone():
+    t = np.linspace(0, 20 / 312.5e6, 20001)
+    v = 0.35 + 1e-3 * np.sin(2 * np.pi * 312.5e6 * t) + 3e-3 * np.sin(2 * np.pi * 625e6 * t)
+    assert measure.ripple_amplitude(t, v, 312.5e6, 8) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_spur_from_ripple():
+    # 1 mV at 3.3 GHz/V and 312.5 MHz: beta = 1.056e-2, sideband -45.5 dBc
+    spur = measure.reference_spur_dbc(1e-3, 3.3e9, 312.5e6)
+    assert spur == pytest.approx(20 * np.log10(3.3e9 * 1e-3 / 2 / 312.5e6), abs=1e-9)
+    assert -46 < spur < -45
+    assert measure.reference_spur_dbc(2e-3, 3.3e9, 312.5e6) == pytest.approx(spur + 6.02, abs=0.01)
+
+
+def test_spur_refuses_nonsense():
+    with pytest.raises(measure.MeasureError):
+        measure.reference_spur_dbc(0.0, 3.3e9, 312.5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_amplitude([0, 1e-9], [0, 0], 312.5e6, 8)

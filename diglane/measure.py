@@ -37,21 +37,23 @@ def frequency(t, v, level, start=0.0, stop=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def phase_errors(reference, feedback):
-    """Feedback edge time less the nearest reference edge, one for each reference edge that has a feedback edge
-    within half a period. Positive means the feedback lags."""
+def phase_error_track(reference, feedback):
+    """(reference edge times, feedback edge less that reference edge) for each reference edge that has a feedback
+    edge within half a period. Positive means the feedback lags."""
     reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
     if len(reference) < 2 or len(feedback) < 1:
         raise MeasureError("too few edges to pair")
     period = np.median(np.diff(reference))
-    errors = []
-    for edge in reference:
-        nearest = feedback[np.argmin(np.abs(feedback - edge))]
-        if abs(nearest - edge) < period / 2:
-            errors.append(nearest - edge)
-    if not errors:
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    paired = np.abs(nearest - reference) < period / 2
+    if not np.any(paired):
         raise MeasureError("no feedback edge lies within half a period of a reference edge")
-    return np.array(errors)
+    return reference[paired], (nearest - reference)[paired]
+
+
+def phase_errors(reference, feedback):
+    """Feedback edge less the nearest reference edge, for each reference edge that has one within half a period."""
+    return phase_error_track(reference, feedback)[1]
 
 
 def lock_figures(reference, feedback, cycles=32):
@@ -107,17 +109,30 @@ def mismatch_3sigma_pct(samples):
     return float(np.max(np.abs(samples.mean(axis=0)) + 3 * samples.std(axis=0, ddof=1)) * 100)
 
 
-def ripple_amplitude(t, v, frequency_hz, cycles):
-    """Amplitude of v's component at frequency_hz over the last whole cycles, on a uniform resampling."""
+def _window(t, v, frequency_hz, cycles):
     t, v = _checked(t, v)
     span = cycles / frequency_hz
     if t[-1] - t[0] < span * (1 - 1e-9):
         raise MeasureError("the waveform is shorter than the window")
     points = 64 * cycles
     grid = t[-1] - span + np.arange(points) * span / points
-    sampled = np.interp(grid, t, v)
+    return grid, np.interp(grid, t, v)
+
+
+def ripple_amplitude(t, v, frequency_hz, cycles, detrend=False):
+    """Amplitude of v's component at frequency_hz over the last whole cycles, on a uniform resampling.
+    With detrend, a straight line fitted over the window is taken out first, because a drift has a component there too."""
+    grid, sampled = _window(t, v, frequency_hz, cycles)
+    if detrend:
+        sampled = sampled - np.polyval(np.polyfit(grid, sampled, 1), grid)
     phase = 2 * np.pi * frequency_hz * grid
     return 2 * abs(np.mean(sampled * np.exp(-1j * phase)))
+
+
+def drift_per_cycle(t, v, frequency_hz, cycles):
+    """Slope of a straight line fitted over the last whole cycles, as a change per cycle."""
+    grid, sampled = _window(t, v, frequency_hz, cycles)
+    return np.polyfit(grid, sampled, 1)[0] / frequency_hz
 
 
 def reference_spur_dbc(ripple_volts, kvco_hz_per_volt, reference_hz):

@@ -7,22 +7,27 @@ import numpy as np
 from diglane import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-START = 2.0e-9        # en edge to the first level, for the ring to start
-DWELL = 1.8e-9        # time at each vctrl level
-SETTLE = 0.6e-9       # left out of each level's measurement
+START = 1.0e-9        # en edge to the first level, for the ring to start
+SETTLE = 0.4e-9       # left out of each level's measurement
+OPTIONS = ""
 MAX_STEP = 2.5e-12
 EN_EDGE = 20e-12
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
 
 
+def dwell(band):
+    """Time at each vctrl level, long enough for three periods of the slowest corner."""
+    return SETTLE + 0.6e-9 + 1.0e-9 * band / 31
+
+
 def deck_text(header, netlist, band, levels, vdd):
     bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
-    stop = START + DWELL * len(levels)
+    stop = START + dwell(band) * len(levels)
 
     # vctrl steps from a resistive source, each edge 20 ps long
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels[1:], start=1):
-        edge = START + DWELL * index
+        edge = START + dwell(band) * index
         points += [(edge - 20e-12, levels[index - 1]), (edge, level)]
     pwl = " ".join(f"{time:.4g} {value:.4g}" for time, value in points)
 
@@ -67,7 +72,7 @@ def deck_text(header, netlist, band, levels, vdd):
     lines += [f"Cw_{net} {net} 0 {{0.15f*wirefac}}" for net in local]
     lines += [
         "",
-        ".options method=trap",
+        f".options method=trap {OPTIONS}",
         f".tran 1p {stop:.4g} 0 {MAX_STEP:.4g} uic",
         ".control",
         "run",
@@ -95,10 +100,10 @@ def run(folder, header, netlist, band, levels, vdd):
 
     results = []
     for index, level in enumerate(levels):
-        start = START + DWELL * index
-        window = (time >= start + SETTLE) & (time <= start + DWELL)
-        frequency = measure.frequency(time, p0 - p4, 0.0, start=start + SETTLE, stop=start + DWELL)
-        supply = -np.trapz(current[window], time[window]) / (time[window][-1] - time[window][0])
+        start, stop = START + dwell(band) * index + SETTLE, START + dwell(band) * (index + 1)
+        window = (time >= start) & (time <= stop)
+        frequency = measure.frequency(time, p0 - p4, 0.0, start=start, stop=stop)
+        supply = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
         results.append((level, frequency, supply))
     return results
 

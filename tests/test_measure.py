@@ -152,3 +152,24 @@ def test_spur_refuses_nonsense():
         measure.reference_spur_dbc(0.0, 3.3e9, 312.5e6)
     with pytest.raises(measure.MeasureError):
         measure.ripple_amplitude([0, 1e-9], [0, 0], 312.5e6, 8)
+
+
+def test_phase_error_track_keeps_the_edge_times():
+    reference = np.arange(5) * 3.2e-9
+    feedback = np.concatenate([reference[:2] + 10e-12, reference[3:] - 20e-12])
+    edges, errors = measure.phase_error_track(reference, feedback)
+    assert edges == pytest.approx(reference[[0, 1, 3, 4]])
+    assert errors == pytest.approx([10e-12, 10e-12, -20e-12, -20e-12])
+
+
+def test_ripple_on_a_drift_needs_the_detrend():
+    t = np.linspace(0, 10 / 312.5e6, 20001)
+    v = 0.35 + 0.5e-3 * np.cos(2 * np.pi * 312.5e6 * t) + 2e6 * t
+    assert measure.ripple_amplitude(t, v, 312.5e6, 8, detrend=True) == pytest.approx(0.5e-3, rel=0.01)
+    assert measure.ripple_amplitude(t, v, 312.5e6, 8) > 1e-3
+
+
+def test_drift_per_cycle_sign_and_size():
+    t = np.linspace(0, 10 / 312.5e6, 20001)
+    assert measure.drift_per_cycle(t, 0.35 + 3.125e6 * t, 312.5e6, 8) == pytest.approx(0.01)
+    assert measure.drift_per_cycle(t, 0.35 - 3.125e6 * t, 312.5e6, 8) == pytest.approx(-0.01)

@@ -1,0 +1,55 @@
+CELLS := bias_cgm cp_amp cp_core lpf vco_vi ring_stage cap_bank div23 pfd lock_det spine_buf
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all venv netlist test pytest signoff lock plots doubled clean
+
+all: netlist
+
+# ENVIRONMENT
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+# NETLISTS
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/cells/%.sch tools/netlist.py
+	python3 tools/netlist.py $*
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv netlist
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# MAIN JOB: the whole transistor loop at tt
+lock: venv netlist
+	signoff sim signoff/diglane.toml lock --corner tt --out build/signoff-lock
+	$(PYTHON) tools/plot_lock.py build/signoff-lock/spec/lock/tt/lock_transient.csv doc/plots/lock_tt.png
+
+# PLOTS
+plots: venv netlist
+	signoff sim signoff/diglane.toml osc pump --corner tt --out build/signoff-plots
+	$(PYTHON) tools/plot_tuning.py build/signoff-plots/spec/osc/tt/tuning.csv doc/plots/tuning_tt.png
+	$(PYTHON) tools/plot_pump.py build/signoff-plots/spec/pump/tt/mismatch.csv doc/plots/pump_mismatch_tt.png
+
+# every row again with all wire loads doubled
+doubled: venv netlist
+	signoff run signoff/diglane.toml -D wires=double -j $(JOBS) --out build/signoff-doubled
+
+clean:
+	rm -rf build

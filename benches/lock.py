@@ -1,0 +1,68 @@
+"""Lock bench: the whole transistor loop at 5.0 GHz from a preset band and vctrl, with a 100 ps phase error."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from diglane import measure, ngspice, top  # noqa: E402
+
+TARGET_HZ = 5.0e9
+RATIO = 16
+ICP = 15
+STEP_ERROR = 100e-12   # reference lags the divider by this much at the first edge
+STOP = 400e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(top.SPICEINIT)
+
+    # PREDICTION FROM THE RING
+    band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+
+    ref_delay = top.reference_delay(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, STEP_ERROR)
+
+    # LOCK RUN
+    (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, STOP, ref_delay=ref_delay))
+    log = ngspice.run(folder / "lock.sp", stop=STOP)
+    time, (ref, fdiv, vctrl_wave, phase_ok) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
+    reference = measure.crossings(time, ref, vdd / 2)
+    feedback = measure.crossings(time, fdiv, vdd / 2)
+    worst, ppm = measure.lock_figures(reference, feedback)
+    edges, errors = measure.phase_error_track(reference, feedback)
+
+    # phase_ok as the control logic sees it, sampled at each of the last 32 rising reference edges
+    samples = np.interp(reference[-32:], time, phase_ok)
+    misses = int(np.sum(samples < vdd / 2))
+
+    with open(folder / "lock_transient.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["time_ns", "phase_error_ps", "vctrl_v"])
+        for edge, error in zip(edges, errors):
+            table.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{np.interp(edge, time, vctrl_wave):.5f}"])
+
+    with open(folder / "prediction.txt", "w") as stream:
+        stream.write(f"band {band}, vctrl {vctrl:.4f} V\n")
+        stream.write("search at mid vctrl: " + ", ".join(f"{key}: {value / 1e9:.3f} GHz" for key, value in sorted(searched.items())) + "\n")
+        stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.3f} GHz" for v, f in curve) + "\n")
+
+    print(f"band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"initial_phase_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"final_phase_error_ps = {worst * 1e12:.3f}")
+    print(f"freq_error_ppm = {ppm:.3f}")
+    print(f"phase_ok_misses = {misses}")
+    print(f"final_vctrl_v = {vctrl_wave[-1]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        ngspice.fail(str(error))

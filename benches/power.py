@@ -1,0 +1,41 @@
+"""Power bench: the whole top level locked at 5.0 GHz, supply current over the last 16 reference cycles."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from diglane import measure, ngspice, top  # noqa: E402
+
+TARGET_HZ = 5.0e9
+RATIO = 16
+ICP = 15
+STOP = 80e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(top.SPICEINIT)
+
+    band, vctrl, _, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+    ref_delay = top.reference_delay(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, 0.0)
+    (folder / "power.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, STOP, ref_delay=ref_delay))
+    log = ngspice.run(folder / "power.sp", stop=STOP)
+    current = ngspice.measures(log).get("supply_avg")
+    if current is None or current <= 0:
+        ngspice.fail("the supply current was not measured")
+
+    time, (ref, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
+    _, ppm = measure.lock_figures(measure.crossings(time, ref, vdd / 2), measure.crossings(time, fdiv, vdd / 2), cycles=16)
+    print(f"band = {band}")
+    print(f"freq_error_ppm = {ppm:.1f}")
+    print(f"total_mw = {current * vdd * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        ngspice.fail(str(error))

@@ -1,0 +1,76 @@
+"""Spur bench: detector, pump and filter at the vctrl that locks 5.0 GHz, with Kvco from the bench's own ring run."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from diglane import measure, ngspice, top  # noqa: E402
+
+TARGET_HZ = 5.0e9
+ICP = 15
+CYCLES = 24
+WINDOW = 8
+
+
+def deck(header, netlist, band, vctrl, stop):
+    period = 1 / top.REFERENCE_HZ
+    source = f"pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
+    lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{top.ROOT / "spice" / (level + ".sp")}"' for level in ("charge_pump", "vco")]
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
+    lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(ICP))]
+    lines += [f"vband{4 - index} band{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(band))]
+
+    # Reference and feedback in phase, each from a pulse source behind 200 ohms
+    lines += [f"vref refsource 0 {source}", "rref refsource ref 200", f"vfb fbsource 0 {source}", "rfb fbsource fb 200"]
+
+    lines += [
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xlock up dn ref phase_ok vdd 0 lock_det",
+        "xbias en ibias vdd 0 bias_cgm",
+        "xpump up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump",
+        "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
+        "xvco vctrl en band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 vco",
+        f".ic v(vctrl)={vctrl:.6f} v(p0)={{vdd}} v(p4)=0",
+        ".control",
+        f"tran 1p {stop:.6e} 0 4p",
+        "let tend = time[length(time)-1]",
+        'echo "tstop_reached = $&tend"',
+        "wrdata spur.dat v(vctrl) v(ref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(top.SPICEINIT)
+
+    band, vctrl, kvco, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+
+    stop = 1e-9 + CYCLES / top.REFERENCE_HZ
+    (folder / "spur.sp").write_text(deck(header, netlist, band, vctrl, stop))
+    ngspice.run(folder / "spur.sp", stop=stop)
+    time, (vctrl_wave, _) = ngspice.read_wrdata(folder / "spur.dat", 2)
+
+    ripple = measure.ripple_amplitude(time, vctrl_wave, top.REFERENCE_HZ, WINDOW, detrend=True)
+    drift = measure.drift_per_cycle(time, vctrl_wave, top.REFERENCE_HZ, WINDOW)
+
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"ripple_uv = {ripple * 1e6:.3f}")
+    print(f"drift_uv_per_cycle = {drift * 1e6:.3f}")
+    print(f"ref_spur_dbc = {measure.reference_spur_dbc(ripple, kvco, top.REFERENCE_HZ):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        ngspice.fail(str(error))

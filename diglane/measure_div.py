@@ -1,0 +1,72 @@
+"""Divider and lock-detector figures taken from edge times."""
+
+import numpy as np
+
+from diglane.measure import MeasureError
+
+
+def _edges(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError(f"{name} edges must be a 1-D array of finite times")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{name} edges must rise strictly in time")
+    return times
+
+
+def input_counts(input_edges, output_edges):
+    """Input edges in each output period, counting t with out[k] < t <= out[k + 1]."""
+    inputs, outputs = _edges(input_edges, "input"), _edges(output_edges, "output")
+    if len(outputs) < 2:
+        raise MeasureError(f"only {len(outputs)} output edges, so no whole output period")
+    if len(inputs) == 0 or inputs[0] > outputs[0] or inputs[-1] < outputs[-1]:
+        raise MeasureError("the input edges do not span the output periods")
+    below = np.searchsorted(inputs, outputs, side="right")
+    return np.diff(below)
+
+
+def count_errors(input_edges, output_edges, ratio, skip=0):
+    """Output periods, after the first skip, that do not hold exactly ratio input periods."""
+    counts = input_counts(input_edges, output_edges)
+    if len(counts) <= skip:
+        raise MeasureError(f"{len(counts)} output periods, none left after skipping {skip}")
+    return int(np.count_nonzero(counts[skip:] != ratio))
+
+
+def pulse_widths(rising, falling):
+    """Width of each pulse, pairing each rising edge with the first falling edge after it."""
+    rising, falling = _edges(rising, "rising"), _edges(falling, "falling")
+    if len(rising) == 0:
+        raise MeasureError("no rising edge")
+    index = np.searchsorted(falling, rising, side="right")
+    if index[-1] >= len(falling):
+        raise MeasureError("the last pulse has no falling edge")
+    if np.any(index[1:] == index[:-1]):
+        raise MeasureError("two rising edges share one falling edge")
+    return falling[index] - rising
+
+
+def sampled_levels(t, v, level, instants):
+    """Logic level (True for high) of v at each instant, by linear interpolation."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError("time and value must be equal 1-D arrays of finite values")
+    if np.any(instants < t[0]) or np.any(instants > t[-1]):
+        raise MeasureError("an instant lies outside the waveform")
+    return np.interp(instants, t, v) > level
+
+
+def threshold_by_bisection(flag_is_ok, low, high, steps):
+    """Offset at which flag_is_ok(offset) turns from True (at low) to False (at high), after steps halvings."""
+    if steps < 1 or not low < high:
+        raise MeasureError("bisection needs low < high and one step or more")
+    if not flag_is_ok(low) or flag_is_ok(high):
+        raise MeasureError("the flag does not change between the two ends")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if flag_is_ok(middle):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

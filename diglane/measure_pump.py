@@ -1,0 +1,53 @@
+"""Pump, start-up and force measurements."""
+
+import numpy as np
+
+from diglane.measure import MeasureError, _checked
+
+
+def charge(t, i, start, stop):
+    """Charge carried by current i between start and stop, by the trapezoid rule on the samples."""
+    t, i = _checked(t, i)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, t, i), grid))
+
+
+def pulsed_mismatch_pct(charge_short, charge_long, width_short, width_long, icp):
+    """(Iup - Idn) / Icp from the net charge per cycle at two pulse widths.
+
+    The charge that the switches inject does not depend on the width, so it drops out of the difference.
+    """
+    values = np.array([charge_short, charge_long, width_short, width_long, icp], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("pulsed mismatch needs finite charges, widths and current")
+    if width_long <= width_short or width_short <= 0 or icp <= 0:
+        raise MeasureError("the long pulse must be longer than the short one, and Icp positive")
+    return (charge_long - charge_short) / (width_long - width_short) / icp * 100
+
+
+def settle_time(t, v, tolerance, start=0.0):
+    """Time from start until v stays within tolerance of its last value; None if it is not settled at the end."""
+    t, v = _checked(t, v)
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    outside = np.flatnonzero(np.abs(v - v[-1]) > tolerance)
+    if outside.size == 0:
+        return 0.0 if t[0] >= start else max(0.0, t[0] - start)
+    last = outside[-1]
+    if last == len(t) - 1:
+        return None
+    # the last sample outside the band, and the first inside after it
+    return max(0.0, t[last + 1] - start)
+
+
+def worst_relative_error_pct(values, targets):
+    """Largest |value - target| / target over the pairs, in %."""
+    values = np.asarray(values, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    if values.shape != targets.shape or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("the errors need one finite value for each target")
+    if np.any(targets == 0) or not np.all(np.isfinite(targets)):
+        raise MeasureError("a target is zero or not finite")
+    return float(np.max(np.abs(values - targets) / np.abs(targets)) * 100)

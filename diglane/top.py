@@ -1,0 +1,108 @@
+"""Decks of the whole transistor loop, from the top level spice/diglane.sp."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from diglane import measure, ngspice, ring
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["charge_pump", "vco", "spine", "lanes", "mmd", "diglane"]
+REFERENCE_HZ = 312.5e6
+SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+def bits(value, width=5):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def deck(header, netlist, band, ratio, icp, vctrl, stop, ref_delay=None, step="4p", probes=("ref", "fdiv", "vctrl", "phase_ok")):
+    """An ngspice deck of the locked-state start: codes set, vctrl preset, ring kicked, reference edge at ref_delay."""
+    period = 1 / REFERENCE_HZ
+    vdd = "{vdd}"
+    lines = ["* diglane loop", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "spice" / (level + ".sp")}"' for level in LEVELS]
+
+    # SUPPLY AND CODES
+    lines += ["vsupply vdd 0 {vdd}"]
+    codes = {"en": 1, "cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1}
+    codes |= {f"band{4 - index}": bit for index, bit in enumerate(bits(band))}
+    codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
+    codes |= {f"ratio{4 - index}": bit for index, bit in enumerate(bits(ratio))}
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in codes.items()]
+
+    # REFERENCE
+    # A pulse source behind 200 ohms: real edges, and a source impedance that the PFD input sees.
+    if ref_delay is None:
+        lines += ["vref refsource 0 0"]
+    else:
+        lines += [f"vref refsource 0 pulse(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"]
+    lines += ["rref refsource ref 200"]
+
+    # LOOP
+    ports = "vdd 0 ref en band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 ratio4 ratio3 ratio2 ratio1 ratio0 " \
+            "cp_en force fsel1 fsel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl"
+    lines += [f"xdut {ports} diglane"]
+
+    # The operating point holds vctrl at its preset and one ring node high against its complement,
+    # so the ring starts in its differential mode at t = 0.
+    lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.p0)={{vdd}} v(xdut.p4)=0"]
+
+    lines += [".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
+              "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
+    lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - 16 * period, 0):.6e}", f"{stop:.6e}"),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def search_band(folder, header, netlist, vdd, target):
+    """The band search of the control logic: five binary steps at mid vctrl, then the neighbour nearer the target."""
+    mid = 0.5 * vdd
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = ring.frequencies(folder / f"band{band}", header, netlist, band, [mid], vdd)[0][1]
+        return measured[band]
+
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        # A higher code is a slower band, so the bit stays set while that band is still at or above the target.
+        if frequency(trial) >= target:
+            band = trial
+    neighbours = [candidate for candidate in (band - 1, band, band + 1) if 0 <= candidate <= 31]
+    return min(neighbours, key=lambda candidate: abs(frequency(candidate) - target)), measured
+
+
+def predict(folder, header, netlist, vdd, target):
+    """(band, vctrl, local Kvco in Hz/V, search counts, tuning curve) at which the ring runs at target."""
+    folder = Path(folder)
+    band, searched = search_band(folder, header, netlist, vdd, target)
+    levels = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+    curve = ring.frequencies(folder / "tuning", header, netlist, band, levels, vdd)
+    volts, frequencies = map(np.array, zip(*curve))
+    if np.any(np.diff(frequencies) <= 0) or not frequencies[0] <= target <= frequencies[-1]:
+        raise ngspice.SimulationError(f"band {band} does not rise through {target / 1e9:g} GHz between 0.2 and 0.5 V")
+    vctrl = float(np.interp(target, frequencies, volts))
+    step = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))
+    kvco = (frequencies[step] - frequencies[step - 1]) / (volts[step] - volts[step - 1])
+    return band, vctrl, float(kvco), dict(sorted(searched.items())), curve
+
+
+def reference_delay(folder, header, netlist, band, ratio, icp, vctrl, vdd, error):
+    """The reference source's delay that puts its first edge error seconds after the divider's first edge.
+
+    The reference stays low in this short run, so it is the main run's own start up to its first reference edge."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, 8e-9, ref_delay=None))
+    ngspice.run(folder / "first.sp", stop=8e-9)
+    time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
+    edges = measure.crossings(time, fdiv, vdd / 2)
+    if len(edges) == 0:
+        raise ngspice.SimulationError("the divider gave no edge in the first 8 ns")
+    # The source's 30 ps edge crosses vdd/2 half way up.
+    return edges[0] + error - 15e-12

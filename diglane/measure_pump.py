@@ -27,19 +27,21 @@ def pulsed_mismatch_pct(charge_short, charge_long, width_short, width_long, icp)
     return (charge_long - charge_short) / (width_long - width_short) / icp * 100
 
 
-def settle_time(t, v, tolerance, start=0.0):
-    """Time from start until v stays within tolerance of its last value; None if it is not settled at the end."""
+def settle_time(t, v, tolerance, start=0.0, hold=None):
+    """Time from start until v stays within tolerance of its last value.
+
+    None when the settled stretch at the end is shorter than hold (a tenth of the record by default),
+    because the last value is then no final value.
+    """
     t, v = _checked(t, v)
     if tolerance <= 0:
         raise MeasureError("the tolerance must be positive")
+    hold = 0.1 * (t[-1] - t[0]) if hold is None else hold
     outside = np.flatnonzero(np.abs(v - v[-1]) > tolerance)
-    if outside.size == 0:
-        return 0.0 if t[0] >= start else max(0.0, t[0] - start)
-    last = outside[-1]
-    if last == len(t) - 1:
+    settled = t[outside[-1] + 1] if outside.size else t[0]
+    if t[-1] - settled < hold:
         return None
-    # the last sample outside the band, and the first inside after it
-    return max(0.0, t[last + 1] - start)
+    return max(0.0, settled - start)
 
 
 def worst_relative_error_pct(values, targets):

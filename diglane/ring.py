@@ -4,25 +4,26 @@ from pathlib import Path
 
 import numpy as np
 
-from diglane import measure, ngspice
+from diglane import ngspice
+from diglane.measure_osc import differential_frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 START = 1.0e-9        # en edge to the first level, for the ring to start
 SETTLE = 0.4e-9       # left out of each level's measurement
-OPTIONS = ""
+OPTIONS = "reltol=3e-3"
 MAX_STEP = 2.5e-12
 EN_EDGE = 20e-12
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 def dwell(band):
-    """Time at each vctrl level, long enough for three periods of the slowest corner."""
-    return SETTLE + 0.6e-9 + 1.0e-9 * band / 31
+    """Time at each vctrl level, long enough for two periods at the slow corner."""
+    return round(SETTLE + 0.5e-9 + 1.4e-9 * band / 31, 11)
 
 
 def deck_text(header, netlist, band, levels, vdd):
     bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
-    stop = START + dwell(band) * len(levels)
+    stop = round(START + dwell(band) * len(levels), 11)
 
     # vctrl steps from a resistive source, each edge 20 ps long
     points = [(0.0, levels[0])]
@@ -100,9 +101,9 @@ def run(folder, header, netlist, band, levels, vdd):
 
     results = []
     for index, level in enumerate(levels):
-        start, stop = START + dwell(band) * index + SETTLE, START + dwell(band) * (index + 1)
-        window = (time >= start) & (time <= stop)
-        frequency = measure.frequency(time, p0 - p4, 0.0, start=start, stop=stop)
+        begin, end = START + dwell(band) * index + SETTLE, START + dwell(band) * (index + 1)
+        window = (time >= begin) & (time <= end)
+        frequency = differential_frequency(time, p0 - p4, begin, end)
         supply = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
         results.append((level, frequency, supply))
     return results

@@ -49,6 +49,8 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, ref_delay=None, step="4
     # so the ring starts in its differential mode at t = 0.
     lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.p0)={{vdd}} v(xdut.p4)=0"]
 
+    # Bank capacitors and switch nodes float at DC, so every node gets a path of 1 Tohm for the operating point.
+    lines += [".option rshunt=1e12"]
     lines += [".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
               "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
     lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - 16 * period, 0):.6e}", f"{stop:.6e}"),

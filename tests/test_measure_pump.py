@@ -1,0 +1,103 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np
+import pytest
+
+from diglane.measure import MeasureError
+from diglane.measure_pump import charge, pulsed_mismatch_pct, settle_time, worst_relative_error_pct
+
+
+# CHARGE
+def test_charge_of_a_pulse():
+    t = np.linspace(0, 10e-9, 10001)
+    current = np.where((t >= 2e-9) & (t < 3e-9), 15e-6, 0.0)
+    assert charge(t, current, 0, 10e-9) == pytest.approx(15e-15, rel=2e-3)
+
+
+def test_charge_keeps_its_sign():
+    t = np.linspace(0, 10e-9, 10001)
+    assert charge(t, np.full_like(t, -2e-6), 1e-9, 6e-9) == pytest.approx(-10e-15, rel=1e-6)
+
+
+def test_charge_window_outside_fails():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        charge(t, np.zeros_like(t), 5e-9, 12e-9)
+
+
+def test_charge_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        charge([0, 1e-9, 2e-9], [0, np.nan, 0], 0, 2e-9)
+
+
+# PULSED MISMATCH
+def test_pulsed_mismatch_removes_injection():
+    icp, mismatch, injected = 15e-6, 0.02, 0.3e-15
+    short = mismatch * icp * 100e-12 + injected
+    long = mismatch * icp * 400e-12 + injected
+    assert pulsed_mismatch_pct(short, long, 100e-12, 400e-12, icp) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_pulsed_mismatch_sign_follows_the_larger_current():
+    icp = 15e-6
+    assert pulsed_mismatch_pct(0.0, -icp * 300e-12 * 0.01, 100e-12, 400e-12, icp) == pytest.approx(-1.0)
+
+
+def test_pulsed_mismatch_widths_in_wrong_order_fail():
+    with pytest.raises(MeasureError):
+        pulsed_mismatch_pct(1e-15, 2e-15, 400e-12, 100e-12, 15e-6)
+
+
+def test_pulsed_mismatch_missing_value_fails():
+    with pytest.raises(MeasureError):
+        pulsed_mismatch_pct(None, 2e-15, 100e-12, 400e-12, 15e-6)
+
+
+# SETTLING
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 1e-6, 100001)
+    v = 1 - np.exp(-t / 50e-9)
+    # within 1% of the final value after ln(100) time constants
+    assert settle_time(t, v, 0.01) == pytest.approx(50e-9 * np.log(100), rel=1e-2)
+
+
+def test_settle_time_counts_from_start():
+    t = np.linspace(0, 1e-6, 100001)
+    v = np.where(t < 100e-9, 0.0, 1 - np.exp(-(t - 100e-9) / 50e-9))
+    assert settle_time(t, v, 0.01, start=100e-9) == pytest.approx(50e-9 * np.log(100), rel=1e-2)
+
+
+def test_settle_time_sees_a_late_excursion():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.ones_like(t)
+    v[600] = 1.5
+    assert settle_time(t, v, 0.01) == pytest.approx(t[601])
+
+
+def test_settle_time_none_when_still_moving():
+    t = np.linspace(0, 1e-6, 1001)
+    assert settle_time(t, t * 1e6, 1e-3) is None
+
+
+def test_settle_time_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        settle_time([0, 1, 2], [0, 1], 0.01)
+
+
+# FORCE ERROR
+def test_worst_error_picks_largest_in_either_order():
+    assert worst_relative_error_pct([0.252, 0.36], [0.252, 0.35]) == pytest.approx(100 / 35)
+    assert worst_relative_error_pct([0.36, 0.252], [0.35, 0.252]) == pytest.approx(100 / 35)
+
+
+def test_worst_error_is_relative_to_target():
+    assert worst_relative_error_pct([0.25], [0.5]) == pytest.approx(50.0)
+
+
+def test_worst_error_missing_value_fails():
+    with pytest.raises(MeasureError):
+        worst_relative_error_pct([0.35, np.nan], [0.35, 0.448])
+    with pytest.raises(MeasureError):
+        worst_relative_error_pct([], [])

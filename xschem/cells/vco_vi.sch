@@ -1,0 +1,60 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+
+C {ipin.sym} -200 0 0 0 {name=p1 lab=vctrl}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=en}
+C {opin.sym} -200 80 0 0 {name=p3 lab=vring}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 20 370 0 0 {name=l1 lab=enb}
+C {lab_pin.sym} -20 400 0 1 {name=l2 lab=en}
+C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
+T {1 fin: enable inverter, static} -20 460 0 0 0.15 0.15 {}
+C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 420 430 0 0 {name=l5 lab=enb}
+C {lab_pin.sym} 380 400 0 1 {name=l6 lab=en}
+C {lab_pin.sym} 420 370 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 420 400 0 0 {name=l8 lab=vdd}
+T {1 fin: enable inverter, static} 380 460 0 0 0.15 0.15 {}
+C {pfet.sym} 800 400 0 0 {name=N3 model=pmos_slvt nfin=4 m=1}
+C {lab_pin.sym} 820 430 0 0 {name=l9 lab=vring}
+C {lab_pin.sym} 780 400 0 1 {name=l10 lab=enb}
+C {lab_pin.sym} 820 370 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 820 400 0 0 {name=l12 lab=vdd}
+T {4 fins: fixed share, about 120 uA at 0.2 V} 780 460 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 400 0 0 {name=N4 model=nmos_slvt nfin=2 m=1}
+C {lab_pin.sym} 1220 370 0 0 {name=l13 lab=dio}
+C {lab_pin.sym} 1180 400 0 1 {name=l14 lab=vctrl}
+C {lab_pin.sym} 1220 430 0 0 {name=l15 lab=tail}
+C {lab_pin.sym} 1220 400 0 0 {name=l16 lab=vss}
+T {2 fins slvt: conducts from 0.2 V} 1180 460 0 0 0.15 0.15 {}
+C {nfet.sym} 0 700 0 0 {name=N5 model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 20 670 0 0 {name=l17 lab=tail}
+C {lab_pin.sym} -20 700 0 1 {name=l18 lab=en}
+C {lab_pin.sym} 20 730 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 20 700 0 0 {name=l20 lab=vss}
+T {2 fins: enable, small drop} -20 760 0 0 0.15 0.15 {}
+C {pfet.sym} 400 700 0 0 {name=N6 model=pmos_slvt nfin=4 m=1}
+C {lab_pin.sym} 420 730 0 0 {name=l21 lab=dio}
+C {lab_pin.sym} 380 700 0 1 {name=l22 lab=dio}
+C {lab_pin.sym} 420 670 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 420 700 0 0 {name=l24 lab=vdd}
+T {4 fins: mirror input} 380 760 0 0 0.15 0.15 {}
+C {pfet.sym} 800 700 0 0 {name=N7 model=pmos_slvt nfin=16 m=1}
+C {lab_pin.sym} 820 730 0 0 {name=l25 lab=vring}
+C {lab_pin.sym} 780 700 0 1 {name=l26 lab=dio}
+C {lab_pin.sym} 820 670 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 820 700 0 0 {name=l28 lab=vdd}
+T {16 fins: mirror x4, 0.15 V headroom} 780 760 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 700 0 0 {name=N8 model=nmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1220 670 0 0 {name=l29 lab=vring}
+C {lab_pin.sym} 1180 700 0 1 {name=l30 lab=enb}
+C {lab_pin.sym} 1220 730 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1220 700 0 0 {name=l32 lab=vss}
+T {1 fin: empties the ring supply while disabled} 1180 760 0 0 0.15 0.15 {}

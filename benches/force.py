@@ -50,9 +50,9 @@ Cw1 force_bar vss {{0.15f*wirefac}}
 Cw2 force vss {{0.15f*wirefac}}
 {chr(10).join(lines)}
 .ic {' '.join(initial)}
-.options method=trap reltol=1e-5
+.options method=gear reltol=1e-5
 .control
-tran 1n {STOP:.4g} 0 2n uic
+tran 1p {STOP:.4g} 0 2n uic
 let tend = time[length(time)-1]
 echo "tstop_reached = $&tend"
 wrdata {folder}/force.txt {' '.join(probes)}

@@ -14,7 +14,7 @@ TARGET_HZ = 5.0e9
 RATIO = 16
 ICP = 15
 STEP_ERROR = 100e-12   # reference lags the divider by this much at the first edge
-STOP = 400e-9
+RUN = 400e-9
 
 
 def main():
@@ -26,19 +26,21 @@ def main():
     # PREDICTION FROM THE RING
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
 
-    ref_delay = top.reference_delay(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, STEP_ERROR)
+    switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, STEP_ERROR)
+    stop = switch + RUN
 
     # LOCK RUN
-    (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, STOP, ref_delay=ref_delay))
-    log = ngspice.run(folder / "lock.sp", stop=STOP)
+    (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, stop, switch=switch, ref_delay=ref_delay))
+    ngspice.run(folder / "lock.sp", stop=stop)
     time, (ref, fdiv, vctrl_wave, phase_ok) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     reference = measure.crossings(time, ref, vdd / 2)
+    reference = reference[reference > switch]
     feedback = measure.crossings(time, fdiv, vdd / 2)
     worst, ppm = measure.lock_figures(reference, feedback)
     edges, errors = measure.phase_error_track(reference, feedback)
 
-    # phase_ok as the control logic sees it, sampled at each of the last 32 rising reference edges
-    samples = np.interp(reference[-32:], time, phase_ok)
+    # phase_ok as the control logic sees it, 150 ps before each of the last 32 rising reference edges
+    samples = np.interp(reference[-32:] - 150e-12, time, phase_ok)
     misses = int(np.sum(samples < vdd / 2))
 
     with open(folder / "lock_transient.csv", "w", newline="") as stream:

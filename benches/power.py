@@ -1,4 +1,4 @@
-"""Power bench: the whole top level locked at 5.0 GHz, supply current over the last 16 reference cycles."""
+"""Power bench: the whole top level near lock at 5.0 GHz, supply current over the last 16 reference cycles."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ from diglane import measure, ngspice, top  # noqa: E402
 TARGET_HZ = 5.0e9
 RATIO = 16
 ICP = 15
-STOP = 80e-9
+RUN = 60e-9
 
 
 def main():
@@ -20,9 +20,10 @@ def main():
     (folder / ".spiceinit").write_text(top.SPICEINIT)
 
     band, vctrl, _, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
-    ref_delay = top.reference_delay(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, 0.0)
-    (folder / "power.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, STOP, ref_delay=ref_delay))
-    log = ngspice.run(folder / "power.sp", stop=STOP)
+    switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, 0.0)
+    stop = switch + RUN
+    (folder / "power.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, stop, switch=switch, ref_delay=ref_delay))
+    log = ngspice.run(folder / "power.sp", stop=stop)
     current = ngspice.measures(log).get("supply_avg")
     if current is None or current <= 0:
         ngspice.fail("the supply current was not measured")

@@ -17,41 +17,37 @@ def bits(value, width=5):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def deck(header, netlist, band, ratio, icp, vctrl, stop, ref_delay=None, step="4p", probes=("ref", "fdiv", "vctrl", "phase_ok")):
-    """An ngspice deck of the locked-state start: codes set, vctrl preset, ring kicked, reference edge at ref_delay."""
+def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=0.0, step="4p",
+         probes=("ref", "fdiv", "vctrl", "phase_ok")):
+    """An ngspice deck of the whole loop, started from the en edge with every node at 0 V but vctrl.
+
+    Until switch the reference follows fdiv, so the detector sees no error while the bias, pump and ring
+    start; from switch it is a clock whose first rising edge is at ref_delay."""
     period = 1 / REFERENCE_HZ
-    vdd = "{vdd}"
     lines = ["* diglane loop", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".sp")}"' for level in LEVELS]
 
-    # SUPPLY AND CODES
-    lines += ["vsupply vdd 0 {vdd}"]
-    codes = {"en": 1, "cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1}
+    # SUPPLY, ENABLE AND CODES
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)"]
+    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1}
     codes |= {f"band{4 - index}": bit for index, bit in enumerate(bits(band))}
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
     codes |= {f"ratio{4 - index}": bit for index, bit in enumerate(bits(ratio))}
-    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in codes.items()]
+    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in codes.items()]
 
     # REFERENCE
-    # A pulse source behind 200 ohms: real edges, and a source impedance that the PFD input sees.
-    if ref_delay is None:
-        lines += ["vref refsource 0 0"]
-    else:
-        lines += [f"vref refsource 0 pulse(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"]
-    lines += ["rref refsource ref 200"]
+    # A clock behind 200 ohms: real edges, and a source impedance that the PFD input sees.
+    switch = 1.0 if switch is None else switch
+    lines += [f"vclock clock 0 pulse(0 {{vdd}} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
+              f"bref refsource 0 v={{time < {switch:.6e} ? v(fdiv) : v(clock)}}", "rref refsource ref 200"]
 
     # LOOP
     ports = "vdd 0 ref en band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 ratio4 ratio3 ratio2 ratio1 ratio0 " \
             "cp_en force fsel1 fsel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl"
     lines += [f"xdut {ports} diglane"]
+    lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vc1)={vctrl:.6f}"]
 
-    # The operating point holds vctrl at its preset and one ring node high against its complement,
-    # so the ring starts in its differential mode at t = 0.
-    lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.p0)={{vdd}} v(xdut.p4)=0"]
-
-    # Bank capacitors and switch nodes float at DC, so every node gets a path of 1 Tohm for the operating point.
-    lines += [".option rshunt=1e12"]
-    lines += [".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
+    lines += [".control", f"tran 1p {stop:.6e} 0 {step} uic", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
               "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
     lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - 16 * period, 0):.6e}", f"{stop:.6e}"),
               ".endc", ".end"]
@@ -93,18 +89,21 @@ def predict(folder, header, netlist, vdd, target):
     return band, vctrl, float(kvco), dict(sorted(searched.items())), curve
 
 
-def reference_delay(folder, header, netlist, band, ratio, icp, vctrl, vdd, error):
-    """The reference source's delay that puts its first edge error seconds after the divider's first edge.
+def align(folder, header, netlist, band, ratio, icp, vctrl, vdd, error, settle=45e-9):
+    """(switch, ref_delay) that hand the reference over to the clock between two divider edges, with the clock's
+    first rising edge error seconds after the first divider edge past settle.
 
-    The reference stays low in this short run, so it is the main run's own start up to its first reference edge."""
+    This short run has the reference follow fdiv throughout, so it is the main run's own start up to the switch."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, 8e-9, ref_delay=None))
-    ngspice.run(folder / "first.sp", stop=8e-9)
+    stop = settle + 2 / REFERENCE_HZ
+    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop))
+    ngspice.run(folder / "first.sp", stop=stop)
     time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     edges = measure.crossings(time, fdiv, vdd / 2)
+    edges = edges[edges > settle]
     if len(edges) == 0:
-        raise ngspice.SimulationError("the divider gave no edge in the first 8 ns")
-    # The source's 30 ps edge crosses vdd/2 half way up.
-    return edges[0] + error - 15e-12
+        raise ngspice.SimulationError(f"the divider gave no edge between {settle * 1e9:g} and {stop * 1e9:g} ns")
+    # The clock's 30 ps edge crosses vdd/2 half way up.
+    return edges[0] - 1e-9, edges[0] + error - 15e-12

@@ -45,7 +45,7 @@ lock: venv netlist
 plots: venv netlist
 	signoff sim signoff/diglane.toml osc pump --corner tt --out build/signoff-plots
 	$(PYTHON) tools/plot_tuning.py build/signoff-plots/spec/osc/tt/tuning.csv doc/plots/tuning_tt.png
-	$(PYTHON) tools/plot_pump.py build/signoff-plots/spec/pump/tt/mismatch.csv doc/plots/pump_mismatch_tt.png
+	$(PYTHON) tools/plot_pump.py build/signoff-plots/spec/pump/tt/mismatch.csv --out doc/plots/pump_mismatch_tt.png
 
 # every row again with all wire loads doubled
 doubled: venv netlist

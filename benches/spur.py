@@ -16,16 +16,14 @@ WINDOW = 8
 
 
 def deck(header, netlist, band, vctrl, stop):
-    period = 1 / top.REFERENCE_HZ
-    source = f"pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
     lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{top.ROOT / "spice" / (level + ".sp")}"' for level in ("charge_pump", "vco")]
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(ICP))]
     lines += [f"vband{4 - index} band{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(band))]
 
-    # Reference and feedback in phase, each from a pulse source behind 200 ohms
-    lines += [f"vref refsource 0 {source}", "rref refsource ref 200", f"vfb fbsource 0 {source}", "rfb fbsource fb 200"]
+    # Reference and feedback in phase, each from a clock behind 200 ohms
+    lines += [top.clock("ref", "refsource", 1e-9), "rref refsource ref 200", top.clock("fb", "fbsource", 1e-9), "rfb fbsource fb 200"]
 
     lines += [
         "xpfd ref fb up upb dn dnb vdd 0 pfd",

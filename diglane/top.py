@@ -13,6 +13,13 @@ REFERENCE_HZ = 312.5e6
 SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
+def clock(name, node, delay):
+    """A B-source clock at the reference frequency whose rising edge crosses vdd/2 at delay + k/f, with 20 to
+    80% edges of about 30 ps. It has no breakpoints: on this kit a pulse source's breakpoints stall
+    the whole-loop transient with 'timestep too small'."""
+    return f"b{name} {node} 0 v={{vdd}}*0.5*(1+tanh(20*sin(2*pi*{REFERENCE_HZ:.6e}*(time-{delay:.6e}))))"
+
+
 def bits(value, width=5):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
@@ -23,7 +30,6 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
 
     Until switch the reference follows fdiv, so the detector sees no error while the bias, pump and ring
     start; from switch it is a clock whose first rising edge is at ref_delay."""
-    period = 1 / REFERENCE_HZ
     lines = ["* diglane loop", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".sp")}"' for level in LEVELS]
 
@@ -38,7 +44,7 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     # REFERENCE
     # A clock behind 200 ohms: real edges, and a source impedance that the PFD input sees.
     switch = 1.0 if switch is None else switch
-    lines += [f"vclock clock 0 pulse(0 {{vdd}} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
+    lines += [clock("clock", "clock", ref_delay),
               f"bref refsource 0 v={{time < {switch:.6e} ? v(fdiv) : v(clock)}}", "rref refsource ref 200"]
 
     # LOOP
@@ -49,7 +55,7 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
 
     lines += [".control", f"tran 1p {stop:.6e} 0 {step} uic", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
               "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
-    lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - 16 * period, 0):.6e}", f"{stop:.6e}"),
+    lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - 16 / REFERENCE_HZ, 0):.6e}", f"{stop:.6e}"),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -105,5 +111,4 @@ def align(folder, header, netlist, band, ratio, icp, vctrl, vdd, error, settle=4
     edges = edges[edges > settle]
     if len(edges) == 0:
         raise ngspice.SimulationError(f"the divider gave no edge between {settle * 1e9:g} and {stop * 1e9:g} ns")
-    # The clock's 30 ps edge crosses vdd/2 half way up.
-    return edges[0] - 1e-9, edges[0] + error - 15e-12
+    return edges[0] - 1e-9, edges[0] + error

@@ -26,7 +26,7 @@ def main():
     # PREDICTION FROM THE RING
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
 
-    switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, STEP_ERROR)
+    vctrl, switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, kvco, vdd, STEP_ERROR)
     stop = switch + RUN
 
     # LOCK RUN

@@ -19,8 +19,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text(top.SPICEINIT)
 
-    band, vctrl, _, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
-    switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, vdd, 0.0)
+    band, vctrl, kvco, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+    vctrl, switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, kvco, vdd, 0.0)
     stop = switch + RUN
     (folder / "power.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, stop, switch=switch, ref_delay=ref_delay))
     log = ngspice.run(folder / "power.sp", stop=stop)

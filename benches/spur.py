@@ -11,14 +11,14 @@ from diglane import measure, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 ICP = 15
-CYCLES = 24
+CYCLES = 32
 WINDOW = 8
 
 
 def deck(header, netlist, band, vctrl, stop):
     lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{top.ROOT / "spice" / (level + ".sp")}"' for level in ("charge_pump", "vco")]
-    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(ICP))]
     lines += [f"vband{4 - index} band{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(band))]
 
@@ -32,9 +32,11 @@ def deck(header, netlist, band, vctrl, stop):
         "xpump up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump",
         "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
         "xvco vctrl en band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 vco",
-        f".ic v(vctrl)={vctrl:.6f} v(p0)={{vdd}} v(p4)=0",
+        # From the en edge with every node at 0 V but the filter: the whole-loop operating point does not
+        # converge on this kit, and the bias and pump settle within 50 ns at every corner.
+        f".ic v(vctrl)={vctrl:.6f} v(xfilter.vc1)={vctrl:.6f}",
         ".control",
-        f"tran 1p {stop:.6e} 0 4p",
+        f"tran 1p {stop:.6e} 0 4p uic",
         "let tend = time[length(time)-1]",
         'echo "tstop_reached = $&tend"',
         "wrdata spur.dat v(vctrl) v(ref)",

@@ -26,9 +26,10 @@ def run(deck, stop=None, log=None):
         found = ERRORS.search(text)
         raise SimulationError(f"{deck}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
     if stop is not None:
-        # An aborted ASAP7 transient can still exit 0, so the run must say it reached its end.
+        # An aborted ASAP7 transient can still exit 0, so the run must say it reached its end. The echo
+        # gives six digits, hence the tolerance of 2e-5.
         reached = [float(value) for value in re.findall(r"^tstop_reached\s*=\s*(\S+)", text, re.M)]
-        if not reached or reached[-1] < stop * (1 - 1e-6):
+        if not reached or reached[-1] < stop * (1 - 2e-5):
             raise SimulationError(f"{deck}: the transient did not reach {stop:g} s; see {log}")
     return text
 

@@ -28,8 +28,9 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
          probes=("ref", "fdiv", "vctrl", "phase_ok")):
     """An ngspice deck of the whole loop, started from the en edge with every node at 0 V but vctrl.
 
-    Until switch the reference follows fdiv, so the detector sees no error while the bias, pump and ring
-    start; from switch it is a clock whose first rising edge is at ref_delay."""
+    Until switch the reference follows fdiv and vctrl is held at its preset through the test access,
+    so the bias, pump and ring start with no error; from switch vctrl is free and the reference is a
+    clock whose first rising edge is at ref_delay."""
     lines = ["* diglane loop", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".sp")}"' for level in LEVELS]
 
@@ -51,7 +52,12 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     ports = "vdd 0 ref en band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 ratio4 ratio3 ratio2 ratio1 ratio0 " \
             "cp_en force fsel1 fsel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl"
     lines += [f"xdut {ports} diglane"]
-    lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vc1)={vctrl:.6f}"]
+    # The dummy node starts at its balance point, vctrl, as it would sit after calibration.
+    lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vc1)={vctrl:.6f} v(xdut.xpump.vdum)={vctrl:.6f}"]
+
+    # PRESET HOLD
+    # 100 ohms from the preset onto the vctrl test access, cut at switch. A B-source has no breakpoint.
+    lines += [f"bhold 0 vctrl i={{time < {switch:.6e} ? ({vctrl:.6f} - v(vctrl)) * 0.01 : 0}}"]
 
     lines += [".control", f"tran 1p {stop:.6e} 0 {step} uic", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
               "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
@@ -95,14 +101,30 @@ def predict(folder, header, netlist, vdd, target):
     return band, vctrl, float(kvco), dict(sorted(searched.items())), curve
 
 
-def align(folder, header, netlist, band, ratio, icp, vctrl, vdd, error, settle=45e-9):
-    """(switch, ref_delay) that hand the reference over to the clock between two divider edges, with the clock's
-    first rising edge error seconds after the first divider edge past settle.
+def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, settle=45e-9):
+    """(vctrl, switch, ref_delay) for a clean phase step: the preset that puts fdiv on the reference
+    frequency in the whole loop, and a hand-over between two divider edges, with the clock's first rising
+    edge error seconds after the first divider edge past settle.
 
-    This short run has the reference follow fdiv throughout, so it is the main run's own start up to the switch."""
+    The first short run corrects the preset by the ring's own gain. The second follows the reference with
+    fdiv throughout, so it is the main run's own start up to the switch."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # PRESET
+    stop = 30e-9
+    (folder / "preset.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop).replace("waveforms.dat", "preset.dat"))
+    ngspice.run(folder / "preset.sp", stop=stop)
+    time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "preset.dat", 4)
+    edges = measure.crossings(time, fdiv, vdd / 2)
+    edges = edges[edges > 12e-9]
+    if len(edges) < 3:
+        raise ngspice.SimulationError("the divider gave fewer than three edges between 12 and 30 ns")
+    measured = ratio * (len(edges) - 1) / (edges[-1] - edges[0])
+    vctrl += (ratio * REFERENCE_HZ - measured) / kvco
+
+    # HAND-OVER
     stop = settle + 2 / REFERENCE_HZ
     (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop))
     ngspice.run(folder / "first.sp", stop=stop)
@@ -111,4 +133,4 @@ def align(folder, header, netlist, band, ratio, icp, vctrl, vdd, error, settle=4
     edges = edges[edges > settle]
     if len(edges) == 0:
         raise ngspice.SimulationError(f"the divider gave no edge between {settle * 1e9:g} and {stop * 1e9:g} ns")
-    return edges[0] - 1e-9, edges[0] + error
+    return vctrl, edges[0] - 1e-9, edges[0] + error

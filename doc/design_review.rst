@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by reading the plan and the
-specification against each other. Each finding below has a failing case, a fix and the test or run
-that covers it. Where that test is not built yet, the table names it and its row in
+The plan was read against the specification twice, once before any circuit was drawn and once
+during the first design work, in each case by working concrete cases through it. Each finding below
+has a failing case, a fix and the test or run that covers it. Where that test is not built yet, the table names it and its row in
 ``signoff/pending``. No limit was eased for any finding.
 
 First review

@@ -208,3 +208,33 @@ Force path stalled at ff
   edge at ff and −20 °C, at reltol 1e-4 and 1e-5 with trap integration.
 - **Cause:** trap ringing on the stiff force path. Gear integration, and trap with a tighter abstol, both ran.
 - **Fix:** Gear integration in the force bench, which reads only settled values, and a 1 ps first step.
+
+Frequency step hidden in the phase step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the first whole-loop run at tt went from −100 ps to +76 ps in 100 ns and was still moving
+  away.
+- **Cause:** while the reference followed fdiv during start-up, nothing held vctrl, and the pump's start-up
+  current moved it by 11 mV and back. The ring in the whole loop also ran slightly slower than the ring
+  run that set the preset. At the step the divider was about 1,900 ppm slow, so the loop saw a frequency
+  step as well as the 100 ps phase step.
+- **Fix:** vctrl is held at its preset through the test access until the step, and a 30 ns run of the
+  whole loop corrects the preset by the ring's own gain before the run that finds the hand-over edge.
+
+Stop time lost in the echo
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** a whole-loop run that reached its end was rejected as short of its stop time.
+- **Cause:** ngspice echoes the end time with six digits, which can fall just under a stop time with more.
+- **Fix:** the check allows 2e-5 of the stop time.
+
+Bank capacitance drifting after start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with vctrl held, band 6 at tt slowed from 5.009 to 5.002 GHz over the first 57 ns, still
+  moving. The whole loop read this as a frequency ramp: it needed about 100 ps of static phase error at
+  50 ns, and the ring ran slower than the short ring runs that set the preset.
+- **Cause:** with a switch off, the node between the gate unit and its switch floats. It starts at 0 V and
+  is pumped slowly by the ring node through the gate unit, so the off-state capacitance drifts.
+- **Fix:** 10 Mohm from each of these nodes to vdd. The node sits at vdd, still floating at the ring's
+  frequency, and the same run moved by 0.9 MHz in 57 ns.

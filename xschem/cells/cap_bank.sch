@@ -73,3 +73,23 @@ C {lab_pin.sym} 380 1000 0 1 {name=l38 lab=b4}
 C {lab_pin.sym} 420 1030 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 420 1000 0 0 {name=l40 lab=vss}
 T {4 fins x16: switch, small drain cap keeps band 0 fast} 380 1060 0 0 0.15 0.15 {}
+C {res.sym} 1600 400 0 0 {name=R1 value=\{10meg*rfac\}}
+C {lab_pin.sym} 1600 370 0 0 {name=lr0a lab=x0}
+C {lab_pin.sym} 1600 430 0 0 {name=lr0b lab=vdd}
+T {10 Mohm: holds x0 at vdd when its switch is off, 5 ns against a 0.8 ns slowest period} 1660 400 0 0 0.15 0.15 {}
+C {res.sym} 1600 550 0 0 {name=R2 value=\{10meg*rfac\}}
+C {lab_pin.sym} 1600 520 0 0 {name=lr1a lab=x1}
+C {lab_pin.sym} 1600 580 0 0 {name=lr1b lab=vdd}
+T {10 Mohm: holds x1 at vdd when its switch is off, 5 ns against a 0.8 ns slowest period} 1660 550 0 0 0.15 0.15 {}
+C {res.sym} 1600 700 0 0 {name=R3 value=\{10meg*rfac\}}
+C {lab_pin.sym} 1600 670 0 0 {name=lr2a lab=x2}
+C {lab_pin.sym} 1600 730 0 0 {name=lr2b lab=vdd}
+T {10 Mohm: holds x2 at vdd when its switch is off, 5 ns against a 0.8 ns slowest period} 1660 700 0 0 0.15 0.15 {}
+C {res.sym} 1600 850 0 0 {name=R4 value=\{10meg*rfac\}}
+C {lab_pin.sym} 1600 820 0 0 {name=lr3a lab=x3}
+C {lab_pin.sym} 1600 880 0 0 {name=lr3b lab=vdd}
+T {10 Mohm: holds x3 at vdd when its switch is off, 5 ns against a 0.8 ns slowest period} 1660 850 0 0 0.15 0.15 {}
+C {res.sym} 1600 1000 0 0 {name=R5 value=\{10meg*rfac\}}
+C {lab_pin.sym} 1600 970 0 0 {name=lr4a lab=x4}
+C {lab_pin.sym} 1600 1030 0 0 {name=lr4b lab=vdd}
+T {10 Mohm: holds x4 at vdd when its switch is off, 5 ns against a 0.8 ns slowest period} 1660 1000 0 0 0.15 0.15 {}

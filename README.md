@@ -1,0 +1,106 @@
+# Diglane
+
+Diglane is an integer-N clock IP on ASAP7. It gives eight phases, 45° apart, from 2.5 to 5.0 GHz to a
+block of serial receive lanes, from a 312.5 MHz reference, at 0.7 V ±5% and −20 to 105 °C. The ratio N
+runs from 8 to 16, so the output steps in 312.5 MHz. The design turns on a current-matched charge pump:
+each pump source steers its current either to vctrl or to a dummy node, and an amplifier balances the
+same two sources at the dummy node, so the random mismatch of the sources drops out.
+
+This is a pre-layout design on the kit's predictive FinFET models. Leaf cells are xschem schematics,
+the levels above them are hand-written SPICE, and every bench is an ngspice deck written by a short
+Python script.
+
+## Block diagram
+
+```
+            +------+ up/dn +---------+ ipump +-----+ vctrl +------+ vring +----------------------+
+ ref ------>| pfd  |------>| cp_core |------>| lpf |------>|vco_vi|------>| ring: 4 x ring_stage  |--+--> spine x8 --> ph[7:0]
+            +------+       +---------+       +-----+       +------+       | 8 x cap_bank (band)   |  |
+              ^  | up,dn     ^   ^ vgp          ^ force,fsel              +----------------------+  |
+              |  +> lock_det |   +--- cp_amp    |                                                   |
+              |      | phase_ok   bias_cgm      |                                                   |
+              +--------- fdiv <---- mmd: 4 x div23 (ratio) <-------- fclk (tap of phase 0) ---------+
+```
+
+| block | file | contents |
+|---|---|---|
+| bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up, 10 µA into the pump |
+| cp_amp | xschem/cells/cp_amp.sch | balancing amplifier, inp is the dummy node, inn is vctrl |
+| cp_core | xschem/cells/cp_core.sch | steered sources, dummy node, 5-bit Icp (1 µA a step), vgp hold |
+| lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF, force switch and ratiometric ladder |
+| vco_vi | xschem/cells/vco_vi.sch | vctrl to ring supply current, with a fixed share |
+| ring_stage | xschem/cells/ring_stage.sch | pseudo-differential stage, stage-1 hold while en is low |
+| cap_bank | xschem/cells/cap_bank.sch | 5-bit bank of FinFET gate capacitors, band 0 fastest |
+| div23 | xschem/cells/div23.sch | TSPC 2/3 cell |
+| pfd | xschem/cells/pfd.sch | tri-state PFD with a delayed reset |
+| lock_det | xschem/cells/lock_det.sch | phase_ok high in a cycle whose up and dn differ by under 40 ps |
+| spine_buf | xschem/cells/spine_buf.sch | tap, spine buffer and divider clock of one phase |
+| charge_pump, vco, spine, mmd, lane_load, diglane | spice/*.sp | levels above, and the top with the lane load on each phase |
+
+## Results
+
+Every figure below comes from the schematic netlists with 0.15 fF of wire load on every local net, run by
+`signoff sim` or `signoff run` on the bench named. None comes from a layout, and none from the doubled-wire
+run, which is not made yet. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and
+ff (0.735 V, −20 °C, R and C −20%).
+
+RESULTS_TABLE
+
+Rows that have no figure yet, and the parts not built, are listed in `signoff/pending` with their
+reasons: the z-domain model (bandwidth, phase margin, jitter, lock time), the control logic with its
+bench, reset test and flow, the phases, settle and cycles benches, two faults, the doubled-wire run,
+the crossing runs and the datasheet.
+
+## Charge pump matching
+
+The pump bench draws 30 fixed seeds of threshold mismatch, σ = 20 mV/√(nfin·m) on every FinFET, and
+measures (Iup − Idn)/Icp at vctrl 0.2 to 0.5 V at icp codes 6, 15 and 31. At each vctrl the pump
+balances with both switches off, vgp is held, and the up and down currents are taken in turn. With the
+amplifier loop opened, vgp is held at the value that balances the mismatch-free pump at 0.35 V.
+
+![Pump mismatch against vctrl at tt, loop closed and opened](doc/plots/pump_mismatch_tt.png)
+
+PUMP_TABLE
+
+## Tuning and lock
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The tuning curves come from the osc bench at tt (32 bands, vctrl in 50 mV steps, each run from the en
+edge with every node at 0 V).
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+LOCK_TEXT
+
+## Using it
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges
+every row of `signoff/diglane.toml`, which includes the specification's limits in
+`signoff/diglane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The other tools are
+ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the Makefile installs into
+`.venv`.
+
+| command | what it does |
+|---|---|
+| `make lock` | the whole transistor loop at tt: prints the lock figures and writes `doc/plots/lock_tt.png` |
+| `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make netlist` | the leaf netlists, with wire loads, in `build/netlist/` |
+| `make plots` | the tuning and pump plots from fresh osc and pump runs at tt |
+| `make doubled` | every row again with all wire loads doubled |
+
+`bash .ci/run` installs what it uses and runs `make test`. CI_TIME
+
+## Repository
+
+| folder | contents |
+|---|---|
+| xschem/ | project FinFET symbols and the leaf schematics |
+| spice/ | levels above the leaf cells, the top level, and the behavioural ring, divider, PFD and pump |
+| benches/ | one script a bench; each writes its ngspice decks in its own run folder |
+| diglane/ | measurements, mismatch draws, the ring run and the whole-loop deck shared by the benches |
+| tools/ | netlist build, plots, and the loop with behavioural stand-ins |
+| tests/ | measurement tests, and the planted faults in tests/faults/ |
+| doc/ | design review, design failures and plots |
+| signoff/ | the sign-off configuration, the locked limits and the open items |

@@ -22,7 +22,6 @@ OK_OFFSETS = [0, 20e-12, -20e-12]
 BAD_OFFSETS = [60e-12, -60e-12, 100e-12, -100e-12]
 STEPS = 6
 MAX_STEP = 2e-12
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 def deck_text(header, netlist, offset, vdd, stop):
@@ -80,7 +79,6 @@ def deck_text(header, netlist, offset, vdd, stop):
 
 def simulate(folder, header, netlist, offset, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     stop = float(f"{START + CYCLES * PERIOD + 0.6e-9:.4g}")
     deck = folder / "lockdet.sp"
     deck.write_text(deck_text(header, netlist, offset, vdd, stop))

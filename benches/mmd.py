@@ -19,7 +19,6 @@ SETTLE_PERIODS = 2          # output periods left out while the cells leave thei
 CHECKED_PERIODS = 5
 MAX_STEP = 2e-12
 # The first clock edge sits off the round times, where ngspice can stall on a source breakpoint.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 def fastest_band_hz(folder, header, netlist, vdd):
@@ -50,7 +49,7 @@ def deck_text(header, netlist, ratio, fin_hz, vdd, stop):
         "Xclk clk_in fin vdd 0 driver",
         "",
         "* RATIO AND ENABLE",
-        f"Ven en_in 0 0",
+        "Ven en_in 0 0",
         "Xen en_in en vdd 0 driver",
     ]
     for name, bit in zip(["r4", "r3", "r2", "r1", "r0"], bits):
@@ -80,7 +79,6 @@ def deck_text(header, netlist, ratio, fin_hz, vdd, stop):
 
 def run_ratio(folder, header, netlist, ratio, fin_hz, vdd, periods):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     stop = float(f"{(periods * ratio + 3) / fin_hz:.4g}")
     deck = folder / "mmd.sp"
     deck.write_text(deck_text(header, netlist, ratio, fin_hz, vdd, stop))

@@ -17,7 +17,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text(top.SPICEINIT)
 
     band, vctrl, kvco, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
     vctrl, switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, kvco, vdd, 0.0)

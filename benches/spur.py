@@ -4,7 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import measure, ngspice, top  # noqa: E402
@@ -50,7 +49,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text(top.SPICEINIT)
 
     band, vctrl, kvco, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
 

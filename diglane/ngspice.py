@@ -1,5 +1,6 @@
 """Running ngspice from a bench and reading what it wrote."""
 
+import os
 import re
 import subprocess
 import sys
@@ -11,6 +12,11 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     r"unable to open input file|too (few|many) parameters", re.I | re.M)
 
 
+# One thread a run, and the kit's BSIM-CMG through OSDI
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+             f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -19,6 +25,8 @@ def run(deck, stop=None, log=None):
     """Run one deck in batch mode; fail unless it ran clean and, for a transient, reached its stop time."""
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
+    if not (deck.parent / ".spiceinit").exists():
+        (deck.parent / ".spiceinit").write_text(SPICEINIT)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")

@@ -13,7 +13,6 @@ SETTLE = 0.4e-9       # left out of each level's measurement
 OPTIONS = "reltol=3e-3"
 MAX_STEP = 2.5e-12
 EN_EDGE = 20e-12
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 def dwell(band):
@@ -90,9 +89,6 @@ def run(folder, header, netlist, band, levels, vdd):
     """Run the ring in one band over the vctrl levels; return [(vctrl, frequency_hz, ring_supply_current_a)]."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    init = folder / ".spiceinit"
-    if not init.exists():
-        init.write_text(SPICEINIT)
     text, stop = deck_text(header, netlist, band, levels, vdd)
     deck = folder / "ring.sp"
     deck.write_text(text)

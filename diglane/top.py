@@ -1,6 +1,5 @@
 """Decks of the whole transistor loop, from the top level spice/diglane.sp."""
 
-import os
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,6 @@ from diglane import measure, ngspice, ring
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["charge_pump", "vco", "spine", "lanes", "mmd", "diglane"]
 REFERENCE_HZ = 312.5e6
-SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 def clock(name, node, delay):
@@ -110,7 +108,6 @@ def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, se
     fdiv throughout, so it is the main run's own start up to the switch."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
 
     # PRESET
     stop = 30e-9

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-from pathlib import Path
 
 import matplotlib
 

@@ -67,7 +67,6 @@ def main():
 
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(top.SPICEINIT)
 
     # first divider edge past 45 ns, from the same deck with the reference following fdiv throughout
     settle = 45e-9

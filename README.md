@@ -44,7 +44,37 @@ Every figure below comes from the schematic netlists with 0.15 fF of wire load o
 run, which is not made yet. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and
 ff (0.735 V, −20 °C, R and C −20%).
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| range_low: slowest band at vctrl 0.2 V | ≤ 2.5 GHz | 1.59 | 1.28 | 1.89 | osc |
+| range_high: fastest band at vctrl 0.5 V | ≥ 5.0 GHz | 8.77 | 6.54 | 11.29 | osc |
+| band_overlap | ≥ 25% | 55.5 | 59.1 | 46.3 | osc |
+| ref_spur at 5.0 GHz | ≤ −35 dBc | −90.6 | −81.1 | −98.3 | spur |
+| pump_mismatch, mean + 3σ, loop closed | ≤ 3% | 1.32 | 2.93 | 1.31 | pump |
+| power at 5.0 GHz | ≤ 30 mW | 0.875 | | | power (tt only) |
+| lock_typical: phase error, last 32 cycles | ≤ 10 ps | LOCK_PS | | | lock (tt only) |
+| lock_typical_frequency | ≤ 50 ppm | LOCK_PPM | | | lock (tt only) |
+| lock_flag_typical: cycles with phase_ok low, last 32 (project row) | 0 | LOCK_OK | | | lock (tt only) |
+| mmd_count at 1.1 × fastest band (project row) | 0 | 0 at 9.64 GHz | 0 at 7.18 GHz | 0 at 12.42 GHz | mmd |
+| lockdet_flags at 0, ±20, ±60, ±100 ps (project row) | 0 | 0 | 0 | 0 | lockdet |
+| pump_startup: en edge to settled Icp and vgp (project row) | ≤ 800 ns | 42.6 | 48.4 | 26.7 | startup |
+| force_level after 0.4 µs (project row) | ≤ 1% | 0.35 | 0.59 | 0.26 | force |
+
+Other figures that the same runs print:
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| local Kvco/f, least and greatest over bands and 50 mV steps (%/V) | 27.0 to 86.8 | 25.1 to 88.2 | 26.7 to 80.2 | osc |
+| band and vctrl that lock 5.0 GHz, local Kvco | 6, 0.409 V, 2.22 GHz/V | 2, 0.324 V, 3.66 GHz/V | 8, 0.329 V, 3.15 GHz/V | spur |
+| lock_det threshold, fb leading and lagging (ps) | 39.7, 42.8 | 44.1, 47.2 | 36.6, 38.4 | lockdet |
+| pump switch turn-on (ps) | 12.1 | 12.4 | 10.9 | pump |
+
+The pump row at ss has little margin (2.93% against 3%). Its worst point is icp 31 at vctrl 0.5 V,
+where the up source is near its knee, and the amplifier's offset (σ about 4 to 5 mV) is twice its
+budget. The ring is starved hard (about 0.13 mW at 5.0 GHz against 3 mW in the plan), which keeps the
+power low but has not been weighed against the jitter row, whose model is not built yet. The local
+Kvco/f falls from about 85 %/V near 0.25 V to about 27 %/V at 0.5 V, because the mirror in vco_vi leaves
+saturation at the top of the range, so the model must use the local gain at the locking vctrl.
 
 Rows that have no figure yet, and the parts not built, are listed in `signoff/pending` with their
 reasons: the z-domain model (bandwidth, phase margin, jitter, lock time), the control logic with its
@@ -60,7 +90,17 @@ amplifier loop opened, vgp is held at the value that balances the mismatch-free 
 
 ![Pump mismatch against vctrl at tt, loop closed and opened](doc/plots/pump_mismatch_tt.png)
 
-PUMP_TABLE
+| icp codes 6, 15 and 31, vctrl 0.2 to 0.5 V | tt | ss | ff |
+|---|---|---|---|
+| mean + 3σ of (Iup − Idn)/Icp, amplifier loop closed | 1.32% | 2.93% | 1.31% |
+| mean + 3σ of (Iup − Idn)/Icp, amplifier loop opened | 92.6% | 74.3% | 104.4% |
+| dummy node's worst distance from vctrl, loop closed | 13.2 mV | 14.1 mV | 12.7 mV |
+| pulsed check, seeds 1 to 3 at vctrl 0.2, 0.35 and 0.5 V | 0.59% | 0.65% | 0.64% |
+
+Closing the amplifier loop takes the pump from about 90% to about 1.3% at tt. With the loop open, the
+sources' random mismatch at 20 mV/√fins and their drift with vctrl stand in full; with it closed, what is
+left is the amplifier's offset times the sources' output conductance, the switches and the finite gain.
+The plot shows the nominal code; all figures are from the pump bench.
 
 ## Tuning and lock
 

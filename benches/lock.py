@@ -12,7 +12,6 @@ from diglane import measure, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 RATIO = 16
-ICP = 15
 STEP_ERROR = 100e-12   # reference lags the divider by this much at the first edge
 RUN = 400e-9
 
@@ -24,12 +23,13 @@ def main():
 
     # PREDICTION FROM THE RING
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+    icp, slope = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
 
-    vctrl, switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, ICP, vctrl, kvco, vdd, STEP_ERROR)
+    vctrl, switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, icp, vctrl, kvco, vdd, STEP_ERROR)
     stop = switch + RUN
 
     # LOCK RUN
-    (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, ICP, vctrl, stop, switch=switch, ref_delay=ref_delay))
+    (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, icp, vctrl, stop, switch=switch, ref_delay=ref_delay))
     ngspice.run(folder / "lock.sp", stop=stop)
     time, (ref, fdiv, vctrl_wave, phase_ok) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     reference = measure.crossings(time, ref, vdd / 2)
@@ -49,11 +49,13 @@ def main():
             table.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{np.interp(edge, time, vctrl_wave):.5f}"])
 
     with open(folder / "prediction.txt", "w") as stream:
-        stream.write(f"band {band}, vctrl {vctrl:.4f} V\n")
+        stream.write(f"band {band}, vctrl {vctrl:.4f} V, local Kvco {kvco / 1e9:.3f} GHz/V\n")
+        stream.write(f"trim: half-ladder slope {slope / 1e9:.3f} GHz/V, icp {icp}\n")
         stream.write("search at mid vctrl: " + ", ".join(f"{key}: {value / 1e9:.3f} GHz" for key, value in sorted(searched.items())) + "\n")
         stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.3f} GHz" for v, f in curve) + "\n")
 
     print(f"band = {band}")
+    print(f"icp = {icp}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"initial_phase_error_ps = {errors[0] * 1e12:.2f}")
     print(f"final_phase_error_ps = {worst * 1e12:.3f}")

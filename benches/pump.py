@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from diglane import mismatch, ngspice  # noqa: E402
-from diglane.measure import crossings, mismatch_3sigma_pct  # noqa: E402
-from diglane.measure_pump import charge, pulsed_mismatch_pct  # noqa: E402
+from diglane.measure import mismatch_3sigma_pct  # noqa: E402
+from diglane.measure_pump import charge, pulsed_mismatch_pct, turn_on_time  # noqa: E402
 
 # Every FinFET gets delvtrand with sigma = 20 mV / sqrt(nfin * m), from diglane.mismatch.
 SEEDS = range(1, 31)
@@ -23,7 +23,7 @@ PULSED_SEEDS = (1, 2, 3)
 CODES = (6, 15, 31)
 POINTS = np.round(np.arange(0.20, 0.501, 0.05), 3)
 START = 0.35
-SETTLE_FIRST = 30e-9
+SETTLE_FIRST = 600e-9   # from zero: the dummy node settles with a time constant of about 60 ns
 BALANCE = 150e-9
 RAMP = 10e-9
 MAX_STEP = 10e-9
@@ -36,6 +36,9 @@ SWITCH_UP = 1e-9
 SWITCH_DOWN = 3e-9
 SWITCH_PULSE = 1e-9
 SWITCH_REFERENCE = (250e-12, 350e-12)   # current taken as on, after the gate edge
+# Where Newton, gmin and source stepping all fail, the operating point comes from a 2 us transient in 1 ns
+# steps; the default 100 ns steps stopped on a pump whose loop has no stable balance.
+OPTRAN = "optran 1 1 1 1n 2u 0"
 
 
 def probe_subckt():
@@ -69,7 +72,7 @@ def static_decks(folder, tag, netlist, vdd, open_vgp):
     balance = []
     for code in CODES:
         balance += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        balance += [f"tran 1n {stop:.6g} 0 {MAX_STEP:.3g}",
+        balance += [f"tran 0.1n {stop:.6g} 0 {MAX_STEP:.3g} uic",
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
                     "let offset = v(vdum) - v(vctrl)"]
         for index, at in enumerate(samples):
@@ -114,6 +117,9 @@ Evdum vdum_copy 0 vdum 0 1
 Ecu vctrl_up 0 vctrl 0 1
 Vcu mu vctrl_up 0
 Xup high vss vss high mu vdum_copy vgp_copy icp4 icp3 icp2 icp1 icp0 en ibias_copy vdd vss cp_core
+* Each code starts with en high and every node at 0 V (uic), so that a pump whose loop has no stable
+* balance still gives its currents instead of an operating point that cannot be found. An en edge in
+* the run stopped gear at the enable inverter of bias_cgm (doc/failures.rst).
 * Only settled values are read here. Gear damps the stiff modes that trap leaves ringing at 10 ns steps.
 .options method=gear rshunt=1e12
 .control
@@ -162,7 +168,7 @@ def pulsed_deck(folder, tag, netlist, vdd):
             points += [(begin, low), (begin + 20e-12, high), (begin + width, high), (begin + width + 20e-12, low)]
         return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
-    control = ["set filetype=ascii"]
+    control = ["set filetype=ascii", OPTRAN]
     for index, point in enumerate((0.2, 0.35, 0.5)):
         control += [f"alter vc dc={point}", f"tran 1p {stop:.5g} 0 10p",
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
@@ -199,7 +205,8 @@ Vb1 icp1 0 {vdd}
 Vb0 icp0 0 {vdd}
 Xb en ibias vdd vss bias_cgm
 Xp up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump
-.options method=trap
+* A 1 TOhm shunt on every node, under a pA each, as in the held-current run.
+.options method=trap rshunt=1e12
 .control
 {chr(10).join(control)}
 .endc
@@ -217,7 +224,7 @@ def switch_deck(folder, netlist, vdd):
         return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
     stop = SWITCH_DOWN + SWITCH_PULSE + 1e-9
-    control = []
+    control = [OPTRAN]
     for index, point in enumerate(SWITCH_POINTS):
         control += [f"alter vc dc={point}", f"tran 1p {stop:.5g} 0 5p",
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
@@ -246,7 +253,8 @@ Vb1 icp1 0 {vdd}
 Vb0 icp0 0 {vdd}
 Xb en ibias vdd vss bias_cgm
 Xp up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump
-.options method=trap
+* A 1 TOhm shunt on every node, as in the pulsed run.
+.options method=trap rshunt=1e12
 .control
 {chr(10).join(control)}
 .endc
@@ -256,23 +264,24 @@ Xp up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump
 
 
 def run_switch(folder, vdd):
+    """(worst turn-on time in s, switches that never turned the current on). A switch that never turns the
+    current on within its pulse counts as the whole pulse, a bound that the true figure exceeds, as the
+    startup bench does for a pump that never starts."""
     deck, stop = switch_deck(folder, folder / "netlist_nominal.spice", vdd)
     ngspice.run(deck, stop=stop)
-    worst = 0.0
+    worst, never = 0.0, 0
     for index, _ in enumerate(SWITCH_POINTS):
         t, (current, up, down) = ngspice.read_wrdata(folder / f"switch_{index}.txt", 3)
         for gate, sign, begin in ((up, 1, SWITCH_UP), (down, -1, SWITCH_DOWN)):
-            window = (t > begin - 0.2e-9) & (t < begin + SWITCH_PULSE)
             # The dummy node moves during a lone pulse and the amplifier then moves the up current, so the
             # on current is taken shortly after the edge rather than at the end of the pulse.
-            reference = (t > begin + SWITCH_REFERENCE[0]) & (t < begin + SWITCH_REFERENCE[1])
-            settled = sign * current[reference].mean()
-            edge = crossings(t[window], gate[window], vdd / 2, rising=True)
-            arrive = crossings(t[window], sign * current[window], 0.9 * settled, rising=True)
-            if settled <= 0 or len(edge) == 0 or len(arrive) == 0:
-                raise ngspice.SimulationError("a switch never turned the pump current on")
-            worst = max(worst, arrive[0] - edge[0])
-    return worst
+            delay = turn_on_time(t, gate, sign * current, vdd, begin - 0.2e-9, begin + SWITCH_PULSE,
+                                 (begin + SWITCH_REFERENCE[0], begin + SWITCH_REFERENCE[1]))
+            if delay is None:
+                never += 1
+                delay = SWITCH_PULSE
+            worst = max(worst, delay)
+    return worst, never
 
 
 def parse_static(balanced_text, held_text):
@@ -391,7 +400,9 @@ def main():
     print(f"dummy_offset_mv = {max(offsets) * 1e3:.4f}")
     print(f"pulsed_mismatch_pct = {pulsed_worst:.4f}")
     print(f"pulsed_vs_static_pct = {agreement:.4f}")
-    print(f"switch_on_ps = {switch.result() * 1e12:.2f}")
+    switch_on, switch_never = switch.result()
+    print(f"switch_on_ps = {switch_on * 1e12:.2f}")
+    print(f"switch_never_on = {switch_never}")
 
 
 if __name__ == "__main__":

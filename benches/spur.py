@@ -9,16 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import measure, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
-ICP = 15
 CYCLES = 32
 WINDOW = 8
 
 
-def deck(header, netlist, band, vctrl, stop):
+def deck(header, netlist, band, icp, vctrl, stop):
     lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{top.ROOT / "spice" / (level + ".sp")}"' for level in ("charge_pump", "vco")]
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
-    lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(ICP))]
+    lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
     lines += [f"vband{4 - index} band{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(band))]
 
     # Reference and feedback in phase, each from a clock behind 200 ohms
@@ -50,16 +49,19 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, vctrl, kvco, _, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+    band, vctrl, kvco, searched, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+    icp, _ = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
 
     stop = 1e-9 + CYCLES / top.REFERENCE_HZ
-    (folder / "spur.sp").write_text(deck(header, netlist, band, vctrl, stop))
+    (folder / "spur.sp").write_text(deck(header, netlist, band, icp, vctrl, stop))
     ngspice.run(folder / "spur.sp", stop=stop)
     time, (vctrl_wave, _) = ngspice.read_wrdata(folder / "spur.dat", 2)
 
     ripple = measure.ripple_amplitude(time, vctrl_wave, top.REFERENCE_HZ, WINDOW, detrend=True)
     drift = measure.drift_per_cycle(time, vctrl_wave, top.REFERENCE_HZ, WINDOW)
 
+    print(f"band = {band}")
+    print(f"icp = {icp}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")

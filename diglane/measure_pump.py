@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from diglane.measure import MeasureError, _checked
+from diglane.measure import MeasureError, _checked, crossings
 
 
 def charge(t, i, start, stop):
@@ -53,3 +53,24 @@ def worst_relative_error_pct(values, targets):
     if np.any(targets == 0) or not np.all(np.isfinite(targets)):
         raise MeasureError("a target is zero or not finite")
     return float(np.max(np.abs(values - targets) / np.abs(targets)) * 100)
+
+
+def turn_on_time(t, gate, current, vdd, begin, end, reference):
+    """Time from the gate's rising edge through vdd/2 to the current reaching 90% of its on value, the mean
+    over the reference window (start, stop). None when the current never turns on within begin to end."""
+    t, gate = _checked(t, gate)
+    _, current = _checked(t, current)
+    window = (t > begin) & (t < end)
+    held = (t > reference[0]) & (t < reference[1])
+    if not np.any(held):
+        raise MeasureError("the reference window holds no samples")
+    edge = crossings(t[window], gate[window], vdd / 2, rising=True)
+    if len(edge) == 0:
+        raise MeasureError("the gate never rose in its window")
+    settled = current[held].mean()
+    if settled <= 0:
+        return None
+    arrive = crossings(t[window], current[window], 0.9 * settled, rising=True)
+    arrive = arrive[arrive >= edge[0]]
+    return float(arrive[0] - edge[0]) if len(arrive) else None
+

@@ -99,6 +99,43 @@ def predict(folder, header, netlist, vdd, target):
     return band, vctrl, float(kvco), dict(sorted(searched.items())), curve
 
 
+# The gain trim. The loop was designed for Icp = 15 uA with Kvco = 3.25 GHz/V (65 %/V at 5.0 GHz), and the
+# trim holds Icp * Kvco constant. It measures the slope over the half of the force ladder on the side where the
+# loop will lock: mid and 0.64 of vdd when the kept band runs slow at mid, mid and 0.36 of vdd when it runs
+# fast. Over the whole ladder the ring's curvature made the slope 1.35 times the gain at the locking vctrl
+# at tt (doc/failures.rst).
+ICP_NOMINAL = 15
+KVCO_NOMINAL = 3.25e9
+
+
+def trim_side(vdd, mid_hz, target):
+    """The force level that the trim pairs with mid: 0.64 of vdd when the band runs slow at mid, else 0.36."""
+    return 0.64 * vdd if mid_hz < target else 0.36 * vdd
+
+
+def trim_code(mid, mid_hz, side, side_hz):
+    """(icp code, slope in Hz/V) for counts taken at the two force levels; a slope that does not rise, or a
+    code outside 1 to 31, is the trim's cal_fail."""
+    if mid_hz is None or side_hz is None or not np.all(np.isfinite([mid_hz, side_hz])):
+        raise ngspice.SimulationError("the trim is missing a count")
+    if side == mid:
+        raise ngspice.SimulationError("the trim's two force levels are the same")
+    slope = (side_hz - mid_hz) / (side - mid)
+    if not slope > 0:
+        raise ngspice.SimulationError(f"the ring does not rise between {mid:.3f} and {side:.3f} V (cal_fail)")
+    code = round(ICP_NOMINAL * KVCO_NOMINAL / slope)
+    if not 1 <= code <= 31:
+        raise ngspice.SimulationError(f"the trim asks for icp {code}, outside 1 to 31 (cal_fail)")
+    return code, slope
+
+
+def trim(folder, header, netlist, band, vdd, target, mid_hz):
+    """(icp code, slope in Hz/V) that the gain trim sets for band, given the band's frequency at mid vctrl."""
+    mid, side = 0.5 * vdd, trim_side(vdd, mid_hz, target)
+    (_, side_hz), = ring.frequencies(Path(folder) / "trim", header, netlist, band, [side], vdd)
+    return trim_code(mid, mid_hz, side, side_hz)
+
+
 def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, settle=45e-9):
     """(vctrl, switch, ref_delay) for a clean phase step: the preset that puts fdiv on the reference
     frequency in the whole loop, and a hand-over between two divider edges, with the clock's first rising

@@ -101,10 +101,15 @@ Second review
        crossover is really 7.3 MHz.
      - high
      - The osc bench steps vctrl by 50 mV and reports the least and greatest local Kvco/f. The
-       model must take the local slope at the worst vctrl where each band can lock, and the
-       budget must carry the curvature.
-     - osc bench (``kvco_min_pct_per_v``, ``kvco_max_pct_per_v``). The model's use of the local
-       slope is not built (pending ``model``).
+       case held in the other direction at tt: the gain falls at the top of the range, the ring
+       locks 5.0 GHz at 0.41 V with 0.75 times the plan's trim slope, and the loop at icp 15
+       missed the frequency row. The trim now takes its slope over the half of the force ladder
+       on the locking side, which sets icp 19 at tt where the plan's rule gives 16. The model
+       must take the local slope at the worst vctrl where each band can lock, and the budget
+       must carry the curvature that is left.
+     - osc bench (``kvco_min_pct_per_v``, ``kvco_max_pct_per_v``); lock, spur and power benches
+       (``icp`` from the trim); ``tests/test_trim.py``. The model's use of the local slope is not
+       built (pending ``model``), nor is the trim in the logic (pending ``logic``).
    * - 12
      - The cell table flagged bad cycles while the logic needs phase_ok to hold in good ones, and no
        transistor run read phase_ok or its threshold.

@@ -71,6 +71,25 @@ cp_core whose vgp follows the pump's through an ideal buffer. The copy carries t
 offsets because the mismatch is drawn once for each subcircuit line. The down current and the
 open-loop up current do not depend on the loop and come from a DC sweep.
 
+Balancing transient started from an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the amplifier's inputs swapped (the planted fault), the balancing run at ff stopped
+  before its first step: gmin and source stepping found no operating point, so the fault gave an error
+  in place of a mismatch figure.
+- **Cause:** the transient still began with an operating point of the enabled pump, and a loop with
+  positive feedback has none that the solver reaches at this corner.
+- **Fix:** each code's balancing run starts with en high and every node at 0 V. Runs at tt set the
+  details. An en edge inside the run, at 20 ps and then at 200 ps, stopped gear on the enable inverter
+  of bias_cgm at tt and at ff, so en is high from the start. 150 ns after the start the dummy node was
+  still 3.7 mV short of its balance (a time constant of about 60 ns), which left the up current 2% high
+  at icp 6, so the first point is read 600 ns after the start. Seed 1 at tt then matched the run from
+  an operating point to 1e-5 at every point, and the fault at ff gave an up current of about 1 nA.
+  The pulsed check then stopped in the same way, in its .op at vctrl 0.2 V, and the switch run after
+  it. A 1 TΩ shunt on every node, as the held-current run already had, let the pulsed .op converge but
+  not the switch run's. Both now fall back on an operating point from a 2 µs transient in 1 ns steps
+  (ngspice's optran) when Newton, gmin and source stepping fail; its default 100 ns steps stopped too.
+
 Trap ringing in the held currents
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -238,3 +257,21 @@ Bank capacitance drifting after start-up
   is pumped slowly by the ring node through the gate unit, so the off-state capacitance drifts.
 - **Fix:** 10 Mohm from each of these nodes to vdd. The node sits at vdd, still floating at the ring's
   frequency, and the same run moved by 0.9 MHz in 57 ns.
+
+Frequency error over its limit at tt with a fixed pump current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the lock bench at icp 15, in the CI run of the commit that wrote the README, gave
+  65.2 ppm over the last 32 reference cycles against at most 50 ppm, while the phase error met its row.
+- **Cause:** band 6 locks 5.0 GHz at 0.41 V, where the mirror in vco_vi is leaving saturation and the
+  local Kvco is about 2.2 GHz/V against the 3.25 GHz/V that the loop was designed for. The crossover
+  falls to about 3.2 MHz, and the phase-step response still drifts by about 7 ps over the last 32
+  cycles. The linear loop (Icp, the filter's R, C1 and C2, and Kvco/N) gives 65.2 ppm at the same
+  figures, so nothing else is needed to explain it. The trim of the plan would not have cured it: its
+  slope over 0.36 to 0.64 of vdd is 2.96 GHz/V at tt, 1.35 times the gain at the locking vctrl, and
+  sets icp 16, for which the linear loop gives 55 ppm.
+- **Fix:** the gain trim measures the slope over the half of the force ladder on the side where the loop
+  will lock (mid to 0.64 of vdd when the kept band runs slow at mid, mid to 0.36 when it runs fast), and
+  sets icp = round(15 × 3.25 GHz/V / slope). The lock bench takes icp from the same rule on its own ring
+  runs. The figure this gives is in the README.
+

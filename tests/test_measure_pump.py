@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from diglane.measure import MeasureError
-from diglane.measure_pump import charge, pulsed_mismatch_pct, settle_time, worst_relative_error_pct
+from diglane.measure_pump import charge, pulsed_mismatch_pct, settle_time, turn_on_time, worst_relative_error_pct
 
 
 # CHARGE
@@ -101,3 +101,45 @@ def test_worst_error_missing_value_fails():
         worst_relative_error_pct([0.35, np.nan], [0.35, 0.448])
     with pytest.raises(MeasureError):
         worst_relative_error_pct([], [])
+
+
+# SWITCH TURN-ON
+def _switch(delay, on=15e-6, rise=5e-12):
+    t = np.linspace(0, 2e-9, 20001)
+    gate = np.clip((t - 0.5e-9) / 20e-12, 0, 1) * 0.7            # crosses 0.35 V at 0.51 ns
+    current = np.clip((t - 0.51e-9 - delay + 0.9 * rise) / rise, 0, 1) * on   # reaches 90% at 0.51 ns + delay
+    return t, gate, current
+
+
+def test_turn_on_of_a_known_switch():
+    t, gate, current = _switch(12e-12)
+    assert turn_on_time(t, gate, current, 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9)) == pytest.approx(12e-12, abs=0.2e-12)
+
+
+def test_turn_on_orders_two_switches():
+    fast = turn_on_time(*_switch(8e-12), 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9))
+    slow = turn_on_time(*_switch(24e-12), 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9))
+    assert slow == pytest.approx(3 * fast, rel=0.05)
+
+
+def test_switch_that_never_turns_on_gives_none():
+    t, gate, _ = _switch(12e-12)
+    assert turn_on_time(t, gate, np.full_like(t, -1e-9), 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9)) is None
+    assert turn_on_time(t, gate, np.zeros_like(t), 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9)) is None
+
+
+def test_current_of_the_wrong_sign_never_turns_on():
+    t, gate, current = _switch(12e-12)
+    assert turn_on_time(t, gate, -current, 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9)) is None
+
+
+def test_gate_that_never_rises_or_garbled_input_fails():
+    t, _, current = _switch(12e-12)
+    with pytest.raises(MeasureError):
+        turn_on_time(t, np.zeros_like(t), current, 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9))
+    with pytest.raises(MeasureError):
+        turn_on_time(t, np.full_like(t, np.nan), current, 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9))
+    with pytest.raises(MeasureError):
+        turn_on_time(t, t * 0, current[:-1], 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9))
+    with pytest.raises(MeasureError):
+        turn_on_time(t, _switch(12e-12)[1], current, 0.7, 0.3e-9, 1.5e-9, (3e-9, 4e-9))

@@ -49,7 +49,7 @@ ff (0.735 V, −20 °C, R and C −20%).
 | range_low: slowest band at vctrl 0.2 V | ≤ 2.5 GHz | 1.59 | 1.28 | 1.89 | osc |
 | range_high: fastest band at vctrl 0.5 V | ≥ 5.0 GHz | 8.77 | 6.54 | 11.29 | osc |
 | band_overlap | ≥ 25% | 55.5 | 59.1 | 46.3 | osc |
-| ref_spur at 5.0 GHz | ≤ −35 dBc | −90.6 | −81.1 | −98.3 | spur |
+| ref_spur at 5.0 GHz, icp from the trim | ≤ −35 dBc | −88.9 | −82.6 | −100.8 | spur |
 | pump_mismatch, mean + 3σ, loop closed | ≤ 3% | 1.32 | 2.93 | 1.31 | pump |
 | power at 5.0 GHz | ≤ 30 mW | 0.875 | | | power (tt only) |
 | lock_typical: phase error, last 32 cycles | ≤ 10 ps | LOCK_PS | | | lock (tt only) |
@@ -66,6 +66,7 @@ Other figures that the same runs print:
 |---|---|---|---|---|
 | local Kvco/f, least and greatest over bands and 50 mV steps (%/V) | 27.0 to 86.8 | 25.1 to 88.2 | 26.7 to 80.2 | osc |
 | band and vctrl that lock 5.0 GHz, local Kvco | 6, 0.409 V, 2.22 GHz/V | 2, 0.324 V, 3.66 GHz/V | 8, 0.329 V, 3.15 GHz/V | spur |
+| icp that the gain trim sets for 5.0 GHz | 19 | 13 | 16 | spur |
 | lock_det threshold, fb leading and lagging (ps) | 39.7, 42.8 | 44.1, 47.2 | 36.6, 38.4 | lockdet |
 | pump switch turn-on (ps) | 12.1 | 12.4 | 10.9 | pump |
 

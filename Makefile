@@ -37,9 +37,12 @@ signoff: venv netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # MAIN JOB: the whole transistor loop at tt
+# The plot is written whatever the verdict; make ends with signoff's status, which is 1 while a row of the
+# bench (model_agreement_typical, pending) has no figure.
 lock: venv netlist
-	signoff sim signoff/diglane.toml lock --corner tt --out build/signoff-lock
-	$(PYTHON) tools/plot_lock.py build/signoff-lock/spec/lock/tt/lock_transient.csv doc/plots/lock_tt.png
+	@status=0; signoff sim signoff/diglane.toml lock --corner tt --out build/signoff-lock || status=$$?; \
+	$(PYTHON) tools/plot_lock.py build/signoff-lock/spec/lock/tt/lock_transient.csv doc/plots/lock_tt.png || status=1; \
+	exit $$status
 
 # PLOTS
 plots: venv netlist

@@ -261,7 +261,7 @@ Bank capacitance drifting after start-up
 Frequency error over its limit at tt with a fixed pump current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** the lock bench at icp 15, in the CI run of the commit that wrote the README, gave
+- **Failed:** the lock bench at icp 15, in the CI run of the tree committed as b24b9b3, gave
   65.2 ppm over the last 32 reference cycles against at most 50 ppm, while the phase error met its row.
 - **Cause:** band 6 locks 5.0 GHz at 0.41 V, where the mirror in vco_vi is leaving saturation and the
   local Kvco is about 2.2 GHz/V against the 3.25 GHz/V that the loop was designed for. The crossover
@@ -273,5 +273,5 @@ Frequency error over its limit at tt with a fixed pump current
 - **Fix:** the gain trim measures the slope over the half of the force ladder on the side where the loop
   will lock (mid to 0.64 of vdd when the kept band runs slow at mid, mid to 0.36 when it runs fast), and
   sets icp = round(15 × 3.25 GHz/V / slope). The lock bench takes icp from the same rule on its own ring
-  runs. The figure this gives is in the README.
+  runs. At tt it sets icp 19, and `make lock` then gave 4.97 ps and 41.0 ppm (schematic).
 

@@ -52,9 +52,9 @@ ff (0.735 V, −20 °C, R and C −20%).
 | ref_spur at 5.0 GHz, icp from the trim | ≤ −35 dBc | −88.9 | −82.6 | −100.8 | spur |
 | pump_mismatch, mean + 3σ, loop closed | ≤ 3% | 1.32 | 2.93 | 1.31 | pump |
 | power at 5.0 GHz | ≤ 30 mW | 0.875 | | | power (tt only) |
-| lock_typical: phase error, last 32 cycles | ≤ 10 ps | LOCK_PS | | | lock (tt only) |
-| lock_typical_frequency | ≤ 50 ppm | LOCK_PPM | | | lock (tt only) |
-| lock_flag_typical: cycles with phase_ok low, last 32 (project row) | 0 | LOCK_OK | | | lock (tt only) |
+| lock_typical: phase error, last 32 cycles | ≤ 10 ps | 4.97 | | | lock (tt only) |
+| lock_typical_frequency | ≤ 50 ppm | 41.0 | | | lock (tt only) |
+| lock_flag_typical: cycles with phase_ok low, last 32 (project row) | 0 | 0 | | | lock (tt only) |
 | mmd_count at 1.1 × fastest band (project row) | 0 | 0 at 9.64 GHz | 0 at 7.18 GHz | 0 at 12.42 GHz | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps (project row) | 0 | 0 | 0 | 0 | lockdet |
 | pump_startup: en edge to settled Icp and vgp (project row) | ≤ 800 ns | 42.6 | 48.4 | 26.7 | startup |
@@ -103,6 +103,11 @@ sources' random mismatch at 20 mV/√fins and their drift with vctrl stand in fu
 left is the amplifier's offset times the sources' output conductance, the switches and the finite gain.
 The plot shows the nominal code; all figures are from the pump bench.
 
+The same 30 seeds also move Icp itself: at icp 15, vctrl 0.35 V and tt the balanced up current has a
+mean of 14.2 µA and σ of 3.1 µA (8.4 to 22.6 µA), against 14.9 µA without mismatch (pump bench at tt,
+read from its balance logs). The trim sees only the ring, so this spread reaches the loop bandwidth in
+full; the bandwidth rows wait on the model, which must carry it.
+
 ## Tuning and lock
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -112,7 +117,38 @@ edge with every node at 0 V).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-LOCK_TEXT
+The lock bench runs the whole transistor loop at tt: bias, pump, filter, ring, bank, spine and lanes,
+divider, PFD and lock detector, about 800 FinFETs. Its own ring runs pick the band as the control logic's
+search would (band 6; the six counts at mid vctrl are in its `prediction.txt`), the vctrl that gives
+5.0 GHz in that band (0.4115 V), and icp as the gain trim would (19, from a slope of 2.53 GHz/V between
+0.35 and 0.448 V). The loop starts from the en edge with vctrl preset, the reference follows the divider
+until a hand-over between two divider edges, and then runs 400 ns from a 100 ps phase step
+(−100.2 ps at the first edge). One run of `make lock` gave:
+
+| figure | limit | whole transistor loop, schematic, tt |
+|---|---|---|
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 4.97 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 41.0 |
+| phase_ok_misses, last 32 reference cycles | 0 | 0 |
+| final vctrl | | 0.4117 V |
+
+The phase error overshoots to about +22 ps at 160 ns and then decays on the filter zero's slow tail,
+which is what the frequency figure measures: the error still falls by about 5 ps over the last 32 cycles.
+The loop reached this in three steps, all at tt:
+
+| run | loop | icp | phase error (ps) | frequency error (ppm) |
+|---|---|---|---|---|
+| `tools/swap_loop.py` | behavioural ring (Kvco 3.25 GHz/V), divider, PFD and pump | 15 | 2.81 | 16.3 |
+| `tools/swap_loop.py --pump --pfd` | pump, bias, filter, PFD and lock_det on transistors | 15 | 2.87 | 21.9 |
+| `tools/swap_loop.py --pump --pfd --divider` | and the divider | 15 | 3.95 | 25.6 |
+| lock bench in the CI run of the tree committed as b24b9b3 | whole transistor loop | 15 | met (figure not kept) | 65.2 (missed) |
+| lock bench, `make lock` | whole transistor loop, icp from the trim | 19 | 4.97 | 41.0 |
+
+The miss at icp 15 came from the ring's gain at the locking vctrl, 2.2 GHz/V against the 3.25 GHz/V the
+loop was designed for; a linear loop with the same Icp, filter and gain gives the same 65.2 ppm. The
+trim now takes its slope over the half of the force ladder on the side where the loop will lock
+(`diglane/top.py`, `doc/failures.rst`). With icp 19 the same linear loop gives 34.9 ppm, against the
+41.0 ppm of the transistor run.
 
 ## Using it
 
@@ -125,7 +161,7 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 
 | command | what it does |
 |---|---|
-| `make lock` | the whole transistor loop at tt: prints the lock figures and writes `doc/plots/lock_tt.png` |
+| `make lock` | the whole transistor loop at tt: prints the lock figures and writes `doc/plots/lock_tt.png`; it ends with status 1 while the bench's model_agreement_typical row has no figure (pending) |
 | `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make netlist` | the leaf netlists, with wire loads, in `build/netlist/` |
 | `make plots` | the tuning and pump plots from fresh osc and pump runs at tt |

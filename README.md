@@ -51,7 +51,7 @@ ff (0.735 V, −20 °C, R and C −20%).
 | band_overlap | ≥ 25% | 55.5 | 59.1 | 46.3 | osc |
 | ref_spur at 5.0 GHz, icp from the trim | ≤ −35 dBc | −88.9 | −82.6 | −100.8 | spur |
 | pump_mismatch, mean + 3σ, loop closed | ≤ 3% | 1.32 | 2.93 | 1.31 | pump |
-| power at 5.0 GHz | ≤ 30 mW | 0.875 | | | power (tt only) |
+| power at 5.0 GHz, icp from the trim | ≤ 30 mW | 0.878 | | | power (tt only) |
 | lock_typical: phase error, last 32 cycles | ≤ 10 ps | 4.97 | | | lock (tt only) |
 | lock_typical_frequency | ≤ 50 ppm | 41.0 | | | lock (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 (project row) | 0 | 0 | | | lock (tt only) |
@@ -167,7 +167,11 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 | `make plots` | the tuning and pump plots from fresh osc and pump runs at tt |
 | `make doubled` | every row again with all wire loads doubled |
 
-`bash .ci/run` installs what it uses and runs `make test`. CI_TIME
+`bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of commit af8909a, with
+an empty HOME, on this machine (8 cores), took 101 min 59 s and ended in SIGNOFF OPEN: every row that failed
+is in `signoff/pending`. The whole transistor loop at tt takes about 75 minutes of it, on one core,
+so the run stands under the 120-minute limit with less room than the plan's estimate of 40 minutes.
+Every figure in the results tables above was printed by that run, except where a table names another.
 
 ## Repository
 

@@ -104,7 +104,8 @@ Second review
        case held in the other direction at tt: the gain falls at the top of the range, the ring
        locks 5.0 GHz at 0.41 V with 0.75 times the plan's trim slope, and the loop at icp 15
        missed the frequency row. The trim now takes its slope over the half of the force ladder
-       on the locking side, which sets icp 19 at tt where the plan's rule gives 16. The model
+       on the locking side, which sets icp 19 at tt where the plan's rule gives 16 (lock bench
+       ring runs, schematic, CI run of af8909a). The model
        must take the local slope at the worst vctrl where each band can lock, and the budget
        must carry the curvature that is left.
      - osc bench (``kvco_min_pct_per_v``, ``kvco_max_pct_per_v``); lock, spur and power benches

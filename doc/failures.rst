@@ -79,8 +79,8 @@ Balancing transient started from an operating point
   in place of a mismatch figure.
 - **Cause:** the transient still began with an operating point of the enabled pump, and a loop with
   positive feedback has none that the solver reaches at this corner.
-- **Fix:** each code's balancing run starts with en high and every node at 0 V. Runs at tt set the
-  details. An en edge inside the run, at 20 ps and then at 200 ps, stopped gear on the enable inverter
+- **Fix:** each code's balancing run starts with en high and every node at 0 V. Runs of the pump's
+  decks on the schematic netlists set the details. An en edge inside the run, at 20 ps and then at 200 ps, stopped gear on the enable inverter
   of bias_cgm at tt and at ff, so en is high from the start. 150 ns after the start the dummy node was
   still 3.7 mV short of its balance (a time constant of about 60 ns), which left the up current 2% high
   at icp 6, so the first point is read 600 ns after the start. Seed 1 at tt then matched the run from
@@ -266,7 +266,8 @@ Frequency error over its limit at tt with a fixed pump current
 - **Cause:** band 6 locks 5.0 GHz at 0.41 V, where the mirror in vco_vi is leaving saturation and the
   local Kvco is about 2.2 GHz/V against the 3.25 GHz/V that the loop was designed for. The crossover
   falls to about 3.2 MHz, and the phase-step response still drifts by about 7 ps over the last 32
-  cycles. The linear loop (Icp, the filter's R, C1 and C2, and Kvco/N) gives 65.2 ppm at the same
+  cycles. A continuous-time linear loop (Icp, the filter's R, C1 and C2, and Kvco/N), a one-off scipy
+  step response run outside the project and not kept until the model exists, gives 65.2 ppm at the same
   figures, so nothing else is needed to explain it. The trim of the plan would not have cured it: its
   slope over 0.36 to 0.64 of vdd is 2.96 GHz/V at tt, 1.35 times the gain at the locking vctrl, and
   sets icp 16, for which the linear loop gives 55 ppm.

@@ -105,7 +105,7 @@ The plot shows the nominal code; all figures are from the pump bench.
 
 The same 30 seeds also move Icp itself: at icp 15, vctrl 0.35 V and tt the balanced up current has a
 mean of 14.2 µA and σ of 3.1 µA (8.4 to 22.6 µA), against 14.9 µA without mismatch (pump bench at tt,
-read from its balance logs). The trim sees only the ring, so this spread reaches the loop bandwidth in
+read from its balance logs; schematic). The trim sees only the ring, so this spread reaches the loop bandwidth in
 full; the bandwidth rows wait on the model, which must carry it.
 
 ## Tuning and lock
@@ -145,8 +145,9 @@ The loop reached this in three steps, all at tt:
 | lock bench, `make lock` | whole transistor loop, icp from the trim | 19 | 4.97 | 41.0 |
 
 The miss at icp 15 came from the ring's gain at the locking vctrl, 2.2 GHz/V against the 3.25 GHz/V the
-loop was designed for; a linear loop with the same Icp, filter and gain gives the same 65.2 ppm. The
-trim now takes its slope over the half of the force ladder on the side where the loop will lock
+loop was designed for; a continuous-time linear loop with the same Icp, filter and gain gives the same
+65.2 ppm (a one-off scipy step response run outside the project and not kept; the z-domain model
+that will replace it is pending). The trim now takes its slope over the half of the force ladder on the side where the loop will lock
 (`diglane/top.py`, `doc/failures.rst`). With icp 19 the same linear loop gives 34.9 ppm, against the
 41.0 ppm of the transistor run.
 

@@ -1,6 +1,7 @@
 CELLS := bias_cgm cp_amp cp_core lpf vco_vi ring_stage cap_bank div23 pfd lock_det spine_buf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# Every run of a sign-off at once; the kernel shares the cores, and the configuration sets the priorities.
+JOBS ?= 32
 VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 

@@ -14,6 +14,7 @@ TARGET_HZ = 5.0e9
 RATIO = 16
 STEP_ERROR = 100e-12   # reference lags the divider by this much at the first edge
 RUN = 400e-9
+LANES = "lane_caps"
 
 
 def main():
@@ -25,11 +26,15 @@ def main():
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
     icp, slope = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
 
-    vctrl, switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, icp, vctrl, kvco, vdd, STEP_ERROR)
+    # The lanes load each phase as their capacitance: on the ideal supply they carry nothing back into the loop.
+    vctrl, switch, ref_delay, state, start = top.align(folder / "first", header, netlist, band, RATIO, icp, vctrl, kvco,
+                                                       vdd, STEP_ERROR, lanes=LANES)
     stop = switch + RUN
 
     # LOCK RUN
-    (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, icp, vctrl, stop, switch=switch, ref_delay=ref_delay))
+    # It goes on from the end of the preset run, so its times count from there.
+    (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, icp, vctrl, stop, switch=switch, ref_delay=ref_delay,
+                                             state=state, lanes=LANES))
     ngspice.run(folder / "lock.sp", stop=stop)
     time, (ref, fdiv, vctrl_wave, phase_ok) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     reference = measure.crossings(time, ref, vdd / 2)
@@ -46,7 +51,7 @@ def main():
         table = csv.writer(stream)
         table.writerow(["time_ns", "phase_error_ps", "vctrl_v"])
         for edge, error in zip(edges, errors):
-            table.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{np.interp(edge, time, vctrl_wave):.5f}"])
+            table.writerow([f"{(start + edge) * 1e9:.4f}", f"{error * 1e12:.3f}", f"{np.interp(edge, time, vctrl_wave):.5f}"])
 
     with open(folder / "prediction.txt", "w") as stream:
         stream.write(f"band {band}, vctrl {vctrl:.4f} V, local Kvco {kvco / 1e9:.3f} GHz/V\n")

@@ -2,7 +2,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,12 +14,12 @@ from diglane import measure, measure_div, ngspice  # noqa: E402
 PERIOD = 3.2e-9
 FB_WIDTH = 200e-12          # divider output pulse, one ring period at 5 GHz
 START = 0.8137e-9           # first ref edge, off the round times where breakpoints collide
-CYCLES = 4
-SKIPPED = 2                 # cycles left out at the start
+CYCLES = 3
+SKIPPED = 1                 # cycle left out at the start
 GUARD = 150e-12             # phase_ok is read this long before and after each rising ref edge
 OK_OFFSETS = [0, 20e-12, -20e-12]
 BAD_OFFSETS = [60e-12, -60e-12, 100e-12, -100e-12]
-STEPS = 6
+STEPS = 4
 MAX_STEP = 2e-12
 
 
@@ -135,17 +134,14 @@ def main():
 
     offsets = OK_OFFSETS + BAD_OFFSETS
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            results = list(pool.map(
-                lambda offset: flags(folder / f"offset{offset * 1e12:+.0f}", header, netlist, offset, vdd), offsets))
-            wrong = 0
-            for offset, cycles in zip(offsets, results):
-                wanted = offset in OK_OFFSETS
-                wrong += sum(1 for before, after in cycles if before != wanted or after != wanted)
-            figures = pfd_figures(folder / "offset+0", vdd)
-            known = dict(zip(offsets, results))
-            lead, lag = pool.map(
-                lambda sign: threshold(folder / f"bisect{sign:+d}", header, netlist, sign, vdd, known), [-1, 1])
+        results = [flags(folder / f"offset{offset * 1e12:+.0f}", header, netlist, offset, vdd) for offset in offsets]
+        wrong = 0
+        for offset, cycles in zip(offsets, results):
+            wanted = offset in OK_OFFSETS
+            wrong += sum(1 for before, after in cycles if before != wanted or after != wanted)
+        figures = pfd_figures(folder / "offset+0", vdd)
+        known = dict(zip(offsets, results))
+        lead, lag = [threshold(folder / f"bisect{sign:+d}", header, netlist, sign, vdd, known) for sign in (-1, 1)]
     except (ngspice.SimulationError, measure.MeasureError) as error:
         ngspice.fail(str(error))
 

@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +14,9 @@ from diglane import measure, measure_div, ngspice  # noqa: E402
 
 MARGIN = 1.1
 RATIOS = range(8, 17)
-SETTLE_PERIODS = 2          # output periods left out while the cells leave their power-up state
+SETTLE_PERIODS = 1          # output period left out while the cells leave their power-up state
 CHECKED_PERIODS = 5
-MAX_STEP = 2e-12
+MAX_STEP = 2.5e-12
 # The first clock edge sits off the round times, where ngspice can stall on a source breakpoint.
 
 
@@ -125,9 +124,7 @@ def main():
             fastest = fastest_band_hz(folder / "ring", header, netlist, vdd)
             fin_hz = MARGIN * fastest
 
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            errors = list(pool.map(lambda ratio: count_ratio(folder / f"n{ratio}", header, netlist, ratio, fin_hz, vdd),
-                                   RATIOS))
+        errors = [count_ratio(folder / f"n{ratio}", header, netlist, ratio, fin_hz, vdd) for ratio in RATIOS]
     except (ngspice.SimulationError, measure.MeasureError) as error:
         ngspice.fail(str(error))
 

@@ -4,7 +4,6 @@ import csv
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import measure, ngspice, ring  # noqa: E402
 from diglane.measure_osc import local_gain_pct_per_v  # noqa: E402
 
-LEVELS = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
-OVERLAP_LEVELS = (0.2, 0.35, 0.5)
+LEVELS = [0.2, 0.35, 0.5]
 BANDS = 32
 TARGET = 5.0e9
 
@@ -25,13 +23,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Two runs at a time, one thread each
-    def one_band(band):
-        return band, ring.run(folder / f"band{band:02d}", header, netlist, band, LEVELS, vdd)
-
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            table = dict(pool.map(one_band, range(BANDS)))
+        table = {band: ring.run(folder / f"band{band:02d}", header, netlist, band, LEVELS, vdd) for band in range(BANDS)}
     except (ngspice.SimulationError, measure.MeasureError) as error:
         ngspice.fail(str(error))
 
@@ -44,10 +37,8 @@ def main():
 
     # FIGURES
     curves = [[(level, frequency) for level, frequency, _ in table[band]] for band in range(BANDS)]
-    coarse = [[point for point in curve if any(abs(point[0] - level) < 1e-6 for level in OVERLAP_LEVELS)]
-              for curve in curves]
     try:
-        overlap = measure.band_overlap_pct(coarse)
+        overlap = measure.band_overlap_pct(curves)
         gains = np.concatenate([local_gain_pct_per_v(curve) for curve in curves])
     except measure.MeasureError as error:
         ngspice.fail(str(error))

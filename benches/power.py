@@ -1,4 +1,4 @@
-"""Power bench: the whole top level near lock at 5.0 GHz, supply current over the last 16 reference cycles."""
+"""Power bench: the whole top level at 5.0 GHz, supply current over whole reference cycles."""
 
 import os
 import sys
@@ -9,7 +9,8 @@ from diglane import measure, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 RATIO = 16
-RUN = 60e-9
+SETTLE = 10e-9      # en edge to a running ring and divider, with the bias already settled
+CYCLES = 8
 
 
 def main():
@@ -17,21 +18,31 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, vctrl, kvco, searched, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
+    band, vctrl, _, searched, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
     icp, _ = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
-    vctrl, switch, ref_delay = top.align(folder / "first", header, netlist, band, RATIO, icp, vctrl, kvco, vdd, 0.0)
-    stop = switch + RUN
-    (folder / "power.sp").write_text(top.deck(header, netlist, band, RATIO, icp, vctrl, stop, switch=switch, ref_delay=ref_delay))
+
+    # The bias, pump and filter settle on their own first, which takes 45 ns, and the whole top starts from
+    # there. vctrl is held at the predicted level and the reference follows fdiv, so the loop sits as in lock.
+    bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
+    stop = SETTLE + CYCLES / top.REFERENCE_HZ
+    (folder / "power.sp").write_text(top.deck(header, netlist, band, RATIO, icp, vctrl, stop, averaged_cycles=CYCLES,
+                                              state=bias, en_edge=True))
     log = ngspice.run(folder / "power.sp", stop=stop)
     current = ngspice.measures(log).get("supply_avg")
     if current is None or current <= 0:
         ngspice.fail("the supply current was not measured")
 
-    time, (ref, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
-    _, ppm = measure.lock_figures(measure.crossings(time, ref, vdd / 2), measure.crossings(time, fdiv, vdd / 2), cycles=16)
+    time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
+    edges = measure.crossings(time, fdiv, vdd / 2)
+    edges = edges[edges >= SETTLE]
+    if len(edges) < CYCLES:
+        ngspice.fail(f"the divider gave {len(edges)} edges over the {CYCLES} averaged reference cycles")
+    ring_hz = RATIO * (len(edges) - 1) / (edges[-1] - edges[0])
+
     print(f"band = {band}")
     print(f"icp = {icp}")
-    print(f"freq_error_ppm = {ppm:.1f}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"ring_ghz = {ring_hz / 1e9:.4f}")
     print(f"total_mw = {current * vdd * 1e3:.3f}")
 
 

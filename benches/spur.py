@@ -4,7 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import measure, ngspice, top  # noqa: E402
 
@@ -13,12 +12,10 @@ CYCLES = 32
 WINDOW = 8
 
 
-def deck(header, netlist, band, icp, vctrl, stop):
-    lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{top.ROOT / "spice" / (level + ".sp")}"' for level in ("charge_pump", "vco")]
+def deck(header, netlist, icp, vctrl, stop):
+    lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top.ROOT / "spice" / "charge_pump.sp"}"']
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
-    lines += [f"vband{4 - index} band{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(band))]
 
     # Reference and feedback in phase, each from a clock behind 200 ohms
     lines += [top.clock("ref", "refsource", 1e-9), "rref refsource ref 200", top.clock("fb", "fbsource", 1e-9), "rfb fbsource fb 200"]
@@ -29,10 +26,12 @@ def deck(header, netlist, band, icp, vctrl, stop):
         "xbias en ibias vdd 0 bias_cgm",
         "xpump up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump",
         "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
-        "xvco vctrl en band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 vco",
-        # From the en edge with every node at 0 V but the filter: the whole-loop operating point does not
-        # converge on this kit, and the bias and pump settle within 50 ns at every corner.
-        f".ic v(vctrl)={vctrl:.6f} v(xfilter.vc1)={vctrl:.6f}",
+        # The ring is left out. Its input is a gate of a few fF on the filter, and its current has no part
+        # at the reference rate.
+        # From the en edge with every node at 0 V but the filter and the pump's dummy node, which sits at vctrl
+        # after calibration: the operating point does not converge on this kit, and the bias and pump settle
+        # within 50 ns at every corner.
+        f".ic v(vctrl)={vctrl:.6f} v(xfilter.vc1)={vctrl:.6f} v(xpump.vdum)={vctrl:.6f}",
         ".control",
         f"tran 1p {stop:.6e} 0 4p uic",
         "let tend = time[length(time)-1]",
@@ -53,7 +52,7 @@ def main():
     icp, _ = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
 
     stop = 1e-9 + CYCLES / top.REFERENCE_HZ
-    (folder / "spur.sp").write_text(deck(header, netlist, band, icp, vctrl, stop))
+    (folder / "spur.sp").write_text(deck(header, netlist, icp, vctrl, stop))
     ngspice.run(folder / "spur.sp", stop=stop)
     time, (vctrl_wave, _) = ngspice.read_wrdata(folder / "spur.dat", 2)
 

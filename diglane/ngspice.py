@@ -53,6 +53,25 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def last_point(path):
+    """{vector name: value} at the last point of a real binary raw file written by ngspice's write command."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    head, marker, body = path.read_bytes().partition(b"Binary:\n")
+    lines = head.decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1] for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise SimulationError(f"{path} has no readable header") from None
+    if not marker or fields.get("Flags", "").strip() != "real" or points < 1 or len(body) != 8 * count * points:
+        raise SimulationError(f"{path} is not a real binary raw file of {points} points of {count} vectors")
+    values = np.frombuffer(body, dtype=np.float64)[-count:]
+    return dict(zip(names, map(float, values)))
+
+
 def measures(text):
     """{name: value} of every .meas line in a log; a failed measure is left out."""
     found = {}

@@ -37,7 +37,7 @@ def deck_text(header, netlist, band, levels, vdd):
         f".include {netlist}",
         f".include {ROOT / 'spice/vco.sp'}",
         f".include {ROOT / 'spice/spine.sp'}",
-        f".include {ROOT / 'spice/lanes.sp'}",
+        f".include {ROOT / 'spice/lane_caps.sp'}",
         "",
         ".subckt driver a y vdd vss",
         "Nn y a vss vss nmos_rvt l=20n nfin=2",

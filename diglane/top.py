@@ -23,17 +23,22 @@ def bits(value, width=5):
 
 
 def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=0.0, step="4p",
-         probes=("ref", "fdiv", "vctrl", "phase_ok")):
-    """An ngspice deck of the whole loop, started from the en edge with every node at 0 V but vctrl.
+         probes=("ref", "fdiv", "vctrl", "phase_ok"), averaged_cycles=16, state=None, keep_state=False, lanes="lanes",
+         en_edge=None):
+    """An ngspice deck of the whole loop, started from the en edge with every node at 0 V but vctrl, or from
+    the node voltages of an earlier run (state, an .ic file), with its times counted from that run's end.
 
     Until switch the reference follows fdiv and vctrl is held at its preset through the test access,
     so the bias, pump and ring start with no error; from switch vctrl is free and the reference is a
-    clock whose first rising edge is at ref_delay."""
+    clock whose first rising edge is at ref_delay. With keep_state the run writes every node to state.raw.
+    lanes = "lane_caps" gives each phase its lane load as a capacitance. en rises at 20 ps unless the run
+    goes on from a state, or en_edge says otherwise."""
     lines = ["* diglane loop", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "spice" / (level + ".sp")}"' for level in LEVELS]
+    lines += [f'.include "{ROOT / "spice" / ((lanes if level == "lanes" else level) + ".sp")}"' for level in LEVELS]
 
     # SUPPLY, ENABLE AND CODES
-    lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)"]
+    en_edge = state is None if en_edge is None else en_edge
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)" if en_edge else "ven en 0 {vdd}"]
     codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1}
     codes |= {f"band{4 - index}": bit for index, bit in enumerate(bits(band))}
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
@@ -50,18 +55,68 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     ports = "vdd 0 ref en band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 ratio4 ratio3 ratio2 ratio1 ratio0 " \
             "cp_en force fsel1 fsel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl"
     lines += [f"xdut {ports} diglane"]
-    # The dummy node starts at its balance point, vctrl, as it would sit after calibration.
-    lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vc1)={vctrl:.6f} v(xdut.xpump.vdum)={vctrl:.6f}"]
+    if state:
+        lines += [f'.include "{state}"']
+    else:
+        # The dummy node starts at its balance point, vctrl, as it would sit after calibration.
+        lines += [f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vc1)={vctrl:.6f} v(xdut.xpump.vdum)={vctrl:.6f}"]
 
     # PRESET HOLD
     # 100 ohms from the preset onto the vctrl test access, cut at switch. A B-source has no breakpoint.
     lines += [f"bhold 0 vctrl i={{time < {switch:.6e} ? ({vctrl:.6f} - v(vctrl)) * 0.01 : 0}}"]
 
+    if not keep_state:
+        lines += [".save " + " ".join(f"v({probe})" for probe in probes) + " i(vsupply)"]
     lines += [".control", f"tran 1p {stop:.6e} 0 {step} uic", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
               "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
-    lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - 16 / REFERENCE_HZ, 0):.6e}", f"{stop:.6e}"),
-              ".endc", ".end"]
+    lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - averaged_cycles / REFERENCE_HZ, 0):.6e}", f"{stop:.6e}")]
+    if keep_state:
+        lines += ["write state.raw"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settled_bias(folder, header, netlist, icp, vctrl, settle=45e-9):
+    """.ic file of the bias, pump and filter settled on their own from the en edge, with vctrl held and both
+    pump switches off, under the node names of the top level; the whole top can then start from it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
+    ports = " ".join(codes)
+    lines = ["* bias, pump and filter alone", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT / "spice" / "charge_pump.sp"}"',
+             # The instances and nets of spice/diglane.sp, so that the state names its nodes
+             f".subckt bias_part vdd vss en vctrl {ports}",
+             "xbias en ibias vdd vss bias_cgm",
+             "xpump up upb dn dnb vctrl cp_en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump",
+             "xfilter vctrl force fsel1 fsel0 vdd vss lpf",
+             ".ends bias_part",
+             "vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)"]
+    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in codes.items()]
+    lines += [f"xdut vdd 0 en vctrl {ports} bias_part",
+              f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vc1)={vctrl:.6f} v(xdut.xpump.vdum)={vctrl:.6f}",
+              f"bhold 0 vctrl i={{({vctrl:.6f} - v(vctrl)) * 0.01}}",
+              ".control", f"tran 1p {settle:.6e} 0 10p uic", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
+              "write state.raw", ".endc", ".end"]
+    (folder / "bias.sp").write_text("\n".join(lines) + "\n")
+    ngspice.run(folder / "bias.sp", stop=settle)
+    point = ngspice.last_point(folder / "state.raw")
+    (folder / "state.raw").unlink()
+    wanted = [name for name in point if name.startswith("v(xdut.") or name in ("v(vctrl)",)]
+    path = folder / "bias.ic"
+    path.write_text("".join(f".ic {name}={point[name]:.9g}\n" for name in wanted if "#" not in name))
+    return path
+
+
+def state_file(raw, path, vctrl):
+    """Write the node voltages at the end of a run as .ic lines, with vctrl, the filter and the pump's dummy
+    node set to vctrl. A device's inner nodes cannot be given an initial condition, so they are left out."""
+    point = ngspice.last_point(raw)
+    point |= {"v(vctrl)": vctrl, "v(xdut.xfilter.vc1)": vctrl, "v(xdut.xpump.vdum)": vctrl}
+    lines = [f".ic {name}={value:.9g}" for name, value in point.items() if name.startswith("v(") and "#" not in name]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
 
 
 def search_band(folder, header, netlist, vdd, target):
@@ -136,20 +191,21 @@ def trim(folder, header, netlist, band, vdd, target, mid_hz):
     return trim_code(mid, mid_hz, side, side_hz)
 
 
-def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, settle=45e-9):
-    """(vctrl, switch, ref_delay) for a clean phase step: the preset that puts fdiv on the reference
-    frequency in the whole loop, and a hand-over between two divider edges, with the clock's first rising
-    edge error seconds after the first divider edge past settle.
+def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, settle=45e-9, lanes="lanes"):
+    """(vctrl, switch, ref_delay, state, start) for a clean phase step: the preset that puts fdiv on the
+    reference frequency in the whole loop, and a hand-over between two divider edges, with the clock's first
+    rising edge error seconds after the first divider edge past settle. The main run goes on from state, the
+    node voltages at start seconds after the en edge, and switch and ref_delay are counted from there.
 
-    The first short run corrects the preset by the ring's own gain. The second follows the reference with
-    fdiv throughout, so it is the main run's own start up to the switch."""
+    The first short run corrects the preset by the ring's own gain. The second goes on from its end and
+    follows the reference with fdiv throughout, so it is the main run's own start up to the switch."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     # PRESET
-    stop = 30e-9
-    (folder / "preset.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop).replace("waveforms.dat", "preset.dat"))
-    ngspice.run(folder / "preset.sp", stop=stop)
+    start = 30e-9
+    (folder / "preset.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, start, keep_state=True, lanes=lanes).replace("waveforms.dat", "preset.dat"))
+    ngspice.run(folder / "preset.sp", stop=start)
     time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "preset.dat", 4)
     edges = measure.crossings(time, fdiv, vdd / 2)
     edges = edges[edges > 12e-9]
@@ -157,14 +213,17 @@ def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, se
         raise ngspice.SimulationError("the divider gave fewer than three edges between 12 and 30 ns")
     measured = ratio * (len(edges) - 1) / (edges[-1] - edges[0])
     vctrl += (ratio * REFERENCE_HZ - measured) / kvco
+    state = state_file(folder / "state.raw", folder / "state.ic", vctrl)
+    (folder / "state.raw").unlink()
 
     # HAND-OVER
+    settle -= start
     stop = settle + 2 / REFERENCE_HZ
-    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop))
+    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop, state=state, lanes=lanes))
     ngspice.run(folder / "first.sp", stop=stop)
     time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     edges = measure.crossings(time, fdiv, vdd / 2)
     edges = edges[edges > settle]
     if len(edges) == 0:
-        raise ngspice.SimulationError(f"the divider gave no edge between {settle * 1e9:g} and {stop * 1e9:g} ns")
-    return vctrl, edges[0] - 1e-9, edges[0] + error
+        raise ngspice.SimulationError(f"the divider gave no edge in the last {stop - settle:g} s of the hand-over run")
+    return vctrl, edges[0] - 1e-9, edges[0] + error, state, start

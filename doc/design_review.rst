@@ -100,17 +100,17 @@ Second review
        the local gain where it locks. With Kvco/f rising from 40 to 90 %/V, a reported 6.0 MHz
        crossover is really 7.3 MHz.
      - high
-     - The osc bench steps vctrl by 50 mV and reports the least and greatest local Kvco/f. The
-       case held in the other direction at tt: the gain falls at the top of the range, the ring
+     - The case held in the other direction at tt: the gain falls at the top of the range, the ring
        locks 5.0 GHz at 0.41 V with 0.75 times the plan's trim slope, and the loop at icp 15
        missed the frequency row. The trim now takes its slope over the half of the force ladder
        on the locking side, which sets icp 19 at tt where the plan's rule gives 16 (lock bench
        ring runs, schematic, CI run of af8909a). The model
-       must take the local slope at the worst vctrl where each band can lock, and the budget
-       must carry the curvature that is left.
-     - osc bench (``kvco_min_pct_per_v``, ``kvco_max_pct_per_v``); lock, spur and power benches
-       (``icp`` from the trim); ``tests/test_trim.py``. The model's use of the local slope is not
-       built (pending ``model``), nor is the trim in the logic (pending ``logic``).
+       must take the local slope from its own 50 mV sweep at the worst vctrl where each band can
+       lock, and the budget must carry the curvature that is left. The osc bench steps 0.2, 0.35
+       and 0.5 V only, to stay within the CI time.
+     - Lock, spur and power benches (``icp`` from the trim); ``tests/test_trim.py``. The model's
+       sweep and its use of the local slope are not built (pending ``model``), nor is the trim in
+       the logic (pending ``logic``).
    * - 12
      - The cell table flagged bad cycles while the logic needs phase_ok to hold in good ones, and no
        transistor run read phase_ok or its threshold.

@@ -1,0 +1,49 @@
+"""The state that a whole-loop run hands to the next: the last point of a binary raw file, as .ic lines."""
+
+import numpy as np
+import pytest
+
+from diglane.ngspice import SimulationError, last_point
+from diglane.top import state_file
+
+
+def raw(path, names, rows, flags="real", points=None):
+    header = ["Title: * test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype=np.float64).tobytes())
+    return path
+
+
+NAMES = ["time", "v(vctrl)", "v(xdut.p0)", "v(n.xdut.xbias.n1#di)", "i(vsupply)"]
+ROWS = [[0.0, 0.40, 0.0, 0.0, -1e-3], [1e-9, 0.41, 0.7, 0.69, -2e-3], [2e-9, 0.42, 0.1, 0.11, -3e-3]]
+
+
+def test_last_point_is_the_last_row(tmp_path):
+    point = last_point(raw(tmp_path / "state.raw", NAMES, ROWS))
+    assert point["time"] == 2e-9
+    assert point["v(xdut.p0)"] == pytest.approx(0.1)
+    assert point["i(vsupply)"] == pytest.approx(-3e-3)
+
+
+def test_state_sets_vctrl_and_leaves_out_inner_nodes_and_currents(tmp_path):
+    path = state_file(raw(tmp_path / "state.raw", NAMES, ROWS), tmp_path / "state.ic", 0.415)
+    lines = path.read_text().splitlines()
+    assert ".ic v(xdut.p0)=0.1" in lines
+    assert ".ic v(vctrl)=0.415" in lines
+    assert ".ic v(xdut.xfilter.vc1)=0.415" in lines and ".ic v(xdut.xpump.vdum)=0.415" in lines
+    assert not any("#" in line or "i(" in line or "time" in line for line in lines)
+
+
+def test_missing_truncated_or_complex_raw_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        last_point(tmp_path / "none.raw")
+    path = raw(tmp_path / "short.raw", NAMES, ROWS, points=4)
+    with pytest.raises(SimulationError):
+        last_point(path)
+    path = raw(tmp_path / "complex.raw", NAMES, ROWS, flags="complex")
+    with pytest.raises(SimulationError):
+        last_point(path)
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(SimulationError):
+        last_point(tmp_path / "text.raw")

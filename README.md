@@ -36,6 +36,7 @@ Python script.
 | lock_det | xschem/cells/lock_det.sch | phase_ok high in a cycle whose up and dn differ by under 40 ps |
 | spine_buf | xschem/cells/spine_buf.sch | tap, spine buffer and divider clock of one phase |
 | charge_pump, vco, spine, mmd, lane_load, diglane | spice/*.sp | levels above, and the top with the lane load on each phase |
+| lane_load (capacitance) | spice/lane_caps.sp | the lane load as its capacitance, for runs where the lanes carry nothing back |
 
 ## Results
 
@@ -112,28 +113,36 @@ full; the bandwidth rows wait on the model, which must carry it.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves come from the osc bench at tt (32 bands, vctrl in 50 mV steps, each run from the en
-edge with every node at 0 V).
+The tuning curves come from the osc bench at tt (32 bands, vctrl 0.2, 0.35 and 0.5 V, each run from the en
+edge with every node at 0 V, schematic). The ring runs of every bench load each phase with the lane load's
+capacitance, 20 fF of wire and 1.05 fF of lane inputs at tt (lanes bench), in place of the lane inverters.
+In band 0 at ff the frequency at all three levels came within 1 ppm of a run with the inverters, and
+without any lane load the same run stopped at the en edge with "timestep too small" (a one-off pair of
+ring runs of the osc deck, schematic, not kept).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock bench runs the whole transistor loop at tt: bias, pump, filter, ring, bank, spine and lanes,
-divider, PFD and lock detector, about 800 FinFETs. Its own ring runs pick the band as the control logic's
-search would (band 6; the six counts at mid vctrl are in its `prediction.txt`), the vctrl that gives
-5.0 GHz in that band (0.4115 V), and icp as the gain trim would (19, from a slope of 2.53 GHz/V between
-0.35 and 0.448 V). The loop starts from the en edge with vctrl preset, the reference follows the divider
-until a hand-over between two divider edges, and then runs 400 ns from a 100 ps phase step
-(−100.2 ps at the first edge). One run of `make lock` gave:
+The lock bench runs the whole transistor loop at tt: bias, pump, filter, ring, bank, spine, divider, PFD
+and lock detector, about 750 FinFETs, with each phase loaded by the lane load's capacitance (on the ideal
+supply of the bench the lane inverters carry nothing back into the loop; the power bench runs them). Its
+own ring runs pick the band as the control logic's search would (band 6; the six counts at mid vctrl are in
+its `prediction.txt`), the vctrl that gives 5.0 GHz in that band (0.4115 V), and icp as the gain trim
+would (19, from a slope of 2.53 GHz/V between 0.35 and 0.448 V). A 30 ns preset run from the en edge
+corrects vctrl by the ring's own gain, and its node voltages at the end start the rest. The reference
+follows the divider until a hand-over between two divider edges, and the loop then runs 400 ns from a
+100 ps phase step (−100.2 ps at the first edge). One run of `signoff sim signoff/diglane.toml lock --corner
+tt`, which `make lock` runs, gave (schematic):
 
 | figure | limit | whole transistor loop, schematic, tt |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 4.97 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 41.0 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 5.10 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 31.7 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
 | final vctrl | | 0.4117 V |
 
-The phase error overshoots to about +22 ps at 160 ns and then decays on the filter zero's slow tail,
-which is what the frequency figure measures: the error still falls by about 5 ps over the last 32 cycles.
+The phase error overshoots to about +23 ps at 173 ns and then decays on the filter zero's slow tail,
+which is what the frequency figure measures: the error still falls by about 3 ps over the last 32 cycles.
+
 The loop reached this in three steps, all at tt:
 
 | run | loop | icp | phase error (ps) | frequency error (ppm) |
@@ -142,7 +151,8 @@ The loop reached this in three steps, all at tt:
 | `tools/swap_loop.py --pump --pfd` | pump, bias, filter, PFD and lock_det on transistors | 15 | 2.87 | 21.9 |
 | `tools/swap_loop.py --pump --pfd --divider` | and the divider | 15 | 3.95 | 25.6 |
 | lock bench in the CI run of the tree committed as b24b9b3 | whole transistor loop | 15 | met (figure not kept) | 65.2 (missed) |
-| lock bench, `make lock` | whole transistor loop, icp from the trim | 19 | 4.97 | 41.0 |
+| lock bench in the CI run of af8909a | whole transistor loop from the en edge, icp from the trim | 19 | 4.97 | 41.0 |
+| lock bench as it is now, `make lock` | the same, from the preset run's state, lanes as capacitance | 19 | 5.10 | 31.7 |
 
 The miss at icp 15 came from the ring's gain at the locking vctrl, 2.2 GHz/V against the 3.25 GHz/V the
 loop was designed for; a continuous-time linear loop with the same Icp, filter and gain gives the same

@@ -281,7 +281,8 @@ CI over its time limit on two cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Failed:** the CI run of the tree committed as 7b55ff0 did not finish within its 120 minutes on the
-  CI machine, which has two cores; on this machine's eight cores the same run had taken 102 minutes.
+  CI machine, which has two cores; on this machine's eight cores the run of af8909a, the same code, had
+  taken 102 minutes.
 - **Cause:** the benches took about 270 CPU minutes in all, and the whole-loop run, the longest at about
   84 minutes, was queued behind the ten runs that come before it in the specification's order. The cost
   is the kit's BSIM-CMG: about 8 µs a device and iteration, about four Newton iterations a step at every
@@ -289,12 +290,16 @@ CI over its time limit on two cores
   KLU and Gear changed nothing, and a larger maximum step stops the start-up with "timestep too small".
 - **Fix:** less simulated time for the same rows. The osc bench steps vctrl 0.2, 0.35 and 0.5 V as the
   plan has it, and the ring runs load each phase with the lane load's capacitance (the lanes bench: 1.05 fF
-  of lane inputs beside the 20 fF of wire at tt), which left every osc figure at tt and ff as it was and
-  cut the bench from 25 to 10 CPU minutes a corner. The lock bench goes on from the node voltages at the
+  of lane inputs beside the 20 fF of wire at tt), which moved the osc figures by 0.5 points of overlap at
+  ss and less elsewhere, and cut the bench from 25 to 10 CPU minutes a corner. The lock bench goes on from the node voltages at the
   end of its preset run instead of starting again from the en edge, and loads the phases with the same
   capacitance. The power bench settles the bias on its own before it starts the whole top. The spur bench
-  leaves the ring out, the mmd bench steps at 2.5 ps as the ring runs do, and the lockdet bench bisects its
-  thresholds in four steps, to 2.5 ps. Every bench starts at once, the whole-loop run at normal priority
-  and the others at the lowest, so the whole-loop run takes one core from the start.
+  leaves the ring out. The mmd bench steps at 2.5 ps as the ring runs do and waits one output period
+  before it counts, the lockdet bench waits one reference cycle and bisects its thresholds in four steps,
+  to 2.5 ps; a shorter wait can add a wrong count or flag, never hide one. Every bench starts at once, the whole-loop run at normal priority
+  and the others at the lowest, so the whole-loop run takes one core from the start. The CI run of the tree
+  committed as e187ef7, held to two cores of this machine, then took 105 min 41 s. The lock bench gave
+  5.10 ps and 31.7 ppm; with the lane inverters in place of their capacitance it gave 5.05 ps and 29.8 ppm
+  in 90 CPU minutes against 73.
 - **Failed on the way:** ring runs with no lane load at all stopped with "timestep too small" at ff
   (band 0, 0.2 ns after the en edge, on the enable driver's output), at 2.5 ps.

@@ -48,13 +48,13 @@ ff (0.735 V, −20 °C, R and C −20%).
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | range_low: slowest band at vctrl 0.2 V | ≤ 2.5 GHz | 1.59 | 1.28 | 1.89 | osc |
-| range_high: fastest band at vctrl 0.5 V | ≥ 5.0 GHz | 8.77 | 6.54 | 11.29 | osc |
-| band_overlap | ≥ 25% | 55.5 | 59.1 | 46.3 | osc |
-| ref_spur at 5.0 GHz, icp from the trim | ≤ −35 dBc | −88.9 | −82.6 | −100.8 | spur |
+| range_high: fastest band at vctrl 0.5 V | ≥ 5.0 GHz | 8.77 | 6.53 | 11.29 | osc |
+| band_overlap | ≥ 25% | 55.4 | 58.6 | 46.3 | osc |
+| ref_spur at 5.0 GHz, icp from the trim | ≤ −35 dBc | −90.0 | −82.7 | −100.0 | spur |
 | pump_mismatch, mean + 3σ, loop closed | ≤ 3% | 1.32 | 2.93 | 1.31 | pump |
-| power at 5.0 GHz, icp from the trim | ≤ 30 mW | 0.878 | | | power (tt only) |
-| lock_typical: phase error, last 32 cycles | ≤ 10 ps | 4.97 | | | lock (tt only) |
-| lock_typical_frequency | ≤ 50 ppm | 41.0 | | | lock (tt only) |
+| power at 5.0 GHz, icp from the trim | ≤ 30 mW | 0.870 | | | power (tt only) |
+| lock_typical: phase error, last 32 cycles | ≤ 10 ps | 5.10 | | | lock (tt only) |
+| lock_typical_frequency | ≤ 50 ppm | 31.7 | | | lock (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 (project row) | 0 | 0 | | | lock (tt only) |
 | mmd_count at 1.1 × fastest band (project row) | 0 | 0 at 9.64 GHz | 0 at 7.18 GHz | 0 at 12.42 GHz | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps (project row) | 0 | 0 | 0 | 0 | lockdet |
@@ -65,18 +65,20 @@ Other figures that the same runs print:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| local Kvco/f, least and greatest over bands and 50 mV steps (%/V) | 27.0 to 86.8 | 25.1 to 88.2 | 26.7 to 80.2 | osc |
+| Kvco/f over 0.2 to 0.35 V and 0.35 to 0.5 V, least and greatest over bands (%/V) | 37.5 to 80.6 | 35.2 to 81.3 | 35.9 to 74.4 | osc |
+| lane inputs on one phase as a capacitance (fF) | 1.05 | 0.92 | 1.24 | lanes |
 | band and vctrl that lock 5.0 GHz, local Kvco | 6, 0.409 V, 2.22 GHz/V | 2, 0.324 V, 3.66 GHz/V | 8, 0.329 V, 3.15 GHz/V | spur |
 | icp that the gain trim sets for 5.0 GHz | 19 | 13 | 16 | spur |
-| lock_det threshold, fb leading and lagging (ps) | 39.7, 42.8 | 44.1, 47.2 | 36.6, 38.4 | lockdet |
+| lock_det threshold, fb leading and lagging, to 2.5 ps (ps) | 38.7, 43.8 | 43.8, 46.2 | 36.2, 38.7 | lockdet |
 | pump switch turn-on (ps) | 12.1 | 12.4 | 10.9 | pump |
 
 The pump row at ss has little margin (2.93% against 3%). Its worst point is icp 31 at vctrl 0.5 V,
 where the up source is near its knee, and the amplifier's offset (σ about 4 to 5 mV) is twice its
 budget. The ring is starved hard (about 0.13 mW at 5.0 GHz against 3 mW in the plan), which keeps the
 power low but has not been weighed against the jitter row, whose model is not built yet. The local
-Kvco/f falls from about 85 %/V near 0.25 V to about 27 %/V at 0.5 V, because the mirror in vco_vi leaves
-saturation at the top of the range, so the model must use the local gain at the locking vctrl.
+Kvco/f falls from about 85 %/V near 0.25 V to about 27 %/V at 0.5 V (the osc bench's 50 mV steps in the CI
+run of af8909a; the bench now steps 150 mV), because the mirror in vco_vi leaves saturation at the top of
+the range, so the model must use the local gain at the locking vctrl.
 
 Rows that have no figure yet, and the parts not built, are listed in `signoff/pending` with their
 reasons: the z-domain model (bandwidth, phase margin, jitter, lock time), the control logic with its
@@ -124,7 +126,10 @@ ring runs of the osc deck, schematic, not kept).
 
 The lock bench runs the whole transistor loop at tt: bias, pump, filter, ring, bank, spine, divider, PFD
 and lock detector, about 750 FinFETs, with each phase loaded by the lane load's capacitance (on the ideal
-supply of the bench the lane inverters carry nothing back into the loop; the power bench runs them). Its
+supply of the bench the lane inverters carry nothing back into the loop; the power bench runs them). The
+same bench with the lane inverters in place gave 5.05 ps and 29.8 ppm against 5.10 ps and 31.7 ppm below,
+and took 90 CPU minutes against 73 (one run of each, side by side on this machine; the run with inverters
+is not kept). Its
 own ring runs pick the band as the control logic's search would (band 6; the six counts at mid vctrl are in
 its `prediction.txt`), the vctrl that gives 5.0 GHz in that band (0.4115 V), and icp as the gain trim
 would (19, from a slope of 2.53 GHz/V between 0.35 and 0.448 V). A 30 ns preset run from the en edge
@@ -178,11 +183,28 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 | `make plots` | the tuning and pump plots from fresh osc and pump runs at tt |
 | `make doubled` | every row again with all wire loads doubled |
 
-`bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of commit af8909a, with
-an empty HOME, on this machine (8 cores), took 101 min 59 s and ended in SIGNOFF OPEN: every row that failed
-is in `signoff/pending`. The whole transistor loop at tt takes about 75 minutes of it, on one core,
-so the run stands under the 120-minute limit with less room than the plan's estimate of 40 minutes.
-Every figure in the results tables above was printed by that run, except where a table names another.
+`bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of commit e187ef7, with
+an empty HOME, held to two cores of this machine (`taskset -c 0,1`) as the CI machine has two, took
+105 min 41 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Every figure in the
+results tables above was printed by that run, except where a table names another.
+
+The sign-off starts every run at once. The whole-loop run keeps one core at normal priority and the other
+benches share the second at the lowest (`nice -n 19` in `signoff/diglane.toml`), so the check ends about
+when the CPU time of all benches, some 175 minutes, has been served on two cores. In the run above the
+spec check took 99 minutes and the fault run 6. That leaves about 14 minutes under the 120-minute limit,
+so a bench added later must pay for itself. The CPU time of each bench, from one run of each at one corner
+on this machine beside other runs (schematic):
+
+| bench | CPU minutes at tt, ss, ff |
+|---|---|
+| lock (tt only) | 73 |
+| osc | 9.9, 8.4, 10.9 |
+| mmd | 8.4, 9.8, 9.0 (ff with two settling periods; now one) |
+| power (tt only) | 9.0 |
+| lockdet | not run alone, 4.5, 4.7 |
+| spur | 4.5, 4.0, 4.4 |
+| pump | about 2 each (wall time of earlier runs) |
+| startup, force, lanes | under 0.2 each |
 
 ## Repository
 

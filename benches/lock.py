@@ -15,6 +15,7 @@ RATIO = 16
 STEP_ERROR = 100e-12   # reference lags the divider by this much at the first edge
 RUN = 400e-9
 LANES = "lane_caps"
+STEP = "4p"          # largest time step of the whole-loop runs
 
 
 def main():
@@ -28,13 +29,13 @@ def main():
 
     # The lanes load each phase as their capacitance: on the ideal supply they carry nothing back into the loop.
     vctrl, switch, ref_delay, state, start = top.align(folder / "first", header, netlist, band, RATIO, icp, vctrl, kvco,
-                                                       vdd, STEP_ERROR, lanes=LANES)
+                                                       vdd, STEP_ERROR, lanes=LANES, step=STEP)
     stop = switch + RUN
 
     # LOCK RUN
     # It goes on from the end of the preset run, so its times count from there.
     (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, icp, vctrl, stop, switch=switch, ref_delay=ref_delay,
-                                             state=state, lanes=LANES))
+                                             state=state, lanes=LANES, step=STEP))
     ngspice.run(folder / "lock.sp", stop=stop)
     time, (ref, fdiv, vctrl_wave, phase_ok) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     reference = measure.crossings(time, ref, vdd / 2)

@@ -10,7 +10,7 @@ from diglane import measure, ngspice, top  # noqa: E402
 TARGET_HZ = 5.0e9
 RATIO = 16
 SETTLE = 10e-9      # en edge to a running ring and divider, with the bias already settled
-CYCLES = 8
+CYCLES = 4           # whole reference cycles averaged; the current repeats every cycle
 
 
 def main():
@@ -21,7 +21,7 @@ def main():
     band, vctrl, _, searched, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
     icp, _ = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
 
-    # The bias, pump and filter settle on their own first, which takes 45 ns, and the whole top starts from
+    # The bias, pump and filter settle on their own first, for 200 ns, and the whole top starts from
     # there. vctrl is held at the predicted level and the reference follows fdiv, so the loop sits as in lock.
     bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
     stop = SETTLE + CYCLES / top.REFERENCE_HZ

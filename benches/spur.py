@@ -8,13 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import measure, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
-CYCLES = 32
+CYCLES = 16          # from the settled bias; the last WINDOW cycles are measured
 WINDOW = 8
 
 
-def deck(header, netlist, icp, vctrl, stop):
+def deck(header, netlist, icp, state, stop):
     lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top.ROOT / "spice" / "charge_pump.sp"}"']
-    lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
 
     # Reference and feedback in phase, each from a clock behind 200 ohms
@@ -28,12 +28,15 @@ def deck(header, netlist, icp, vctrl, stop):
         "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
         # The ring is left out. Its input is a gate of a few fF on the filter, and its current has no part
         # at the reference rate.
-        # From the en edge with every node at 0 V but the filter and the pump's dummy node, which sits at vctrl
-        # after calibration: the operating point does not converge on this kit, and the bias and pump settle
-        # within 50 ns at every corner.
-        f".ic v(vctrl)={vctrl:.6f} v(xfilter.vc1)={vctrl:.6f} v(xpump.vdum)={vctrl:.6f}",
+        # The bias, pump and filter start from their state settled on their own for 200 ns with vctrl held
+        # (top.settled_bias), where the amplifier has brought the dummy node to vctrl. The run starts from an
+        # operating point with those voltages held, so the detector and flag start where it puts them.
+        f'.include "{state}"',
+        # The operating point at ff and -20 C finds no solution on the ref input without a shunt; 1 Tohm adds
+        # under 1 pA to any node.
+        ".options rshunt=1e12",
         ".control",
-        f"tran 1p {stop:.6e} 0 4p uic",
+        f"tran 1p {stop:.6e} 0 4p",
         "let tend = time[length(time)-1]",
         'echo "tstop_reached = $&tend"',
         "wrdata spur.dat v(vctrl) v(ref)",
@@ -51,8 +54,12 @@ def main():
     band, vctrl, kvco, searched, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
     icp, _ = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
 
+    # The bias state under the node names of this deck, which has no top-level instance
+    bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
+    state = folder / "bias_state.ic"
+    state.write_text(bias.read_text().replace("v(xdut.", "v("))
     stop = 1e-9 + CYCLES / top.REFERENCE_HZ
-    (folder / "spur.sp").write_text(deck(header, netlist, icp, vctrl, stop))
+    (folder / "spur.sp").write_text(deck(header, netlist, icp, state, stop))
     ngspice.run(folder / "spur.sp", stop=stop)
     time, (vctrl_wave, _) = ngspice.read_wrdata(folder / "spur.dat", 2)
 

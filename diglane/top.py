@@ -67,7 +67,10 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
 
     if not keep_state:
         lines += [".save " + " ".join(f"v({probe})" for probe in probes) + " i(vsupply)"]
-    lines += [".control", f"tran 1p {stop:.6e} 0 {step} uic", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
+    # From the en edge the run starts from its .ic values with uic. From a state it starts from an operating
+    # point with the saved node voltages held: the devices' inner nodes, which cannot take an .ic, then start
+    # where those voltages put them and not at 0 V (doc/failures.rst).
+    lines += [".control", f"tran 1p {stop:.6e} 0 {step}" + ("" if state else " uic"), "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
               "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
     lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - averaged_cycles / REFERENCE_HZ, 0):.6e}", f"{stop:.6e}")]
     if keep_state:
@@ -76,9 +79,12 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     return "\n".join(lines) + "\n"
 
 
-def settled_bias(folder, header, netlist, icp, vctrl, settle=45e-9):
+def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9):
     """.ic file of the bias, pump and filter settled on their own from the en edge, with vctrl held and both
-    pump switches off, under the node names of the top level; the whole top can then start from it."""
+    pump switches off, under the node names of the top level; the whole top can then start from it.
+    Icp and vgp settle within 50 ns (startup bench); the amplifier then brings the dummy node to vctrl with a
+    time constant of about 60 ns at tt, and at 200 ns the dummy node is within 1 mV of vctrl. On the chip
+    the bias wait before the loop closes is 256 reference cycles, 819 ns."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
@@ -110,10 +116,12 @@ def settled_bias(folder, header, netlist, icp, vctrl, settle=45e-9):
 
 
 def state_file(raw, path, vctrl):
-    """Write the node voltages at the end of a run as .ic lines, with vctrl, the filter and the pump's dummy
-    node set to vctrl. A device's inner nodes cannot be given an initial condition, so they are left out."""
+    """Write the node voltages at the end of a run as .ic lines, with vctrl and the filter set to vctrl. The
+    pump's dummy node keeps its own value, which the amplifier has settled. A device's inner nodes cannot be
+    given an initial condition, so they are left out, and the run that reads the file starts from an
+    operating point with these voltages held (deck)."""
     point = ngspice.last_point(raw)
-    point |= {"v(vctrl)": vctrl, "v(xdut.xfilter.vc1)": vctrl, "v(xdut.xpump.vdum)": vctrl}
+    point |= {"v(vctrl)": vctrl, "v(xdut.xfilter.vc1)": vctrl}
     lines = [f".ic {name}={value:.9g}" for name, value in point.items() if name.startswith("v(") and "#" not in name]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
@@ -191,35 +199,42 @@ def trim(folder, header, netlist, band, vdd, target, mid_hz):
     return trim_code(mid, mid_hz, side, side_hz)
 
 
-def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, settle=45e-9, lanes="lanes"):
+def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, lanes="lanes", step="4p"):
     """(vctrl, switch, ref_delay, state, start) for a clean phase step: the preset that puts fdiv on the
     reference frequency in the whole loop, and a hand-over between two divider edges, with the clock's first
-    rising edge error seconds after the first divider edge past settle. The main run goes on from state, the
-    node voltages at start seconds after the en edge, and switch and ref_delay are counted from there.
+    rising edge error seconds after a divider edge. The main run goes on from state, the node voltages at
+    start seconds after the en edge, and switch and ref_delay are counted from there.
 
-    The first short run corrects the preset by the ring's own gain. The second goes on from its end and
-    follows the reference with fdiv throughout, so it is the main run's own start up to the switch."""
+    The bias, pump and filter settle on their own first (settled_bias). The first short run of the whole
+    loop starts from there at the en edge and corrects the preset by the ring's own gain. The second goes on
+    from its end and follows the reference with fdiv throughout, so it is the main run's own start up to the
+    switch."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    bias = settled_bias(folder / "bias", header, netlist, icp, vctrl)
 
     # PRESET
-    start = 30e-9
-    (folder / "preset.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, start, keep_state=True, lanes=lanes).replace("waveforms.dat", "preset.dat"))
+    # The ring starts within 1 ns of the en edge and the divider within two of its periods; from 8 ns on
+    # the divider's edges give the ring's frequency.
+    start, counted = 18e-9, 8e-9
+    (folder / "preset.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, start, state=bias, en_edge=True,
+                                           keep_state=True, lanes=lanes, step=step).replace("waveforms.dat", "preset.dat"))
     ngspice.run(folder / "preset.sp", stop=start)
     time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "preset.dat", 4)
     edges = measure.crossings(time, fdiv, vdd / 2)
-    edges = edges[edges > 12e-9]
+    edges = edges[edges > counted]
     if len(edges) < 3:
-        raise ngspice.SimulationError("the divider gave fewer than three edges between 12 and 30 ns")
+        raise ngspice.SimulationError(f"the divider gave fewer than three edges between {counted:g} and {start:g} s")
     measured = ratio * (len(edges) - 1) / (edges[-1] - edges[0])
     vctrl += (ratio * REFERENCE_HZ - measured) / kvco
     state = state_file(folder / "state.raw", folder / "state.ic", vctrl)
     (folder / "state.raw").unlink()
 
     # HAND-OVER
-    settle -= start
-    stop = settle + 2 / REFERENCE_HZ
-    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop, state=state, lanes=lanes))
+    # The first divider edge 2 ns or more into the run, after the ring has taken up the corrected preset
+    settle = 2e-9
+    stop = settle + 1.2 / REFERENCE_HZ
+    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop, state=state, lanes=lanes, step=step))
     ngspice.run(folder / "first.sp", stop=stop)
     time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     edges = measure.crossings(time, fdiv, vdd / 2)

@@ -277,6 +277,28 @@ Frequency error over its limit at tt with a fixed pump current
   runs. At tt it sets icp 19, and `make lock` then gave 4.97 ps and 41.0 ppm (schematic).
 
 
+Runs continued from a state kicked the pump's amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the bias, pump and filter alone, settled for 200 ns and then continued from their own last
+  point, started the new run with vgp at 1.100 V where it had ended at 0.460 V, and it was still at 0.744 V
+  5 ns later while the dummy node fell away from vctrl. The spur deck started from the same kind of state
+  gave −48.4 dBc with vctrl falling 589 µV a cycle (one-off runs of the decks, schematic, tt; not kept).
+  The hand-over and lock runs of the lock bench in e187ef7 went on from the preset run with uic in the
+  same way, so its figures carry the same start.
+- **Cause:** a state file holds the node voltages but not the devices' inner nodes (two a FinFET, 298 in the
+  bias, pump and filter), which cannot take an .ic. With uic they started at 0 V, the first step drew
+  charge through every device, and vgp, on its hold capacitor, took the kick; the amplifier slews it back
+  at a few mV a ns. A second cause sat beside it: the state set the dummy node to vctrl, and at 45 ns of
+  bias settling the amplifier had not yet brought it there (26 mV below at tt), so the hand-over run
+  started with a 10 mV step on the dummy node and vgp moved by 13 mV.
+- **Fix:** a run that goes on from a state starts from an operating point with the saved voltages held
+  (no uic), which puts the inner nodes where those voltages put them; the same continued run then held
+  vgp within 0.01 mV over 5 ns. The dummy node keeps its own value in the state, and the bias settles on
+  its own for 200 ns, by when the dummy node is within 1 mV of vctrl (its time constant is about 60 ns
+  at tt). The spur bench now starts from that settled state too, and gave −84.1 dBc at tt with
+  17.7 µV of ripple.
+
 CI over its time limit on two cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -303,3 +325,11 @@ CI over its time limit on two cores
   in 90 CPU minutes against 73.
 - **Failed on the way:** ring runs with no lane load at all stopped with "timestep too small" at ff
   (band 0, 0.2 ns after the en edge, on the enable driver's output), at 2.5 ps.
+- **Second cut:** with about 14 minutes left under the limit, the lock bench now settles the bias, pump
+  and filter on their own (200 ns of about 150 devices) and runs the whole loop for an 18 ns preset and a
+  5.8 ns hand-over, where it ran 30 ns and 21 ns from the en edge; the spur bench starts from the same
+  settled state and runs 16 reference cycles where it ran 32 from the en edge; the power bench averages
+  4 whole reference cycles where it averaged 8. A maximum step of 5 ps in the lock bench's whole-loop
+  runs stopped the lock run at 123 ns with "timestep too small" on fdiv at tt, so the step stays 4 ps;
+  12 ns of the whole loop at 5 ps had taken 13% fewer Newton iterations. Fewer checked periods in the
+  mmd bench would have saved about 1 CPU minute a corner and were not taken.

@@ -27,11 +27,14 @@ def test_last_point_is_the_last_row(tmp_path):
 
 
 def test_state_sets_vctrl_and_leaves_out_inner_nodes_and_currents(tmp_path):
-    path = state_file(raw(tmp_path / "state.raw", NAMES, ROWS), tmp_path / "state.ic", 0.415)
+    names = NAMES + ["v(xdut.xpump.vdum)"]
+    rows = [row + [0.39] for row in ROWS]
+    path = state_file(raw(tmp_path / "state.raw", names, rows), tmp_path / "state.ic", 0.415)
     lines = path.read_text().splitlines()
     assert ".ic v(xdut.p0)=0.1" in lines
     assert ".ic v(vctrl)=0.415" in lines
-    assert ".ic v(xdut.xfilter.vc1)=0.415" in lines and ".ic v(xdut.xpump.vdum)=0.415" in lines
+    assert ".ic v(xdut.xfilter.vc1)=0.415" in lines
+    assert ".ic v(xdut.xpump.vdum)=0.39" in lines
     assert not any("#" in line or "i(" in line or "time" in line for line in lines)
 
 

@@ -132,10 +132,13 @@ and took 90 CPU minutes against 73 (one run of each, side by side on this machin
 is not kept). Its
 own ring runs pick the band as the control logic's search would (band 6; the six counts at mid vctrl are in
 its `prediction.txt`), the vctrl that gives 5.0 GHz in that band (0.4115 V), and icp as the gain trim
-would (19, from a slope of 2.53 GHz/V between 0.35 and 0.448 V). A 30 ns preset run from the en edge
-corrects vctrl by the ring's own gain, and its node voltages at the end start the rest. The reference
-follows the divider until a hand-over between two divider edges, and the loop then runs 400 ns from a
-100 ps phase step (−100.2 ps at the first edge). One run of `signoff sim signoff/diglane.toml lock --corner
+would (19, from a slope of 2.53 GHz/V between 0.35 and 0.448 V). The bias, pump and filter first settle
+on their own for 200 ns with vctrl held, until the amplifier has brought the dummy node to vctrl. An 18 ns
+preset run of the whole loop starts from there at the en edge and corrects vctrl by the ring's own gain,
+and its node voltages at the end start the rest; each run that goes on from saved voltages starts from an
+operating point with them held, so the devices' inner nodes start in place (`doc/failures.rst`). The
+reference follows the divider until a hand-over between two divider edges, and the loop then runs 400 ns
+from a 100 ps phase step (−100.2 ps at the first edge). One run of `signoff sim signoff/diglane.toml lock --corner
 tt`, which `make lock` runs, gave (schematic):
 
 | figure | limit | whole transistor loop, schematic, tt |

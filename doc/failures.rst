@@ -332,4 +332,8 @@ CI over its time limit on two cores
   4 whole reference cycles where it averaged 8. A maximum step of 5 ps in the lock bench's whole-loop
   runs stopped the lock run at 123 ns with "timestep too small" on fdiv at tt, so the step stays 4 ps;
   12 ns of the whole loop at 5 ps had taken 13% fewer Newton iterations. Fewer checked periods in the
-  mmd bench would have saved about 1 CPU minute a corner and were not taken.
+  mmd bench would have saved about 1 CPU minute a corner and were not taken. The CI run of the tree
+  committed as da6ba26, held to two cores of this machine, then took 103 min 32 s (spec check 96.5
+  minutes, fault run 6.4): the lock bench's own CPU time hardly moved (71 minutes against 73), and the
+  other benches, about 95 CPU minutes, now end after it. The cut that remains is in the circuit: the
+  divider is 267 of the 751 FinFETs of the whole loop and most of the mmd bench.

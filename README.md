@@ -50,11 +50,11 @@ ff (0.735 V, −20 °C, R and C −20%).
 | range_low: slowest band at vctrl 0.2 V | ≤ 2.5 GHz | 1.59 | 1.28 | 1.89 | osc |
 | range_high: fastest band at vctrl 0.5 V | ≥ 5.0 GHz | 8.77 | 6.53 | 11.29 | osc |
 | band_overlap | ≥ 25% | 55.4 | 58.6 | 46.3 | osc |
-| ref_spur at 5.0 GHz, icp from the trim | ≤ −35 dBc | −90.0 | −82.7 | −100.0 | spur |
+| ref_spur at 5.0 GHz, icp from the trim | ≤ −35 dBc | −84.1 | −81.7 | −93.7 | spur |
 | pump_mismatch, mean + 3σ, loop closed | ≤ 3% | 1.32 | 2.93 | 1.31 | pump |
-| power at 5.0 GHz, icp from the trim | ≤ 30 mW | 0.870 | | | power (tt only) |
-| lock_typical: phase error, last 32 cycles | ≤ 10 ps | 5.10 | | | lock (tt only) |
-| lock_typical_frequency | ≤ 50 ppm | 31.7 | | | lock (tt only) |
+| power at 5.0 GHz, icp from the trim | ≤ 30 mW | 0.875 | | | power (tt only) |
+| lock_typical: phase error, last 32 cycles | ≤ 10 ps | 4.10 | | | lock (tt only) |
+| lock_typical_frequency | ≤ 50 ppm | 21.3 | | | lock (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 (project row) | 0 | 0 | | | lock (tt only) |
 | mmd_count at 1.1 × fastest band (project row) | 0 | 0 at 9.64 GHz | 0 at 7.18 GHz | 0 at 12.42 GHz | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps (project row) | 0 | 0 | 0 | 0 | lockdet |
@@ -127,29 +127,30 @@ ring runs of the osc deck, schematic, not kept).
 The lock bench runs the whole transistor loop at tt: bias, pump, filter, ring, bank, spine, divider, PFD
 and lock detector, about 750 FinFETs, with each phase loaded by the lane load's capacitance (on the ideal
 supply of the bench the lane inverters carry nothing back into the loop; the power bench runs them). The
-same bench with the lane inverters in place gave 5.05 ps and 29.8 ppm against 5.10 ps and 31.7 ppm below,
-and took 90 CPU minutes against 73 (one run of each, side by side on this machine; the run with inverters
-is not kept). Its
-own ring runs pick the band as the control logic's search would (band 6; the six counts at mid vctrl are in
-its `prediction.txt`), the vctrl that gives 5.0 GHz in that band (0.4115 V), and icp as the gain trim
-would (19, from a slope of 2.53 GHz/V between 0.35 and 0.448 V). The bias, pump and filter first settle
-on their own for 200 ns with vctrl held, until the amplifier has brought the dummy node to vctrl. An 18 ns
-preset run of the whole loop starts from there at the en edge and corrects vctrl by the ring's own gain,
-and its node voltages at the end start the rest; each run that goes on from saved voltages starts from an
-operating point with them held, so the devices' inner nodes start in place (`doc/failures.rst`). The
-reference follows the divider until a hand-over between two divider edges, and the loop then runs 400 ns
-from a 100 ps phase step (−100.2 ps at the first edge). One run of `signoff sim signoff/diglane.toml lock --corner
-tt`, which `make lock` runs, gave (schematic):
+same bench as it stood at e187ef7 gave 5.05 ps and 29.8 ppm with the lane inverters in place against
+5.10 ps and 31.7 ppm with their capacitance, and took 90 CPU minutes against 73 (one run of each, side by
+side on this machine; the run with inverters is not kept). Its own ring runs pick the band as the control
+logic's search would (band 6; the six counts at mid vctrl are in its `prediction.txt`), the vctrl that
+gives 5.0 GHz in that band (0.4094 V), and icp as the gain trim would (19, from a slope of 2.53 GHz/V
+between 0.35 and 0.448 V). The bias, pump and filter first settle on their own for 200 ns with vctrl held,
+until the amplifier has brought the dummy node to vctrl. An 18 ns preset run of the whole loop starts from
+there at the en edge and corrects vctrl by the ring's own gain (to 0.4120 V), and its node voltages at the
+end start the rest; each run that goes on from saved voltages starts from an operating point with them
+held, so the devices' inner nodes start in place (`doc/failures.rst`). The reference follows the divider
+until a hand-over between two divider edges, and the loop then runs 400 ns from a 100 ps phase step
+(−100.2 ps at the first edge). The lock bench in the CI run of da6ba26, the bench that `make lock` runs,
+gave (schematic; a run of the same bench outside CI gave the same figures):
 
 | figure | limit | whole transistor loop, schematic, tt |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 5.10 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 31.7 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 4.10 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 21.3 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
 | final vctrl | | 0.4117 V |
 
-The phase error overshoots to about +23 ps at 173 ns and then decays on the filter zero's slow tail,
-which is what the frequency figure measures: the error still falls by about 3 ps over the last 32 cycles.
+The phase error overshoots to +15.7 ps at 154 ns and then decays on the filter zero's slow tail, which
+is what the frequency figure measures: the error still falls from 4.0 to 1.9 ps over the last 32 cycles
+(times on the plot count from the en edge of the preset run).
 
 The loop reached this in three steps, all at tt:
 
@@ -160,7 +161,8 @@ The loop reached this in three steps, all at tt:
 | `tools/swap_loop.py --pump --pfd --divider` | and the divider | 15 | 3.95 | 25.6 |
 | lock bench in the CI run of the tree committed as b24b9b3 | whole transistor loop | 15 | met (figure not kept) | 65.2 (missed) |
 | lock bench in the CI run of af8909a | whole transistor loop from the en edge, icp from the trim | 19 | 4.97 | 41.0 |
-| lock bench as it is now, `make lock` | the same, from the preset run's state, lanes as capacitance | 19 | 5.10 | 31.7 |
+| lock bench in the CI run of e187ef7 | the same, from the preset run's state with uic, lanes as capacitance | 19 | 5.10 | 31.7 |
+| lock bench as it is now, `make lock` | bias settled alone, continued runs from an operating point | 19 | 4.10 | 21.3 |
 
 The miss at icp 15 came from the ring's gain at the locking vctrl, 2.2 GHz/V against the 3.25 GHz/V the
 loop was designed for; a continuous-time linear loop with the same Icp, filter and gain gives the same
@@ -186,26 +188,29 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 | `make plots` | the tuning and pump plots from fresh osc and pump runs at tt |
 | `make doubled` | every row again with all wire loads doubled |
 
-`bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of commit e187ef7, with
+`bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of commit da6ba26, with
 an empty HOME, held to two cores of this machine (`taskset -c 0,1`) as the CI machine has two, took
-105 min 41 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Every figure in the
+103 min 32 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Every figure in the
 results tables above was printed by that run, except where a table names another.
 
 The sign-off starts every run at once. The whole-loop run keeps one core at normal priority and the other
 benches share the second at the lowest (`nice -n 19` in `signoff/diglane.toml`), so the check ends about
-when the CPU time of all benches, some 175 minutes, has been served on two cores. In the run above the
-spec check took 99 minutes and the fault run 6. That leaves about 14 minutes under the 120-minute limit,
-so a bench added later must pay for itself. The CPU time of each bench, from one run of each at one corner
-on this machine beside other runs (schematic):
+when the CPU time of all benches has been served on two cores. In the run above the spec check took
+96.5 minutes and the fault run 6.4. That leaves about 16 minutes under the 120-minute limit, so a bench
+added later must pay for itself first. The benches other than lock, about 95 CPU minutes on their own,
+now end after the lock bench; the divider is the largest block of the whole loop (267 of its 751
+FinFETs with the lanes as capacitance, where the plan counts about 450 for the loop) and the largest
+part of the mmd bench, so a leaner divider is the next cut. The CPU time of each bench, from one run of
+each at one corner on this machine beside other runs (schematic):
 
 | bench | CPU minutes at tt, ss, ff |
 |---|---|
-| lock (tt only) | 73 |
-| osc | 9.9, 8.4, 10.9 |
-| mmd | 8.4, 9.8, 9.0 (ff with two settling periods; now one) |
-| power (tt only) | 9.0 |
+| lock (tt only) | 71 (run of da6ba26's lock bench) |
+| osc | 9.7 (run of da6ba26), 8.4, 10.9; in the CI run above its ngspice runs took 11.5, 10.6, 12.8 |
+| mmd | 8.4, 9.8, 9.0 |
+| power (tt only) | 6.4 (run of da6ba26) |
 | lockdet | not run alone, 4.5, 4.7 |
-| spur | 4.5, 4.0, 4.4 |
+| spur | 3.6, 3.9, 3.7 (runs of da6ba26's spur bench; the ss run before its rshunt line) |
 | pump | about 2 each (wall time of earlier runs) |
 | startup, force, lanes | under 0.2 each |
 

@@ -299,6 +299,17 @@ Runs continued from a state kicked the pump's amplifier
   at tt). The spur bench now starts from that settled state too, and gave −84.1 dBc at tt with
   17.7 µV of ripple.
 
+Spur operating point at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the spur deck started from the settled bias at ff and −20 °C found no operating point:
+  source stepping and the transient operating point both failed, with the trouble named on the ref input
+  (one-off run of the deck, schematic; not kept).
+- **Cause:** not traced further. The same deck with rshunt = 1e12 converged, and with rshunt and reltol
+  3e-3 it failed again, as in the lockdet deck's failure at ff.
+- **Fix:** the spur deck sets rshunt = 1e12 Ω with the default reltol, which adds under 1 pA to any node.
+  It then gave −93.7 dBc at ff.
+
 CI over its time limit on two cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -207,7 +207,9 @@ Whole-loop operating point did not converge
 - **Fix:** every whole-loop deck starts from the en edge with every node at 0 V but vctrl and the C1 node
   (uic). The reference follows fdiv while the bias, the pump and the ring start, so the detector sees no
   error, and a clock takes over between two fdiv edges with the 100 ps step. A short run of the same deck
-  gives the fdiv edge at which to hand over.
+  gives the fdiv edge at which to hand over. Runs that go on from saved node voltages now start from an
+  operating point with every saved voltage held, which converges (see "Runs continued from a state kicked
+  the pump's amplifier" below).
 
 Pulse-source breakpoints stalled the loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

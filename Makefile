@@ -21,10 +21,16 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # NETLISTS
-netlist: $(CELLS:%=build/netlist/%.spice)
+# Leaf cells from their schematics, and the SPICE levels above them, each with junction areas
+LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 
-build/netlist/%.spice: xschem/cells/%.sch tools/netlist.py
+netlist: $(CELLS:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/levels/%.sp)
+
+build/netlist/%.spice: xschem/cells/%.sch tools/netlist.py diglane/finfet.py
 	python3 tools/netlist.py $*
+
+build/netlist/levels/%.sp: spice/%.sp tools/netlist.py diglane/finfet.py
+	python3 tools/netlist.py --levels $*
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

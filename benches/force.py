@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import ngspice  # noqa: E402
+from diglane import finfet, ngspice  # noqa: E402
 from diglane.measure_pump import settle_time, worst_relative_error_pct  # noqa: E402
 
 FORCE_EDGE = 2e-9
@@ -20,8 +20,8 @@ STARTS = (0.2, 0.5)
 
 
 def inverter(name, a, y):
-    return (f"N{name}n {y} {a} vss vss nmos_rvt l=20n nfin=2\n"
-            f"N{name}p {y} {a} vdd vdd pmos_rvt l=20n nfin=2")
+    return (finfet.line(f"{name}n", y, a, "vss", "vss", "nmos_rvt", 2) + "\n"
+            + finfet.line(f"{name}p", y, a, "vdd", "vdd", "pmos_rvt", 2))
 
 
 def main():

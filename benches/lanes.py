@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from diglane import ngspice  # noqa: E402
+from diglane import finfet, ngspice  # noqa: E402
 
 RISE = 100e-12
 
@@ -20,7 +20,7 @@ def main():
         "* lane load on a ramp",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice/lanes.sp'}",
+        f".include {finfet.level('lanes')}",
         f"Vdd vdd 0 {vdd}",
         f"Vph ph 0 PWL(0 0 100p 0 {100e-12 + RISE:.4g} {vdd} 1n {vdd})",
         "Xlane ph vdd 0 lane_load",

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import measure, measure_div, ngspice  # noqa: E402
+from diglane import finfet, measure, measure_div, ngspice  # noqa: E402
 
 PERIOD = 3.2e-9
 FB_WIDTH = 200e-12          # divider output pulse, one ring period at 5 GHz
@@ -31,14 +31,14 @@ def deck_text(header, netlist, offset, vdd, stop):
         f".include {netlist}",
         "",
         ".subckt driver a y vdd vss",
-        "Nn y a vss vss nmos_lvt l=20n nfin=2",
-        "Np y a vdd vdd pmos_lvt l=20n nfin=2",
+        finfet.line("n", "y", "a", "vss", "vss", "nmos_lvt", 2),
+        finfet.line("p", "y", "a", "vdd", "vdd", "pmos_lvt", 2),
         ".ends driver",
         "",
         "* Gate load of one pump steering switch pair on each pfd output, about 1.5 fF",
         ".subckt switch_load a vdd vss",
-        "Nn vss a vss vss nmos_lvt l=20n nfin=8",
-        "Np vdd a vdd vdd pmos_lvt l=20n nfin=8",
+        finfet.line("n", "vss", "a", "vss", "vss", "nmos_lvt", 8),
+        finfet.line("p", "vdd", "a", "vdd", "vdd", "pmos_lvt", 8),
         ".ends switch_load",
         "",
         "* SUPPLIES",

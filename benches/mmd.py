@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import measure, measure_div, ngspice  # noqa: E402
+from diglane import finfet, measure, measure_div, ngspice  # noqa: E402
 
 MARGIN = 1.1
 RATIOS = range(8, 17)
@@ -32,11 +32,11 @@ def deck_text(header, netlist, ratio, fin_hz, vdd, stop):
         f"* mmd count, N = {ratio}, fin = {fin_hz / 1e9:.3f} GHz",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice/mmd.sp'}",
+        f".include {finfet.level('mmd')}",
         "",
         ".subckt driver a y vdd vss",
-        "Nn y a vss vss nmos_lvt l=20n nfin=2",
-        "Np y a vdd vdd pmos_lvt l=20n nfin=2",
+        finfet.line("n", "y", "a", "vss", "vss", "nmos_lvt", 2),
+        finfet.line("p", "y", "a", "vdd", "vdd", "pmos_lvt", 2),
         ".ends driver",
         "",
         "* SUPPLIES",

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import mismatch, ngspice  # noqa: E402
+from diglane import finfet, mismatch, ngspice  # noqa: E402
 from diglane.measure import mismatch_3sigma_pct  # noqa: E402
 from diglane.measure_pump import charge, pulsed_mismatch_pct, turn_on_time  # noqa: E402
 
@@ -43,7 +43,7 @@ OPTRAN = "optran 1 1 1 1n 2u 0"
 
 def probe_subckt():
     """charge_pump with its dummy node and vgp brought out as ports, its contents unchanged."""
-    text = (ROOT / "spice/charge_pump.sp").read_text()
+    text = finfet.level("charge_pump").read_text()
     body = re.search(r"^\.subckt charge_pump (.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise SystemExit("spice/charge_pump.sp holds no .subckt charge_pump")
@@ -150,8 +150,8 @@ Xopen high vss vss high mo vctrl vgp_open icp4 icp3 icp2 icp1 icp0 en ibias_copy
 
 
 def inverter(name, a, y):
-    return (f"N{name}n {y} {a} vss vss nmos_rvt l=20n nfin=2\n"
-            f"N{name}p {y} {a} vdd vdd pmos_rvt l=20n nfin=2")
+    return (finfet.line(f"{name}n", y, a, "vss", "vss", "nmos_rvt", 2) + "\n"
+            + finfet.line(f"{name}p", y, a, "vdd", "vdd", "pmos_rvt", 2))
 
 
 def pulsed_deck(folder, tag, netlist, vdd):
@@ -177,7 +177,7 @@ def pulsed_deck(folder, tag, netlist, vdd):
     deck.write_text(f"""* pump mismatch, pulsed, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
-.include {ROOT / 'spice/charge_pump.sp'}
+.include {finfet.level('charge_pump')}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
@@ -233,7 +233,7 @@ def switch_deck(folder, netlist, vdd):
     deck.write_text(f"""* pump switch turn-on
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
-.include {ROOT / 'spice/charge_pump.sp'}
+.include {finfet.level('charge_pump')}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import measure, ngspice, top  # noqa: E402
+from diglane import finfet, measure, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 CYCLES = 16          # from the settled bias; the last WINDOW cycles are measured
@@ -13,7 +13,7 @@ WINDOW = 8
 
 
 def deck(header, netlist, icp, state, stop):
-    lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top.ROOT / "spice" / "charge_pump.sp"}"']
+    lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"', f'.include "{finfet.level("charge_pump")}"']
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import ngspice  # noqa: E402
+from diglane import finfet, ngspice  # noqa: E402
 from diglane.measure_pump import settle_time  # noqa: E402
 
 EN_EDGE = 5e-9
@@ -21,8 +21,8 @@ NOT_STARTED_NS = 1e6
 
 
 def inverter(name, a, y):
-    return (f"N{name}n {y} {a} vss vss nmos_rvt l=20n nfin=2\n"
-            f"N{name}p {y} {a} vdd vdd pmos_rvt l=20n nfin=2")
+    return (finfet.line(f"{name}n", y, a, "vss", "vss", "nmos_rvt", 2) + "\n"
+            + finfet.line(f"{name}p", y, a, "vdd", "vdd", "pmos_rvt", 2))
 
 
 def main():
@@ -33,7 +33,7 @@ def main():
     deck.write_text(f"""* bias and pump start-up
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT / 'spice/charge_pump.sp'}
+.include {finfet.level('charge_pump')}
 .subckt charge_pump_probe up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp
 Xcore up upb dn dnb vctrl vdum vgp icp4 icp3 icp2 icp1 icp0 en ibias vdd vss cp_core
 Xamp vdum vctrl vgp ibias en vdd vss cp_amp

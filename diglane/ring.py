@@ -4,10 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from diglane import ngspice
+from diglane import finfet, ngspice
 from diglane.measure_osc import differential_frequency
 
-ROOT = Path(__file__).resolve().parent.parent
 START = 1.0e-9        # en edge to the first level, for the ring to start
 SETTLE = 0.4e-9       # left out of each level's measurement
 OPTIONS = "reltol=3e-3"
@@ -35,13 +34,13 @@ def deck_text(header, netlist, band, levels, vdd):
         f"* ring run, band {band}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice/vco.sp'}",
-        f".include {ROOT / 'spice/spine.sp'}",
-        f".include {ROOT / 'spice/lane_caps.sp'}",
+        f".include {finfet.level('vco')}",
+        f".include {finfet.level('spine')}",
+        f".include {finfet.level('lane_caps')}",
         "",
         ".subckt driver a y vdd vss",
-        "Nn y a vss vss nmos_rvt l=20n nfin=2",
-        "Np y a vdd vdd pmos_rvt l=20n nfin=2",
+        finfet.line("n", "y", "a", "vss", "vss", "nmos_rvt", 2),
+        finfet.line("p", "y", "a", "vdd", "vdd", "pmos_rvt", 2),
         ".ends driver",
         "",
         "* SUPPLIES",

@@ -4,9 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from diglane import measure, ngspice, ring
+from diglane import finfet, measure, ngspice, ring
 
-ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["charge_pump", "vco", "spine", "lanes", "mmd", "diglane"]
 REFERENCE_HZ = 312.5e6
 
@@ -34,7 +33,7 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     lanes = "lane_caps" gives each phase its lane load as a capacitance. en rises at 20 ps unless the run
     goes on from a state, or en_edge says otherwise."""
     lines = ["* diglane loop", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "spice" / ((lanes if level == "lanes" else level) + ".sp")}"' for level in LEVELS]
+    lines += [f'.include "{finfet.level(lanes if level == "lanes" else level)}"' for level in LEVELS]
 
     # SUPPLY, ENABLE AND CODES
     en_edge = state is None if en_edge is None else en_edge
@@ -91,7 +90,7 @@ def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9):
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
     ports = " ".join(codes)
     lines = ["* bias, pump and filter alone", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT / "spice" / "charge_pump.sp"}"',
+             f'.include "{finfet.level("charge_pump")}"',
              # The instances and nets of spice/diglane.sp, so that the state names its nodes
              f".subckt bias_part vdd vss en vctrl {ports}",
              "xbias en ibias vdd vss bias_cgm",

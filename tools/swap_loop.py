@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from diglane import measure, ngspice, top  # noqa: E402
+from diglane import finfet, measure, ngspice, top  # noqa: E402
 
 def deck(arguments, stop, switch, ref_delay, vdd=0.7):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -22,7 +22,7 @@ def deck(arguments, stop, switch, ref_delay, vdd=0.7):
              f".param vdd={vdd} rfac=1 cfac=1 wirefac=1"]
     cells = ["bias_cgm", "cp_amp", "cp_core", "lpf"] * arguments.pump + ["pfd", "lock_det"] * arguments.pfd + ["div23"] * arguments.divider
     lines += [f'.include "{ROOT / "build/netlist" / (cell + ".spice")}"' for cell in cells]
-    lines += [f'.include "{ROOT / "spice" / name}"' for name in ["charge_pump.sp"] * arguments.pump + ["mmd.sp"] * arguments.divider]
+    lines += [f'.include "{finfet.level(name)}"' for name in ["charge_pump"] * arguments.pump + ["mmd"] * arguments.divider]
     lines += [f'.include "{ROOT / "spice/behavioural" / name}"' for name in ("ring.sp", "divider.sp", "pfd.sp", "pump.sp")]
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)", "vforce force 0 0", "vfsel1 fsel1 0 0",
               "vfsel0 fsel0 0 {vdd}"]

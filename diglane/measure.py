@@ -18,6 +18,15 @@ def _checked(t, v):
     return t, v
 
 
+def _edges(times):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError("edge times must be a 1-D array of finite values")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("edge times must rise")
+    return times
+
+
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level, by linear interpolation, on rising or falling edges."""
     t, v = _checked(t, v)
@@ -40,7 +49,7 @@ def frequency(t, v, level, start=0.0, stop=None):
 def phase_error_track(reference, feedback):
     """(reference edge times, feedback edge less that reference edge) for each reference edge that has a feedback
     edge within half a period. Positive means the feedback lags."""
-    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
+    reference, feedback = _edges(reference), _edges(feedback)
     if len(reference) < 2 or len(feedback) < 1:
         raise MeasureError("too few edges to pair")
     period = np.median(np.diff(reference))
@@ -58,7 +67,7 @@ def phase_errors(reference, feedback):
 
 def lock_figures(reference, feedback, cycles=32):
     """(worst |phase error| in s, |frequency error| in ppm) over the last cycles reference cycles."""
-    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
+    reference, feedback = _edges(reference), _edges(feedback)
     if len(reference) < cycles + 1 or len(feedback) < cycles + 1:
         raise MeasureError(f"fewer than {cycles + 1} edges of each clock")
     window = reference[-(cycles + 1):]
@@ -83,18 +92,26 @@ def band_overlap_pct(table, low=0.2, high=0.5):
         raise MeasureError("overlap needs two bands or more")
     curves = []
     for band, points in enumerate(table):
-        volts, frequencies = map(np.asarray, zip(*sorted(points)))
-        if volts[0] > low or volts[-1] < high or np.any(np.diff(frequencies) <= 0):
+        volts, frequencies = (np.asarray(values, dtype=float) for values in zip(*sorted(points)))
+        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(frequencies))):
+            raise MeasureError(f"band {band} holds a value that is not finite")
+        if volts[0] > low or volts[-1] < high or np.any(np.diff(volts) <= 0) or np.any(np.diff(frequencies) <= 0):
             raise MeasureError(f"band {band} does not rise over {low} to {high} V")
         curves.append((volts, frequencies))
+
+    # A higher code must be slower at both ends of the range, or the search would walk the wrong way.
+    ends = [np.interp([low, high], volts, frequencies) for volts, frequencies in curves]
+    for band in range(1, len(table)):
+        if np.any(ends[band] >= ends[band - 1]):
+            raise MeasureError(f"band {band} is not slower than band {band - 1} at {low} and {high} V")
+
     shares = []
     for band in range(1, len(table)):
         volts, slow = curves[band]
-        target = curves[band - 1][1][0]
-        if target >= slow[-1]:
-            share = (slow[-1] - target) / (slow[-1] - slow[0])
-        elif target <= slow[0]:
-            share = 1.0
+        bottom, top = ends[band]
+        target = ends[band - 1][0]
+        if target >= top:
+            share = (top - target) / (top - bottom)
         else:
             share = (high - np.interp(target, slow, volts)) / (high - low)
         shares.append(share * 100)
@@ -111,6 +128,8 @@ def mismatch_3sigma_pct(samples):
 
 def _window(t, v, frequency_hz, cycles):
     t, v = _checked(t, v)
+    if not (np.isfinite(frequency_hz) and frequency_hz > 0 and cycles >= 1):
+        raise MeasureError(f"a window of {cycles} cycles at {frequency_hz} Hz")
     span = cycles / frequency_hz
     if t[-1] - t[0] < span * (1 - 1e-9):
         raise MeasureError("the waveform is shorter than the window")

@@ -127,13 +127,18 @@ def state_file(raw, path, vctrl):
 
 
 def search_band(folder, header, netlist, vdd, target):
-    """The band search of the control logic: five binary steps at mid vctrl, then the neighbour nearer the target."""
+    """The band search of the control logic: five binary steps at mid vctrl, then a count of the band on the
+    other side of the target, and the nearer of the two is kept. A target beyond the fastest or slowest band
+    returns band 0 or 31, which the tuning check in predict then refuses."""
     mid = 0.5 * vdd
     measured = {}
 
     def frequency(band):
         if band not in measured:
-            measured[band] = ring.frequencies(folder / f"band{band}", header, netlist, band, [mid], vdd)[0][1]
+            (_, found), = ring.frequencies(folder / f"band{band}", header, netlist, band, [mid], vdd)
+            if not (np.isfinite(found) and found > 0):
+                raise ngspice.SimulationError(f"band {band} gave {found} Hz at mid vctrl")
+            measured[band] = found
         return measured[band]
 
     band = 0
@@ -142,8 +147,11 @@ def search_band(folder, header, netlist, vdd, target):
         # A higher code is a slower band, so the bit stays set while that band is still at or above the target.
         if frequency(trial) >= target:
             band = trial
-    neighbours = [candidate for candidate in (band - 1, band, band + 1) if 0 <= candidate <= 31]
-    return min(neighbours, key=lambda candidate: abs(frequency(candidate) - target)), measured
+
+    # NEIGHBOUR COUNT
+    if band < 31 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
+        band += 1
+    return band, measured
 
 
 def predict(folder, header, netlist, vdd, target):
@@ -153,7 +161,8 @@ def predict(folder, header, netlist, vdd, target):
     levels = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
     curve = ring.frequencies(folder / "tuning", header, netlist, band, levels, vdd)
     volts, frequencies = map(np.array, zip(*curve))
-    if np.any(np.diff(frequencies) <= 0) or not frequencies[0] <= target <= frequencies[-1]:
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0) or \
+            not frequencies[0] <= target <= frequencies[-1]:
         raise ngspice.SimulationError(f"band {band} does not rise through {target / 1e9:g} GHz between 0.2 and 0.5 V")
     vctrl = float(np.interp(target, frequencies, volts))
     step = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))

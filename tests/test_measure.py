@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from diglane import measure
+from diglane import measure, ngspice, ring, top
 
 
 def square(frequency, stop, delay=0.0, points_per_cycle=200, high=0.7):
@@ -173,3 +173,170 @@ def test_drift_per_cycle_sign_and_size():
     t = np.linspace(0, 10 / 312.5e6, 20001)
     assert measure.drift_per_cycle(t, 0.35 + 3.125e6 * t, 312.5e6, 8) == pytest.approx(0.01)
     assert measure.drift_per_cycle(t, 0.35 - 3.125e6 * t, 312.5e6, 8) == pytest.approx(-0.01)
+
+
+# LOCK WINDOW
+REFERENCE = np.arange(40) * 3.2e-9
+
+
+def test_lock_figures_worst_in_either_position():
+    for first, second in ((12e-12, -8e-12), (-8e-12, 12e-12)):
+        errors = np.zeros(40)
+        errors[-5], errors[-10] = first, second
+        worst, ppm = measure.lock_figures(REFERENCE, REFERENCE + errors)
+        assert worst == pytest.approx(12e-12)
+
+
+def test_lock_figures_same_with_the_clocks_swapped():
+    errors = np.zeros(40)
+    errors[-3], errors[-20] = 6e-12, -11e-12
+    feedback = REFERENCE * (1 + 100e-6) + errors
+    feedback += REFERENCE[-33] - feedback[-33]
+    worst, ppm = measure.lock_figures(REFERENCE, feedback)
+    swapped_worst, swapped_ppm = measure.lock_figures(feedback, REFERENCE)
+    assert swapped_worst == pytest.approx(worst)
+    assert swapped_ppm == pytest.approx(ppm, rel=1e-3)
+    assert ppm == pytest.approx(100, rel=0.01)
+
+
+@pytest.mark.parametrize("index", [-33, -1])
+def test_lock_figures_count_both_ends_of_the_32_cycles(index):
+    errors = np.zeros(40)
+    errors[index] = 9e-12
+    worst, ppm = measure.lock_figures(REFERENCE, REFERENCE + errors)
+    assert worst == pytest.approx(9e-12)
+
+
+def test_lock_figures_leave_out_the_edge_before_the_window():
+    errors = np.zeros(40)
+    errors[:-33] = 50e-12
+    worst, ppm = measure.lock_figures(REFERENCE, REFERENCE + errors)
+    assert worst == 0 and ppm == pytest.approx(0, abs=1e-6)
+
+
+def test_lock_figures_fail_on_a_missing_or_garbled_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures(REFERENCE, np.delete(REFERENCE, 30))
+    garbled = REFERENCE.copy()
+    garbled[-7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures(REFERENCE, garbled)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures(REFERENCE[::-1], REFERENCE)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error_track(REFERENCE, garbled)
+
+
+# BAND ORDER AND NAN FREQUENCIES
+def test_overlap_same_whatever_the_order_of_points():
+    table = [band(5.6, 6.6)[::-1], [band(5.0, 6.0)[1], band(5.0, 6.0)[0], band(5.0, 6.0)[2]]]
+    assert measure.band_overlap_pct(table) == pytest.approx(40.0)
+
+
+def test_overlap_refuses_bands_out_of_order():
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([band(5.0, 6.0), band(5.6, 6.6)])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([band(5.6, 6.6), band(5.0, 6.8)])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([band(5.0, 6.0), band(5.0, 6.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([band(5.6, 6.6), band(5.0, 6.0), band(5.2, 6.2)])
+
+
+def test_overlap_refuses_a_nan_frequency():
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([[(0.2, 5.6), (0.35, float("nan")), (0.5, 6.6)], band(5.0, 6.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([band(5.6, 6.6), [(0.2, 5.0), (0.35, 5.5), (0.5, float("nan"))]])
+
+
+def test_ripple_and_drift_refuse_a_nan_or_zero_frequency():
+    t = np.linspace(0, 10 / 312.5e6, 2001)
+    v = 0.35 + 1e-3 * np.sin(2 * np.pi * 312.5e6 * t)
+    for frequency in (float("nan"), 0.0, -312.5e6):
+        with pytest.raises(measure.MeasureError):
+            measure.ripple_amplitude(t, v, frequency, 8)
+        with pytest.raises(measure.MeasureError):
+            measure.drift_per_cycle(t, v, frequency, 8)
+
+
+def test_mismatch_statistic_same_in_either_seed_order():
+    samples = np.array([[0.01, -0.02], [0.03, 0.01], [0.02, -0.01], [-0.01, 0.0]])
+    assert measure.mismatch_3sigma_pct(samples[::-1]) == pytest.approx(measure.mismatch_3sigma_pct(samples))
+
+
+# BAND SEARCH
+# Canned ring: 8 GHz at mid vctrl in band 0, 4.5% slower for each code, 60%/V about mid.
+def canned(band_code, volts):
+    return 8e9 * 0.955 ** band_code * (1 + 0.6 * (volts - 0.35))
+
+
+@pytest.fixture
+def ring_runs(monkeypatch):
+    calls = []
+
+    def frequencies(folder, header, netlist, band_code, levels, vdd):
+        calls.append((band_code, tuple(levels)))
+        return [(level, canned(band_code, level)) for level in levels]
+
+    monkeypatch.setattr(ring, "frequencies", frequencies)
+    return calls
+
+
+def counted(calls):
+    return [band_code for band_code, levels in calls if levels == (0.35,)]
+
+
+def test_search_between_two_bands_keeps_the_nearer(ring_runs, tmp_path):
+    # band 10 runs at 5.047 GHz and band 11 at 4.820 GHz
+    band_code, measured = top.search_band(tmp_path, "h", "n", 0.7, 5.0e9)
+    assert band_code == 10
+    assert counted(ring_runs) == [16, 8, 12, 10, 11]
+    assert top.search_band(tmp_path, "h", "n", 0.7, 4.9e9)[0] == 11
+
+
+def test_search_past_the_mid_of_the_fastest_step(ring_runs, tmp_path):
+    middle = (canned(0, 0.35) + canned(1, 0.35)) / 2
+    assert top.search_band(tmp_path, "h", "n", 0.7, middle * (1 - 1e-4))[0] == 1
+    assert counted(ring_runs) == [16, 8, 4, 2, 1, 0]
+    assert top.search_band(tmp_path, "h", "n", 0.7, middle * (1 + 1e-4))[0] == 0
+
+
+def test_search_past_the_mid_of_the_slowest_step(ring_runs, tmp_path):
+    middle = (canned(30, 0.35) + canned(31, 0.35)) / 2
+    assert top.search_band(tmp_path, "h", "n", 0.7, middle * (1 - 1e-4))[0] == 31
+    assert top.search_band(tmp_path, "h", "n", 0.7, middle * (1 + 1e-4))[0] == 30
+
+
+def test_target_beyond_either_end_returns_the_end_band_and_predict_fails(ring_runs, tmp_path):
+    assert top.search_band(tmp_path, "h", "n", 0.7, 1.2 * canned(0, 0.35))[0] == 0
+    assert top.search_band(tmp_path, "h", "n", 0.7, 0.8 * canned(31, 0.35))[0] == 31
+    with pytest.raises(ngspice.SimulationError):
+        top.predict(tmp_path, "h", "n", 0.7, 1.2 * canned(0, 0.35))
+    with pytest.raises(ngspice.SimulationError):
+        top.predict(tmp_path, "h", "n", 0.7, 0.8 * canned(31, 0.35))
+
+
+def test_predict_on_a_known_curve(ring_runs, tmp_path):
+    band_code, vctrl, kvco, searched, curve = top.predict(tmp_path, "h", "n", 0.7, 5.0e9)
+    assert band_code == 10
+    assert vctrl == pytest.approx(0.35 + (5.0e9 / canned(10, 0.35) - 1) / 0.6, abs=1e-4)
+    assert kvco == pytest.approx(0.6 * canned(10, 0.35), rel=1e-9)
+    assert sorted(searched) == [8, 10, 11, 12, 16]
+
+
+def test_nan_frequency_fails_the_search_and_predict(monkeypatch, tmp_path):
+    def search_nan(folder, header, netlist, band_code, levels, vdd):
+        return [(level, float("nan") if band_code == 12 else canned(band_code, level)) for level in levels]
+
+    monkeypatch.setattr(ring, "frequencies", search_nan)
+    with pytest.raises(ngspice.SimulationError):
+        top.search_band(tmp_path, "h", "n", 0.7, 5.0e9)
+
+    def tuning_nan(folder, header, netlist, band_code, levels, vdd):
+        return [(level, float("nan") if level == 0.45 else canned(band_code, level)) for level in levels]
+
+    monkeypatch.setattr(ring, "frequencies", tuning_nan)
+    with pytest.raises(ngspice.SimulationError):
+        top.predict(tmp_path, "h", "n", 0.7, 5.0e9)

@@ -1,5 +1,7 @@
 """The state that a whole-loop run hands to the next: the last point of a binary raw file, as .ic lines."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -50,3 +52,12 @@ def test_missing_truncated_or_complex_raw_fails(tmp_path):
     (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
     with pytest.raises(SimulationError):
         last_point(tmp_path / "text.raw")
+
+
+def test_state_from_a_real_raw_file_holds_node_voltages_only(tmp_path):
+    # ngspice writes the deck's own vectors (tend) and branch currents beside the node voltages.
+    raw = Path(__file__).resolve().parent / "cases" / "rc.raw"
+    assert {"tend", "i(v1)"} <= set(last_point(raw))
+    lines = state_file(raw, tmp_path / "state.ic", 0.4).read_text().splitlines()
+    assert [line.split("=")[0] for line in lines] == [".ic v(in)", ".ic v(out)", ".ic v(vctrl)", ".ic v(xdut.xfilter.vc1)"]
+    assert ".ic v(vctrl)=0.4" in lines

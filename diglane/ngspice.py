@@ -55,28 +55,36 @@ def _statements(text):
         elif word == ".end":
             break
         elif line[0] == "+" and netlist:
-            netlist[-1] += " " + line[1:]
-        else:
-            netlist.append(line.split(";")[0])
+            netlist[-1] += " " + line[1:].split(";")[0]
+        elif line.split(";")[0].strip():
+            netlist.append(line.split(";")[0].strip())
     return netlist, control
 
 
-def _block(lines, start):
-    """(items, next index) of control lines from start up to the matching end: each item is a command's
-    words or (loop words, items)."""
+def _block(lines, start=0, inner=False):
+    """(items, next index) of control lines from start up to the end that closes the block: each item is a
+    command's words or (loop words, items)."""
     items, index = [], start
     while index < len(lines):
         words = lines[index].split()
         word = words[0].lower()
         index += 1
         if word == "end":
+            if not inner:
+                raise SimulationError("the control section has an end without its loop")
             return items, index
         if word in LOOPS:
-            body, index = _block(lines, index)
+            body, index = _block(lines, index, inner=True)
             items.append((words, body))
         else:
             items.append(words)
+    if inner:
+        raise SimulationError("the control section has a loop without its end")
     return items, index
+
+
+def _jumps(items):
+    return any(_jumps(item[1]) if isinstance(item, tuple) else item[0].lower() in JUMPS for item in items)
 
 
 def _passes(words):
@@ -97,8 +105,7 @@ def _analyses(items):
             words, body = item
             inner = _analyses(body)
             passes = _passes(words)
-            jumps = any(not isinstance(entry, tuple) and entry[0].lower() in JUMPS for entry in body)
-            if inner and (passes is None or jumps):
+            if inner and (passes is None or _jumps(body)):
                 raise SimulationError(f"cannot count the transients inside '{' '.join(words)}'")
             found += inner * (passes or 0)
         elif item[0].lower() in ("tran", "run"):
@@ -114,9 +121,8 @@ def transients(text):
     given by a variable) raises."""
     netlist, control = _statements(text)
     dotted = [line.split() for line in netlist if line.split()[0].lower() == ".tran"]
-    items, _ = _block(control, 0)
-    if any(not isinstance(item, tuple) and item[0].lower() in JUMPS for item in items) and \
-            any(line.split()[0].lower() in ("tran", "run") for line in control):
+    items, _ = _block(control)
+    if _jumps(items) and any(line.split()[0].lower() in ("tran", "run") for line in control):
         raise SimulationError("cannot count the transients of a control section that jumps or sources")
     commands = _analyses(items) if control else [["run"]] if dotted else []
 

@@ -148,7 +148,7 @@ def test_caller_stop_must_be_the_last_transient(fake):
 # TRANSIENT COUNT
 def test_tran_lines_and_commands_in_order():
     assert ngspice.transients(deck("run", netlist=[".tran 0.5p 500p 0 1p uic"])) == pytest.approx([500e-12])
-    assert ngspice.transients("* t\nv1 in 0 1\n.TRAN 1p\n+ 2.5ns\n.end\n") == pytest.approx([2.5e-9])
+    assert ngspice.transients("* t\nv1 in 0 1 ; source\n; note\n.TRAN 1p\n+ 2.5ns ; stop\n.end\n") == pytest.approx([2.5e-9])
     text = deck("optran 1 1 1 1n 2u 0", "tran 0.1n 1.501e-06 0 10n uic", "meas tran up0 find i(vcu) at=1n",
                 "* tran 1p 9n", 'echo "tran 1p 9n"', "TRAN 1p 2u", "tran 1p 3meg")
     assert ngspice.transients(text) == pytest.approx([1.501e-6, 2e-6, 3e6])
@@ -173,12 +173,15 @@ def test_counted_loops_expand_in_order():
     ("foreach stop 1n 2n", "tran 1p $stop", "end"),
     ("if $flag", "tran 1p 2n", "end"),
     ("repeat 3", "tran 1p 2n", "break", "end"),
+    ("repeat 3", "tran 1p 2n", "if $flag", "break", "end", "end"),
+    ("repeat 3", "tran 1p 2n"),
+    ("tran 1p 2n", "end"),
     ("label again", "tran 1p 2n", "goto again"),
     ("source more.cir", "tran 1p 2n"),
     ("tran 1p",),
 ])
 def test_uncountable_control_fails(control):
-    with pytest.raises(SimulationError, match="cannot"):
+    with pytest.raises(SimulationError, match="cannot|without its"):
         ngspice.transients(deck(*control))
 
 

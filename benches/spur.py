@@ -1,24 +1,64 @@
-"""Spur bench: detector, pump and filter at the vctrl that locks 5.0 GHz, with Kvco from the bench's own ring run."""
+"""Spur bench: detector, pump, filter and the ring's input at the vctrl that locks, with the feedback edge moved
+until the filter's charge holds still."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import finfet, measure, ngspice, top  # noqa: E402
+from diglane import finfet, measure, measure_spur, ngspice, top  # noqa: E402
 
-TARGET_HZ = 5.0e9
-CYCLES = 16          # from the settled bias; the last WINDOW cycles are measured
-WINDOW = 8
+SPUR_HZ = 5.0e9
+LOWEST_ICP_HZ = 2.5e9       # N = 8, where the trim's rule gives the other candidate for the lowest icp
+PERIOD = 1 / top.REFERENCE_HZ
+FIRST_EDGE = 1e-9
+MAX_STEP = "4p"
+C1, C2 = 13e-12, 0.9e-12    # lpf's, both times cfac, which cancels in the drift
+
+# EDGE SEARCH
+# The drift rises with the edge offset at about Icp / (C1 + C2), 0.8 uV a cycle per ps at icp 13, but at ff it
+# steepened several times over within 1 ps of its zero. The first run holds the edge at each starting offset in
+# turn. Each further run holds it at one offset, from a secant until the zero is bracketed and from false
+# position on the bracket after that, and the search fails after STEPS such runs.
+STARTS = (0.0, -10e-12)     # the pump's own charge has needed the feedback to lead; either sign converges
+TOLERANCE = 1e-6            # V a cycle
+STEPS = 4
+LIMIT = 100e-12             # beyond lock_det's threshold at every corner
+FIRST_SKIP, SKIP = 1, 1     # cycles left out at the start of the run and after each edge move
+SEGMENT, FINAL = 3, 4       # cycles sampled at each starting offset, and in a run at one offset
 
 
-def deck(header, netlist, icp, state, stop):
-    lines = ["* reference spur", f'.include "{header}"', f'.include "{netlist}"', f'.include "{finfet.level("charge_pump")}"']
+def plan(offsets):
+    """[(offset, first cycle, first sampled cycle, sampled cycles)] and the number of cycles in the run."""
+    segments, cycle = [], 0
+    sampled = SEGMENT if len(offsets) > 1 else FINAL
+    for index, offset in enumerate(offsets):
+        skip = FIRST_SKIP if index == 0 else SKIP
+        segments.append((offset, cycle, cycle + skip, sampled))
+        cycle += skip + sampled
+    return segments, cycle
+
+
+def feedback(segments):
+    """The feedback clock. Its edge moves between segments at the middle of its low half, where the move leaves
+    it low."""
+    delay = f"{FIRST_EDGE + segments[0][0]:.6e}"
+    for offset, first, _, _ in segments[1:]:
+        move = FIRST_EDGE + (first - 0.25) * PERIOD
+        delay = f"(time < {move:.6e} ? {delay} : {FIRST_EDGE + offset:.6e})"
+    return f"bfb fbsource 0 v={{vdd}}*0.5*(1+tanh(20*sin(2*pi*{top.REFERENCE_HZ:.6e}*(time-{delay}))))"
+
+
+def deck(header, netlist, icp, state, segments, stop):
+    lines = ["* reference spur and static phase error", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{finfet.level("charge_pump")}"']
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
 
-    # Reference and feedback in phase, each from a clock behind 200 ohms
-    lines += [top.clock("ref", "refsource", 1e-9), "rref refsource ref 200", top.clock("fb", "fbsource", 1e-9), "rfb fbsource fb 200"]
+    # CLOCKS
+    # The reference and the feedback, each from a clock behind 200 ohms
+    lines += [top.clock("ref", "refsource", FIRST_EDGE), "rref refsource ref 200", feedback(segments), "rfb fbsource fb 200"]
 
     lines += [
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
@@ -26,24 +66,73 @@ def deck(header, netlist, icp, state, stop):
         "xbias en ibias vdd 0 bias_cgm",
         "xpump up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump",
         "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
-        # The ring is left out. Its input is a gate of a few fF on the filter, and its current has no part
-        # at the reference rate.
+        # The ring's input. The ring itself is left out: at 5 GHz it needs the whole run at a fine step, and the
+        # input device's terminals do not depend on the ring supply, which is left with its wire load.
+        "xvi vctrl en vring vdd 0 vco_vi",
         # The bias, pump and filter start from their state settled on their own for 200 ns with vctrl held
         # (top.settled_bias), where the amplifier has brought the dummy node to vctrl. The run starts from an
         # operating point with those voltages held, so the detector and flag start where it puts them.
         f'.include "{state}"',
-        # The operating point at ff and -20 C finds no solution on the ref input without a shunt; 1 Tohm adds
-        # under 1 pA to any node.
-        ".options rshunt=1e12",
+        # The operating point at ff and -20 C finds no solution with 1 Tohm on every node, and takes gmin
+        # stepping with 10 Gohm. That shunt draws under 75 pA from a node, about 0.02 ps of static phase error
+        # at icp 13 from the filter's two nodes.
+        ".options rshunt=1e10",
         ".control",
-        f"tran 1p {stop:.6e} 0 4p",
+        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
         "let tend = time[length(time)-1]",
         'echo "tstop_reached = $&tend"',
-        "wrdata spur.dat v(vctrl) v(ref)",
+        "wrdata spur.dat v(vctrl) v(xfilter.vc1)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+class Target:
+    """The band, vctrl and icp that lock one output frequency, and the edge search's runs there."""
+
+    def __init__(self, folder, header, netlist, vdd, frequency):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.band, self.vctrl, self.kvco, searched, _ = top.predict(self.folder, header, netlist, vdd, frequency)
+        self.icp, _ = top.trim(self.folder, header, netlist, self.band, vdd, frequency, searched[self.band])
+
+        # The bias state under the node names of this deck, which has no top-level instance
+        bias = top.settled_bias(self.folder / "bias", header, netlist, self.icp, self.vctrl)
+        self.state = self.folder / "bias_state.ic"
+        self.state.write_text(bias.read_text().replace("v(xdut.", "v("))
+        self.runs = 0
+        self.waveform = None
+
+    def measure(self, offsets):
+        """One run with the feedback edge at each offset in turn; the charge drift of each segment."""
+        segments, cycles = plan(offsets)
+        stop = round(FIRST_EDGE + (cycles - 0.5) * PERIOD + 0.1e-9, 11)
+        folder = self.folder / f"run{self.runs}"
+        self.runs += 1
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "spur.sp").write_text(deck(self.header, self.netlist, self.icp, self.state, segments, stop))
+        ngspice.run(folder / "spur.sp", stop=stop)
+        time, (vctrl, vc1) = ngspice.read_wrdata(folder / "spur.dat", 2)
+        self.waveform = time, vctrl
+
+        drifts = []
+        for _, _, sampled_from, sampled in segments:
+            first = FIRST_EDGE + (sampled_from + 0.5) * PERIOD
+            drifts.append(measure_spur.charge_drift(measure_spur.cycle_samples(time, vc1, first, PERIOD, sampled),
+                                                    measure_spur.cycle_samples(time, vctrl, first, PERIOD, sampled),
+                                                    C1, C2))
+        with open(self.folder / "search.txt", "a") as stream:
+            stream.writelines(f"{folder.name}: edge {offset * 1e12:+.3f} ps, drift {drift * 1e6:+.3f} uV a cycle\n"
+                              for (offset, *_), drift in zip(segments, drifts))
+        return drifts
+
+    def search(self):
+        return measure_spur.find_edge(self.measure, STARTS, TOLERANCE, STEPS, LIMIT)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -51,28 +140,38 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, vctrl, kvco, searched, _ = top.predict(folder, header, netlist, vdd, TARGET_HZ)
-    icp, _ = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
+    errors = []
+    for frequency in (SPUR_HZ, LOWEST_ICP_HZ):
+        ratio = f"n{frequency / top.REFERENCE_HZ:.0f}"
+        start = cpu_seconds()
+        target = Target(folder / ratio, header, netlist, vdd, frequency)
+        prepared = cpu_seconds()
+        offset, drift, _ = target.search()
+        print(f"ngspice CPU {ratio}: ring runs and bias {prepared - start:.0f} s, {target.runs} spur runs "
+              f"{cpu_seconds() - prepared:.0f} s", file=sys.stderr)
+        errors.append(offset)
 
-    # The bias state under the node names of this deck, which has no top-level instance
-    bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
-    state = folder / "bias_state.ic"
-    state.write_text(bias.read_text().replace("v(xdut.", "v("))
-    stop = 1e-9 + CYCLES / top.REFERENCE_HZ
-    (folder / "spur.sp").write_text(deck(header, netlist, icp, state, stop))
-    ngspice.run(folder / "spur.sp", stop=stop)
-    time, (vctrl_wave, _) = ngspice.read_wrdata(folder / "spur.dat", 2)
+        if frequency == SPUR_HZ:
+            time, vctrl = target.waveform
+            ripple = measure.ripple_amplitude(time, vctrl, top.REFERENCE_HZ, FINAL, detrend=True)
+            print(f"band = {target.band}")
+            print(f"icp = {target.icp}")
+            print(f"lock_vctrl_v = {target.vctrl:.4f}")
+            print(f"kvco_mhz_per_v = {target.kvco / 1e6:.1f}")
+            print(f"ripple_uv = {ripple * 1e6:.3f}")
+            print(f"drift_uv_per_cycle = {drift * 1e6:.3f}")
+            print(f"ref_spur_dbc = {measure.reference_spur_dbc(ripple, target.kvco, top.REFERENCE_HZ):.2f}")
+        else:
+            print(f"band_{ratio} = {target.band}")
+            print(f"icp_{ratio} = {target.icp}")
+            print(f"lock_vctrl_{ratio}_v = {target.vctrl:.4f}")
+            print(f"drift_{ratio}_uv_per_cycle = {drift * 1e6:.3f}")
+        print(f"edge_runs_{ratio} = {target.runs}")
+        print(f"static_phase_error_{ratio}_ps = {offset * 1e12:.2f}")
 
-    ripple = measure.ripple_amplitude(time, vctrl_wave, top.REFERENCE_HZ, WINDOW, detrend=True)
-    drift = measure.drift_per_cycle(time, vctrl_wave, top.REFERENCE_HZ, WINDOW)
-
-    print(f"band = {band}")
-    print(f"icp = {icp}")
-    print(f"lock_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"ripple_uv = {ripple * 1e6:.3f}")
-    print(f"drift_uv_per_cycle = {drift * 1e6:.3f}")
-    print(f"ref_spur_dbc = {measure.reference_spur_dbc(ripple, kvco, top.REFERENCE_HZ):.2f}")
+    # The worse of the two, whichever its sign
+    print(f"static_phase_error_ps = {max(abs(offset) for offset in errors) * 1e12:.2f}")
+    print(f"ngspice CPU {cpu_seconds():.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

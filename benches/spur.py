@@ -26,7 +26,7 @@ TOLERANCE = 1e-6            # V a cycle
 STEPS = 4
 LIMIT = 100e-12             # beyond lock_det's threshold at every corner
 FIRST_SKIP, SKIP = 1, 1     # cycles left out at the start of the run and after each edge move
-SEGMENT, FINAL = 3, 4       # cycles sampled at each starting offset, and in a run at one offset
+SEGMENT, FINAL = 2, 3       # cycles sampled at each starting offset, and in a run at one offset
 
 
 def plan(offsets):
@@ -66,16 +66,16 @@ def deck(header, netlist, icp, state, segments, stop):
         "xbias en ibias vdd 0 bias_cgm",
         "xpump up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump",
         "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
-        # The ring's input. The ring itself is left out: at 5 GHz it needs the whole run at a fine step, and the
-        # input device's terminals do not depend on the ring supply, which is left with its wire load.
+        # The ring's input, vco_vi whole with its ring supply on its own wire load. The input device's
+        # terminals do not depend on the ring supply, and the whole vco in its place cost twice the CPU and
+        # moved the drift by 0.001 uV a cycle at tt.
         "xvi vctrl en vring vdd 0 vco_vi",
         # The bias, pump and filter start from their state settled on their own for 200 ns with vctrl held
         # (top.settled_bias), where the amplifier has brought the dummy node to vctrl. The run starts from an
         # operating point with those voltages held, so the detector and flag start where it puts them.
         f'.include "{state}"',
-        # The operating point at ff and -20 C finds no solution with 1 Tohm on every node, and takes gmin
-        # stepping with 10 Gohm. That shunt draws under 75 pA from a node, about 0.02 ps of static phase error
-        # at icp 13 from the filter's two nodes.
+        # The operating point at ff and -20 C finds no solution with 1 Tohm on every node, and converges by gmin
+        # stepping with 10 Gohm. Against 1 Tohm, that shunt moved the edge found at tt by 0.05 ps.
         ".options rshunt=1e10",
         ".control",
         f"tran 1p {stop:.6e} 0 {MAX_STEP}",

@@ -228,7 +228,7 @@ C {lab_pin.sym} 740 1170 0 0 {name=l135 lab=t50}
 C {lab_pin.sym} 700 1200 0 0 {name=l136 lab=smidb}
 C {lab_pin.sym} 740 1230 0 0 {name=l137 lab=vc1}
 C {lab_pin.sym} 740 1200 0 0 {name=l138 lab=vdd}
-T {64 fins rvt: 1k at ss, settles at ss and -20 C} 680 1250 0 0 0.15 0.15 {}
+T {64 fins rvt: 0.7k at ss; 32 fins left the mid tap 1.2% short after 0.4 us at ss and -20 C} 680 1250 0 0 0.15 0.15 {}
 C {pfet.sym} 1080 1200 0 0 {name=N32 model=pmos_rvt nfin=32 m=1}
 C {lab_pin.sym} 1100 1170 0 0 {name=l139 lab=t64}
 C {lab_pin.sym} 1060 1200 0 0 {name=l140 lab=shib}

@@ -1,9 +1,9 @@
-* Multi-modulus divider: four div23 cells with range extension, N = ratio from 8 to 16, retimed by the ring clock
+* Multi-modulus divider: three div23 cells and a toggle for the range extension, N = ratio from 8 to 16
 
 * GATES
 .subckt mmd_inv a y vdd vss
-N1 y a vss vss nmos_slvt l=20n nfin=3
-N2 y a vdd vdd pmos_slvt l=20n nfin=3
+N1 y a vss vss nmos_slvt l=20n nfin=2
+N2 y a vdd vdd pmos_slvt l=20n nfin=2
 .ends mmd_inv
 
 .subckt mmd_inv_strong a y vdd vss
@@ -11,6 +11,7 @@ N1 y a vss vss nmos_slvt l=20n nfin=6
 N2 y a vdd vdd pmos_slvt l=20n nfin=6
 .ends mmd_inv_strong
 
+* fin sees input a of this gate alone; the spine puts a copy of it on every other tap.
 .subckt mmd_nand2 a b y vdd vss
 N1 y a mid vss nmos_slvt l=20n nfin=3
 N2 mid b vss vss nmos_slvt l=20n nfin=3
@@ -19,87 +20,55 @@ N4 y b vdd vdd pmos_slvt l=20n nfin=2
 Cwmid mid vss {0.15f*wirefac}
 .ends mmd_nand2
 
-.subckt mmd_nand3 a b c y vdd vss
-N1 y a mid1 vss nmos_slvt l=20n nfin=3
-N2 mid1 b mid2 vss nmos_slvt l=20n nfin=3
-N3 mid2 c vss vss nmos_slvt l=20n nfin=3
-N4 y a vdd vdd pmos_slvt l=20n nfin=2
-N5 y b vdd vdd pmos_slvt l=20n nfin=2
-N6 y c vdd vdd pmos_slvt l=20n nfin=2
-Cwmid1 mid1 vss {0.15f*wirefac}
-Cwmid2 mid2 vss {0.15f*wirefac}
-.ends mmd_nand3
-
-* Positive-edge TSPC flop, q = d after the edge. The keeper holds qb while the clock is stopped low.
-.subckt mmd_retime d ck q vdd vss
-N1 x ck n1 vdd pmos_slvt l=20n nfin=2
-N2 n1 d vdd vdd pmos_slvt l=20n nfin=2
-N3 x d vss vss nmos_slvt l=20n nfin=2
-N4 y ck vdd vdd pmos_slvt l=20n nfin=2
-N5 y x n2 vss nmos_slvt l=20n nfin=2
-N6 n2 ck vss vss nmos_slvt l=20n nfin=2
-N7 qb y vdd vdd pmos_slvt l=20n nfin=2
-N8 qb y n3 vss nmos_slvt l=20n nfin=3
-N9 n3 ck vss vss nmos_slvt l=20n nfin=3
-N10 q qb vss vss nmos_slvt l=20n nfin=4
-N11 q qb vdd vdd pmos_slvt l=20n nfin=4
-N12 k1 q vdd vdd pmos_slvt l=20n nfin=1
-N13 qb q k1 vdd pmos_slvt l=20n nfin=1
-N14 k2 q vss vss nmos_slvt l=20n nfin=1
-N15 qb q k2 vss nmos_slvt l=20n nfin=1
-Cwn1 n1 vss {0.15f*wirefac}
+* Positive-edge TSPC toggle, held high while en is low. Its clock runs at N = 8 to 15 too, where its output
+* is ignored, so it needs no gate of its own. lvt, because its nodes float for up to 8 ns at 1 GHz and 105 C.
+.subckt mmd_toggle ck q en vdd vss
+N1 v q vdd vdd pmos_lvt l=20n nfin=1
+N2 x ck v vdd pmos_lvt l=20n nfin=1
+N3 x q vss vss nmos_lvt l=20n nfin=1
+N4 y ck vdd vdd pmos_lvt l=20n nfin=1
+N5 y x s vss nmos_lvt l=20n nfin=1
+N6 s ck vss vss nmos_lvt l=20n nfin=1
+N7 q y vdd vdd pmos_lvt l=20n nfin=2
+N8 q ck t vss nmos_lvt l=20n nfin=2
+N9 t y vss vss nmos_lvt l=20n nfin=2
+N10 q en vdd vdd pmos_rvt l=20n nfin=1
+Cwv v vss {0.15f*wirefac}
 Cwx x vss {0.15f*wirefac}
 Cwy y vss {0.15f*wirefac}
-Cwn2 n2 vss {0.15f*wirefac}
-Cwqb qb vss {0.15f*wirefac}
-Cwn3 n3 vss {0.15f*wirefac}
-Cwk1 k1 vss {0.15f*wirefac}
-Cwk2 k2 vss {0.15f*wirefac}
-.ends mmd_retime
+Cws s vss {0.15f*wirefac}
+Cwt t vss {0.15f*wirefac}
+Cwq q vss {0.15f*wirefac}
+.ends mmd_toggle
 
 .subckt mmd fin r4 r3 r2 r1 r0 en fdiv vdd vss
 
-* CLOCK GATES
-* en low holds every cell's clock low, where each TSPC node is driven or kept.
+* CLOCK GATE AND RESET
+* en low holds ck0 low and every cell's fo low, so each later clock stops too, and resets both flops of every
+* cell. r3 is not needed: N = 8 to 15 has r3 = 1 and r4 = 0, and N = 16 has r3 = 0 and r4 = 1.
 Xg0 fin en ck0b vdd vss mmd_nand2
 Xb0 ck0b ck0 vdd vss mmd_inv_strong
-Xg1 fo0 en ck1b vdd vss mmd_nand2
-Xb1 ck1b ck1 vdd vss mmd_inv
-Xg2 fo1 en ck2b vdd vss mmd_nand2
-Xb2 ck2b ck2 vdd vss mmd_inv
-* The fourth cell runs only for N = 16.
-Xg3 fo2 en r4 ck3b vdd vss mmd_nand3
-Xb3 ck3b ck3 vdd vss mmd_inv
+Xen en enb vdd vss mmd_inv
 
 * CELLS
-Xd0 ck0 fo0 mod1 mod0 r0 vdd vss div23
-Xd1 ck1 fo1 mod2 mod1 r1 vdd vss div23
-Xd2 ck2 fo2 mod2in mod2 r2 vdd vss div23
-Xd3 ck3 fo3 vdd mod3 r3 vdd vss div23
+* Each cell clocks the next from its own fo, so mod of the next cell settles a whole input period before it
+* is sampled.
+Xd0 ck0 mod1 r0 en enb fo0 mod0 mod0b vdd vss div23
+Xd1 fo0 mod2 r1 en enb fo1 mod1 mod1b vdd vss div23
+Xd2 fo1 mod2in r2 en enb fo2 mod2 mod2b vdd vss div23
 
 * RANGE EXTENSION
-Xe0 mod3 mod3b vdd vss mmd_inv
-Xe1 mod3b r4 mod2in vdd vss mmd_nand2
+* With r4 low the chain ends at cell 2; with r4 high the toggle halves it once more.
+Xt3 fo2 q3 en vdd vss mmd_toggle
+Xe r4 q3 mod2in vdd vss mmd_nand2
 
-* RETIMING
-Xr mod0 ck0 fdiv vdd vss mmd_retime
+* OUTPUT
+* fdiv is the first cell's modout, made by ck0 itself, so no retiming flop is needed.
+Xo mod0b fdiv vdd vss mmd_inv
 
 Cwck0b ck0b vss {0.15f*wirefac}
 Cwck0 ck0 vss {0.15f*wirefac}
-Cwck1b ck1b vss {0.15f*wirefac}
-Cwck1 ck1 vss {0.15f*wirefac}
-Cwck2b ck2b vss {0.15f*wirefac}
-Cwck2 ck2 vss {0.15f*wirefac}
-Cwck3b ck3b vss {0.15f*wirefac}
-Cwck3 ck3 vss {0.15f*wirefac}
-Cwfo0 fo0 vss {0.15f*wirefac}
-Cwfo1 fo1 vss {0.15f*wirefac}
-Cwfo2 fo2 vss {0.15f*wirefac}
-Cwfo3 fo3 vss {0.15f*wirefac}
-Cwmod0 mod0 vss {0.15f*wirefac}
-Cwmod1 mod1 vss {0.15f*wirefac}
-Cwmod2 mod2 vss {0.15f*wirefac}
-Cwmod3 mod3 vss {0.15f*wirefac}
-Cwmod3b mod3b vss {0.15f*wirefac}
+Cwenb enb vss {0.15f*wirefac}
+Cwq3 q3 vss {0.15f*wirefac}
 Cwmod2in mod2in vss {0.15f*wirefac}
 .ends mmd

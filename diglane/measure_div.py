@@ -33,6 +33,24 @@ def count_errors(input_edges, output_edges, ratio, skip=0):
     return int(np.count_nonzero(counts[skip:] != ratio))
 
 
+def count_errors_from(start, input_edges, output_edges, ratio, first, periods):
+    """(wrong or missing periods, counts) of a divider started at start: the input edges up to the first output
+    edge must number first, and each of the next periods output periods ratio. An output edge at or before start
+    is wrong too."""
+    inputs, outputs = _edges(input_edges, "input"), _edges(output_edges, "output")
+    if not np.isfinite(start):
+        raise MeasureError("the start must be a finite time")
+    early = int(np.count_nonzero(outputs <= start))
+    outputs = outputs[outputs > start][:periods + 1]
+    if len(outputs) == 0:
+        return early + periods + 1, np.array([], dtype=int)
+    if len(inputs) == 0 or inputs[-1] < outputs[-1]:
+        raise MeasureError("the input edges end before the last output edge")
+    counts = np.diff(np.searchsorted(inputs, np.concatenate([[start], outputs]), side="right"))
+    expected = np.array([first] + [ratio] * periods)[:len(counts)]
+    return early + int(np.count_nonzero(counts != expected)) + periods + 1 - len(counts), counts
+
+
 def pulse_widths(rising, falling):
     """Width of each pulse, pairing each rising edge with the first falling edge after it."""
     rising, falling = _edges(rising, "rising"), _edges(falling, "falling")
@@ -55,6 +73,36 @@ def sampled_levels(t, v, level, instants):
     if np.any(instants < t[0]) or np.any(instants > t[-1]):
         raise MeasureError("an instant lies outside the waveform")
     return np.interp(instants, t, v) > level
+
+
+def wrong_flags(offsets, readings, ok_offsets):
+    """Cycles with any phase_ok reading other than wanted: high for an offset in ok_offsets, low for any other."""
+    if len(offsets) != len(readings) or any(len(cycle) == 0 for cycle in readings):
+        raise MeasureError(f"{len(readings)} cycles of readings for {len(offsets)} offsets")
+    wrong = 0
+    for offset, cycle in zip(offsets, readings):
+        wanted = any(abs(offset - ok) < 1e-15 for ok in ok_offsets)
+        wrong += any(bool(reading) != wanted for reading in cycle)
+    return wrong
+
+
+def paired_bisection(check, low, high, steps):
+    """Two thresholds bisected together: check(first, second) returns [ok at first, ok at second], and each flag
+    must be ok at low and not at high, which the caller has already checked. Returns both midpoints."""
+    if steps < 1 or not low < high:
+        raise MeasureError("bisection needs low < high and one step or more")
+    lows, highs = [low, low], [high, high]
+    for _ in range(steps):
+        middles = [(a + b) / 2 for a, b in zip(lows, highs)]
+        found = list(check(*middles))
+        if len(found) != 2:
+            raise MeasureError(f"the check gave {len(found)} flags, not two")
+        for side, ok in enumerate(found):
+            if ok:
+                lows[side] = middles[side]
+            else:
+                highs[side] = middles[side]
+    return tuple((a + b) / 2 for a, b in zip(lows, highs))
 
 
 def threshold_by_bisection(flag_is_ok, low, high, steps):

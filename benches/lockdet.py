@@ -1,6 +1,7 @@
-"""lockdet bench: pfd and lock_det at 312.5 MHz with fb offset from ref, flags checked cycle by cycle."""
+"""lockdet bench: pfd and lock_det at 312.5 MHz, one fb offset a reference cycle, flags read after each sample."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -13,20 +14,41 @@ from diglane import finfet, measure, measure_div, ngspice  # noqa: E402
 
 PERIOD = 3.2e-9
 FB_WIDTH = 200e-12          # divider output pulse, one ring period at 5 GHz
-START = 0.8137e-9           # first ref edge, off the round times where breakpoints collide
-CYCLES = 3
-SKIPPED = 1                 # cycle left out at the start
-GUARD = 150e-12             # phase_ok is read this long before and after each rising ref edge
+CLEAR_EDGE = 0.4e-9         # first falling ref edge, which clears the flag node after the start from 0 V
+FIRST_EDGE = 1.0e-9         # first rising ref edge with an fb pulse
+EDGE = 20e-12
+GUARD = 300e-12             # phase_ok is read this long after a sample and this long before the next
 OK_OFFSETS = [0, 20e-12, -20e-12]
 BAD_OFFSETS = [60e-12, -60e-12, 100e-12, -100e-12]
 STEPS = 4
 MAX_STEP = 2e-12
 
 
-def deck_text(header, netlist, offset, vdd, stop):
-    edge = 20e-12
+def rising_edges(offsets):
+    """Rising ref edges of the checked cycles, and the one after them."""
+    return FIRST_EDGE + PERIOD * np.arange(len(offsets) + 1)
+
+
+def reading_instants(offsets):
+    """[(just after the sample, just before the next sample)] of each cycle; the flop samples on the falling ref edge."""
+    samples = rising_edges(offsets) + PERIOD / 2
+    return list(zip(samples[:-1] + GUARD, samples[1:] - GUARD))
+
+
+def inverted_pulses(name, node, vdd, pulses):
+    """A B-source, low during each (rise, fall) and high between, of tanh edges without breakpoints."""
+    tau = EDGE / 4
+    terms = " + ".join(f"tanh((time-{rise:.5e})/{tau:.2e})-tanh((time-{fall:.5e})/{tau:.2e})" for rise, fall in pulses)
+    return f"B{name} {node} 0 v={{{vdd}*(1-0.5*({terms}))}}"
+
+
+def deck_text(header, netlist, offsets, vdd):
+    rises = rising_edges(offsets)
+    stop = float(f"{rises[-1] + PERIOD / 2:.4g}")
+    ref = [(-PERIOD, CLEAR_EDGE)] + [(rise, rise + PERIOD / 2) for rise in rises]
+    fb = [(rise + offset, rise + offset + FB_WIDTH) for rise, offset in zip(rises, offsets)]
     lines = [
-        f"* pfd and lock detector, fb offset {offset * 1e12:.1f} ps",
+        "* pfd and lock detector, fb offsets " + " ".join(f"{offset * 1e12:+.1f}" for offset in offsets) + " ps",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -45,9 +67,9 @@ def deck_text(header, netlist, offset, vdd, stop):
         f"Vdd vdd 0 {vdd}",
         "",
         "* REF AND FB FROM INVERTERS",
-        f"Vref ref_in 0 PULSE({vdd} 0 {START:.6g} {edge} {edge} {PERIOD / 2 - edge:.6g} {PERIOD:.6g})",
+        inverted_pulses("ref", "ref_in", vdd, ref),
         "Xref ref_in ref vdd 0 driver",
-        f"Vfb fb_in 0 PULSE({vdd} 0 {START + offset:.6g} {edge} {edge} {FB_WIDTH - edge:.6g} {PERIOD:.6g})",
+        inverted_pulses("fb", "fb_in", vdd, fb),
         "Xfb fb_in fb vdd 0 driver",
         "",
         "* DETECTOR, FLAG AND LOADS",
@@ -63,8 +85,9 @@ def deck_text(header, netlist, offset, vdd, stop):
     lines += [f"Cw_{net} {net} 0 {{0.15f*wirefac}}" for net in local]
     lines += [
         "",
+        "* Every node starts at 0 V: the pfd holds its state on dynamic nodes, so its operating point is not unique.",
         ".options method=trap reltol=3e-3 rshunt=1e12",
-        f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g}",
+        f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g} uic",
         ".control",
         "run",
         "let tend = time[length(time)-1]",
@@ -73,58 +96,60 @@ def deck_text(header, netlist, offset, vdd, stop):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", stop
 
 
-def simulate(folder, header, netlist, offset, vdd):
+def simulate(folder, header, netlist, offsets, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    stop = float(f"{START + CYCLES * PERIOD + 0.6e-9:.4g}")
+    text, stop = deck_text(header, netlist, offsets, vdd)
     deck = folder / "lockdet.sp"
-    deck.write_text(deck_text(header, netlist, offset, vdd, stop))
+    deck.write_text(text)
     ngspice.run(deck, stop=stop)
     return ngspice.read_wrdata(folder / "lockdet.dat", 7)
 
 
-def flags(folder, header, netlist, offset, vdd):
-    """phase_ok read around the rising ref edges that close each checked cycle: [(before, after)]."""
-    time, (ref, _, _, _, phase_ok, _, _) = simulate(folder, header, netlist, offset, vdd)
+def readings(time, ref, phase_ok, vdd, offsets):
+    """phase_ok of each cycle: [(after its sample, before the next sample)], once the ref edges are where they were set."""
     edges = measure.crossings(time, ref, vdd / 2)
-    if len(edges) < CYCLES + 1:
-        raise measure.MeasureError(f"only {len(edges)} ref edges")
-    closing = edges[SKIPPED + 1:CYCLES + 1]
-    before = measure_div.sampled_levels(time, phase_ok, vdd / 2, closing - GUARD)
-    after = measure_div.sampled_levels(time, phase_ok, vdd / 2, closing + GUARD)
-    return list(zip(before, after))
+    edges = edges[edges > CLEAR_EDGE]       # the ref driver rises from 0 V at the start
+    wanted = rising_edges(offsets)
+    if len(edges) != len(wanted) or np.any(np.abs(edges - wanted) > PERIOD / 4):
+        raise measure.MeasureError(f"{len(edges)} rising ref edges where {len(wanted)} were set")
+    after, before = zip(*reading_instants(offsets))
+    return list(zip(measure_div.sampled_levels(time, phase_ok, vdd / 2, after),
+                    measure_div.sampled_levels(time, phase_ok, vdd / 2, before)))
 
 
-def pfd_figures(folder, vdd):
-    """Reset pulse width (the shorter of up and dn) and the delays from ref to up and fb to dn, at zero offset."""
-    time, (ref, fb, up, dn, _, upb, dnb) = ngspice.read_wrdata(folder / "lockdet.dat", 7)
+def flags(folder, header, netlist, offsets, vdd):
+    time, (ref, _, _, _, phase_ok, _, _) = simulate(folder, header, netlist, offsets, vdd)
+    return readings(time, ref, phase_ok, vdd, offsets)
+
+
+def pfd_figures(folder, vdd, cycle):
+    """Reset pulse width (the shorter of up and dn) and the delays from ref to up and fb to dn, in one cycle."""
+    time, (ref, fb, up, dn, _, upb, _) = ngspice.read_wrdata(folder / "lockdet.dat", 7)
     level = vdd / 2
-    up_rise, dn_rise = measure.crossings(time, up, level), measure.crossings(time, dn, level)
-    widths = np.minimum(measure_div.pulse_widths(up_rise, measure.crossings(time, up, level, rising=False)),
-                        measure_div.pulse_widths(dn_rise, measure.crossings(time, dn, level, rising=False)))
-    ref_rise, fb_rise = measure.crossings(time, ref, level), measure.crossings(time, fb, level)
-    upb_fall = measure.crossings(time, upb, level, rising=False)
-    count = min(len(ref_rise), len(up_rise), len(fb_rise), len(dn_rise), len(upb_fall))
+    start = FIRST_EDGE + cycle * PERIOD - PERIOD / 4
+
+    def first(wave, rising=True):
+        edges = measure.crossings(time, wave, level, rising)
+        edges = edges[(edges > start) & (edges < start + PERIOD / 2)]
+        if len(edges) == 0:
+            raise measure.MeasureError(f"no edge in the cycle at {start * 1e9:.2f} ns")
+        return edges[0]
+
+    up_rise, dn_rise = first(up), first(dn)
     return {
-        "reset_pulse_ps": np.median(widths) * 1e12,
-        "ref_to_up_ps": np.median(up_rise[:count] - ref_rise[:count]) * 1e12,
-        "fb_to_dn_ps": np.median(dn_rise[:count] - fb_rise[:count]) * 1e12,
-        "up_to_upb_skew_ps": np.median(upb_fall[:count] - up_rise[:count]) * 1e12,
+        "reset_pulse_ps": min(first(up, False) - up_rise, first(dn, False) - dn_rise) * 1e12,
+        "ref_to_up_ps": (up_rise - first(ref)) * 1e12,
+        "fb_to_dn_ps": (dn_rise - first(fb)) * 1e12,
+        "up_to_upb_skew_ps": (first(upb, False) - up_rise) * 1e12,
     }
 
 
-def all_ok(cycles):
-    return all(before and after for before, after in cycles)
-
-
-def threshold(folder, header, netlist, sign, vdd, known):
-    def is_ok(magnitude):
-        if sign * magnitude in known:
-            return all_ok(known[sign * magnitude])
-        return all_ok(flags(folder / f"{magnitude * 1e12:.2f}", header, netlist, sign * magnitude, vdd))
-    return measure_div.threshold_by_bisection(is_ok, 20e-12, 60e-12, STEPS)
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -134,25 +159,28 @@ def main():
 
     offsets = OK_OFFSETS + BAD_OFFSETS
     try:
-        results = [flags(folder / f"offset{offset * 1e12:+.0f}", header, netlist, offset, vdd) for offset in offsets]
-        wrong = 0
-        for offset, cycles in zip(offsets, results):
-            wanted = offset in OK_OFFSETS
-            wrong += sum(1 for before, after in cycles if before != wanted or after != wanted)
-        figures = pfd_figures(folder / "offset+0", vdd)
-        known = dict(zip(offsets, results))
-        lead, lag = [threshold(folder / f"bisect{sign:+d}", header, netlist, sign, vdd, known) for sign in (-1, 1)]
+        results = flags(folder / "offsets", header, netlist, offsets, vdd)
+        wrong = measure_div.wrong_flags(offsets, results, OK_OFFSETS)
+        figures = pfd_figures(folder / "offsets", vdd, offsets.index(0))
+
+        # Both signs are bisected together, one cycle each in a run.
+        def is_ok(lead, lag):
+            found = flags(folder / f"bisect{lead * 1e12:.2f}_{lag * 1e12:.2f}", header, netlist, [-lead, lag], vdd)
+            return [all(reading) for reading in found]
+        lead, lag = measure_div.paired_bisection(is_ok, 20e-12, 60e-12, STEPS)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         ngspice.fail(str(error))
 
     with open(folder / "pfd.txt", "w") as log:
-        for offset, cycles in zip(offsets, results):
-            log.write(f"offset {offset * 1e12:+.0f} ps: phase_ok {[(int(b), int(a)) for b, a in cycles]}\n")
+        for offset, (after, before) in zip(offsets, results):
+            log.write(f"offset {offset * 1e12:+.0f} ps: phase_ok {int(after)} after the sample, {int(before)} before the next\n")
         for name, value in figures.items():
             log.write(f"{name} {value:.1f}\n")
     print(f"wrong_flags = {wrong}")
     print(f"threshold_lead_ps = {lead * 1e12:.1f}")
     print(f"threshold_lag_ps = {lag * 1e12:.1f}")
+    print(f"reset_pulse_ps = {figures['reset_pulse_ps']:.1f}")
+    print(f"ngspice CPU {cpu_seconds():.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ N1 y a vss vss nmos_slvt l=20n nfin=6
 N2 y a vdd vdd pmos_slvt l=20n nfin=6
 .ends mmd_inv_strong
 
-* fin sees input a of this gate alone; the spine puts a copy of it on every other tap.
+* fin drives input a of one of these and nothing else, so every other ring tap needs a copy of it as its load.
 .subckt mmd_nand2 a b y vdd vss
 N1 y a mid vss nmos_slvt l=20n nfin=3
 N2 mid b vss vss nmos_slvt l=20n nfin=3

@@ -1,5 +1,7 @@
-"""Ring oscillator run shared by the benches: the vco, its spine and the lane loads, started from the en edge."""
+"""Ring oscillator run shared by the benches: the vco, its taps and their loads, started from the en edge."""
 
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -7,28 +9,82 @@ import numpy as np
 from diglane import finfet, ngspice
 from diglane.measure_osc import differential_frequency
 
-START = 1.0e-9        # en edge to the first level, for the ring to start
-SETTLE = 0.4e-9       # left out of each level's measurement
-OPTIONS = "reltol=3e-3"
-MAX_STEP = 2.5e-12
+OPTIONS = "reltol=3e-3 xmu=0.45"
 EN_EDGE = 20e-12
 
 
-def dwell(band):
-    """Time at each vctrl level, long enough for two periods at the slow corner."""
-    return round(SETTLE + 0.5e-9 + 1.4e-9 * band / 31, 11)
+@dataclass(frozen=True)
+class Timing:
+    start: float    # en edge to the first level
+    settle: float   # left out at the head of each level
+    dwell: float    # time at each level
+    step: float     # maximum time step
 
 
-def deck_text(header, netlist, band, levels, vdd):
+def default_timing(band):
+    """Two periods at the slow corner in every level, at the 2.5 ps step of the failure notes."""
+    return Timing(start=1.0e-9, settle=0.4e-9, dwell=round(0.9e-9 + 1.4e-9 * band / 31, 11), step=2.5e-12)
+
+
+def timing_for_period(period):
+    """Timing sized from a period known to within about 20%: a period to start, three quarters of one to settle
+    after a vctrl step and 1.6 to measure, at 80 steps a period but never coarser than 8 ps."""
+    period = float(period)
+    if not 20e-12 < period < 5e-9:
+        raise ValueError(f"no timing for a period of {period:g} s")
+    step = min(max(period / 80, 2.5e-12), 8e-12)
+    return Timing(start=round(0.1e-9 + period, 11), settle=round(0.75 * period, 11),
+                  dwell=round(2.35 * period, 11), step=round(step, 14))
+
+
+def tap_cell(netlist_text, gates=("in",), name="spine_tap"):
+    """The spine_buf subcircuit cut down to the devices whose gate is on one of the nets in gates, under a new
+    name, with the ports that it still uses; (text, ports)."""
+    lines = netlist_text.split("\n")
+    start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s+spine_buf\s", line, re.I)), None)
+    if start is None:
+        raise ValueError("the netlist holds no spine_buf")
+    end = next((i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise ValueError("spine_buf has no .ends")
+
+    ports = lines[start].split()[2:]
+    kept, nets = [], set()
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0][0] in "Nn":
+            if len(words) < 5:
+                raise ValueError(f"unreadable device line in spine_buf: {line}")
+            if words[2] in gates:
+                kept.append(line)
+                nets.update(words[1:5])
+    if not any(line.split()[2] == "in" for line in kept):
+        raise ValueError("spine_buf has no device gated by its input")
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0][0] in "Cc" and words[1] in nets:
+            kept.append(line)
+
+    used = [port for port in ports if port in nets or port in ("vdd", "vss")]
+    text = "\n".join([f".subckt {name} {' '.join(used)}"] + kept + [f".ends {name}"])
+    return text + "\n", used
+
+
+def deck_text(header, netlist, band, levels, vdd, timing=None, taps="spine", from_disabled=False):
+    """A deck of the ring in one band over the vctrl levels. taps = "spine" loads every ring node with its
+    spine buffer and lane load; "tap" keeps only what loads the ring node and the tap. Every tap's divider
+    clock drives a copy of the divider's input gate. The run starts at 0 V with uic, or with
+    from_disabled from the operating point with en low."""
+    timing = timing or default_timing(band)
     bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
-    stop = round(START + dwell(band) * len(levels), 11)
+    stop = round(timing.start + timing.dwell * len(levels), 11)
 
     # vctrl steps from a resistive source, each edge 20 ps long
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels[1:], start=1):
-        edge = START + dwell(band) * index
+        edge = timing.start + timing.dwell * index
         points += [(edge - 20e-12, levels[index - 1]), (edge, level)]
-    pwl = " ".join(f"{time:.4g} {value:.4g}" for time, value in points)
+    pwl = " ".join(f"{time:.5g} {value:.4g}" for time, value in points)
 
     lines = [
         f"* ring run, band {band}",
@@ -36,7 +92,17 @@ def deck_text(header, netlist, band, levels, vdd):
         f".include {netlist}",
         f".include {finfet.level('vco')}",
         f".include {finfet.level('spine')}",
-        f".include {finfet.level('lane_caps')}",
+    ]
+    if taps == "spine":
+        lines.append(f".include {finfet.level('lane_caps')}")
+    elif taps in ("tap", "tapload"):
+        cell, ports = tap_cell(Path(netlist).read_text(), ("in",) if taps == "tap" else ("in", "tap"))
+        if ports != (["in", "vdd", "vss"] if taps == "tap" else ["in", "div", "vdd", "vss"]):
+            raise ValueError(f"the cut-down tap has ports {ports}")
+        lines.append(cell)
+    else:
+        raise ValueError(f"unknown taps {taps!r}")
+    lines += [
         "",
         ".subckt driver a y vdd vss",
         finfet.line("n", "y", "a", "vss", "vss", "nmos_rvt", 2),
@@ -59,51 +125,71 @@ def deck_text(header, netlist, band, levels, vdd):
         "* CONTROL VOLTAGE",
         f"Vctrl vctrl_source 0 PWL({pwl})",
         "Rctrl vctrl_source vctrl {1k*rfac}",
-        "Cctrl vctrl 0 {100f*cfac}",
+        "Cctrl vctrl 0 {20f*cfac}",
         "",
-        "* RING, SPINE AND LANES",
+        "* RING AND TAPS",
         "Xvco vctrl en b4 b3 b2 b1 b0 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco",
-        "Xspine p0 p1 p2 p3 p4 p5 p6 p7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fclk vdd 0 spine",
     ]
-    lines += [f"Xlane{k} ph{k} vdd 0 lane_load" for k in range(8)]
+    if taps == "spine":
+        lines.append("Xspine p0 p1 p2 p3 p4 p5 p6 p7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fclk vdd 0 spine")
+        lines += [f"Xlane{k} ph{k} vdd 0 lane_load" for k in range(8)]
+        lines.append("Xfclk fclk vdd 0 divider_input_dummy")
+    elif taps == "tap":
+        lines += [f"Xtap{k} p{k} vdd 0 spine_tap" for k in range(8)]
+    else:
+        lines += [f"Xtap{k} p{k} div{k} vdd 0 spine_tap" for k in range(8)]
+        lines += [f"Xdiv{k} div{k} vdd 0 divider_input_dummy" for k in range(8)]
+        lines += [f"Cw_div{k} div{k} 0 {{0.15f*wirefac}}" for k in range(1, 8)]
     local = ["en_pulse", "en_bar", "en", "b4_in", "b3_in", "b2_in", "b1_in", "b0_in", "b4", "b3", "b2", "b1", "b0",
              "vctrl"]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wirefac}}" for net in local]
+    plates = [f"v(xvco.xc{node}.x{bit})" for node in range(8) for bit in range(5)]
     lines += [
         "",
         f".options method=trap {OPTIONS}",
-        f".tran 1p {stop:.4g} 0 {MAX_STEP:.4g} uic",
+        f".tran 1p {stop:.5g} 0 {timing.step:.4g}" + ("" if from_disabled else " uic"),
         ".control",
+    ]
+    if from_disabled:
+        lines += ["op", "print " + " ".join(plates)]
+    lines += [
         "run",
         "let tend = time[length(time)-1]",
         'echo "tstop_reached = $&tend"',
-        "wrdata ring.dat v(p0) v(p4) i(Vring_supply) v(vctrl)",
+        "wrdata ring.dat v(p0) v(p4) i(Vring_supply) v(vctrl) v(xvco.vring)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
 
 
-def run(folder, header, netlist, band, levels, vdd):
-    """Run the ring in one band over the vctrl levels; return [(vctrl, frequency_hz, ring_supply_current_a)]."""
+def windows(timing, count):
+    """(begin, end) of the measured part of each level."""
+    return [(timing.start + timing.dwell * index + timing.settle, timing.start + timing.dwell * (index + 1))
+            for index in range(count)]
+
+
+def run(folder, header, netlist, band, levels, vdd, timing=None, taps="spine", details=False):
+    """Run the ring in one band over the vctrl levels; return [(vctrl, frequency_hz, ring_supply_current_a)], or
+    with details [(vctrl, frequency_hz, ring_supply_current_a, highest ring supply voltage)]."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, stop = deck_text(header, netlist, band, levels, vdd)
+    timing = timing or default_timing(band)
+    text, stop = deck_text(header, netlist, band, levels, vdd, timing, taps)
     deck = folder / "ring.sp"
     deck.write_text(text)
     ngspice.run(deck, stop=stop)
-    time, (p0, p4, current, _) = ngspice.read_wrdata(folder / "ring.dat", 4)
+    time, (p0, p4, current, _, vring) = ngspice.read_wrdata(folder / "ring.dat", 5)
 
     results = []
-    for index, level in enumerate(levels):
-        begin, end = START + dwell(band) * index + SETTLE, START + dwell(band) * (index + 1)
+    for level, (begin, end) in zip(levels, windows(timing, len(levels))):
         window = (time >= begin) & (time <= end)
         frequency = differential_frequency(time, p0 - p4, begin, end)
         supply = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
-        results.append((level, frequency, supply))
+        results.append((level, frequency, supply, float(vring[window].max())) if details else (level, frequency, supply))
     return results
 
 
-def frequencies(folder, header, netlist, band, levels, vdd):
+def frequencies(folder, header, netlist, band, levels, vdd, timing=None, taps="spine"):
     """Run the ring in one band over the vctrl levels and return [(vctrl, frequency_hz)]."""
-    return [(level, frequency) for level, frequency, _ in run(folder, header, netlist, band, levels, vdd)]
+    return [(level, frequency) for level, frequency, _ in run(folder, header, netlist, band, levels, vdd, timing, taps)]

@@ -13,63 +13,63 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=vring}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=en}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_slvt nfin=4 m=1}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt nfin=16 m=10}
 C {lab_pin.sym} 20 370 0 0 {name=l1 lab=on}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=ip}
 C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
-T {4 fins slvt: speed at ss with the bank off} -20 460 0 0 0.15 0.15 {}
-C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_slvt nfin=4 m=1}
-C {lab_pin.sym} 420 430 0 0 {name=l5 lab=on}
+T {160 fins lvt: the ring current at a 0.43 V supply at ss} -20 460 0 0 0.15 0.15 {}
+C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_lvt nfin=16 m=10}
+C {lab_pin.sym} 420 370 0 0 {name=l5 lab=vring}
 C {lab_pin.sym} 380 400 0 1 {name=l6 lab=ip}
-C {lab_pin.sym} 420 370 0 0 {name=l7 lab=vring}
+C {lab_pin.sym} 420 430 0 0 {name=l7 lab=on}
 C {lab_pin.sym} 420 400 0 0 {name=l8 lab=vring}
-T {4 fins slvt: balanced rise and fall} 380 460 0 0 0.15 0.15 {}
-C {nfet.sym} 800 400 0 0 {name=N3 model=nmos_slvt nfin=4 m=1}
+T {160 fins lvt: the ring current at a 0.43 V supply at ss} 380 460 0 0 0.15 0.15 {}
+C {nfet.sym} 800 400 0 0 {name=N3 model=nmos_lvt nfin=16 m=10}
 C {lab_pin.sym} 820 370 0 0 {name=l9 lab=op}
 C {lab_pin.sym} 780 400 0 1 {name=l10 lab=in}
 C {lab_pin.sym} 820 430 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l12 lab=vss}
-T {4 fins slvt: speed at ss with the bank off} 780 460 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_slvt nfin=4 m=1}
-C {lab_pin.sym} 1220 430 0 0 {name=l13 lab=op}
+T {160 fins lvt: the ring current at a 0.43 V supply at ss} 780 460 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_lvt nfin=16 m=10}
+C {lab_pin.sym} 1220 370 0 0 {name=l13 lab=vring}
 C {lab_pin.sym} 1180 400 0 1 {name=l14 lab=in}
-C {lab_pin.sym} 1220 370 0 0 {name=l15 lab=vring}
+C {lab_pin.sym} 1220 430 0 0 {name=l15 lab=op}
 C {lab_pin.sym} 1220 400 0 0 {name=l16 lab=vring}
-T {4 fins slvt: balanced rise and fall} 1180 460 0 0 0.15 0.15 {}
-C {nfet.sym} 0 700 0 0 {name=N5 model=nmos_slvt nfin=2 m=1}
+T {160 fins lvt: the ring current at a 0.43 V supply at ss} 1180 460 0 0 0.15 0.15 {}
+C {nfet.sym} 0 700 0 0 {name=N5 model=nmos_lvt nfin=16 m=5}
 C {lab_pin.sym} 20 670 0 0 {name=l17 lab=on}
 C {lab_pin.sym} -20 700 0 1 {name=l18 lab=op}
 C {lab_pin.sym} 20 730 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 700 0 0 {name=l20 lab=vss}
-T {2 fins: latch at half the main inverter} -20 760 0 0 0.15 0.15 {}
-C {pfet.sym} 400 700 0 0 {name=N6 model=pmos_slvt nfin=2 m=1}
-C {lab_pin.sym} 420 730 0 0 {name=l21 lab=on}
+T {80 fins: latch at half the main inverter} -20 760 0 0 0.15 0.15 {}
+C {pfet.sym} 400 700 0 0 {name=N6 model=pmos_lvt nfin=16 m=5}
+C {lab_pin.sym} 420 670 0 0 {name=l21 lab=vring}
 C {lab_pin.sym} 380 700 0 1 {name=l22 lab=op}
-C {lab_pin.sym} 420 670 0 0 {name=l23 lab=vring}
+C {lab_pin.sym} 420 730 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 420 700 0 0 {name=l24 lab=vring}
-T {2 fins: latch at half the main inverter} 380 760 0 0 0.15 0.15 {}
-C {nfet.sym} 800 700 0 0 {name=N7 model=nmos_slvt nfin=2 m=1}
+T {80 fins: latch at half the main inverter} 380 760 0 0 0.15 0.15 {}
+C {nfet.sym} 800 700 0 0 {name=N7 model=nmos_lvt nfin=16 m=5}
 C {lab_pin.sym} 820 670 0 0 {name=l25 lab=op}
 C {lab_pin.sym} 780 700 0 1 {name=l26 lab=on}
 C {lab_pin.sym} 820 730 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 820 700 0 0 {name=l28 lab=vss}
-T {2 fins: latch at half the main inverter} 780 760 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 700 0 0 {name=N8 model=pmos_slvt nfin=2 m=1}
-C {lab_pin.sym} 1220 730 0 0 {name=l29 lab=op}
+T {80 fins: latch at half the main inverter} 780 760 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 700 0 0 {name=N8 model=pmos_lvt nfin=16 m=5}
+C {lab_pin.sym} 1220 670 0 0 {name=l29 lab=vring}
 C {lab_pin.sym} 1180 700 0 1 {name=l30 lab=on}
-C {lab_pin.sym} 1220 670 0 0 {name=l31 lab=vring}
+C {lab_pin.sym} 1220 730 0 0 {name=l31 lab=op}
 C {lab_pin.sym} 1220 700 0 0 {name=l32 lab=vring}
-T {2 fins: latch at half the main inverter} 1180 760 0 0 0.15 0.15 {}
+T {80 fins: latch at half the main inverter} 1180 760 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1000 0 0 {name=N9 model=pmos_rvt nfin=1 m=1}
-C {lab_pin.sym} 20 1030 0 0 {name=l33 lab=on}
+C {lab_pin.sym} 20 970 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 1000 0 1 {name=l34 lab=en}
-C {lab_pin.sym} 20 970 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 20 1030 0 0 {name=l35 lab=on}
 C {lab_pin.sym} 20 1000 0 0 {name=l36 lab=vdd}
 T {1 fin: holds on high while en is low} -20 1060 0 0 0.15 0.15 {}
 C {pfet.sym} 400 1000 0 0 {name=N10 model=pmos_rvt nfin=1 m=1}
-C {lab_pin.sym} 420 1030 0 0 {name=l37 lab=op}
+C {lab_pin.sym} 420 970 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 380 1000 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 420 970 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 420 1030 0 0 {name=l39 lab=op}
 C {lab_pin.sym} 420 1000 0 0 {name=l40 lab=vdd}
 T {1 fin, always off: matches the hold's load on op} 380 1060 0 0 0.15 0.15 {}

@@ -47,8 +47,8 @@ def source_nodes(netlist_text):
     body = re.search(r"^\.subckt\s+vco_vi\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not body:
         raise ValueError("the netlist holds no vco_vi")
-    nodes, ports = {}, body[0].split()[2:7]
-    if ports != ["vctrl", "en", "vring", "vdd", "vss"]:
+    nodes, ports = {}, body[0].split("\n")[0].split()[2:]
+    if ports != ["vctrl", "en", "vring", "enb", "vdd", "vss"]:
         raise ValueError(f"vco_vi has ports {ports}")
     for line in body[0].split("\n"):
         words = line.split()
@@ -66,7 +66,7 @@ def source_headroom(folder, header, netlist, vdd, vring):
     nodes = source_nodes(Path(netlist).read_text())
 
     def voltage(node):
-        return {"vss": "0"}.get(node, f"v({node})" if node in ("vctrl", "en", "vring", "vdd") else f"v(xvi.{node})")
+        return {"vss": "0"}.get(node, f"v({node})" if node in ("vctrl", "en", "vring", "enb", "vdd") else f"v(xvi.{node})")
 
     lines = [
         "* vco_vi sources",
@@ -76,7 +76,7 @@ def source_headroom(folder, header, netlist, vdd, vring):
         f"Ven en 0 {vdd}",
         "Vctrl vctrl 0 0.2",
         f"Vring vring 0 {vring:.4f}",
-        "Xvi vctrl en vring vdd 0 vco_vi",
+        "Xvi vctrl en vring enb vdd 0 vco_vi",
         ".control",
         "save all " + " ".join(f"@n.xvi.{source}[vdssat]" for source in SOURCES),
         "dc Vctrl 0.2 0.5 0.05",

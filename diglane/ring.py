@@ -22,19 +22,21 @@ class Timing:
 
 
 def default_timing(band):
-    """Two periods at the slow corner in every level, at the 2.5 ps step of the failure notes."""
-    return Timing(start=1.0e-9, settle=0.4e-9, dwell=round(0.9e-9 + 1.4e-9 * band / 31, 11), step=2.5e-12)
+    """Timing for a band at every corner and vctrl: its period at ss and 0.2 V, the slowest, with a quarter more.
+    The ring ran 4.54 GHz in band 0 and 0.82 GHz in band 31 there (osc bench), and the period follows the code."""
+    return timing_for_period(1.25 * (0.220e-9 + (1.217e-9 - 0.220e-9) * band / 31))
 
 
 def timing_for_period(period):
-    """Timing sized from a period known to within about 20%: a period to start, three quarters of one to settle
-    after a vctrl step and 1.6 to measure, at 80 steps a period but never coarser than 8 ps."""
+    """Timing sized from a period known to within 20%: a period to start, three quarters of one to settle after a
+    vctrl step and 1.8 to measure, which holds a whole period of crossings even at a period 20% longer, at 80 steps
+    a period but never coarser than 5 ps, above which the enable input stopped a run at ff with "timestep too small"."""
     period = float(period)
     if not 20e-12 < period < 5e-9:
         raise ValueError(f"no timing for a period of {period:g} s")
-    step = min(max(period / 80, 2.5e-12), 8e-12)
+    step = min(max(period / 80, 2.5e-12), 5e-12)
     return Timing(start=round(0.1e-9 + period, 11), settle=round(0.75 * period, 11),
-                  dwell=round(2.35 * period, 11), step=round(step, 14))
+                  dwell=round(2.55 * period, 11), step=round(step, 14))
 
 
 def tap_cell(netlist_text, gates=("in",), name="spine_tap"):
@@ -114,9 +116,10 @@ def deck_text(header, netlist, band, levels, vdd, timing=None, taps="spine", fro
         f"Vdd vdd 0 {vdd}",
         "",
         "* ENABLE AND BAND",
-        f"Ven en_pulse 0 PULSE(0 {vdd} {EN_EDGE} 10p 10p 1 2)",
-        "Xen1 en_pulse en_bar vdd 0 driver",
-        "Xen2 en_bar en vdd 0 driver",
+        # One inverter drives en. A second one in front of it left a node at a few microvolts that stopped
+        # the transient with "timestep too small" at steps above 5 ps.
+        f"Ven en_pulse 0 PULSE({vdd} 0 {EN_EDGE} 10p 10p 1 2)",
+        "Xen en_pulse en vdd 0 driver",
     ]
     for name, bit in zip(["b4", "b3", "b2", "b1", "b0"], bits):
         lines += [f"V{name} {name}_in 0 {0 if bit else vdd}", f"X{name} {name}_in {name} vdd 0 driver"]
@@ -140,7 +143,7 @@ def deck_text(header, netlist, band, levels, vdd, timing=None, taps="spine", fro
         lines += [f"Xtap{k} p{k} div{k} vdd 0 spine_tap" for k in range(8)]
         lines += [f"Xdiv{k} div{k} vdd 0 divider_input_dummy" for k in range(8)]
         lines += [f"Cw_div{k} div{k} 0 {{0.15f*wirefac}}" for k in range(1, 8)]
-    local = ["en_pulse", "en_bar", "en", "b4_in", "b3_in", "b2_in", "b1_in", "b0_in", "b4", "b3", "b2", "b1", "b0",
+    local = ["en_pulse", "en", "b4_in", "b3_in", "b2_in", "b1_in", "b0_in", "b4", "b3", "b2", "b1", "b0",
              "vctrl"]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wirefac}}" for net in local]
     plates = [f"v(xvco.xc{node}.x{bit})" for node in range(8) for bit in range(5)]

@@ -10,9 +10,11 @@ C {ipin.sym} -200 40 0 0 {name=p2 lab=in}
 C {opin.sym} -200 80 0 0 {name=p3 lab=op}
 C {opin.sym} -200 120 0 0 {name=p4 lab=on}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vring}
-C {ipin.sym} -200 200 0 0 {name=p6 lab=en}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=vss}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=hold}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=clearp}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=clearn}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=vss}
 C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt nfin=16 m=10}
 C {lab_pin.sym} 20 370 0 0 {name=l1 lab=on}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=ip}
@@ -63,13 +65,25 @@ C {lab_pin.sym} 1220 700 0 0 {name=l32 lab=vring}
 T {80 fins: latch at half the main inverter} 1180 760 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1000 0 0 {name=N9 model=pmos_rvt nfin=1 m=1}
 C {lab_pin.sym} 20 970 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 1000 0 1 {name=l34 lab=en}
+C {lab_pin.sym} -20 1000 0 1 {name=l34 lab=hold}
 C {lab_pin.sym} 20 1030 0 0 {name=l35 lab=on}
 C {lab_pin.sym} 20 1000 0 0 {name=l36 lab=vdd}
-T {1 fin: holds on high while en is low} -20 1060 0 0 0.15 0.15 {}
+T {1 fin: pulls on up while hold is low} -20 1060 0 0 0.15 0.15 {}
 C {pfet.sym} 400 1000 0 0 {name=N10 model=pmos_rvt nfin=1 m=1}
 C {lab_pin.sym} 420 970 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 380 1000 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 420 1030 0 0 {name=l39 lab=op}
 C {lab_pin.sym} 420 1000 0 0 {name=l40 lab=vdd}
 T {1 fin, always off: matches the hold's load on op} 380 1060 0 0 0.15 0.15 {}
+C {nfet.sym} 800 1000 0 0 {name=N11 model=nmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 820 970 0 0 {name=l41 lab=op}
+C {lab_pin.sym} 780 1000 0 1 {name=l42 lab=clearp}
+C {lab_pin.sym} 820 1030 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 820 1000 0 0 {name=l44 lab=vss}
+T {1 fin: clears op while disabled, so no node floats} 780 1060 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 1000 0 0 {name=N12 model=nmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1220 970 0 0 {name=l45 lab=on}
+C {lab_pin.sym} 1180 1000 0 1 {name=l46 lab=clearn}
+C {lab_pin.sym} 1220 1030 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=l48 lab=vss}
+T {1 fin: clears on while disabled, off where on is held} 1180 1060 0 0 0.15 0.15 {}

@@ -10,18 +10,18 @@ C {opin.sym} -200 40 0 0 {name=p2 lab=out}
 C {opin.sym} -200 80 0 0 {name=p3 lab=div}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_slvt nfin=6 m=1}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_slvt nfin=4 m=1}
 C {lab_pin.sym} 20 370 0 0 {name=l1 lab=tap}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=in}
 C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
-T {6 fins slvt: with the 2-fin rvt pull-up, switches at half the ring swing (0.23 V at tt)} -20 460 0 0 0.15 0.15 {}
-C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_rvt nfin=2 m=1}
+T {4 fins slvt against 4 fins rvt: switches near half the ring swing (0.27 V at tt)} -20 460 0 0 0.15 0.15 {}
+C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_rvt nfin=4 m=1}
 C {lab_pin.sym} 420 430 0 0 {name=l5 lab=tap}
 C {lab_pin.sym} 380 400 0 1 {name=l6 lab=in}
 C {lab_pin.sym} 420 370 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 400 0 0 {name=l8 lab=vdd}
-T {2 fins rvt: weak pull-up, off while the ring node is high} 380 460 0 0 0.15 0.15 {}
+T {4 fins rvt: as strong as the pull-down, so that an operating point of the top converges} 380 460 0 0 0.15 0.15 {}
 C {nfet.sym} 800 400 0 0 {name=N3 model=nmos_rvt nfin=5 m=1}
 C {lab_pin.sym} 820 370 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 780 400 0 1 {name=l10 lab=tap}

@@ -8,20 +8,21 @@ E {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=en}
 C {opin.sym} -200 80 0 0 {name=p3 lab=vring}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_rvt nfin=1 m=1}
+C {opin.sym} -200 120 0 0 {name=p4 lab=enb}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_rvt nfin=2 m=1}
 C {lab_pin.sym} 20 370 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=en}
 C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
-T {1 fin: enable inverter, static} -20 460 0 0 0.15 0.15 {}
-C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_rvt nfin=1 m=1}
+T {2 fins: enable inverter, also drives the ring's clears} -20 460 0 0 0.15 0.15 {}
+C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_rvt nfin=2 m=1}
 C {lab_pin.sym} 420 370 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 400 0 1 {name=l6 lab=en}
 C {lab_pin.sym} 420 430 0 0 {name=l7 lab=enb}
 C {lab_pin.sym} 420 400 0 0 {name=l8 lab=vdd}
-T {1 fin: enable inverter, static} 380 460 0 0 0.15 0.15 {}
+T {2 fins: enable inverter, also drives the ring's clears} 380 460 0 0 0.15 0.15 {}
 C {nfet.sym} 800 400 0 0 {name=N3 model=nmos_slvt nfin=7 m=1}
 C {lab_pin.sym} 820 370 0 0 {name=l9 lab=dio}
 C {lab_pin.sym} 780 400 0 1 {name=l10 lab=vctrl}
@@ -64,9 +65,21 @@ C {lab_pin.sym} -20 1000 0 1 {name=l34 lab=pb}
 C {lab_pin.sym} 20 1030 0 0 {name=l35 lab=vring}
 C {lab_pin.sym} 20 1000 0 0 {name=l36 lab=vdd}
 T {384 fins: fixed share x24, saturated with 0.2 V at ss} -20 1060 0 0 0.15 0.15 {}
-C {nfet.sym} 400 1000 0 0 {name=N10 model=nmos_rvt nfin=1 m=1}
+C {nfet.sym} 400 1000 0 0 {name=N10 model=nmos_rvt nfin=2 m=1}
 C {lab_pin.sym} 420 970 0 0 {name=l37 lab=vring}
 C {lab_pin.sym} 380 1000 0 1 {name=l38 lab=enb}
 C {lab_pin.sym} 420 1030 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 420 1000 0 0 {name=l40 lab=vss}
-T {1 fin: empties the ring supply while disabled} 380 1060 0 0 0.15 0.15 {}
+T {2 fins: empties the ring supply while disabled, against the sources' leakage} 380 1060 0 0 0.15 0.15 {}
+C {pfet.sym} 800 1000 0 0 {name=N11 model=pmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 820 970 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 780 1000 0 1 {name=l42 lab=en}
+C {lab_pin.sym} 820 1030 0 0 {name=l43 lab=dio}
+C {lab_pin.sym} 820 1000 0 0 {name=l44 lab=vdd}
+T {1 fin: holds the mirror off while disabled} 780 1060 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 1000 0 0 {name=N12 model=pmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1220 970 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1180 1000 0 1 {name=l46 lab=en}
+C {lab_pin.sym} 1220 1030 0 0 {name=l47 lab=pb}
+C {lab_pin.sym} 1220 1000 0 0 {name=l48 lab=vdd}
+T {1 fin: holds the fixed share off while disabled} 1180 1060 0 0 0.15 0.15 {}

@@ -24,7 +24,8 @@ SLOWEST_RATIO = 6.5     # band 31 against band 0, above the 5.5 seen at ss
 
 
 def band_timing(band, first_period, last_period):
-    """Timing of one band from the periods of bands 0 and 31 at 0.2 V; the period follows the band code."""
+    """Timing of one band from the periods of bands 0 and 31 at 0.2 V. The period follows the band code on a
+    curve that bows below the straight line, by up to 6% at ss, so the line never gives a period too short."""
     return ring.timing_for_period(first_period + (last_period - first_period) * band / (BANDS - 1))
 
 

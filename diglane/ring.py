@@ -28,15 +28,15 @@ def default_timing(band):
 
 
 def timing_for_period(period):
-    """Timing sized from a period known to within 20%: a period to start, three quarters of one to settle after a
-    vctrl step and 1.8 to measure, which holds a whole period of crossings even at a period 20% longer, at 80 steps
+    """Timing sized from a period known to within 10%: half a period to start, three quarters of one to settle at
+    each level and 1.65 to measure, which holds a whole period of crossings even at a period 10% longer, at 80 steps
     a period but never coarser than 5 ps, above which the enable input stopped a run at ff with "timestep too small"."""
     period = float(period)
     if not 20e-12 < period < 5e-9:
         raise ValueError(f"no timing for a period of {period:g} s")
     step = min(max(period / 80, 2.5e-12), 5e-12)
-    return Timing(start=round(0.1e-9 + period, 11), settle=round(0.75 * period, 11),
-                  dwell=round(2.55 * period, 11), step=round(step, 14))
+    return Timing(start=round(0.1e-9 + 0.5 * period, 11), settle=round(0.75 * period, 11),
+                  dwell=round(2.4 * period, 11), step=round(step, 14))
 
 
 def tap_cell(netlist_text, gates=("in",), name="spine_tap"):

@@ -22,6 +22,21 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cycle_average(time, fdiv, supply, vdd, settle=SETTLE, cycles=CYCLES):
+    """(supply current averaged over whole divider cycles from the first rising edge after settle, ring
+    frequency from those cycles); the current is taken as drawn from the supply, so a source's current is negated."""
+    edges = measure.crossings(time, fdiv, vdd / 2)
+    edges = edges[edges >= settle]
+    if len(edges) < cycles + 1:
+        raise measure.MeasureError(f"the divider gave {len(edges)} edges after {settle:g} s, short of {cycles} whole cycles")
+    begin, end = edges[0], edges[cycles]
+    window = (time >= begin) & (time <= end)
+    current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    if not current > 0:
+        raise measure.MeasureError("the supply current was not measured")
+    return current, RATIO * cycles / (end - begin)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -51,16 +66,7 @@ def main():
     top_seconds = cpu_seconds() - before
 
     time, (_, fdiv, _, _, supply) = ngspice.read_wrdata(folder / "waveforms.dat", 5)
-    edges = measure.crossings(time, fdiv, vdd / 2)
-    edges = edges[edges >= SETTLE]
-    if len(edges) < CYCLES + 1:
-        ngspice.fail(f"the divider gave {len(edges)} edges after {SETTLE:g} s, short of {CYCLES} whole cycles")
-    begin, end = edges[0], edges[CYCLES]
-    window = (time >= begin) & (time <= end)
-    current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
-    if not current > 0:
-        ngspice.fail("the supply current was not measured")
-    ring_hz = RATIO * CYCLES / (end - begin)
+    current, ring_hz = cycle_average(time, fdiv, supply, vdd)
 
     print(f"ngspice CPU {cpu_seconds():.0f} s, whole top {top_seconds:.0f} s", file=sys.stderr)
     print(f"band = {band}")

@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=node}
 C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vdd}
-T {630 fins slvt, inverted over the whole swing: fixed load that sets band 0 at ss} -20 460 0 0 0.15 0.15 {}
+T {630 fins slvt gate to vdd: fixed load that sets band 0 at ss; it inverts further at ff, which narrows the spread of band 0} -20 460 0 0 0.15 0.15 {}
 C {cap.sym} 400 400 0 0 {name=C1 value=\{9.2f*cfac\}}
 C {lab_pin.sym} 400 370 0 0 {name=l5 lab=node}
 C {lab_pin.sym} 400 430 0 0 {name=l6 lab=x0}

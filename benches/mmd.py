@@ -23,7 +23,7 @@ EN_DELAY = 0.25e-9          # from the start at 0 V to the en edge, for the rese
 EDGE = 30e-12
 STEPS_PER_PERIOD = 40
 FAST_STEP = 2.5e-12
-SLOW_STEP = 5e-12           # the longest maximum step; 7.5 ps stopped on the clock driver with "timestep too small"
+SLOW_STEP = 4e-12           # the longest maximum step; 5 ps stopped on the clock driver at ff and 2.1 GHz with "timestep too small"
 
 
 def runs(fastest_hz, slowest_hz):

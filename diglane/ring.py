@@ -72,7 +72,7 @@ def tap_cell(netlist_text, gates=("in",), name="spine_tap"):
     return text + "\n", used
 
 
-def deck_text(header, netlist, band, levels, vdd, timing=None, taps="spine", from_disabled=False):
+def deck_text(header, netlist, band, levels, vdd, timing=None, taps="tap", from_disabled=False):
     """A deck of the ring in one band over the vctrl levels. taps = "spine" loads every ring node with its
     spine buffer and lane load; "tap" keeps only what loads the ring node and the tap. Every tap's divider
     clock drives a copy of the divider's input gate. The run starts at 0 V with uic, or with
@@ -172,7 +172,7 @@ def windows(timing, count):
             for index in range(count)]
 
 
-def run(folder, header, netlist, band, levels, vdd, timing=None, taps="spine", details=False):
+def run(folder, header, netlist, band, levels, vdd, timing=None, taps="tap", details=False):
     """Run the ring in one band over the vctrl levels; return [(vctrl, frequency_hz, ring_supply_current_a)], or
     with details [(vctrl, frequency_hz, ring_supply_current_a, highest ring supply voltage)]."""
     folder = Path(folder)
@@ -193,6 +193,6 @@ def run(folder, header, netlist, band, levels, vdd, timing=None, taps="spine", d
     return results
 
 
-def frequencies(folder, header, netlist, band, levels, vdd, timing=None, taps="spine"):
+def frequencies(folder, header, netlist, band, levels, vdd, timing=None, taps="tap"):
     """Run the ring in one band over the vctrl levels and return [(vctrl, frequency_hz)]."""
     return [(level, frequency) for level, frequency, _ in run(folder, header, netlist, band, levels, vdd, timing, taps)]

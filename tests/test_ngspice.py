@@ -194,7 +194,7 @@ def test_tran_line_without_its_run_fails():
 
 def test_project_decks_have_one_transient_at_their_stop(monkeypatch):
     monkeypatch.setattr(finfet, "level", lambda name: Path(f"/levels/{name}.sp"))
-    text, stop = ring.deck_text("header.spice", "cells.spice", 31, [0.2, 0.35, 0.5], 0.7)
+    text, stop = ring.deck_text("header.spice", "cells.spice", 31, [0.2, 0.35, 0.5], 0.7, taps="spine")
     assert ngspice.transients(text) == pytest.approx([stop], rel=ngspice.TOLERANCE)
     text = top.deck("header.spice", "cells.spice", 6, 16, 19, 0.41, 401.234567e-9, state="state.ic")
     assert ngspice.transients(text) == pytest.approx([401.234567e-9], rel=ngspice.TOLERANCE)

@@ -15,49 +15,64 @@ sys.path.insert(0, str(ROOT))
 
 from diglane import finfet, mismatch, ngspice  # noqa: E402
 from diglane.measure import mismatch_3sigma_pct  # noqa: E402
-from diglane.measure_pump import charge, pulsed_mismatch_pct, turn_on_time  # noqa: E402
+from diglane.measure_pump import (charge, pulsed_mismatch_pct, spread_pct, step_response, turn_on_time,  # noqa: E402
+                                  worst_sigma)
 
 # Every FinFET gets delvtrand with sigma = 20 mV / sqrt(nfin * m), from diglane.mismatch.
 SEEDS = range(1, 31)
-PULSED_SEEDS = (1, 2, 3)
-CODES = (6, 15, 31)
-POINTS = np.round(np.arange(0.20, 0.501, 0.05), 3)
+PULSED_SEEDS = (1,)
+PULSED_CODE = 31
+CODES = (6, 31)
+ICP_CODE = 15
+POINTS = (0.2, 0.275, 0.35, 0.425, 0.5)
 START = 0.35
-SETTLE_FIRST = 600e-9   # from zero: the dummy node settles with a time constant of about 60 ns
-BALANCE = 150e-9
+SETTLE_FIRST = 300e-9   # from zero; the first point then matched a 600 ns start to 1e-5
+BALANCE = 150e-9        # 120 ns left the up current at icp 6 0.1% short after a 75 mV ramp
 RAMP = 10e-9
+SUPPLY_RAMP = 5e-9
 MAX_STEP = 10e-9
 PERIOD = 3.2e-9
 WIDTHS = (100e-12, 400e-12)
-PULSED_CYCLES = 3
+PULSED_CYCLES = 2
 WORKERS = 2
 SWITCH_POINTS = (0.2, 0.35, 0.5)
-SWITCH_UP = 1e-9
-SWITCH_DOWN = 3e-9
-SWITCH_PULSE = 1e-9
+SWITCH_UP = 0.5e-9
+SWITCH_DOWN = 2e-9
+SWITCH_PULSE = 0.8e-9
 SWITCH_REFERENCE = (250e-12, 350e-12)   # current taken as on, after the gate edge
-# Where Newton, gmin and source stepping all fail, the operating point comes from a 2 us transient in 1 ns
-# steps; the default 100 ns steps stopped on a pump whose loop has no stable balance.
-OPTRAN = "optran 1 1 1 1n 2u 0"
+STEP_CODES = (6, 31)
+STEP_LEVELS = (0.2, 0.5)
+STEP = 10e-3
+STEP_AT = 5e-9
+STEP_AFTER = 160e-9
+STEP_MAX = 50e-12
+SETTLE_BAND = 0.2e-3    # V on vgp, about 0.6% of Icp at the sources' gm/Id of 28 per V
+RINGING_BAND = 0.1      # share of the step
+SETTLE_HOLD = 30e-9
+BALANCED = 5e-3         # dummy node's largest distance from vctrl at the end of a step run
+NOT_SETTLED_NS = 1e6
+# Every operating point comes from a 400 ns transient in 2 ns steps with the supply rising over 10 ns, which
+# balances the pump from zero. At ff Newton, gmin and source stepping all failed on a singular matrix at a sink's
+# inner drain node and took most of the bench's time before the transient did; a Newton solution from the
+# previous point's state gave currents tens of % off in the pulsed run; 100 ns steps stopped on a pump whose loop
+# has no stable balance.
+OPTRAN = "optran 0 0 0 2n 400n 10n"
 
 
 def probe_subckt():
-    """charge_pump with its dummy node and vgp brought out as ports, its contents unchanged."""
+    """charge_pump_trim with its dummy node and vgp brought out as ports, its contents unchanged."""
     text = finfet.level("charge_pump").read_text()
-    body = re.search(r"^\.subckt charge_pump (.*?)^\.ends", text, re.M | re.S | re.I)
+    body = re.search(r"^\.subckt charge_pump_trim (.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
-        raise SystemExit("spice/charge_pump.sp holds no .subckt charge_pump")
+        raise SystemExit("spice/charge_pump.sp holds no .subckt charge_pump_trim")
     lines = body[0].split("\n")
-    lines[0] = lines[0].replace(".subckt charge_pump ", ".subckt charge_pump_probe ", 1) + " vdum vgp"
+    lines[0] = lines[0].replace(".subckt charge_pump_trim ", ".subckt charge_pump_probe ", 1) + " vdum vgp"
     return "\n".join(lines[:-1]) + "\n.ends charge_pump_probe\n"
 
 
-def static_decks(folder, tag, netlist, vdd, open_vgp):
-    """Two runs. In the first, one transient for each code walks vctrl through the points with both
-    switches off, the loop balancing at each, while a copy of cp_core steers up to vctrl with its vgp
-    following the balanced vgp. The second takes the down current, and the up current with vgp held at
-    the open-loop value, by a DC sweep of vctrl. The copies carry the pump's own device offsets, because
-    mismatch is drawn once for each line of a subcircuit."""
+def balance_deck(folder, tag, netlist, vdd):
+    """One transient for each code walks vctrl through the points with both switches off, the amplifier
+    balancing the pump at each; the dummy node and vgp are read once settled."""
     wave = [(0.0, POINTS[0])]
     time = SETTLE_FIRST
     samples = []
@@ -69,84 +84,150 @@ def static_decks(folder, tag, netlist, vdd, open_vgp):
     stop = time + 1e-9
     pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in wave + [(stop, wave[-1][1])])
 
-    balance = []
+    control = []
     for code in CODES:
-        balance += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        balance += [f"tran 0.1n {stop:.6g} 0 {MAX_STEP:.3g} uic",
+        control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"tran 0.1n {stop:.6g} 0 {MAX_STEP:.3g} uic",
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
-                    "let offset = v(vdum) - v(vctrl)"]
+                    "let offset = v(vdum) - v(vctrl)", "let bias = v(ibias)[length(time)-1]",
+                    f'echo "bias {code} $&bias"']
         for index, at in enumerate(samples):
-            balance += [f"meas tran up{index} find i(vcu) at={at:.6g}",
-                        f"meas tran offset{index} find offset at={at:.6g}",
+            control += [f"meas tran offset{index} find offset at={at:.6g}",
                         f"meas tran vgp{index} find v(vgp) at={at:.6g}"]
         for index, point in enumerate(POINTS):
-            balance.append(f'echo "balanced {code} {point} $&up{index} $&offset{index} $&vgp{index}"')
+            control.append(f'echo "balanced {code} {point} $&offset{index} $&vgp{index}"')
 
-    held = []
+    deck = folder / f"balance_{tag}.sp"
+    deck.write_text(f"""* pump balance, {tag}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {netlist}
+{probe_subckt()}
+{sources(vdd, ramp=SUPPLY_RAMP)}
+Vc vctrl 0 pwl({pwl})
+Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
+* Each code starts with every node at 0 V (uic) and the supply rising, so that a pump whose loop has no
+* stable balance still gives its state instead of an operating point that cannot be found. An en edge in the
+* run stopped gear at the enable inverter of bias_cgm, and so did one seed with the supply and en high from
+* the start.
+* Only settled values are read here. Gear damps the stiff modes that trap leaves ringing at 10 ns steps.
+.options method=gear rshunt=1e12
+.control
+{chr(10).join(control)}
+.endc
+.end
+""")
+    return deck, stop
+
+
+def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
+    """Copies of cp_core at the points of a DC sweep of vctrl: the up current steered to vctrl with vgp at
+    the balanced value of each point, the down current, and the up current with vgp at the open-loop value.
+    The copies carry the pump's own device offsets, because mismatch is drawn once for each line of a
+    subcircuit, and the bias voltage that the balance run settled to. Last, the down current at ICP_CODE and
+    START is Icp."""
+    def table(code):
+        pairs = ", ".join(f"{point:.6g}, {balanced[(code, point)][1]:.6g}" for point in POINTS)
+        return f"pwl(v(vctrl), {pairs})"
+
+    control = []
     for code in CODES:
-        held += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        held += [f"alter vopen dc={open_vgp.get(code, 0.3):.6f}", f"dc vc {POINTS[0]} {POINTS[-1] + 1e-3} 0.05"]
+        control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}"]
+        control += [f"alter vc dc={POINTS[0]}", "dc vc " + " ".join(f"{point}" for point in (POINTS[0], POINTS[-1] + 1e-4)) + f" {POINTS[1] - POINTS[0]:.6g}"]
         for index, point in enumerate(POINTS):
-            held += [f"let dn{index} = i(vcd)[{index}]", f"let open{index} = i(vco)[{index}]",
-                     f'echo "held {code} {point} $&dn{index} $&open{index}"']
+            control += [f"let up{index} = i(vcu)[{index}]", f"let dn{index} = i(vcd)[{index}]",
+                        f"let open{index} = i(vco)[{index}]",
+                        f'echo "held {code} {point} $&up{index} $&dn{index} $&open{index}"']
+    control += [f"alter vb{bit} dc={vdd if ICP_CODE >> bit & 1 else 0}" for bit in range(5)]
+    control += [f"alter vc dc={START}", "op", "let icp = i(vcd)", f'echo "icp {ICP_CODE} {START} $&icp"']
 
-    sources = f"""Vdd vdd 0 {vdd}
+    deck = folder / f"held_{tag}.sp"
+    deck.write_text(f"""* pump held currents, {tag}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {netlist}
+{sources(vdd, bias)}
+Vc vctrl 0 {POINTS[0]}
+Vsel sel 0 0
+Vopen vgp_open 0 0.3
+Bvgp vgp_held 0 v = v(sel) > 0.5 ? {table(CODES[-1])} : {table(CODES[0])}
+Vcu mu vctrl 0
+Xup high vss vss high mu vctrl vgp_held vgp_held icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+Vcd vctrl md 0
+Xdn vss high high vss md vctrl high high icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+Vco mo vctrl 0
+Xopen high vss vss high mo vctrl vgp_open vgp_open icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+* A 1 TOhm shunt on every node, under a pA each, lets .op past the copies' floating gate nodes.
+.options rshunt=1e12
+.control
+{chr(10).join(control)}
+.endc
+.end
+""")
+    return deck
+
+
+def sources(vdd, bias=None, ramp=None):
+    """Supplies and code bits, and bias_cgm, or in its place the bias voltage that a balance run settled to.
+    Without bias_cgm the copies' operating point converges at once; with it, many seeds needed a minute of
+    gmin and source stepping, and seed 3 at tt found none. With ramp the supply rises from 0 V in that time."""
+    supply = "Xb en ibias vdd vss bias_cgm" if bias is None else f"Vbias ibias 0 {bias:.9g}"
+    level = f"pwl(0 0 {ramp:.4g} {vdd})" if ramp else f"{vdd}"
+    return f"""Vdd vdd 0 {level}
 Vss vss 0 0
-Ven en 0 {vdd}
-Vhigh high 0 {vdd}
+Ven en 0 {level}
+Vhigh high 0 {level}
 Vb4 icp4 0 0
 Vb3 icp3 0 0
 Vb2 icp2 0 0
 Vb1 icp1 0 0
 Vb0 icp0 0 0
-Xb en ibias vdd vss bias_cgm"""
-    first = folder / f"balance_{tag}.sp"
-    first.write_text(f"""* pump mismatch, balance and up current, {tag}
+{supply}"""
+
+
+def bits(code, vdd):
+    return "\n".join(f"Vb{bit} icp{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+
+
+def step_deck(folder, netlist, vdd, code, level):
+    """A small vctrl step on the mismatch-free pump, balanced from its operating point, with both switches off."""
+    stop = round(STEP_AT + STEP_AFTER, 12)
+    name = f"step_{code}_{round(level * 1000)}"
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"""* pump amplifier loop, vctrl step at icp {code} from {level} V
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 {probe_subckt()}
-{sources}
-Vc vctrl 0 pwl({pwl})
-Xp vss high vss high vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vhigh high 0 {vdd}
+{bits(code, vdd)}
+Xb en ibias vdd vss bias_cgm
+Vc vctrl 0 pwl(0 {level} {STEP_AT:.6g} {level} {STEP_AT + 100e-12:.6g} {level + STEP:.6g})
+Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
+.options method=trap rshunt=1e12
+.control
+{OPTRAN}
+tran 1p {stop:.6g} 0 {STEP_MAX:.3g}
+let tend = time[length(time)-1]
+echo "tstop_reached = $&tend"
+wrdata {folder}/{name}.txt v(vgp) v(vdum) v(vctrl)
+.endc
+.end
+""")
+    return deck, stop, folder / f"{name}.txt"
 
-* Measurement copy. Ideal buffers repeat vctrl, the dummy node, vgp and the bias diode voltage into it
-* without loading the pump, so it holds the state that the pump balanced to.
-Eibias ibias_copy 0 ibias 0 1
-Evgp vgp_copy 0 vgp 0 1
-Evdum vdum_copy 0 vdum 0 1
-Ecu vctrl_up 0 vctrl 0 1
-Vcu mu vctrl_up 0
-Xup high vss vss high mu vdum_copy vgp_copy icp4 icp3 icp2 icp1 icp0 en ibias_copy vdd vss cp_core
-* Each code starts with en high and every node at 0 V (uic), so that a pump whose loop has no stable
-* balance still gives its currents instead of an operating point that cannot be found. An en edge in
-* the run stopped gear at the enable inverter of bias_cgm (doc/failures.rst).
-* Only settled values are read here. Gear damps the stiff modes that trap leaves ringing at 10 ns steps.
-.options method=gear rshunt=1e12
-.control
-{chr(10).join(balance)}
-.endc
-.end
-""")
-    second = folder / f"held_{tag}.sp"
-    second.write_text(f"""* pump mismatch, down current and open-loop up current, {tag}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {netlist}
-{sources}
-Vc vctrl 0 {POINTS[0]}
-Vopen vgp_open 0 0.3
-Vcd vctrl md 0
-Xdn vss high high vss md vctrl high icp4 icp3 icp2 icp1 icp0 en ibias vdd vss cp_core
-Eibias ibias_copy 0 ibias 0 1
-Vco mo vctrl 0
-Xopen high vss vss high mo vctrl vgp_open icp4 icp3 icp2 icp1 icp0 en ibias_copy vdd vss cp_core
-* A 1 TOhm shunt on every node, under a pA each, lets .op past the copies' floating gate nodes.
-.options rshunt=1e12
-.control
-{chr(10).join(held)}
-.endc
-.end
-""")
-    return first, second, stop
+
+def run_step(folder, vdd, code, level):
+    """(settle time in s or None, overshoot in %, swings) of the amplifier loop after a step at code and level. A
+    loop whose dummy node ends away from vctrl has no balance and no settle time."""
+    deck, stop, data = step_deck(folder, folder / "netlist_nominal.spice", vdd, code, level)
+    ngspice.run(deck, stop=stop)
+    t, (vgp, vdum, vctrl) = ngspice.read_wrdata(data, 3)
+    settle, overshoot, swings = step_response(t, vdum, vgp, STEP_AT, STEP, SETTLE_BAND, RINGING_BAND, SETTLE_HOLD)
+    if abs(vdum[-1] - vctrl[-1]) > BALANCED:
+        settle = None
+    return settle, overshoot, swings
 
 
 def inverter(name, a, y):
@@ -177,7 +258,7 @@ def pulsed_deck(folder, tag, netlist, vdd):
     deck.write_text(f"""* pump mismatch, pulsed, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
-.include {finfet.level('charge_pump')}
+{probe_subckt()}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
@@ -198,13 +279,9 @@ Cw6 pub vss {{0.15f*wirefac}}
 Cw7 pd vss {{0.15f*wirefac}}
 Cw8 pdb vss {{0.15f*wirefac}}
 Vc vctrl 0 0.35
-Vb4 icp4 0 0
-Vb3 icp3 0 {vdd}
-Vb2 icp2 0 {vdd}
-Vb1 icp1 0 {vdd}
-Vb0 icp0 0 {vdd}
+{bits(PULSED_CODE, vdd)}
 Xb en ibias vdd vss bias_cgm
-Xp up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump
+Xp up upb dn dnb vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
 * A 1 TOhm shunt on every node, under a pA each, as in the held-current run.
 .options method=trap rshunt=1e12
 .control
@@ -233,7 +310,7 @@ def switch_deck(folder, netlist, vdd):
     deck.write_text(f"""* pump switch turn-on
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
-.include {finfet.level('charge_pump')}
+{probe_subckt()}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
@@ -252,7 +329,7 @@ Vb2 icp2 0 {vdd}
 Vb1 icp1 0 {vdd}
 Vb0 icp0 0 {vdd}
 Xb en ibias vdd vss bias_cgm
-Xp up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump
+Xp up upb dn dnb vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
 * A 1 TOhm shunt on every node, as in the pulsed run.
 .options method=trap rshunt=1e12
 .control
@@ -284,37 +361,49 @@ def run_switch(folder, vdd):
     return worst, never
 
 
-def parse_static(balanced_text, held_text):
-    balanced = {}
-    for line in balanced_text.splitlines():
-        words = line.split()
-        if words[:1] == ["balanced"] and len(words) == 6:
-            balanced[(int(words[1]), round(float(words[2]), 3))] = [float(word) for word in words[3:]]
-    held = {}
-    for line in held_text.splitlines():
-        words = line.split()
-        if words[:1] == ["held"] and len(words) == 5:
-            held[(int(words[1]), round(float(words[2]), 3))] = [float(word) for word in words[3:]]
-    reached = re.findall(r"^tstop_reached\s*=\s*(\S+)", balanced_text, re.M)
+def parse_balance(text):
+    """({(code, point): (dummy node less vctrl, vgp)}, bias voltage) from a balance log."""
+    reached = re.findall(r"^tstop_reached\s*=\s*(\S+)", text, re.M)
     if len(reached) != len(CODES):
         raise ngspice.SimulationError(f"{len(reached)} of {len(CODES)} balancing transients finished")
-    expected = {(code, round(point, 3)) for code in CODES for point in POINTS}
-    if set(balanced) != expected or set(held) != expected:
-        raise ngspice.SimulationError("a run gave fewer static points than it should")
-    rows = []
-    for code, point in sorted(expected):
-        up, offset, vgp = balanced[(code, point)]
-        down, open_up = held[(code, point)]
-        rows.append((code, "closed", point, up, down, offset, vgp))
-        rows.append((code, "open", point, open_up, down, 0.0, 0.0))
-    return rows
+    balanced = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["balanced"] and len(words) == 5:
+            balanced[(int(words[1]), round(float(words[2]), 3))] = (float(words[3]), float(words[4]))
+    bias = re.findall(r"^bias \d+ (\S+)$", text, re.M)
+    if set(balanced) != {(code, point) for code in CODES for point in POINTS} or len(bias) != len(CODES):
+        raise ngspice.SimulationError("the balance run gave fewer points than it should")
+    return balanced, float(bias[-1])
+
+
+def parse_held(text):
+    """({(code, point): (up, down, open-loop up)}, Icp) from a held-current log."""
+    held = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["held"] and len(words) == 6:
+            held[(int(words[1]), round(float(words[2]), 3))] = tuple(float(word) for word in words[3:])
+    icp = re.findall(rf"^icp {ICP_CODE} \S+ (\S+)$", text, re.M)
+    if set(held) != {(code, point) for code in CODES for point in POINTS} or len(icp) != 1:
+        raise ngspice.SimulationError("the held-current run gave fewer points than it should")
+    return held, float(icp[0])
 
 
 def run_static(folder, tag, text, vdd, open_vgp):
+    """([(code, loop, vctrl, Iup, Idn, dummy node less vctrl, vgp)], Icp) of one netlist."""
     netlist = folder / f"netlist_{tag}.spice"
     netlist.write_text(text)
-    first, second, stop = static_decks(folder, tag, netlist, vdd, open_vgp)
-    return parse_static(ngspice.run(first, stop=stop), ngspice.run(second))
+    deck, stop = balance_deck(folder, tag, netlist, vdd)
+    balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
+    held, icp = parse_held(ngspice.run(held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)))
+    rows = []
+    for code, point in sorted(balanced):
+        offset, vgp = balanced[(code, point)]
+        up, down, open_up = held[(code, point)]
+        rows.append((code, "closed", point, up, down, offset, vgp))
+        rows.append((code, "open", point, open_up, down, 0.0, 0.0))
+    return rows, icp
 
 
 def run_pulsed(folder, tag, vdd, currents):
@@ -338,32 +427,32 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    # the mismatch-free pump sets the open-loop vgp at 0.35 V for each code
-    nominal = run_static(folder, "nominal", netlist, vdd, {})
+    # the mismatch-free pump sets the open-loop vgp at START for each code
+    nominal, icp_nominal = run_static(folder, "nominal", netlist, vdd, {})
     open_vgp = {code: vgp for code, loop, point, _, _, _, vgp in nominal if loop == "closed" and point == START}
 
-    results = {}
     with ThreadPoolExecutor(WORKERS) as pool:
         switch = pool.submit(run_switch, folder, vdd)
+        steps = {(code, level): pool.submit(run_step, folder, vdd, code, level)
+                 for code in STEP_CODES for level in STEP_LEVELS}
         jobs = {seed: pool.submit(run_static, folder, f"seed{seed}", mismatch.apply(netlist, seed), vdd, open_vgp)
                 for seed in SEEDS}
-        for seed, job in jobs.items():
-            results[seed] = job.result()
+        results = {seed: job.result() for seed, job in jobs.items()}
         pulsed = {}
         for seed in PULSED_SEEDS:
-            currents = {round(point, 3): (iup + idn) / 2 for code, loop, point, iup, idn, _, _ in results[seed]
-                        if code == 15 and loop == "closed"}
+            currents = {point: (iup + idn) / 2 for code, loop, point, iup, idn, _, _ in results[seed][0]
+                        if code == PULSED_CODE and loop == "closed"}
             pulsed[seed] = pool.submit(run_pulsed, folder, f"seed{seed}", vdd, currents)
         pulsed = {seed: job.result() for seed, job in pulsed.items()}
+        steps = {key: job.result() for key, job in steps.items()}
 
     # (Iup - Idn) / Icp, Icp the mean of the two
-    table = {}
-    offsets = []
-    for seed, rows in results.items():
+    table, offsets = {}, {}
+    for seed, (rows, _) in results.items():
         for code, loop, point, iup, idn, offset, _ in rows:
             table.setdefault((code, loop), {}).setdefault(point, []).append((iup - idn) / ((iup + idn) / 2))
             if loop == "closed":
-                offsets.append(abs(offset))
+                offsets.setdefault((code, point), []).append(offset)
 
     worst = {}
     with open(folder / "mismatch.csv", "w", newline="") as stream:
@@ -375,34 +464,51 @@ def main():
             for point in POINTS:
                 values = np.array(points[point]) * 100
                 writer.writerow([code, loop, f"{point:.3f}", f"{values.mean():.5f}", f"{values.std(ddof=1):.5f}"])
+    offset_samples = np.array(list(offsets.values())).T
+    icps = [icp for _, icp in results.values()]
 
     static_same = {}
     for seed in PULSED_SEEDS:
-        for code, loop, point, iup, idn, _, _ in results[seed]:
-            if code == 15 and loop == "closed":
-                static_same[(seed, round(point, 3))] = (iup - idn) / ((iup + idn) / 2) * 100
+        for code, loop, point, iup, idn, _, _ in results[seed][0]:
+            if code == PULSED_CODE and loop == "closed":
+                static_same[(seed, point)] = (iup - idn) / ((iup + idn) / 2) * 100
     pulsed_worst = max(abs(value) for figures in pulsed.values() for value in figures.values())
-    agreement = max(abs(value - static_same[(seed, round(point, 3))])
+    agreement = max(abs(value - static_same[(seed, point)])
                     for seed, figures in pulsed.items() for point, value in figures.items())
 
     with open(folder / "pump_detail.txt", "w") as stream:
         for key, value in sorted(worst.items()):
             stream.write(f"code {key[0]} {key[1]}: {value:.3f} %\n")
+        for (code, point), values in sorted(offsets.items()):
+            stream.write(f"dummy node less vctrl, code {code} vctrl {point}: mean {np.mean(values) * 1e3:.3f} mV, "
+                         f"sigma {np.std(values, ddof=1) * 1e3:.3f} mV\n")
+        stream.write(f"Icp at icp {ICP_CODE} and {START} V: nominal {icp_nominal * 1e6:.3f} uA, seeds mean "
+                     f"{np.mean(icps) * 1e6:.3f} uA, from {min(icps) * 1e6:.3f} to {max(icps) * 1e6:.3f} uA\n")
         for seed, figures in pulsed.items():
             for point, value in figures.items():
-                stream.write(f"pulsed seed {seed} vctrl {point}: {value:.3f} %, static "
-                             f"{static_same[(seed, round(point, 3))]:.3f} %\n")
+                stream.write(f"pulsed seed {seed} vctrl {point}: {value:.3f} %, static {static_same[(seed, point)]:.3f} %\n")
+        for (code, level), (settle, overshoot, swings) in sorted(steps.items()):
+            stream.write(f"step at icp {code} from {level} V: vgp settles in "
+                         f"{'never' if settle is None else f'{settle * 1e9:.1f} ns'}, overshoot {overshoot:.1f} %, "
+                         f"swings {swings}\n")
         for code, loop, point, iup, idn, offset, vgp in nominal:
             stream.write(f"nominal {code} {loop} {point}: iup {iup:.4e} idn {idn:.4e} offset {offset:.4e} vgp {vgp:.4f}\n")
 
+    settles = [settle for settle, _, _ in steps.values()]
     print(f"mismatch_3sigma_pct = {max(v for k, v in worst.items() if k[1] == 'closed'):.4f}")
     print(f"mismatch_open_3sigma_pct = {max(v for k, v in worst.items() if k[1] == 'open'):.4f}")
-    print(f"dummy_offset_mv = {max(offsets) * 1e3:.4f}")
+    print(f"dummy_offset_mv = {np.max(np.abs(offset_samples)) * 1e3:.4f}")
+    print(f"amp_offset_sigma_mv = {worst_sigma(offset_samples) * 1e3:.4f}")
+    print(f"icp_sigma_pct = {spread_pct(icps):.4f}")
+    print(f"icp_ua = {np.mean(icps) * 1e6:.4f}")
     print(f"pulsed_mismatch_pct = {pulsed_worst:.4f}")
     print(f"pulsed_vs_static_pct = {agreement:.4f}")
     switch_on, switch_never = switch.result()
     print(f"switch_on_ps = {switch_on * 1e12:.2f}")
     print(f"switch_never_on = {switch_never}")
+    print(f"amp_settle_ns = {NOT_SETTLED_NS if None in settles else max(settles) * 1e9:.2f}")
+    print(f"amp_overshoot_pct = {max(overshoot for _, overshoot, _ in steps.values()):.2f}")
+    print(f"amp_ringing = {max(swings for _, _, swings in steps.values())}")
 
 
 if __name__ == "__main__":

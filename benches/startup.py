@@ -34,11 +34,12 @@ def main():
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {finfet.level('charge_pump')}
-.subckt charge_pump_probe up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp
-Xcore up upb dn dnb vctrl vdum vgp icp4 icp3 icp2 icp1 icp0 en ibias vdd vss cp_core
-Xamp vdum vctrl vgp ibias en vdd vss cp_amp
+.subckt charge_pump_probe up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp
+Xcore up upb dn dnb vctrl vdum vgp vga icp4 icp3 icp2 icp1 icp0 en trim ibias vdd vss cp_core
+Xamp vdum vctrl vga ibias en vdd vss cp_amp
 Cw0 vdum vss {{0.15f*wirefac}}
 Cw1 vgp vss {{0.15f*wirefac}}
+Cw2 vga vss {{0.15f*wirefac}}
 .ends
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -51,13 +52,15 @@ Vhigh high 0 {vdd}
 Vc vctrl 0 0.35
 {bits}
 Xb en ibias vdd vss bias_cgm
-Xp vss high vss high vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
+Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
 
 * Icp probe: a copy of cp_core with dn steered to its own vctrl source, its bias diode voltage
-* repeated from the pump's by an ideal buffer so that it draws nothing from the bias.
+* repeated from the pump's by an ideal buffer so that it draws nothing from the bias. Its dummy node has a
+* source of its own at the same voltage, so that the leakage of its idle sources does not reach the probe.
 Eibias ibias_copy 0 ibias 0 1
 Vprobe probe 0 0.35
-Xprobe vss high high vss probe high high icp4 icp3 icp2 icp1 icp0 en ibias_copy vdd vss cp_core
+Vprobe_dummy probe_dummy 0 0.35
+Xprobe vss high high vss probe probe_dummy high high icp4 icp3 icp2 icp1 icp0 en vss ibias_copy vdd vss cp_core
 .options method=trap reltol=1e-5
 .control
 tran 0.1n {STOP:.4g} 0 2n uic

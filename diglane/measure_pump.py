@@ -74,3 +74,49 @@ def turn_on_time(t, gate, current, vdd, begin, end, reference):
     arrive = arrive[arrive >= edge[0]]
     return float(arrive[0] - edge[0]) if len(arrive) else None
 
+
+
+def spread_pct(values):
+    """Sample standard deviation of values over their mean, in %."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a spread needs two or more finite values")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError("a spread needs a positive mean")
+    return float(values.std(ddof=1) / mean * 100)
+
+
+def worst_sigma(samples):
+    """Largest sample standard deviation over the points of samples[seed][point]."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 2 or samples.shape[1] < 1 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a sigma needs two seeds or more of finite values at each point")
+    return float(np.max(samples.std(axis=0, ddof=1)))
+
+
+def step_response(t, follower, control, at, step, settle_band, ringing_band, hold):
+    """(settle time, overshoot in %, swings) of a loop after a step of size step at time at.
+
+    The settle time is how long control (vgp) takes to stay within settle_band of its last value, None when it
+    has not settled for hold before the end. The follower (the dummy node) is taken relative to its own last
+    value as a share of the step: the overshoot is its largest excursion past that value, and the swings count
+    its excursions beyond ringing_band of the step once it has first come within ringing_band of its final value.
+    """
+    t, follower = _checked(t, follower)
+    _, control = _checked(t, control)
+    if not t[0] < at < t[-1] or step == 0 or settle_band <= 0 or not 0 < ringing_band < 1:
+        raise MeasureError("the step, its time or a band is out of range")
+    if np.count_nonzero(t > at) < 2:
+        raise MeasureError("no samples after the step")
+    settle = settle_time(t, control, settle_band, start=at, hold=hold)
+
+    after = t > at
+    error = (follower[after] - follower[-1]) / step
+    overshoot = max(0.0, float(error.max()) * 100)
+    arrived = np.flatnonzero(np.abs(error) <= ringing_band)
+    if not arrived.size:
+        return settle, overshoot, 0
+    outside = np.abs(error[arrived[0]:]) > ringing_band
+    swings = int(np.count_nonzero(outside[1:] & ~outside[:-1]))
+    return settle, overshoot, swings

@@ -38,7 +38,7 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     # SUPPLY, ENABLE AND CODES
     en_edge = state is None if en_edge is None else en_edge
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)" if en_edge else "ven en 0 {vdd}"]
-    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1}
+    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "trim": 0}
     codes |= {f"band{4 - index}": bit for index, bit in enumerate(bits(band))}
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
     codes |= {f"ratio{4 - index}": bit for index, bit in enumerate(bits(ratio))}
@@ -52,7 +52,7 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
 
     # LOOP
     ports = "vdd 0 ref en band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 ratio4 ratio3 ratio2 ratio1 ratio0 " \
-            "cp_en force fsel1 fsel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl"
+            "cp_en force fsel1 fsel0 trim ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl"
     lines += [f"xdut {ports} diglane"]
     if state:
         lines += [f'.include "{state}"']
@@ -86,7 +86,7 @@ def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9):
     the bias wait before the loop closes is 256 reference cycles, 819 ns."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "trim": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
     ports = " ".join(codes)
     lines = ["* bias, pump and filter alone", f'.include "{header}"', f'.include "{netlist}"',
@@ -94,7 +94,7 @@ def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9):
              # The instances and nets of spice/diglane.sp, so that the state names its nodes
              f".subckt bias_part vdd vss en vctrl {ports}",
              "xbias en ibias vdd vss bias_cgm",
-             "xpump up upb dn dnb vctrl cp_en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump",
+             "xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim",
              "xfilter vctrl force fsel1 fsel0 vdd vss lpf",
              ".ends bias_part",
              "vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)"]

@@ -1,13 +1,13 @@
 * Diglane top level: loop, spine and the lane load on each phase.
 .subckt diglane vdd vss ref en band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0
-+ ratio4 ratio3 ratio2 ratio1 ratio0 cp_en force fsel1 fsel0
++ ratio4 ratio3 ratio2 ratio1 ratio0 cp_en force fsel1 fsel0 trim
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl
 
 * DETECTOR AND PUMP
 xpfd ref fdiv up upb dn dnb vdd vss pfd
 xlock up dn ref phase_ok vdd vss lock_det
 xbias en ibias vdd vss bias_cgm
-xpump up upb dn dnb vctrl cp_en ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump
+xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim
 xfilter vctrl force fsel1 fsel0 vdd vss lpf
 
 * OSCILLATOR AND DIVIDER

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from diglane.measure import MeasureError
-from diglane.measure_pump import charge, pulsed_mismatch_pct, settle_time, turn_on_time, worst_relative_error_pct
+from diglane.measure_pump import (charge, pulsed_mismatch_pct, settle_time, spread_pct, step_response, turn_on_time,
+                                  worst_relative_error_pct, worst_sigma)
 
 
 # CHARGE
@@ -143,3 +144,85 @@ def test_gate_that_never_rises_or_garbled_input_fails():
         turn_on_time(t, t * 0, current[:-1], 0.7, 0.3e-9, 1.5e-9, (0.75e-9, 0.85e-9))
     with pytest.raises(MeasureError):
         turn_on_time(t, _switch(12e-12)[1], current, 0.7, 0.3e-9, 1.5e-9, (3e-9, 4e-9))
+
+
+# SPREAD AND SIGMA
+def test_spread_of_known_values():
+    assert spread_pct([9.0, 10.0, 11.0]) == pytest.approx(10.0)
+
+
+def test_spread_needs_finite_values_and_a_positive_mean():
+    with pytest.raises(MeasureError):
+        spread_pct([10.0])
+    with pytest.raises(MeasureError):
+        spread_pct([10.0, np.nan, 11.0])
+    with pytest.raises(MeasureError):
+        spread_pct([-1.0, -2.0])
+
+
+def test_worst_sigma_picks_the_wider_point_in_either_order():
+    narrow, wide = [1.0, 1.0, 1.0, 1.0], [0.0, 2.0, 0.0, 2.0]
+    assert worst_sigma(np.array([narrow, wide]).T) == pytest.approx(np.std(wide, ddof=1))
+    assert worst_sigma(np.array([wide, narrow]).T) == pytest.approx(np.std(wide, ddof=1))
+
+
+def test_worst_sigma_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        worst_sigma([[1.0, 2.0]])
+    with pytest.raises(MeasureError):
+        worst_sigma([[1.0, np.nan], [2.0, 3.0]])
+
+
+# AMPLIFIER STEP
+def _loop(zeta, omega=2 * np.pi * 20e6, at=20e-9, step=0.01):
+    """Second-order step of the follower and an exponential tail on control, both starting at at."""
+    t = np.linspace(0, 320e-9, 32001)
+    x = np.clip(t - at, 0, None)
+    root = np.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * omega * x) * (np.cos(omega * root * x) + zeta / root * np.sin(omega * root * x))
+    follower = 0.35 + step * response
+    control = 0.5 + 5e-3 * np.exp(-x / 10e-9) * (x > 0)
+    return t, follower, control, at, step
+
+
+def test_step_of_a_damped_loop():
+    t, follower, control, at, step = _loop(0.7)
+    settle, overshoot, swings = step_response(t, follower, control, at, step, 0.2e-3, 0.1, 50e-9)
+    # 5 mV tail into 0.2 mV after ln(25) time constants; 4.6% overshoot of a 0.7 damping
+    assert settle == pytest.approx(10e-9 * np.log(25), rel=0.02)
+    assert overshoot == pytest.approx(100 * np.exp(-np.pi * 0.7 / np.sqrt(1 - 0.49)), rel=0.02)
+    assert swings == 0
+
+
+def test_ringing_loop_counts_its_swings():
+    t, follower, control, at, step = _loop(0.1)
+    _, overshoot, swings = step_response(t, follower, control, at, step, 0.2e-3, 0.1, 50e-9)
+    # still ringing at the end, so the last value is a little off and the overshoot only near 73%
+    assert overshoot == pytest.approx(100 * np.exp(-np.pi * 0.1 / np.sqrt(0.99)), rel=0.05)
+    assert swings >= 5
+
+
+def test_step_down_keeps_the_sense_of_overshoot():
+    t, follower, control, at, step = _loop(0.3, step=-0.01)
+    _, overshoot, swings = step_response(t, follower, control, at, step, 0.2e-3, 0.1, 50e-9)
+    assert overshoot == pytest.approx(100 * np.exp(-np.pi * 0.3 / np.sqrt(0.91)), rel=0.02)
+    # 37% over, then 14% under, then 5% over, inside the 10% band
+    assert swings == 2
+
+
+def test_control_still_moving_has_no_settle_time():
+    t, follower, _, at, step = _loop(0.7)
+    settle, _, _ = step_response(t, follower, 0.5 + 1e-3 * t / 1e-7, at, step, 0.2e-3, 0.1, 50e-9)
+    assert settle is None
+
+
+def test_step_garbled_input_fails():
+    t, follower, control, at, step = _loop(0.7)
+    with pytest.raises(MeasureError):
+        step_response(t, follower, control, 400e-9, step, 0.2e-3, 0.1, 50e-9)
+    with pytest.raises(MeasureError):
+        step_response(t, follower, control[:-1], at, step, 0.2e-3, 0.1, 50e-9)
+    with pytest.raises(MeasureError):
+        step_response(t, follower * np.nan, control, at, step, 0.2e-3, 0.1, 50e-9)
+    with pytest.raises(MeasureError):
+        step_response(t, follower, control, at, 0.0, 0.2e-3, 0.1, 50e-9)

@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock plots doubled clean
+.PHONY: all venv netlist test pytest signoff lock pump300 plots doubled clean
 
 all: netlist
 
@@ -50,6 +50,11 @@ lock: venv netlist
 	@status=0; signoff sim signoff/diglane.toml lock --corner tt --out build/signoff-lock || status=$$?; \
 	$(PYTHON) tools/plot_lock.py build/signoff-lock/spec/lock/tt/lock_transient.csv doc/plots/lock_tt.png || status=1; \
 	exit $$status
+
+# LONG RUNS
+# 300 seeds at the pump's worst point in the 30-seed runs: ss and icp 31, where vctrl 0.5 V is worst
+pump300: venv netlist
+	PUMP_SEEDS=300 PUMP_CODES=31 signoff sim signoff/diglane.toml pump --corner ss --out build/signoff-pump300
 
 # PLOTS
 plots: venv netlist

@@ -19,15 +19,16 @@ from diglane.measure_pump import (charge, pulsed_mismatch_pct, spread_pct, step_
                                   worst_sigma)
 
 # Every FinFET gets delvtrand with sigma = 20 mV / sqrt(nfin * m), from diglane.mismatch.
-SEEDS = range(1, 31)
+# PUMP_SEEDS and PUMP_CODES lengthen or narrow the run for the recorded long runs (make pump300).
+SEEDS = range(1, int(os.environ.get("PUMP_SEEDS", "30")) + 1)
 PULSED_SEEDS = (1,)
 PULSED_CODE = 31
-CODES = (6, 31)
+CODES = tuple(int(code) for code in os.environ.get("PUMP_CODES", "6 31").split())
 ICP_CODE = 15
 POINTS = (0.2, 0.275, 0.35, 0.425, 0.5)
 START = 0.35
 SETTLE_FIRST = 300e-9   # from zero; the first point then matched a 600 ns start to 1e-5
-BALANCE = 150e-9        # 120 ns left the up current at icp 6 0.1% short after a 75 mV ramp
+BALANCE = 250e-9        # at ss 150 ns left the up current at icp 6 0.3% short after a 75 mV ramp
 RAMP = 10e-9
 SUPPLY_RAMP = 5e-9
 MAX_STEP = 10e-9
@@ -44,7 +45,7 @@ STEP_CODES = (6, 31)
 STEP_LEVELS = (0.2, 0.5)
 STEP = 10e-3
 STEP_AT = 5e-9
-STEP_AFTER = 160e-9
+STEP_AFTER = 190e-9      # a settle of up to 160 ns is measured; the row allows 150 ns
 STEP_MAX = 50e-12
 SETTLE_BAND = 0.2e-3    # V on vgp, about 0.6% of Icp at the sources' gm/Id of 28 per V
 RINGING_BAND = 0.1      # share of the step
@@ -57,6 +58,8 @@ NOT_SETTLED_NS = 1e6
 # previous point's state gave currents tens of % off in the pulsed run; 100 ns steps stopped on a pump whose loop
 # has no stable balance.
 OPTRAN = "optran 0 0 0 2n 400n 10n"
+# The held copies have no loop, so Newton goes first; at ss and -20 C it failed on a singular matrix there too.
+OPTRAN_HELD = "optran 1 1 1 2n 400n 10n"
 
 
 def probe_subckt():
@@ -124,12 +127,13 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
     the balanced value of each point, the down current, and the up current with vgp at the open-loop value.
     The copies carry the pump's own device offsets, because mismatch is drawn once for each line of a
     subcircuit, and the bias voltage that the balance run settled to. Last, the down current at ICP_CODE and
-    START is Icp."""
+    START is Icp. The copies' amplifier inputs (vga) sit at vss, which turns their pass gate fully on: an off
+    pass gate with both ends on vgp left its inner nodes without a path at -20 C, and the matrix singular."""
     def table(code):
         pairs = ", ".join(f"{point:.6g}, {balanced[(code, point)][1]:.6g}" for point in POINTS)
         return f"pwl(v(vctrl), {pairs})"
 
-    control = []
+    control = [OPTRAN_HELD]
     for code in CODES:
         control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}"]
@@ -151,11 +155,11 @@ Vsel sel 0 0
 Vopen vgp_open 0 0.3
 Bvgp vgp_held 0 v = v(sel) > 0.5 ? {table(CODES[-1])} : {table(CODES[0])}
 Vcu mu vctrl 0
-Xup high vss vss high mu vctrl vgp_held vgp_held icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+Xup high vss vss high mu vctrl vgp_held vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
 Vcd vctrl md 0
-Xdn vss high high vss md vctrl high high icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+Xdn vss high high vss md vctrl high vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
 Vco mo vctrl 0
-Xopen high vss vss high mo vctrl vgp_open vgp_open icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
 * A 1 TOhm shunt on every node, under a pA each, lets .op past the copies' floating gate nodes.
 .options rshunt=1e12
 .control

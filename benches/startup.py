@@ -60,7 +60,7 @@ Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vg
 Eibias ibias_copy 0 ibias 0 1
 Vprobe probe 0 0.35
 Vprobe_dummy probe_dummy 0 0.35
-Xprobe vss high high vss probe probe_dummy high high icp4 icp3 icp2 icp1 icp0 en vss ibias_copy vdd vss cp_core
+Xprobe vss high high vss probe probe_dummy high vss icp4 icp3 icp2 icp1 icp0 en vss ibias_copy vdd vss cp_core
 .options method=trap reltol=1e-5
 .control
 tran 0.1n {STOP:.4g} 0 2n uic

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from diglane import finfet, ngspice  # noqa: E402
-from diglane.measure_pump import settle_time  # noqa: E402
+from diglane.measure_pump import mean_before, settle_time  # noqa: E402
 
 # (icp code, fsel1 fsel0): the trim's own trial code at mid, and icp 15 from the low tap, where vctrl stays inside
 # the pump's range with 0.15 to 0.2 V across R
@@ -20,7 +20,7 @@ CASES = ((4, "01"), (15, "00"))
 FILTER_R = 10e3         # lpf's R1, times rfac
 TRIM_ON = 300e-9
 TRIM_OFF = 1000e-9      # the forced node settles with a tail of about 100 ns through the force switch
-STOP = 1300e-9
+STOP = 1400e-9      # at ss and icp 4 the pump is back in balance about 270 ns after trim falls
 AVERAGE = 10e-9         # each level is the mean over the last stretch before the trim edge
 MAX_STEP = 2e-9
 BALANCE_BAND = 1e-3     # V, dummy node less vctrl against its value before trim
@@ -86,7 +86,7 @@ Xf vctrl high fsel1 fsel0 vdd vss lpf
 Eibias ibias_copy 0 ibias 0 1
 Eprobe probe_level 0 vctrl 0 1
 Vprobe probe_level probe 0
-Xprobe vss high high vss probe probe_level high high icp4 icp3 icp2 icp1 icp0 en vss ibias_copy vdd vss cp_core
+Xprobe vss high high vss probe probe_level high vss icp4 icp3 icp2 icp1 icp0 en vss ibias_copy vdd vss cp_core
 
 * The filter and the dummy node start at the tap, which saves the ladder's slow charge of C1.
 .ic v(vctrl)={start:.4f} v(xf.vc1)={start:.4f} v(vdum)={start:.4f} v(pump_out)={start:.4f}
@@ -104,13 +104,6 @@ wrdata {folder}/trim_{code}.txt v(vctrl) v(xf.vc1) v(vdum) v(vgp) i(vsense) i(vp
     return path
 
 
-def level(t, v, end):
-    window = (t > end - AVERAGE) & (t <= end)
-    if np.count_nonzero(window) < 2:
-        raise ngspice.SimulationError("too few samples before a trim edge")
-    return float(v[window].mean())
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -121,19 +114,20 @@ def main():
         for code, select in CASES:
             ngspice.run(deck(folder, vdd, code, select), stop=STOP)
             t, (vctrl, vc1, vdum, vgp, delivered, probe) = ngspice.read_wrdata(folder / f"trim_{code}.txt", 6)
-            icp = level(t, probe, TRIM_ON)
-            idle = level(t, vctrl, TRIM_ON), level(t, vc1, TRIM_ON)
-            trimmed = level(t, vctrl, TRIM_OFF), level(t, vc1, TRIM_OFF)
+            icp = mean_before(t, probe, TRIM_ON, AVERAGE)
+            idle = mean_before(t, vctrl, TRIM_ON, AVERAGE), mean_before(t, vc1, TRIM_ON, AVERAGE)
+            trimmed = mean_before(t, vctrl, TRIM_OFF, AVERAGE), mean_before(t, vc1, TRIM_OFF, AVERAGE)
             drop = trimmed[0] - trimmed[1]
             errors.append((drop / (icp * resistance) - 1) * 100)
-            currents.append((level(t, delivered, TRIM_OFF) / icp - 1) * 100)
+            currents.append((mean_before(t, delivered, TRIM_OFF, AVERAGE) / icp - 1) * 100)
             shifts.append((trimmed[1] - idle[1]) / (icp * resistance) * 100)
-            drifts.append(level(t, vgp, TRIM_OFF) - level(t, vgp, TRIM_ON))
+            drifts.append(mean_before(t, vgp, TRIM_OFF, AVERAGE) - mean_before(t, vgp, TRIM_ON, AVERAGE))
 
-            offset = level(t, vdum - vctrl, TRIM_ON)
+            offset = mean_before(t, vdum - vctrl, TRIM_ON, AVERAGE)
             balance = settle_time(t, vdum - vctrl, BALANCE_BAND, TRIM_OFF, HOLD)
             held = settle_time(t, vgp, VGP_BAND, TRIM_OFF, HOLD)
-            back = abs(vdum[-1] - vctrl[-1] - offset) <= BALANCE_BAND and abs(vgp[-1] - level(t, vgp, TRIM_ON)) <= VGP_BAND
+            before = mean_before(t, vgp, TRIM_ON, AVERAGE)
+            back = abs(vdum[-1] - vctrl[-1] - offset) <= BALANCE_BAND and abs(vgp[-1] - before) <= VGP_BAND
             recovered = max(balance, held) if back and balance is not None and held is not None else None
             recoveries.append(recovered)
             stream.write(f"icp {code}, fsel {select}: Icp {icp * 1e6:.3f} uA, idle vctrl {idle[0]:.5f} V vc1 {idle[1]:.5f} V, "
@@ -143,7 +137,7 @@ def main():
                          f"{drifts[-1] * 1e3:+.3f} mV, back to balance in "
                          f"{'never' if recovered is None else f'{recovered * 1e9:.1f} ns'}\n")
 
-    print(f"trim_error_pct = {max(errors, key=abs):.4f}")
+    print(f"trim_error_pct = {max(abs(error) for error in errors):.4f}")
     print(f"trim_current_error_pct = {max(currents, key=abs):.4f}")
     print(f"force_shift_pct = {max(shifts, key=abs):.4f}")
     print(f"trim_vgp_drift_mv = {max(drifts, key=abs) * 1e3:.4f}")

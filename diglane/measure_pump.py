@@ -76,6 +76,17 @@ def turn_on_time(t, gate, current, vdd, begin, end, reference):
 
 
 
+def mean_before(t, v, end, span):
+    """Mean of v over the span that ends at end."""
+    t, v = _checked(t, v)
+    if span <= 0:
+        raise MeasureError("the span must be positive")
+    window = (t > end - span) & (t <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two samples in the {span:g} s before {end:g} s")
+    return float(v[window].mean())
+
+
 def spread_pct(values):
     """Sample standard deviation of values over their mean, in %."""
     values = np.asarray(values, dtype=float)

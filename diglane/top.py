@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from diglane import finfet, measure, ngspice, ring
+from diglane.measure_pump import mean_before
 
 LEVELS = ["charge_pump", "vco", "spine", "lanes", "mmd", "diglane"]
 REFERENCE_HZ = 312.5e6
@@ -161,41 +162,72 @@ def predict(folder, header, netlist, vdd, target):
     return band, vctrl, float(kvco), dict(sorted(searched.items())), curve
 
 
-# The gain trim. The loop was designed for Icp = 15 uA with Kvco = 3.25 GHz/V (65 %/V at 5.0 GHz), and the
-# trim holds Icp * Kvco constant. It measures the slope over the half of the force ladder on the side where the
-# loop will lock: mid and 0.64 of vdd when the kept band runs slow at mid, mid and 0.36 of vdd when it runs
-# fast. Over the whole ladder the ring's curvature made the slope 1.35 times the gain at the locking vctrl
-# at tt (doc/failures.rst).
-ICP_NOMINAL = 15
-KVCO_NOMINAL = 3.25e9
+# The gain trim. With C1's node forced to mid, the ring is counted at vctrl with the pump idle and with trim high at
+# a trial code, where the pump's current flows through R into the forced node. The two counts differ by
+# Kvco Icp R for the trial code, the product that sets the crossover fc = Icp R Kvco / (2 pi N), so icp for the
+# target crossover follows from their difference: Icp's spread and drift, R's spread and the ring's local gain
+# near mid drop out.
+TRIAL_CODE = 4
+FC_TARGET_HZ = 4.7e6
+TRIM_ON = 300e-9        # the pump balances from the en edge first
+TRIM_OFF = 1000e-9      # the forced node settles with a tail of about 100 ns through the force switch
+TRIM_AVERAGE = 10e-9
 
 
-def trim_side(vdd, mid_hz, target):
-    """The force level that the trim pairs with mid: 0.64 of vdd when the band runs slow at mid, else 0.36."""
-    return 0.64 * vdd if mid_hz < target else 0.36 * vdd
-
-
-def trim_code(mid, mid_hz, side, side_hz):
-    """(icp code, slope in Hz/V) for counts taken at the two force levels; a slope that does not rise, or a
-    code outside 1 to 31, is the trim's cal_fail."""
-    if mid_hz is None or side_hz is None or not np.all(np.isfinite([mid_hz, side_hz])):
+def trim_code(trial, delta_hz, ratio):
+    """icp code for the target crossover from the count difference delta_hz that the trial code gave; a difference
+    that does not rise, or a code outside 1 to 31, is the trim's cal_fail."""
+    if delta_hz is None or not np.isfinite(delta_hz) or not np.isfinite(ratio):
         raise ngspice.SimulationError("the trim is missing a count")
-    if side == mid:
-        raise ngspice.SimulationError("the trim's two force levels are the same")
-    slope = (side_hz - mid_hz) / (side - mid)
-    if not slope > 0:
-        raise ngspice.SimulationError(f"the ring does not rise between {mid:.3f} and {side:.3f} V (cal_fail)")
-    code = round(ICP_NOMINAL * KVCO_NOMINAL / slope)
+    if not delta_hz > 0:
+        raise ngspice.SimulationError(f"the ring does not rise with trim high ({delta_hz / 1e6:.3f} MHz, cal_fail)")
+    code = round(trial * 2 * np.pi * ratio * FC_TARGET_HZ / delta_hz)
     if not 1 <= code <= 31:
         raise ngspice.SimulationError(f"the trim asks for icp {code}, outside 1 to 31 (cal_fail)")
-    return code, slope
+    return code
+
+
+def trim_levels(folder, header, netlist, vdd, code=TRIAL_CODE):
+    """(vctrl with the pump idle, vctrl with trim high) from a run of bias, pump and filter alone, force high at
+    mid and both pump switches off."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    mid = 0.5 * vdd
+    codes = {"force": 1, "fsel1": 0, "fsel0": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(code))}
+    lines = ["* gain trim levels", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{finfet.level("charge_pump")}"',
+             "vsupply vdd 0 {vdd}",
+             f"vtrim_source trim_source 0 pwl(0 0 {TRIM_ON:.6g} 0 {TRIM_ON + 30e-12:.6g} {{vdd}})",
+             finfet.line("1n", "trim_bar", "trim_source", "0", "0", "nmos_rvt", 2),
+             finfet.line("1p", "trim_bar", "trim_source", "vdd", "vdd", "pmos_rvt", 2),
+             finfet.line("2n", "trim", "trim_bar", "0", "0", "nmos_rvt", 2),
+             finfet.line("2p", "trim", "trim_bar", "vdd", "vdd", "pmos_rvt", 2),
+             "cw1 trim_bar 0 {0.15f*wirefac}", "cw2 trim 0 {0.15f*wirefac}",
+             "xbias vdd ibias vdd 0 bias_cgm",
+             "xpump up upb dn dnb vctrl vdd trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",
+             "xfilter vctrl force fsel1 fsel0 vdd 0 lpf"]
+    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in codes.items()]
+    # The filter and the dummy node start at the tap, which saves the ladder's slow charge of C1.
+    lines += [f".ic v(vctrl)={mid:.4f} v(xfilter.vc1)={mid:.4f} v(xpump.vdum)={mid:.4f}",
+              ".options method=trap rshunt=1e12", ".control", f"tran 0.1n {TRIM_OFF:.6g} 0 2n uic",
+              "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"', "wrdata levels.dat v(vctrl)",
+              ".endc", ".end"]
+    (folder / "trim.sp").write_text("\n".join(lines) + "\n")
+    ngspice.run(folder / "trim.sp", stop=TRIM_OFF)
+    time, (vctrl,) = ngspice.read_wrdata(folder / "levels.dat", 1)
+    return mean_before(time, vctrl, TRIM_ON, TRIM_AVERAGE), mean_before(time, vctrl, TRIM_OFF, TRIM_AVERAGE)
 
 
 def trim(folder, header, netlist, band, vdd, target, mid_hz):
-    """(icp code, slope in Hz/V) that the gain trim sets for band, given the band's frequency at mid vctrl."""
-    mid, side = 0.5 * vdd, trim_side(vdd, mid_hz, target)
-    (_, side_hz), = ring.frequencies(Path(folder) / "trim", header, netlist, band, [side], vdd)
-    return trim_code(mid, mid_hz, side, side_hz)
+    """(icp code, count difference in Hz) that the gain trim sets for band and the ratio target / 312.5 MHz.
+    mid_hz, the band's frequency at mid from the search, is taken for the callers' sake; the ring is counted
+    again at the two levels that the trim run gives."""
+    ratio = target / REFERENCE_HZ
+    idle, trimmed = trim_levels(Path(folder) / "trim", header, netlist, vdd)
+    (_, idle_hz), (_, trimmed_hz) = ring.frequencies(Path(folder) / "trim", header, netlist, band, [idle, trimmed], vdd)
+    delta = trimmed_hz - idle_hz
+    return trim_code(TRIAL_CODE, delta, ratio), delta
 
 
 def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, lanes="lanes", step="4p"):

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from diglane.measure import MeasureError
-from diglane.measure_pump import (charge, pulsed_mismatch_pct, settle_time, spread_pct, step_response, turn_on_time,
-                                  worst_relative_error_pct, worst_sigma)
+from diglane.measure_pump import (charge, mean_before, pulsed_mismatch_pct, settle_time, spread_pct, step_response,
+                                  turn_on_time, worst_relative_error_pct, worst_sigma)
 
 
 # CHARGE
@@ -226,3 +226,21 @@ def test_step_garbled_input_fails():
         step_response(t, follower * np.nan, control, at, step, 0.2e-3, 0.1, 50e-9)
     with pytest.raises(MeasureError):
         step_response(t, follower, control, at, 0.0, 0.2e-3, 0.1, 50e-9)
+
+
+# LEVEL BEFORE AN EDGE
+def test_mean_before_an_edge_takes_only_its_window():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.where(t <= 50e-9, 0.35, 0.39)
+    assert mean_before(t, v, 50e-9, 10e-9) == pytest.approx(0.35)
+    assert mean_before(t, v, 100e-9, 10e-9) == pytest.approx(0.39)
+
+
+def test_mean_before_an_edge_garbled_input_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        mean_before(t, np.full_like(t, np.nan), 50e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        mean_before(t, t, 50e-9, 0.01e-9)
+    with pytest.raises(MeasureError):
+        mean_before(t, t, 50e-9, -1e-9)

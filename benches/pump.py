@@ -31,6 +31,10 @@ SETTLE_FIRST = 300e-9   # from zero; the first point then matched a 600 ns start
 BALANCE = 250e-9        # at ss 150 ns left the up current at icp 6 0.3% short after a 75 mV ramp
 RAMP = 10e-9
 SUPPLY_RAMP = 5e-9
+HELD_FIRST = 40e-9
+HELD_DWELL = 16e-9      # 8 ns left the down current 2e-4 above a DC sweep
+HELD_RAMP = 1e-9
+HELD_STEP = 2e-9
 MAX_STEP = 10e-9
 PERIOD = 3.2e-9
 WIDTHS = (100e-12, 400e-12)
@@ -58,8 +62,6 @@ NOT_SETTLED_NS = 1e6
 # previous point's state gave currents tens of % off in the pulsed run; 100 ns steps stopped on a pump whose loop
 # has no stable balance.
 OPTRAN = "optran 0 0 0 2n 400n 10n"
-# The held copies have no loop, so Newton goes first; at ss and -20 C it failed on a singular matrix there too.
-OPTRAN_HELD = "optran 1 1 1 2n 400n 10n"
 
 
 def probe_subckt():
@@ -123,34 +125,49 @@ Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vg
 
 
 def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
-    """Copies of cp_core at the points of a DC sweep of vctrl: the up current steered to vctrl with vgp at
-    the balanced value of each point, the down current, and the up current with vgp at the open-loop value.
-    The copies carry the pump's own device offsets, because mismatch is drawn once for each line of a
-    subcircuit, and the bias voltage that the balance run settled to. Last, the down current at ICP_CODE and
-    START is Icp. The copies' amplifier inputs (vga) sit at vss, which turns their pass gate fully on: an off
-    pass gate with both ends on vgp left its inner nodes without a path at -20 C, and the matrix singular."""
+    """Copies of cp_core walked through the points in one short transient for each code: the up current steered
+    to vctrl with vgp at the balanced value of each point, the down current, and the up current with vgp at the
+    open-loop value; then the down current at ICP_CODE and START, which is Icp. The copies carry the pump's own
+    device offsets, because mismatch is drawn once for each line of a subcircuit, and the bias voltage that the
+    balance run settled to. Their amplifier inputs (vga) sit at vss, which keeps their pass gate fully on.
+    The copies have no loop, so they settle within nanoseconds, and the held currents agree with a DC sweep to
+    5e-5; the DC sweep's operating point at ss failed for one seed, and its transient fallback gave currents 6%
+    off."""
     def table(code):
         pairs = ", ".join(f"{point:.6g}, {balanced[(code, point)][1]:.6g}" for point in POINTS)
         return f"pwl(v(vctrl), {pairs})"
 
-    control = [OPTRAN_HELD]
-    for code in CODES:
+    wave, time, samples = [(0.0, POINTS[0])], HELD_FIRST, []
+    for index, point in enumerate(POINTS):
+        if index:
+            wave += [(time, wave[-1][1]), (time + HELD_RAMP, point)]
+            time += HELD_DWELL
+        samples.append(time)
+    stop = round(time + 1e-9, 12)
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in wave + [(stop, wave[-1][1])])
+
+    control = []
+    for code in CODES + (ICP_CODE,):
         control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}"]
-        control += [f"alter vc dc={POINTS[0]}", "dc vc " + " ".join(f"{point}" for point in (POINTS[0], POINTS[-1] + 1e-4)) + f" {POINTS[1] - POINTS[0]:.6g}"]
-        for index, point in enumerate(POINTS):
-            control += [f"let up{index} = i(vcu)[{index}]", f"let dn{index} = i(vcd)[{index}]",
-                        f"let open{index} = i(vco)[{index}]",
-                        f'echo "held {code} {point} $&up{index} $&dn{index} $&open{index}"']
-    control += [f"alter vb{bit} dc={vdd if ICP_CODE >> bit & 1 else 0}" for bit in range(5)]
-    control += [f"alter vc dc={START}", "op", "let icp = i(vcd)", f'echo "icp {ICP_CODE} {START} $&icp"']
+        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}",
+                    f"tran 0.1n {stop:.6g} 0 {HELD_STEP:.3g} uic", "let tend = time[length(time)-1]",
+                    'echo "tstop_reached = $&tend"']
+        for index, (point, at) in enumerate(zip(POINTS, samples)):
+            if code == ICP_CODE and point != START:
+                continue
+            control += [f"meas tran up{index} find i(vcu) at={at:.6g}", f"meas tran dn{index} find i(vcd) at={at:.6g}",
+                        f"meas tran open{index} find i(vco) at={at:.6g}"]
+            if code == ICP_CODE:
+                control.append(f'echo "icp {code} {point} $&dn{index}"')
+            else:
+                control.append(f'echo "held {code} {point} $&up{index} $&dn{index} $&open{index}"')
 
     deck = folder / f"held_{tag}.sp"
     deck.write_text(f"""* pump held currents, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
-{sources(vdd, bias)}
-Vc vctrl 0 {POINTS[0]}
+{sources(vdd, bias, ramp=SUPPLY_RAMP)}
+Vc vctrl 0 pwl({pwl})
 Vsel sel 0 0
 Vopen vgp_open 0 0.3
 Bvgp vgp_held 0 v = v(sel) > 0.5 ? {table(CODES[-1])} : {table(CODES[0])}
@@ -160,31 +177,26 @@ Vcd vctrl md 0
 Xdn vss high high vss md vctrl high vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
 Vco mo vctrl 0
 Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
-* A 1 TOhm shunt on every node, under a pA each, lets .op past the copies' floating gate nodes.
-.options rshunt=1e12
+.options method=gear rshunt=1e12
 .control
 {chr(10).join(control)}
 .endc
 .end
 """)
-    return deck
+    return deck, stop
 
 
-def sources(vdd, bias=None, ramp=None):
+def sources(vdd, bias=None, ramp=None, code=0):
     """Supplies and code bits, and bias_cgm, or in its place the bias voltage that a balance run settled to.
-    Without bias_cgm the copies' operating point converges at once; with it, many seeds needed a minute of
-    gmin and source stepping, and seed 3 at tt found none. With ramp the supply rises from 0 V in that time."""
+    Without bias_cgm a copy's operating point converges at once; with it, many seeds needed a minute of gmin and
+    source stepping, and seed 3 at tt found none. With ramp the supply rises from 0 V in that time."""
     supply = "Xb en ibias vdd vss bias_cgm" if bias is None else f"Vbias ibias 0 {bias:.9g}"
     level = f"pwl(0 0 {ramp:.4g} {vdd})" if ramp else f"{vdd}"
     return f"""Vdd vdd 0 {level}
 Vss vss 0 0
 Ven en 0 {level}
 Vhigh high 0 {level}
-Vb4 icp4 0 0
-Vb3 icp3 0 0
-Vb2 icp2 0 0
-Vb1 icp1 0 0
-Vb0 icp0 0 0
+{bits(code, vdd)}
 {supply}"""
 
 
@@ -286,7 +298,7 @@ Vc vctrl 0 0.35
 {bits(PULSED_CODE, vdd)}
 Xb en ibias vdd vss bias_cgm
 Xp up upb dn dnb vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
-* A 1 TOhm shunt on every node, under a pA each, as in the held-current run.
+* A 1 TOhm shunt on every node, under a pA each, as in the Icp run.
 .options method=trap rshunt=1e12
 .control
 {chr(10).join(control)}
@@ -383,6 +395,9 @@ def parse_balance(text):
 
 def parse_held(text):
     """({(code, point): (up, down, open-loop up)}, Icp) from a held-current log."""
+    reached = re.findall(r"^tstop_reached\s*=\s*(\S+)", text, re.M)
+    if len(reached) != len(CODES) + 1:
+        raise ngspice.SimulationError(f"{len(reached)} of {len(CODES) + 1} held-current transients finished")
     held = {}
     for line in text.splitlines():
         words = line.split()
@@ -400,7 +415,8 @@ def run_static(folder, tag, text, vdd, open_vgp):
     netlist.write_text(text)
     deck, stop = balance_deck(folder, tag, netlist, vdd)
     balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
-    held, icp = parse_held(ngspice.run(held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)))
+    deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)
+    held, icp = parse_held(ngspice.run(deck, stop=stop))
     rows = []
     for code, point in sorted(balanced):
         offset, vgp = balanced[(code, point)]

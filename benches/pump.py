@@ -131,8 +131,7 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
     device offsets, because mismatch is drawn once for each line of a subcircuit, and the bias voltage that the
     balance run settled to. Their amplifier inputs (vga) sit at vss, which keeps their pass gate fully on.
     The copies have no loop, so they settle within nanoseconds, and the held currents agree with a DC sweep to
-    5e-5; the DC sweep's operating point at ss failed for one seed, and its transient fallback gave currents 6%
-    off."""
+    5e-5, where ngspice's own transient fallback for that sweep's operating point gave currents 6% off."""
     def table(code):
         pairs = ", ".join(f"{point:.6g}, {balanced[(code, point)][1]:.6g}" for point in POINTS)
         return f"pwl(v(vctrl), {pairs})"
@@ -184,6 +183,51 @@ Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ib
 .end
 """)
     return deck, stop
+
+
+def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
+    """The held currents of held_deck from a DC sweep of vctrl. The copies' amplifier inputs (vga) sit at vss,
+    which turns their pass gate fully on: an off pass gate with both ends on vgp left its inner nodes without a
+    path at -20 C, and the matrix singular."""
+    def table(code):
+        pairs = ", ".join(f"{point:.6g}, {balanced[(code, point)][1]:.6g}" for point in POINTS)
+        return f"pwl(v(vctrl), {pairs})"
+
+    control = []
+    for code in CODES:
+        control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}"]
+        control += [f"alter vc dc={POINTS[0]}", "dc vc " + " ".join(f"{point}" for point in (POINTS[0], POINTS[-1] + 1e-4)) + f" {POINTS[1] - POINTS[0]:.6g}"]
+        for index, point in enumerate(POINTS):
+            control += [f"let up{index} = i(vcu)[{index}]", f"let dn{index} = i(vcd)[{index}]",
+                        f"let open{index} = i(vco)[{index}]",
+                        f'echo "held {code} {point} $&up{index} $&dn{index} $&open{index}"']
+    control += [f"alter vb{bit} dc={vdd if ICP_CODE >> bit & 1 else 0}" for bit in range(5)]
+    control += [f"alter vc dc={START}", "op", "let icp = i(vcd)", f'echo "icp {ICP_CODE} {START} $&icp"']
+
+    deck = folder / f"held_{tag}.sp"
+    deck.write_text(f"""* pump held currents, {tag}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {netlist}
+{sources(vdd, bias)}
+Vc vctrl 0 {POINTS[0]}
+Vsel sel 0 0
+Vopen vgp_open 0 0.3
+Bvgp vgp_held 0 v = v(sel) > 0.5 ? {table(CODES[-1])} : {table(CODES[0])}
+Vcu mu vctrl 0
+Xup high vss vss high mu vctrl vgp_held vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+Vcd vctrl md 0
+Xdn vss high high vss md vctrl high vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+Vco mo vctrl 0
+Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
+* A 1 TOhm shunt on every node, under a pA each, lets .op past the copies' floating gate nodes.
+.options rshunt=1e12
+.control
+{chr(10).join(control)}
+.endc
+.end
+""")
+    return deck
 
 
 def sources(vdd, bias=None, ramp=None, code=0):
@@ -393,10 +437,10 @@ def parse_balance(text):
     return balanced, float(bias[-1])
 
 
-def parse_held(text):
+def parse_held(text, transient=True):
     """({(code, point): (up, down, open-loop up)}, Icp) from a held-current log."""
     reached = re.findall(r"^tstop_reached\s*=\s*(\S+)", text, re.M)
-    if len(reached) != len(CODES) + 1:
+    if transient and len(reached) != len(CODES) + 1:
         raise ngspice.SimulationError(f"{len(reached)} of {len(CODES) + 1} held-current transients finished")
     held = {}
     for line in text.splitlines():
@@ -415,8 +459,13 @@ def run_static(folder, tag, text, vdd, open_vgp):
     netlist.write_text(text)
     deck, stop = balance_deck(folder, tag, netlist, vdd)
     balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
-    deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)
-    held, icp = parse_held(ngspice.run(deck, stop=stop))
+    # The DC sweep first. Its operating point failed for one seed at ss, where the transient takes over; the
+    # transient in turn stopped with 'timestep too small' during the supply ramp for three seeds at ff.
+    try:
+        held, icp = parse_held(ngspice.run(held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)), False)
+    except ngspice.SimulationError:
+        deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)
+        held, icp = parse_held(ngspice.run(deck, stop=stop))
     rows = []
     for code, point in sorted(balanced):
         offset, vgp = balanced[(code, point)]

@@ -26,7 +26,7 @@ def read(path, code):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("csv", help="mismatch.csv from the pump bench")
-    parser.add_argument("--code", type=int, default=15)
+    parser.add_argument("--code", type=int, default=31)
     parser.add_argument("--out", default="pump_mismatch.png")
     arguments = parser.parse_args()
 

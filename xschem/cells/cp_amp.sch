@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pbm}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {16 fins x32 2-stack: 8 uA into the PMOS bias diode} -40 50 0 0 0.15 0.15 {}
+T {16 fins x32 2-stack: 16 uA into the PMOS bias diode} -40 50 0 0 0.15 0.15 {}
 C {nfet.sym} 360 0 0 0 {name=N2 model=nmos_lvt nfin=16 m=32}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=pbm}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=ibias}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 1460 -30 0 0 {name=l17 lab=tn}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=tnm}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=vss}
-T {16 fins x64 2-stack: 16 uA tail} 1400 50 0 0 0.15 0.15 {}
+T {16 fins x64 2-stack: 32 uA tail} 1400 50 0 0 0.15 0.15 {}
 C {nfet.sym} 1800 0 0 0 {name=N6 model=nmos_lvt nfin=16 m=64}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 lab=tnm}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=ibias}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 740 210 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 700 240 0 0 {name=l42 lab=an}
 C {lab_pin.sym} 740 270 0 0 {name=l43 lab=anl}
 C {lab_pin.sym} 740 240 0 0 {name=l44 lab=vdd}
-T {16 fins x32 2-stack: load diode at half the up sources' current a fin, so an sits near vgp} 680 290 0 0 0.15 0.15 {}
+T {16 fins x32 2-stack: load diode at the up sources' current a fin, so an sits near vgp} 680 290 0 0 0.15 0.15 {}
 C {pfet.sym} 1080 240 0 0 {name=N12 model=pmos_lvt nfin=16 m=32}
 C {lab_pin.sym} 1100 210 0 0 {name=l45 lab=anl}
 C {lab_pin.sym} 1060 240 0 0 {name=l46 lab=an}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2180 210 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 2140 240 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 2180 270 0 0 {name=l59 lab=tpm}
 C {lab_pin.sym} 2180 240 0 0 {name=l60 lab=vdd}
-T {16 fins x32 2-stack: 16 uA tail} 2120 290 0 0 0.15 0.15 {}
+T {16 fins x32 2-stack: 32 uA tail, twice the bias diode} 2120 290 0 0 0.15 0.15 {}
 C {pfet.sym} 2520 240 0 0 {name=N16 model=pmos_lvt nfin=16 m=32}
 C {lab_pin.sym} 2540 210 0 0 {name=l61 lab=tpm}
 C {lab_pin.sym} 2500 240 0 0 {name=l62 lab=pb}

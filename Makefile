@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock pump300 plots doubled clean
+.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots doubled clean
 
 all: netlist
 
@@ -55,6 +55,10 @@ lock: venv netlist
 # 300 seeds at the pump's worst point in the 30-seed runs: ss and icp 31, where vctrl 0.5 V is worst
 pump300: venv netlist
 	PUMP_SEEDS=300 PUMP_CODES=31 signoff sim signoff/diglane.toml pump --corner ss --out build/signoff-pump300
+
+# the same loop at a 2 ps largest time step, a recorded check of the 4 ps figures
+lock-fine: venv netlist
+	signoff sim signoff/diglane.toml lock --corner tt -D lock_step=2p --out build/signoff-lock-fine
 
 # PLOTS
 plots: venv netlist

@@ -1,5 +1,6 @@
 """Lock bench: the whole transistor loop at 5.0 GHz from a preset band and vctrl, with a 100 ps phase error."""
 
+import argparse
 import csv
 import os
 import sys
@@ -15,27 +16,30 @@ RATIO = 16
 STEP_ERROR = 100e-12   # reference lags the divider by this much at the first edge
 RUN = 400e-9
 LANES = "lane_caps"
-STEP = "4p"          # largest time step of the whole-loop runs
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", default="4p", help="largest time step of the whole-loop runs")
+    step = parser.parse_args().step
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # PREDICTION FROM THE RING
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
-    icp, slope = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
+    icp, delta = top.trim(folder, header, netlist, band, vdd, TARGET_HZ, searched[band])
 
     # The lanes load each phase as their capacitance: on the ideal supply they carry nothing back into the loop.
     vctrl, switch, ref_delay, state, start = top.align(folder / "first", header, netlist, band, RATIO, icp, vctrl, kvco,
-                                                       vdd, STEP_ERROR, lanes=LANES, step=STEP)
+                                                       vdd, STEP_ERROR, lanes=LANES, step=step)
     stop = switch + RUN
 
     # LOCK RUN
     # It goes on from the end of the preset run, so its times count from there.
     (folder / "lock.sp").write_text(top.deck(header, netlist, band, RATIO, icp, vctrl, stop, switch=switch, ref_delay=ref_delay,
-                                             state=state, lanes=LANES, step=STEP))
+                                             state=state, lanes=LANES, step=step))
     ngspice.run(folder / "lock.sp", stop=stop)
     time, (ref, fdiv, vctrl_wave, phase_ok) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
     reference = measure.crossings(time, ref, vdd / 2)
@@ -56,7 +60,7 @@ def main():
 
     with open(folder / "prediction.txt", "w") as stream:
         stream.write(f"band {band}, vctrl {vctrl:.4f} V, local Kvco {kvco / 1e9:.3f} GHz/V\n")
-        stream.write(f"trim: half-ladder slope {slope / 1e9:.3f} GHz/V, icp {icp}\n")
+        stream.write(f"trim: count difference {delta / 1e6:.2f} MHz at icp {top.TRIAL_CODE}, icp {icp}\n")
         stream.write("search at mid vctrl: " + ", ".join(f"{key}: {value / 1e9:.3f} GHz" for key, value in sorted(searched.items())) + "\n")
         stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.3f} GHz" for v, f in curve) + "\n")
 

@@ -50,18 +50,16 @@ def main():
 
     # WHOLE TOP
     # The bias, pump and filter settle on their own first, for 200 ns, and the whole top starts from there
-    # with uic. An operating point of the disabled top from the settled bias did not converge with this ring,
-    # at tt or ff, so the run takes the settled voltages as they are and starts every other node at 0 V.
+    # at the en edge with uic, every other node at 0 V.
     # vctrl is held at the predicted level and the reference follows fdiv, so the loop sits as in lock.
     bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
     before = cpu_seconds()
     # The first divider edge after SETTLE can come up to a cycle later, so the run holds one cycle more.
     stop = SETTLE + (CYCLES + 1) / top.REFERENCE_HZ
     text = top.deck(header, netlist, band, RATIO, icp, vctrl, stop, averaged_cycles=CYCLES, state=bias, en_edge=True)
-    transient = f"tran 1p {stop:.6e} 0 4p"
-    if PROBES not in text or f"{transient}\n" not in text:
+    if PROBES not in text or f"tran 1p {stop:.6e} 0 4p uic\n" not in text:
         ngspice.fail("the whole-top deck does not write its transient and probes as expected")
-    (folder / "power.sp").write_text(text.replace(PROBES, PROBES + " i(vsupply)").replace(transient, transient + " uic"))
+    (folder / "power.sp").write_text(text.replace(PROBES, PROBES + " i(vsupply)"))
     ngspice.run(folder / "power.sp", stop=stop)
     top_seconds = cpu_seconds() - before
 

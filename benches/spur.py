@@ -12,7 +12,9 @@ from diglane import finfet, measure, measure_spur, ngspice, top  # noqa: E402
 SPUR_HZ = 5.0e9
 LOWEST_ICP_HZ = 2.5e9       # N = 8, where the trim's rule gives the other candidate for the lowest icp
 PERIOD = 1 / top.REFERENCE_HZ
-FIRST_EDGE = 1e-9
+# The pfd's operating point can hold dn until the first reference edge, so that edge comes early: 1 ns of dn
+# moved vctrl by 7 mV at tt and left the amplifier settling for about 20 cycles.
+FIRST_EDGE = 0.1e-9
 MAX_STEP = "4p"
 C1, C2 = 13e-12, 0.9e-12    # lpf's, both times cfac, which cancels in the drift
 
@@ -25,16 +27,18 @@ STARTS = (0.0, -10e-12)     # the pump's own charge has needed the feedback to l
 TOLERANCE = 1e-6            # V a cycle
 STEPS = 4
 LIMIT = 100e-12             # beyond lock_det's threshold at every corner
-FIRST_SKIP, SKIP = 1, 1     # cycles left out at the start of the run and after each edge move
+# The first run starts from the bias settled with both switches off, and the amplifier then takes about ten
+# cycles to find its balance under the pulses; each later run goes on from the end of the one before.
+FIRST_SKIP, SKIP = 6, 1     # cycles left out at the start of the first run and after each edge move
 SEGMENT, FINAL = 2, 3       # cycles sampled at each starting offset, and in a run at one offset
 
 
-def plan(offsets):
+def plan(offsets, first_skip=FIRST_SKIP):
     """[(offset, first cycle, first sampled cycle, sampled cycles)] and the number of cycles in the run."""
     segments, cycle = [], 0
     sampled = SEGMENT if len(offsets) > 1 else FINAL
     for index, offset in enumerate(offsets):
-        skip = FIRST_SKIP if index == 0 else SKIP
+        skip = first_skip if index == 0 else SKIP
         segments.append((offset, cycle, cycle + skip, sampled))
         cycle += skip + sampled
     return segments, cycle
@@ -53,7 +57,8 @@ def feedback(segments):
 def deck(header, netlist, icp, state, segments, stop):
     lines = ["* reference spur and static phase error", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{finfet.level("charge_pump")}"']
-    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}",
+              "vtrim trim 0 0"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
 
     # CLOCKS
@@ -64,15 +69,15 @@ def deck(header, netlist, icp, state, segments, stop):
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
         "xlock up dn ref phase_ok vdd 0 lock_det",
         "xbias en ibias vdd 0 bias_cgm",
-        "xpump up upb dn dnb vctrl en ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump",
+        "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",
         "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
         # The ring's input, vco_vi whole with its ring supply on its own wire load. The input device's
         # terminals do not depend on the ring supply, and the whole vco in its place cost twice the CPU and
         # moved the drift by 0.001 uV a cycle at tt.
-        "xvi vctrl en vring vdd 0 vco_vi",
-        # The bias, pump and filter start from their state settled on their own for 200 ns with vctrl held
-        # (top.settled_bias), where the amplifier has brought the dummy node to vctrl. The run starts from an
-        # operating point with those voltages held, so the detector and flag start where it puts them.
+        "xvi vctrl en vring enb vdd 0 vco_vi",
+        # The first run starts from the bias, pump and filter settled on their own for 200 ns with vctrl held
+        # (top.settled_bias), where the amplifier has brought the dummy node to vctrl, and every later run from
+        # the end of the one before. A run starts from an operating point with those voltages held.
         f'.include "{state}"',
         # The operating point at ff and -20 C finds no solution with 1 Tohm on every node, and converges by gmin
         # stepping with 10 Gohm. Against 1 Tohm, that shunt moved the edge found at tt by 0.05 ps.
@@ -82,6 +87,7 @@ def deck(header, netlist, icp, state, segments, stop):
         "let tend = time[length(time)-1]",
         'echo "tstop_reached = $&tend"',
         "wrdata spur.dat v(vctrl) v(xfilter.vc1)",
+        "write state.raw",
         ".endc",
         ".end",
     ]
@@ -105,7 +111,7 @@ class Target:
 
     def measure(self, offsets):
         """One run with the feedback edge at each offset in turn; the charge drift of each segment."""
-        segments, cycles = plan(offsets)
+        segments, cycles = plan(offsets, FIRST_SKIP if self.runs == 0 else SKIP)
         stop = round(FIRST_EDGE + (cycles - 0.5) * PERIOD + 0.1e-9, 11)
         folder = self.folder / f"run{self.runs}"
         self.runs += 1
@@ -114,6 +120,13 @@ class Target:
         ngspice.run(folder / "spur.sp", stop=stop)
         time, (vctrl, vc1) = ngspice.read_wrdata(folder / "spur.dat", 2)
         self.waveform = time, vctrl
+
+        # The next run goes on from here, from an operating point with every node voltage held
+        point = ngspice.last_point(folder / "state.raw")
+        (folder / "state.raw").unlink()
+        self.state = folder / "state.ic"
+        self.state.write_text("".join(f".ic {name}={value:.9g}\n" for name, value in point.items()
+                                      if name.startswith("v(") and "#" not in name))
 
         drifts = []
         for _, _, sampled_from, sampled in segments:

@@ -67,10 +67,11 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
 
     if not keep_state:
         lines += [".save " + " ".join(f"v({probe})" for probe in probes) + " i(vsupply)"]
-    # From the en edge the run starts from its .ic values with uic. From a state it starts from an operating
-    # point with the saved node voltages held: the devices' inner nodes, which cannot take an .ic, then start
-    # where those voltages put them and not at 0 V (doc/failures.rst).
-    lines += [".control", f"tran 1p {stop:.6e} 0 {step}" + ("" if state else " uic"), "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
+    # From the en edge the run starts from its .ic values with uic, a settled bias among them: an operating
+    # point of the disabled top does not converge with the second-cut ring. A run that goes on from a state
+    # starts from an operating point with the saved node voltages held, so the devices' inner nodes, which
+    # cannot take an .ic, start where those voltages put them and not at 0 V (doc/failures.rst).
+    lines += [".control", f"tran 1p {stop:.6e} 0 {step}" + (" uic" if en_edge else ""), "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
               "wrdata waveforms.dat " + " ".join(f"v({probe})" for probe in probes)]
     lines += ["let supply = -i(vsupply)", "meas tran supply_avg avg supply from=%s to=%s" % (f"{max(stop - averaged_cycles / REFERENCE_HZ, 0):.6e}", f"{stop:.6e}")]
     if keep_state:
@@ -178,6 +179,10 @@ def predict(folder, header, netlist, vdd, target):
 # near mid drop out.
 TRIAL_CODE = 4
 FC_TARGET_HZ = 4.7e6
+# The force path's own resistance (ladder and tap switch) carries the trim current too, so the counted
+# difference is Kvco Icp (R + Rforce). Rforce is about a fifth of R at every corner (trim bench, force_shift_pct
+# 19.8 to 22.3%), and both scale with rfac.
+FORCE_SHARE = 0.2
 TRIM_ON = 300e-9        # the pump balances from the en edge first
 TRIM_OFF = 1000e-9      # the forced node settles with a tail of about 100 ns through the force switch
 TRIM_AVERAGE = 10e-9
@@ -190,7 +195,7 @@ def trim_code(trial, delta_hz, ratio):
         raise ngspice.SimulationError("the trim is missing a count")
     if not delta_hz > 0:
         raise ngspice.SimulationError(f"the ring does not rise with trim high ({delta_hz / 1e6:.3f} MHz, cal_fail)")
-    code = round(trial * 2 * np.pi * ratio * FC_TARGET_HZ / delta_hz)
+    code = round(trial * 2 * np.pi * ratio * FC_TARGET_HZ * (1 + FORCE_SHARE) / delta_hz)
     if not 1 <= code <= 31:
         raise ngspice.SimulationError(f"the trim asks for icp {code}, outside 1 to 31 (cal_fail)")
     return code

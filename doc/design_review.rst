@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was read against the specification twice, once before any circuit was drawn and once
-during the first design work, in each case by working concrete cases through it. Each finding below
+The plan was read against the specification before any circuit was drawn and again during the first
+design work, and the first loop that locked was read against both, in each case by working concrete
+cases through it. Each finding below
 has a failing case, a fix and the test or run that covers it. Where that test is not built yet, the table names it and its row in
 ``signoff/pending``. No limit was eased for any finding.
 
@@ -95,23 +96,20 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - 11
+   * - A
      - The trim cancels the average ring gain between 0.36 and 0.64 of vdd, but the loop runs on
        the local gain where it locks. With Kvco/f rising from 40 to 90 %/V, a reported 6.0 MHz
        crossover is really 7.3 MHz.
      - high
-     - The case held in the other direction at tt: the gain falls at the top of the range, the ring
-       locks 5.0 GHz at 0.41 V with 0.75 times the plan's trim slope, and the loop at icp 15
-       missed the frequency row. The trim now takes its slope over the half of the force ladder
-       on the locking side, which sets icp 19 at tt where the plan's rule gives 16 (lock bench
-       ring runs, schematic, CI run of af8909a). The model
-       must take the local slope from its own 50 mV sweep at the worst vctrl where each band can
-       lock, and the budget must carry the curvature that is left. The osc bench steps 0.2, 0.35
-       and 0.5 V only, to stay within the CI time.
-     - Lock, spur and power benches (``icp`` from the trim); ``tests/test_trim.py``. The model's
-       sweep and its use of the local slope are not built (pending ``model``), nor is the trim in
-       the logic (pending ``logic``).
-   * - 12
+     - The first loop showed the case at tt, in the other direction (the gain fell at the top of the
+       range). The trim now measures Icp·R·Kvco itself, counting the ring with C1's node forced and
+       the pump's current through R, so the local gain near the locking vctrl is what it reads
+       (finding 27). vco_vi keeps the local Kvco/f within a factor of 1.5 in the locking band, and the
+       osc bench steps that band by 50 mV.
+     - osc bench (``kvco_spread``, every corner), trim bench (``trim_drop``) and
+       ``tests/test_trim.py``; the lock, spur and power benches take icp from the new trim. The model's
+       use of the local slope at the worst vctrl is not built (pending ``model``).
+   * - B
      - The cell table flagged bad cycles while the logic needs phase_ok to hold in good ones, and no
        transistor run read phase_ok or its threshold.
      - high
@@ -120,9 +118,157 @@ Second review
      - lockdet bench (``lockdet_flags``, ``threshold_lead_ps``, ``threshold_lag_ps``) and the lock
        bench's ``phase_ok_misses``. The model's use of the measured threshold is pending
        (``model``).
-   * - 13
+   * - C
      - No bench started the constant-gm bias and the pump from zero current, so a start-up device too
        weak at one corner would pass every row and leave the loop with no pump current.
      - high
      - The startup bench starts bias_cgm and the pump from the en edge with every node at 0 V.
-     - startup bench at every corner (``pump_startup``, settled within the 256-cycle bias wait).
+     - startup bench at every corner (``pump_startup``, settled within the 256-cycle bias wait). The
+       model's use of the measured time is pending (``model``).
+
+Review of the first loop
+------------------------
+
+The first loop that locked at tt was read netlist by netlist, with short runs of single blocks where a
+claim needed one. The numbers follow the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - No FinFET had junction areas, so every drain lacked its junction capacitance. A ring of the kit's
+       extracted inverter ran at 0.62 of the project's convention.
+     - high
+     - The netlist build gives every FinFET asej, adej, psej and pdej from its fin count, in the leaf
+       cells, the SPICE levels and the benches' own drivers.
+     - ``tests/test_finfet.py`` (every FinFET of every built netlist); every bench.
+   * - 12
+     - The bank's 10 MΩ holds lost to the off switches' leakage at ss, and with junction areas band 0
+       at ss and 0.5 V ran at 2.3 GHz.
+     - high
+     - Kit capacitors behind rvt switches, whose leakage a 2 MΩ hold beats (finding 26).
+     - osc bench at every corner (``range_high``, ``off_plate_min_v``).
+   * - 13
+     - Icp spread 21% (σ) over 30 seeds at icp 15, from the bias's own mirrors, which the trim of the
+       ring could not see.
+     - high
+     - The bias diode is the sinks' own reference, with thousands of fins a mirror device, and the trim
+       measures Icp·R·Kvco (finding 27).
+     - pump bench (``icp_spread``, every corner: 3.2, 2.4 and 3.8%). The model's ±3σ Icp is pending
+       (``model``).
+   * - 14
+     - The ring drew 0.13 mW at 5.0 GHz, a twenty-third of its budget, which puts the ring's own jitter
+       near 3.3 ps rms.
+     - high
+     - lvt stages of 160 fins at about 1.6 mW.
+     - power bench (``ring_power``). The jitter estimate is pending (``model``).
+   * - 15
+     - vco_vi ran the ring from a triode switch, so the frequency followed vdd, and its mirror left
+       saturation at the top, where Kvco/f fell to 27 %/V.
+     - medium
+     - Saturated sources only, each with 0.2 V or more across it at 0.665 V, and a fixed share from a
+       saturated source. The controlled share stays under half (doc/failures.rst).
+     - osc bench (``kvco_spread``, ``vi_headroom_min_v``, ``vi_saturation_margin_min_v``).
+   * - 16
+     - Only phase 0's tap drove the divider's input gate.
+     - medium
+     - A copy of that gate on the other seven taps, and on tap 0 in the ring runs.
+     - ``spice/spine.sp``; the phases bench that measures the spacing is not built (pending
+       ``phases``).
+   * - 17
+     - The divider held 267 of the loop's 751 FinFETs, and its retiming flop sampled on the edge that
+       made its input.
+     - medium
+     - A 108-FinFET divider whose fdiv is cell 0's own output, with no retiming flop.
+     - mmd bench at every corner (``mmd_count``).
+   * - 18
+     - The pump's mismatch at ss sat within the 30-seed scatter of its limit (2.93% against 3%).
+     - medium
+     - A merged complementary amplifier (offset σ about 1.5 mV) and a cascoded up source.
+     - pump bench (``pump_mismatch_budget`` at 2.4%, every corner), and a 300-seed run at the worst
+       point (``make pump300``).
+   * - 19
+     - The sign-off took 103 minutes on two cores with half its benches missing.
+     - high
+     - A CPU share for every bench, a leaner loop, shorter ring runs.
+     - The CPU table and two-core time in the README.
+   * - 20
+     - A net 0.16 µA into the filter at ss would be held with about 40 ps of static phase error.
+     - high
+     - The force ladder rests at vss while force is low, and its taps switch through rvt and stacked
+       devices (6 pA left).
+     - spur bench (``static_phase_error``, every corner).
+   * - 21
+     - Mismatch was drawn once for each subcircuit line, so the instances of one cell shared offsets.
+     - high
+     - A draw for every instance, in the leaf cells and the levels above.
+     - Not built; it comes with the phases bench (pending ``phases``, ``model``).
+   * - 22
+     - The pump amplifier's stability was shown at icp 15 only.
+     - medium
+     - A trap run of a small vctrl step at icp 6 and 31, vctrl 0.2 and 0.5 V.
+     - pump bench (``amp_settle``, ``amp_ringing``, every corner).
+   * - 23
+     - Benches checked only the last analysis's stop time, and their selections had no tests.
+     - medium
+     - Each transient checked against its own stop time; tests on canned logs and on every selection.
+     - ``tests/test_ngspice.py``, ``tests/test_measure.py``, ``tests/test_osc_bench.py``,
+       ``tests/test_div_benches.py``.
+   * - 24
+     - The divider ran only at its fastest input, with a generic load.
+     - medium
+     - Ratios 8 and 16 at band 31 too, with the PFD as fdiv's load.
+     - mmd bench at every corner (``mmd_count``).
+   * - 25
+     - The lock figures came from a 4 ps maximum step with no check at a finer one.
+     - low
+     - One recorded run at 2 ps.
+     - ``make lock-fine``, with its result in the README.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A bank unit driven to vdd when off keeps a quarter to a third of its capacitance, so gate-capacitor
+       units cannot reach the bank's ratio.
+     - high
+     - Kit capacitors behind series switches, held high through a resistor that beats the leakage.
+     - osc bench (bank ratio 3.3 to 5.5 over the corners, ``range_low``, ``range_high``).
+   * - 27
+     - The bandwidth after trim did not close once Icp's drift and the ring's curvature were counted.
+     - high
+     - The trim counts the ring at the idle vctrl and at Icp·R above it, with C1's node forced, and sets
+       icp for the ratio from the difference.
+     - trim bench (``trim_drop``), ``tests/test_trim.py``. The bandwidth rows are pending
+       (``model``).
+   * - 28
+     - The CPU table gave the whole-loop run 40 minutes where its device count needed about 70.
+     - high
+     - 535 FinFETs in the whole loop against 751.
+     - lock bench CPU in the README.
+   * - 29
+     - A static phase error row at 10 ps would use the lock rows' whole limit.
+     - medium
+     - The row is 5 ps, at the lowest icp the trim sets.
+     - spur bench (``static_phase_error``).
+   * - 30
+     - Stacked mirrors in the pump's output sink have no headroom.
+     - medium
+     - Stacks only where headroom allows; the output sink and source stay near weak inversion, with an
+       slvt cascode on the up source.
+     - pump bench (``pump_mismatch``, every corner).

@@ -3,6 +3,17 @@ Design failures
 
 Each note gives what failed, its cause and its fix. Where the cause was not traced, the note says so.
 
+Netlists
+--------
+
+No junction capacitance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the first loop's figures came from netlists with no junction capacitance. The ASAP7 cards set no junction coefficients, so an instance without asej, adej, psej and pdej has none, and the netlist build wrote only l, nfin and m.
+- **Cause:** the build did not give the areas, and no bench looked for them.
+- **Fix:** the build gives every FinFET, in the leaf cells, the SPICE levels and the benches' own drivers, asej = adej = nfin × 8.1e-16 m² and psej = pdej = nfin × 2.7e-8 m (diglane/finfet.py, tested on every built netlist). m multiplies an OSDI instance whole, areas included, so the areas follow nfin alone: nfin 12 and nfin 4 with m 3 gave the same 0.286 fF at 0.35 V in an AC run.
+- **What moved** (every bench at tt on the first-cut cells with areas, one run each, against the CI run of da6ba26): band 0 at 0.5 V fell from 8.77 to 4.15 GHz while band 31 at 0.2 V moved from 1.59 to 1.57 GHz, so the bank's ratio fell from 5.5 to 2.6 and no band reached 5.0 GHz. The lock, spur and power benches stopped at their band prediction. The pump (1.316% against 1.32%), startup (42.8 against 42.6 ns), force (0.347 against 0.35%), lanes (1.077 against 1.05 fF), lockdet (thresholds 41.2 and 43.8 against 38.7 and 43.8 ps) and mmd (no miscount, at the slower ring's 4.46 GHz) benches moved little. The oscillator, bank and divider were redrawn for the second cut (below).
+
 Oscillator and spine
 --------------------
 
@@ -48,6 +59,63 @@ Stop time not confirmed
 - **Cause:** the deck echoes its end time with four significant digits, and the stop time had more.
 - **Fix:** every dwell and the stop time are rounded to 10 ps.
 
+The notes above are of the first cut. The second cut (lvt stages at about 1.6 mW, kit capacitors behind rvt
+switches, a saturated V-I with a fixed share, a tap that switches at half the ring's swing) met the following.
+
+Stacked ring devices too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the main inverters as two stacked lvt devices, band 0 at ss ran 4.6 GHz at a 0.45 V ring supply.
+- **Cause:** the ring supply must stay 0.2 V under vdd at ss for the V-I's sources, and a stack at 0.45 V gives half the drive.
+- **Fix:** single lvt devices of 160 fins. The speed left over goes into a fixed base capacitor on each node.
+
+Off-PMOS hold slowed band 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** an off slvt PMOS on each bottom plate held the plates at vdd, and band 0 at ss ran 3.8% slower than with the plates floating.
+- **Cause:** the plate follows the node and rises about 0.2 V above vdd, where the PMOS conducts in reverse and clamps it.
+- **Fix:** 2 MΩ·rfac holds with rvt switches, which leak eight times less than the first cut's lvt. The lowest of the 40 plates sits at 0.639 V at ss with en low, and band 0 with the plates held runs within 0.2% of the floating case.
+
+Kit-capacitor base widened the corner spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with a 30 fF kit capacitor as each node's base, band 31 at ff and 0.2 V ran 2.32 GHz and band 0 at ff and 0.5 V 11.7 GHz.
+- **Cause:** the base follows cfac against the corners, while the sources' current spreads 2.1 times from ss to ff at 0.5 V.
+- **Fix:** a 630-fin slvt PMOS gate capacitor to vdd as the base, which inverts further at ff (2.13 and 8.67 GHz).
+
+Fixed share out of saturation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the fixed share's reference (2-fin rvt, gate at vdd) had a vdssat of 0.30 to 0.38 V with 0.35 V across it, and the fixed source 0.229 V of vdssat with 0.228 V across it at ss.
+- **Fix:** a 3-fin sram reference and a 16-fin diode at lower current density. The fixed source keeps 39 mV over its vdssat at ss.
+
+Controlled share below half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the controlled source gives 16 to 20% of the ring current at the locking vctrl, where the plan has most of it.
+- **Cause:** the NMOS input starts to conduct near 0.15 V, so a larger controlled share bends the curve at the bottom of the range. Three attempts at a larger share gave a kvco_spread of 1.58 to 1.72 against the row's 1.5.
+- **Fix:** none. The fixed share carries most of the current, kvco_spread is 1.32 to 1.40, and Kvco/f at the locking point is 81 to 90 %/V against the plan's 65 %/V, which the gain trim takes up with a lower icp.
+
+Timestep too small on the enable input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** ring runs stopped with "timestep too small" on the enable driver's inner node, and after that node was removed on en itself, at ff in band 31 above a 5 ps maximum step.
+- **Cause:** not traced further. en carries 30 to 500 µV of ripple from the ring supply.
+- **Fix:** xmu = 0.45, one enable driver and at most 5 ps. With the full spine on every tap the same run still stopped at 5 ps, so every ring run now loads each node with its tap inverter alone, as the osc bench does (moves the frequency by 0.02% or less).
+
+Ratioed tap stopped the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the tap at 6 fins slvt against 2 fins rvt, an operating point of the vco and spine converged only by source stepping, and the whole top's not at all.
+- **Cause:** gmin stepping through the 3:1 inverter. A 1:1 tap of either flavour converged.
+- **Fix:** 4 fins slvt against 4 fins rvt, which switches at 0.27 V, near half the ring's swing (phase duty 43% against 30%).
+
+Two levels overstate the overlap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with every band run at 0.2 and 0.5 V only, band_overlap_pct draws a chord between the two levels, which read up to 5 points high at ff.
+- **Fix:** the bench gives it each band's curve at the 50 mV levels shaped after the locking band's own sweep. Against every band run in 50 mV steps (one-off runs) the shaped figure is within 0.4 points at ss and ff. The chord figure is printed beside it.
+
 Pump, bias and filter
 ---------------------
 
@@ -61,7 +129,7 @@ estimate. The resistor was scaled to the measured current. The bias now runs at 
 from seed to seed.
 
 Balancing loop measured by .op was slow and could not see a latch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first pump bench balanced the loop by .op and took the held currents by two more .op runs
 at each point. Each .op took 0.6 s, and a DC solution also finds the unstable balance point of a
@@ -143,6 +211,92 @@ device's internal thermal node singular. The copy now takes vgp from a separate 
 Another seed at ff then failed in the same .op with a singular matrix between gate nodes of the two
 copies, so both runs of the pump bench now carry rshunt=1e12, which adds under 1 pA to any node.
 
+The notes below are of the second cut of the bias and pump.
+
+Icp spread from the bias's own mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** σ(Icp) was 21% at icp 15 and tt over the pump bench's 30 seeds.
+- **Cause:** weak-inversion mirrors of 16 to 32 fins in three stages, each offset multiplied by a gm/Id of about 28 V⁻¹. A stacked mirror near 10 V⁻¹ at a few µA holds too few fins to do better under a threshold-only mismatch model.
+- **Fix:** the bias diode is the sinks' own reference (two mirror stages fewer), and the core runs at 80 µA with thousands of fins a device: 3.2, 2.4 and 3.8% at tt, ss and ff.
+
+Bias start-up detector left half on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** 30 seeds gave σ(Icp) 8.6% where one-at-a-time offsets gave 3.7%.
+- **Cause:** the diode moved to about 0.17 V, where the 4-fin detector pull-down left its node at 0.14 V, and the kick device leaked into the bias with a seed-dependent current.
+- **Fix:** a 16-fin pull-down; the node sits at 12 mV.
+
+Merged amplifier outputs out of headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with both input pairs' inn sides on the output, the offset was 219 mV at vctrl 0.2 V, and the NMOS inn device had 8 mV across it at 0.5 V.
+- **Cause:** the pairs' sources follow the input within tens of mV in deep weak inversion.
+- **Fix:** the inn PMOS current is folded into the NMOS load diode, and the NMOS pair is rvt.
+
+Systematic offset from the load mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** −4.5 mV of nominal offset, −21 mV at vctrl 0.5 V.
+- **Cause:** the load diode sat at 0.61 V while the output sat at vgp, 0.46 V.
+- **Fix:** the load diode runs at the up sources' current a fin, so its node sits at vgp: 0.1 to 0.3 mV.
+
+Balance loop unstable at icp 31
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** a 10 mV vctrl step oscillated at icp 31, and later overshot 51% with two swings at ff.
+- **Cause:** the loop gain scales with Icp over 6 to 31, and the pole at vgp came below the crossover at icp 31.
+- **Fix:** R1 2.5 kΩ, C2 8 pF and 4 pF on the dummy node: 14 to 27% overshoot, one swing, settled in 49 to 105 ns.
+
+Pulsed mismatch far from the static figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** pulsed 3.7% against −0.5% static (seed 1, icp 31, tt) with sinks at 64 fins a µA.
+- **Cause:** each switching edge moves the sinks' common drain, and the top sink device's gate-drain capacitance kicks the shared sink gate, which sat behind a 2-fin pass device.
+- **Fix:** a bypass capacitor on each sink gate (20 fF × 2^bit) and 32 fins a µA.
+
+Force path in the trim
+~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with trim high, C1's forced node moved by 18 to 22% of Icp·R, so the ring saw Icp·(R + about 2 kΩ) and the trim's rule set icp about a sixth low.
+- **Cause:** the force path's own resistance, the ladder's and the tap switch's, carries the trim current too.
+- **Fix:** the rule counts it (FORCE_SHARE = 0.2 in diglane/top.py). The ladder resistors scale with rfac as R does, so the share holds within ±1.5 points over the corners.
+
+Force ladder floating while force is low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** vctrl drifted 31 to 35 µV a cycle at ss with the reference and feedback in phase, a net 0.16 µA into the filter, which the locked loop would hold with about 42 ps of static phase error at icp 13.
+- **Cause:** with force low the ladder's header and footer were both off and the ladder floated. The 80-fin slvt header out-leaked the footer, the ladder rose to 0.61 V, and the three 16-fin slvt PMOS tap switches, 55 mV from conduction, put 148 nA into C1's node (a DC run at ss with an ammeter on every terminal on vc1 and vctrl; the pump's switches, the amplifier's inputs and vco_vi's gate each carried under 10 pA).
+- **Fix:** the ladder rests at vss through its bottom resistor, the low tap switches through a pair of lvt NMOS devices whose middle node is pulled to vdd when off, and the other taps through rvt PMOS devices. 148 nA became 6 pA at ss, and at most 0.57 nA from 0.2 to 0.5 V at every corner and crossing.
+
+Mid tap slow at ss and −20 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with a 32-fin rvt PMOS at the mid tap, the force bench's deck at ss and −20 °C read 1.2% low after 0.4 µs from 0.2 V.
+- **Cause:** 0.33 V of gate drive on an rvt device when cold.
+- **Fix:** 64 fins, 0.11%.
+
+Spur operating point at ff with junction areas
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the spur deck at ff found no operating point, with the new or the old lpf, with or without vco_vi and lock_det.
+- **Cause:** not traced further. The first singular node was a lock_det device's thermal node.
+- **Fix:** rshunt 10 GΩ, which converges by gmin stepping. Against 1 TΩ it moved the edge found at tt by 0.05 ps.
+
+vctrl's drift is not the filter's drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** vctrl's change per cycle fell from 45 to 13 µV over five cycles at tt while the filter's charge rose 4.5 µV a cycle throughout.
+- **Cause:** the exchange between C1 and C2 through R after each change of the average pump current, with a time constant of 8 ns at tt and 12 ns at ss.
+- **Fix:** the drift is taken from the filter's charge, (C1·vc1 + C2·vctrl)/(C1 + C2), sampled once a cycle.
+
+Drift kinked near zero at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** a secant through the last two points took four runs at ff, the drift steepening from 0.4 to 5.5 µV a cycle per ps between −3 and −1.7 ps.
+- **Cause:** not traced. It is the pump's and PFD's response to near-coincident edges.
+- **Fix:** false position once the zero is bracketed.
+
 Divider and detectors
 ---------------------
 
@@ -194,6 +348,63 @@ Power run stalls at 5 GHz
 - **Failed:** the mmd power run (N = 16, 5 GHz input, tt) stopped with "timestep too small" at 15.65 ns, on a clock edge, with the default reltol and with reltol 3e-3. Moving the first clock edge by 1.37 ps moved the stall with it.
 - **Cause:** not traced yet. It follows a clock edge, not a source breakpoint.
 - **Fix:** none yet. The power figure is taken from whole output periods before the stall (6.4 to 12.8 ns).
+
+The notes above are of the first cut. The second cut of the divider (two lvt TSPC flops a cell, no keepers, a
+toggle for N = 16, fdiv from cell 0's own output), the PFD and the lock detector met the following.
+
+Floating stage-1 node spoiled an evaluation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with slvt cells at 12 GHz and ff, N = 8 to 11 and 16 gave counts such as 8, 8, 4.
+- **Cause:** in cell 2, x floats low through the high phase once fo has fallen. The rising modout kicked it to 0.24 V, and the slvt evaluate device pulled y to 0.36 V, leaving fo at 0.5 V.
+- **Fix:** lvt devices throughout the cell.
+
+Charge sharing on a stage-3 output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** cell 2's fo, floating high, sat at 0.58 V of 0.735 V.
+- **Cause:** the node between the output and the clock device shared its charge in the low phase.
+- **Fix:** the clock device is placed next to the output in every stage 3.
+
+No fdiv edge at 1 GHz at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** at N = 16, cell 2's fo floated low for 4 ns and rose through its slvt pull-up's leakage (about 20 nA a fin at 105 °C). As the toggle's clock it turned the toggle's clocked pull-down on, so the toggle fell early and cell 2 never saw modin high.
+- **Fix:** lvt throughout div23 and the toggle, about ten times less leakage. 12 GHz at ff still counts.
+
+Timestep too small in the slow divider runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with a 10 ps maximum step the slow runs stopped on the clock driver at tt and ff, and later, with the second-cut ring's band 31 at ff (2.13 GHz), at 5 ps as well.
+- **Cause:** not traced. It is always on the clock input or the first driver's output, with a pulse, tanh or sine source alike.
+- **Fix:** 4 ps at most, a wire load on the clock input and rshunt = 1e12.
+
+Operating points of the mmd deck and the PFD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the mmd deck's operating point failed once the PFD held its state on dynamic nodes. An edge-triggered PFD with neither side precharged had no operating point at any static input state.
+- **Fix:** the mmd bench starts from 0 V with uic and raises en after 0.25 ns. The PFD's ref side keeps its precharge, both sides keep their keepers, and only the fb side holds dn.
+
+PFD pumped up with the feedback leading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with fb 500 ps early, the first PFD gave up 1464 ps and dn 196 ps: with fb leading by more than fdiv's pulse width, it pumped the wrong way.
+- **Cause:** the first PFD was not edge-triggered on fb.
+- **Fix:** the second-cut PFD, edge-triggered on both inputs: dn 572 ps and up 66 ps in the same case.
+
+PFD delay mismatch
+~~~~~~~~~~~~~~~~~~
+
+- **Failed:** without the fb side's precharge, fb to dn was 5 ps faster than ref to up, which would move the locked phase by as much.
+- **Fix:** a 2-fin clock device on the fb side. The two delays agree within 0.5 ps at every corner.
+
+Lock detector threshold asymmetry and late flag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the second-cut lock detector's lagging threshold sat 10 ps above its leading one at ss, and phase_ok rose 180 ps after the falling reference edge.
+- **Cause:** the NOR's PMOS stack left an inner node charged when up rose first, and the 1-fin reference inverter also drove the clear RC delays.
+- **Fix:** the stack swapped (1-fin PMOS, 2-fin NMOS), and the same RC from a higher R and a smaller C. The two thresholds now differ by 5 ps at most.
+
 Loop and its benches
 --------------------
 
@@ -261,7 +472,7 @@ Bank capacitance drifting after start-up
   frequency, and the same run moved by 0.9 MHz in 57 ns.
 
 Frequency error over its limit at tt with a fixed pump current
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Failed:** the lock bench at icp 15, in the CI run of the tree committed as b24b9b3, gave
   65.2 ppm over the last 32 reference cycles against at most 50 ppm, while the phase error met its row.

@@ -144,18 +144,18 @@ C {lab_pin.sym} 1580 400 0 0 {name=l86 lab=u_y}
 C {lab_pin.sym} 1620 430 0 0 {name=l87 lab=u_i}
 C {lab_pin.sym} 1620 400 0 0 {name=l88 lab=vdd}
 T {2 fins: drives the reset gate and the complement} 1640 440 0 0 0.15 0.15 {}
-C {nfet.sym} 1920 400 0 0 {name=N23 model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 1920 400 0 0 {name=N23 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1940 370 0 0 {name=l89 lab=u_t}
 C {lab_pin.sym} 1900 400 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1940 430 0 0 {name=l91 lab=u_y}
 C {lab_pin.sym} 1940 400 0 0 {name=l92 lab=vss}
-T {2 fins: matches one inverter delay} 1960 440 0 0 0.15 0.15 {}
-C {pfet.sym} 2240 400 0 0 {name=N24 model=pmos_lvt nfin=2 m=1}
+T {1 fin: delays up and dn onto upb and dnb; a leading true output widened the pump's up window and narrowed its dn window} 1960 440 0 0 0.15 0.15 {}
+C {pfet.sym} 2240 400 0 0 {name=N24 model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 2260 370 0 0 {name=l93 lab=u_t}
 C {lab_pin.sym} 2220 400 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 2260 430 0 0 {name=l95 lab=u_y}
 C {lab_pin.sym} 2260 400 0 0 {name=l96 lab=vdd}
-T {2 fins: matches one inverter delay} 2280 440 0 0 0.15 0.15 {}
+T {1 fin: delays up and dn onto upb and dnb; a leading true output widened the pump's up window and narrowed its dn window} 2280 440 0 0 0.15 0.15 {}
 C {nfet.sym} 0 600 0 0 {name=N25 model=nmos_lvt nfin=3 m=1}
 C {lab_pin.sym} 20 570 0 0 {name=l97 lab=up}
 C {lab_pin.sym} -20 600 0 0 {name=l98 lab=u_t}
@@ -192,18 +192,18 @@ C {lab_pin.sym} 1580 600 0 0 {name=l118 lab=d_y}
 C {lab_pin.sym} 1620 630 0 0 {name=l119 lab=d_i}
 C {lab_pin.sym} 1620 600 0 0 {name=l120 lab=vdd}
 T {2 fins: drives the reset gate and the complement} 1640 640 0 0 0.15 0.15 {}
-C {nfet.sym} 1920 600 0 0 {name=N31 model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 1920 600 0 0 {name=N31 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1940 570 0 0 {name=l121 lab=d_t}
 C {lab_pin.sym} 1900 600 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 1940 630 0 0 {name=l123 lab=d_y}
 C {lab_pin.sym} 1940 600 0 0 {name=l124 lab=vss}
-T {2 fins: matches one inverter delay} 1960 640 0 0 0.15 0.15 {}
-C {pfet.sym} 2240 600 0 0 {name=N32 model=pmos_lvt nfin=2 m=1}
+T {1 fin: delays up and dn onto upb and dnb; a leading true output widened the pump's up window and narrowed its dn window} 1960 640 0 0 0.15 0.15 {}
+C {pfet.sym} 2240 600 0 0 {name=N32 model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 2260 570 0 0 {name=l125 lab=d_t}
 C {lab_pin.sym} 2220 600 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 2260 630 0 0 {name=l127 lab=d_y}
 C {lab_pin.sym} 2260 600 0 0 {name=l128 lab=vdd}
-T {2 fins: matches one inverter delay} 2280 640 0 0 0.15 0.15 {}
+T {1 fin: delays up and dn onto upb and dnb; a leading true output widened the pump's up window and narrowed its dn window} 2280 640 0 0 0.15 0.15 {}
 C {nfet.sym} 0 800 0 0 {name=N33 model=nmos_lvt nfin=3 m=1}
 C {lab_pin.sym} 20 770 0 0 {name=l129 lab=dn}
 C {lab_pin.sym} -20 800 0 0 {name=l130 lab=d_t}

@@ -35,7 +35,8 @@ build/netlist/levels/%.sp: spice/%.sp tools/netlist.py diglane/finfet.py
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: venv
+# Some tests read the built netlists.
+pytest: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv netlist

@@ -77,6 +77,8 @@ def deck_text(header, netlist, band, levels, vdd, timing=None, taps="tap", from_
     spine buffer and lane load; "tap" keeps only what loads the ring node and the tap. Every tap's divider
     clock drives a copy of the divider's input gate. The run starts at 0 V with uic, or with
     from_disabled from the operating point with en low."""
+    if taps not in ("spine", "tap", "tapload"):
+        raise ValueError(f"no tap load named {taps}")
     timing = timing or default_timing(band)
     bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
     stop = round(timing.start + timing.dwell * len(levels), 11)
@@ -102,8 +104,6 @@ def deck_text(header, netlist, band, levels, vdd, timing=None, taps="tap", from_
         if ports != (["in", "vdd", "vss"] if taps == "tap" else ["in", "div", "vdd", "vss"]):
             raise ValueError(f"the cut-down tap has ports {ports}")
         lines.append(cell)
-    else:
-        raise ValueError(f"unknown taps {taps!r}")
     lines += [
         "",
         ".subckt driver a y vdd vss",

@@ -53,10 +53,7 @@ def test_run_holds_the_first_count_and_one_period_more(ratio):
 
 
 def test_deck_sets_the_ratio_bits():
-    deck = mmd.deck_text("header.spice", "cells.spice", 13, 8e9, 0.7) if mmd.finfet.LEVELS.joinpath("mmd.sp").is_file() \
-        else None
-    if deck is None:
-        pytest.skip("make netlist has not built the mmd level")
+    deck = mmd.deck_text("header.spice", "cells.spice", 13, 8e9, 0.7)
     line = next(line for line in deck.splitlines() if line.startswith("Xmmd "))
     assert line.split()[2:7] == ["low", "high", "high", "low", "high"]
 

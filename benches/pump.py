@@ -35,6 +35,7 @@ HELD_FIRST = 40e-9
 HELD_DWELL = 16e-9      # 8 ns left the down current 2e-4 above a DC sweep
 HELD_RAMP = 1e-9
 HELD_STEP = 2e-9
+HELD_STEP_FINE = 0.1e-9  # the retry after a held transient stopped in the supply ramp
 MAX_STEP = 10e-9
 PERIOD = 3.2e-9
 WIDTHS = (100e-12, 400e-12)
@@ -124,7 +125,7 @@ Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vg
     return deck, stop
 
 
-def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
+def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, step=HELD_STEP):
     """Copies of cp_core walked through the points in one short transient for each code: the up current steered
     to vctrl with vgp at the balanced value of each point, the down current, and the up current with vgp at the
     open-loop value; then the down current at ICP_CODE and START, which is Icp. The copies carry the pump's own
@@ -149,7 +150,7 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
     for code in CODES + (ICP_CODE,):
         control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}",
-                    f"tran 0.1n {stop:.6g} 0 {HELD_STEP:.3g} uic", "let tend = time[length(time)-1]",
+                    f"tran 0.1n {stop:.6g} 0 {step:.3g} uic", "let tend = time[length(time)-1]",
                     'echo "tstop_reached = $&tend"']
         for index, (point, at) in enumerate(zip(POINTS, samples)):
             if code == ICP_CODE and point != START:
@@ -161,8 +162,8 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
             else:
                 control.append(f'echo "held {code} {point} $&up{index} $&dn{index} $&open{index}"')
 
-    deck = folder / f"held_{tag}.sp"
-    deck.write_text(f"""* pump held currents, {tag}
+    deck = folder / f"held_{tag}{'' if step == HELD_STEP else '_fine'}.sp"
+    deck.write_text(f"""* pump held currents, {tag}, steps of at most {step:.3g} s
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 {sources(vdd, bias, ramp=SUPPLY_RAMP)}
@@ -205,7 +206,7 @@ def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
     control += [f"alter vb{bit} dc={vdd if ICP_CODE >> bit & 1 else 0}" for bit in range(5)]
     control += [f"alter vc dc={START}", "op", "let icp = i(vcd)", f'echo "icp {ICP_CODE} {START} $&icp"']
 
-    deck = folder / f"held_{tag}.sp"
+    deck = folder / f"held_dc_{tag}.sp"
     deck.write_text(f"""* pump held currents, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
@@ -460,12 +461,18 @@ def run_static(folder, tag, text, vdd, open_vgp):
     deck, stop = balance_deck(folder, tag, netlist, vdd)
     balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
     # The DC sweep first. Its operating point failed for one seed at ss, where the transient takes over; the
-    # transient in turn stopped with 'timestep too small' during the supply ramp for three seeds at ff.
+    # transient in turn stopped with 'timestep too small' during the supply ramp for three seeds at ff, and for
+    # one seed at ff of a pump whose amplifier had latched with the up source off (vgp at vdd), which steps of
+    # at most 0.1 ns carry through. Each try keeps its own deck and log.
     try:
         held, icp = parse_held(ngspice.run(held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)), False)
     except ngspice.SimulationError:
-        deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)
-        held, icp = parse_held(ngspice.run(deck, stop=stop))
+        try:
+            deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)
+            held, icp = parse_held(ngspice.run(deck, stop=stop))
+        except ngspice.SimulationError:
+            deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, HELD_STEP_FINE)
+            held, icp = parse_held(ngspice.run(deck, stop=stop))
     rows = []
     for code, point in sorted(balanced):
         offset, vgp = balanced[(code, point)]

@@ -255,6 +255,13 @@ Pulsed mismatch far from the static figure
 - **Cause:** each switching edge moves the sinks' common drain, and the top sink device's gate-drain capacitance kicks the shared sink gate, which sat behind a 2-fin pass device.
 - **Fix:** a bypass capacitor on each sink gate (20 fF × 2^bit) and 32 fins a µA.
 
+Held run stopped on a latched pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the amplifier's inputs swapped (the planted fault in tests/faults/), the pump bench at ff gave no figure in the CI run of the tree committed as 5c3e7e8: seed 2's held-current DC sweep found no operating point (singular matrix in a copy of cp_core), and its transient then stopped with "timestep too small" during the supply ramp, so the fault showed as a bench that could not run, not as a missed row.
+- **Cause:** the latched loop leaves vgp at vdd and the up source off. The held copies then start with that source's inner nodes undriven, and the 2 ns maximum step of the fallback transient cannot follow them through the ramp.
+- **Fix:** a third try, the same transient with steps of at most 0.1 ns, which ran through (one-off runs of the deck: a tighter trtol and gmin ran too; trap stopped as before). Each try keeps its own deck and log. The faulted pump at ff then gave 200.1% against at most 3%. The try costs time only on a run that the first two could not finish.
+
 Force path in the trim
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -512,6 +519,34 @@ Runs continued from a state kicked the pump's amplifier
   at tt). The spur bench now starts from that settled state too, and gave −84.1 dBc at tt with
   17.7 µV of ripple.
 
+Operating point of the disabled top
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the second-cut ring, the power and lock benches' first run, the whole top from the en edge, found no operating point with en low.
+- **Cause:** not traced. The top with the first-cut ring converged from the same start; the second cut brought the ring's kit capacitors and the bank's held plates.
+- **Fix:** the run from the en edge starts from its .ic values with uic, a settled bias among them (diglane/top.py). Runs that go on from a state still start from an operating point with the saved voltages held.
+
+Spur deck's detector held dn at the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the spur bench's first run pumped vctrl down by 7 mV at tt before the first reference edge, and the amplifier took about 20 cycles to settle again, longer than the cycles the first run leaves out.
+- **Cause:** the PFD's operating point can come out with dn high, and it stays high until the first reference edge, which came 1 ns in.
+- **Fix:** the first reference and feedback edges come 0.1 ns in (FIRST_EDGE in benches/spur.py).
+
+Spur search restarting from the settled bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** each run of the spur bench's edge search started from the bias settled with both switches off, so each spent about ten cycles finding the amplifier's balance under the pulses before its sampled cycles, and the drift read in the first cycles of a run carried that start.
+- **Cause:** the state saved after the bias settled has the amplifier balanced for a pump at rest, not for one pulsing every cycle.
+- **Fix:** the first run leaves out 6 cycles, and each later run goes on from the node voltages at the end of the one before and leaves out one cycle after its edge move.
+
+Static phase error from the pump's switch windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the filter's leakage cured, the spur bench still needed the feedback to lead by 9.7 ps at tt before the filter's charge held still, against the project row static_phase_error of at most 5 ps.
+- **Cause:** each pump switch pair is steered by a PFD output and its complement. The PFD's true outputs lead their complements, so the up pair switches over from up's rise to upb's rise, while the dn pair switches over from dnb's fall to dn's fall: the up window runs longer than the dn window by the skew of both pairs, and the loop shifts the edges until the charges match (a one-off run of the pulsed detector, pump and filter at tt with every switch edge timed; schematic).
+- **Fix, in part:** the PFD's pass gates, which hold up and dn onto their complements, at 1 fin: 9.7 to 6.5 ps at tt. Pump switches of 4 and 2 fins were worse, and stronger or weaker PFD output drivers moved nothing. The row stays missed at tt (6.5 ps) and ss (10.8 ps) and is listed in signoff/pending.
+
 Spur operating point at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -561,3 +596,10 @@ CI over its time limit on two cores
   minutes, fault run 6.4): the lock bench's own CPU time hardly moved (71 minutes against 73), and the
   other benches, about 95 CPU minutes, now end after it. The cut that remains is in the circuit: the
   divider is 267 of the 751 FinFETs of the whole loop and most of the mmd bench.
+
+Tests that read built netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** in a fresh clone, `bash .ci/run` stopped in its Python tests: the test that the ring deck refuses an unknown tap load met a missing build/netlist/levels/vco.sp first, and a divider deck test skipped itself for want of the built mmd level.
+- **Cause:** the netlists are build products, not committed, and the test target ran before the netlist target. The ring deck read the level file before it checked its argument.
+- **Fix:** the pytest target depends on the netlist target, the divider test no longer skips, and the ring deck checks the tap load before it reads any file.

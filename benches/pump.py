@@ -67,13 +67,7 @@ OPTRAN = "optran 0 0 0 2n 400n 10n"
 
 def probe_subckt():
     """charge_pump_trim with its dummy node and vgp brought out as ports, its contents unchanged."""
-    text = finfet.level("charge_pump").read_text()
-    body = re.search(r"^\.subckt charge_pump_trim (.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise SystemExit("spice/charge_pump.sp holds no .subckt charge_pump_trim")
-    lines = body[0].split("\n")
-    lines[0] = lines[0].replace(".subckt charge_pump_trim ", ".subckt charge_pump_probe ", 1) + " vdum vgp"
-    return "\n".join(lines[:-1]) + "\n.ends charge_pump_probe\n"
+    return finfet.probe("charge_pump", "charge_pump_trim", ("vdum", "vgp"), "charge_pump_probe")
 
 
 def balance_deck(folder, tag, netlist, vdd):

@@ -34,13 +34,7 @@ def main():
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {finfet.level('charge_pump')}
-.subckt charge_pump_probe up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp
-Xcore up upb dn dnb vctrl vdum vgp vga icp4 icp3 icp2 icp1 icp0 en trim ibias vdd vss cp_core
-Xamp vdum vctrl vga ibias en vdd vss cp_amp
-Cw0 vdum vss {{0.15f*wirefac}}
-Cw1 vgp vss {{0.15f*wirefac}}
-Cw2 vga vss {{0.15f*wirefac}}
-.ends
+{finfet.probe('charge_pump', 'charge_pump_trim', ('vdum', 'vgp'), 'charge_pump_probe')}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en_source 0 pwl(0 0 {EN_EDGE:.4g} 0 {EN_EDGE + 30e-12:.4g} {vdd})

@@ -47,3 +47,14 @@ def level(name):
     if not path.is_file():
         raise FileNotFoundError(f"{path} is not built; run make netlist")
     return path
+
+
+def probe(name, subckt, nodes, probe_name):
+    """A copy of SUBCKT from the built level NAME, renamed, with its inner NODES brought out as ports."""
+    text = level(name).read_text()
+    body = re.search(rf"^\.subckt {subckt} (.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError(f"{level(name)} holds no .subckt {subckt}")
+    lines = body[0].split("\n")
+    lines[0] = lines[0].replace(f".subckt {subckt} ", f".subckt {probe_name} ", 1) + " " + " ".join(nodes)
+    return "\n".join(lines[:-1]) + f"\n.ends {probe_name}\n"

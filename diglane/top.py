@@ -116,12 +116,25 @@ def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9):
     return path
 
 
-def state_file(raw, path, vctrl):
+def state_file(raw, path, vctrl, balanced=None):
     """Write the node voltages at the end of a run as .ic lines, with vctrl and the filter set to vctrl. The
     pump's dummy node keeps its own value, which the amplifier has settled. A device's inner nodes cannot be
     given an initial condition, so they are left out, and the run that reads the file starts from an
-    operating point with these voltages held (deck)."""
+    operating point with these voltages held (deck).
+
+    With balanced, the .ic file of settled_bias, the bias's and pump's nodes take their settled values and
+    the dummy node sits at vctrl: the whole top's start from the en edge with uic kicks vgp off its balance,
+    and the amplifier takes longer than the preset run to bring it back."""
     point = ngspice.last_point(raw)
+    if balanced:
+        settled = {}
+        for line in Path(balanced).read_text().splitlines():
+            name, _, value = line.removeprefix(".ic ").partition("=")
+            if name.startswith(("v(xdut.xpump.", "v(xdut.xbias.")):
+                settled[name] = float(value)
+        if not settled or not set(settled) <= set(point):
+            raise ngspice.SimulationError(f"{balanced} does not name the pump's and bias's nodes of the whole top")
+        point |= settled | {"v(xdut.xpump.vdum)": vctrl}
     point |= {"v(vctrl)": vctrl, "v(xdut.xfilter.vc1)": vctrl}
     lines = [f".ic {name}={value:.9g}" for name, value in point.items() if name.startswith("v(") and "#" not in name]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -272,7 +285,7 @@ def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, la
         raise ngspice.SimulationError(f"the divider gave fewer than three edges between {counted:g} and {start:g} s")
     measured = ratio * (len(edges) - 1) / (edges[-1] - edges[0])
     vctrl += (ratio * REFERENCE_HZ - measured) / kvco
-    state = state_file(folder / "state.raw", folder / "state.ic", vctrl)
+    state = state_file(folder / "state.raw", folder / "state.ic", vctrl, balanced=bias)
     (folder / "state.raw").unlink()
 
     # HAND-OVER

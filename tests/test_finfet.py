@@ -62,3 +62,20 @@ def test_every_finfet_of_every_built_netlist_has_its_areas(tmp_path):
                                                      "psej": fins * 2.7e-8, "pdej": fins * 2.7e-8}), line
                 count += 1
     assert count > 300
+
+
+def test_probe_brings_inner_nodes_out_and_keeps_the_body(tmp_path, monkeypatch):
+    (tmp_path / "pump.sp").write_text(".subckt other x\n.ends other\n" + NETLIST.replace(".ends", ".ends pair") + "\n")
+    monkeypatch.setattr(finfet, "LEVELS", tmp_path)
+    text = finfet.probe("pump", "pair", ("g",), "pair_probe")
+    lines = text.strip().split("\n")
+    assert lines[0] == ".subckt pair_probe a b vdd vss g"
+    assert lines[1:-1] == NETLIST.split("\n")[1:-1]
+    assert lines[-1] == ".ends pair_probe"
+
+
+def test_probe_of_a_missing_subcircuit_fails(tmp_path, monkeypatch):
+    (tmp_path / "pump.sp").write_text(NETLIST + "\n")
+    monkeypatch.setattr(finfet, "LEVELS", tmp_path)
+    with pytest.raises(ValueError):
+        finfet.probe("pump", "charge_pump_trim", ("vdum",), "probe")

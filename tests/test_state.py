@@ -61,3 +61,28 @@ def test_state_from_a_real_raw_file_holds_node_voltages_only(tmp_path):
     lines = state_file(raw, tmp_path / "state.ic", 0.4).read_text().splitlines()
     assert [line.split("=")[0] for line in lines] == [".ic v(in)", ".ic v(out)", ".ic v(vctrl)", ".ic v(xdut.xfilter.vc1)"]
     assert ".ic v(vctrl)=0.4" in lines
+
+
+def test_balanced_state_takes_the_pump_and_bias_from_their_own_settled_run(tmp_path):
+    names = NAMES + ["v(xdut.xpump.vdum)", "v(xdut.xpump.vgp)", "v(xdut.xbias.nb)", "v(xdut.xfilter.vc1)"]
+    rows = [row + [0.31, 0.80, 0.20, 0.40] for row in ROWS]
+    settled = tmp_path / "bias.ic"
+    settled.write_text(".ic v(vctrl)=0.35\n.ic v(xdut.xpump.vdum)=0.349\n.ic v(xdut.xpump.vgp)=0.52\n"
+                       ".ic v(xdut.xbias.nb)=0.25\n.ic v(xdut.xfilter.vc1)=0.35\n")
+    path = state_file(raw(tmp_path / "state.raw", names, rows), tmp_path / "state.ic", 0.415, balanced=settled)
+    lines = path.read_text().splitlines()
+    assert ".ic v(xdut.xpump.vgp)=0.52" in lines
+    assert ".ic v(xdut.xbias.nb)=0.25" in lines
+    assert ".ic v(xdut.xpump.vdum)=0.415" in lines
+    assert ".ic v(vctrl)=0.415" in lines and ".ic v(xdut.xfilter.vc1)=0.415" in lines
+    assert ".ic v(xdut.p0)=0.1" in lines
+
+
+def test_balanced_state_naming_other_nodes_fails(tmp_path):
+    settled = tmp_path / "bias.ic"
+    settled.write_text(".ic v(xbias.nb)=0.25\n")
+    with pytest.raises(SimulationError):
+        state_file(raw(tmp_path / "state.raw", NAMES, ROWS), tmp_path / "state.ic", 0.4, balanced=settled)
+    settled.write_text(".ic v(xdut.xpump.other)=0.25\n")
+    with pytest.raises(SimulationError):
+        state_file(raw(tmp_path / "state.raw", NAMES, ROWS), tmp_path / "state.ic", 0.4, balanced=settled)

@@ -4,6 +4,7 @@
 import csv
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,19 +40,23 @@ HELD_STEP_FINE = 0.1e-9  # the retry after a held transient stopped in the suppl
 MAX_STEP = 10e-9
 PERIOD = 3.2e-9
 WIDTHS = (100e-12, 400e-12)
-PULSED_CYCLES = 2
+PULSED_CYCLES = 1
+PULSED_STEP = 10e-12
 WORKERS = 2
 SWITCH_POINTS = (0.2, 0.35, 0.5)
 SWITCH_UP = 0.5e-9
 SWITCH_DOWN = 2e-9
 SWITCH_PULSE = 0.8e-9
+SWITCH_STEP = 5e-12
+SWITCH_TAIL = 0.1e-9     # the dn pulse's turn-on is read up to its end
 SWITCH_REFERENCE = (250e-12, 350e-12)   # current taken as on, after the gate edge
 STEP_CODES = (6, 31)
 STEP_LEVELS = (0.2, 0.5)
 STEP = 10e-3
 STEP_AT = 5e-9
 STEP_AFTER = 190e-9      # a settle of up to 160 ns is measured; the row allows 150 ns
-STEP_MAX = 50e-12
+STEP_MAX = 100e-12       # 50 ps moved no settle time by over 0.01 ns, nor an overshoot by over 0.2 points
+STEP_ABSTOL = 1e-10     # at 1 pA each step took six Newton iterations; figures the same to 0.02 ns
 SETTLE_BAND = 0.2e-3    # V on vgp, about 0.6% of Icp at the sources' gm/Id of 28 per V
 RINGING_BAND = 0.1      # share of the step
 SETTLE_HOLD = 30e-9
@@ -149,7 +154,7 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, step=HELD_STE
     control = []
     for code in CODES + (ICP_CODE,):
         control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}",
+        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp[code]:.6f}",
                     f"tran 0.1n {stop:.6g} 0 {step:.3g} uic", "let tend = time[length(time)-1]",
                     'echo "tstop_reached = $&tend"']
         for index, (point, at) in enumerate(zip(POINTS, samples)):
@@ -187,42 +192,52 @@ Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ib
 
 
 def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
-    """The held currents of held_deck from a DC sweep of vctrl. The copies' amplifier inputs (vga) sit at vss,
-    which turns their pass gate fully on: an off pass gate with both ends on vgp left its inner nodes without a
-    path at -20 C, and the matrix singular."""
-    def table(code):
-        pairs = ", ".join(f"{point:.6g}, {balanced[(code, point)][1]:.6g}" for point in POINTS)
-        return f"pwl(v(vctrl), {pairs})"
+    """The held currents from one DC sweep, so that the copies' operating point is solved once. For each code a copy
+    of cp_core has both switches on, so its output carries Iup - Idn and its supply and ground pins the sum. The
+    sweep takes vctrl up through the points with vgp at the balanced values, then back down with vgp at the
+    open-loop value. A copy at ICP_CODE with its up source off gives Icp at START. The copies' amplifier inputs
+    (vga) sit at vss, which turns their pass gate fully on: an off pass gate with both ends on vgp left its inner
+    nodes without a path at -20 C, and the matrix singular."""
+    sweep = list(POINTS) + list(reversed(POINTS))
 
-    control = []
+    def table(values):
+        return "pwl(v(x), " + ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values)) + ")"
+
+    copies, control = [], [f"dc vx 0 {len(sweep) - 1} 1"]
     for code in CODES:
-        control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp.get(code, 0.3):.6f}"]
-        control += [f"alter vc dc={POINTS[0]}", "dc vc " + " ".join(f"{point}" for point in (POINTS[0], POINTS[-1] + 1e-4)) + f" {POINTS[1] - POINTS[0]:.6g}"]
+        vgp = [balanced[(code, point)][1] for point in POINTS] + [open_vgp[code]] * len(POINTS)
+        pins = " ".join(f"c{code}b{bit}" for bit in reversed(range(5)))
+        copies += [f"Bg{code} vgp{code} 0 v = {table(vgp)}"]
+        copies += [f"Vb{code}_{bit} c{code}b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        copies += [f"Vo{code} o{code} vctrl 0", f"Vp{code} vdd p{code} 0", f"Vn{code} n{code} vss 0",
+                   f"X{code} high vss high vss o{code} vctrl vgp{code} vss {pins} en vss ibias p{code} n{code} cp_core"]
         for index, point in enumerate(POINTS):
-            control += [f"let up{index} = i(vcu)[{index}]", f"let dn{index} = i(vcd)[{index}]",
-                        f"let open{index} = i(vco)[{index}]",
-                        f'echo "held {code} {point} $&up{index} $&dn{index} $&open{index}"']
-    control += [f"alter vb{bit} dc={vdd if ICP_CODE >> bit & 1 else 0}" for bit in range(5)]
-    control += [f"alter vc dc={START}", "op", "let icp = i(vcd)", f'echo "icp {ICP_CODE} {START} $&icp"']
+            opened = len(sweep) - 1 - index
+            control += [f"let sum = i(vp{code})[{index}] + i(vn{code})[{index}]",
+                        f"let up = (sum + i(vo{code})[{index}]) / 2", f"let dn = (sum - i(vo{code})[{index}]) / 2",
+                        f"let open = dn + i(vo{code})[{opened}]", f'echo "held {code} {point} $&up $&dn $&open"']
+    control += [f"let icp = i(vi)[0]", f'echo "icp {ICP_CODE} {START} $&icp"']
 
+    pins = " ".join(f"i{bit}" for bit in reversed(range(5)))
     deck = folder / f"held_dc_{tag}.sp"
     deck.write_text(f"""* pump held currents, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
-{sources(vdd, bias)}
-Vc vctrl 0 {POINTS[0]}
-Vsel sel 0 0
-Vopen vgp_open 0 0.3
-Bvgp vgp_held 0 v = v(sel) > 0.5 ? {table(CODES[-1])} : {table(CODES[0])}
-Vcu mu vctrl 0
-Xup high vss vss high mu vctrl vgp_held vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
-Vcd vctrl md 0
-Xdn vss high high vss md vctrl high vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
-Vco mo vctrl 0
-Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ibias vdd vss cp_core
-* A 1 TOhm shunt on every node, under a pA each, lets .op past the copies' floating gate nodes.
-.options rshunt=1e12
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vhigh high 0 {vdd}
+Vbias ibias 0 {bias:.9g}
+Vx x 0 0
+Bc vctrl 0 v = {table(sweep)}
+{chr(10).join(copies)}
+{chr(10).join(f"Vi{bit} i{bit} 0 {vdd if ICP_CODE >> bit & 1 else 0}" for bit in range(5))}
+Vstart start 0 {START}
+Vi start mi 0
+Xicp vss high high vss mi start high vss {pins} en vss ibias vdd vss cp_core
+* A 1 TOhm shunt on every node, under a pA each, lets .op past the copies' floating gate nodes. Plain Newton
+* never converged on the copies, not even in 2000 iterations, so the operating point starts with gmin stepping.
+.options rshunt=1e12 noopiter
 .control
 {chr(10).join(control)}
 .endc
@@ -266,7 +281,7 @@ Vhigh high 0 {vdd}
 Xb en ibias vdd vss bias_cgm
 Vc vctrl 0 pwl(0 {level} {STEP_AT:.6g} {level} {STEP_AT + 100e-12:.6g} {level + STEP:.6g})
 Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp charge_pump_probe
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e12 abstol={STEP_ABSTOL:.3g}
 .control
 {OPTRAN}
 tran 1p {stop:.6g} 0 {STEP_MAX:.3g}
@@ -312,7 +327,7 @@ def pulsed_deck(folder, tag, netlist, vdd):
 
     control = ["set filetype=ascii", OPTRAN]
     for index, point in enumerate((0.2, 0.35, 0.5)):
-        control += [f"alter vc dc={point}", f"tran 1p {stop:.5g} 0 10p",
+        control += [f"alter vc dc={point}", f"tran 1p {stop:.5g} 0 {PULSED_STEP:.3g}",
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
                     f"wrdata {folder}/pulsed_{tag}_{index}.txt i(vc)"]
     deck = folder / f"pulsed_{tag}.sp"
@@ -361,10 +376,10 @@ def switch_deck(folder, netlist, vdd):
                   (begin + SWITCH_PULSE + 20e-12, low)]
         return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
-    stop = SWITCH_DOWN + SWITCH_PULSE + 1e-9
+    stop = SWITCH_DOWN + SWITCH_PULSE + SWITCH_TAIL
     control = [OPTRAN]
     for index, point in enumerate(SWITCH_POINTS):
-        control += [f"alter vc dc={point}", f"tran 1p {stop:.5g} 0 5p",
+        control += [f"alter vc dc={point}", f"tran 1p {stop:.5g} 0 {SWITCH_STEP:.3g}",
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
                     f"wrdata {folder}/switch_{index}.txt i(vc) v(up) v(dn)"]
     deck = folder / "switch.sp"
@@ -460,10 +475,11 @@ def run_static(folder, tag, text, vdd, open_vgp):
     netlist.write_text(text)
     deck, stop = balance_deck(folder, tag, netlist, vdd)
     balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
-    # The DC sweep first. Its operating point failed for one seed at ss, where the transient takes over; the
-    # transient in turn stopped with 'timestep too small' during the supply ramp for three seeds at ff, and for
-    # one seed at ff of a pump whose amplifier had latched with the up source off (vgp at vdd), which steps of
-    # at most 0.1 ns carry through. Each try keeps its own deck and log.
+    open_vgp = open_vgp or {code: balanced[(code, START)][1] for code in CODES}
+
+    # The DC sweep first, then the transients. A pump whose amplifier has latched with the up source off (vgp at
+    # vdd) gave copies without an operating point at ff, and the first transient then stopped in the supply
+    # ramp, which steps of at most 0.1 ns carry through. Each try keeps its own deck and log.
     try:
         held, icp = parse_held(ngspice.run(held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)), False)
     except ngspice.SimulationError:
@@ -585,6 +601,8 @@ def main():
     print(f"amp_settle_ns = {NOT_SETTLED_NS if None in settles else max(settles) * 1e9:.2f}")
     print(f"amp_overshoot_pct = {max(overshoot for _, overshoot, _ in steps.values()):.2f}")
     print(f"amp_ringing = {max(swings for _, _, swings in steps.values())}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

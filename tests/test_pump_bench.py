@@ -1,0 +1,107 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from diglane.ngspice import SimulationError
+
+SPEC = importlib.util.spec_from_file_location("pump_bench", Path(__file__).resolve().parent.parent / "benches/pump.py")
+pump = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(pump)
+
+CODES = (6, 31)
+
+
+def balanced_values():
+    return {(code, point): (1e-3 * index, 0.5 + 0.001 * code + 0.0001 * index)
+            for code in CODES for index, point in enumerate(pump.POINTS)}
+
+
+def table(text, name):
+    """(x, value) pairs of the pwl table of B-source name in a deck."""
+    found = re.search(rf"^{name} \S+ 0 v = pwl\(v\(x\), ([^)]*)\)$", text, re.M)
+    assert found, name
+    values = [float(word) for word in found[1].split(",")]
+    return list(zip(values[0::2], values[1::2]))
+
+
+@pytest.fixture
+def held_deck_text(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setattr(pump, "CODES", CODES)
+    open_vgp = {6: 0.47, 31: 0.46}
+    deck = pump.held_dc_deck(tmp_path, "seed1", tmp_path / "netlist.spice", 0.7, balanced_values(), 0.17, open_vgp)
+    return deck.read_text(), open_vgp
+
+
+# HELD CURRENTS FROM ONE SWEEP
+def test_one_sweep_covers_both_loops(held_deck_text):
+    text, _ = held_deck_text
+    assert len(re.findall(r"^(dc|op|tran)\b", text, re.M)) == 1
+    assert re.search(rf"^dc vx 0 {2 * len(pump.POINTS) - 1} 1$", text, re.M)
+
+
+def test_closed_and_open_readings_share_their_vctrl(held_deck_text):
+    text, open_vgp = held_deck_text
+    vctrl = dict(table(text, "Bc"))
+    balanced = balanced_values()
+    for code in CODES:
+        vgp = dict(table(text, f"Bg{code}"))
+        for point in pump.POINTS:
+            line = re.search(rf'^echo "held {code} {point} .*$', text, re.M)
+            before = text[:line.start()].rsplit("let sum", 1)[1]
+            closed = int(re.search(rf"i\(vo{code}\)\[(\d+)\]", before)[1])
+            opened = int(re.search(r"let open = dn \+ i\(vo\d+\)\[(\d+)\]", before)[1])
+            assert vctrl[closed] == pytest.approx(point) and vctrl[opened] == pytest.approx(point)
+            assert vgp[closed] == pytest.approx(balanced[(code, point)][1])
+            assert vgp[opened] == pytest.approx(open_vgp[code])
+
+
+def test_each_code_copy_has_its_own_bits(held_deck_text):
+    text, _ = held_deck_text
+    for code in CODES + (pump.ICP_CODE,):
+        prefix = "i" if code == pump.ICP_CODE else f"c{code}b"
+        for bit in range(5):
+            level = float(re.search(rf"^V\S* {prefix}{bit} 0 (\S+)$", text, re.M)[1])
+            assert level == (0.7 if code >> bit & 1 else 0)
+
+
+def test_icp_copy_sits_at_start(held_deck_text):
+    text, _ = held_deck_text
+    assert re.search(rf"^Vstart start 0 {pump.START}$", text, re.M)
+    assert re.search(r"^Xicp vss high high vss mi start high ", text, re.M)
+
+
+# HELD-CURRENT LOGS
+def held_log(drop=None, garble=None):
+    lines = []
+    for code in CODES:
+        for point in pump.POINTS:
+            lines.append(f"held {code} {point} 5.5e-06 5.49e-06 6.1e-06")
+    lines.append(f"icp {pump.ICP_CODE} {pump.START} 1.47e-05")
+    if drop is not None:
+        del lines[drop]
+    if garble is not None:
+        lines[garble] = lines[garble].replace("5.49e-06", "5.49e-0x")
+    return "\n".join(lines) + "\n"
+
+
+def test_a_full_log_parses(monkeypatch):
+    monkeypatch.setattr(pump, "CODES", CODES)
+    held, icp = pump.parse_held(held_log(), transient=False)
+    assert held[(31, 0.425)] == pytest.approx((5.5e-6, 5.49e-6, 6.1e-6))
+    assert icp == pytest.approx(1.47e-5)
+
+
+@pytest.mark.parametrize("drop", [0, 7, 10])
+def test_a_missing_point_or_icp_fails(monkeypatch, drop):
+    monkeypatch.setattr(pump, "CODES", CODES)
+    with pytest.raises(SimulationError):
+        pump.parse_held(held_log(drop=drop), transient=False)
+
+
+def test_a_garbled_current_fails(monkeypatch):
+    monkeypatch.setattr(pump, "CODES", CODES)
+    with pytest.raises(ValueError):
+        pump.parse_held(held_log(garble=3), transient=False)

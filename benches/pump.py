@@ -477,9 +477,10 @@ def run_static(folder, tag, text, vdd, open_vgp):
     balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
     open_vgp = open_vgp or {code: balanced[(code, START)][1] for code in CODES}
 
-    # The DC sweep first, then the transients. A pump whose amplifier has latched with the up source off (vgp at
-    # vdd) gave copies without an operating point at ff, and the first transient then stopped in the supply
-    # ramp, which steps of at most 0.1 ns carry through. Each try keeps its own deck and log.
+    # The DC sweep first, then the transients. The earlier sweep, with three copies and an operating point for each
+    # code, found none for one seed at tt and one at ss. At ff it found none for a pump whose amplifier had latched
+    # with the up source off (vgp at vdd), and the first transient then stopped in the supply ramp, which steps of
+    # at most 0.1 ns carried through. Each try keeps its own deck and log.
     try:
         held, icp = parse_held(ngspice.run(held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)), False)
     except ngspice.SimulationError:

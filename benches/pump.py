@@ -193,8 +193,8 @@ Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ib
 
 def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
     """The held currents from one DC sweep, so that the copies' operating point is solved once. For each code a copy
-    of cp_core has both switches on, so its output carries Iup - Idn and its supply and ground pins the sum. The
-    sweep takes vctrl up through the points with vgp at the balanced values, then back down with vgp at the
+    of cp_core has both switches on, so its output carries Iup - Idn and its supply and ground pins the sum. Their
+    leakage enters only the sum, which scales the mismatch, and raised it by under 1e-4 at tt. The sweep takes vctrl up through the points with vgp at the balanced values, then back down with vgp at the
     open-loop value. A copy at ICP_CODE with its up source off gives Icp at START. The copies' amplifier inputs
     (vga) sit at vss, which turns their pass gate fully on: an off pass gate with both ends on vgp left its inner
     nodes without a path at -20 C, and the matrix singular."""
@@ -216,7 +216,7 @@ def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
             control += [f"let sum = i(vp{code})[{index}] + i(vn{code})[{index}]",
                         f"let up = (sum + i(vo{code})[{index}]) / 2", f"let dn = (sum - i(vo{code})[{index}]) / 2",
                         f"let open = dn + i(vo{code})[{opened}]", f'echo "held {code} {point} $&up $&dn $&open"']
-    control += [f"let icp = i(vi)[0]", f'echo "icp {ICP_CODE} {START} $&icp"']
+    control += ["let icp = i(vi)[0]", f'echo "icp {ICP_CODE} {START} $&icp"']
 
     pins = " ".join(f"i{bit}" for bit in reversed(range(5)))
     deck = folder / f"held_dc_{tag}.sp"

@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import finfet, measure, measure_spur, ngspice, top  # noqa: E402
+import numpy as np  # noqa: E402
+
+from diglane import finfet, measure, measure_osc, measure_spur, ngspice, ring, settle, top  # noqa: E402
 
 SPUR_HZ = 5.0e9
 LOWEST_ICP_HZ = 2.5e9       # N = 8, where the trim's rule gives the other candidate for the lowest icp
@@ -31,6 +33,106 @@ LIMIT = 100e-12             # beyond lock_det's threshold at every corner
 # cycles to find its balance under the pulses; each later run goes on from the end of the one before.
 FIRST_SKIP, SKIP = 6, 1     # cycles left out at the start of the first run and after each edge move
 SEGMENT, FINAL = 2, 3       # cycles sampled at each starting offset, and in a run at one offset
+
+
+# RING COUNTS
+# The band, vctrl, Kvco and icp come from the counts that top.predict and top.trim make, fewer of them. Both targets
+# share one count of each band at mid vctrl and one run of the trim levels, and each counts its pair of tuning
+# levels and its two trim levels in one run of its band. A count keeps the default step of its band, so it gives
+# the frequency that top.predict's would, and only the waits before and inside each level are shorter.
+GRID = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)    # top.predict's tuning levels
+RELATIVE_GAIN = 0.85    # Kvco / f per volt near mid, 0.81 to 0.91 in the bands that lock either target
+ALLOWANCE = 1.1         # a level's period over the one its timing was sized from, which still fills the window
+
+
+def period_bound(band, periods):
+    """Upper bound on the ring's period at mid vctrl in band from the periods counted in other bands, or None.
+    The period rises with the code on a line or bowed below it, from a positive period at code 0, so a slower
+    band's period bounds it, and so does a faster band's period scaled by the ratio of the codes."""
+    bounds = [period if other >= band else period * band / other for other, period in periods.items() if other > 0]
+    return min(bounds) if bounds else None
+
+
+def short_timing(band, period):
+    """The band's default timing with its waits sized from period, where that makes them shorter."""
+    default = ring.default_timing(band)
+    if period is None:
+        return default
+    short = ring.timing_for_period(period)
+    if short.dwell >= default.dwell:
+        return default
+    return ring.Timing(short.start, short.settle, short.dwell, default.step)
+
+
+def tuning_pair(mid, frequency_at_mid, target):
+    """The two tuning levels either side of the vctrl that a typical gain puts target at."""
+    estimate = mid + (target / frequency_at_mid - 1) / RELATIVE_GAIN
+    index = int(np.clip(np.searchsorted(GRID, estimate), 1, len(GRID) - 1))
+    return [GRID[index - 1], GRID[index]]
+
+
+def lock_point(curve, target):
+    """(vctrl, local Kvco) at which the counted tuning levels {vctrl: frequency} reach target, as top.predict
+    interpolates them; None while the counted levels do not reach it on one side."""
+    volts = np.array(sorted(curve))
+    frequencies = np.array([curve[level] for level in volts])
+    if len(volts) < 2 or not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0):
+        raise ngspice.SimulationError(f"the tuning counts {dict(zip(volts, frequencies))} do not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    vctrl = float(np.interp(target, frequencies, volts))
+    step = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))
+    return vctrl, float((frequencies[step] - frequencies[step - 1]) / (volts[step] - volts[step - 1]))
+
+
+class Counts:
+    """Ring counts of one corner, shared by both targets."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        self.periods = {}
+        self.idle, self.trimmed = top.trim_levels(self.folder / "trim", header, netlist, vdd)
+
+    def run(self, folder, band, levels, period=None):
+        """[(vctrl, frequency, supply current)] of one ring run in band, its waits sized from period if given."""
+        counts = ring.run(folder, self.header, self.netlist, band, levels, self.vdd, short_timing(band, period))
+        for level, frequency, _ in counts:
+            if period is not None and not 1 / frequency <= ALLOWANCE * period:
+                raise ngspice.SimulationError(f"band {band} ran at {frequency / 1e9:.4f} GHz at {level:.4f} V, "
+                                              f"slower than the {period * 1e12:.0f} ps its timing was sized for")
+        return counts
+
+    def at_mid(self, band):
+        """The ring's frequency at mid vctrl in band."""
+        if band not in self.periods:
+            bound = period_bound(band, self.periods)
+            (_, frequency, _), = self.run(self.folder / f"band{band}", band, [0.5 * self.vdd], bound)
+            self.periods[band] = 1 / frequency
+        return 1 / self.periods[band]
+
+    def lock(self, folder, band, target):
+        """(vctrl, local Kvco in Hz/V, icp code) that lock target in band, as top.predict and top.trim give them."""
+        pair = tuning_pair(0.5 * self.vdd, self.at_mid(band), target)
+        # Both pair levels and both trim levels sit within 10% of the period at mid.
+        counts = self.run(folder, band, pair + [self.idle, self.trimmed], ALLOWANCE * self.periods[band])
+        curve = {level: frequency for level, frequency, _ in counts[:2]}
+        icp = top.trim_code(top.TRIAL_CODE, counts[3][1] - counts[2][1], target / top.REFERENCE_HZ)
+
+        # WIDER PAIR
+        # A target beyond the pair counts the next tuning level out, at the default timing.
+        point = lock_point(curve, target)
+        while point is None:
+            low, high = min(curve), max(curve)
+            if target < curve[low] and low > GRID[0]:
+                level = GRID[GRID.index(low) - 1]
+            elif target > curve[high] and high < GRID[-1]:
+                level = GRID[GRID.index(high) + 1]
+            else:
+                raise ngspice.SimulationError(f"band {band} does not rise through {target / 1e9:g} GHz between "
+                                              f"{GRID[0]} and {GRID[-1]} V")
+            (_, curve[level], _), = self.run(Path(f"{folder}_{level:.2f}"), band, [level])
+            point = lock_point(curve, target)
+        return point[0], point[1], icp
 
 
 def plan(offsets, first_skip=FIRST_SKIP):
@@ -97,13 +199,13 @@ def deck(header, netlist, icp, state, segments, stop):
 class Target:
     """The band, vctrl and icp that lock one output frequency, and the edge search's runs there."""
 
-    def __init__(self, folder, header, netlist, vdd, frequency):
-        self.folder, self.header, self.netlist = Path(folder), header, netlist
-        self.band, self.vctrl, self.kvco, searched, _ = top.predict(self.folder, header, netlist, vdd, frequency)
-        self.icp, _ = top.trim(self.folder, header, netlist, self.band, vdd, frequency, searched[self.band])
+    def __init__(self, folder, counts, frequency):
+        self.folder, self.header, self.netlist = Path(folder), counts.header, counts.netlist
+        self.band, _ = measure_osc.search_band(counts.at_mid, frequency)
+        self.vctrl, self.kvco, self.icp = counts.lock(self.folder / "lock", self.band, frequency)
 
         # The bias state under the node names of this deck, which has no top-level instance
-        bias = top.settled_bias(self.folder / "bias", header, netlist, self.icp, self.vctrl)
+        bias = settle.settled_bias(self.folder / "bias", self.header, self.netlist, self.icp, self.vctrl)
         self.state = self.folder / "bias_state.ic"
         self.state.write_text(bias.read_text().replace("v(xdut.", "v("))
         self.runs = 0
@@ -154,10 +256,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     errors = []
+    start = cpu_seconds()
+    counts = Counts(folder / "ring", header, netlist, vdd)
+    print(f"ngspice CPU trim levels {cpu_seconds() - start:.0f} s", file=sys.stderr)
     for frequency in (SPUR_HZ, LOWEST_ICP_HZ):
         ratio = f"n{frequency / top.REFERENCE_HZ:.0f}"
         start = cpu_seconds()
-        target = Target(folder / ratio, header, netlist, vdd, frequency)
+        target = Target(folder / ratio, counts, frequency)
         prepared = cpu_seconds()
         offset, drift, _ = target.search()
         print(f"ngspice CPU {ratio}: ring runs and bias {prepared - start:.0f} s, {target.runs} spur runs "

@@ -6,9 +6,9 @@ import resource
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import numpy as np  # noqa: E402
+import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import finfet, measure, measure_osc, measure_spur, ngspice, ring, settle, top  # noqa: E402
 
 SPUR_HZ = 5.0e9
@@ -36,10 +36,11 @@ SEGMENT, FINAL = 2, 3       # cycles sampled at each starting offset, and in a r
 
 
 # RING COUNTS
-# The band, vctrl, Kvco and icp come from the counts that top.predict and top.trim make, fewer of them. Both targets
-# share one count of each band at mid vctrl and one run of the trim levels, and each counts its pair of tuning
-# levels and its two trim levels in one run of its band. A count keeps the default step of its band, so it gives
-# the frequency that top.predict's would, and only the waits before and inside each level are shorter.
+# The band, vctrl, Kvco and icp come from the same counts as in top.predict and top.trim, in fewer runs. Both
+# targets share one count of each band at mid vctrl and one run of the trim levels, and each target counts its
+# pair of tuning levels and its two trim levels in one run of its band. Every count keeps its band's default
+# step, so it gives the frequency that top.predict's would, and only the waits before and within each level
+# are shorter.
 GRID = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)    # top.predict's tuning levels
 RELATIVE_GAIN = 0.85    # Kvco / f per volt near mid, 0.81 to 0.91 in the bands that lock either target
 ALLOWANCE = 1.1         # a level's period over the one its timing was sized from, which still fills the window

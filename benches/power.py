@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import measure, ngspice, ring, settle, top  # noqa: E402
+from diglane import measure, ngspice, ring, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 RATIO = 16
@@ -52,7 +52,7 @@ def main():
     # The bias, pump and filter settle on their own first, for 200 ns, and the whole top starts from there
     # at the en edge with uic, every other node at 0 V.
     # vctrl is held at the predicted level and the reference follows fdiv, so the loop sits as in lock.
-    bias = settle.settled_bias(folder / "bias", header, netlist, icp, vctrl)
+    bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
     before = cpu_seconds()
     # The first divider edge after SETTLE can come up to a cycle later, so the run holds one cycle more.
     stop = SETTLE + (CYCLES + 1) / top.REFERENCE_HZ

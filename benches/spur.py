@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import finfet, measure, measure_osc, measure_spur, ngspice, ring, settle, top  # noqa: E402
+from diglane import finfet, measure, measure_osc, measure_spur, ngspice, ring, top  # noqa: E402
 
 SPUR_HZ = 5.0e9
 LOWEST_ICP_HZ = 2.5e9       # N = 8, where the trim's rule gives the other candidate for the lowest icp
@@ -206,7 +206,7 @@ class Target:
         self.vctrl, self.kvco, self.icp = counts.lock(self.folder / "lock", self.band, frequency)
 
         # The bias state under the node names of this deck, which has no top-level instance
-        bias = settle.settled_bias(self.folder / "bias", self.header, self.netlist, self.icp, self.vctrl)
+        bias = top.settled_bias(self.folder / "bias", self.header, self.netlist, self.icp, self.vctrl)
         self.state = self.folder / "bias_state.ic"
         self.state.write_text(bias.read_text().replace("v(xdut.", "v("))
         self.runs = 0

@@ -80,14 +80,14 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     return "\n".join(lines) + "\n"
 
 
-def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9):
-    """.ic file of the bias, pump and filter settled on their own from the en edge, with vctrl held and both
-    pump switches off, under the node names of the top level; the whole top can then start from it.
-    Icp and vgp settle within 50 ns (startup bench); the amplifier then brings the dummy node to vctrl with a
-    time constant of about 60 ns at tt, and at 200 ns the dummy node is within 1 mV of vctrl. On the chip
-    the bias wait before the loop closes is 256 reference cycles, 819 ns."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+# Nothing switches in the settling deck after the en edge, so its step is left to the truncation error up to
+# 500 ps. Against 10 ps, vctrl, the dummy node, vgp, vga and ibias came out within 0.2 uV at tt, ss and ff, and
+# only the force ladder's idle taps differed, by up to 83 uV, for a tenth of the CPU.
+SETTLE_STEP = 500e-12
+
+
+def settled_deck(header, netlist, icp, vctrl, settle=200e-9, step=SETTLE_STEP):
+    """The deck of settled_bias, under the node names of the top level."""
     codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "trim": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
     ports = " ".join(codes)
@@ -104,15 +104,26 @@ def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9):
     lines += [f"xdut vdd 0 en vctrl {ports} bias_part",
               f".ic v(vctrl)={vctrl:.6f} v(xdut.xfilter.vc1)={vctrl:.6f} v(xdut.xpump.vdum)={vctrl:.6f}",
               f"bhold 0 vctrl i={{({vctrl:.6f} - v(vctrl)) * 0.01}}",
-              ".control", f"tran 1p {settle:.6e} 0 10p uic", "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
-              "write state.raw", ".endc", ".end"]
-    (folder / "bias.sp").write_text("\n".join(lines) + "\n")
+              ".control", f"tran 1p {settle:.6e} 0 {step:.6e} uic", "let tend = time[length(time)-1]",
+              'echo "tstop_reached = $&tend"', "write state.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settled_bias(folder, header, netlist, icp, vctrl, settle=200e-9, step=SETTLE_STEP):
+    """.ic file of the bias, pump and filter settled on their own from the en edge, with vctrl held and both
+    pump switches off, under the node names of the top level; the whole top can then start from it.
+    Icp and vgp settle within 50 ns (startup bench); the amplifier then brings the dummy node to vctrl with a
+    time constant of about 60 ns at tt, and at 200 ns the dummy node is within 1 mV of vctrl. On the chip
+    the bias wait before the loop closes is 256 reference cycles, 819 ns."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bias.sp").write_text(settled_deck(header, netlist, icp, vctrl, settle, step))
     ngspice.run(folder / "bias.sp", stop=settle)
     point = ngspice.last_point(folder / "state.raw")
     (folder / "state.raw").unlink()
-    wanted = [name for name in point if name.startswith("v(xdut.") or name in ("v(vctrl)",)]
+    wanted = [name for name in point if (name.startswith("v(xdut.") or name == "v(vctrl)") and "#" not in name]
     path = folder / "bias.ic"
-    path.write_text("".join(f".ic {name}={point[name]:.9g}\n" for name in wanted if "#" not in name))
+    path.write_text("".join(f".ic {name}={point[name]:.9g}\n" for name in wanted))
     return path
 
 

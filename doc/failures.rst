@@ -261,6 +261,21 @@ Held run stopped on a latched pump
 - **Failed:** with the amplifier's inputs swapped (the planted fault in tests/faults/), the pump bench at ff gave no figure in the CI run of the tree committed as 5c3e7e8: seed 2's held-current DC sweep found no operating point (singular matrix in a copy of cp_core), and its transient then stopped with "timestep too small" during the supply ramp, so the fault showed as a bench that could not run, not as a missed row.
 - **Cause:** the latched loop leaves vgp at vdd and the up source off. The held copies then start with that source's inner nodes undriven, and the 2 ns maximum step of the fallback transient cannot follow them through the ramp.
 - **Fix:** a third try, the same transient with steps of at most 0.1 ns, which ran through (one-off runs of the deck: a tighter trtol and gmin ran too; trap stopped as before). Each try keeps its own deck and log. The faulted pump at ff then gave 200.1% against at most 3%. The try costs time only on a run that the first two could not finish.
+- **Later:** the held currents now come from one DC sweep (below), which converges on the latched pump for every seed at ff (199.97%), so the transient tries are no longer reached there; they stay as fallbacks.
+
+Held sweep without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the held-current DC sweep of seed 17 at tt found no operating point and took 43 to 68 s of CPU before the transient took over, more than all the other held runs together. Plain Newton converged on no seed's copies, even in 2000 iterations, so each of a seed's three operating points spent 100 iterations before gmin stepping.
+- **Cause:** dynamic gmin stepping stalled near 1.15e-10 S with the open-loop copy at vgp 0.52 V and vctrl 0.2 V; the same point with that copy at 0.3 V converged in 0.6 s. Not traced further.
+- **Fix:** one copy of cp_core a code with both switches on, so that its output carries Iup − Idn and its supply pins the sum, one sweep for both loops and Icp, and the operating point straight from gmin stepping (noopiter). Every seed converges at tt, ss and ff in 0.6 to 1.0 s. No printed figure moved by more than 0.005 points (runs of the pump bench at each corner before and after, schematic).
+
+Step runs at six Newton iterations a point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the four amplifier step runs took 87 s at tt, a third of the pump bench.
+- **Cause:** every time point took about six Newton iterations, at maximum steps from 50 to 200 ps and with trap or Gear alike. The device-current test at abstol 1 pA holds the iteration on leakage-level currents.
+- **Fix:** abstol 100 pA in the step deck (2.3 iterations a point) and 100 ps steps. At 50 ps, abstol 100 pA moved no printed figure by more than 0.02; 100 ps steps moved settle times by at most 0.05 ns and overshoots by at most 0.21 points (ff, icp 31 from 0.5 V). With a single pulsed cycle a width and a switch run that ends with its last pulse, the bench went from 5.1, 4.4 and 3.8 to about 2.1 CPU minutes at tt, ss and ff.
 
 Force path in the trim
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -289,6 +304,20 @@ Spur operating point at ff with junction areas
 - **Failed:** the spur deck at ff found no operating point, with the new or the old lpf, with or without vco_vi and lock_det.
 - **Cause:** not traced further. The first singular node was a lock_det device's thermal node.
 - **Fix:** rshunt 10 GΩ, which converges by gmin stepping. Against 1 TΩ it moved the edge found at tt by 0.05 ps.
+
+Spur deck at a longer maximum step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** to cut the spur bench's CPU, its second search run at tt was tried at an 8 ps maximum step: the drift moved from −0.222 to +0.199 µV a cycle and the ripple from 0.48 to 1.39 µV (9 dB of spur). At 16 ps it stopped with "timestep too small" (one-off runs of the deck, schematic).
+- **Cause:** not traced. The run is step-bound at 4 ps, and the ripple is a sub-µV quantity.
+- **Fix:** none. The spur deck keeps 4 ps; the bench's CPU came down instead from the bias settle (500 ps steps where nothing switches) and from one count of each band shared by both targets.
+
+Kvco from counts over fewer periods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the spur bench's two tuning levels counted over about two ring periods each, Kvco at ss came out 0.55% below the seven-level run's (4181.8 against 4205 MHz/V).
+- **Cause:** the two levels differ by 4% in frequency, so 0.02% in each count is 0.5% of Kvco.
+- **Fix:** accepted, because it moves ref_spur by about 0.05 dB. The counts keep the ring runs' own step, which holds each frequency within about 0.02%.
 
 vctrl's drift is not the filter's drift
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

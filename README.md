@@ -45,8 +45,8 @@ bias 15, with the lanes as their capacitance.
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, run by
-`signoff sim` one bench at one corner on the tree committed as 3ae8b59, except where a table names another
-run. None comes from a layout, and none from the doubled-wire run, which is not made yet. Corners are tt
+`signoff sim` one bench at one corner on the tree committed as 3ae8b59, except the pump bench's, which come
+from its runs on the pump bench merged at 9bf75f0, and where a table names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet. Corners are tt
 (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 
 Rows of the specification:
@@ -57,7 +57,7 @@ Rows of the specification:
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.13 | 5.69 | 8.67 | osc |
 | band_overlap (%) | ≥ 25 | 62.1 | 59.2 | 67.2 | osc |
 | ref_spur at 5.0 GHz (dBc) | ≤ −35 | −109.3 | −102.5 | −101.6 | spur |
-| pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.35 | 0.79 | 0.32 | pump |
+| pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.36 | 0.79 | 0.32 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 2.52 | | | power (tt only) |
 | lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 3.94 | | | lock (tt only) |
 | lock_typical_frequency (ppm) | ≤ 50 | 0.17 | | | lock (tt only) |
@@ -66,7 +66,7 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| pump_mismatch_budget (% of Icp) | ≤ 2.4 | 0.35 | 0.79 | 0.32 | pump |
+| pump_mismatch_budget (% of Icp) | ≤ 2.4 | 0.36 | 0.79 | 0.32 | pump |
 | icp_spread: σ of Icp at icp 15 over 30 seeds (%) | ≤ 5 | 3.20 | 2.41 | 3.77 | pump |
 | amp_settle: vgp after a 10 mV vctrl step (ns) | ≤ 150 | 76.4 | 105.1 | 48.9 | pump |
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
@@ -131,7 +131,7 @@ value that balances the mismatch-free pump at 0.35 V.
 
 ![Pump mismatch against vctrl at tt and icp 31, loop closed and opened](doc/plots/pump_mismatch_tt.png)
 
-Closing the amplifier loop takes the pump from 25.7% to 0.35% at tt. With the loop open, the sources'
+Closing the amplifier loop takes the pump from 25.7% to 0.36% at tt. With the loop open, the sources'
 random mismatch and their drift with vctrl stand in full; with it closed, what is left is the amplifier's
 offset (σ about 1.6 mV) times the sources' output conductance, and the switches. The plot is from the pump
 bench at tt.
@@ -204,7 +204,7 @@ share in the plan:
 | lock (tt only) | about 46 (wall time of the run, one ngspice run at a time) | 45 |
 | osc | 2.3, 2.7, 1.9 | 3 |
 | mmd | 1.9, 2.2, 1.7 | 2 |
-| pump | 5.1, 4.4, 3.8 | 3 |
+| pump | 2.2, 2.1, 2.1 (9bf75f0's bench; 5.1, 4.4, 3.8 before its held currents came from one sweep) | 3 |
 | spur | 5.5, 5.4, 6.2 | 2 |
 | lockdet | 1.0, 1.1, 1.1 | 1.5 |
 | power (tt only) | 3.2 | 3 |

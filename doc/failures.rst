@@ -560,7 +560,7 @@ Pump unbalanced at the lock bench's phase step
 
 - **Failed:** the lock bench at tt on the tree committed as 3ae8b59 met its rows (3.94 ps, 0.17 ppm), but the phase error swung from −100 ps to +323 ps at 66 ns before it settled, and vctrl fell 13 mV below its final value, where a continuous-time linear loop with the same Icp (10 µA), R, C1, C2, Kvco (4.46 GHz/V) and N (16) crosses over at 4.2 MHz with 61° of margin and overshoots by 19 ps (a one-off calculation, not kept until the model exists). The run of 5c3e7e8's tree had done the same (+304 ps).
 - **Cause:** the state that the main run starts from, the end of the 18 ns preset run, had vgp at 0.80 V and vga at 0.73 V, with the dummy node 40 mV below vctrl, where the settled bias had them at 0.52 V and within 0.4 mV. The preset starts the whole top from the en edge with uic, which is what kicked vgp (see "Runs continued from a state kicked the pump's amplifier" above); with the up sources off, the loop ran on the sinks alone until the amplifier had slewed vgp back.
-- **Fix:** the state handed to the main run takes the bias's and pump's nodes from their own settled run, with the dummy node at vctrl (top.state_file).
+- **Fix:** the state handed to the main run takes the bias's and pump's nodes from their own settled run, with the dummy node at vctrl (top.state_file). The lock bench at tt then gave 3.41 ps and 8.6 ppm, and the phase error overshot to +9.4 ps at 139 ns (run of the tree committed as 5573a3e, schematic).
 
 Spur deck's detector held dn at the start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -59,8 +59,8 @@ Rows of the specification:
 | ref_spur at 5.0 GHz (dBc) | ≤ −35 | −109.3 | −102.5 | −101.6 | spur |
 | pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.36 | 0.79 | 0.32 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 2.52 | | | power (tt only) |
-| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 3.94 | | | lock (tt only) |
-| lock_typical_frequency (ppm) | ≤ 50 | 0.17 | | | lock (tt only) |
+| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 3.41 | | | lock (tt only, 5573a3e) |
+| lock_typical_frequency (ppm) | ≤ 50 | 8.63 | | | lock (tt only, 5573a3e) |
 
 Rows of the project, which hold the plan's budgets and the checks that the specification's rows rest on:
 
@@ -74,7 +74,7 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | trim_drop: vctrl − V(C1) against Icp·R (%) | ≤ 5 | 1.68 | 3.84 | 1.51 | trim |
 | static_phase_error at the lowest icp the trim sets (ps) | ≤ 5 | **6.54 (missed)** | **10.81 (missed)** | 4.41 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 1.61 | | | power (tt only) |
-| lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
+| lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only, 5573a3e) |
 | mmd_count: miscounts at 1.1 × band 0 and at band 31 | 0 | 0 | 0 | 0 | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps | 0 | 0 | 0 | 0 | lockdet |
 | pump_startup: en edge to settled Icp and vgp (ns) | ≤ 800 | 44.5 | 36.3 | 35.6 | startup |
@@ -159,18 +159,24 @@ at icp 4, and icp = 4 · 2πN · 4.7 MHz · (1 + FORCE_SHARE) / Δf. The bias, p
 own for 200 ns, an 18 ns preset run of the whole loop starts from there at the en edge, and the loop then
 runs 400 ns from a 100 ps phase step.
 
-The lock bench on the tree committed as 3ae8b59 gave (schematic, tt):
+The lock bench on the tree committed as 5573a3e gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 3.94 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 0.17 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 3.41 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 8.63 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
 | band, icp, final vctrl | | 3, 10, 0.3468 V |
 
-In that run the phase error swung to +323 ps at 66 ns before it settled, because the preset run had
-kicked the pump's amplifier off its balance (`doc/failures.rst`, "Pump unbalanced at the lock bench's
-phase step"). The main run now starts with the bias and pump at their own settled state.
+The phase error overshoots to +9.4 ps at 139 ns and then settles toward the pump's static phase error,
+which the spur bench puts at −6.5 ps at tt; the frequency figure is that slow tail. A continuous-time
+linear loop with the same Icp, R, C1, C2, Kvco and N crosses over at 4.2 MHz with 61° of margin and
+overshoots by 19 ps (a one-off calculation; the model that will stand for it is pending).
+
+The run of the tree committed as 3ae8b59 had met the rows too (3.94 ps, 0.17 ppm), but its phase error
+swung to +323 ps at 66 ns, because the preset run had kicked the pump's amplifier off its balance
+(`doc/failures.rst`, "Pump unbalanced at the lock bench's phase step"). The main run now starts with the
+bias and pump at their own settled state.
 
 ## Using it
 
@@ -201,7 +207,7 @@ share in the plan:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | about 46 (wall time of the run, one ngspice run at a time) | 45 |
+| lock (tt only) | 56.8 (5573a3e's bench, beside about 20 other runs; about 46 by the wall time of 3ae8b59's, beside seven) | 45 |
 | osc | 2.3, 2.7, 1.9 | 3 |
 | mmd | 1.9, 2.2, 1.7 | 2 |
 | pump | 2.2, 2.1, 2.1 (9bf75f0's bench; 5.1, 4.4, 3.8 before its held currents came from one sweep) | 3 |

@@ -178,6 +178,10 @@ swung to +323 ps at 66 ns, because the preset run had kicked the pump's amplifie
 (`doc/failures.rst`, "Pump unbalanced at the lock bench's phase step"). The main run now starts with the
 bias and pump at their own settled state.
 
+`make lock-fine` runs the same loop with its largest time step at 2 ps in place of 4 ps. On the tree
+committed as 3ae8b59 it gave 3.69 ps, 0.24 ppm and no phase_ok miss, against 3.94 ps, 0.17 ppm and none at
+4 ps (one run of each, schematic, tt).
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges

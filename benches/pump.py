@@ -19,7 +19,8 @@ from diglane.measure import mismatch_3sigma_pct  # noqa: E402
 from diglane.measure_pump import (charge, pulsed_mismatch_pct, spread_pct, step_response, turn_on_time,  # noqa: E402
                                   worst_sigma)
 
-# Every FinFET gets delvtrand with sigma = 20 mV / sqrt(nfin * m), from diglane.mismatch.
+# Every FinFET instance of a seeded deck gets its own delvtrand, sigma = 20 mV / sqrt(nfin * m), from
+# diglane.mismatch, drawn for its path. The held copies of cp_core take the draws of the balanced pump's own.
 # PUMP_SEEDS and PUMP_CODES lengthen or narrow the run for the recorded long runs (make pump300).
 SEEDS = range(1, int(os.environ.get("PUMP_SEEDS", "30")) + 1)
 PULSED_SEEDS = (1,)
@@ -62,6 +63,7 @@ RINGING_BAND = 0.1      # share of the step
 SETTLE_HOLD = 30e-9
 BALANCED = 5e-3         # dummy node's largest distance from vctrl at the end of a step run
 NOT_SETTLED_NS = 1e6
+PUMP_CORE = "xp.xcore"  # the balanced pump's cp_core
 # Every operating point comes from a 400 ns transient in 2 ns steps with the supply rising over 10 ns, which
 # balances the pump from zero. At ff Newton, gmin and source stepping all failed on a singular matrix at a sink's
 # inner drain node and took most of the bench's time before the transient did; a Newton solution from the
@@ -70,12 +72,21 @@ NOT_SETTLED_NS = 1e6
 OPTRAN = "optran 0 0 0 2n 400n 10n"
 
 
+def write_deck(deck, text, seed=None, copies=()):
+    """Write a deck. With a seed, the netlist that it includes is written into it, every FinFET instance takes its
+    own draw, and the cp_core instances named in copies take those of the balanced pump's."""
+    if seed is not None:
+        text = mismatch.apply(mismatch.inlined(text, keep=[os.environ["SIGNOFF_HEADER"]]), seed,
+                              {name: PUMP_CORE for name in copies})
+    deck.write_text(text)
+
+
 def probe_subckt():
     """charge_pump_trim with its dummy node and vgp brought out as ports, its contents unchanged."""
     return finfet.probe("charge_pump", "charge_pump_trim", ("vdum", "vgp"), "charge_pump_probe")
 
 
-def balance_deck(folder, tag, netlist, vdd):
+def balance_deck(folder, tag, netlist, vdd, seed=None):
     """One transient for each code walks vctrl through the points with both switches off, the amplifier
     balancing the pump at each; the dummy node and vgp are read once settled."""
     wave = [(0.0, POINTS[0])]
@@ -103,7 +114,7 @@ def balance_deck(folder, tag, netlist, vdd):
             control.append(f'echo "balanced {code} {point} $&offset{index} $&vgp{index}"')
 
     deck = folder / f"balance_{tag}.sp"
-    deck.write_text(f"""* pump balance, {tag}
+    write_deck(deck, f"""* pump balance, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 {probe_subckt()}
@@ -120,16 +131,15 @@ Xp vss high vss high vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vg
 {chr(10).join(control)}
 .endc
 .end
-""")
+""", seed)
     return deck, stop
 
 
-def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, step=HELD_STEP):
+def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, step=HELD_STEP, seed=None):
     """Copies of cp_core walked through the points in one short transient for each code: the up current steered
     to vctrl with vgp at the balanced value of each point, the down current, and the up current with vgp at the
-    open-loop value; then the down current at ICP_CODE and START, which is Icp. The copies carry the pump's own
-    device offsets, because mismatch is drawn once for each line of a subcircuit, and the bias voltage that the
-    balance run settled to. Their amplifier inputs (vga) sit at vss, which keeps their pass gate fully on.
+    open-loop value; then the down current at ICP_CODE and START, which is Icp. The copies carry the device
+    offsets of the balanced pump's cp_core, and the bias voltage that the balance run settled to. Their amplifier inputs (vga) sit at vss, which keeps their pass gate fully on.
     The copies have no loop, so they settle within nanoseconds, and the held currents agree with a DC sweep to
     5e-5, where ngspice's own transient fallback for that sweep's operating point gave currents 6% off."""
     def table(code):
@@ -162,7 +172,7 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, step=HELD_STE
                 control.append(f'echo "held {code} {point} $&up{index} $&dn{index} $&open{index}"')
 
     deck = folder / f"held_{tag}{'' if step == HELD_STEP else '_fine'}.sp"
-    deck.write_text(f"""* pump held currents, {tag}, steps of at most {step:.3g} s
+    write_deck(deck, f"""* pump held currents, {tag}, steps of at most {step:.3g} s
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 {sources(vdd, bias, ramp=SUPPLY_RAMP)}
@@ -181,11 +191,11 @@ Xopen high vss vss high mo vctrl vgp_open vss icp4 icp3 icp2 icp1 icp0 en vss ib
 {chr(10).join(control)}
 .endc
 .end
-""")
+""", seed, ("Xup", "Xdn", "Xopen"))
     return deck, stop
 
 
-def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
+def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, seed=None):
     """The held currents from one DC sweep, so that the copies' operating point is solved once. For each code a copy
     of cp_core has both switches on, so its output carries Iup - Idn and its supply and ground pins the sum. Their
     leakage enters only the sum, which scales the mismatch, and raised it by under 1e-4 at tt. The sweep takes vctrl up through the points with vgp at the balanced values, then back down with vgp at the
@@ -214,7 +224,7 @@ def held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp):
 
     pins = " ".join(f"i{bit}" for bit in reversed(range(5)))
     deck = folder / f"held_dc_{tag}.sp"
-    deck.write_text(f"""* pump held currents, {tag}
+    write_deck(deck, f"""* pump held currents, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 Vdd vdd 0 {vdd}
@@ -236,7 +246,7 @@ Xicp vss high high vss mi start high vss {pins} en vss ibias vdd vss cp_core
 {chr(10).join(control)}
 .endc
 .end
-""")
+""", seed, [f"X{code}" for code in CODES] + ["Xicp"])
     return deck
 
 
@@ -305,7 +315,7 @@ def inverter(name, a, y):
             + finfet.line(f"{name}p", y, a, "vdd", "vdd", "pmos_rvt", 2))
 
 
-def pulsed_deck(folder, tag, netlist, vdd):
+def pulsed_deck(folder, tag, netlist, vdd, seed=None):
     """Equal up and dn pulses, PFD-like, through inverter pairs; short pulses first, then long ones."""
     cycles = 2 * PULSED_CYCLES + 2
     stop = cycles * PERIOD + 1e-9
@@ -325,7 +335,7 @@ def pulsed_deck(folder, tag, netlist, vdd):
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
                     f"wrdata {folder}/pulsed_{tag}_{index}.txt i(vc)"]
     deck = folder / f"pulsed_{tag}.sp"
-    deck.write_text(f"""* pump mismatch, pulsed, {tag}
+    write_deck(deck, f"""* pump mismatch, pulsed, {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 {probe_subckt()}
@@ -358,7 +368,7 @@ Xp up upb dn dnb vctrl en vss ibias icp4 icp3 icp2 icp1 icp0 vdd vss vdum vgp ch
 {chr(10).join(control)}
 .endc
 .end
-""")
+""", seed)
     return deck, stop
 
 
@@ -463,11 +473,10 @@ def parse_held(text, transient=True):
     return held, float(icp[0])
 
 
-def run_static(folder, tag, text, vdd, open_vgp):
-    """([(code, loop, vctrl, Iup, Idn, dummy node less vctrl, vgp)], Icp) of one netlist."""
-    netlist = folder / f"netlist_{tag}.spice"
-    netlist.write_text(text)
-    deck, stop = balance_deck(folder, tag, netlist, vdd)
+def run_static(folder, tag, netlist, vdd, open_vgp, seed=None):
+    """([(code, loop, vctrl, Iup, Idn, dummy node less vctrl, vgp)], Icp) of the netlist, mismatch-free or with the
+    draws of one seed."""
+    deck, stop = balance_deck(folder, tag, netlist, vdd, seed)
     balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
     open_vgp = open_vgp or {code: balanced[(code, START)][1] for code in CODES}
 
@@ -476,13 +485,14 @@ def run_static(folder, tag, text, vdd, open_vgp):
     # with the up source off (vgp at vdd), and the first transient then stopped in the supply ramp, which steps of
     # at most 0.1 ns carried through. Each try keeps its own deck and log.
     try:
-        held, icp = parse_held(ngspice.run(held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)), False)
+        held, icp = parse_held(ngspice.run(held_dc_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, seed)),
+                               False)
     except ngspice.SimulationError:
         try:
-            deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp)
+            deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, seed=seed)
             held, icp = parse_held(ngspice.run(deck, stop=stop))
         except ngspice.SimulationError:
-            deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, HELD_STEP_FINE)
+            deck, stop = held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, HELD_STEP_FINE, seed)
             held, icp = parse_held(ngspice.run(deck, stop=stop))
     rows = []
     for code, point in sorted(balanced):
@@ -493,9 +503,8 @@ def run_static(folder, tag, text, vdd, open_vgp):
     return rows, icp
 
 
-def run_pulsed(folder, tag, vdd, currents):
-    netlist = folder / f"netlist_{tag}.spice"
-    deck, stop = pulsed_deck(folder, tag, netlist, vdd)
+def run_pulsed(folder, tag, vdd, currents, seed):
+    deck, stop = pulsed_deck(folder, tag, folder / "netlist_nominal.spice", vdd, seed)
     ngspice.run(deck, stop=stop)
     figures = {}
     for index, point in enumerate((0.2, 0.35, 0.5)):
@@ -512,7 +521,8 @@ def run_pulsed(folder, tag, vdd, currents):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist = folder / "netlist_nominal.spice"
+    netlist.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
     # the mismatch-free pump sets the open-loop vgp at START for each code
     nominal, icp_nominal = run_static(folder, "nominal", netlist, vdd, {})
@@ -522,14 +532,13 @@ def main():
         switch = pool.submit(run_switch, folder, vdd)
         steps = {(code, level): pool.submit(run_step, folder, vdd, code, level)
                  for code in STEP_CODES for level in STEP_LEVELS}
-        jobs = {seed: pool.submit(run_static, folder, f"seed{seed}", mismatch.apply(netlist, seed), vdd, open_vgp)
-                for seed in SEEDS}
+        jobs = {seed: pool.submit(run_static, folder, f"seed{seed}", netlist, vdd, open_vgp, seed) for seed in SEEDS}
         results = {seed: job.result() for seed, job in jobs.items()}
         pulsed = {}
         for seed in PULSED_SEEDS:
             currents = {point: (iup + idn) / 2 for code, loop, point, iup, idn, _, _ in results[seed][0]
                         if code == PULSED_CODE and loop == "closed"}
-            pulsed[seed] = pool.submit(run_pulsed, folder, f"seed{seed}", vdd, currents)
+            pulsed[seed] = pool.submit(run_pulsed, folder, f"seed{seed}", vdd, currents, seed)
         pulsed = {seed: job.result() for seed, job in pulsed.items()}
         steps = {key: job.result() for key, job in steps.items()}
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from diglane.finfet import ROOT
 from diglane.ngspice import SimulationError
 
 SPEC = importlib.util.spec_from_file_location("pump_bench", Path(__file__).resolve().parent.parent / "benches/pump.py")
@@ -71,6 +72,79 @@ def test_icp_copy_sits_at_start(held_deck_text):
     text, _ = held_deck_text
     assert re.search(rf"^Vstart start 0 {pump.START}$", text, re.M)
     assert re.search(r"^Xicp vss high high vss mi start high ", text, re.M)
+
+
+# MISMATCH OF THE HELD COPIES
+def definitions(text):
+    """{definition name: {device: offset or None}}."""
+    found, current = {}, None
+    for line in text.split("\n"):
+        if line.lower().startswith(".subckt "):
+            current = found.setdefault(line.split()[1], {})
+        elif line.lower().startswith(".ends"):
+            current = None
+        elif current is not None and re.match(r"^N\S*\s+(\S+\s+){4}[np]mos_", line):
+            offset = re.search(r"delvtrand=(\S+)", line)
+            current[line.split()[0]] = float(offset[1]) if offset else None
+    return found
+
+
+def cell_of(text, instance):
+    found = re.search(rf"^{instance} .* (\S+)$", text, re.M)
+    assert found, instance
+    return found[1]
+
+
+@pytest.fixture
+def decks(tmp_path, monkeypatch):
+    """Deck texts of the balance, held and pulsed runs for seeds 3 and 4 and for the mismatch-free pump."""
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(pump, "CODES", CODES)
+    netlist = tmp_path / "netlist_nominal.spice"
+    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text()
+                                 for cell in ("bias_cgm", "cp_amp", "cp_core")))
+    open_vgp = {6: 0.47, 31: 0.46, pump.ICP_CODE: 0.45}
+    texts = {}
+    for seed in (3, 4, None):
+        tag = f"seed{seed}"
+        texts[seed] = {
+            "balance": pump.balance_deck(tmp_path, tag, netlist, 0.7, seed)[0].read_text(),
+            "held_dc": pump.held_dc_deck(tmp_path, tag, netlist, 0.7, balanced_values(), 0.17, open_vgp, seed).read_text(),
+            "held": pump.held_deck(tmp_path, tag, netlist, 0.7, balanced_values(), 0.17, open_vgp, seed=seed)[0].read_text(),
+            "pulsed": pump.pulsed_deck(tmp_path, tag, netlist, 0.7, seed)[0].read_text()}
+    return texts
+
+
+def test_held_copies_carry_the_balanced_pumps_offsets(decks):
+    balance = decks[3]["balance"]
+    core = re.search(r"^Xcore .* (\S+)$", balance, re.M)[1]
+    assert cell_of(balance, "Xp") == "charge_pump_probe__xp" and core == "cp_core__xp_xcore"
+    offsets = definitions(balance)[core]
+    assert len(offsets) > 10 and None not in offsets.values() and len(set(offsets.values())) == len(offsets)
+    for name, copies in (("held_dc", [f"X{code}" for code in CODES] + ["Xicp"]), ("held", ["Xup", "Xdn", "Xopen"])):
+        text = decks[3][name]
+        assert all(cell_of(text, copy) == core for copy in copies)
+        assert definitions(text)[core] == offsets
+    assert definitions(decks[3]["pulsed"])[core] == offsets
+
+
+def test_held_copies_follow_the_seed(decks):
+    third, fourth = definitions(decks[3]["held_dc"]), definitions(decks[4]["held_dc"])
+    assert all(third["cp_core__xp_xcore"][name] != fourth["cp_core__xp_xcore"][name] for name in third["cp_core__xp_xcore"])
+    assert definitions(decks[4]["balance"])["cp_core__xp_xcore"] == fourth["cp_core__xp_xcore"]
+
+
+def test_every_finfet_of_a_seeded_deck_draws_and_a_mismatch_free_deck_has_none(decks):
+    for name, text in decks[3].items():
+        assert "netlist_nominal.spice" not in text, name
+        assert all(value is not None for cell in definitions(text).values() for value in cell.values()), name
+        assert "cp_core" in text and definitions(text)
+    for name, text in decks[None].items():
+        assert "delvtrand" not in text and "netlist_nominal.spice" in text, name
+    amplifier, bias = definitions(decks[3]["balance"])["cp_amp__xp_xamp"], definitions(decks[3]["balance"])["bias_cgm__xb"]
+    assert None not in amplifier.values() and None not in bias.values()
 
 
 # HELD-CURRENT LOGS

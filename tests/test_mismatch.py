@@ -1,9 +1,11 @@
+import importlib.util
 import re
 
 import numpy as np
 import pytest
 
 from diglane import mismatch
+from diglane.finfet import ROOT
 
 CELLS = """.subckt pair a b vdd vss
 N1 a g vss vss nmos_rvt l=20n nfin=4 m=1
@@ -172,3 +174,27 @@ def test_includes_but_the_kept_ones_are_inlined(tmp_path):
 def test_a_missing_include_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         mismatch.inlined(f".include {tmp_path / 'none.spice'}\n")
+
+
+# THE PHASES DECK
+def test_the_phases_deck_gives_every_stage_bank_and_tap_its_own_draws(tmp_path):
+    spec = importlib.util.spec_from_file_location("phases_bench", ROOT / "benches/phases.py")
+    phases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(phases)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text()
+                                 for cell in ("vco_vi", "ring_stage", "cap_bank", "spine_buf")))
+    text, _ = phases.deck_text(str(header), str(netlist), 3, 0.35, 0.7, 11)
+    found = definitions(text)
+    groups = {"ring_stage": [f"xvco_xs{k}" for k in range(1, 5)], "cap_bank": [f"xvco_xc{k}" for k in range(8)],
+              "spine_buf": [f"xspine_xb{k}" for k in range(8)], "vco_vi": ["xvco_xvi"]}
+    for cell, paths in groups.items():
+        copies = [found[f"{cell}__{path}"] for path in paths]
+        assert all(len(copy) == len(copies[0]) > 4 for copy in copies), cell
+        draws = [value for copy in copies for value in copy.values()]
+        assert len(set(draws)) == len(draws), cell
+    assert f".include {netlist}" not in text and f".include {header}" in text
+    assert len(re.findall(r"^N\S*\s+(\S+\s+){4}[np]mos_.*delvtrand=", text, re.M)) == \
+        len(re.findall(r"^N\S*\s+(\S+\s+){4}[np]mos_", text, re.M)) > 200
+    assert "wrdata phases.dat v(ph0)" in text

@@ -139,9 +139,10 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, step=HELD_STE
     """Copies of cp_core walked through the points in one short transient for each code: the up current steered
     to vctrl with vgp at the balanced value of each point, the down current, and the up current with vgp at the
     open-loop value; then the down current at ICP_CODE and START, which is Icp. The copies carry the device
-    offsets of the balanced pump's cp_core, and the bias voltage that the balance run settled to. Their amplifier inputs (vga) sit at vss, which keeps their pass gate fully on.
-    The copies have no loop, so they settle within nanoseconds, and the held currents agree with a DC sweep to
-    5e-5, where ngspice's own transient fallback for that sweep's operating point gave currents 6% off."""
+    offsets of the balanced pump's cp_core, and the bias voltage that the balance run settled to. Their amplifier
+    inputs (vga) sit at vss, which keeps their pass gate fully on. The copies have no loop, so they settle within
+    nanoseconds, and the held currents agree with a DC sweep to 5e-5, where ngspice's own transient fallback for
+    that sweep's operating point gave currents 6% off."""
     def table(code):
         pairs = ", ".join(f"{point:.6g}, {balanced[(code, point)][1]:.6g}" for point in POINTS)
         return f"pwl(v(vctrl), {pairs})"

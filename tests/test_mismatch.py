@@ -92,7 +92,8 @@ def test_a_copy_can_take_the_draws_of_another_path():
                           paths={"X6": "xa.xp1", "x31": "xa.xp1"})
     assert offsets(held, "pair__xa_xp1") == offsets(pump, "pair__xa_xp1")
     assert len(re.findall(r"^\.subckt pair__xa_xp1 ", held, re.M)) == 1
-    assert re.search(r"^X6 a b vdd 0 pair__xa_xp1$", held, re.M) and re.search(r"^X31 b a vdd 0 pair__xa_xp1$", held, re.M)
+    assert re.search(r"^X6 a b vdd 0 pair__xa_xp1$", held, re.M)
+    assert re.search(r"^X31 b a vdd 0 pair__xa_xp1$", held, re.M)
     assert offsets(held, "pair__x9") != offsets(pump, "pair__xa_xp1")
 
 

@@ -106,14 +106,14 @@ def decks(tmp_path, monkeypatch):
     netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text()
                                  for cell in ("bias_cgm", "cp_amp", "cp_core")))
     open_vgp = {6: 0.47, 31: 0.46, pump.ICP_CODE: 0.45}
+    held = (balanced_values(), 0.17, open_vgp)
     texts = {}
     for seed in (3, 4, None):
         tag = f"seed{seed}"
-        texts[seed] = {
-            "balance": pump.balance_deck(tmp_path, tag, netlist, 0.7, seed)[0].read_text(),
-            "held_dc": pump.held_dc_deck(tmp_path, tag, netlist, 0.7, balanced_values(), 0.17, open_vgp, seed).read_text(),
-            "held": pump.held_deck(tmp_path, tag, netlist, 0.7, balanced_values(), 0.17, open_vgp, seed=seed)[0].read_text(),
-            "pulsed": pump.pulsed_deck(tmp_path, tag, netlist, 0.7, seed)[0].read_text()}
+        texts[seed] = {"balance": pump.balance_deck(tmp_path, tag, netlist, 0.7, seed)[0].read_text(),
+                       "held_dc": pump.held_dc_deck(tmp_path, tag, netlist, 0.7, *held, seed).read_text(),
+                       "held": pump.held_deck(tmp_path, tag, netlist, 0.7, *held, seed=seed)[0].read_text(),
+                       "pulsed": pump.pulsed_deck(tmp_path, tag, netlist, 0.7, seed)[0].read_text()}
     return texts
 
 
@@ -132,19 +132,20 @@ def test_held_copies_carry_the_balanced_pumps_offsets(decks):
 
 def test_held_copies_follow_the_seed(decks):
     third, fourth = definitions(decks[3]["held_dc"]), definitions(decks[4]["held_dc"])
-    assert all(third["cp_core__xp_xcore"][name] != fourth["cp_core__xp_xcore"][name] for name in third["cp_core__xp_xcore"])
-    assert definitions(decks[4]["balance"])["cp_core__xp_xcore"] == fourth["cp_core__xp_xcore"]
+    core = "cp_core__xp_xcore"
+    assert all(third[core][name] != fourth[core][name] for name in third[core])
+    assert definitions(decks[4]["balance"])[core] == fourth[core]
 
 
 def test_every_finfet_of_a_seeded_deck_draws_and_a_mismatch_free_deck_has_none(decks):
+    finfet = r"^N\S*\s+(\S+\s+){4}[np]mos_"
     for name, text in decks[3].items():
         assert "netlist_nominal.spice" not in text, name
-        assert all(value is not None for cell in definitions(text).values() for value in cell.values()), name
-        assert "cp_core" in text and definitions(text)
+        assert len(re.findall(finfet + ".*delvtrand=", text, re.M)) == len(re.findall(finfet, text, re.M)) > 50, name
     for name, text in decks[None].items():
         assert "delvtrand" not in text and "netlist_nominal.spice" in text, name
-    amplifier, bias = definitions(decks[3]["balance"])["cp_amp__xp_xamp"], definitions(decks[3]["balance"])["bias_cgm__xb"]
-    assert None not in amplifier.values() and None not in bias.values()
+    balance = definitions(decks[3]["balance"])
+    assert None not in balance["cp_amp__xp_xamp"].values() and None not in balance["bias_cgm__xb"].values()
 
 
 # HELD-CURRENT LOGS

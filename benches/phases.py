@@ -18,7 +18,7 @@ from diglane.measure_phases import PHASES, rising_edges, spacing_errors, spread 
 TARGET_HZ = 5.0e9
 SEEDS = range(1, 31)
 PERIODS = 2         # whole spacings of each kind averaged in a run; one period scatters by about 0.02 ps
-MARGIN = 1.2        # at the nominal vctrl the seeds ran from 4.58 to 5.27 GHz at tt
+MARGIN = 1.2        # the seeds ran from 4.58 to 5.27 GHz at tt
 WORKERS = 2
 RING_PROBES = "wrdata ring.dat v(p0) v(p4) i(Vring_supply) v(vctrl) v(xvco.vring)"
 PROBES = ("wrdata phases.dat " + " ".join(f"v(ph{k})" for k in range(PHASES)) + " "
@@ -70,6 +70,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    # Every seed runs at the one predicted vctrl, so its frequency follows its own V-I offsets. With mismatch on
+    # spine_buf alone, at one frequency, the figure at tt was 4.59 ps against 4.80 ps with every cell drawn.
     band, vctrl, _, _, _ = top.predict(folder / "predict", header, netlist, vdd, TARGET_HZ)
     predicted = cpu_seconds()
 

@@ -158,8 +158,10 @@ def held_deck(folder, tag, netlist, vdd, balanced, bias, open_vgp, step=HELD_STE
 
     control = []
     for code in CODES + (ICP_CODE,):
+        # only the down copy is read at ICP_CODE, which has no open-loop vgp of its own
+        opened = open_vgp.get(code, open_vgp[CODES[0]])
         control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={open_vgp[code]:.6f}",
+        control += [f"alter vsel dc={int(code == CODES[-1])}", f"alter vopen dc={opened:.6f}",
                     f"tran 0.1n {stop:.6g} 0 {step:.3g} uic", "let tend = time[length(time)-1]",
                     'echo "tstop_reached = $&tend"']
         for index, (point, at) in enumerate(zip(POINTS, samples)):

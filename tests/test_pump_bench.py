@@ -180,3 +180,12 @@ def test_a_garbled_current_fails(monkeypatch):
     monkeypatch.setattr(pump, "CODES", CODES)
     with pytest.raises(ValueError):
         pump.parse_held(held_log(garble=3), transient=False)
+
+
+def test_held_transient_needs_open_loop_vgp_only_for_the_codes_it_reads(tmp_path, monkeypatch):
+    # the bench's open-loop table holds the measured codes alone, not ICP_CODE
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setattr(pump, "CODES", CODES)
+    deck, _ = pump.held_deck(tmp_path, "seed1", tmp_path / "netlist.spice", 0.7, balanced_values(), 0.17,
+                             {6: 0.47, 31: 0.46})
+    assert re.findall(r"^alter vopen dc=(\S+)$", deck.read_text(), re.M) == ["0.470000", "0.460000", "0.470000"]

@@ -45,8 +45,10 @@ bias 15, with the lanes as their capacitance.
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, run by
-`signoff sim` one bench at one corner on the tree committed as 3ae8b59, except the pump bench's, which come
-from its runs on the pump bench merged at 9bf75f0, and where a table names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet. Corners are tt
+`signoff sim` one bench at one corner on the tree committed as 3ae8b59, except the pump and phases benches',
+which come from their runs on the tree merged at e1958c7, with a mismatch draw for every FinFET instance, and
+where a table names another run. None comes from a layout, and none from the doubled-wire run, which is not
+made yet. Corners are tt
 (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 
 Rows of the specification:
@@ -57,8 +59,9 @@ Rows of the specification:
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.13 | 5.69 | 8.67 | osc |
 | band_overlap (%) | ≥ 25 | 62.1 | 59.2 | 67.2 | osc |
 | ref_spur at 5.0 GHz (dBc) | ≤ −35 | −109.3 | −102.5 | −101.6 | spur |
-| pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.36 | 0.79 | 0.32 | pump |
+| pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 2.52 | | | power (tt only) |
+| phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | **4.80 (missed)** | **5.58 (missed)** | **4.25 (missed)** | phases |
 | lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 3.41 | | | lock (tt only, 5573a3e) |
 | lock_typical_frequency (ppm) | ≤ 50 | 8.63 | | | lock (tt only, 5573a3e) |
 
@@ -66,8 +69,8 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| pump_mismatch_budget (% of Icp) | ≤ 2.4 | 0.36 | 0.79 | 0.32 | pump |
-| icp_spread: σ of Icp at icp 15 over 30 seeds (%) | ≤ 5 | 3.20 | 2.41 | 3.77 | pump |
+| pump_mismatch_budget (% of Icp) | ≤ 2.4 | 0.32 | 0.81 | 0.28 | pump |
+| icp_spread: σ of Icp at icp 15 over 30 seeds (%) | ≤ 5 | 2.89 | 2.15 | 3.44 | pump |
 | amp_settle: vgp after a 10 mV vctrl step (ns) | ≤ 150 | 76.4 | 105.1 | 48.9 | pump |
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.33 | 1.32 | 1.40 | osc |
@@ -90,10 +93,10 @@ Other figures that the same runs print:
 | least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.236, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
 | icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 10, 10 | 8, 6 | 13, 13 | spur |
-| Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 15.0 | 17.8 | 16.5 | pump |
-| amplifier offset σ, dummy node less vctrl (mV) | 1.57 | 1.46 | 1.67 | pump |
-| mean + 3σ mismatch with the amplifier loop opened (%) | 25.7 | 19.7 | 30.9 | pump |
-| pulsed check, seed 1 at icp 31 and three vctrl (%) | 1.32 | 1.02 | 1.56 | pump |
+| Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
+| amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
+| mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
+| pulsed check, seed 1 at icp 31 and three vctrl (%) | 0.19 | 0.78 | 0.29 | pump |
 | pump switch turn-on (ps) | 7.2 | 9.2 | 6.5 | pump |
 | force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.7 | 22.3 | 19.8 | trim |
 | lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 43.8 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
@@ -114,6 +117,11 @@ budget's 40%.
   9.7 to 6.5 ps, and switches of 4 or 2 fins and stronger or weaker PFD drivers did not help
   (`doc/failures.rst`). The row is listed in `signoff/pending` with these attempts. Both figures sit well
   inside lock_det's threshold (38.7 ps at tt, 46.2 ps at ss).
+- phase_spacing misses at every corner. The phases bench runs vco, spine and lane load at 5.0 GHz over 30
+  seeds, each FinFET instance with its own draw. The spine's tap inverter (spine_buf N1 and N2, 4 fins each)
+  gives 4.33 ps of the 4.80 ps at tt on its own, and the ring, V-I and banks together 0.89 ps (a one-off
+  split of the bench at tt). A larger tap loads every ring node, so it comes with a rerun of the osc bench.
+  The row is listed in `signoff/pending`.
 - Kvco/f in the locking band runs at 59 to 92 %/V against the plan's 65 %/V, and the force path takes 20
   to 22% of the trim's drop, which the trim's rule counts (FORCE_SHARE = 0.2 in `diglane/top.py`).
 - Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons: the
@@ -131,13 +139,14 @@ value that balances the mismatch-free pump at 0.35 V.
 
 ![Pump mismatch against vctrl at tt and icp 31, loop closed and opened](doc/plots/pump_mismatch_tt.png)
 
-Closing the amplifier loop takes the pump from 25.7% to 0.36% at tt. With the loop open, the sources'
+Closing the amplifier loop takes the pump from 32.1% to 0.32% at tt. With the loop open, the sources'
 random mismatch and their drift with vctrl stand in full; with it closed, what is left is the amplifier's
-offset (σ about 1.6 mV) times the sources' output conductance, and the switches. The plot is from the pump
+offset (σ about 1.3 mV) times the sources' output conductance, and the switches. The plot is from the pump
 bench at tt.
 
 The worst 30-seed figure is at ss, icp 31 and vctrl 0.5 V. `make pump300` runs 300 seeds there. One run on
-the pump cells as merged at 8552956 gave 0.89% (mean 0.12%, σ 0.26% at 0.5 V) against 0.79% from 30 seeds,
+the pump cells as merged at 8552956, with the earlier draws that every instance of a cell shared (the pump
+holds one instance of each of its cells), gave 0.89% (mean 0.12%, σ 0.26% at 0.5 V) against 0.79% from 30 seeds,
 and σ of Icp 2.33% against 2.41% (schematic, 13.2 CPU minutes).
 
 ## Tuning and lock
@@ -214,14 +223,15 @@ share in the plan:
 | lock (tt only) | 56.8 (5573a3e's bench, beside about 20 other runs; about 46 by the wall time of 3ae8b59's, beside seven) | 45 |
 | osc | 2.3, 2.7, 1.9 | 3 |
 | mmd | 1.9, 2.2, 1.7 | 2 |
-| pump | 2.2, 2.1, 2.1 (9bf75f0's bench; 5.1, 4.4, 3.8 before its held currents came from one sweep) | 3 |
-| spur | 5.5, 5.4, 6.2 | 2 |
+| pump | 2.0 to 2.5, 2.2, 2.2 (e1958c7's bench; 5.1, 4.4, 3.8 before its held currents came from one sweep) | 3 |
+| phases | 2.3 to 2.5, 2.2, 2.7 (e1958c7's bench) | 2 |
+| spur | 3.2, 3.2, 2.7 (9727626's bench, beside about twenty other runs; the bench before it took 6.4, 5.9 and 6.2 run beside it) | 2 |
 | lockdet | 1.0, 1.1, 1.1 | 1.5 |
-| power (tt only) | 3.2 | 3 |
+| power (tt only) | 1.75 (9727626's bench; 2.6 before, run beside it) | 3 |
 | startup, trim, force, lanes | 0.4 to 0.5, 0.3, 0.1, under 0.1 | 0.5 |
 | fault (pump bench, three corners) | about 13 | |
 
-The pump, spur and power benches, and the lock bench, are over their shares.
+The spur, phases and lock benches are over their shares.
 
 ## Repository
 

@@ -14,6 +14,13 @@ No junction capacitance
 - **Fix:** the build gives every FinFET, in the leaf cells, the SPICE levels and the benches' own drivers, asej = adej = nfin × 8.1e-16 m² and psej = pdej = nfin × 2.7e-8 m (diglane/finfet.py, tested on every built netlist). m multiplies an OSDI instance whole, areas included, so the areas follow nfin alone: nfin 12 and nfin 4 with m 3 gave the same 0.286 fF at 0.35 V in an AC run.
 - **What moved** (every bench at tt on the first-cut cells with areas, one run each, against the CI run of da6ba26): band 0 at 0.5 V fell from 8.77 to 4.15 GHz while band 31 at 0.2 V moved from 1.59 to 1.57 GHz, so the bank's ratio fell from 5.5 to 2.6 and no band reached 5.0 GHz. The lock, spur and power benches stopped at their band prediction. The pump (1.316% against 1.32%), startup (42.8 against 42.6 ns), force (0.347 against 0.35%), lanes (1.077 against 1.05 fF), lockdet (thresholds 41.2 and 43.8 against 38.7 and 43.8 ps) and mmd (no miscount, at the slower ring's 4.46 GHz) benches moved little. The oscillator, bank and divider were redrawn for the second cut (below).
 
+Mismatch shared by every instance of a cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the four ring stages, eight banks and eight spine buffers carried identical offsets, and the devices of the SPICE levels had none, so a phases bench would have read almost no spacing error.
+- **Cause:** the draw gave each line of the leaf netlist one offset, and every instance of a subcircuit shares its lines. ngspice's own agauss in an instance parameter does draw per expanded instance, but the header's seed fixes it, and a later seed option in the deck did not change the draws.
+- **Fix:** every instance gets its own copy of its subcircuit, and each FinFET draws in Python from the seed and its instance path (diglane/mismatch.py). The pump's held copies of cp_core take the balanced pump's copy by its path. The pump bench's figures moved within their 30-seed scatter (open loop 25.7 to 32.1% at tt; a 60-seed run there gave 31.1%).
+
 Oscillator and spine
 --------------------
 
@@ -58,6 +65,20 @@ Stop time not confirmed
 - **Failed:** a clean run was rejected as short of its stop time.
 - **Cause:** the deck echoes its end time with four significant digits, and the stop time had more.
 - **Fix:** every dwell and the stop time are rounded to 10 ps.
+
+Phase spacing over its limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** spacing_error_3sigma_ps was 4.80 ps at tt, 5.58 at ss and 4.25 at ff, against 4 ps (phases bench, 30 seeds, schematic).
+- **Cause:** the spine's tap inverter (spine_buf N1, 4-fin slvt, and N2, 4-fin rvt, σ 10 mV each) squares up the ring node's edge of about 0.46 V and turns its threshold offset into delay. With mismatch on those two devices alone the figure is 4.33 ps at tt; the ring, V-I and banks alone give 0.89 ps.
+- **Fix:** not yet made. A tap of four times the fins would halve its σ, about 3.0 ps at tt by the split (an estimate, not a run), and would load every ring node with about 24 more gate fins, so it comes with a rerun of the osc bench. The row is listed in signoff/pending.
+
+Spacing scatter at a 5 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** at a 5 ps maximum step the per-period spacing errors of one seed scattered by 0.2 ps, and its period came out 0.3% long.
+- **Cause:** 40 trapezoidal steps a period.
+- **Fix:** the ring runs' 2.5 ps, 80 steps a period, where the scatter is 0.02 ps, so two settled periods a run are enough.
 
 The notes above are of the first cut. The second cut (lvt stages at about 1.6 mW, kit capacitors behind rvt
 switches, a saturated V-I with a fixed share, a tap that switches at half the ring's swing) met the following.

@@ -207,8 +207,11 @@ claim needed one. The numbers follow the review's own.
    * - 21
      - Mismatch was drawn once for each subcircuit line, so the instances of one cell shared offsets.
      - high
-     - A draw for every instance, in the leaf cells and the levels above.
-     - Not built; it comes with the phases bench (pending ``phases``, ``model``).
+     - A draw for every instance, in the leaf cells and the levels above, keyed by the seed and the
+       device's instance path; the pump's held copies take the balanced pump's own copy.
+     - ``tests/test_mismatch.py`` (two instances of one cell differ, in a leaf cell and in a level above;
+       σ over 2000 instances) and ``tests/test_pump_bench.py`` (the copies carry the pump's offsets); the
+       phases bench (``phase_spacing``, every corner, missed and pending).
    * - 22
      - The pump amplifier's stability was shown at icp 15 only.
      - medium

@@ -210,9 +210,12 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 | `make plots` | the tuning and pump plots from fresh osc and pump runs at tt |
 | `make doubled` | every row again with all wire loads doubled |
 
-`bash .ci/run` installs what it uses and runs `make test`. The last run on record, on the CI machine on
-the tree committed as 5c3e7e8, took 38 min 36 s and failed in its fault check, where the pump bench could
-not finish a held run of the faulted pump (`doc/failures.rst`, "Held run stopped on a latched pump").
+`bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
+f3ada48, with an empty HOME, held to two cores of this machine (`taskset -c 2,3`) while the other six ran
+other work, took 59 min 20 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its
+spec check took 55.3 minutes and the fault run 3.1. The run of 5573a3e, before the pump, spur and power
+benches were cut, took 69 min 13 s on two cores in the same way. The whole-loop run sets the time: it
+keeps one core at normal priority while the other benches share the second at the lowest.
 
 The CPU time of each bench, from one run of each at each corner on this machine with seven runs beside
 it (`/usr/bin/time`, user and system, of `signoff sim` on the tree committed as 3ae8b59), against its

@@ -73,6 +73,13 @@ Phase spacing over its limit
 - **Cause:** the spine's tap inverter (spine_buf N1, 4-fin slvt, and N2, 4-fin rvt, σ 10 mV each) squares up the ring node's edge of about 0.46 V and turns its threshold offset into delay. With mismatch on those two devices alone the figure is 4.33 ps at tt; the ring, V-I and banks alone give 0.89 ps.
 - **Fix:** not yet made. A tap of four times the fins would halve its σ, about 3.0 ps at tt by the split (an estimate, not a run), and would load every ring node with about 24 more gate fins, so it comes with a rerun of the osc bench. The row is listed in signoff/pending.
 
+Phases bench timed out in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** in the two-core CI run of the tree committed as af32280 the phases bench gave no figure at any corner: it had not finished within its 30-minute time-out.
+- **Cause:** it runs at the lowest priority on the core that the other benches share beside the whole-loop run, so its wall time is set by theirs, not by its own 2.2 to 2.7 CPU minutes.
+- **Fix:** its time-out is 90 minutes, as for the other benches of that core.
+
 Spacing scatter at a 5 ps step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -214,7 +214,8 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 f3ada48, with an empty HOME, held to two cores of this machine (`taskset -c 2,3`) while the other six ran
 other work, took 59 min 20 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its
 spec check took 55.3 minutes and the fault run 3.1. The run of 5573a3e, before the pump, spur and power
-benches were cut, took 69 min 13 s on two cores in the same way. The whole-loop run sets the time: it
+benches were cut, took 69 min 13 s on two cores in the same way, and that of af32280, with the phases bench
+added, 58 min 38 s, where the phases bench timed out at 30 minutes (`doc/failures.rst`). The whole-loop run sets the time: it
 keeps one core at normal priority while the other benches share the second at the lowest.
 
 The CPU time of each bench, from one run of each at each corner on this machine with seven runs beside

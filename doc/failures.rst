@@ -469,6 +469,13 @@ Lock detector threshold asymmetry and late flag
 - **Cause:** the NOR's PMOS stack left an inner node charged when up rose first, and the 1-fin reference inverter also drove the clear RC delays.
 - **Fix:** the stack swapped (1-fin PMOS, 2-fin NMOS), and the same RC from a higher R and a smaller C. The two thresholds now differ by 5 ps at most.
 
+Divider miscounts at ss after its second output period (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** a first cut of the cycles bench (the whole loop started in lock for ten reference cycles, not yet in the project) counted 12, 16, 12, 16 ring periods between fdiv edges at ss and N = 16. A copy of the mmd bench's deck that checks four periods in place of one gave, at ss, 8, 16, 12, 16, 12 at N = 16 and 3.0 or 5.0 GHz, and 8, 8, 4, 8, 4 at N = 8 and 5.0 to 6.0 GHz; N = 16 at 0.82 and 6.26 GHz, N = 15 at 5.0 GHz and N = 12 at 6.26 GHz counted right, and so did N = 8 and 16 at 5.0 GHz at tt and ff (one-off runs, schematic).
+- **Cause, in part:** at ss, N = 8 and 5 GHz, cell 2's output changes state away from the edges of its clock, which looks like a dynamic node of the TSPC flop that does not hold at 105 °C and 0.665 V; the failing ratios are those with p = 0 in the cells. The mmd bench missed it because it checks one period after the first count and runs only at 1.1 times band 0 and at band 31, both of which count right at ss.
+- **Fix:** not yet made. The mmd bench must check at least three periods, and N = 8 and 16 at 5.0 GHz at every corner, together with a div23 whose dynamic nodes hold at ss. The mmd_count row stands met on the bench as it is.
+
 Loop and its benches
 --------------------
 

@@ -117,6 +117,10 @@ budget's 40%.
   9.7 to 6.5 ps, and switches of 4 or 2 fins and stronger or weaker PFD drivers did not help
   (`doc/failures.rst`). The row is listed in `signoff/pending` with these attempts. Both figures sit well
   inside lock_det's threshold (38.7 ps at tt, 46.2 ps at ss).
+- The divider miscounts at ss after its second output period at N = 8 and 16 between 1.5 and 6.0 GHz
+  (12 in place of 16 every other cycle), found by one-off runs that count four periods. The mmd bench
+  checks one period, at 1.1 times band 0 and at band 31, where it counts right, so its mmd_count row
+  stands met while the loop at ss would not hold lock. This is the next item to mend (`doc/failures.rst`).
 - phase_spacing misses at every corner. The phases bench runs vco, spine and lane load at 5.0 GHz over 30
   seeds, each FinFET instance with its own draw. The spine's tap inverter (spine_buf N1 and N2, 4 fins each)
   gives 4.33 ps of the 4.80 ps at tt on its own, and the ring, V-I and banks together 0.89 ps (a one-off

@@ -48,8 +48,8 @@ Every figure below is from the schematic netlists, with junction areas and singl
 `signoff sim` one bench at one corner on the tree committed as 3ae8b59, except the pump and phases benches',
 which come from their runs on the tree merged at e1958c7, with a mismatch draw for every FinFET instance, and
 where a table names another run. None comes from a layout, and none from the doubled-wire run, which is not
-made yet. Corners are tt
-(0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
+made yet. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and
+C −20%).
 
 Rows of the specification:
 

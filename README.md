@@ -215,12 +215,13 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 | `make doubled` | every row again with all wire loads doubled |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-f3ada48, with an empty HOME, held to two cores of this machine (`taskset -c 2,3`) while the other six ran
-other work, took 59 min 20 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its
-spec check took 55.3 minutes and the fault run 3.1. The run of 5573a3e, before the pump, spur and power
-benches were cut, took 69 min 13 s on two cores in the same way, and that of af32280, with the phases bench
-added, 58 min 38 s, where the phases bench timed out at 30 minutes (`doc/failures.rst`). The whole-loop run sets the time: it
-keeps one core at normal priority while the other benches share the second at the lowest.
+0bbf86b, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 40 min 15 s and
+ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec check took 37.4 minutes and
+the fault run 2.1. The files changed after that commit are documents only. The whole-loop run sets the
+time: it keeps one core at normal priority while the other benches share the second at the lowest. Runs of
+the same kind with the machine's other six cores busy took longer: 59 min 20 s for f3ada48 (spec check 55.3
+minutes), 58 min 38 s for af32280, where the phases bench timed out at 30 minutes (`doc/failures.rst`), and
+69 min 13 s for 5573a3e, before the pump, spur and power benches were cut.
 
 The CPU time of each bench, from one run of each at each corner on this machine with seven runs beside
 it (`/usr/bin/time`, user and system, of `signoff sim` on the tree committed as 3ae8b59), against its

@@ -105,9 +105,9 @@ Other figures that the same runs print:
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 1.61 | | | power |
 
-The overlap row was also run once at each process corner with the opposite passives (osc bench, the
-specification's `ss` and `ff` with R and C at −20% and +20%): 67.1% at ss, 57.8% at ff, against the
-budget's 40%.
+The overlap row was also run once at each process corner with the opposite passives (a one-off run of the
+osc bench with the corner's header and R and C at −20% at ss and +20% at ff, on the oscillator as committed
+at b71368c, schematic): 67.1% at ss, 57.8% at ff, against the budget's 40%.
 
 ### What is still open
 

@@ -114,7 +114,8 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
     lines += [f"bhold 0 vctrl i={{time < {switch:.6e} ? ({vctrl:.6f} - v(vctrl)) * 0.01 : 0}}"]
 
     # The run starts from an operating point with the settled bias's voltages held (top.settled_bias), so the
-    # devices' inner nodes start where those voltages put them.
+    # devices' inner nodes start where those voltages put them. 10 Gohm on every node, as in the spur deck, whose
+    # operating point at ff converges only with it.
     lines += [".options rshunt=1e10",
               ".save v(ref) v(fdiv) v(vctrl) v(phase_ok) i(vsupply)",
               ".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]",
@@ -151,6 +152,8 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser()
+    # The detector's edges stopped the run with "timestep too small" at 10 and 20 ps; the ring and divider
+    # alone hold their edges to 0.02 ps up to 20 ps.
     parser.add_argument("--step", default="4p", help="largest time step of the settling run")
     step = parser.parse_args().step
 

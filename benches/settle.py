@@ -73,6 +73,14 @@ def divider_edges(count, ratio=RATIO, fcenter=TARGET_HZ, first=FIRST_EDGE):
     return first + np.arange(count) * ratio / fcenter
 
 
+def hand_over(followed=FOLLOWED, error=STEP_ERROR, run=RUN):
+    """(switch, ref_delay, stop): the clock takes over 1 ns before a divider edge and its first rising edge
+    comes error after that divider edge, so the feedback leads."""
+    edge = divider_edges(followed + 1)[-1]
+    switch = edge - 1e-9
+    return switch, edge + error, round(switch + run, 12)
+
+
 def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, state, step="4p", ratio=RATIO):
     """The lock bench's top-level wiring with the ring and divider behavioural. The reference follows fdiv and
     vctrl is held until switch; from there the reference is a clock whose first rising edge is at ref_delay."""
@@ -175,9 +183,7 @@ def main():
     bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
     settled = cpu_seconds()
     print(f"ngspice CPU bias {settled - prepared:.0f} s", file=sys.stderr)
-    edges = divider_edges(FOLLOWED + 1)
-    switch, ref_delay = edges[-1] - 1e-9, edges[-1] + STEP_ERROR
-    stop = round(switch + RUN, 12)
+    switch, ref_delay, stop = hand_over()
     (folder / "settle.sp").write_text(deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, bias,
                                            step=step))
     ngspice.run(folder / "settle.sp", stop=stop)

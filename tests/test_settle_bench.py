@@ -68,6 +68,16 @@ def test_divider_edges_fall_where_the_bench_puts_them(tmp_path):
     assert settle.divider_edges(2) == pytest.approx([0.4e-9, 3.6e-9], abs=1e-18)
 
 
+def test_step_has_the_feedback_leading_after_two_followed_edges():
+    switch, ref_delay, stop = settle.hand_over()
+    assert switch == pytest.approx(5.8e-9, abs=1e-18)
+    assert ref_delay == pytest.approx(6.9e-9, abs=1e-18)
+    assert stop == pytest.approx(505.8e-9, abs=1e-18)
+    # The last followed edge comes before the switch, and no divider edge between the switch and the clock's edge.
+    edges = settle.divider_edges(4)
+    assert edges[1] < switch < edges[2] < ref_delay < edges[2] + 0.5 / top.REFERENCE_HZ
+
+
 def test_table_keeps_the_tuning_points_in_order():
     shuffled = CURVE[3:] + CURVE[:3]
     assert settle.ring_table(shuffled) == CURVE
@@ -145,17 +155,18 @@ def test_garbled_header_fails(text):
 
 # MODEL
 def test_model_takes_the_corner_values():
-    loop = settle.loop_model(CURVE, "ss", 1.2, 1.2, 8)
+    # ss with the opposite passives
+    loop = settle.loop_model(CURVE, "ss", 0.8, 1.2, 8)
     assert loop.pump.icp == pytest.approx(8 * 17.7e-6 / 15)
-    assert loop.network.r == pytest.approx(12e3) and loop.network.c1 == pytest.approx(15.6e-12)
+    assert loop.network.r == pytest.approx(8e3) and loop.network.c1 == pytest.approx(15.6e-12)
     assert loop.network.c2 == pytest.approx(1.08e-12)
     assert (loop.reset, loop.pump.turn_on, loop.pump.static_error) == pytest.approx((92.7e-12, 9.2e-12, -8.74e-12))
     assert loop.ratio == 16 and loop.locked_vctrl == pytest.approx(0.348148, abs=1e-6)
 
 
-def model_track(cycles=60):
+def model_track(cycles=60, step=-100e-12):
     loop = settle.loop_model(CURVE, "tt", 1.0, 1.0, 10)
-    response = model.step_response(loop, -100e-12, loop.locked_vctrl, cycles)
+    response = model.step_response(loop, step, loop.locked_vctrl, cycles)
     return loop, response
 
 
@@ -165,9 +176,10 @@ def test_agreement_is_zero_against_the_model_itself():
     assert error == pytest.approx(0, abs=1e-6)
 
 
-@pytest.mark.parametrize("first, second", [(12e-12, -20e-12), (-20e-12, 12e-12)])
+@pytest.mark.parametrize("first, second", [(9.6e-12, -16e-12), (-16e-12, 9.6e-12)])
 def test_agreement_picks_the_largest_difference_in_both_orders(first, second):
-    loop, response = model_track()
+    # Of an 80 ps step, so that the share is taken of the run's own first error
+    loop, response = model_track(step=-80e-12)
     measured = response.error.copy()
     measured[10] += first
     measured[30] += second

@@ -1,4 +1,5 @@
-"""mmd bench: count every ratio from 8 to 16 at 1.1 times the fastest band, and 8 and 16 at the slowest band."""
+"""mmd bench: count every ratio from 8 to 16 at 1.1 times the fastest band, and 8 and 16 at the slowest band and at
+the 5.0 GHz lock point, two output periods each after the count from the en edge."""
 
 import argparse
 import os
@@ -16,8 +17,11 @@ from diglane import finfet, measure, measure_div, ngspice  # noqa: E402
 MARGIN = 1.1
 FAST_RATIOS = range(8, 17)
 SLOW_RATIOS = (8, 16)
+LOCK_RATIOS = (8, 16)
+LOCK_HZ = 5.0e9             # the top of the output range, where every ratio's cells run at their own rates
 FIRST_COUNT = 8             # input edges from the en edge to the first fdiv edge, from the reset state, at every N
-CHECKED_PERIODS = 1         # after the count from the en edge; every later period repeats the same states
+CHECKED_PERIODS = 2         # after the count from the en edge; a dynamic node that loses its state in a slow
+                            # cell shows only from the second period on
 EN_DELAY = 0.25e-9          # from the start at 0 V to the en edge, for the resets to settle; a whole number of
                             # fin periods, so en rises in a low half of fin
 EDGE = 30e-12
@@ -30,7 +34,8 @@ def runs(fastest_hz, slowest_hz):
     """(name, ratio, fin_hz) of every count run."""
     fast = [(f"fast_n{ratio}", ratio, MARGIN * fastest_hz) for ratio in FAST_RATIOS]
     slow = [(f"slow_n{ratio}", ratio, slowest_hz) for ratio in SLOW_RATIOS]
-    return fast + slow
+    lock = [(f"lock_n{ratio}", ratio, LOCK_HZ) for ratio in LOCK_RATIOS]
+    return fast + slow + lock
 
 
 def timing(ratio, fin_hz):

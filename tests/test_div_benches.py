@@ -23,12 +23,14 @@ lockdet = bench("lockdet")
 
 
 # MMD
-def test_every_ratio_runs_fast_and_the_ends_run_slow():
+def test_every_ratio_runs_fast_and_the_ends_run_slow_and_at_the_lock_point():
     runs = mmd.runs(10e9, 1.2e9)
     fast = [(ratio, fin) for name, ratio, fin in runs if name.startswith("fast")]
     slow = [(ratio, fin) for name, ratio, fin in runs if name.startswith("slow")]
+    lock = [(ratio, fin) for name, ratio, fin in runs if name.startswith("lock")]
     assert fast == [(ratio, pytest.approx(11e9)) for ratio in range(8, 17)]
     assert slow == [(8, 1.2e9), (16, 1.2e9)]
+    assert lock == [(8, 5e9), (16, 5e9)]
     assert len({name for name, _, _ in runs}) == len(runs)
 
 
@@ -43,11 +45,12 @@ def test_step_follows_the_period_within_its_bounds(fin, step):
 
 
 @pytest.mark.parametrize("ratio", [8, 16])
-def test_run_holds_the_first_count_and_one_period_more(ratio):
+def test_run_holds_the_first_count_and_two_periods_more(ratio):
     fin = 7e9
     en_edge, stop, _ = mmd.timing(ratio, fin)
     # the en edge falls in a low half of fin, and the run ends after the input edge that follows the last output
     assert abs(en_edge * fin - round(en_edge * fin)) < 1e-3
+    assert mmd.CHECKED_PERIODS == 2
     last_output = en_edge + (mmd.FIRST_COUNT + mmd.CHECKED_PERIODS * ratio - 0.75) / fin
     assert last_output + 1 / fin < stop < last_output + 1.5 / fin
 

@@ -46,16 +46,16 @@ C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
 T {2 fins: toggle pull-down} 1320 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1600 0 0 0 {name=N6 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=a_x}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=modout}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=p}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=a_d}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
-T {1 fin: swallow, a whole period to act} 1640 40 0 0 0.15 0.15 {}
+T {1 fin: swallow, a whole period to act; p, which never changes while counting, next to x, so with p low the node below never shares its charge with x} 1640 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1920 0 0 0 {name=N7 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=a_d}
-C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=p}
+C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=modout}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=vss}
-T {1 fin: swallow, a whole period to act} 1960 40 0 0 0.15 0.15 {}
+T {1 fin: swallow, a whole period to act; modout at the bottom of the stack} 1960 40 0 0 0.15 0.15 {}
 C {pfet.sym} 2240 0 0 0 {name=N8 model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=fi}

@@ -56,8 +56,9 @@ First review
      - The ring powers up latched in common mode from every node at 0 V and never starts.
      - high
      - ``ring_stage`` holds stage 1 differential while en is low.
-     - osc bench, every band from the en edge with every node at 0 V, at every corner. The cycles
-       bench and crossing runs are not built (pending ``cycles``, ``crossings``).
+     - osc bench, every band from the en edge with every node at 0 V, at every corner; the cycles
+       bench's ring starts in the whole loop at every corner. The crossing runs are not built (pending
+       ``crossings``).
    * - 7
      - Lock by counts reads 255 to 257 for any error under 3,906 ppm, so a slipping loop keeps lock.
      - high
@@ -69,8 +70,9 @@ First review
      - The whole transistor lock run needs about 400 ns, over 30 minutes a corner.
      - high
      - The whole loop runs at tt alone; settle and cycles runs stand in at every corner.
-     - lock bench at tt (``lock_typical``, ``lock_typical_frequency``). Settle and cycles are not
-       built (pending ``settle``, ``cycles``).
+     - lock bench at tt (``lock_typical``, ``lock_typical_frequency``); cycles bench at every corner
+       (``lock_cycles_count``, ``lock_cycles_correction``). The settle bench is not built (pending
+       ``settle``).
    * - 9
      - The bandwidth was undefined, and trim spread put the crossover near 3 MHz at ff.
      - medium
@@ -186,7 +188,8 @@ claim needed one. The numbers follow the review's own.
        made its input.
      - medium
      - A 108-FinFET divider whose fdiv is cell 0's own output, with no retiming flop.
-     - mmd bench at every corner (``mmd_count``).
+     - mmd bench at every corner (``mmd_count``), two periods after the first count, and the cycles
+       bench's ring counts between fdiv edges in the whole loop (``lock_cycles_count``).
    * - 18
      - The pump's mismatch at ss sat within the 30-seed scatter of its limit (2.93% against 3%).
      - medium
@@ -226,7 +229,7 @@ claim needed one. The numbers follow the review's own.
    * - 24
      - The divider ran only at its fastest input, with a generic load.
      - medium
-     - Ratios 8 and 16 at band 31 too, with the PFD as fdiv's load.
+     - Ratios 8 and 16 at band 31 and at 5.0 GHz too, with the PFD as fdiv's load.
      - mmd bench at every corner (``mmd_count``).
    * - 25
      - The lock figures came from a 4 ps maximum step with no check at a finer one.

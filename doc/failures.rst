@@ -469,12 +469,12 @@ Lock detector threshold asymmetry and late flag
 - **Cause:** the NOR's PMOS stack left an inner node charged when up rose first, and the 1-fin reference inverter also drove the clear RC delays.
 - **Fix:** the stack swapped (1-fin PMOS, 2-fin NMOS), and the same RC from a higher R and a smaller C. The two thresholds now differ by 5 ps at most.
 
-Divider miscounts at ss after its second output period (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Divider miscounts at ss after its second output period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** a first cut of the cycles bench (the whole loop started in lock for ten reference cycles, not yet in the project) counted 12, 16, 12, 16 ring periods between fdiv edges at ss and N = 16. A copy of the mmd bench's deck that checks four periods in place of one gave, at ss, 8, 16, 12, 16, 12 at N = 16 and 3.0 or 5.0 GHz, and 8, 8, 4, 8, 4 at N = 8 and 5.0 to 6.0 GHz; N = 16 at 0.82 and 6.26 GHz, N = 15 at 5.0 GHz and N = 12 at 6.26 GHz counted right, and so did N = 8 and 16 at 5.0 GHz at tt and ff (one-off runs, schematic).
-- **Cause, in part:** at ss, N = 8 and 5 GHz, cell 2's output changes state away from the edges of its clock, which looks like a dynamic node of the TSPC flop that does not hold at 105 °C and 0.665 V; the failing ratios are those with p = 0 in the cells. The mmd bench missed it because it checks one period after the first count and runs only at 1.1 times band 0 and at band 31, both of which count right at ss.
-- **Fix:** not yet made. The mmd bench must check at least three periods, and N = 8 and 16 at 5.0 GHz at every corner, together with a div23 whose dynamic nodes hold at ss. The mmd_count row stands met on the bench as it is.
+- **Failed:** a first cut of the cycles bench counted 12, 16, 12, 16 ring periods between fdiv edges at ss and N = 16. The mmd bench with three periods checked and N = 8 and 16 added at 5.0 GHz gave, at ss, 8, 8, 4, 8 at N = 8 and 8, 16, 12, 16 at N = 16 (5.0 GHz), and 8, 9, 5, 9 to 8, 11, 7, 11 at N = 9 to 11 (6.26 GHz); N = 8, 12 to 16 at 6.26 GHz and both slow runs counted right (schematic, 826ec84 with the longer count, ss only). Earlier one-off runs had counted N = 8 and 16 right at 5.0 GHz at tt and ff.
+- **Cause:** the swallow term of div23's first stage was a stack of modout's device on top of p's, with x at the top. With p low (N = 8 to 11 and 16 in cell 2) the node between them was left high from an earlier period, and when modout rose while the clock was high and x was held low on its own charge, that node shared its charge with x, which rose to 0.21 V. The 1-fin lvt evaluate device then discharged y over the next 270 ps of the high phase, and fo rose with no clock edge, so cell 2 dropped a period (four ring periods).
+- **Fix:** p's device, which does not change while the divider counts, sits next to x, and modout's at the bottom. The mmd bench now checks two periods after the first count, the second being where the lost period showed, and counts N = 8 and 16 at 5.0 GHz as well: no miscount at tt, ss or ff (schematic, f6fbdd3, 2.2 to 2.9 CPU minutes a corner against 1.7 to 2.2 before).
 
 Loop and its benches
 --------------------
@@ -492,6 +492,13 @@ Whole-loop operating point did not converge
   gives the fdiv edge at which to hand over. Runs that go on from saved node voltages now start from an
   operating point with every saved voltage held, which converges (see "Runs continued from a state kicked
   the pump's amplifier" below).
+
+Whole loop stopped at ff at a 4 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the cycles bench's main run at ff stopped with "timestep too small" on fdiv 3.1 ns after the switch. With rshunt = 1e12 it went on to stop on the PFD's reset node at 9.1 ns, and neither reltol = 3e-3 nor itl4 = 40 got further. Singular-matrix warnings named inner nodes of the bank's devices.
+- **Cause:** not traced. The stall came once the PFD pulsed.
+- **Fix:** every whole-loop run of the cycles bench takes at most 3 ps, which ran the whole 35 ns at every corner. The step also sets the ring's frequency in the whole loop (737 ppm between 4 and 3 ps at ff), so the preset and hand-over take the same step as the ten cycles; a 3 ps main run after a 4 ps preset read 21% in place of 68% at ff.
 
 Pulse-source breakpoints stalled the loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

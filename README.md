@@ -46,8 +46,8 @@ bias 15, with the lanes as their capacitance.
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, run by
 `signoff sim` one bench at one corner on the tree committed as 3ae8b59, except the pump and phases benches',
-which come from their runs on the tree merged at e1958c7, with a mismatch draw for every FinFET instance, and
-where a table names another run. None comes from a layout, and none from the doubled-wire run, which is not
+which come from their runs on the tree merged at e1958c7, with a mismatch draw for every FinFET instance, the
+mmd and cycles benches', which come from the tree merged at 3a93967, and where a table names another run. None comes from a layout, and none from the doubled-wire run, which is not
 made yet. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and
 C −20%).
 
@@ -64,6 +64,8 @@ Rows of the specification:
 | phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | **4.80 (missed)** | **5.58 (missed)** | **4.25 (missed)** | phases |
 | lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 3.41 | | | lock (tt only, 5573a3e) |
 | lock_typical_frequency (ppm) | ≤ 50 | 8.63 | | | lock (tt only, 5573a3e) |
+| lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 48.1 | 46.4 | 68.2 | cycles |
 
 Rows of the project, which hold the plan's budgets and the checks that the specification's rows rest on:
 
@@ -78,7 +80,7 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | static_phase_error at the lowest icp the trim sets (ps) | ≤ 5 | **6.54 (missed)** | **10.81 (missed)** | 4.41 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 1.61 | | | power (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only, 5573a3e) |
-| mmd_count: miscounts at 1.1 × band 0 and at band 31 | 0 | 0 | 0 | 0 | mmd |
+| mmd_count: miscounts at 1.1 × band 0, at band 31 and at 5.0 GHz | 0 | 0 | 0 | 0 | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps | 0 | 0 | 0 | 0 | lockdet |
 | pump_startup: en edge to settled Icp and vgp (ns) | ≤ 800 | 44.5 | 36.3 | 35.6 | startup |
 | force_level after 0.4 µs (%) | ≤ 1 | 0.014 | 0.178 | 0.034 | force |
@@ -102,6 +104,7 @@ Other figures that the same runs print:
 | lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 43.8 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
 | PFD reset pulse (ps) | 65.5 | 92.7 | 47.8 | lockdet |
 | divider input at 1.1 × band 0 and at band 31 (GHz) | 7.85, 1.30 | 6.26, 0.82 | 9.54, 2.13 | mmd |
+| band and icp of the cycles run, and its phase error after ten cycles from −30.2 ps (ps) | 3, 10; −15.7 | 0, 8; −16.2 | 8, 13; −9.6 | cycles |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 1.61 | | | power |
 
@@ -117,10 +120,6 @@ at b71368c, schematic): 67.1% at ss, 57.8% at ff, against the budget's 40%.
   9.7 to 6.5 ps, and switches of 4 or 2 fins and stronger or weaker PFD drivers did not help
   (`doc/failures.rst`). The row is listed in `signoff/pending` with these attempts. Both figures sit well
   inside lock_det's threshold (38.7 ps at tt, 46.2 ps at ss).
-- The divider miscounts at ss after its second output period at N = 8 and 16 between 1.5 and 6.0 GHz
-  (12 in place of 16 every other cycle), found by one-off runs that count four periods. The mmd bench
-  checks one period, at 1.1 times band 0 and at band 31, where it counts right, so its mmd_count row
-  stands met while the loop at ss would not hold lock. This is the next item to mend (`doc/failures.rst`).
 - phase_spacing misses at every corner. The phases bench runs vco, spine and lane load at 5.0 GHz over 30
   seeds, each FinFET instance with its own draw. The spine's tap inverter (spine_buf N1 and N2, 4 fins each)
   gives 4.33 ps of the 4.80 ps at tt on its own, and the ring, V-I and banks together 0.89 ps (a one-off
@@ -130,8 +129,7 @@ at b71368c, schematic): 67.1% at ss, 57.8% at ff, against the budget's 40%.
   to 22% of the trim's drop, which the trim's rule counts (FORCE_SHARE = 0.2 in `diglane/top.py`).
 - Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons: the
   z-domain model (bandwidth, phase margin, jitter, lock time), the control logic with its bench, reset test
-  and flow, the phases, settle and cycles benches, two faults, the doubled-wire run, the crossing runs and
-  the datasheet.
+  and flow, the settle bench, two faults, the doubled-wire run, the crossing runs and the datasheet.
 
 ## Charge pump matching
 
@@ -195,6 +193,12 @@ bias and pump at their own settled state.
 committed as 3ae8b59 it gave 3.69 ps, 0.24 ppm and no phase_ok miss, against 3.94 ps, 0.17 ppm and none at
 4 ps (one run of each, schematic, tt).
 
+The cycles bench stands for the whole loop at every corner. It takes the lock bench's preset and hand-over
+with the feedback 30 ps early, runs ten reference cycles of the whole transistor loop at a 3 ps largest
+step, and counts the ring's periods between fdiv edges. At every corner each cycle held 16 periods, and the
+offset shrank by 46 to 68% in the ten cycles (table above). Its first cut found the divider dropping a
+period at ss (`doc/failures.rst`).
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges
@@ -231,16 +235,18 @@ share in the plan:
 |---|---|---|
 | lock (tt only) | 56.8 (5573a3e's bench, beside about 20 other runs; about 46 by the wall time of 3ae8b59's, beside seven) | 45 |
 | osc | 2.3, 2.7, 1.9 | 3 |
-| mmd | 1.9, 2.2, 1.7 | 2 |
+| mmd | 2.4, 2.9, 2.2 (3a93967's bench, two periods after the first count and two runs at 5.0 GHz, beside five other runs) | 2 |
 | pump | 2.0 to 2.5, 2.2, 2.2 (e1958c7's bench; 5.1, 4.4, 3.8 before its held currents came from one sweep) | 3 |
 | phases | 2.3 to 2.5, 2.2, 2.7 (e1958c7's bench) | 2 |
 | spur | 3.2, 3.2, 2.7 (9727626's bench, beside about twenty other runs; the bench before it took 6.4, 5.9 and 6.2 run beside it) | 2 |
 | lockdet | 1.0, 1.1, 1.1 | 1.5 |
 | power (tt only) | 1.75 (9727626's bench; 2.6 before, run beside it) | 3 |
 | startup, trim, force, lanes | 0.4 to 0.5, 0.3, 0.1, under 0.1 | 0.5 |
+| cycles | 8.3, 8.8, 9.3 (3a93967's bench, beside about eight other runs; the whole loop's preset and hand-over take 3.3 to 4.0 of it, the ten cycles 4.7 to 5.0) | 4 |
 | fault (pump bench, three corners) | about 13 | |
 
-The spur, phases and lock benches are over their shares.
+The spur, phases, mmd, cycles and lock benches are over their shares. The cycles bench's ten cycles alone
+take more than its share, because they are 33 ns of the whole transistor loop.
 
 ## Repository
 

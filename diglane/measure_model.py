@@ -1,0 +1,234 @@
+"""The loop model's inputs from block runs, and its crossover and margin over the search's and trim's outcomes."""
+
+import re
+from dataclasses import dataclass, asdict
+
+import numpy as np
+
+from diglane import model, ngspice, top
+from diglane.measure import MeasureError
+
+REFERENCE_HZ = model.REFERENCE_HZ
+RATIOS = tuple(range(8, 17))
+LEVELS = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+BANDS = 32
+SEARCH_CYCLES = 256     # reference cycles of each band search count
+TRIM_CYCLES = 1024      # reference cycles of each trim count
+ICP_SIGMA = 0.05        # the budget of pump.icp_sigma_pct
+SIGMAS = 3
+
+
+# PFD, PUMP AND DETECTOR TIMING
+# Taken from the block benches' own runs at each corner (schematic, tree of 3ae8b59, runs in /work/runs/fig):
+# reset pulse and lock_det thresholds from lockdet, the switch turn-on from pump, and the static phase error
+# at N = 16 and N = 8 from spur. Those benches cost 1 to 5 CPU minutes a corner, more than this bench's own
+# share, so their figures are held here and must follow them when they move.
+@dataclass(frozen=True)
+class Timing:
+    reset: float            # PFD reset pulse, s
+    turn_on: float          # pump switch turn-on, s
+    static_n16: float       # feedback less reference at balance, 5.0 GHz, s
+    static_n8: float        # the same at N = 8, 2.5 GHz
+    lead: float             # lock_det threshold, feedback leading, s
+    lag: float              # lock_det threshold, feedback lagging, s
+    source: str
+
+
+TIMING = {
+    "tt": Timing(65.5e-12, 7.19e-12, -6.40e-12, -6.54e-12, 38.7e-12, 43.8e-12,
+                 "lockdet_tt, pump_tt and spur_tt in /work/runs/fig"),
+    "ss": Timing(92.7e-12, 9.21e-12, -8.74e-12, -10.81e-12, 46.2e-12, 51.2e-12,
+                 "lockdet_ss, pump_ss and spur_ss in /work/runs/fig"),
+    "ff": Timing(47.8e-12, 6.51e-12, -4.31e-12, -4.41e-12, 33.8e-12, 36.2e-12,
+                 "lockdet_ff, pump_ff and spur_ff in /work/runs/fig"),
+}
+
+
+def timing(corner):
+    if corner not in TIMING:
+        raise MeasureError(f"no PFD and pump timing is held for corner {corner!r}")
+    return TIMING[corner]
+
+
+# FILTER
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?[a-zA-Z]*"
+
+
+def header_params(text):
+    """{name: value} of every .param line of a corner's header."""
+    params = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for pair in words[1:]:
+            name, equals, value = pair.partition("=")
+            if not equals:
+                raise MeasureError(f"unreadable .param line: {line}")
+            try:
+                params[name.lower()] = ngspice.spice_number(value)
+            except (ValueError, TypeError):
+                raise MeasureError(f"unreadable .param line: {line}") from None
+    return params
+
+
+def filter_values(netlist_text, params):
+    """(R, C1, C2) of the lpf subcircuit with the corner's rfac and cfac."""
+    body = re.search(r"^\.subckt\s+lpf\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError("the netlist holds no lpf")
+    wanted = {"r1": ("vctrl", "vc1", "rfac"), "c1": ("vc1", "vss", "cfac"), "c2": ("vctrl", "vss", "cfac")}
+    found = {}
+    for line in body[0].splitlines():
+        words = line.split()
+        if words and words[0].lower() in wanted:
+            nodes, factor = wanted[words[0].lower()][:2], wanted[words[0].lower()][2]
+            match = re.fullmatch(r"\{(" + NUMBER + r")\*" + factor + r"\}", words[3]) if len(words) == 4 else None
+            if not match or tuple(words[1:3]) != nodes:
+                raise MeasureError(f"unreadable filter element in lpf: {line}")
+            if factor not in params:
+                raise MeasureError(f"the header sets no {factor}")
+            found[words[0].lower()] = ngspice.spice_number(match[1]) * params[factor]
+    if sorted(found) != sorted(wanted):
+        raise MeasureError(f"lpf lacks {sorted(set(wanted) - set(found))}")
+    values = found["r1"], found["c1"], found["c2"]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"lpf's R, C1 and C2 are {values}")
+    return values
+
+
+# BAND SEARCH
+def search(frequency, target):
+    """(band, kept bands) of the control logic's search for target: five binary steps at mid vctrl and a count
+    of the band on the other side, the nearer kept. frequency(band) is the ring at mid vctrl. A band search
+    count is good to one count of SEARCH_CYCLES, so where the two candidates' distances from the target differ
+    by two counts or less either can be kept, and both are returned."""
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if frequency(trial) >= target:
+            band = trial
+    if band == BANDS - 1:
+        return band, [band]
+    faster, slower = band, band + 1
+    near = abs(frequency(slower) - target) - abs(frequency(faster) - target)
+    picked = slower if near < 0 else faster
+    if abs(near) <= 2 * target / SEARCH_CYCLES:
+        return picked, sorted({faster, slower})
+    return picked, [picked]
+
+
+def period_bound(band, periods):
+    """Longest period that band can have at mid vctrl, from the periods {band: s} already counted there, or
+    None. A higher code is a slower band, and the period grows with the code on a line or bowed below it."""
+    bounds = [period if other >= band else period * band / other for other, period in periods.items() if other > 0]
+    return min(bounds) if bounds else None
+
+
+# GAIN TRIM
+def unrounded_code(delta_hz, ratio):
+    if not (np.isfinite(delta_hz) and delta_hz > 0):
+        raise MeasureError(f"the trim's count difference is {delta_hz} Hz (cal_fail)")
+    return top.TRIAL_CODE * 2 * np.pi * ratio * top.FC_TARGET_HZ * (1 + top.FORCE_SHARE) / delta_hz
+
+
+def trim_codes(delta_hz, ratio, scale=1.0):
+    """icp codes that the trim can set from a count difference of delta_hz at the ring, with every pump current
+    scaled by scale. Each 1024-cycle count is good to one count of fdiv, N fref / 1024 at the ring, so the
+    difference is taken that far either way, and every code that rounds from within that span is returned."""
+    resolution = ratio * REFERENCE_HZ / TRIM_CYCLES
+    seen = scale * delta_hz
+    if not seen > resolution:
+        raise MeasureError(f"the trim's count difference, {seen / 1e6:.2f} MHz, is within one count (cal_fail)")
+    low, high = (int(np.floor(unrounded_code(seen + sign * resolution, ratio) + 0.5)) for sign in (1, -1))
+    if not (1 <= low and high <= 31):
+        raise MeasureError(f"the trim asks for icp {low} to {high} at N = {ratio}, outside 1 to 31 (cal_fail)")
+    return list(range(low, high + 1))
+
+
+def scales():
+    return (1 - SIGMAS * ICP_SIGMA, 1.0, 1 + SIGMAS * ICP_SIGMA)
+
+
+# PUMP CURRENT
+def icp_table(codes, levels, currents):
+    """{code: (levels, currents)} from a sweep of each code over the vctrl levels, the currents positive."""
+    table = {}
+    for code, row in zip(codes, currents):
+        row = np.asarray(row, dtype=float)
+        if row.shape != (len(levels),) or not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise MeasureError(f"Icp at icp {code} is {row}")
+        table[code] = (np.asarray(levels, dtype=float), row)
+    return table
+
+
+def icp_at(table, code, vctrl):
+    if code not in table:
+        raise MeasureError(f"no Icp was measured at icp {code}")
+    levels, currents = table[code]
+    if not levels[0] - 1e-9 <= vctrl <= levels[-1] + 1e-9:
+        raise MeasureError(f"vctrl {vctrl:.4f} V lies outside the Icp sweep")
+    return float(np.interp(vctrl, levels, currents))
+
+
+# CASES
+@dataclass(frozen=True)
+class Case:
+    ratio: int
+    band: int
+    picked: bool
+    vctrl: float
+    kvco: float
+    delta_hz: float
+    scale: float
+    code: int
+    icp: float
+    crossover_hz: float
+    margin_deg: float
+    bandwidth_hz: float
+
+
+def band_cases(ratio, band, picked, curve, delta_hz, icp_table_, filter_rc):
+    """Every trim outcome of one ratio in one band: the ring's local gain at the vctrl that locks, and Icp at
+    its spread either way and the trim's resolution, each through the linear loop with the reference's hold."""
+    ring = model.Ring.from_points(curve)
+    target = ratio * REFERENCE_HZ
+    try:
+        vctrl = ring.vctrl_for(target)
+    except model.ModelError:
+        raise MeasureError(f"band {band} does not reach {target / 1e9:g} GHz between {ring.vctrl[0]} and "
+                           f"{ring.vctrl[-1]} V") from None
+    kvco = float(ring.kvco(vctrl))
+    r, c1, c2 = filter_rc
+    cases = []
+    for scale in scales():
+        for code in trim_codes(delta_hz, ratio, scale):
+            icp = scale * icp_at(icp_table_, code, vctrl)
+            figures = model.LinearLoop(icp, r, c1, c2, kvco, ratio, hold=True).figures()
+            cases.append(Case(ratio, band, picked, vctrl, kvco, delta_hz, scale, code, icp, figures["crossover_hz"],
+                              figures["margin_deg"], figures["bandwidth_hz"]))
+    return cases
+
+
+def worst(cases):
+    """(lowest crossover, highest crossover, lowest margin), each the case that sets it."""
+    cases = list(cases)
+    if not cases:
+        raise MeasureError("no case to judge")
+    for case in cases:
+        if not all(np.isfinite(value) for value in (case.crossover_hz, case.margin_deg)):
+            raise MeasureError(f"a case has no figure: {case}")
+    return (min(cases, key=lambda case: case.crossover_hz), max(cases, key=lambda case: case.crossover_hz),
+            min(cases, key=lambda case: case.margin_deg))
+
+
+def rows(cases):
+    """The cases as table rows in customary units."""
+    for case in cases:
+        row = asdict(case)
+        yield {"ratio": row["ratio"], "band": row["band"], "picked": int(row["picked"]),
+               "vctrl_v": f"{row['vctrl']:.4f}", "kvco_ghz_per_v": f"{row['kvco'] / 1e9:.4f}",
+               "trim_delta_mhz": f"{row['delta_hz'] / 1e6:.3f}", "icp_scale": f"{row['scale']:.2f}",
+               "icp_code": row["code"], "icp_ua": f"{row['icp'] * 1e6:.3f}",
+               "crossover_mhz": f"{row['crossover_hz'] / 1e6:.4f}", "margin_deg": f"{row['margin_deg']:.3f}",
+               "closed_loop_3db_mhz": f"{row['bandwidth_hz'] / 1e6:.4f}"}

@@ -9,13 +9,26 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import measure, ngspice, top  # noqa: E402
+from diglane import measure, measure_model, model, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 RATIO = 16
 STEP_ERROR = 100e-12   # reference lags the divider by this much at the first edge
 RUN = 400e-9
 LANES = "lane_caps"
+
+
+def model_error(curve, icp, errors, filter_rc, timing):
+    """Largest cycle-by-cycle difference, in % of the first error, between the phase errors of the run and the
+    sampled loop's, built from the run's own tuning table and icp and the corner's PFD and pump timing."""
+    r, c1, c2 = filter_rc
+    pump = model.Pump.at_code(icp, turn_on=timing.turn_on, static_error=timing.static_n16)
+    loop = model.SampledLoop(model.Ring.from_points(curve), model.Filter(r, c1, c2), pump, RATIO, timing.reset)
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2:
+        raise measure.MeasureError(f"the run gave {errors.size} phase errors")
+    response = model.step_response(loop, float(errors[0]), loop.locked_vctrl, len(errors))
+    return model.model_error_pct(response.error, errors, errors[0])
 
 
 def main():
@@ -26,6 +39,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    params = measure_model.header_params(Path(header).read_text())
+    filter_rc = measure_model.filter_values(Path(netlist).read_text(), params)
+    timing = measure_model.timing(os.environ["SIGNOFF_CORNER"])
 
     # PREDICTION FROM THE RING
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
@@ -52,6 +68,9 @@ def main():
     samples = np.interp(reference[-32:] - 150e-12, time, phase_ok)
     misses = int(np.sum(samples < vdd / 2))
 
+    # MODEL AGREEMENT
+    agreement = model_error(curve, icp, errors, filter_rc, timing)
+
     with open(folder / "lock_transient.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["time_ns", "phase_error_ps", "vctrl_v"])
@@ -71,6 +90,7 @@ def main():
     print(f"final_phase_error_ps = {worst * 1e12:.3f}")
     print(f"freq_error_ppm = {ppm:.3f}")
     print(f"phase_ok_misses = {misses}")
+    print(f"model_error_pct = {agreement:.3f}")
     print(f"final_vctrl_v = {vctrl_wave[-1]:.4f}")
 
 

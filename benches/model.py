@@ -1,0 +1,200 @@
+"""Model bench: the ring in every band that the search can keep for N = 8 to 16, the trim's levels and Icp at
+the codes the trim can set, then the linear loop's crossover and margin over every outcome."""
+
+import csv
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from diglane import measure, measure_model, ngspice, ring, top  # noqa: E402
+
+# Kvco/f reaches 92 %/V in the locking bands, so 0.2 V runs up to 16% slower than mid; a full run's waits are
+# sized from 1.3 times the period at mid and checked against every level.
+FULL_SLOWDOWN = 1.3
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def sized_timing(band, period):
+    """The band's default timing with its waits sized from period where that makes them shorter. The step stays
+    the default one, so a count gives the frequency that top.predict's would."""
+    default = ring.default_timing(band)
+    if period is None:
+        return default
+    short = ring.timing_for_period(period)
+    if short.dwell >= default.dwell:
+        return default
+    return ring.Timing(short.start, short.settle, short.dwell, default.step)
+
+
+class Rings:
+    """Ring runs of one corner: one count at mid vctrl in each band that the search visits, and one run over the
+    tuning levels and the trim's two levels in each band that it can keep."""
+
+    def __init__(self, folder, header, netlist, vdd, trim_levels):
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        self.trim_levels = trim_levels
+        self.periods, self.curves, self.deltas = {}, {}, {}
+
+    def run(self, name, band, levels, period):
+        timing = sized_timing(band, period)
+        counts = ring.frequencies(self.folder / name, self.header, self.netlist, band, levels, self.vdd, timing)
+        for level, frequency in counts:
+            if not (np.isfinite(frequency) and frequency > 0):
+                raise ngspice.SimulationError(f"band {band} gave {frequency} Hz at {level:.4f} V")
+            if period is not None and 1 / frequency > period:
+                raise ngspice.SimulationError(f"band {band} ran at {frequency / 1e9:.4f} GHz at {level:.4f} V, "
+                                              f"slower than the {period * 1e12:.0f} ps its timing was sized for")
+        return counts
+
+    def at_mid(self, band):
+        if band not in self.periods:
+            bound = measure_model.period_bound(band, self.periods)
+            (_, frequency), = self.run(f"mid{band:02d}", band, [0.5 * self.vdd], bound)
+            self.periods[band] = 1 / frequency
+        return 1 / self.periods[band]
+
+    def tune(self, band):
+        """The band's tuning table [(vctrl, frequency)] and its trim count difference in Hz."""
+        if band not in self.curves:
+            self.at_mid(band)
+            levels = list(measure_model.LEVELS) + list(self.trim_levels)
+            counts = self.run(f"tune{band:02d}", band, levels, FULL_SLOWDOWN * self.periods[band])
+            self.curves[band] = counts[:len(measure_model.LEVELS)]
+            self.deltas[band] = counts[-1][1] - counts[-2][1]
+        return self.curves[band], self.deltas[band]
+
+
+# PUMP CURRENT
+def icp_deck(header, netlist, vdd, codes, levels):
+    """bias_cgm and one cp_core with its up source off and its dn source on, its output swept over the levels at
+    each code in turn; the current through vi is Icp."""
+    lines = ["* pump current at the trim's codes", f".include {header}", f".include {netlist}",
+             f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", f"Vhigh high 0 {vdd}", f"Vc out 0 {levels[0]}",
+             "Vi out mid 0", "Xbias en ibias vdd 0 bias_cgm"]
+    lines += [f"Vb{bit} b{bit} 0 0" for bit in range(5)]
+    # the dummy node sits at the output, as the amplifier holds it
+    lines += ["Xcore 0 high high 0 mid out high 0 b4 b3 b2 b1 b0 en 0 ibias vdd 0 cp_core",
+              ".options rshunt=1e12", ".control"]
+    step = levels[1] - levels[0]
+    for code in codes:
+        lines += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"dc vc {levels[0]} {levels[-1] + 0.5 * step:.4f} {step}", f"wrdata icp{code:02d}.dat i(vi)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(folder, codes, levels):
+    currents = []
+    for code in codes:
+        swept, (current,) = ngspice.read_wrdata(Path(folder) / f"icp{code:02d}.dat", 1)
+        if len(swept) != len(levels) or not np.allclose(swept, levels, atol=1e-6):
+            raise ngspice.SimulationError(f"the Icp sweep at icp {code} ran over {swept}, not {levels}")
+        currents.append(current)
+    return measure_model.icp_table(codes, levels, currents)
+
+
+def pump_currents(folder, header, netlist, vdd, codes):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "icp.sp").write_text(icp_deck(header, netlist, vdd, codes, measure_model.LEVELS))
+    ngspice.run(folder / "icp.sp")
+    return read_currents(folder, codes, measure_model.LEVELS)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    params = measure_model.header_params(Path(header).read_text())
+    filter_rc = measure_model.filter_values(Path(netlist).read_text(), params)
+    timing = measure_model.timing(corner)
+
+    # TRIM LEVELS
+    trim_levels = top.trim_levels(folder / "trim", header, netlist, vdd)
+
+    # BAND SEARCH
+    rings = Rings(folder, header, netlist, vdd, trim_levels)
+    search_start = cpu_seconds()
+    searches = {ratio: measure_model.search(rings.at_mid, ratio * top.REFERENCE_HZ) for ratio in measure_model.RATIOS}
+    mid_runs = len(rings.periods)
+    tuning_start = cpu_seconds()
+
+    # TUNING AND TRIM COUNTS
+    for ratio, (picked, kept) in searches.items():
+        for band in kept:
+            rings.tune(band)
+    ring_cpu = cpu_seconds()
+
+    # PUMP CURRENT
+    codes = set()
+    for ratio, (picked, kept) in searches.items():
+        for band in kept:
+            for scale in measure_model.scales():
+                codes.update(measure_model.trim_codes(rings.deltas[band], ratio, scale))
+    icps = pump_currents(folder / "icp", header, netlist, vdd, sorted(codes))
+
+    # LINEAR LOOP
+    cases = []
+    for ratio, (picked, kept) in searches.items():
+        for band in kept:
+            cases += measure_model.band_cases(ratio, band, band == picked, rings.curves[band], rings.deltas[band],
+                                              icps, filter_rc)
+    lowest, highest, least_margin = measure_model.worst(cases)
+
+    # JITTER
+    # diglane/jitter.py is to take the 5.0 GHz case from here and print jitter_rms_ps; it is not called yet.
+
+    with open(folder / "model_cases.csv", "w", newline="") as stream:
+        rows = list(measure_model.rows(cases))
+        table = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        table.writeheader()
+        table.writerows(rows)
+    r, c1, c2 = filter_rc
+    with open(folder / "model_inputs.txt", "w") as stream:
+        stream.write(f"corner {corner}: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF\n")
+        stream.write(f"trim levels: idle {trim_levels[0]:.4f} V, trim high {trim_levels[1]:.4f} V\n")
+        stream.write("search at mid vctrl: " + ", ".join(f"{band}: {1 / period / 1e9:.4f} GHz"
+                                                          for band, period in sorted(rings.periods.items())) + "\n")
+        for ratio, (picked, kept) in searches.items():
+            stream.write(f"N = {ratio}: band {picked}, kept {kept}\n")
+        for band, curve in sorted(rings.curves.items()):
+            stream.write(f"band {band}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in curve) +
+                         f"; trim difference {rings.deltas[band] / 1e6:.3f} MHz\n")
+        for code, (levels, currents) in sorted(icps.items()):
+            stream.write(f"icp {code}: " + ", ".join(f"{v:.2f} V {i * 1e6:.3f} uA" for v, i in zip(levels, currents)) + "\n")
+        stream.write(f"PFD and pump timing held from {timing.source}: reset {timing.reset * 1e12:.1f} ps, "
+                     f"turn-on {timing.turn_on * 1e12:.2f} ps, static error {timing.static_n16 * 1e12:.2f} ps "
+                     f"(N = 16) and {timing.static_n8 * 1e12:.2f} ps (N = 8), lock_det {timing.lead * 1e12:.1f} "
+                     f"and {timing.lag * 1e12:.1f} ps\n")
+
+    def label(case):
+        return f"N {case.ratio}, band {case.band}, icp {case.code}, Icp x{case.scale:.2f}"
+
+    print(f"ngspice CPU {cpu_seconds():.0f} s: {mid_runs} search counts {tuning_start - search_start:.0f} s, "
+          f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s", file=sys.stderr)
+    for name, case in (("lowest crossover", lowest), ("highest crossover", highest), ("least margin", least_margin)):
+        print(f"{name}: {label(case)}", file=sys.stderr)
+    print(f"bw_min_mhz = {lowest.crossover_hz / 1e6:.4f}")
+    print(f"bw_max_mhz = {highest.crossover_hz / 1e6:.4f}")
+    print(f"pm_min_deg = {least_margin.margin_deg:.3f}")
+    print(f"closed_loop_3db_max_mhz = {max(case.bandwidth_hz for case in cases) / 1e6:.4f}")
+    print(f"cases = {len(cases)}")
+    print(f"search_counts = {mid_runs}")
+    print(f"tuning_runs = {len(rings.curves)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, ValueError, KeyError) as error:
+        ngspice.fail(str(error))

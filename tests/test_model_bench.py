@@ -1,0 +1,330 @@
+import csv
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from diglane import measure, measure_model, model, top
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+R, C1, C2 = 10e3, 13e-12, 0.9e-12
+KVCO = 4.46e9
+LPF = """.subckt lpf vctrl force fsel1 fsel0 vdd vss
+R1 vctrl vc1 {10k*rfac}
+C1 vc1 vss {13p*cfac}
+C2 vctrl vss {0.9p*cfac}
+.ends lpf
+"""
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def linear_bands(band):
+    """7.0 GHz in band 0, 150 MHz slower a code."""
+    return 7.0e9 - 0.15e9 * band
+
+
+# BAND SEARCH
+def test_search_keeps_the_nearer_band_alone_away_from_the_edge():
+    # 5.0 GHz: band 13 at 5.05 GHz is 50 MHz off and band 14 at 4.90 GHz 100 MHz, beyond two counts (39 MHz)
+    assert measure_model.search(linear_bands, 5.0e9) == (13, [13])
+    assert measure_model.search(linear_bands, 4.93e9) == (14, [14])
+
+
+def test_search_keeps_both_bands_near_the_edge_either_way():
+    # 70 and 80 MHz off, and the other way round: the nearer is picked and both are kept
+    assert measure_model.search(linear_bands, 4.98e9) == (13, [13, 14])
+    assert measure_model.search(linear_bands, 4.97e9) == (14, [13, 14])
+
+
+def test_search_visits_the_binary_path_and_one_neighbour():
+    visited = []
+
+    def counted(band):
+        visited.append(band)
+        return linear_bands(band)
+
+    measure_model.search(counted, 5.0e9)
+    # f >= 5.0 GHz up to band 13: 16 no, 8 yes, 12 yes, 14 no, 13 yes, then band 14 against 13
+    assert visited[:5] == [16, 8, 12, 14, 13]
+    assert set(visited) == {16, 8, 12, 14, 13}
+
+
+def test_selection_of_bands_for_every_ratio():
+    # A bank whose period grows 3.8% a code from 7.13 GHz, about the tt bank at mid vctrl
+    def bank(band):
+        return 7.13e9 / (1 + 0.038 * band)
+
+    picked = {ratio: measure_model.search(bank, ratio * top.REFERENCE_HZ) for ratio in measure_model.RATIOS}
+    for ratio, (band, kept) in picked.items():
+        target = ratio * top.REFERENCE_HZ
+        distances = {code: abs(bank(code) - target) for code in range(32)}
+        assert band == min(distances, key=distances.get)
+        nearest_two = sorted(distances, key=distances.get)[:2]
+        near = abs(distances[nearest_two[0]] - distances[nearest_two[1]]) <= 2 * target / 256
+        assert kept == (sorted(nearest_two) if near else [band])
+
+
+def test_search_at_the_ends_of_the_bank():
+    assert measure_model.search(linear_bands, 7.5e9) == (0, [0])
+    assert measure_model.search(linear_bands, 1.0e9) == (31, [31])
+
+
+def test_period_bound_from_slower_and_faster_bands():
+    assert measure_model.period_bound(8, {}) is None
+    assert measure_model.period_bound(8, {16: 400e-12}) == pytest.approx(400e-12)
+    assert measure_model.period_bound(8, {16: 400e-12, 4: 150e-12}) == pytest.approx(300e-12)
+    assert measure_model.period_bound(8, {16: 400e-12, 0: 140e-12}) == pytest.approx(400e-12)
+
+
+# GAIN TRIM
+def delta_for(code, ratio=16):
+    return top.TRIAL_CODE * 2 * np.pi * ratio * top.FC_TARGET_HZ * (1 + top.FORCE_SHARE) / code
+
+
+def test_trim_code_from_the_count_difference():
+    # 226.8 MHz at N = 16 asks for exactly 10; one count is 4.88 MHz, 2.2%, which keeps it at 10
+    assert delta_for(10) == pytest.approx(226.8e6, rel=1e-3)
+    assert measure_model.trim_codes(delta_for(10), 16) == [10]
+    assert measure_model.trim_codes(delta_for(10), 16) == [top.trim_code(top.TRIAL_CODE, delta_for(10), 16)]
+
+
+def test_trim_codes_either_side_of_half_a_code():
+    # one count either way spans 2.2% of the code: 9.98 to 10.43 rounds to 10 alone, 10.08 to 10.53 to both
+    assert measure_model.trim_codes(delta_for(10.2), 16) == [10]
+    assert measure_model.trim_codes(delta_for(10.3), 16) == [10, 11]
+    assert measure_model.trim_codes(delta_for(10.5), 16) == [10, 11]
+    assert measure_model.trim_codes(delta_for(10.8), 16) == [11]
+
+
+def test_trim_follows_the_pump_spread():
+    # Icp 15% high reads as a 15% larger difference and takes the code down by that much: 8.51 to 8.89 is 9;
+    # 15% low gives 11.47 to 12.07, across the half code
+    assert measure_model.trim_codes(delta_for(10), 16, 1.15) == [9]
+    assert measure_model.trim_codes(delta_for(10), 16, 0.85) == [11, 12]
+    assert measure_model.scales() == pytest.approx((0.85, 1.0, 1.15))
+
+
+@pytest.mark.parametrize("delta", [0.0, -50e6, np.nan, np.inf, 4e6])
+def test_garbled_count_difference_fails(delta):
+    with pytest.raises(measure.MeasureError):
+        measure_model.trim_codes(delta, 16)
+
+
+def test_code_outside_the_range_fails():
+    with pytest.raises(measure.MeasureError):
+        measure_model.trim_codes(delta_for(32), 16)
+    with pytest.raises(measure.MeasureError):
+        measure_model.trim_codes(delta_for(0.4), 16)
+
+
+# PUMP CURRENT
+def flat_icp(codes, levels=measure_model.LEVELS):
+    return measure_model.icp_table(codes, levels, [[code * 1e-6] * len(levels) for code in codes])
+
+
+def test_icp_between_levels():
+    table = measure_model.icp_table([10], [0.2, 0.5], [[9e-6, 12e-6]])
+    assert measure_model.icp_at(table, 10, 0.3) == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("row", [[9e-6, np.nan], [9e-6, -1e-6], [9e-6], [9e-6, 0.0]])
+def test_garbled_icp_sweep_fails(row):
+    with pytest.raises(measure.MeasureError):
+        measure_model.icp_table([10], [0.2, 0.5], [row])
+
+
+def test_icp_outside_the_sweep_or_code_fails():
+    table = flat_icp([10])
+    with pytest.raises(measure.MeasureError):
+        measure_model.icp_at(table, 11, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure_model.icp_at(table, 10, 0.55)
+
+
+# FILTER
+def test_filter_values_with_the_corner_factors():
+    params = measure_model.header_params((CASES / "header_ff.spice").read_text())
+    assert params["rfac"] == 0.8 and params["cfac"] == 0.8 and params["vdd"] == 0.735
+    assert measure_model.filter_values(LPF, params) == pytest.approx((8e3, 10.4e-12, 0.72e-12))
+    built = ROOT / "build" / "netlist" / "lpf.spice"
+    if built.is_file():
+        assert measure_model.filter_values(built.read_text(), {"rfac": 1.2, "cfac": 1.2}) == \
+            pytest.approx((12e3, 15.6e-12, 1.08e-12))
+
+
+@pytest.mark.parametrize("text", [LPF.replace("lpf", "filter"), LPF.replace("{10k*rfac}", "10k"),
+                                  LPF.replace("C2 vctrl vss {0.9p*cfac}\n", ""), LPF.replace("{13p*cfac}", "{13p*rfac}"),
+                                  LPF.replace("R1 vctrl vc1", "R1 vc1 vctrl")])
+def test_garbled_filter_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure_model.filter_values(text, {"rfac": 1.0, "cfac": 1.0})
+
+
+def test_header_without_a_factor_or_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure_model.filter_values(LPF, {"rfac": 1.0})
+    with pytest.raises(measure.MeasureError):
+        measure_model.header_params(".param rfac=one\n")
+    with pytest.raises(measure.MeasureError):
+        measure_model.header_params(".param rfac\n")
+
+
+def test_timing_of_an_unknown_corner_fails():
+    assert measure_model.timing("tt").reset == pytest.approx(65.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure_model.timing("fs")
+
+
+# LINEAR LOOP OVER THE CASES
+def straight_curve(kvco=KVCO, centre=5.0e9):
+    return [(level, centre + kvco * (level - 0.35)) for level in measure_model.LEVELS]
+
+
+def crossover_without_c2(icp, kvco, ratio):
+    """|L| = a sqrt(1 + (w R C1)^2) / w^2 = 1 with a = Icp Kvco / (N C1)."""
+    a = icp * kvco / (ratio * C1)
+    omega = np.sqrt(0.5 * (a * a * (R * C1) ** 2 + np.sqrt(a ** 4 * (R * C1) ** 4 + 4 * a * a)))
+    return omega / (2 * np.pi)
+
+
+def test_band_cases_against_the_second_order_loop():
+    # C2 = 0, Icp = code x 1 uA: crossover in closed form, and margin atan(wc R C1) less the hold's 180 fc T
+    cases = measure_model.band_cases(16, 3, True, straight_curve(), delta_for(10), flat_icp(range(1, 32)), (R, C1, 0.0))
+    assert [(case.scale, case.code) for case in cases] == [(0.85, 11), (0.85, 12), (1.0, 10), (1.15, 9)]
+    for case in cases:
+        assert case.vctrl == pytest.approx(0.35, abs=1e-9) and case.kvco == pytest.approx(KVCO, rel=1e-9)
+        assert case.icp == pytest.approx(case.scale * case.code * 1e-6, rel=1e-12)
+        crossover = crossover_without_c2(case.icp, KVCO, 16)
+        assert case.crossover_hz == pytest.approx(crossover, rel=2e-3)
+        margin = np.degrees(np.arctan(2 * np.pi * crossover * R * C1)) - 180 * crossover / top.REFERENCE_HZ
+        assert case.margin_deg == pytest.approx(margin, abs=0.1)
+    # 4.59 MHz and 72.4 degrees at 10 uA without the ripple capacitor
+    nominal = cases[2]
+    assert nominal.crossover_hz == pytest.approx(4.59e6, rel=0.01) and nominal.margin_deg == pytest.approx(72.4, abs=0.2)
+
+
+def test_band_cases_take_the_local_gain_at_the_locking_vctrl():
+    # 3 GHz/V below 0.35 V and 6 GHz/V above, with 5.0 GHz at 0.3167 V in one table and at 0.40 V in the other
+    def kinked(at_knee):
+        return [(v, at_knee + (3e9 if v < 0.35 else 6e9) * (v - 0.35)) for v in measure_model.LEVELS]
+
+    def nominal(curve):
+        found, = [case for case in measure_model.band_cases(16, 3, True, curve, delta_for(10), flat_icp(range(1, 32)),
+                                                            (R, C1, C2)) if case.scale == 1.0]
+        return found
+
+    lower, upper = nominal(kinked(5.1e9)), nominal(kinked(4.7e9))
+    assert lower.vctrl == pytest.approx(0.35 - 0.1 / 3, abs=1e-9) and lower.kvco == pytest.approx(3e9, rel=1e-9)
+    assert upper.vctrl == pytest.approx(0.40, abs=1e-9) and upper.kvco == pytest.approx(6e9, rel=1e-9)
+    assert 1.4 < upper.crossover_hz / lower.crossover_hz < 2.0
+
+
+def test_band_that_does_not_reach_the_target_fails():
+    with pytest.raises(measure.MeasureError):
+        measure_model.band_cases(16, 3, True, straight_curve(centre=6.0e9), delta_for(10), flat_icp(range(1, 32)),
+                                 (R, C1, C2))
+
+
+def case(crossover, margin, ratio=16):
+    return measure_model.Case(ratio, 3, True, 0.35, KVCO, 2e8, 1.0, 10, 10e-6, crossover, margin, 1.6 * crossover)
+
+
+def test_worst_picks_each_figure_in_both_orders():
+    cases = [case(4.0e6, 62.0, 8), case(5.5e6, 58.0, 12), case(3.2e6, 55.0, 16)]
+    for order in (cases, cases[::-1]):
+        lowest, highest, least = measure_model.worst(order)
+        assert (lowest.ratio, highest.ratio, least.ratio) == (16, 12, 16)
+    cases = [case(4.0e6, 50.5, 8), case(3.5e6, 61.0, 12)]
+    for order in (cases, cases[::-1]):
+        lowest, highest, least = measure_model.worst(order)
+        assert (lowest.ratio, highest.ratio, least.ratio) == (12, 8, 8)
+
+
+def test_worst_of_nothing_or_a_missing_figure_fails():
+    with pytest.raises(measure.MeasureError):
+        measure_model.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure_model.worst([case(4e6, 60.0), case(np.nan, 60.0)])
+
+
+def test_rows_carry_every_case():
+    rows = list(measure_model.rows([case(4.2e6, 58.8), case(5.1e6, 56.0)]))
+    assert [row["crossover_mhz"] for row in rows] == ["4.2000", "5.1000"]
+    assert rows[0]["icp_ua"] == "10.000" and rows[0]["picked"] == 1
+
+
+# BENCH
+def test_icp_sweep_garbled_or_missing_fails(tmp_path):
+    model_bench = bench("model")
+    levels = (0.2, 0.25)
+    (tmp_path / "icp10.dat").write_text(" 2.000e-01 1.0e-05\n 2.500e-01 1.1e-05\n")
+    table = model_bench.read_currents(tmp_path, [10], levels)
+    assert measure_model.icp_at(table, 10, 0.25) == pytest.approx(1.1e-5)
+    (tmp_path / "icp11.dat").write_text(" 2.000e-01 1.0e-05\n 3.000e-01 1.1e-05\n")
+    (tmp_path / "icp12.dat").write_text(" 2.000e-01 1.0e-05\n 2.500e-01\n")
+    for code in (11, 12, 13):
+        with pytest.raises((model_bench.ngspice.SimulationError, measure.MeasureError)):
+            model_bench.read_currents(tmp_path, [code], levels)
+
+
+def test_icp_deck_walks_every_code():
+    text = bench("model").icp_deck("h.spice", "n.spice", 0.7, [4, 10], measure_model.LEVELS)
+    assert text.count("dc vc 0.2 0.525") == 2
+    assert "alter vb1 dc=0.7" in text and "alter vb3 dc=0.7" in text and "wrdata icp10.dat i(vi)" in text
+    assert re.search(r"^Xcore 0 high high 0 mid out high 0 b4 b3 b2 b1 b0 en 0 ibias vdd 0 cp_core$", text, re.M)
+
+
+def test_sized_timing_never_longer_than_the_default():
+    model_bench = bench("model")
+    default = model_bench.ring.default_timing(3)
+    assert model_bench.sized_timing(3, None) == default
+    short = model_bench.sized_timing(3, 200e-12)
+    assert short.dwell < default.dwell and short.step == default.step
+    assert model_bench.sized_timing(3, 2e-9) == default
+
+
+# LOCK BENCH AGREEMENT
+def recorded_lock():
+    """The tuning table, icp and phase errors of the lock bench's run at tt, 5573a3e (runs/int5/lock_tt)."""
+    text = (CASES / "lock_tt_prediction.txt").read_text()
+    icp = int(re.search(r"icp (\d+)$", text.splitlines()[1])[1])
+    tuning = re.search(r"^tuning: (.*)$", text, re.M)[1]
+    curve = [(float(v), float(f) * 1e9) for v, f in re.findall(r"([\d.]+) V ([\d.]+) GHz", tuning)]
+    with open(CASES / "lock_tt_transient.csv") as stream:
+        errors = [float(row["phase_error_ps"]) * 1e-12 for row in csv.DictReader(stream)]
+    return curve, icp, np.array(errors)
+
+
+def test_lock_bench_agreement_on_the_recorded_run():
+    curve, icp, errors = recorded_lock()
+    assert icp == 10 and len(curve) == 7 and len(errors) == 125
+    lock = bench("lock")
+    agreement = lock.model_error(curve, icp, errors, (R, C1, C2), measure_model.timing("tt"))
+    # 2.35% with the static error at N = 16, -6.40 ps; 2.17% with the N = 8 figure of -6.54 ps
+    assert agreement == pytest.approx(2.35, abs=0.1)
+
+
+def test_lock_bench_agreement_catches_a_wrong_loop():
+    curve, icp, errors = recorded_lock()
+    lock = bench("lock")
+    timing = measure_model.timing("tt")
+    right = lock.model_error(curve, icp, errors, (R, C1, C2), timing)
+    assert lock.model_error(curve, 2 * icp, errors, (R, C1, C2), timing) > 10 * right
+    assert lock.model_error(curve, icp // 2, errors, (R, C1, C2), timing) > 10 * right
+
+
+@pytest.mark.parametrize("errors", [[], [-100e-12], [-100e-12, np.nan, 3e-12]])
+def test_lock_bench_agreement_refuses_garbled_errors(errors):
+    curve, icp, _ = recorded_lock()
+    with pytest.raises(measure.MeasureError):
+        bench("lock").model_error(curve, icp, errors, (R, C1, C2), measure_model.timing("tt"))

@@ -26,3 +26,7 @@ The two ASAP7 decks were written by `diglane.ring.deck_text` (with `MAX_STEP` se
 They need `make netlist` first and `cells.spice`, the leaf cells in one file
 (`cat ../../build/netlist/*.spice > cells.spice`), which is not kept here. The ring deck ran in 4 s and
 the pulsed deck in 30 s of CPU.
+
+`lock_tt_transient.csv` and `lock_tt_prediction.txt` are the lock bench's own outputs from its run at tt on
+the tree committed as 5573a3e (`signoff sim signoff/diglane.toml lock --corner tt`, schematic), kept
+unchanged. The lock bench's model agreement is tested on them in place of the hour-long run.

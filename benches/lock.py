@@ -41,7 +41,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     params = measure_model.header_params(Path(header).read_text())
     filter_rc = measure_model.filter_values(Path(netlist).read_text(), params)
-    timing = measure_model.timing(os.environ["SIGNOFF_CORNER"])
+    timing = measure_model.timing(os.environ.get("SIGNOFF_CORNER", ""))
 
     # PREDICTION FROM THE RING
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
@@ -68,9 +68,6 @@ def main():
     samples = np.interp(reference[-32:] - 150e-12, time, phase_ok)
     misses = int(np.sum(samples < vdd / 2))
 
-    # MODEL AGREEMENT
-    agreement = model_error(curve, icp, errors, filter_rc, timing)
-
     with open(folder / "lock_transient.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["time_ns", "phase_error_ps", "vctrl_v"])
@@ -82,6 +79,10 @@ def main():
         stream.write(f"trim: count difference {delta / 1e6:.2f} MHz at icp {top.TRIAL_CODE}, icp {icp}\n")
         stream.write("search at mid vctrl: " + ", ".join(f"{key}: {value / 1e9:.3f} GHz" for key, value in sorted(searched.items())) + "\n")
         stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.3f} GHz" for v, f in curve) + "\n")
+
+    # MODEL AGREEMENT
+    # after the files are written, so that a model that fails still leaves the run's own record
+    agreement = model_error(curve, icp, errors, filter_rc, timing)
 
     print(f"band = {band}")
     print(f"icp = {icp}")

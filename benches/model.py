@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import measure, measure_model, ngspice, ring, top  # noqa: E402
+from diglane.measure_pump import mean_before  # noqa: E402
 
 # Kvco/f reaches 92 %/V in the locking bands, so 0.2 V runs up to 16% slower than mid; a full run's waits are
 # sized from 1.3 times the period at mid and checked against every level.
@@ -73,40 +74,59 @@ class Rings:
 
 
 # PUMP CURRENT
+# A DC sweep of bias_cgm and cp_core found no operating point at ff for some codes (gmin and source stepping
+# failed), so Icp comes from one transient from 0 V, as in the trim's levels: the bias starts within 50 ns
+# and the copies, which have no loop, follow each vctrl step within nanoseconds.
+ICP_SETTLE = 150e-9
+ICP_DWELL = 20e-9
+ICP_RAMP = 1e-9
+ICP_AVERAGE = 5e-9
+
+
+def icp_times(count):
+    """End of each level's dwell, where its current is read."""
+    return [ICP_SETTLE + ICP_DWELL * index for index in range(count)]
+
+
 def icp_deck(header, netlist, vdd, codes, levels):
-    """bias_cgm and one cp_core with its up source off and its dn source on, its output swept over the levels at
-    each code in turn; the current through vi is Icp."""
+    """bias_cgm and one cp_core for each code, its up source off and its dn source on, its output and dummy node
+    on vctrl, which steps through the levels; the current through vi<code> is that code's Icp."""
+    ends = icp_times(len(levels))
+    wave = [(0.0, levels[0])]
+    for end, level in zip(ends[:-1], levels[1:]):
+        wave += [(end, wave[-1][1]), (end + ICP_RAMP, level)]
+    stop = ends[-1]
+    pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in wave)
     lines = ["* pump current at the trim's codes", f".include {header}", f".include {netlist}",
-             f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", f"Vhigh high 0 {vdd}", f"Vc out 0 {levels[0]}",
-             "Vi out mid 0", "Xbias en ibias vdd 0 bias_cgm"]
-    lines += [f"Vb{bit} b{bit} 0 0" for bit in range(5)]
-    # the dummy node sits at the output, as the amplifier holds it
-    lines += ["Xcore 0 high high 0 mid out high 0 b4 b3 b2 b1 b0 en 0 ibias vdd 0 cp_core",
-              ".options rshunt=1e12", ".control"]
-    step = levels[1] - levels[0]
+             f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", f"Vhigh high 0 {vdd}", f"Vc vctrl 0 pwl({pwl})",
+             "Xbias en ibias vdd 0 bias_cgm"]
     for code in codes:
-        lines += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"dc vc {levels[0]} {levels[-1] + 0.5 * step:.4f} {step}", f"wrdata icp{code:02d}.dat i(vi)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        pins = " ".join(f"c{code}b{bit}" for bit in reversed(range(5)))
+        lines += [f"Vb{code}_{bit} c{code}b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"Vi{code} vctrl o{code} 0",
+                  f"X{code} 0 high high 0 o{code} vctrl high 0 {pins} en 0 ibias vdd 0 cp_core"]
+    lines += [".options method=trap rshunt=1e12", ".control", f"tran 0.1n {stop:.6g} 0 1n uic",
+              "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
+              "wrdata icp.dat " + " ".join(f"i(vi{code})" for code in codes), ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
 
 
-def read_currents(folder, codes, levels):
-    currents = []
-    for code in codes:
-        swept, (current,) = ngspice.read_wrdata(Path(folder) / f"icp{code:02d}.dat", 1)
-        if len(swept) != len(levels) or not np.allclose(swept, levels, atol=1e-6):
-            raise ngspice.SimulationError(f"the Icp sweep at icp {code} ran over {swept}, not {levels}")
-        currents.append(current)
-    return measure_model.icp_table(codes, levels, currents)
+def read_currents(path, codes, levels):
+    time, currents = ngspice.read_wrdata(path, len(codes))
+    ends = icp_times(len(levels))
+    if not time[-1] >= ends[-1] * (1 - 1e-9):
+        raise ngspice.SimulationError(f"{path} ends at {time[-1]:g} s, before the last level's reading")
+    rows = [[mean_before(time, current, end, ICP_AVERAGE) for end in ends] for current in currents]
+    return measure_model.icp_table(codes, levels, rows)
 
 
 def pump_currents(folder, header, netlist, vdd, codes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "icp.sp").write_text(icp_deck(header, netlist, vdd, codes, measure_model.LEVELS))
-    ngspice.run(folder / "icp.sp")
-    return read_currents(folder, codes, measure_model.LEVELS)
+    text, stop = icp_deck(header, netlist, vdd, codes, measure_model.LEVELS)
+    (folder / "icp.sp").write_text(text)
+    ngspice.run(folder / "icp.sp", stop=stop)
+    return read_currents(folder / "icp.dat", codes, measure_model.LEVELS)
 
 
 def main():

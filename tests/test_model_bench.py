@@ -264,24 +264,53 @@ def test_rows_carry_every_case():
 
 
 # BENCH
-def test_icp_sweep_garbled_or_missing_fails(tmp_path):
+def write_currents(path, codes, levels, stop=None, bad=False):
+    """A wrdata file of the Icp run: each code's current at code x 1 uA plus 10 nA a level, from 0.5 ns steps."""
     model_bench = bench("model")
-    levels = (0.2, 0.25)
-    (tmp_path / "icp10.dat").write_text(" 2.000e-01 1.0e-05\n 2.500e-01 1.1e-05\n")
-    table = model_bench.read_currents(tmp_path, [10], levels)
-    assert measure_model.icp_at(table, 10, 0.25) == pytest.approx(1.1e-5)
-    (tmp_path / "icp11.dat").write_text(" 2.000e-01 1.0e-05\n 3.000e-01 1.1e-05\n")
-    (tmp_path / "icp12.dat").write_text(" 2.000e-01 1.0e-05\n 2.500e-01\n")
-    for code in (11, 12, 13):
+    ends = model_bench.icp_times(len(levels))
+    time = np.arange(0, (stop or ends[-1]) + 1e-13, 0.5e-9)
+    level = np.searchsorted(np.array(ends) + 1e-13, time)
+    columns = []
+    for code in codes:
+        columns += [time, code * 1e-6 + 1e-8 * level]
+    data = np.column_stack(columns)
+    text = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in data) + "\n"
+    if bad:
+        lines = text.split("\n")
+        lines[3] = lines[3][:-3] + "0x5"
+        text = "\n".join(lines)
+    path.write_text(text)
+
+
+def test_icp_read_at_the_end_of_each_level(tmp_path):
+    model_bench = bench("model")
+    levels = measure_model.LEVELS
+    write_currents(tmp_path / "icp.dat", [4, 10], levels)
+    table = model_bench.read_currents(tmp_path / "icp.dat", [4, 10], levels)
+    assert measure_model.icp_at(table, 10, 0.2) == pytest.approx(10e-6)
+    assert measure_model.icp_at(table, 4, 0.5) == pytest.approx(4e-6 + 6e-8)
+    assert measure_model.icp_at(table, 10, 0.35) == pytest.approx(10e-6 + 3e-8)
+
+
+def test_icp_run_garbled_short_or_missing_fails(tmp_path):
+    model_bench = bench("model")
+    levels = measure_model.LEVELS
+    write_currents(tmp_path / "short.dat", [10], levels, stop=200e-9)
+    write_currents(tmp_path / "garbled.dat", [10], levels, bad=True)
+    write_currents(tmp_path / "one.dat", [10], levels)
+    for name, codes in (("short.dat", [10]), ("garbled.dat", [10]), ("one.dat", [4, 10]), ("missing.dat", [10])):
         with pytest.raises((model_bench.ngspice.SimulationError, measure.MeasureError)):
-            model_bench.read_currents(tmp_path, [code], levels)
+            model_bench.read_currents(tmp_path / name, codes, levels)
 
 
-def test_icp_deck_walks_every_code():
-    text = bench("model").icp_deck("h.spice", "n.spice", 0.7, [4, 10], measure_model.LEVELS)
-    assert text.count("dc vc 0.2 0.525") == 2
-    assert "alter vb1 dc=0.7" in text and "alter vb3 dc=0.7" in text and "wrdata icp10.dat i(vi)" in text
-    assert re.search(r"^Xcore 0 high high 0 mid out high 0 b4 b3 b2 b1 b0 en 0 ibias vdd 0 cp_core$", text, re.M)
+def test_icp_deck_holds_a_copy_for_every_code():
+    text, stop = bench("model").icp_deck("h.spice", "n.spice", 0.7, [4, 10], measure_model.LEVELS)
+    assert stop == pytest.approx(270e-9)
+    assert "Vb4_2 c4b2 0 0.7" in text and "Vb10_1 c10b1 0 0.7" in text and "Vb10_0 c10b0 0 0" in text
+    assert re.search(r"^X10 0 high high 0 o10 vctrl high 0 c10b4 c10b3 c10b2 c10b1 c10b0 en 0 ibias vdd 0 cp_core$",
+                     text, re.M)
+    assert "wrdata icp.dat i(vi4) i(vi10)" in text and 'echo "tstop_reached = $&tend"' in text
+    assert "1.51e-07 0.25" in text and "2.5e-07 0.45" in text and "2.51e-07 0.5" in text
 
 
 def test_sized_timing_never_longer_than_the_default():

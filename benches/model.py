@@ -190,7 +190,8 @@ def main():
             stream.write(f"band {band}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in curve) +
                          f"; trim difference {rings.deltas[band] / 1e6:.3f} MHz\n")
         for code, (levels, currents) in sorted(icps.items()):
-            stream.write(f"icp {code}: " + ", ".join(f"{v:.2f} V {i * 1e6:.3f} uA" for v, i in zip(levels, currents)) + "\n")
+            points = ", ".join(f"{v:.2f} V {i * 1e6:.3f} uA" for v, i in zip(levels, currents))
+            stream.write(f"icp {code}: {points}\n")
         stream.write(f"PFD and pump timing held from {timing.source}: reset {timing.reset * 1e12:.1f} ps, "
                      f"turn-on {timing.turn_on * 1e12:.2f} ps, static error {timing.static_n16 * 1e12:.2f} ps "
                      f"(N = 16) and {timing.static_n8 * 1e12:.2f} ps (N = 8), lock_det {timing.lead * 1e12:.1f} "

@@ -463,6 +463,12 @@ class LinearLoop:
         at_vctrl = self.c1 / (self.c1 + self.c2) / (1 + s * self.r * self.series)
         return at_vctrl * 2 * np.pi * self.kvco / s / (1 + self.open_loop(frequency))
 
+    def control_transfer(self, frequency):
+        """Ring phase per noise voltage at the ring's own control input (the V-I converter's noise referred to
+        vctrl), rad/V: the ring's integration, high-passed by the loop."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return 2 * np.pi * self.kvco / s / (1 + self.open_loop(frequency))
+
     def ring_transfer(self, frequency):
         """Ring phase per ring phase noise, the loop's high pass."""
         return 1 / (1 + self.open_loop(frequency))

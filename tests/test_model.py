@@ -94,6 +94,19 @@ def test_resistor_transfer_far_outside_the_loop():
     assert loop.resistor_transfer(frequency) == pytest.approx(expected, rel=1e-3)
 
 
+def test_control_transfer_at_its_limits():
+    loop = model.LinearLoop(10e-6, R, C1, C2, KVCO, 16, hold=False)
+
+    # Outside the loop the ring integrates the voltage alone
+    s = 2j * np.pi * 1e9
+    assert loop.control_transfer(1e9) == pytest.approx(2 * np.pi * KVCO / s, rel=1e-3)
+
+    # Deep inside it the pump cancels it: 2 pi N s (C1 + C2) / Icp
+    low = 1e3
+    expected = 2 * np.pi * 16 * 2 * np.pi * low * (C1 + C2) / 10e-6
+    assert abs(loop.control_transfer(low)) == pytest.approx(expected, rel=2e-3)
+
+
 def test_shaped_noise_levels():
     assert model.shaped_dbc([-150.0], [16.0])[0] == pytest.approx(-150 + 20 * np.log10(16))
     assert model.psd_dbc([2e-20], [1e4])[0] == pytest.approx(-120.0)

@@ -413,6 +413,7 @@ class Estimate:
     jitter_ps: dict                 # source: ps rms over the band
     free_running_dbc: np.ndarray    # the ring alone, before the loop
     figures: dict = field(default_factory=dict)
+    sensitivity: Sensitivity = None
 
     @property
     def jitter_rms_ps(self):
@@ -498,6 +499,9 @@ def estimate(folder, header, netlist, vdd, band, vctrl, icp, loop, on_time):
         "swing_charge_fc": sensitivity.swing_charge * 1e15,
         "gamma_rms": sensitivity.gamma_rms(),
         "gamma_dc": sensitivity.gamma_dc(),
+        # where the upconverted flicker equals the white noise, the ring's 1/f^3 corner
+        "ring_flicker3_corner_khz": sensitivity.mean(sensitivity.per_charge * np.sqrt(flicker)) ** 2
+        / sensitivity.mean(sensitivity.per_charge ** 2 * white) / 1e3,
         "node_white_a2_per_hz": sensitivity.mean(white),
         "node_flicker_corner_mhz": sensitivity.mean(flicker) / sensitivity.mean(white) / 1e6,
         "free_running_dbc_1mhz": float(np.interp(6.0, np.log10(frequencies), free_running)),
@@ -508,7 +512,7 @@ def estimate(folder, header, netlist, vdd, band, vctrl, icp, loop, on_time):
         "temperature_c": kelvin - 273.15,
         "ngspice_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
     }
-    return Estimate(frequencies, levels, jitter, free_running, figures)
+    return Estimate(frequencies, levels, jitter, free_running, figures, sensitivity)
 
 
 # SPECTRUM BY SOURCE

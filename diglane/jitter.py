@@ -80,8 +80,9 @@ def kick_response(edges, kicks, period, settle=KICK_SETTLE, drift=3):
         raise JitterError("an interval between kicks keeps fewer than two edges")
 
     # COMMON TRAIN, ONE OFFSET AN INTERVAL
-    # The ring's frequency still drifts slowly (the bank plates' holds), so the train is a polynomial in the
-    # edge number. Its terms are set by the spacing of edges within each interval, which no offset can mimic.
+    # The ring's period still drifts after its start (0.7 fs a ns at tt, source not traced), which a common
+    # period turns into false steps of about 1 mrad. The train is therefore a polynomial in the edge number,
+    # whose terms are set by the spacing of edges within each interval, which no offset can mimic.
     scaled = numbers[kept] / numbers[-1]
     design = np.zeros((kept.sum(), len(kicks) + 1 + drift))
     design[np.arange(kept.sum()), interval[kept]] = 1.0

@@ -229,3 +229,21 @@ def test_estimate_refuses_garbled_inputs(tmp_path):
                    {"on_time": 4e-9}, {"icp": 10.5}):
         with pytest.raises(jitter.JitterError):
             jitter.estimate(**(arguments | change))
+
+
+def test_spectrum_file_round_trip_and_garbled_file(tmp_path):
+    frequencies = jitter.offsets(9)
+    levels = {"ring": np.full(9, -100.0), "pump and bias": np.full(9, -110.0)}
+    levels, found = jitter.combine(frequencies, levels)
+    path = jitter.write_spectrum(jitter.Estimate(frequencies, levels, found, levels["ring"]), tmp_path / "spectrum.csv")
+    read_frequencies, read = jitter.read_spectrum(path)
+    assert read_frequencies == pytest.approx(frequencies, rel=1e-5)
+    assert read["total"] == pytest.approx(levels["total"], abs=1e-4)
+
+    for text in ("", "offset_hz,ring\n1e4,-100\n1e8,-100\n", "offset_hz,ring,total\n1e4,-100,-100\n1e8,-100\n",
+                 "offset_hz,ring,total\n1e4,-100,-100\n1e8,nan,-100\n"):
+        path.write_text(text)
+        with pytest.raises(jitter.JitterError):
+            jitter.read_spectrum(path)
+    with pytest.raises(jitter.JitterError):
+        jitter.read_spectrum(tmp_path / "none.csv")

@@ -37,7 +37,10 @@ def test_kick_response_recovers_a_known_isf():
     edges, centres, phases, steps = kicked_train()
     found_phases, found_steps, period = jitter.kick_response(edges, centres, PERIOD)
 
-    assert period == pytest.approx(PERIOD, rel=1e-3)
+    # the train's local period at the middle kick, with the drift's 3 ps over the run
+    count = int((centres[-1] + 8 * PERIOD) / PERIOD)
+    middle = np.median((centres - 1e-12) / PERIOD)
+    assert period == pytest.approx(PERIOD + 2 * 3e-12 * middle / count ** 2, rel=1e-6, abs=0)
     assert np.max(np.abs(found_steps - steps)) < 2e-5        # 0.1% of the 16 mrad peak
     assert np.max(np.abs(np.angle(np.exp(1j * (found_phases - phases))))) < 2e-3
 
@@ -142,8 +145,8 @@ def test_flicker_rises_through_the_dc_sensitivity_alone():
 def test_noise_fit_splits_white_and_flicker():
     frequencies = np.logspace(3, 10, 36)
     white, flicker = jitter.fit_noise(frequencies, 2e-22 + 3e-16 / frequencies)
-    assert white == pytest.approx(2e-22, rel=1e-6)
-    assert flicker == pytest.approx(3e-16, rel=1e-6)
+    assert white == pytest.approx(2e-22, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(3e-16, rel=1e-6, abs=0)
 
 
 def test_garbled_noise_fails():
@@ -196,7 +199,7 @@ def test_kick_deck_holds_the_charge():
     line = next(line for line in text.splitlines() if line.startswith("Ikick 0 p0 pwl("))
     values = np.array([float(word) for word in line[len("Ikick 0 p0 pwl("):-1].split()]).reshape(-1, 2)
     charge = np.trapezoid(values[:, 1], values[:, 0])
-    assert charge == pytest.approx(jitter.KICK_CHARGE * len(kicks), rel=1e-6)
+    assert charge == pytest.approx(jitter.KICK_CHARGE * len(kicks), rel=1e-6, abs=0)
     assert stop > kicks[-1] + (jitter.KICK_SETTLE + 2) * PERIOD
     assert "wrdata ring.dat v(p0) v(p4) v(p3) v(p7)" in text
 

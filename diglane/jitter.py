@@ -442,8 +442,9 @@ def estimate(folder, header, netlist, vdd, band, vctrl, icp, loop, on_time):
 
     band and vctrl are the lock point (top.predict), icp the pump code, loop the model.LinearLoop at this
     corner (its Icp, R, C1, C2, N and the local Kvco) and on_time the pump's on-time in lock (turn-on plus
-    the PFD's reset pulse). netlist must hold every cell that the runs use: vco_vi, ring_stage, cap_bank,
-    spine_buf, bias_cgm and cp_core. Returns an Estimate with the phase noise and jitter by source."""
+    the PFD's reset pulse). netlist must hold every cell that the runs use: vco_vi, ring_stage, cap_bank and
+    spine_buf for the ring, and bias_cgm, cp_amp, cp_core and lpf for the pump's settled bias. Returns an
+    Estimate with the phase noise and jitter by source."""
     folder = Path(folder)
     if not isinstance(loop, model.LinearLoop):
         raise JitterError("the loop must be a model.LinearLoop")

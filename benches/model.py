@@ -3,6 +3,7 @@ the codes the trim can set, then the linear loop's crossover and margin over eve
 
 import csv
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import measure, measure_model, ngspice, ring, top  # noqa: E402
+from diglane import jitter, measure, measure_model, model, ngspice, ring, top  # noqa: E402
 from diglane.measure_pump import mean_before  # noqa: E402
 
 # Kvco/f reaches 92 %/V in the locking bands, so 0.2 V runs up to 16% slower than mid; a full run's waits are
@@ -171,7 +172,15 @@ def main():
     lowest, highest, least_margin = measure_model.worst(cases)
 
     # JITTER
-    # diglane/jitter.py is to take the 5.0 GHz case from here and print jitter_rms_ps; it is not called yet.
+    # At 5.0 GHz, in the band and at the code that the search and trim set, with Icp at its mean
+    jitter_start = cpu_seconds()
+    locked = measure_model.lock_case(cases)
+    r, c1, c2 = filter_rc
+    loop = model.LinearLoop(locked.icp, r, c1, c2, locked.kvco, locked.ratio)
+    noise = jitter.estimate(folder / "jitter", header, netlist, vdd, locked.band, locked.vctrl, locked.code, loop,
+                            timing.turn_on + timing.reset)
+    jitter.write_spectrum(noise, folder / "jitter_spectrum.csv")
+    jitter_cpu = cpu_seconds() - jitter_start
 
     with open(folder / "model_cases.csv", "w", newline="") as stream:
         rows = list(measure_model.rows(cases))
@@ -201,12 +210,17 @@ def main():
         return f"N {case.ratio}, band {case.band}, icp {case.code}, Icp x{case.scale:.2f}"
 
     print(f"ngspice CPU {cpu_seconds():.0f} s: {mid_runs} search counts {tuning_start - search_start:.0f} s, "
-          f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s", file=sys.stderr)
+          f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, jitter {jitter_cpu:.0f} s", file=sys.stderr)
     for name, case in (("lowest crossover", lowest), ("highest crossover", highest), ("least margin", least_margin)):
         print(f"{name}: {label(case)}", file=sys.stderr)
     print(f"bw_min_mhz = {lowest.crossover_hz / 1e6:.4f}")
     print(f"bw_max_mhz = {highest.crossover_hz / 1e6:.4f}")
     print(f"pm_min_deg = {least_margin.margin_deg:.3f}")
+    # An estimate from the ring's simulated impulse sensitivity and the blocks' device noise, not a transient
+    print(f"jitter_rms_ps = {noise.jitter_rms_ps:.3f}")
+    for source, value in noise.jitter_ps.items():
+        if source != "total":
+            print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps = {value:.3f}")
     print(f"closed_loop_3db_max_mhz = {max(case.bandwidth_hz for case in cases) / 1e6:.4f}")
     print(f"cases = {len(cases)}")
     print(f"search_counts = {mid_runs}")

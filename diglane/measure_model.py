@@ -222,6 +222,16 @@ def worst(cases):
             min(cases, key=lambda case: case.margin_deg))
 
 
+def lock_case(cases, ratio=16):
+    """The case the trim sets at ratio in the band the search picks: Icp at its mean and the code rounded from the
+    count difference itself, the lock point the jitter estimate takes."""
+    chosen = [case for case in cases if case.ratio == ratio and case.picked and case.scale == 1.0 and
+              case.code == int(np.floor(unrounded_code(case.delta_hz, ratio) + 0.5))]
+    if len(chosen) != 1:
+        raise MeasureError(f"{len(chosen)} cases stand for the trim's own outcome at N = {ratio}, not one")
+    return chosen[0]
+
+
 def rows(cases):
     """The cases as table rows in customary units."""
     for case in cases:

@@ -4,6 +4,12 @@ from scipy.integrate import solve_ivp
 
 from diglane import model
 
+
+def approx(expected, **tolerance):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any value in seconds or coulombs."""
+    return pytest.approx(expected, **({"rel": 1e-6, "abs": 0} | tolerance))
+
+
 R, C1, C2 = 10e3, 13e-12, 0.9e-12
 KVCO = 4.46e9
 PERIOD = 1 / model.REFERENCE_HZ
@@ -28,8 +34,8 @@ def test_crossover_and_margin_without_the_ripple_capacitor():
     a = icp * KVCO / (ratio * C1)
     squared = 0.5 * (a * a * (R * C1) ** 2 + np.sqrt(a ** 4 * (R * C1) ** 4 + 4 * a * a))
     omega = np.sqrt(squared)
-    assert loop.crossover() == pytest.approx(omega / (2 * np.pi), rel=1e-6)
-    assert loop.margin() == pytest.approx(np.degrees(np.arctan(omega * R * C1)), rel=1e-6)
+    assert loop.crossover() == approx(omega / (2 * np.pi), rel=1e-6)
+    assert loop.margin() == approx(np.degrees(np.arctan(omega * R * C1)), rel=1e-6)
 
 
 def test_closed_loop_bandwidth_of_the_second_order_loop():
@@ -39,7 +45,7 @@ def test_closed_loop_bandwidth_of_the_second_order_loop():
     damping = 0.5 * R * C1 * natural
     term = 1 + 2 * damping ** 2
     expected = natural * np.sqrt(term + np.sqrt(term ** 2 + 1)) / (2 * np.pi)
-    assert loop.bandwidth() == pytest.approx(expected, rel=1e-6)
+    assert loop.bandwidth() == approx(expected, rel=1e-6)
 
 
 def test_ripple_capacitor_and_hold_cost_margin():
@@ -48,11 +54,11 @@ def test_ripple_capacitor_and_hold_cost_margin():
     crossover = bare.crossover()
     pole = np.arctan(2 * np.pi * crossover * R * bare.series)
     zero = np.arctan(2 * np.pi * crossover * R * C1)
-    assert bare.margin() == pytest.approx(np.degrees(zero - pole), rel=1e-6)
+    assert bare.margin() == approx(np.degrees(zero - pole), rel=1e-6)
 
     # The hold's delay of T/2 takes 180 fc T degrees, and its droop moves the crossover by under 0.1%
-    assert bare.margin() - held.margin() == pytest.approx(180 * crossover * PERIOD, rel=0.05)
-    assert held.crossover() == pytest.approx(crossover, rel=1e-3)
+    assert bare.margin() - held.margin() == approx(180 * crossover * PERIOD, rel=0.05)
+    assert held.crossover() == approx(crossover, rel=1e-3)
     assert held.figures()["hold_counted"] and not bare.figures()["hold_counted"]
 
 
@@ -60,7 +66,7 @@ def test_crossover_follows_the_gain_product():
     slow = model.LinearLoop(10e-6, R, C1, C2, KVCO, 16)
     fast = model.LinearLoop(20e-6, R, C1, C2, KVCO, 16)
     assert 1.6 < fast.crossover() / slow.crossover() < 2.0
-    assert model.LinearLoop(10e-6, R, C1, C2, KVCO, 8).crossover() == pytest.approx(fast.crossover(), rel=1e-9)
+    assert model.LinearLoop(10e-6, R, C1, C2, KVCO, 8).crossover() == approx(fast.crossover(), rel=1e-9)
 
 
 @pytest.mark.parametrize("values", [
@@ -76,9 +82,9 @@ def test_linear_loop_refuses_garbled_values(values):
 def test_transfers_at_their_limits():
     loop = model.LinearLoop(10e-6, R, C1, C2, KVCO, 16)
     low, high = 1e3, 1e9
-    assert abs(loop.reference_transfer(low)) == pytest.approx(16, rel=1e-3)
-    assert abs(loop.pump_transfer(low)) == pytest.approx(2 * np.pi * 16 / 10e-6, rel=1e-3)
-    assert abs(loop.ring_transfer(high)) == pytest.approx(1, rel=1e-3)
+    assert abs(loop.reference_transfer(low)) == approx(16, rel=1e-3)
+    assert abs(loop.pump_transfer(low)) == approx(2 * np.pi * 16 / 10e-6, rel=1e-3)
+    assert abs(loop.ring_transfer(high)) == approx(1, rel=1e-3)
     assert abs(loop.ring_transfer(low)) < 1e-4
     assert abs(loop.reference_transfer(high)) < 1e-3
 
@@ -91,7 +97,7 @@ def test_resistor_transfer_far_outside_the_loop():
     # A divider of C1, R and C2 onto vctrl, then the ring's integration, with the loop open at this frequency
     divider = (1 / (s * C2)) / (1 / (s * C1) + R + 1 / (s * C2))
     expected = divider * 2 * np.pi * KVCO / s
-    assert loop.resistor_transfer(frequency) == pytest.approx(expected, rel=1e-3)
+    assert loop.resistor_transfer(frequency) == approx(expected, rel=1e-3)
 
 
 def test_control_transfer_at_its_limits():
@@ -99,17 +105,17 @@ def test_control_transfer_at_its_limits():
 
     # Outside the loop the ring integrates the voltage alone
     s = 2j * np.pi * 1e9
-    assert loop.control_transfer(1e9) == pytest.approx(2 * np.pi * KVCO / s, rel=1e-3)
+    assert loop.control_transfer(1e9) == approx(2 * np.pi * KVCO / s, rel=1e-3)
 
     # Deep inside it the pump cancels it: 2 pi N s (C1 + C2) / Icp
     low = 1e3
     expected = 2 * np.pi * 16 * 2 * np.pi * low * (C1 + C2) / 10e-6
-    assert abs(loop.control_transfer(low)) == pytest.approx(expected, rel=2e-3)
+    assert abs(loop.control_transfer(low)) == approx(expected, rel=2e-3)
 
 
 def test_shaped_noise_levels():
-    assert model.shaped_dbc([-150.0], [16.0])[0] == pytest.approx(-150 + 20 * np.log10(16))
-    assert model.psd_dbc([2e-20], [1e4])[0] == pytest.approx(-120.0)
+    assert model.shaped_dbc([-150.0], [16.0])[0] == approx(-150 + 20 * np.log10(16))
+    assert model.psd_dbc([2e-20], [1e4])[0] == approx(-120.0)
 
 
 # RC NETWORK
@@ -119,10 +125,10 @@ def test_charge_sharing_between_the_capacitors():
     shared = (C1 * v1 + C2 * vctrl) / (C1 + C2)
 
     after = network.response(v1, vctrl, 0.0, network.tau)
-    assert after[1] - after[0] == pytest.approx(0.1 * np.exp(-1), rel=1e-9)
+    assert after[1] - after[0] == approx(0.1 * np.exp(-1), rel=1e-9)
     settled = network.response(v1, vctrl, 0.0, 60 * network.tau)
-    assert settled == pytest.approx((shared, shared), rel=1e-12)
-    assert network.tau == pytest.approx(R * C1 * C2 / (C1 + C2))
+    assert settled == approx((shared, shared), rel=1e-12)
+    assert network.tau == approx(R * C1 * C2 / (C1 + C2))
 
 
 def test_current_pulse_against_the_circuit_equations():
@@ -138,47 +144,47 @@ def test_current_pulse_against_the_circuit_equations():
     # The pulse and the exchange after it, each solved on its own so that no step straddles the current's edge
     during = solve_ivp(equations(current), (0, width), [0.35, 0.35], t_eval=[50e-12, width], rtol=1e-11, atol=1e-15)
     after = solve_ivp(equations(0.0), (width, 20e-9), during.y[:, -1], t_eval=[1e-9, 20e-9], rtol=1e-11, atol=1e-15)
-    assert network.response(0.35, 0.35, current, 50e-12) == pytest.approx(tuple(during.y[:, 0]), abs=1e-9)
+    assert network.response(0.35, 0.35, current, 50e-12) == approx(tuple(during.y[:, 0]), abs=1e-9)
     state = network.response(0.35, 0.35, current, width)
-    assert state == pytest.approx(tuple(during.y[:, 1]), abs=1e-9)
-    assert network.response(*state, 0.0, 1e-9 - width) == pytest.approx(tuple(after.y[:, 0]), abs=1e-9)
-    assert network.response(*state, 0.0, 20e-9 - width) == pytest.approx(tuple(after.y[:, 1]), abs=1e-9)
+    assert state == approx(tuple(during.y[:, 1]), abs=1e-9)
+    assert network.response(*state, 0.0, 1e-9 - width) == approx(tuple(after.y[:, 0]), abs=1e-9)
+    assert network.response(*state, 0.0, 20e-9 - width) == approx(tuple(after.y[:, 1]), abs=1e-9)
 
     # All the current reaches C2 at first, and the pulse's charge ends shared over C1 + C2
-    assert network.response(0.35, 0.35, current, 1e-15)[1] - 0.35 == pytest.approx(current * 1e-15 / C2, rel=1e-6)
+    assert network.response(0.35, 0.35, current, 1e-15)[1] - 0.35 == approx(current * 1e-15 / C2, rel=1e-6)
     settled = network.response(*state, 0.0, 40 * network.tau)
-    assert settled[1] - 0.35 == pytest.approx(current * width / (C1 + C2), rel=1e-9)
+    assert settled[1] - 0.35 == approx(current * width / (C1 + C2), rel=1e-9)
 
 
 def test_pulse_without_the_ripple_capacitor_lifts_vctrl_by_icp_r():
     network = model.Filter(R, C1, 0.0)
     v1, vctrl = network.response(0.35, 0.35, 10e-6, 100e-12)
-    assert vctrl - v1 == pytest.approx(10e-6 * R)
-    assert v1 - 0.35 == pytest.approx(10e-6 * 100e-12 / C1)
+    assert vctrl - v1 == approx(10e-6 * R)
+    assert v1 - 0.35 == approx(10e-6 * 100e-12 / C1)
 
 
 def test_segment_follows_the_response():
     network = model.Filter(R, C1, C2)
     segment = network.segment(0.33, 0.36, -7e-6)
     for t in (0.0, 40e-12, 2e-9):
-        assert segment.vctrl(t) == pytest.approx(network.response(0.33, 0.36, -7e-6, t)[1], abs=1e-12)
+        assert segment.vctrl(t) == approx(network.response(0.33, 0.36, -7e-6, t)[1], abs=1e-12)
 
 
 # RING TABLE
 def test_ring_interpolates_its_table():
     ring = model.Ring.from_points([(0.30, 4.785e9), (0.20, 4.428e9), (0.35, 5.008e9), (0.25, 4.583e9)])
-    assert ring.at(0.325) == pytest.approx(0.5 * (4.785e9 + 5.008e9))
-    assert ring.kvco(0.34) == pytest.approx((5.008e9 - 4.785e9) / 0.05)
-    assert ring.kvco(0.22) == pytest.approx((4.583e9 - 4.428e9) / 0.05)
-    assert ring.vctrl_for(5.0e9) == pytest.approx(0.30 + 0.05 * (5.0e9 - 4.785e9) / (5.008e9 - 4.785e9))
+    assert ring.at(0.325) == approx(0.5 * (4.785e9 + 5.008e9))
+    assert ring.kvco(0.34) == approx((5.008e9 - 4.785e9) / 0.05)
+    assert ring.kvco(0.22) == approx((4.583e9 - 4.428e9) / 0.05)
+    assert ring.vctrl_for(5.0e9) == approx(0.30 + 0.05 * (5.0e9 - 4.785e9) / (5.008e9 - 4.785e9))
 
 
 def test_ring_cycles_across_a_table_point():
     ring = model.Ring.from_points([(0.2, 4e9), (0.3, 5e9), (0.4, 5.5e9)])
     segment = model.Segment(0.28, 1e7, 0.0, 0.0)          # 0.28 V rising 10 mV a ns, past 0.3 V at 2 ns
     expected = (4.8e9 * 2e-9 + 0.5 * 1e7 * 1e10 * 4e-18) + (5e9 * 2e-9 + 0.5 * 1e7 * 5e9 * 4e-18)
-    assert ring.cycles(segment, 4e-9) == pytest.approx(expected, rel=1e-12)
-    assert ring.time_for(segment, 4e-9, expected) == pytest.approx(4e-9, rel=1e-9)
+    assert ring.cycles(segment, 4e-9) == approx(expected, rel=1e-12)
+    assert ring.time_for(segment, 4e-9, expected) == approx(4e-9, rel=1e-9)
     assert ring.time_for(segment, 4e-9, expected * 1.001) is None
 
 
@@ -214,17 +220,17 @@ def test_vctrl_outside_the_table_fails():
 def test_pfd_windows_follow_the_leading_edge():
     pump = model.Pump(10e-6, turn_on=7e-12)
     (up_on, up_off), (dn_on, dn_off) = model.pump_windows(0.0, 30e-12, 60e-12, pump)
-    assert (up_on, up_off, dn_on, dn_off) == pytest.approx((7e-12, 90e-12, 37e-12, 90e-12))
-    assert model.pump_charge(0.0, 30e-12, 60e-12, pump) == pytest.approx(10e-6 * 30e-12)
-    assert model.pump_charge(30e-12, 0.0, 60e-12, pump) == pytest.approx(-10e-6 * 30e-12)
+    assert (up_on, up_off, dn_on, dn_off) == approx((7e-12, 90e-12, 37e-12, 90e-12))
+    assert model.pump_charge(0.0, 30e-12, 60e-12, pump) == approx(10e-6 * 30e-12)
+    assert model.pump_charge(30e-12, 0.0, 60e-12, pump) == approx(-10e-6 * 30e-12)
     assert model.pump_charge(0.0, 0.0, 60e-12, pump) == 0.0
 
 
 @pytest.mark.parametrize("static_error", [-6.5e-12, 4e-12])
 def test_static_error_is_the_balance_point(static_error):
     pump = model.Pump(10e-6, turn_on=7e-12, static_error=static_error)
-    assert model.pump_charge(1e-9, 1e-9 + static_error, 60e-12, pump) == pytest.approx(0.0, abs=1e-30)
-    assert model.pump_charge(1e-9, 1e-9 + static_error + 1e-12, 60e-12, pump) == pytest.approx(10e-18)
+    assert model.pump_charge(1e-9, 1e-9 + static_error, 60e-12, pump) == approx(0.0, abs=1e-30)
+    assert model.pump_charge(1e-9, 1e-9 + static_error + 1e-12, 60e-12, pump) == approx(10e-18)
 
 
 def test_reset_must_outlast_the_turn_on():
@@ -234,7 +240,7 @@ def test_reset_must_outlast_the_turn_on():
         sampled(turn_on=7e-12, static_error=55e-12, reset=60e-12)
     with pytest.raises(ValueError):
         model.Pump.at_code(0)
-    assert model.Pump.at_code(15).icp == pytest.approx(15e-6)
+    assert model.Pump.at_code(15).icp == approx(15e-6)
 
 
 # SAMPLED LOOP
@@ -242,9 +248,9 @@ def test_a_locked_loop_stays_locked():
     loop = sampled(turn_on=7e-12)
     response = model.step_response(loop, 0.0, loop.locked_vctrl, 40)
     assert np.max(np.abs(response.error)) < 1e-16
-    assert response.vctrl == pytest.approx(np.full(40, loop.locked_vctrl), abs=1e-12)
-    assert response.frequency == pytest.approx(np.full(40, 5e9), rel=1e-12)
-    assert np.diff(response.time) == pytest.approx(np.full(39, PERIOD), rel=1e-12)
+    assert response.vctrl == approx(np.full(40, loop.locked_vctrl), abs=1e-12)
+    assert response.frequency == approx(np.full(40, 5e9), rel=1e-12)
+    assert np.diff(response.time) == approx(np.full(39, PERIOD), rel=1e-12)
 
 
 @pytest.mark.parametrize("step, sign", [(-20e-12, -1), (35e-12, 1)])
@@ -267,7 +273,7 @@ def test_small_step_matches_the_continuous_loop():
     response = model.step_response(loop, step, loop.locked_vctrl, 300)
     continuous = step * linear.continuous_error(response.time - response.time[0])
     assert np.max(np.abs(response.error - continuous)) / abs(step) < 0.015
-    assert np.min(response.error / step) == pytest.approx(np.min(continuous / step), abs=0.01)
+    assert np.min(response.error / step) == approx(np.min(continuous / step), abs=0.01)
 
 
 def test_settled_loop_holds_the_static_error():
@@ -275,8 +281,8 @@ def test_settled_loop_holds_the_static_error():
         [(0.20, 4.428e9), (0.25, 4.583e9), (0.30, 4.785e9), (0.35, 5.008e9), (0.40, 5.236e9)]))
     response = model.step_response(loop, -100e-12, loop.locked_vctrl, 400)
     worst, ppm = model.lock_figures(response)
-    assert worst == pytest.approx(6.5e-12, abs=0.05e-12)
-    assert response.error[-1] == pytest.approx(-6.5e-12, abs=0.05e-12)
+    assert worst == approx(6.5e-12, abs=0.05e-12)
+    assert response.error[-1] == approx(-6.5e-12, abs=0.05e-12)
     assert ppm < 1
 
 
@@ -291,8 +297,8 @@ def test_phase_step_response_needs_cycles():
 def test_model_error_picks_the_largest_difference_in_both_orders():
     first = np.array([-100.0, -60.0, -20.0, 2.0]) * 1e-12
     second = np.array([-100.0, -48.0, -25.0, 0.0]) * 1e-12
-    assert model.model_error_pct(first, second, -100e-12) == pytest.approx(12.0)
-    assert model.model_error_pct(second, first, -100e-12) == pytest.approx(12.0)
+    assert model.model_error_pct(first, second, -100e-12) == approx(12.0)
+    assert model.model_error_pct(second, first, -100e-12) == approx(12.0)
 
 
 def test_model_error_refuses_garbled_responses():
@@ -316,22 +322,22 @@ def test_phase_ok_thresholds_by_side():
 def test_flat_phase_noise_over_a_decade():
     jitter = model.jitter_rms([1e6, 1e7], [-100.0, -100.0], 5e9, low=1e6, high=1e7)
     expected = np.sqrt(2 * 1e-10 * 9e6) / (2 * np.pi * 5e9)
-    assert jitter == pytest.approx(expected, rel=1e-9)
-    assert jitter == pytest.approx(1.3505e-12, rel=1e-4)
+    assert jitter == approx(expected, rel=1e-9)
+    assert jitter == approx(1.3505e-12, rel=1e-4)
 
 
 def test_sloped_phase_noise_integrates_as_a_power_law():
     # -20 dB a decade, S = S1 (f1 / f)^2, and -10 dB a decade, S = S1 f1 / f
     f = np.array([1e4, 1e8])
     steep = model.jitter_rms(f, [-60.0, -140.0], 5e9)
-    assert steep == pytest.approx(np.sqrt(2 * 1e-6 * 1e8 * (1e-4 - 1e-8)) / (2 * np.pi * 5e9), rel=1e-9)
+    assert steep == approx(np.sqrt(2 * 1e-6 * 1e8 * (1e-4 - 1e-8)) / (2 * np.pi * 5e9), rel=1e-9)
     gentle = model.jitter_rms(f, [-80.0, -120.0], 5e9)
-    assert gentle == pytest.approx(np.sqrt(2 * 1e-8 * 1e4 * np.log(1e4)) / (2 * np.pi * 5e9), rel=1e-9)
+    assert gentle == approx(np.sqrt(2 * 1e-8 * 1e4 * np.log(1e4)) / (2 * np.pi * 5e9), rel=1e-9)
 
 
 def test_phase_noise_is_cut_at_the_band_edges():
     jitter = model.jitter_rms([1e3, 1e5, 1e9], [-110.0, -110.0, -110.0], 5e9)
-    assert jitter == pytest.approx(np.sqrt(2 * 1e-11 * (1e8 - 1e4)) / (2 * np.pi * 5e9), rel=1e-9)
+    assert jitter == approx(np.sqrt(2 * 1e-11 * (1e8 - 1e4)) / (2 * np.pi * 5e9), rel=1e-9)
 
 
 @pytest.mark.parametrize("frequencies, dbc", [

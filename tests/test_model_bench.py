@@ -357,3 +357,27 @@ def test_lock_bench_agreement_refuses_garbled_errors(errors):
     curve, icp, _ = recorded_lock()
     with pytest.raises(measure.MeasureError):
         bench("lock").model_error(curve, icp, errors, (R, C1, C2), measure_model.timing("tt"))
+
+
+# LOCK POINT OF THE JITTER ESTIMATE
+def trimmed_cases(order):
+    delta = delta_for(10)
+    cases = [measure_model.Case(16, 3, True, 0.35, 4.5e9, delta, scale, code, code * 1e-6, 4.5e6, 58.0, 7e6)
+             for scale in (0.85, 1.0, 1.15) for code in (9, 10, 11)]
+    cases.append(measure_model.Case(16, 4, False, 0.30, 4.4e9, delta, 1.0, 10, 10e-6, 4.4e6, 58.0, 7e6))
+    cases.append(measure_model.Case(8, 3, True, 0.35, 4.5e9, delta, 1.0, 10, 10e-6, 4.4e6, 58.0, 7e6))
+    return cases[::order]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_case_is_the_trims_own_code_in_the_picked_band(order):
+    locked = measure_model.lock_case(trimmed_cases(order))
+    assert (locked.ratio, locked.band, locked.scale, locked.code) == (16, 3, 1.0, 10)
+
+
+def test_lock_case_missing_or_doubled_fails():
+    cases = trimmed_cases(1)
+    with pytest.raises(measure.MeasureError):
+        measure_model.lock_case([case for case in cases if case.ratio != 16])
+    with pytest.raises(measure.MeasureError):
+        measure_model.lock_case(cases + [cases[4]])

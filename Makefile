@@ -63,9 +63,10 @@ lock-fine: venv netlist
 
 # PLOTS
 plots: venv netlist
-	signoff sim signoff/diglane.toml osc pump --corner tt --out build/signoff-plots
+	signoff sim signoff/diglane.toml osc pump model --corner tt --out build/signoff-plots
 	$(PYTHON) tools/plot_tuning.py build/signoff-plots/spec/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) tools/plot_pump.py build/signoff-plots/spec/pump/tt/mismatch.csv --out doc/plots/pump_mismatch_tt.png
+	$(PYTHON) -m diglane.jitter build/signoff-plots/spec/model/tt/jitter_spectrum.csv doc/plots/jitter_tt.png
 
 # every row again with all wire loads doubled
 doubled: venv netlist

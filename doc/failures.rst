@@ -681,3 +681,27 @@ Tests that read built netlists
 - **Failed:** in a fresh clone, `bash .ci/run` stopped in its Python tests: the test that the ring deck refuses an unknown tap load met a missing build/netlist/levels/vco.sp first, and a divider deck test skipped itself for want of the built mmd level.
 - **Cause:** the netlists are build products, not committed, and the test target ran before the netlist target. The ring deck read the level file before it checked its argument.
 - **Fix:** the pytest target depends on the netlist target, the divider test no longer skips, and the ring deck checks the tap load before it reads any file.
+
+Model and jitter
+----------------
+
+Icp operating point at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the model bench's first ff run stopped in its Icp deck. A DC sweep of bias_cgm and one cp_core, with the icp bits altered between sweeps, found no operating point at icp 11 and 14; gmin and source stepping and the transient operating point failed too, noopiter moved the failures to icp 14 and 15, and itl1 = 1000 with gmin 1e-15 left them where they were.
+- **Cause:** not traced. The pump bench met the same kind of failure at ff, on a sink's inner drain, with bias_cgm in the deck.
+- **Fix:** one transient from 0 V with uic that holds bias_cgm and a cp_core copy for each code, with vctrl stepped through the levels (150 ns for the bias to start, then 20 ns a level, each read as the mean of its last 5 ns). It agrees with the codes that the DC sweep did solve within 0.05% at tt and ff, for about 4 CPU seconds.
+
+False impulse sensitivity from the ring's drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with one period for the whole edge train, a run with no kick charge read phase steps of up to 1.8 mrad, growing along the run, against a 6.5 mrad peak of the real steps.
+- **Cause:** the ring's period still drifts after its start (0.7 fs a ns at tt). The ring supply and its current show no trend beyond 0.1 mV and 1.5 µA, so its source was not traced.
+- **Fix:** the edge train is fitted as a cubic in the edge number, with an offset for each interval between kicks. A run with near-zero kicks now reads within ±0.15 mrad.
+
+Checks that could not fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** checks of a period, a charge or a jitter in seconds passed with the wrong value: 0.9 ps passed a check for 1.35 ps, and a pump charge of the wrong sign passed its check.
+- **Cause:** pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which is larger than every figure in seconds or coulombs.
+- **Fix:** the model and jitter tests compare with no absolute floor. A pump charge of the wrong sign now fails three tests.

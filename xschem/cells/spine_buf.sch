@@ -10,30 +10,30 @@ C {opin.sym} -200 40 0 0 {name=p2 lab=out}
 C {opin.sym} -200 80 0 0 {name=p3 lab=div}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_slvt nfin=4 m=1}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_slvt nfin=16 m=1}
 C {lab_pin.sym} 20 370 0 0 {name=l1 lab=tap}
 C {lab_pin.sym} -20 400 0 1 {name=l2 lab=in}
 C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
-T {4 fins slvt against 4 fins rvt: switches near half the ring swing (0.27 V at tt)} -20 460 0 0 0.15 0.15 {}
-C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_rvt nfin=4 m=1}
+T {16 fins slvt against 16 fins rvt: switches near half the ring swing; 16 fins halve the offset of the 4-fin tap, which set the phase spacing error} -20 460 0 0 0.15 0.15 {}
+C {pfet.sym} 400 400 0 0 {name=N2 model=pmos_rvt nfin=16 m=1}
 C {lab_pin.sym} 420 430 0 0 {name=l5 lab=tap}
 C {lab_pin.sym} 380 400 0 1 {name=l6 lab=in}
 C {lab_pin.sym} 420 370 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 400 0 0 {name=l8 lab=vdd}
-T {4 fins rvt: as strong as the pull-down; a 3:1 tap stopped the operating point of the top from converging} 380 460 0 0 0.15 0.15 {}
+T {16 fins rvt: as strong as the pull-down; a 3:1 tap stopped the operating point of the top from converging} 380 460 0 0 0.15 0.15 {}
 C {nfet.sym} 800 400 0 0 {name=N3 model=nmos_rvt nfin=5 m=1}
 C {lab_pin.sym} 820 370 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 780 400 0 1 {name=l10 lab=tap}
 C {lab_pin.sym} 820 430 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l12 lab=vss}
-T {5 fins: fanout 1.25 from the tap} 780 460 0 0 0.15 0.15 {}
+T {5 fins: a light load, so the tap switches fast} 780 460 0 0 0.15 0.15 {}
 C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_rvt nfin=5 m=1}
 C {lab_pin.sym} 1220 430 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 1180 400 0 1 {name=l14 lab=tap}
 C {lab_pin.sym} 1220 370 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 400 0 0 {name=l16 lab=vdd}
-T {5 fins: fanout 1.25 from the tap} 1180 460 0 0 0.15 0.15 {}
+T {5 fins: a light load, so the tap switches fast} 1180 460 0 0 0.15 0.15 {}
 C {nfet.sym} 0 700 0 0 {name=N5 model=nmos_rvt nfin=12 m=1}
 C {lab_pin.sym} 20 670 0 0 {name=l17 lab=s2}
 C {lab_pin.sym} -20 700 0 1 {name=l18 lab=s1}

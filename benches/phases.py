@@ -70,8 +70,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Every seed runs at the one predicted vctrl, so its frequency follows its own V-I offsets. With mismatch on
-    # spine_buf alone, at one frequency, the figure at tt was 4.59 ps against 4.80 ps with every cell drawn.
+    # Every seed runs at the one predicted vctrl, so its frequency follows its own V-I offsets.
     band, vctrl, _, _, _ = top.predict(folder / "predict", header, netlist, vdd, TARGET_HZ)
     predicted = cpu_seconds()
 

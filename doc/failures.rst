@@ -71,7 +71,7 @@ Phase spacing over its limit
 
 - **Failed:** spacing_error_3sigma_ps was 4.80 ps at tt, 5.58 at ss and 4.25 at ff, against 4 ps (phases bench, 30 seeds, schematic).
 - **Cause:** the spine's tap inverter (spine_buf N1, 4-fin slvt, and N2, 4-fin rvt, σ 10 mV each) squares up the ring node's edge of about 0.46 V and turns its threshold offset into delay. With mismatch on those two devices alone the figure is 4.33 ps at tt; the ring, V-I and banks alone give 0.89 ps.
-- **Fix:** not yet made. A tap of four times the fins would halve its σ, about 3.0 ps at tt by the split (an estimate, not a run), and would load every ring node with about 24 more gate fins, so it comes with a rerun of the osc bench. The row is listed in signoff/pending.
+- **Fix:** the tap at 16 fins a side, which halves its σ: 2.42 ps at tt and 3.16 ps at ss. The tap's output edge stays slow, so the next stage's offset showed as well (4.33 ps at ss with that stage cut to 3 fins); the stages after the tap are now 16, 24 and 36 fins of lvt. The figures are 2.10, 2.28 and 1.86 ps at tt, ss and ff (phases bench, 30 seeds, schematic, the spine as merged at 2dba524). At ss the tap alone gives 2.00 ps of it and the stages after it 0.86 ps (a one-off split by device group). The larger tap slowed band 0 at ss and 0.5 V from 5.69 to 5.58 GHz, against the 5.4 GHz budget, and raised the top's power at tt from 2.52 to 2.71 mW.
 
 Phases bench timed out in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -74,10 +74,10 @@ C {lab_pin.sym} 340 200 0 0 {name=l40 lab=vss}
 T {3 fins: stacked with the evaluate device} 360 240 0 0 0.15 0.15 {}
 C {pfet.sym} 640 200 0 0 {name=N11 model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 660 170 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 620 200 0 0 {name=l42 lab=rst}
+C {lab_pin.sym} 620 200 0 0 {name=l42 lab=d_rst}
 C {lab_pin.sym} 660 230 0 0 {name=l43 lab=d_xs}
 C {lab_pin.sym} 660 200 0 0 {name=l44 lab=vdd}
-T {2 fins: precharge of x} 680 240 0 0 0.15 0.15 {}
+T {2 fins: precharge of x, from the delayed reset} 680 240 0 0 0.15 0.15 {}
 C {pfet.sym} 960 200 0 0 {name=N12 model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 980 170 0 0 {name=l45 lab=d_xs}
 C {lab_pin.sym} 940 200 0 0 {name=l46 lab=fb}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 980 200 0 0 {name=l48 lab=vdd}
 T {2 fins: clock next to x, no charge sharing} 1000 240 0 0 0.15 0.15 {}
 C {nfet.sym} 1280 200 0 0 {name=N13 model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l49 lab=d_x}
-C {lab_pin.sym} 1260 200 0 0 {name=l50 lab=rst}
+C {lab_pin.sym} 1260 200 0 0 {name=l50 lab=d_rst}
 C {lab_pin.sym} 1300 230 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1300 200 0 0 {name=l52 lab=vss}
-T {2 fins: reset beats the 1-fin keeper} 1320 240 0 0 0.15 0.15 {}
+T {2 fins: reset beats the 1-fin keeper, from the delayed reset} 1320 240 0 0 0.15 0.15 {}
 C {pfet.sym} 1600 200 0 0 {name=N14 model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1620 170 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l54 lab=d_y}
@@ -272,4 +272,16 @@ C {lab_pin.sym} 940 1000 0 0 {name=l170 lab=r1}
 C {lab_pin.sym} 980 1030 0 0 {name=l171 lab=rst}
 C {lab_pin.sym} 980 1000 0 0 {name=l172 lab=vdd}
 T {2 fins: drives both flops' reset} 1000 1040 0 0 0.15 0.15 {}
+C {nfet.sym} 1280 1000 0 0 {name=N43 model=nmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1300 970 0 0 {name=l173 lab=d_rst}
+C {lab_pin.sym} 1260 1000 0 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 1300 1030 0 0 {name=l175 lab=rst}
+C {lab_pin.sym} 1300 1000 0 0 {name=l176 lab=vss}
+T {1 fin rvt: delays the dn flop's reset, so dn outlasts up by the pump's surplus of up charge} 1320 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1000 0 0 {name=N44 model=pmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1620 970 0 0 {name=l177 lab=d_rst}
+C {lab_pin.sym} 1580 1000 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 1620 1030 0 0 {name=l179 lab=rst}
+C {lab_pin.sym} 1620 1000 0 0 {name=l180 lab=vdd}
+T {1 fin rvt: delays the dn flop's reset, so dn outlasts up by the pump's surplus of up charge} 1640 1040 0 0 0.15 0.15 {}
 T {The fb side has no precharge of y, so dn holds after the short fdiv pulse until the reset.} 0 -400 0 0 0.2 0.2 {}

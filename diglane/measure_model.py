@@ -19,10 +19,10 @@ SIGMAS = 3
 
 
 # PFD, PUMP AND DETECTOR TIMING
-# Taken from the block benches' own runs at each corner (schematic, tree of 3ae8b59, runs in /work/runs/fig):
-# reset pulse and lock_det thresholds from lockdet, the switch turn-on from pump, and the static phase error
-# at N = 16 and N = 8 from spur. Those benches cost 1 to 5 CPU minutes a corner, more than this bench's own
-# share, so their figures are held here and must follow them when they move.
+# Taken from the block benches' own runs at each corner (schematic): reset pulse and lock_det thresholds from
+# lockdet and the static phase error at N = 16 and N = 8 from spur, on the PFD with the delayed dn reset (8d70b74),
+# and the switch turn-on from pump (3ae8b59). Those benches cost 1 to 4 CPU minutes a corner, more than this
+# bench's own share, so their figures are held here and must follow them when they move.
 @dataclass(frozen=True)
 class Timing:
     reset: float            # PFD reset pulse, s
@@ -35,12 +35,12 @@ class Timing:
 
 
 TIMING = {
-    "tt": Timing(65.5e-12, 7.19e-12, -6.40e-12, -6.54e-12, 38.7e-12, 43.8e-12,
-                 "lockdet_tt, pump_tt and spur_tt in /work/runs/fig"),
-    "ss": Timing(92.7e-12, 9.21e-12, -8.74e-12, -10.81e-12, 46.2e-12, 51.2e-12,
-                 "lockdet_ss, pump_ss and spur_ss in /work/runs/fig"),
-    "ff": Timing(47.8e-12, 6.51e-12, -4.31e-12, -4.41e-12, 33.8e-12, 36.2e-12,
-                 "lockdet_ff, pump_ff and spur_ff in /work/runs/fig"),
+    "tt": Timing(68.2e-12, 7.19e-12, 0.36e-12, 0.27e-12, 38.7e-12, 41.2e-12,
+                 "lockdet and spur at tt on 8d70b74, pump at tt on 3ae8b59"),
+    "ss": Timing(96.6e-12, 9.21e-12, 0.91e-12, -1.12e-12, 46.2e-12, 51.2e-12,
+                 "lockdet and spur at ss on 8d70b74, pump at ss on 3ae8b59"),
+    "ff": Timing(49.7e-12, 6.51e-12, 0.55e-12, 0.48e-12, 33.8e-12, 36.2e-12,
+                 "lockdet and spur at ff on 8d70b74, pump at ff on 3ae8b59"),
 }
 
 

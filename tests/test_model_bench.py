@@ -180,7 +180,8 @@ def test_header_without_a_factor_or_garbled_fails():
 
 
 def test_timing_of_an_unknown_corner_fails():
-    assert measure_model.timing("tt").reset == pytest.approx(65.5e-12)
+    assert measure_model.timing("tt").reset == pytest.approx(68.2e-12, abs=0)
+    assert measure_model.timing("ss").static_n8 == pytest.approx(-1.12e-12, abs=0)
     with pytest.raises(measure.MeasureError):
         measure_model.timing("fs")
 
@@ -323,6 +324,11 @@ def test_sized_timing_never_longer_than_the_default():
 
 
 # LOCK BENCH AGREEMENT
+# The blocks' timing at tt when the recorded run was made, before the PFD's dn reset was delayed
+RECORDED_TIMING = measure_model.Timing(65.5e-12, 7.19e-12, -6.40e-12, -6.54e-12, 38.7e-12, 43.8e-12,
+                                       "lockdet, pump and spur at tt on 3ae8b59")
+
+
 def recorded_lock():
     """The tuning table, icp and phase errors of the lock bench's run at tt, 5573a3e (runs/int5/lock_tt)."""
     text = (CASES / "lock_tt_prediction.txt").read_text()
@@ -338,7 +344,7 @@ def test_lock_bench_agreement_on_the_recorded_run():
     curve, icp, errors = recorded_lock()
     assert icp == 10 and len(curve) == 7 and len(errors) == 125
     lock = bench("lock")
-    agreement = lock.model_error(curve, icp, errors, (R, C1, C2), measure_model.timing("tt"))
+    agreement = lock.model_error(curve, icp, errors, (R, C1, C2), RECORDED_TIMING)
     # 2.35% with the static error at N = 16, -6.40 ps; 2.17% with the N = 8 figure of -6.54 ps
     assert agreement == pytest.approx(2.35, abs=0.1)
 
@@ -346,7 +352,7 @@ def test_lock_bench_agreement_on_the_recorded_run():
 def test_lock_bench_agreement_catches_a_wrong_loop():
     curve, icp, errors = recorded_lock()
     lock = bench("lock")
-    timing = measure_model.timing("tt")
+    timing = RECORDED_TIMING
     right = lock.model_error(curve, icp, errors, (R, C1, C2), timing)
     assert lock.model_error(curve, 2 * icp, errors, (R, C1, C2), timing) > 10 * right
     assert lock.model_error(curve, icp // 2, errors, (R, C1, C2), timing) > 10 * right
@@ -356,7 +362,7 @@ def test_lock_bench_agreement_catches_a_wrong_loop():
 def test_lock_bench_agreement_refuses_garbled_errors(errors):
     curve, icp, _ = recorded_lock()
     with pytest.raises(measure.MeasureError):
-        bench("lock").model_error(curve, icp, errors, (R, C1, C2), measure_model.timing("tt"))
+        bench("lock").model_error(curve, icp, errors, (R, C1, C2), RECORDED_TIMING)
 
 
 # LOCK POINT OF THE JITTER ESTIMATE

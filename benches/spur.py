@@ -165,8 +165,16 @@ def deck(header, netlist, icp, state, segments, stop):
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
 
     # CLOCKS
-    # The reference and the feedback, each from a clock behind 200 ohms
-    lines += [top.clock("ref", "refsource", FIRST_EDGE), "rref refsource ref 200", feedback(segments), "rfb fbsource fb 200"]
+    # Each clock behind 200 ohms and two inverters, the last a 2-fin slvt one as the divider's output stage, so
+    # that both detector inputs see a gate's edge; the offset is taken at the pins.
+    lines += [top.clock("ref", "refsource", FIRST_EDGE), feedback(segments)]
+    for net in ("ref", "fb"):
+        lines += [f"r{net} {net}source {net}_in 200",
+                  finfet.line(f"{net}1n", f"{net}b", f"{net}_in", "0", "0", "nmos_rvt", 2),
+                  finfet.line(f"{net}1p", f"{net}b", f"{net}_in", "vdd", "vdd", "pmos_rvt", 2),
+                  finfet.line(f"{net}2n", net, f"{net}b", "0", "0", "nmos_slvt", 2),
+                  finfet.line(f"{net}2p", net, f"{net}b", "vdd", "vdd", "pmos_slvt", 2)]
+        lines += [f"cw_{name} {name} 0 {{0.15f*wirefac}}" for name in (f"{net}_in", f"{net}b", net)]
 
     lines += [
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
@@ -189,7 +197,7 @@ def deck(header, netlist, icp, state, segments, stop):
         f"tran 1p {stop:.6e} 0 {MAX_STEP}",
         "let tend = time[length(time)-1]",
         'echo "tstop_reached = $&tend"',
-        "wrdata spur.dat v(vctrl) v(xfilter.vc1)",
+        "wrdata spur.dat v(vctrl) v(xfilter.vc1) v(ref) v(fb)",
         "write state.raw",
         ".endc",
         ".end",
@@ -201,7 +209,7 @@ class Target:
     """The band, vctrl and icp that lock one output frequency, and the edge search's runs there."""
 
     def __init__(self, folder, counts, frequency):
-        self.folder, self.header, self.netlist = Path(folder), counts.header, counts.netlist
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), counts.header, counts.netlist, counts.vdd
         self.band, _ = measure_osc.search_band(counts.at_mid, frequency)
         self.vctrl, self.kvco, self.icp = counts.lock(self.folder / "lock", self.band, frequency)
 
@@ -221,7 +229,7 @@ class Target:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "spur.sp").write_text(deck(self.header, self.netlist, self.icp, self.state, segments, stop))
         ngspice.run(folder / "spur.sp", stop=stop)
-        time, (vctrl, vc1) = ngspice.read_wrdata(folder / "spur.dat", 2)
+        time, (vctrl, vc1, ref, fb) = ngspice.read_wrdata(folder / "spur.dat", 4)
         self.waveform = time, vctrl
 
         # The next run goes on from here, from an operating point with every node voltage held
@@ -231,15 +239,19 @@ class Target:
         self.state.write_text("".join(f".ic {name}={value:.9g}\n" for name, value in point.items()
                                       if name.startswith("v(") and "#" not in name))
 
-        drifts = []
-        for _, _, sampled_from, sampled in segments:
+        drifts, self.skews = [], []
+        for offset, _, sampled_from, sampled in segments:
             first = FIRST_EDGE + (sampled_from + 0.5) * PERIOD
             drifts.append(measure_spur.charge_drift(measure_spur.cycle_samples(time, vc1, first, PERIOD, sampled),
                                                     measure_spur.cycle_samples(time, vctrl, first, PERIOD, sampled),
                                                     C1, C2))
+            pins = measure_spur.pin_offsets(time, ref, fb, self.vdd / 2, FIRST_EDGE + (sampled_from - 0.25) * PERIOD,
+                                            FIRST_EDGE + (sampled_from + sampled - 0.75) * PERIOD)
+            self.skews.append(float(np.mean(pins)) - offset)
         with open(self.folder / "search.txt", "a") as stream:
-            stream.writelines(f"{folder.name}: edge {offset * 1e12:+.3f} ps, drift {drift * 1e6:+.3f} uV a cycle\n"
-                              for (offset, *_), drift in zip(segments, drifts))
+            stream.writelines(f"{folder.name}: edge {offset * 1e12:+.3f} ps, at the pins {(offset + skew) * 1e12:+.3f} ps, "
+                              f"drift {drift * 1e6:+.3f} uV a cycle\n"
+                              for (offset, *_), skew, drift in zip(segments, self.skews, drifts))
         return drifts
 
     def search(self):
@@ -265,9 +277,12 @@ def main():
         start = cpu_seconds()
         target = Target(folder / ratio, counts, frequency)
         prepared = cpu_seconds()
-        offset, drift, _ = target.search()
+        source_offset, drift, _ = target.search()
         print(f"ngspice CPU {ratio}: ring runs and bias {prepared - start:.0f} s, {target.runs} spur runs "
               f"{cpu_seconds() - prepared:.0f} s", file=sys.stderr)
+        # The drivers' difference in delay, from the last run, turns the sources' offset into the one at the pins
+        skew = float(np.mean(target.skews))
+        offset = source_offset + skew
         errors.append(offset)
 
         if frequency == SPUR_HZ:
@@ -286,6 +301,7 @@ def main():
             print(f"lock_vctrl_{ratio}_v = {target.vctrl:.4f}")
             print(f"drift_{ratio}_uv_per_cycle = {drift * 1e6:.3f}")
         print(f"edge_runs_{ratio} = {target.runs}")
+        print(f"driver_skew_{ratio}_ps = {skew * 1e12:.2f}")
         print(f"static_phase_error_{ratio}_ps = {offset * 1e12:.2f}")
 
     # The worse of the two, whichever its sign

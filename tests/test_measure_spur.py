@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from diglane.measure import MeasureError
-from diglane.measure_spur import charge_drift, cycle_samples, find_edge, secant_offset
+from diglane.measure_spur import charge_drift, cycle_samples, find_edge, pin_offsets, secant_offset
 
 PERIOD = 3.2e-9
 C1, C2 = 13e-12, 0.9e-12
@@ -176,3 +176,45 @@ def test_edge_search_brackets_a_kinked_drift():
 def test_edge_search_refuses_a_bracket_that_falls_with_lag():
     with pytest.raises(MeasureError, match="does not rise"):
         find_edge(lambda values: [-1e-6 * x / 1e-12 - 1e-6 for x in values], (0.0, -10e-12), 1e-7, 4, 100e-12)
+
+
+# OFFSET AT THE PINS
+def clocks(delay, cycles=6, first=0.1e-9, vdd=0.7, step=1e-12):
+    """ref with rising edges at first + k PERIOD, and fb the same clock delay later, both with 20 ps ramps."""
+    t = np.arange(0, first + cycles * PERIOD, step)
+
+    def square(start):
+        since = np.mod(t - start + PERIOD / 4, PERIOD) - PERIOD / 4     # from the nearest rising edge
+        rising = np.clip(since / 20e-12 + 0.5, 0, 1)
+        falling = np.clip((PERIOD / 2 - since) / 20e-12 + 0.5, 0, 1)
+        return vdd * np.minimum(rising, falling)
+
+    return t, square(first), square(first + delay)
+
+
+@pytest.mark.parametrize("delay", [17e-12, -6e-12])
+def test_pin_offsets_follow_the_delay_and_its_sign(delay):
+    t, ref, fb = clocks(delay)
+    offsets = pin_offsets(t, ref, fb, 0.35, 0.1e-9 + 1.75 * PERIOD, 0.1e-9 + 4.25 * PERIOD)
+    assert len(offsets) == 3
+    assert offsets == pytest.approx(np.full(3, delay), rel=0, abs=0.05e-12)
+
+
+def test_pin_offsets_swapped_clocks_change_sign():
+    t, ref, fb = clocks(17e-12)
+    assert np.mean(pin_offsets(t, fb, ref, 0.35, 0.2e-9, 0.1e-9 + 4.5 * PERIOD)) == pytest.approx(-17e-12, rel=1e-3)
+
+
+def test_pin_offsets_without_edges_fail():
+    t, ref, fb = clocks(17e-12)
+    with pytest.raises(MeasureError):
+        pin_offsets(t, ref, np.zeros_like(fb), 0.35, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        pin_offsets(t, ref, fb, 0.35, t[-1] + 1e-9, t[-1] + 2e-9)
+
+
+def test_pin_offsets_refuse_a_missing_fb_edge():
+    t, ref, fb = clocks(17e-12)
+    fb[(t > 0.1e-9 + 2.6 * PERIOD) & (t < 0.1e-9 + 3.6 * PERIOD)] = 0.0
+    with pytest.raises(MeasureError):
+        pin_offsets(t, ref, fb, 0.35, 0.2e-9, 0.1e-9 + 4.5 * PERIOD)

@@ -71,7 +71,7 @@ Phase spacing over its limit
 
 - **Failed:** spacing_error_3sigma_ps was 4.80 ps at tt, 5.58 at ss and 4.25 at ff, against 4 ps (phases bench, 30 seeds, schematic).
 - **Cause:** the spine's tap inverter (spine_buf N1, 4-fin slvt, and N2, 4-fin rvt, σ 10 mV each) squares up the ring node's edge of about 0.46 V and turns its threshold offset into delay. With mismatch on those two devices alone the figure is 4.33 ps at tt; the ring, V-I and banks alone give 0.89 ps.
-- **Fix:** not yet made. A tap of four times the fins would halve its σ, about 3.0 ps at tt by the split (an estimate, not a run), and would load every ring node with about 24 more gate fins, so it comes with a rerun of the osc bench. The row is listed in signoff/pending.
+- **Fix:** the tap at 16 fins a side, which halves its σ: 2.42 ps at tt and 3.16 ps at ss. The tap's output edge stays slow, so the next stage's offset showed as well (4.33 ps at ss with that stage cut to 3 fins); the stages after the tap are now 16, 24 and 36 fins of lvt. The figures are 2.10, 2.28 and 1.86 ps at tt, ss and ff (phases bench, 30 seeds, schematic, the spine as merged at 2dba524). At ss the tap alone gives 2.00 ps of it and the stages after it 0.86 ps (a one-off split by device group). The larger tap slowed band 0 at ss and 0.5 V from 5.69 to 5.58 GHz, against the 5.4 GHz budget, and raised the top's power at tt from 2.52 to 2.71 mW.
 
 Phases bench timed out in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -469,12 +469,12 @@ Lock detector threshold asymmetry and late flag
 - **Cause:** the NOR's PMOS stack left an inner node charged when up rose first, and the 1-fin reference inverter also drove the clear RC delays.
 - **Fix:** the stack swapped (1-fin PMOS, 2-fin NMOS), and the same RC from a higher R and a smaller C. The two thresholds now differ by 5 ps at most.
 
-Divider miscounts at ss after its second output period (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Divider miscounts at ss after its second output period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** a first cut of the cycles bench (the whole loop started in lock for ten reference cycles, not yet in the project) counted 12, 16, 12, 16 ring periods between fdiv edges at ss and N = 16. A copy of the mmd bench's deck that checks four periods in place of one gave, at ss, 8, 16, 12, 16, 12 at N = 16 and 3.0 or 5.0 GHz, and 8, 8, 4, 8, 4 at N = 8 and 5.0 to 6.0 GHz; N = 16 at 0.82 and 6.26 GHz, N = 15 at 5.0 GHz and N = 12 at 6.26 GHz counted right, and so did N = 8 and 16 at 5.0 GHz at tt and ff (one-off runs, schematic).
-- **Cause, in part:** at ss, N = 8 and 5 GHz, cell 2's output changes state away from the edges of its clock, which looks like a dynamic node of the TSPC flop that does not hold at 105 °C and 0.665 V; the failing ratios are those with p = 0 in the cells. The mmd bench missed it because it checks one period after the first count and runs only at 1.1 times band 0 and at band 31, both of which count right at ss.
-- **Fix:** not yet made. The mmd bench must check at least three periods, and N = 8 and 16 at 5.0 GHz at every corner, together with a div23 whose dynamic nodes hold at ss. The mmd_count row stands met on the bench as it is.
+- **Failed:** a first cut of the cycles bench counted 12, 16, 12, 16 ring periods between fdiv edges at ss and N = 16. The mmd bench with three periods checked and N = 8 and 16 added at 5.0 GHz gave, at ss, 8, 8, 4, 8 at N = 8 and 8, 16, 12, 16 at N = 16 (5.0 GHz), and 8, 9, 5, 9 to 8, 11, 7, 11 at N = 9 to 11 (6.26 GHz); N = 8, 12 to 16 at 6.26 GHz and both slow runs counted right (schematic, 826ec84 with the longer count, ss only). Earlier one-off runs had counted N = 8 and 16 right at 5.0 GHz at tt and ff.
+- **Cause:** the swallow term of div23's first stage was a stack of modout's device on top of p's, with x at the top. With p low (N = 8 to 11 and 16 in cell 2) the node between them was left high from an earlier period, and when modout rose while the clock was high and x was held low on its own charge, that node shared its charge with x, which rose to 0.21 V. The 1-fin lvt evaluate device then discharged y over the next 270 ps of the high phase, and fo rose with no clock edge, so cell 2 dropped a period (four ring periods).
+- **Fix:** p's device, which does not change while the divider counts, sits next to x, and modout's at the bottom. The mmd bench now checks two periods after the first count, the second being where the lost period showed, and counts N = 8 and 16 at 5.0 GHz as well: no miscount at tt, ss or ff (schematic, f6fbdd3, 2.2 to 2.9 CPU minutes a corner against 1.7 to 2.2 before).
 
 Loop and its benches
 --------------------
@@ -492,6 +492,13 @@ Whole-loop operating point did not converge
   gives the fdiv edge at which to hand over. Runs that go on from saved node voltages now start from an
   operating point with every saved voltage held, which converges (see "Runs continued from a state kicked
   the pump's amplifier" below).
+
+Whole loop stopped at ff at a 4 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the cycles bench's main run at ff stopped with "timestep too small" on fdiv 3.1 ns after the switch. With rshunt = 1e12 it went on to stop on the PFD's reset node at 9.1 ns, and neither reltol = 3e-3 nor itl4 = 40 got further. Singular-matrix warnings named inner nodes of the bank's devices.
+- **Cause:** not traced. The stall came once the PFD pulsed.
+- **Fix:** every whole-loop run of the cycles bench takes at most 3 ps, which ran the whole 35 ns at every corner. The step also sets the ring's frequency in the whole loop (737 ppm between 4 and 3 ps at ff), so the preset and hand-over take the same step as the ten cycles; a 3 ps main run after a 4 ps preset read 21% in place of 68% at ff.
 
 Pulse-source breakpoints stalled the loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -674,3 +681,27 @@ Tests that read built netlists
 - **Failed:** in a fresh clone, `bash .ci/run` stopped in its Python tests: the test that the ring deck refuses an unknown tap load met a missing build/netlist/levels/vco.sp first, and a divider deck test skipped itself for want of the built mmd level.
 - **Cause:** the netlists are build products, not committed, and the test target ran before the netlist target. The ring deck read the level file before it checked its argument.
 - **Fix:** the pytest target depends on the netlist target, the divider test no longer skips, and the ring deck checks the tap load before it reads any file.
+
+Model and jitter
+----------------
+
+Icp operating point at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the model bench's first ff run stopped in its Icp deck. A DC sweep of bias_cgm and one cp_core, with the icp bits altered between sweeps, found no operating point at icp 11 and 14; gmin and source stepping and the transient operating point failed too, noopiter moved the failures to icp 14 and 15, and itl1 = 1000 with gmin 1e-15 left them where they were.
+- **Cause:** not traced. The pump bench met the same kind of failure at ff, on a sink's inner drain, with bias_cgm in the deck.
+- **Fix:** one transient from 0 V with uic that holds bias_cgm and a cp_core copy for each code, with vctrl stepped through the levels (150 ns for the bias to start, then 20 ns a level, each read as the mean of its last 5 ns). It agrees with the codes that the DC sweep did solve within 0.05% at tt and ff, for about 4 CPU seconds.
+
+False impulse sensitivity from the ring's drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with one period for the whole edge train, a run with no kick charge read phase steps of up to 1.8 mrad, growing along the run, against a 6.5 mrad peak of the real steps.
+- **Cause:** the ring's period still drifts after its start (0.7 fs a ns at tt). The ring supply and its current show no trend beyond 0.1 mV and 1.5 µA, so its source was not traced.
+- **Fix:** the edge train is fitted as a cubic in the edge number, with an offset for each interval between kicks. A run with near-zero kicks now reads within ±0.15 mrad.
+
+Checks that could not fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** checks of a period, a charge or a jitter in seconds passed with the wrong value: 0.9 ps passed a check for 1.35 ps, and a pump charge of the wrong sign passed its check.
+- **Cause:** pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which is larger than every figure in seconds or coulombs.
+- **Fix:** the model and jitter tests compare with no absolute floor. A pump charge of the wrong sign now fails three tests.

@@ -16,10 +16,19 @@ xout phase p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring_outputs fcenter=fcenter
 + fcenter=5e9 phase0=0
 + v1=0.20 v2=0.25 v3=0.30 v4=0.35 v5=0.40 v6=0.45 v7=0.50
 + f1=4.4e9 f2=4.6e9 f3=4.8e9 f4=5.0e9 f5=5.2e9 f6=5.4e9 f7=5.6e9
+xphase vctrl phase vdd vss ring_table_phase fcenter=fcenter phase0=phase0
++ v1=v1 v2=v2 v3=v3 v4=v4 v5=v5 v6=v6 v7=v7 f1=f1 f2=f2 f3=f3 f4=f4 f5=f5 f6=f6 f7=f7
+xout phase p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring_outputs fcenter=fcenter
+.ends
+
+* The same ring with its phase alone, for a deck in which only the divider reads the ring.
+.subckt ring_table_phase vctrl phase vdd vss
++ fcenter=5e9 phase0=0
++ v1=0.20 v2=0.25 v3=0.30 v4=0.35 v5=0.40 v6=0.45 v7=0.50
++ f1=4.4e9 f2=4.6e9 f3=4.8e9 f4=5.0e9 f5=5.2e9 f6=5.4e9 f7=5.6e9
 Bintegrate vss phase I={1e-12*(pwl(v(vctrl), v1, f1, v2, f2, v3, f3, v4, f4, v5, f5, v6, f6, v7, f7) - fcenter)}
 Cintegrate phase vss 1e-12
 .ic v(phase)=phase0
-xout phase p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring_outputs fcenter=fcenter
 .ends
 
 * OUTPUTS

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import finfet, measure, model, ngspice, top  # noqa: E402
+from diglane import finfet, measure, measure_model, model, ngspice, top  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 5.0e9
@@ -23,20 +23,23 @@ LEVELS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 FIRST_EDGE = 0.4e-9     # first divider edge after the start
 FOLLOWED = 2            # divider edges that the reference copies before the step
 
+# At 6, 10 and 20 ps the settling run stopped with "timestep too small" on the detector's inputs, and so it
+# did at ss with 40 ps between the clock edges and breakpoints holding the step under 5 ps around them.
+MAX_STEP = "4p"
+
+# The phase error is taken at the detector's pins, as the spur bench takes the static error. ref and fdiv
+# ahead of the drivers are kept to compare with the runs before the drivers.
+PROBES = ["v(xdut.ref_pin)", "v(xdut.fdiv_pin)", "v(vctrl)", "v(phase_ok)", "v(ref)", "v(fdiv)"]
+
 # Loop filter of lpf, before rfac and cfac
 FILTER_R = 10e3
 FILTER_C1 = 13e-12
 FILTER_C2 = 0.9e-12
 
-# MODEL INPUTS BY CORNER
-# Icp at icp 15 and 0.35 V (pump bench, mean of 30 seeds), the pump switch turn-on (pump bench), the PFD reset
-# pulse (lockdet bench) and the static phase error at N = 16 (spur bench, feedback early negative), all from
-# runs of those benches on the schematic. The model scales Icp with the code, as the pump's binary sources do.
-CORNERS = {
-    "tt": {"icp15": 14.9e-6, "turn_on": 7.2e-12, "reset": 65.5e-12, "static": -6.40e-12},
-    "ss": {"icp15": 17.7e-6, "turn_on": 9.2e-12, "reset": 92.7e-12, "static": -8.74e-12},
-    "ff": {"icp15": 16.3e-6, "turn_on": 6.5e-12, "reset": 47.8e-12, "static": -4.31e-12},
-}
+# ICP AT ICP 15 BY CORNER
+# At 0.35 V, pump bench, mean of 30 seeds, schematic. The model scales Icp with the code, as the pump's binary
+# sources do, and takes the reset pulse, turn-on and static error from measure_model's corner timing.
+ICP15 = {"tt": 14.9e-6, "ss": 17.7e-6, "ff": 16.3e-6}
 
 
 def header_values(header_text):
@@ -45,7 +48,7 @@ def header_values(header_text):
     passives = [re.search(rf"^\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)", header_text, re.M) for name in ("rfac", "cfac")]
     if not (corner and all(passives)):
         raise ngspice.SimulationError("the header names no corner, rfac or cfac")
-    if corner[1] not in CORNERS:
+    if corner[1] not in ICP15:
         raise ngspice.SimulationError(f"no model inputs for the corner {corner[1]}")
     try:
         rfac, cfac = (ngspice.spice_number(found[1]) for found in passives)
@@ -81,7 +84,17 @@ def hand_over(followed=FOLLOWED, error=STEP_ERROR, run=RUN):
     return switch, edge + error, round(switch + run, 12)
 
 
-def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, state, step="4p", ratio=RATIO):
+def drivers(net, pin):
+    """Two inverters from net to the detector pin, the last a 2-fin slvt one as the divider's output stage."""
+    inverted = f"{net}b"
+    lines = [finfet.line(f"{net}1n", inverted, net, "vss", "vss", "nmos_rvt", 2),
+             finfet.line(f"{net}1p", inverted, net, "vdd", "vdd", "pmos_rvt", 2),
+             finfet.line(f"{net}2n", pin, inverted, "vss", "vss", "nmos_slvt", 2),
+             finfet.line(f"{net}2p", pin, inverted, "vdd", "vdd", "pmos_slvt", 2)]
+    return lines + [f"cw_{name} {name} vss {{0.15f*wirefac}}" for name in (net, inverted, pin)]
+
+
+def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, state, step=MAX_STEP, ratio=RATIO):
     """The lock bench's top-level wiring with the ring and divider behavioural. The reference follows fdiv and
     vctrl is held until switch; from there the reference is a clock whose first rising edge is at ref_delay."""
     behavioural = ROOT / "spice" / "behavioural"
@@ -90,16 +103,18 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
              f'.include "{behavioural / "divider.sp"}"']
 
     # LOOP
-    # spice/diglane.sp's detector, pump and filter, with the ring's input device as vctrl's load
+    # spice/diglane.sp's detector, pump and filter, with the ring's input device as vctrl's load. Each detector
+    # input is driven by two inverters, as a gate drives it in the whole loop, and only the divider reads the ring.
     table = " ".join(f"v{index}={volts:.3f} f{index}={frequency:.6e}" for index, (volts, frequency) in enumerate(points, 1))
-    lines += [".subckt settle_loop vdd vss ref en icp4 icp3 icp2 icp1 icp0 cp_en force fsel1 fsel0 trim fdiv phase_ok vctrl",
-              "xpfd ref fdiv up upb dn dnb vdd vss pfd",
-              "xlock up dn ref phase_ok vdd vss lock_det",
+    lines += [".subckt settle_loop vdd vss ref en icp4 icp3 icp2 icp1 icp0 cp_en force fsel1 fsel0 trim fdiv phase_ok vctrl"]
+    lines += drivers("ref", "ref_pin") + drivers("fdiv", "fdiv_pin")
+    lines += ["xpfd ref_pin fdiv_pin up upb dn dnb vdd vss pfd",
+              "xlock up dn ref_pin phase_ok vdd vss lock_det",
               "xbias en ibias vdd vss bias_cgm",
               "xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim",
               "xfilter vctrl force fsel1 fsel0 vdd vss lpf",
               "xvi vctrl en vring enb vdd vss vco_vi",
-              f"xring vctrl phase p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring_table fcenter={TARGET_HZ:.6e}",
+              f"xring vctrl phase vdd vss ring_table_phase fcenter={TARGET_HZ:.6e}",
               f"+ {table}",
               f"xdivider phase fdiv vdd vss mmd_behavioural fcenter={TARGET_HZ:.6e} ratio={ratio} "
               f"offset={FIRST_EDGE * TARGET_HZ / ratio:.9f}",
@@ -124,20 +139,20 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
     # The run starts from an operating point with the settled bias's voltages held (top.settled_bias), so the
     # devices' inner nodes start where those voltages put them. 10 Gohm on every node, as in the spur deck, whose
     # operating point at ff converges only with it.
-    lines += [".options rshunt=1e10",
-              ".save v(ref) v(fdiv) v(vctrl) v(phase_ok) i(vsupply)",
+    lines += [".options rshunt=1e10 reltol=3e-3",
+              f".save {' '.join(PROBES)} i(vsupply)",
               ".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]",
-              'echo "tstop_reached = $&tend"', "wrdata waveforms.dat v(ref) v(fdiv) v(vctrl) v(phase_ok)",
+              'echo "tstop_reached = $&tend"', "wrdata waveforms.dat " + " ".join(PROBES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def loop_model(points, corner, rfac, cfac, icp, ratio=RATIO):
     """The sampled loop on the same ring table, Icp, filter and corner timing as the settling run."""
-    inputs = CORNERS[corner]
-    pump = model.Pump(icp * inputs["icp15"] / 15, turn_on=inputs["turn_on"], static_error=inputs["static"])
+    timing = measure_model.timing(corner)
+    pump = model.Pump(icp * ICP15[corner] / 15, turn_on=timing.turn_on, static_error=timing.static_n16)
     network = model.Filter(FILTER_R * rfac, FILTER_C1 * cfac, FILTER_C2 * cfac)
-    return model.SampledLoop(model.Ring.from_points(points), network, pump, ratio, inputs["reset"])
+    return model.SampledLoop(model.Ring.from_points(points), network, pump, ratio, timing.reset)
 
 
 def agreement(loop, errors, vctrl):
@@ -160,10 +175,8 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser()
-    # The detector's edges stopped the run with "timestep too small" at 10 and 20 ps; the ring and divider
-    # alone hold their edges to 0.02 ps up to 20 ps.
-    parser.add_argument("--step", default="4p", help="largest time step of the settling run")
-    step = parser.parse_args().step
+    parser.add_argument("--step", default=MAX_STEP, help="largest time step of the settling run")
+    arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -185,18 +198,18 @@ def main():
     print(f"ngspice CPU bias {settled - prepared:.0f} s", file=sys.stderr)
     switch, ref_delay, stop = hand_over()
     (folder / "settle.sp").write_text(deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, bias,
-                                           step=step))
+                                           step=arguments.step))
     ngspice.run(folder / "settle.sp", stop=stop)
     print(f"ngspice CPU settling run {cpu_seconds() - settled:.0f} s", file=sys.stderr)
 
-    time, (ref, fdiv, vctrl_wave, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
+    time, (ref_pin, fdiv_pin, vctrl_wave, *_) = ngspice.read_wrdata(folder / "waveforms.dat", len(PROBES))
     low, high = points[0][0], points[-1][0]
     if not (low <= vctrl_wave.min() and vctrl_wave.max() <= high):
         raise measure.MeasureError(f"vctrl ran {vctrl_wave.min():.4f} to {vctrl_wave.max():.4f} V, beyond the ring "
                                    f"table's {low} to {high} V")
-    reference = measure.crossings(time, ref, vdd / 2)
+    reference = measure.crossings(time, ref_pin, vdd / 2)
     reference = reference[reference > switch]
-    feedback = measure.crossings(time, fdiv, vdd / 2)
+    feedback = measure.crossings(time, fdiv_pin, vdd / 2)
     worst, ppm = measure.lock_figures(reference, feedback)
     cycles, errors = measure.phase_error_track(reference, feedback)
 

@@ -54,6 +54,13 @@ def test_fitted_ring_runs_at_the_table(tmp_path, vctrl):
     assert (len(edges) - 1) / (edges[-1] - edges[0]) == pytest.approx(expected, rel=1e-4)
 
 
+def test_ring_phase_alone_runs_at_the_table(tmp_path):
+    body = ["vctrl vctrl 0 0.45", "xring vctrl phase vdd 0 ring_table_phase fcenter=5e9", table_line(CURVE)]
+    time, (phase,) = run_ring(tmp_path, body, 1e-9, ["v(phase)"])
+    slope = (phase[-1] - phase[0]) / (time[-1] - time[0])
+    assert slope + 5e9 == pytest.approx(5.456127e9, rel=1e-6)
+
+
 def test_divider_edges_fall_where_the_bench_puts_them(tmp_path):
     ratio = 16
     offset = settle.FIRST_EDGE * 5e9 / ratio
@@ -110,13 +117,13 @@ def test_deck_wires_the_behavioural_ring_and_divider():
     lines = text.splitlines()
     assert lines[0] == "* settling loop, band 3, ratio 16"
     ring = lines.index(next(line for line in lines if line.startswith("xring ")))
-    assert lines[ring].split()[:12] == ["xring", "vctrl", "phase", "p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7",
-                                        "vdd"]
+    assert lines[ring].split()[:6] == ["xring", "vctrl", "phase", "vdd", "vss", "ring_table_phase"]
     assert lines[ring + 1] == table_line(CURVE)
     divider = next(line for line in lines if line.startswith("xdivider "))
     assert divider.split()[1:6] == ["phase", "fdiv", "vdd", "vss", "mmd_behavioural"]
     assert "ratio=16" in divider.split() and "offset=0.125000000" in divider.split()
-    assert "xpfd ref fdiv up upb dn dnb vdd vss pfd" in lines
+    assert "xpfd ref_pin fdiv_pin up upb dn dnb vdd vss pfd" in lines
+    assert "xlock up dn ref_pin phase_ok vdd vss lock_det" in lines
     assert "xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim" in lines
     assert [line for line in lines if line.startswith("vicp")] == [
         "vicp4 icp4 0 0", "vicp3 icp3 0 {vdd}", "vicp2 icp2 0 0", "vicp1 icp1 0 {vdd}", "vicp0 icp0 0 0"]
@@ -138,6 +145,21 @@ def test_deck_hands_over_as_the_lock_bench_does():
     assert "xdut vdd 0 ref en" in text and "uic" not in text
     assert ngspice.transients(text) == pytest.approx([505.8e-9])
     assert 'echo "tstop_reached = $&tend"' in lines
+    # The phase error is read from the detector's pins, the first two columns.
+    wrdata = next(line for line in lines if line.startswith("wrdata "))
+    assert wrdata.split()[2:4] == ["v(xdut.ref_pin)", "v(xdut.fdiv_pin)"]
+    assert "tran 1p 5.058000e-07 0 4p" in lines and ".options rshunt=1e10 reltol=3e-3" in lines
+
+
+@pytest.mark.parametrize("net, pin", [("ref", "ref_pin"), ("fdiv", "fdiv_pin")])
+def test_each_detector_input_is_driven_by_two_inverters(net, pin):
+    lines = settle_deck().splitlines()
+    devices = {line.split()[0]: line.split()[1:6] for line in lines if line.startswith(f"N{net}")}
+    assert devices == {f"N{net}1n": [f"{net}b", net, "vss", "vss", "nmos_rvt"],
+                       f"N{net}1p": [f"{net}b", net, "vdd", "vdd", "pmos_rvt"],
+                       f"N{net}2n": [pin, f"{net}b", "vss", "vss", "nmos_slvt"],
+                       f"N{net}2p": [pin, f"{net}b", "vdd", "vdd", "pmos_slvt"]}
+    assert all("nfin=2 asej=" in line for line in lines if line.startswith(f"N{net}"))
 
 
 # HEADER
@@ -160,7 +182,7 @@ def test_model_takes_the_corner_values():
     assert loop.pump.icp == pytest.approx(8 * 17.7e-6 / 15)
     assert loop.network.r == pytest.approx(8e3) and loop.network.c1 == pytest.approx(15.6e-12)
     assert loop.network.c2 == pytest.approx(1.08e-12)
-    assert (loop.reset, loop.pump.turn_on, loop.pump.static_error) == pytest.approx((92.7e-12, 9.2e-12, -8.74e-12))
+    assert (loop.reset, loop.pump.turn_on, loop.pump.static_error) == pytest.approx((96.6e-12, 9.21e-12, -6.34e-12))
     assert loop.ratio == 16 and loop.locked_vctrl == pytest.approx(0.348148, abs=1e-6)
 
 

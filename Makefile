@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots doubled clean
+.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled clean
 
 all: netlist
 
@@ -67,6 +67,16 @@ plots: venv netlist
 	$(PYTHON) tools/plot_tuning.py build/signoff-plots/spec/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) tools/plot_pump.py build/signoff-plots/spec/pump/tt/mismatch.csv --out doc/plots/pump_mismatch_tt.png
 	$(PYTHON) -m diglane.jitter build/signoff-plots/spec/model/tt/jitter_spectrum.csv doc/plots/jitter_tt.png
+
+# CROSSINGS
+# The shortest bench of each block at the corners that CI leaves out: ss cold, ff hot at the low supply, and each
+# process with the opposite passives
+CROSSING_BENCHES := osc pump startup trim force mmd lockdet spur phases lanes
+crossings: venv netlist
+	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at temp=-20 -j $(JOBS) --out build/signoff-crossings-ss-cold
+	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ff --at temp=105 --at vdd=0.665 -j $(JOBS) --out build/signoff-crossings-ff-hot
+	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at rfac=0.8 --at cfac=0.8 -j $(JOBS) --out build/signoff-crossings-ss-passives
+	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ff --at rfac=1.2 --at cfac=1.2 -j $(JOBS) --out build/signoff-crossings-ff-passives
 
 # every row again with all wire loads doubled
 doubled: venv netlist

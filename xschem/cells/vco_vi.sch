@@ -23,48 +23,48 @@ C {lab_pin.sym} 380 400 0 1 {name=l6 lab=en}
 C {lab_pin.sym} 420 430 0 0 {name=l7 lab=enb}
 C {lab_pin.sym} 420 400 0 0 {name=l8 lab=vdd}
 T {2 fins: enable inverter, also drives the ring's clears} 380 460 0 0 0.15 0.15 {}
-C {nfet.sym} 800 400 0 0 {name=N3 model=nmos_slvt nfin=7 m=1}
+C {nfet.sym} 800 400 0 0 {name=N3 model=nmos_slvt nfin=7 m=4}
 C {lab_pin.sym} 820 370 0 0 {name=l9 lab=dio}
 C {lab_pin.sym} 780 400 0 1 {name=l10 lab=vctrl}
 C {lab_pin.sym} 820 430 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 820 400 0 0 {name=l12 lab=vss}
-T {7 fins slvt: controlled source, conducts from 0.2 V} 780 460 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 400 0 0 {name=N4 model=nmos_lvt nfin=6 m=1}
+T {28 fins slvt: controlled source, conducts from 0.2 V} 780 460 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 400 0 0 {name=N4 model=nmos_lvt nfin=6 m=4}
 C {lab_pin.sym} 1220 370 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 1180 400 0 1 {name=l14 lab=en}
 C {lab_pin.sym} 1220 430 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l16 lab=vss}
-T {6 fins: enable, and degeneration that shapes the gain} 1180 460 0 0 0.15 0.15 {}
-C {pfet.sym} 0 700 0 0 {name=N5 model=pmos_slvt nfin=16 m=2}
+T {24 fins: enable, and degeneration that shapes the gain} 1180 460 0 0 0.15 0.15 {}
+C {pfet.sym} 0 700 0 0 {name=N5 model=pmos_slvt nfin=16 m=8}
 C {lab_pin.sym} 20 670 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 700 0 1 {name=l18 lab=dio}
 C {lab_pin.sym} 20 730 0 0 {name=l19 lab=dio}
 C {lab_pin.sym} 20 700 0 0 {name=l20 lab=vdd}
-T {32 fins: mirror input} -20 760 0 0 0.15 0.15 {}
+T {128 fins: mirror input at ratio 2, which puts a quarter of the noise of N3 to N5 into the ring that ratio 8 did} -20 760 0 0 0.15 0.15 {}
 C {pfet.sym} 400 700 0 0 {name=N6 model=pmos_slvt nfin=16 m=16}
 C {lab_pin.sym} 420 670 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 380 700 0 1 {name=l22 lab=dio}
 C {lab_pin.sym} 420 730 0 0 {name=l23 lab=vring}
 C {lab_pin.sym} 420 700 0 0 {name=l24 lab=vdd}
-T {256 fins: mirror x8, saturated with 0.2 V at ss} 380 760 0 0 0.15 0.15 {}
-C {pfet.sym} 800 700 0 0 {name=N7 model=pmos_slvt nfin=16 m=1}
+T {256 fins: mirror x2, saturated with 0.2 V at ss} 380 760 0 0 0.15 0.15 {}
+C {pfet.sym} 800 700 0 0 {name=N7 model=pmos_slvt nfin=16 m=16}
 C {lab_pin.sym} 820 670 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 780 700 0 1 {name=l26 lab=pb}
 C {lab_pin.sym} 820 730 0 0 {name=l27 lab=pb}
 C {lab_pin.sym} 820 700 0 0 {name=l28 lab=vdd}
-T {16 fins: fixed-share bias, low density for a low saturation voltage} 780 760 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 700 0 0 {name=N8 model=nmos_sram nfin=3 m=1}
+T {256 fins: fixed-share bias at ratio 1.5, low density for a low saturation voltage. Its noise and N8's, mostly flicker, set the jitter at ratio 24, and fall by 16 here} 780 760 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 700 0 0 {name=N8 model=nmos_sram nfin=3 m=16}
 C {lab_pin.sym} 1220 670 0 0 {name=l29 lab=pb}
 C {lab_pin.sym} 1180 700 0 1 {name=l30 lab=en}
 C {lab_pin.sym} 1220 730 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 700 0 0 {name=l32 lab=vss}
-T {3 fins sram: fixed-share reference, high threshold keeps it saturated with its gate at vdd} 1180 760 0 0 0.15 0.15 {}
+T {48 fins sram: fixed-share reference, high threshold keeps it saturated with its gate at vdd} 1180 760 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1000 0 0 {name=N9 model=pmos_slvt nfin=16 m=24}
 C {lab_pin.sym} 20 970 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 1000 0 1 {name=l34 lab=pb}
 C {lab_pin.sym} 20 1030 0 0 {name=l35 lab=vring}
 C {lab_pin.sym} 20 1000 0 0 {name=l36 lab=vdd}
-T {384 fins: fixed share x24, saturated with 0.2 V at ss} -20 1060 0 0 0.15 0.15 {}
+T {384 fins: fixed share x1.5, saturated with 0.2 V at ss} -20 1060 0 0 0.15 0.15 {}
 C {nfet.sym} 400 1000 0 0 {name=N10 model=nmos_rvt nfin=2 m=1}
 C {lab_pin.sym} 420 970 0 0 {name=l37 lab=vring}
 C {lab_pin.sym} 380 1000 0 1 {name=l38 lab=enb}

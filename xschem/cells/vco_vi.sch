@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 670 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 700 0 1 {name=l18 lab=dio}
 C {lab_pin.sym} 20 730 0 0 {name=l19 lab=dio}
 C {lab_pin.sym} 20 700 0 0 {name=l20 lab=vdd}
-T {128 fins: mirror input at ratio 2, which puts a quarter of the noise of N3 to N5 into the ring that ratio 8 did} -20 760 0 0 0.15 0.15 {}
+T {128 fins: mirror input at ratio 2, because the noise of N3 to N5 reaches the ring current in proportion to the ratio} -20 760 0 0 0.15 0.15 {}
 C {pfet.sym} 400 700 0 0 {name=N6 model=pmos_slvt nfin=16 m=16}
 C {lab_pin.sym} 420 670 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 380 700 0 1 {name=l22 lab=dio}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 820 670 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 780 700 0 1 {name=l26 lab=pb}
 C {lab_pin.sym} 820 730 0 0 {name=l27 lab=pb}
 C {lab_pin.sym} 820 700 0 0 {name=l28 lab=vdd}
-T {256 fins: fixed-share bias at ratio 1.5, low density for a low saturation voltage. Its noise and N8's, mostly flicker, set the jitter at ratio 24, and fall by 16 here} 780 760 0 0 0.15 0.15 {}
+T {256 fins: fixed-share bias, low density for a low saturation voltage. Ratio 1.5, because this branch's noise, mostly N8's flicker, reaches the ring current in proportion to the ratio} 780 760 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 700 0 0 {name=N8 model=nmos_sram nfin=3 m=16}
 C {lab_pin.sym} 1220 670 0 0 {name=l29 lab=pb}
 C {lab_pin.sym} 1180 700 0 1 {name=l30 lab=en}

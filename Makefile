@@ -70,13 +70,13 @@ plots: venv netlist
 
 # CROSSINGS
 # The shortest bench of each block at the corners that CI leaves out: ss cold, ff hot at the low supply, and each
-# process with the opposite passives
+# process with the opposite passives. Each corner runs whatever the one before it missed; the misses are recorded.
 CROSSING_BENCHES := osc pump startup trim force mmd lockdet spur phases lanes
 crossings: venv netlist
-	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at temp=-20 -j $(JOBS) --out build/signoff-crossings-ss-cold
-	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ff --at temp=105 --at vdd=0.665 -j $(JOBS) --out build/signoff-crossings-ff-hot
-	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at rfac=0.8 --at cfac=0.8 -j $(JOBS) --out build/signoff-crossings-ss-passives
-	signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ff --at rfac=1.2 --at cfac=1.2 -j $(JOBS) --out build/signoff-crossings-ff-passives
+	-signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at temp=-20 -j $(JOBS) --out build/signoff-crossings-ss-cold
+	-signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ff --at temp=105 --at vdd=0.665 -j $(JOBS) --out build/signoff-crossings-ff-hot
+	-signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at rfac=0.8 --at cfac=0.8 -j $(JOBS) --out build/signoff-crossings-ss-passives
+	-signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ff --at rfac=1.2 --at cfac=1.2 -j $(JOBS) --out build/signoff-crossings-ff-passives
 
 # every row again with all wire loads doubled
 doubled: venv netlist

@@ -70,7 +70,8 @@ plots: venv netlist
 
 # CROSSINGS
 # The shortest bench of each block at the corners that CI leaves out: ss cold, ff hot at the low supply, and each
-# process with the opposite passives. Each corner runs whatever the one before it missed; the misses are recorded.
+# process with the opposite passives. Every corner runs even when the one before it misses a row, and the misses
+# are recorded.
 CROSSING_BENCHES := osc pump startup trim force mmd lockdet spur phases lanes
 crossings: venv netlist
 	-signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at temp=-20 -j $(JOBS) --out build/signoff-crossings-ss-cold

@@ -692,6 +692,13 @@ Icp operating point at ff
 - **Cause:** not traced. The pump bench met the same kind of failure at ff, on a sink's inner drain, with bias_cgm in the deck.
 - **Fix:** one transient from 0 V with uic that holds bias_cgm and a cp_core copy for each code, with vctrl stepped through the levels (150 ns for the bias to start, then 20 ns a level, each read as the mean of its last 5 ns). It agrees with the codes that the DC sweep did solve within 0.05% at tt and ff, for about 4 CPU seconds.
 
+Jitter over its row from the V-I converter's fixed share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the first jitter estimate gave 4.91 ps at tt, 5.44 ps at ss and 3.73 ps at ff, against 4 ps (stretch 3 ps).
+- **Cause:** vco_vi's fixed-share reference, a 3-fin nmos_sram device with its gate at vdd and a 16-fin diode, mirrored 1:24 into the ring's supply current, so its flicker noise reached the ring 576 times over in power: 83 to 87% of the jitter power. With that mirror's gate held by an ideal source the estimate was 2.29, 2.74 and 1.68 ps (one-off runs). The ring itself stands at about −160 dBc/Hz figure of merit.
+- **Fix:** both references k times larger at the same current density, mirrored at 1/k the ratio, which puts 1/k of their noise power into the ring current: the fixed share at 1:1.5 and the controlled branch at 1:2. The jitter is 2.20, 2.67 and 1.71 ps (model bench on 0a51bf5), and the top's power at tt rose by 0.89 mW. Every band's frequency moved by under 0.04%. A low-pass on the mirror's gate was not taken, because every ring run reads its frequency about 0.3 ns after the en edge, where such a filter would still be settling.
+
 False impulse sensitivity from the ring's drift
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

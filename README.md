@@ -29,17 +29,17 @@ Python script. Every FinFET carries junction areas from its fin count, and every
 | cp_amp | xschem/cells/cp_amp.sch | balancing amplifier, inp the dummy node, inn vctrl, with its compensation | 29 |
 | cp_core | xschem/cells/cp_core.sch | steered sources, dummy node, 5-bit Icp (about 1 µA a step), vgp hold, trim path through R | 61 |
 | lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF; force holds C1's node at 0.36, 0.50 or 0.64 of vdd | 32 |
-| vco_vi | xschem/cells/vco_vi.sch | vctrl to ring supply current through a 1:8 mirror, with a fixed share; no triode device in the supply path | 12 |
+| vco_vi | xschem/cells/vco_vi.sch | vctrl to ring supply current through a 1:2 mirror, with a fixed share through a 1:1.5 mirror; no triode device in the supply path | 12 |
 | ring_stage | xschem/cells/ring_stage.sch | pseudo-differential lvt stage, stage-1 hold and node clears while en is low | 12 a stage |
 | cap_bank | xschem/cells/cap_bank.sch | 5-bit bank of kit capacitors (9.2 fF LSB) behind 4-fin switches, off plates held at vdd by 2 MΩ, a fixed gate-capacitor base; band 0 fastest | 6 a bank |
 | div23 | xschem/cells/div23.sch | 2/3 cell of two TSPC flops | 28 |
-| pfd | xschem/cells/pfd.sch | tri-state PFD with an RC-delayed reset, true and complement outputs | 42 |
+| pfd | xschem/cells/pfd.sch | tri-state PFD with an RC-delayed reset, true and complement outputs; the fb flop's reset comes through a pass gate, so dn outlasts up | 44 |
 | lock_det | xschem/cells/lock_det.sch | phase_ok high in a cycle whose up and dn differ by under about 40 ps | 32 |
-| spine_buf | xschem/cells/spine_buf.sch | tap, spine buffer and divider clock of one phase | 10 |
+| spine_buf | xschem/cells/spine_buf.sch | tap of 16 fins a side, spine buffer and divider clock of one phase | 10 |
 | charge_pump, vco, spine, mmd, diglane | spice/*.sp | levels above, and the top with the lane load on each phase | |
 | lane_load (capacitance) | spice/lane_caps.sp | the lane load as its capacitance, for runs where the lanes carry nothing back | |
 
-The whole loop holds 535 FinFETs: vco 108, spine 108, mmd 108, pump 90, pfd 42, lock_det 32, lpf 32 and
+The whole loop holds 537 FinFETs: vco 108, spine 108, mmd 108, pump 90, pfd 44, lock_det 32, lpf 32 and
 bias 15, with the lanes as their capacitance.
 
 ## Results
@@ -198,6 +198,45 @@ with the feedback 30 ps early, runs ten reference cycles of the whole transistor
 step, and counts the ring's periods between fdiv edges. At every corner each cycle held 16 periods, and the
 offset shrank by 46 to 68% in the ten cycles (table above). Its first cut found the divider dropping a
 period at ss (`doc/failures.rst`).
+
+## Loop model and jitter
+
+The model bench runs, at every corner, the block runs that the loop model needs and then the model. It
+counts every band that the band search visits for each ratio from 8 to 16 at mid vctrl, runs each band
+that the search can keep from 0.2 to 0.5 V in 50 mV steps together with the trim's two levels, and takes
+Icp at every code that the trim can set from one transient of bias_cgm and a cp_core copy for each code.
+R, C1 and C2 come from the netlist with the corner's factors. The linear loop, with the reference's
+hold counted, then runs at the ring's local gain where each band locks, for every ratio, every band that
+the search can keep (both when the target lies within two counts of a band's edge), Icp at ±3σ of its 5%
+budget, and every code that the trim's count resolution can round to. The bench writes every case to
+model_cases.csv.
+
+The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient. At
+the 5.0 GHz lock point that the search and trim set, 24 charge kicks of 0.4 fC walk once over the ring's
+cycle in one transient and give its impulse sensitivity; .noise of one ring stage at eight points of its
+cycle gives its device noise, so the ring's free-running phase noise follows as in "A General Theory of
+Phase Noise in Electrical Oscillators" (Hajimiri and Lee, sections III to V). vco_vi, the pump with its
+bias, the filter resistor and a −150 dBc/Hz floor for the reference, divider and PFD (a requirement on
+the reference clock, not a simulated figure) are added through the linear loop's transfers, and the sum
+is integrated from 10 kHz to 100 MHz.
+
+![Phase noise at 5.0 GHz by source, tt](doc/plots/jitter_tt.png)
+
+The model bench on the tree merged at 0a51bf5 gave (schematic; tt from `make plots`, ss and ff from
+`signoff sim`):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 4.06 | 3.82 | 4.47 |
+| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.71 | 4.52 | 4.95 |
+| phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.8 | 55.6 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.67 | 1.71 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.32, 0.68, 1.06, 0.07 | 1.60, 1.52, 0.86, 1.23, 0.07 | 0.91, 1.06, 0.54, 0.83, 0.08 |
+| cases judged | | 37 | 35 | 63 |
+
+vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at ss), because
+its reference branch was mirrored 1:24 into the ring's current. Both references are now larger, at the
+same current density, with ratios of 1.5 and 2, for 0.89 mW more at tt (`doc/failures.rst`).
 
 ## Using it
 

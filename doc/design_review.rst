@@ -31,22 +31,23 @@ First review
        need vctrl near 0.13 V at the fast end.
      - high
      - A sixth count of the neighbouring band keeps the band whose count is nearer the target.
-     - The lock, spur and power benches choose their band by the same six-count search
-       (``diglane/top.py``). The logic bench case and the model's lock rows are not built
-       (pending ``logic-bench``, ``model``).
+     - The lock, spur, power and model benches choose their band by the same six-count search
+       (``diglane/top.py``, ``diglane/measure_model.py``); the model bench keeps both bands where the
+       target sits within two counts of a band's edge. The logic bench case and the model's lock rows are
+       not built (pending ``logic-bench``, ``model``).
    * - 3
      - Budgets summed exactly to their limits (overlap 24.8%, spacing 4 ps, pump 2.9 to 3.05%).
      - high
      - Every budget sits at about 80% of its limit.
-     - osc and pump rows, whose margins the README's table shows. The phases bench is not built
-       (pending ``phases``).
+     - osc and pump rows, whose margins the README's table shows; the phases bench
+       (``phase_spacing``, 1.9 to 2.3 ps against 4 ps over the corners).
    * - 4
      - Overlap ignored the bank capacitor spread: ideal bank capacitors scaled by cfac while the
        ring's own capacitance did not, and overlap fell to 10 to 14% at ss.
      - high
      - The bank is built of FinFET gate capacitors, whose ratio tracks the ring's capacitance.
-     - osc bench at every corner (``band_overlap``). The crossing runs with opposite passives are not
-       run yet (pending ``crossings``).
+     - osc bench at every corner (``band_overlap``), and ``make crossings``, which runs it at each process
+       corner with the opposite passives (README).
    * - 5
      - A separate replica branch needs about 7,000 fin-units a source for 3% at 3 sigma.
      - high
@@ -77,7 +78,8 @@ First review
      - The bandwidth was undefined, and trim spread put the crossover near 3 MHz at ff.
      - medium
      - The bandwidth is the open-loop crossover, nominal 4.7 MHz, with 512-cycle trim counts.
-     - The model's bandwidth rows are not built (pending ``model``).
+     - model bench at every corner (``bandwidth_min``, ``bandwidth_max``: 3.8 to 5.0 MHz over every
+       case).
    * - 10
      - A divider that drops pulses near 11 GHz during the search reads as too slow and drives the
        search the wrong way.
@@ -109,8 +111,9 @@ Second review
        (finding 27). vco_vi keeps the local Kvco/f within a factor of 1.5 in the locking band, and the
        osc bench steps that band by 50 mV.
      - osc bench (``kvco_spread``, every corner), trim bench (``trim_drop``) and
-       ``tests/test_trim.py``; the lock, spur and power benches take icp from the new trim. The model's
-       use of the local slope at the worst vctrl is not built (pending ``model``).
+       ``tests/test_trim.py``; the lock, spur and power benches take icp from the new trim. The model
+       bench takes the local slope at the vctrl where each kept band locks, for every ratio
+       (``bandwidth_min``, ``bandwidth_max``, ``phase_margin``).
    * - B
      - The cell table flagged bad cycles while the logic needs phase_ok to hold in good ones, and no
        transistor run read phase_ok or its threshold.
@@ -118,8 +121,8 @@ Second review
      - phase_ok is high when up and dn differ by less than 40 ps. Its threshold is measured at every
        corner in both directions.
      - lockdet bench (``lockdet_flags``, ``threshold_lead_ps``, ``threshold_lag_ps``) and the lock
-       bench's ``phase_ok_misses``. The model's use of the measured threshold is pending
-       (``model``).
+       bench's ``phase_ok_misses``. The model holds the measured thresholds per corner
+       (``diglane/measure_model.py``); its use in the lock from reset is pending (``model``).
    * - C
      - No bench started the constant-gm bias and the pump from zero current, so a start-up device too
        weak at one corner would pass every row and leave the loop with no pump current.
@@ -162,14 +165,15 @@ claim needed one. The numbers follow the review's own.
      - high
      - The bias diode is the sinks' own reference, with thousands of fins a mirror device, and the trim
        measures Icp·R·Kvco (finding 27).
-     - pump bench (``icp_spread``, every corner: 3.2, 2.4 and 3.8%). The model's ±3σ Icp is pending
-       (``model``).
+     - pump bench (``icp_spread``, every corner: 2.9, 2.2 and 3.4%); the model bench carries Icp at ±3σ
+       of the 5% budget through the trim (``bandwidth_min``, ``bandwidth_max``, ``phase_margin``).
    * - 14
      - The ring drew 0.13 mW at 5.0 GHz, a twenty-third of its budget, which puts the ring's own jitter
        near 3.3 ps rms.
      - high
      - lvt stages of 160 fins at about 1.6 mW.
-     - power bench (``ring_power``). The jitter estimate is pending (``model``).
+     - power bench (``ring_power``); the model bench's jitter estimate (``jitter``, 1.7 to 2.7 ps over
+       the corners, after the V-I converter's references were made quieter).
    * - 15
      - vco_vi ran the ring from a triode switch, so the frequency followed vdd, and its mirror left
        saturation at the top, where Kvco/f fell to 27 %/V.
@@ -181,8 +185,7 @@ claim needed one. The numbers follow the review's own.
      - Only phase 0's tap drove the divider's input gate.
      - medium
      - A copy of that gate on the other seven taps, and on tap 0 in the ring runs.
-     - ``spice/spine.sp``; the phases bench that measures the spacing is not built (pending
-       ``phases``).
+     - ``spice/spine.sp``; the phases bench (``phase_spacing``, every corner).
    * - 17
      - The divider held 267 of the loop's 751 FinFETs, and its retiming flop sampled on the edge that
        made its input.
@@ -260,12 +263,13 @@ Review of the changed plan
      - high
      - The trim counts the ring at the idle vctrl and at Icp·R above it, with C1's node forced, and sets
        icp for the ratio from the difference.
-     - trim bench (``trim_drop``), ``tests/test_trim.py``. The bandwidth rows are pending
-       (``model``).
+     - trim bench (``trim_drop``), ``tests/test_trim.py``; the model bench (``bandwidth_min``,
+       ``bandwidth_max``, ``phase_margin``, every corner, over every ratio, kept band, Icp at ±3σ and
+       trim rounding).
    * - 28
      - The CPU table gave the whole-loop run 40 minutes where its device count needed about 70.
      - high
-     - 535 FinFETs in the whole loop against 751.
+     - 537 FinFETs in the whole loop against 751.
      - lock bench CPU in the README.
    * - 29
      - A static phase error row at 10 ps would use the lock rows' whole limit.

@@ -277,11 +277,11 @@ C {lab_pin.sym} 1300 970 0 0 {name=l173 lab=d_rst}
 C {lab_pin.sym} 1260 1000 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 1300 1030 0 0 {name=l175 lab=rst}
 C {lab_pin.sym} 1300 1000 0 0 {name=l176 lab=vss}
-T {1 fin rvt: delays the dn flop's reset, 6 to 9 ps, so dn outlasts up by the pump's surplus of up charge; rvt so the delay grows at ss as the surplus does} 1320 1040 0 0 0.15 0.15 {}
-C {pfet.sym} 1600 1000 0 0 {name=N44 model=pmos_rvt nfin=1 m=1}
+T {1 fin rvt: with N44, delays the dn flop's reset so dn outlasts up by the pump's surplus of up charge; rvt so the delay grows at ss as the surplus does} 1320 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1000 0 0 {name=N44 model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1620 970 0 0 {name=l177 lab=d_rst}
 C {lab_pin.sym} 1580 1000 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1620 1030 0 0 {name=l179 lab=rst}
 C {lab_pin.sym} 1620 1000 0 0 {name=l180 lab=vdd}
-T {same reason as the device to the left} 1640 1040 0 0 0.15 0.15 {}
+T {1 fin lvt: carries the rising reset that ends dn; at rvt, fb lagged by 2.0 ps at tt and 2.6 ps at ss with gate-driven inputs} 1640 1040 0 0 0.15 0.15 {}
 T {The fb side has no precharge of y, so dn holds after the short fdiv pulse until the reset.} 0 -400 0 0 0.2 0.2 {}

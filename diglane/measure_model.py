@@ -20,9 +20,9 @@ SIGMAS = 3
 
 # PFD, PUMP AND DETECTOR TIMING
 # Taken from the block benches' own runs at each corner (schematic): reset pulse and lock_det thresholds from
-# lockdet on the PFD with the delayed dn reset (8d70b74), the static phase error at N = 16 and N = 8 from spur
-# with gate-driven detector inputs (3020f08), and the switch turn-on from pump (3ae8b59). Those benches cost 1 to 4 CPU minutes a corner, more than this
-# bench's own share, so their figures are held here and must follow them when they move.
+# lockdet and the static phase error at N = 16 and N = 8 from spur with gate-driven detector inputs, on the PFD
+# as committed at a5c91a5, and the switch turn-on from pump (3ae8b59). Those benches cost 1 to 4 CPU minutes a
+# corner, more than this bench's own share, so their figures are held here and must follow them when they move.
 @dataclass(frozen=True)
 class Timing:
     reset: float            # PFD reset pulse, s
@@ -35,12 +35,12 @@ class Timing:
 
 
 TIMING = {
-    "tt": Timing(68.2e-12, 7.19e-12, -4.48e-12, -4.59e-12, 38.7e-12, 41.2e-12,
-                 "lockdet at tt on 8d70b74, spur at tt on 3020f08, pump at tt on 3ae8b59"),
-    "ss": Timing(96.6e-12, 9.21e-12, -6.34e-12, -8.11e-12, 46.2e-12, 51.2e-12,
-                 "lockdet at ss on 8d70b74, spur at ss on 3020f08, pump at ss on 3ae8b59"),
-    "ff": Timing(49.7e-12, 6.51e-12, -3.15e-12, -3.19e-12, 33.8e-12, 36.2e-12,
-                 "lockdet at ff on 8d70b74, spur at ff on 3020f08, pump at ff on 3ae8b59"),
+    "tt": Timing(68.5e-12, 7.19e-12, 0.25e-12, 0.32e-12, 38.7e-12, 41.2e-12,
+                 "lockdet and spur at tt on a5c91a5, pump at tt on 3ae8b59"),
+    "ss": Timing(97.1e-12, 9.21e-12, 0.69e-12, -0.74e-12, 46.2e-12, 51.2e-12,
+                 "lockdet and spur at ss on a5c91a5, pump at ss on 3ae8b59"),
+    "ff": Timing(49.9e-12, 6.51e-12, 1.42e-12, 1.41e-12, 33.8e-12, 36.2e-12,
+                 "lockdet and spur at ff on a5c91a5, pump at ff on 3ae8b59"),
 }
 
 

@@ -623,7 +623,21 @@ Static phase error from the pump's switch windows
 
 - **Failed:** with the filter's leakage cured, the spur bench still needed the feedback to lead by 9.7 ps at tt before the filter's charge held still, against the project row static_phase_error of at most 5 ps.
 - **Cause:** each pump switch pair is steered by a PFD output and its complement. The PFD's true outputs lead their complements, so the up pair switches over from up's rise to upb's rise, while the dn pair switches over from dnb's fall to dn's fall: the up window runs longer than the dn window by the skew of both pairs, and the loop shifts the edges until the charges match (a one-off run of the pulsed detector, pump and filter at tt with every switch edge timed; schematic).
-- **Fix, in part:** the PFD's pass gates, which hold up and dn onto their complements, at 1 fin: 9.7 to 6.5 ps at tt. Pump switches of 4 and 2 fins were worse, and stronger or weaker PFD output drivers moved nothing. The row stays missed at tt (6.5 ps) and ss (10.8 ps) and is listed in signoff/pending.
+- **Fix, in part:** the PFD's pass gates, which hold up and dn onto their complements, at 1 fin: 9.7 to 6.5 ps at tt. Pump switches of 4 and 2 fins were worse, and stronger or weaker PFD output drivers moved nothing.
+
+Static phase error from the pump's surplus of up charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** after the 1-fin pass gates the spur bench still needed fb to lead by 6.5 ps at tt and 10.8 ps at ss.
+- **Cause:** the PFD's outputs already crossed together at vdd/2, within 2 ps, but the pump put out more up than dn charge at zero offset: 62 aC a cycle at icp 10 and 96 aC at icp 20 at tt, about 3 ps of longer up window and 26 aC that does not scale with the current, most of it as the pulse starts (one-off runs of the spur deck with ammeters in the vctrl switches, schematic).
+- **Fix:** the fb flop takes its reset through an always-on 1-fin pass gate, so dn ends a few ps after up and the extra dn charge cancels the surplus. The surplus is matched, not removed, so the pulse is no longer balanced in time and the reference spur rose to about −90 dBc, far inside its −35 dBc row.
+
+Static phase error with gate-driven detector inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the spur bench first drove ref and fb straight from B-source clocks behind 200 Ω. Once each was driven through two inverters, as gates drive both pins in the chip, and the offset was taken at the PFD's pins, the rvt pass gate of the fb flop's reset left fb lagging by 2.05 ps at tt and 2.62 ps at ss, against 0.36 and 1.12 ps before.
+- **Cause:** the sharper input edges cut the pump's surplus of up charge, and the delayed end of dn now overcompensated it. Extra load on the delayed reset node moved the figure the wrong way, by about 13 ps/fF at tt and 31 ps/fF at ss, so that node's wire after layout needs its own check.
+- **Fix:** the pass gate's pmos, which carries the rising reset that ends dn, at lvt. The static phase error is 0.32, 0.74 and 1.42 ps at tt, ss and ff (spur bench, schematic, a5c91a5), lock_det's thresholds did not move, and the reset pulse grew by 0.2 to 0.5 ps.
 
 Spur operating point at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -114,22 +114,18 @@ at b71368c, schematic): 67.1% at ss, 57.8% at ff, against the budget's 40%.
 
 ### What is still open
 
-- static_phase_error misses at tt and ss. Each pump switch pair is steered by a PFD output and its
-  complement, and the true outputs lead their complements, so the up pair's window runs longer than the dn
-  pair's. The loop holds the feedback edge that far early. Pass gates of 1 fin in the PFD took tt from
-  9.7 to 6.5 ps, and switches of 4 or 2 fins and stronger or weaker PFD drivers did not help
-  (`doc/failures.rst`). The row is listed in `signoff/pending` with these attempts. Both figures sit well
-  inside lock_det's threshold (38.7 ps at tt, 46.2 ps at ss).
-- phase_spacing misses at every corner. The phases bench runs vco, spine and lane load at 5.0 GHz over 30
-  seeds, each FinFET instance with its own draw. The spine's tap inverter (spine_buf N1 and N2, 4 fins each)
-  gives 4.33 ps of the 4.80 ps at tt on its own, and the ring, V-I and banks together 0.89 ps (a one-off
-  split of the bench at tt). A larger tap loads every ring node, so it comes with a rerun of the osc bench.
-  The row is listed in `signoff/pending`.
+- The crossing runs (`make crossings`, below) miss four rows outside CI's corners: pump_mismatch at ss and
+  −20 °C (6.6% against 3%, at icp 6 and vctrl 0.2 V, where the sink's headroom runs out), kvco_spread there
+  (1.57 against 1.5), static_phase_error there (6.8 ps against 5 ps, on the PFD before its reset pass
+  device went to lvt) and trim_drop at ff, 105 °C and 0.665 V (5.7% against 5%). They are not mended yet.
 - Kvco/f in the locking band runs at 59 to 92 %/V against the plan's 65 %/V, and the force path takes 20
   to 22% of the trim's drop, which the trim's rule counts (FORCE_SHARE = 0.2 in `diglane/top.py`).
-- Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons: the
-  z-domain model (bandwidth, phase margin, jitter, lock time), the control logic with its bench, reset test
-  and flow, the settle bench, two faults, the doubled-wire run, the crossing runs and the datasheet.
+- The model holds the PFD's reset pulse, the pump's turn-on, the static phase error and lock_det's
+  thresholds per corner from the block benches' runs (`diglane/measure_model.py`), so they must follow
+  those benches by hand.
+- Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons:
+  the lock from reset through the control logic, the control logic with its bench, reset test and flow, the
+  settle bench, the logic fault, the doubled-wire run and the datasheet.
 
 ## Charge pump matching
 

@@ -24,18 +24,6 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def sized_timing(band, period):
-    """The band's default timing with its waits sized from period where that makes them shorter. The step stays
-    the default one, so a count gives the frequency that top.predict's would."""
-    default = ring.default_timing(band)
-    if period is None:
-        return default
-    short = ring.timing_for_period(period)
-    if short.dwell >= default.dwell:
-        return default
-    return ring.Timing(short.start, short.settle, short.dwell, default.step)
-
-
 class Rings:
     """Ring runs of one corner: one count at mid vctrl in each band that the search visits, and one run over the
     tuning levels and the trim's two levels in each band that it can keep."""
@@ -46,7 +34,7 @@ class Rings:
         self.periods, self.curves, self.deltas = {}, {}, {}
 
     def run(self, name, band, levels, period):
-        timing = sized_timing(band, period)
+        timing = ring.sized_timing(band, period)
         counts = ring.frequencies(self.folder / name, self.header, self.netlist, band, levels, self.vdd, timing)
         for level, frequency in counts:
             if not (np.isfinite(frequency) and frequency > 0):

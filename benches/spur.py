@@ -54,17 +54,6 @@ def period_bound(band, periods):
     return min(bounds) if bounds else None
 
 
-def short_timing(band, period):
-    """The band's default timing with its waits sized from period, where that makes them shorter."""
-    default = ring.default_timing(band)
-    if period is None:
-        return default
-    short = ring.timing_for_period(period)
-    if short.dwell >= default.dwell:
-        return default
-    return ring.Timing(short.start, short.settle, short.dwell, default.step)
-
-
 def tuning_pair(mid, frequency_at_mid, target):
     """The two tuning levels either side of the vctrl that a typical gain puts target at."""
     estimate = mid + (target / frequency_at_mid - 1) / RELATIVE_GAIN
@@ -96,7 +85,8 @@ class Counts:
 
     def run(self, folder, band, levels, period=None):
         """[(vctrl, frequency, supply current)] of one ring run in band, its waits sized from period if given."""
-        counts = ring.run(folder, self.header, self.netlist, band, levels, self.vdd, short_timing(band, period))
+        timing = ring.sized_timing(band, period)
+        counts = ring.run(folder, self.header, self.netlist, band, levels, self.vdd, timing)
         for level, frequency, _ in counts:
             if period is not None and not 1 / frequency <= ALLOWANCE * period:
                 raise ngspice.SimulationError(f"band {band} ran at {frequency / 1e9:.4f} GHz at {level:.4f} V, "

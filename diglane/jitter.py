@@ -57,8 +57,8 @@ def kick_response(edges, kicks, period, settle=KICK_SETTLE, drift=3):
     The edges between kicks are fitted as one train, a polynomial of the given degree in the edge number,
     with an offset for each interval, leaving out the first settle periods after each kick. A kick's phase
     step is the change in offset, with a phase advance (edges earlier) positive."""
-    edges = measure._edges(edges)
-    kicks = measure._edges(kicks)
+    edges = measure.edges(edges, "ring")
+    kicks = measure.edges(kicks, "kick")
     if not (np.isfinite(period) and period > 0):
         raise JitterError(f"the period estimate {period} is not positive")
     if not (isinstance(drift, int) and drift >= 1):

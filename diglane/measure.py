@@ -18,12 +18,15 @@ def _checked(t, v):
     return t, v
 
 
-def _edges(times):
+def edges(times, name="clock"):
+    """Edge times as an array, checked: one dimension, finite, strictly rising."""
+    if times is None:
+        raise MeasureError(f"no {name} edges")
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or not np.all(np.isfinite(times)):
-        raise MeasureError("edge times must be a 1-D array of finite values")
+        raise MeasureError(f"{name} edges must be a 1-D array of finite times")
     if np.any(np.diff(times) <= 0):
-        raise MeasureError("edge times must rise")
+        raise MeasureError(f"{name} edges must rise strictly in time")
     return times
 
 
@@ -49,7 +52,7 @@ def frequency(t, v, level, start=0.0, stop=None):
 def phase_error_track(reference, feedback):
     """(reference edge times, feedback edge less that reference edge) for each reference edge that has a feedback
     edge within half a period. Positive means the feedback lags."""
-    reference, feedback = _edges(reference), _edges(feedback)
+    reference, feedback = edges(reference, "reference"), edges(feedback, "feedback")
     if len(reference) < 2 or len(feedback) < 1:
         raise MeasureError("too few edges to pair")
     period = np.median(np.diff(reference))
@@ -67,7 +70,7 @@ def phase_errors(reference, feedback):
 
 def lock_figures(reference, feedback, cycles=32):
     """(worst |phase error| in s, |frequency error| in ppm) over the last cycles reference cycles."""
-    reference, feedback = _edges(reference), _edges(feedback)
+    reference, feedback = edges(reference, "reference"), edges(feedback, "feedback")
     if len(reference) < cycles + 1 or len(feedback) < cycles + 1:
         raise MeasureError(f"fewer than {cycles + 1} edges of each clock")
     window = reference[-(cycles + 1):]

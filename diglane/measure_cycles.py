@@ -2,24 +2,13 @@
 
 import numpy as np
 
-from diglane.measure import MeasureError, phase_error_track
+from diglane.measure import MeasureError, edges, phase_error_track
 
 LEAST_OFFSET = 5e-12    # under this the share would measure the loop's static phase error, not a correction
 
 
-def _edges(times, name):
-    if times is None:
-        raise MeasureError(f"no {name} edges")
-    times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or not np.all(np.isfinite(times)):
-        raise MeasureError(f"{name} edges must be a 1-D array of finite times")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError(f"{name} edges must rise strictly in time")
-    return times
-
-
 def _window(reference, cycles):
-    reference = _edges(reference, "reference")
+    reference = edges(reference, "reference")
     if cycles < 1 or len(reference) < cycles + 1:
         raise MeasureError(f"{len(reference)} reference edges, short of {cycles} whole cycles")
     return reference[:cycles + 1]
@@ -29,7 +18,7 @@ def ring_counts(reference, feedback, ring, cycles=10):
     """Ring edges t with fdiv[k] < t <= fdiv[k + 1] between consecutive feedback edges, over the feedback
     edges that lie within half a reference period of the first cycles + 1 reference edges."""
     window = _window(reference, cycles)
-    feedback, ring = _edges(feedback, "feedback"), _edges(ring, "ring")
+    feedback, ring = edges(feedback, "feedback"), edges(ring, "ring")
     half = np.median(np.diff(window)) / 2
     divider = feedback[(feedback >= window[0] - half) & (feedback < window[-1] + half)]
     if len(divider) < 2:
@@ -53,8 +42,8 @@ def correction_pct(reference, feedback, cycles=10, least=LEAST_OFFSET):
     first error, last error). Errors are feedback less reference; the share is negative when the error grows
     and above 100 when it has crossed zero."""
     window = _window(reference, cycles)
-    edges, errors = phase_error_track(window, _edges(feedback, "feedback"))
-    if edges[0] != window[0] or edges[-1] != window[-1]:
+    paired, errors = phase_error_track(window, edges(feedback, "feedback"))
+    if paired[0] != window[0] or paired[-1] != window[-1]:
         raise MeasureError("the first or last reference edge has no feedback edge within half a period")
     first, last = errors[0], errors[-1]
     if not abs(first) >= least:

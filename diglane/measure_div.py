@@ -2,21 +2,12 @@
 
 import numpy as np
 
-from diglane.measure import MeasureError
-
-
-def _edges(times, name):
-    times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or not np.all(np.isfinite(times)):
-        raise MeasureError(f"{name} edges must be a 1-D array of finite times")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError(f"{name} edges must rise strictly in time")
-    return times
+from diglane.measure import MeasureError, edges
 
 
 def input_counts(input_edges, output_edges):
     """Input edges in each output period, counting t with out[k] < t <= out[k + 1]."""
-    inputs, outputs = _edges(input_edges, "input"), _edges(output_edges, "output")
+    inputs, outputs = edges(input_edges, "input"), edges(output_edges, "output")
     if len(outputs) < 2:
         raise MeasureError(f"only {len(outputs)} output edges, so no whole output period")
     if len(inputs) == 0 or inputs[0] > outputs[0] or inputs[-1] < outputs[-1]:
@@ -37,7 +28,7 @@ def count_errors_from(start, input_edges, output_edges, ratio, first, periods):
     """(wrong or missing periods, counts) of a divider started at start: the input edges up to the first output
     edge must number first, and each of the next periods output periods ratio. An output edge at or before start
     is wrong too."""
-    inputs, outputs = _edges(input_edges, "input"), _edges(output_edges, "output")
+    inputs, outputs = edges(input_edges, "input"), edges(output_edges, "output")
     if not np.isfinite(start):
         raise MeasureError("the start must be a finite time")
     early = int(np.count_nonzero(outputs <= start))
@@ -53,7 +44,7 @@ def count_errors_from(start, input_edges, output_edges, ratio, first, periods):
 
 def pulse_widths(rising, falling):
     """Width of each pulse, pairing each rising edge with the first falling edge after it."""
-    rising, falling = _edges(rising, "rising"), _edges(falling, "falling")
+    rising, falling = edges(rising, "rising"), edges(falling, "falling")
     if len(rising) == 0:
         raise MeasureError("no rising edge")
     index = np.searchsorted(falling, rising, side="right")

@@ -39,6 +39,18 @@ def timing_for_period(period):
                   dwell=round(2.4 * period, 11), step=round(step, 14))
 
 
+def sized_timing(band, period):
+    """The band's default timing with its waits sized from period where that makes them shorter. The step stays
+    the default one, so a count gives the frequency that the default timing would."""
+    default = default_timing(band)
+    if period is None:
+        return default
+    short = timing_for_period(period)
+    if short.dwell >= default.dwell:
+        return default
+    return Timing(short.start, short.settle, short.dwell, default.step)
+
+
 def tap_cell(netlist_text, gates=("in",), name="spine_tap"):
     """The spine_buf subcircuit cut down to the devices whose gate is on one of the nets in gates, under a new
     name, with the ports that it still uses; (text, ports)."""

@@ -315,12 +315,12 @@ def test_icp_deck_holds_a_copy_for_every_code():
 
 
 def test_sized_timing_never_longer_than_the_default():
-    model_bench = bench("model")
-    default = model_bench.ring.default_timing(3)
-    assert model_bench.sized_timing(3, None) == default
-    short = model_bench.sized_timing(3, 200e-12)
+    from diglane import ring
+    default = ring.default_timing(3)
+    assert ring.sized_timing(3, None) == default
+    short = ring.sized_timing(3, 200e-12)
     assert short.dwell < default.dwell and short.step == default.step
-    assert model_bench.sized_timing(3, 2e-9) == default
+    assert ring.sized_timing(3, 2e-9) == default
 
 
 # LOCK BENCH AGREEMENT

@@ -47,15 +47,15 @@ def test_band_zero_gives_no_scaled_bound():
 # TIMING
 def test_short_timing_keeps_the_default_step():
     default = ring.default_timing(16)
-    short = spur.short_timing(16, 0.4e-9)
+    short = ring.sized_timing(16, 0.4e-9)
     assert short.step == default.step
     assert short.dwell == pytest.approx(2.4 * 0.4e-9, abs=1e-11)
     assert short.start < default.start and short.settle < default.settle
 
 
 def test_short_timing_never_lengthens_the_run():
-    assert spur.short_timing(3, None) == ring.default_timing(3)
-    assert spur.short_timing(3, 2e-9) == ring.default_timing(3)
+    assert ring.sized_timing(3, None) == ring.default_timing(3)
+    assert ring.sized_timing(3, 2e-9) == ring.default_timing(3)
 
 
 # TUNING LEVELS

@@ -699,6 +699,13 @@ Tests that read built netlists
 Model and jitter
 ----------------
 
+Model bench timed out in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** in the two-core CI run of the tree committed as 88c30d9 the model bench gave no figure at any corner: it had not finished within its 30-minute time-out, so the second circuit fault, whose row it prints, could catch nothing either.
+- **Cause:** as with the phases bench before it, the bench runs at the lowest priority on the core that the other benches share beside the whole-loop run, so its wall time is set by theirs, not by its own 4 to 5 CPU minutes.
+- **Fix:** its time-out is 90 minutes, as for the other benches of that core.
+
 Icp operating point at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

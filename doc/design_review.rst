@@ -209,7 +209,8 @@ claim needed one. The numbers follow the review's own.
      - high
      - The force ladder rests at vss while force is low, and its taps switch through rvt and stacked
        devices (6 pA left).
-     - spur bench (``static_phase_error``, every corner).
+     - spur bench (``static_phase_error``, every corner: 0.32, 0.74 and 1.42 ps, with the PFD's dn
+       reset delayed to cancel the pump's surplus of up charge, and both detector inputs gate-driven).
    * - 21
      - Mismatch was drawn once for each subcircuit line, so the instances of one cell shared offsets.
      - high
@@ -275,7 +276,7 @@ Review of the changed plan
      - A static phase error row at 10 ps would use the lock rows' whole limit.
      - medium
      - The row is 5 ps, at the lowest icp the trim sets.
-     - spur bench (``static_phase_error``).
+     - spur bench (``static_phase_error``, the worse of N = 16 and N = 8 at the icp the trim sets).
    * - 30
      - Stacked mirrors in the pump's output sink have no headroom.
      - medium

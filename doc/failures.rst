@@ -699,6 +699,13 @@ Tests that read built netlists
 Model and jitter
 ----------------
 
+Settle bench over its CPU share (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the settle bench, the transistor detector, pump, bias and filter closed through the behavioural ring and divider on each corner's own tuning run, meets its three rows at every corner (3.5, 4.9 and 1.5 ps; 9.2, 11.7 and 1.6 ppm; 8.4, 12.0 and 7.4% of the step at tt, ss and ff, on its own branch), but takes 10 to 12 CPU minutes a corner against its share of 2.
+- **Cause:** its 500 ns run holds a 4 ps largest step, about 5.4 ms a step for 223 FinFETs. The behavioural ring and divider alone hold their edges within 0.02 ps up to 20 ps. With the detector's inputs behind two inverters, 10 and 20 ps steps stopped with "timestep too small" at 0.4 and 42 ns; gear, trtol, itl4 and reltol options stopped at the same edge; breakpoints around each clock edge with 40 to 50 ps between ran at tt in 6.7 CPU minutes, moved the frequency figure from 9.2 to 17.3 ppm and stopped at ss.
+- **Fix:** not made. The bench stays off the sign-off until it fits, and its rows are listed in signoff/pending with the branch's figures.
+
 Model bench timed out in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

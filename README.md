@@ -44,28 +44,28 @@ bias 15, with the lanes as their capacitance.
 
 ## Results
 
-Every figure below is from the schematic netlists, with junction areas and single wire loads, run by
-`signoff sim` one bench at one corner on the tree committed as 3ae8b59, except the pump and phases benches',
-which come from their runs on the tree merged at e1958c7, with a mismatch draw for every FinFET instance, the
-mmd and cycles benches', which come from the tree merged at 3a93967, and where a table names another run. None comes from a layout, and none from the doubled-wire run, which is not
-made yet. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and
-C −20%).
+Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by the
+two-core CI run of the tree committed as 8c3ace6 (`signoff run`, in a fresh clone), except where a table
+names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet.
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
+The model bench's rows are in "Loop model and jitter" below.
 
 Rows of the specification:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.30 | 0.82 | 2.13 | osc |
-| range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.13 | 5.69 | 8.67 | osc |
-| band_overlap (%) | ≥ 25 | 62.1 | 59.2 | 67.2 | osc |
-| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −109.3 | −102.5 | −101.6 | spur |
+| range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.30 | 0.82 | 2.12 | osc |
+| range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.00 | 5.58 | 8.51 | osc |
+| band_overlap (%) | ≥ 25 | 62.5 | 59.5 | 67.7 | osc |
+| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −91.1 | −92.4 | −90.3 | spur |
 | pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
-| power at 5.0 GHz (mW) | ≤ 30 | 2.52 | | | power (tt only) |
-| phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | **4.80 (missed)** | **5.58 (missed)** | **4.25 (missed)** | phases |
-| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 3.41 | | | lock (tt only, 5573a3e) |
-| lock_typical_frequency (ppm) | ≤ 50 | 8.63 | | | lock (tt only, 5573a3e) |
+| power at 5.0 GHz (mW) | ≤ 30 | 3.61 | | | power (tt only) |
+| phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 1.98 | 2.25 | 1.86 | phases |
+| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.84 | | | lock (tt only) |
+| lock_typical_frequency (ppm) | ≤ 50 | 8.73 | | | lock (tt only) |
+| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 2.29 | | | lock (tt only) |
 | lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
-| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 48.1 | 46.4 | 68.2 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 61.3 | 58.9 | 75.1 | cycles |
 
 Rows of the project, which hold the plan's budgets and the checks that the specification's rows rest on:
 
@@ -77,9 +77,9 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.33 | 1.32 | 1.40 | osc |
 | trim_drop: vctrl − V(C1) against Icp·R (%) | ≤ 5 | 1.68 | 3.84 | 1.51 | trim |
-| static_phase_error at the lowest icp the trim sets (ps) | ≤ 5 | **6.54 (missed)** | **10.81 (missed)** | 4.41 | spur |
-| ring_power at 5.0 GHz (mW) | ≥ 1 | 1.61 | | | power (tt only) |
-| lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only, 5573a3e) |
+| static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.32 | 0.74 | 1.42 | spur |
+| ring_power at 5.0 GHz (mW) | ≥ 1 | 2.55 | | | power (tt only) |
+| lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
 | mmd_count: miscounts at 1.1 × band 0, at band 31 and at 5.0 GHz | 0 | 0 | 0 | 0 | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps | 0 | 0 | 0 | 0 | lockdet |
 | pump_startup: en edge to settled Icp and vgp (ns) | ≤ 800 | 44.5 | 36.3 | 35.6 | startup |
@@ -89,28 +89,28 @@ Other figures that the same runs print:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| band and vctrl that lock 5.0 GHz | 3, 0.346 V | 0, 0.324 V | 8, 0.345 V | osc |
-| local Kvco there (GHz/V), and Kvco/f from least to greatest over 0.2 to 0.5 V (%/V) | 4.49; 69 to 92 | 4.20; 64 to 84 | 4.05; 59 to 82 | osc |
-| ring supply current at 5.0 GHz (mA) | 2.30 | 1.54 | 3.36 | osc |
-| least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.236, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
+| band and vctrl that lock 5.0 GHz | 3, 0.364 V | 0, 0.347 V | 8, 0.361 V | osc |
+| local Kvco there (GHz/V), and Kvco/f from least to greatest over 0.2 to 0.5 V (%/V) | 4.49; 69 to 91 | 4.13; 64 to 84 | 4.09; 59 to 82 | osc |
+| ring supply current at 5.0 GHz (mA) | 3.64 | 2.42 | 5.35 | osc |
+| least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.235, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
-| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 10, 10 | 8, 6 | 13, 13 | spur |
+| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 8, 6 | 13, 13 | spur |
+| static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.25, +0.32 | +0.69, −0.74 | +1.42, +1.40 | spur |
 | Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
 | amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
 | mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
 | pulsed check, seed 1 at icp 31 and three vctrl (%) | 0.19 | 0.78 | 0.29 | pump |
 | pump switch turn-on (ps) | 7.2 | 9.2 | 6.5 | pump |
 | force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.7 | 22.3 | 19.8 | trim |
-| lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 43.8 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
-| PFD reset pulse (ps) | 65.5 | 92.7 | 47.8 | lockdet |
-| divider input at 1.1 × band 0 and at band 31 (GHz) | 7.85, 1.30 | 6.26, 0.82 | 9.54, 2.13 | mmd |
-| band and icp of the cycles run, and its phase error after ten cycles from −30.2 ps (ps) | 3, 10; −15.7 | 0, 8; −16.2 | 8, 13; −9.6 | cycles |
+| lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 41.2 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
+| PFD reset pulse (ps) | 68.5 | 97.1 | 49.9 | lockdet |
+| divider input at 1.1 × band 0 and at band 31 (GHz) | 7.70, 1.30 | 6.14, 0.82 | 9.36, 2.12 | mmd |
+| band and icp of the cycles run, and its phase error after ten cycles from −30.2 ps (ps) | 3, 11; −11.7 | 0, 8; −12.4 | 8, 13; −7.5 | cycles |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
-| ring at 5.0 GHz in the power run (mW) | 1.61 | | | power |
+| ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
-The overlap row was also run once at each process corner with the opposite passives (a one-off run of the
-osc bench with the corner's header and R and C at −20% at ss and +20% at ff, on the oscillator as committed
-at b71368c, schematic): 67.1% at ss, 57.8% at ff, against the budget's 40%.
+The overlap row at each process corner with the opposite passives, against the budget's 40%, is 67.5% at ss
+and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
 
 ### What is still open
 
@@ -166,19 +166,20 @@ at icp 4, and icp = 4 · 2πN · 4.7 MHz · (1 + FORCE_SHARE) / Δf. The bias, p
 own for 200 ns, an 18 ns preset run of the whole loop starts from there at the en edge, and the loop then
 runs 400 ns from a 100 ps phase step.
 
-The lock bench on the tree committed as 5573a3e gave (schematic, tt):
+The lock bench in the CI run of the tree committed as 8c3ace6 gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 3.41 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 8.63 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.84 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 8.73 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
-| band, icp, final vctrl | | 3, 10, 0.3468 V |
+| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 2.29 |
+| band, icp, final vctrl | | 3, 11, 0.3645 V |
 
-The phase error overshoots to +9.4 ps at 139 ns and then settles toward the pump's static phase error,
-which the spur bench puts at −6.5 ps at tt; the frequency figure is that slow tail. A continuous-time
-linear loop with the same Icp, R, C1, C2, Kvco and N crosses over at 4.2 MHz with 61° of margin and
-overshoots by 19 ps (a one-off calculation; the model that will stand for it is pending).
+The phase error overshoots to +17.1 ps at 130 ns and then settles toward the pump's static phase error,
+which the spur bench puts at +0.3 ps at tt; the frequency figure is that slow tail. The sampled model,
+built from the run's own tuning table and icp with the PFD and pump timing that the block benches measure
+at tt, follows the run within 2.3% of the 100 ps step in every cycle.
 
 The run of the tree committed as 3ae8b59 had met the rows too (3.94 ps, 0.17 ppm), but its phase error
 swung to +323 ps at 66 ns, because the preset run had kicked the pump's amplifier off its balance
@@ -192,8 +193,41 @@ committed as 3ae8b59 it gave 3.69 ps, 0.24 ppm and no phase_ok miss, against 3.9
 The cycles bench stands for the whole loop at every corner. It takes the lock bench's preset and hand-over
 with the feedback 30 ps early, runs ten reference cycles of the whole transistor loop at a 3 ps largest
 step, and counts the ring's periods between fdiv edges. At every corner each cycle held 16 periods, and the
-offset shrank by 46 to 68% in the ten cycles (table above). Its first cut found the divider dropping a
+offset shrank by 59 to 75% in the ten cycles (table above). Its first cut found the divider dropping a
 period at ss (`doc/failures.rst`).
+
+## Crossings
+
+CI runs the three corners of the specification. `make crossings` runs the shortest bench of each block at
+the corners between them: ss at −20 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite
+passives (R and C at −20% at ss, +20% at ff). Its run on the tree committed as 88c30d9 gave (schematic;
+misses in bold):
+
+| row | limit | ss, −20 °C | ff, 105 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
+|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 2.5 | 0.78 | 1.77 | 1.13 | 1.57 |
+| range_high (GHz) | ≥ 5.0 | 5.80 | 7.17 | 5.59 | 8.50 |
+| band_overlap (%) | ≥ 25 | 60.1 | 71.6 | 67.5 | 58.3 |
+| kvco_spread | ≤ 1.5 | **1.57** | 1.29 | 1.32 | 1.41 |
+| pump_mismatch (% of Icp) | ≤ 3 | **6.59** | 0.86 | 1.37 | 0.27 |
+| icp_spread (%) | ≤ 5 | 3.45 | 2.13 | 2.15 | 3.48 |
+| amp_settle (ns) | ≤ 150 | 143.5 | 40.1 | 52.6 | 101.6 |
+| trim_drop (%) | ≤ 5 | 1.05 | **5.68** | 3.93 | 1.56 |
+| static_phase_error (ps) | ≤ 5 | 3.54 | 0.27 | 1.63 | 0.70 |
+| ref_spur (dBc) | ≤ −35 | −93.8 | −86.9 | −88.5 | −97.3 |
+| phase_spacing (ps) | ≤ 4 | 2.12 | 2.26 | 2.25 | 1.89 |
+| mmd_count, lockdet_flags | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| pump_startup (ns) | ≤ 800 | 63.5 | 14.6 | 14.5 | 67.8 |
+
+Three rows miss, none of them yet mended:
+
+- pump_mismatch at ss and −20 °C comes from icp 6 at vctrl 0.2 V alone, where the mean is 1.65% and σ
+  1.65% with the amplifier loop closed. Every other level at icp 6 and every level at icp 31 stays at
+  0.34% or under. A sink short of headroom at the bottom of the range at the cold slow corner fits this,
+  but the cause is not traced yet.
+- kvco_spread there is 1.57: Kvco/f runs from 72 to 113 %/V over the locking band.
+- trim_drop at ff, 105 °C and 0.665 V is 5.7%: the pump's current through R with trim high runs 5.7% under its
+  Icp there (the bench's trim_current_error_pct), while the force path's share stays at 21.6%.
 
 ## Loop model and jitter
 
@@ -247,41 +281,43 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 |---|---|
 | `make test` | the Python tests, then `signoff run` on `signoff/diglane.toml` |
 | `make netlist` | the leaf netlists and the levels above, with junction areas and wire loads, in `build/netlist/` |
-| `make lock` | the whole transistor loop at tt, and `doc/plots/lock_tt.png`; it ends with status 1 while model_agreement_typical has no figure (pending) |
+| `make lock` | the whole transistor loop at tt, and `doc/plots/lock_tt.png`; it ends with status 0 when the lock rows and model_agreement_typical are met |
 | `make lock-fine` | the same loop at a 2 ps largest step |
 | `make pump300` | the pump bench with 300 seeds at ss and icp 31 |
-| `make plots` | the tuning and pump plots from fresh osc and pump runs at tt |
+| `make plots` | the tuning, pump and phase-noise plots from fresh osc, pump and model runs at tt |
+| `make crossings` | the shortest bench of each block at ss cold, ff hot at the low supply, and each process with the opposite passives |
 | `make doubled` | every row again with all wire loads doubled |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-0bbf86b, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 40 min 15 s and
-ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec check took 37.4 minutes and
-the fault run 2.1. The files changed after that commit are documents only. The whole-loop run sets the
-time: it keeps one core at normal priority while the other benches share the second at the lowest. Runs of
-the same kind with the machine's other six cores busy took longer: 59 min 20 s for f3ada48 (spec check 55.3
-minutes), 58 min 38 s for af32280, where the phases bench timed out at 30 minutes (`doc/failures.rst`), and
-69 min 13 s for 5573a3e, before the pump, spur and power benches were cut.
+8c3ace6, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 77 min 36 s and
+ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec check took 72.5 minutes and the fault runs 4.4. The whole-loop run sets the
+time: it keeps one core at normal priority while the other benches share the second at the lowest. The run
+of 88c30d9 before it took 66 min 0 s and failed, because the model bench, at its lowest priority, had not
+finished within its 30-minute time-out (`doc/failures.rst`). Earlier runs: 40 min 15 s for 0bbf86b, before
+the cycles, model and second fault runs came in.
 
-The CPU time of each bench, from one run of each at each corner on this machine with seven runs beside
-it (`/usr/bin/time`, user and system, of `signoff sim` on the tree committed as 3ae8b59), against its
-share in the plan:
+The CPU time of each bench at each corner on this machine, measured beside other runs (ngspice CPU that the
+bench prints, or `/usr/bin/time` of `signoff sim`), against its share in the plan:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | 56.8 (5573a3e's bench, beside about 20 other runs; about 46 by the wall time of 3ae8b59's, beside seven) | 45 |
-| osc | 2.3, 2.7, 1.9 | 3 |
-| mmd | 2.4, 2.9, 2.2 (3a93967's bench, two periods after the first count and two runs at 5.0 GHz, beside five other runs) | 2 |
-| pump | 2.0 to 2.5, 2.2, 2.2 (e1958c7's bench; 5.1, 4.4, 3.8 before its held currents came from one sweep) | 3 |
-| phases | 2.3 to 2.5, 2.2, 2.7 (e1958c7's bench) | 2 |
-| spur | 3.2, 3.2, 2.7 (9727626's bench, beside about twenty other runs; the bench before it took 6.4, 5.9 and 6.2 run beside it) | 2 |
-| lockdet | 1.0, 1.1, 1.1 | 1.5 |
-| power (tt only) | 1.75 (9727626's bench; 2.6 before, run beside it) | 3 |
+| lock (tt only) | 50.2 (426994b's bench, beside about eight other runs) | 45 |
+| osc | 1.7 to 2.1, 2.5, 1.5 to 2.0 | 3 |
+| mmd | 2.4, 2.9, 2.2 (two periods after the first count and two runs at 5.0 GHz) | 2 |
+| pump | 2.0 to 2.5, 2.2, 2.2 | 3 |
+| phases | 2.4, 2.3, 2.4 | 2 |
+| spur | 3.1, 3.1, 3.5 (gate-driven detector inputs; ff needs three edge runs) | 2 |
+| lockdet | 1.2, 1.1, 0.9 | 1.5 |
+| power (tt only) | 1.5 to 2.1 | 3 |
 | startup, trim, force, lanes | 0.4 to 0.5, 0.3, 0.1, under 0.1 | 0.5 |
-| cycles | 8.3, 8.8, 9.3 (3a93967's bench, beside about eight other runs; the whole loop's preset and hand-over take 3.3 to 4.0 of it, the ten cycles 4.7 to 5.0) | 4 |
-| fault (pump bench, three corners) | about 13 | |
+| cycles | 8.3, 8.8, 9.3 (the whole loop's preset and hand-over take 3.3 to 4.0 of it, the ten cycles 4.7 to 5.0) | 4 |
+| model | 4.2, 4.0, 4.9 (the jitter estimate 1.6 to 2.1 of it) | 5 |
+| settle (on its branch, not in the sign-off) | 10.1, 11.7, 11.9 | 2 |
+| faults: pump bench and model bench, three corners each | about 13 and 13 | 25 in all |
 
 The spur, phases, mmd, cycles and lock benches are over their shares. The cycles bench's ten cycles alone
-take more than its share, because they are 33 ns of the whole transistor loop.
+take more than its share, because they are 33 ns of the whole transistor loop, and the settle bench's
+500 ns at a 4 ps step takes five to six times its share.
 
 ## Repository
 

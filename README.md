@@ -114,10 +114,9 @@ and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
 
 ### What is still open
 
-- The crossing runs (`make crossings`, below) miss four rows outside CI's corners: pump_mismatch at ss and
-  −20 °C (6.6% against 3%, at icp 6 and vctrl 0.2 V, where the sink's headroom runs out), kvco_spread there
-  (1.57 against 1.5), static_phase_error there (6.8 ps against 5 ps, on the PFD before its reset pass
-  device went to lvt) and trim_drop at ff, 105 °C and 0.665 V (5.7% against 5%). They are not mended yet.
+- The crossing runs (`make crossings`, below) miss three rows outside CI's corners: pump_mismatch at ss and
+  −20 °C (6.6% against 3%, at icp 6 and vctrl 0.2 V alone), kvco_spread there (1.57 against 1.5), and
+  trim_drop at ff, 105 °C and 0.665 V (5.7% against 5%). They are not mended yet.
 - Kvco/f in the locking band runs at 59 to 92 %/V against the plan's 65 %/V, and the force path takes 20
   to 22% of the trim's drop, which the trim's rule counts (FORCE_SHARE = 0.2 in `diglane/top.py`).
 - The model holds the PFD's reset pulse, the pump's turn-on, the static phase error and lock_det's

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from diglane.measure import MeasureError, crossings
+from diglane.measure import MeasureError, crossings, phase_error_track
 
 
 def cycle_samples(t, v, first, period, count):
@@ -21,23 +21,14 @@ def cycle_samples(t, v, first, period, count):
 
 
 def pin_offsets(t, ref, fb, level, start, stop):
-    """fb's rising edge less ref's at the detector's pins, for each ref edge from start to stop that has an fb edge
-    within half a period. Positive means fb lags."""
+    """fb's rising edge less ref's at the detector's pins, for each ref edge from start to stop, each of which must
+    have an fb edge within half a period. Positive means fb lags."""
     reference = crossings(t, ref, level)
     reference = reference[(reference >= start) & (reference <= stop)]
-    if len(reference) == 0:
-        raise MeasureError(f"no ref edge between {start:g} and {stop:g} s")
-    feedback = crossings(t, fb, level)
-    if len(feedback) == 0:
-        raise MeasureError("fb has no rising edge")
-    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
-    if len(reference) > 1:
-        period = np.median(np.diff(reference))
-    else:
-        period = np.median(np.diff(feedback)) if len(feedback) > 1 else np.inf
-    if not np.all(np.abs(nearest - reference) < period / 2):
+    paired, offsets = phase_error_track(reference, crossings(t, fb, level))
+    if len(paired) != len(reference):
         raise MeasureError("a ref edge has no fb edge within half a period")
-    return nearest - reference
+    return offsets
 
 
 def charge_drift(vc1, vctrl, c1, c2):

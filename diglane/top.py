@@ -268,46 +268,61 @@ def trim(folder, header, netlist, band, vdd, target, mid_hz):
     return trim_code(TRIAL_CODE, delta, ratio), delta
 
 
-def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, lanes="lanes", step="4p"):
-    """(vctrl, switch, ref_delay, state, start) for a clean phase step: the preset that puts fdiv on the
-    reference frequency in the whole loop, and a hand-over between two divider edges, with the clock's first
-    rising edge error seconds after a divider edge. The main run goes on from state, the node voltages at
-    start seconds after the en edge, and switch and ref_delay are counted from there.
+# The preset run. The ring starts within 1 ns of the en edge and runs steadily from 2 ns, and over the rest of
+# the run its own edges give its frequency to tens of ppm (two divider periods scattered by about 100 ppm).
+PRESET = 8.2e-9
+COUNTED = 2e-9
+# The main run's first divider edge is taken at least this long after its start, once the ring has taken up
+# the corrected preset.
+SETTLE = 2e-9
 
-    The bias, pump and filter settle on their own first (settled_bias). The first short run of the whole
-    loop starts from there at the en edge and corrects the preset by the ring's own gain. The second goes on
-    from its end and follows the reference with fdiv throughout, so it is the main run's own start up to the
-    switch."""
+
+def ring_rate(time, fclk, level, counted=COUNTED):
+    """Mean frequency of the ring's own rising edges after counted."""
+    edges = measure.crossings(time, fclk, level)
+    edges = edges[edges > counted]
+    if len(edges) < 3:
+        raise ngspice.SimulationError(f"the ring gave {len(edges)} edges after {counted:g} s in the preset run")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def next_edge(fdiv_edges, length=PRESET, settle=SETTLE):
+    """The first divider edge at settle or later in a run that goes on from the end of a preset run of length,
+    counted from that end, predicted from the preset's last divider edge at the reference period.
+    Against a separate run from the same state this came within 1.3 ps (tt) and 0.2 ps (ff) at a 3 ps step."""
+    edges = np.asarray(fdiv_edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)) or edges[-1] > length:
+        raise ngspice.SimulationError(f"no divider edge within the {length:g} s preset run to go on from")
+    period = 1 / REFERENCE_HZ
+    edge = edges[-1] - length + period
+    # An edge at settle itself stays, whatever the rounding of the subtraction.
+    return edge + period * max(0, int(np.ceil((settle - edge) / period - 1e-9)))
+
+
+def align(folder, header, netlist, band, ratio, icp, vctrl, kvco, vdd, error, lanes="lanes", step="4p"):
+    """(vctrl, switch, ref_delay, state, start) for a clean phase step: the preset that puts the ring on
+    ratio times the reference frequency in the whole loop, and a hand-over 1 ns before a divider edge, with the
+    clock's first rising edge error seconds after that edge. The main run goes on from state, the node voltages
+    at start seconds after the en edge, and switch and ref_delay are counted from there.
+
+    The bias, pump and filter settle on their own first (settled_bias). A short run of the whole loop starts
+    from there at the en edge, and its ring count corrects the preset by the ring's own gain. The divider
+    edge of the hand-over is predicted from that run's last one (next_edge), in place of a second run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bias = settled_bias(folder / "bias", header, netlist, icp, vctrl)
 
     # PRESET
-    # The ring starts within 1 ns of the en edge and the divider within two of its periods; from 8 ns on
-    # the divider's edges give the ring's frequency.
-    start, counted = 18e-9, 8e-9
-    (folder / "preset.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, start, state=bias, en_edge=True,
-                                           keep_state=True, lanes=lanes, step=step).replace("waveforms.dat", "preset.dat"))
-    ngspice.run(folder / "preset.sp", stop=start)
-    time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "preset.dat", 4)
-    edges = measure.crossings(time, fdiv, vdd / 2)
-    edges = edges[edges > counted]
-    if len(edges) < 3:
-        raise ngspice.SimulationError(f"the divider gave fewer than three edges between {counted:g} and {start:g} s")
-    measured = ratio * (len(edges) - 1) / (edges[-1] - edges[0])
-    vctrl += (ratio * REFERENCE_HZ - measured) / kvco
+    probes = ("ref", "fdiv", "vctrl", "phase_ok", "xdut.fclk")
+    (folder / "preset.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, PRESET, state=bias, en_edge=True,
+                                           keep_state=True, lanes=lanes, step=step, probes=probes)
+                                      .replace("waveforms.dat", "preset.dat"))
+    ngspice.run(folder / "preset.sp", stop=PRESET)
+    time, (_, fdiv, _, _, fclk) = ngspice.read_wrdata(folder / "preset.dat", len(probes))
+    vctrl += (ratio * REFERENCE_HZ - ring_rate(time, fclk, vdd / 2)) / kvco
     state = state_file(folder / "state.raw", folder / "state.ic", vctrl, balanced=bias)
     (folder / "state.raw").unlink()
 
     # HAND-OVER
-    # The first divider edge 2 ns or more into the run, after the ring has taken up the corrected preset
-    settle = 2e-9
-    stop = settle + 1.2 / REFERENCE_HZ
-    (folder / "first.sp").write_text(deck(header, netlist, band, ratio, icp, vctrl, stop, state=state, lanes=lanes, step=step))
-    ngspice.run(folder / "first.sp", stop=stop)
-    time, (_, fdiv, _, _) = ngspice.read_wrdata(folder / "waveforms.dat", 4)
-    edges = measure.crossings(time, fdiv, vdd / 2)
-    edges = edges[edges > settle]
-    if len(edges) == 0:
-        raise ngspice.SimulationError(f"the divider gave no edge in the last {stop - settle:g} s of the hand-over run")
-    return vctrl, edges[0] - 1e-9, edges[0] + error, state, start
+    edge = next_edge(measure.crossings(time, fdiv, vdd / 2))
+    return vctrl, edge - 1e-9, edge + error, state, PRESET

@@ -623,7 +623,21 @@ Static phase error from the pump's switch windows
 
 - **Failed:** with the filter's leakage cured, the spur bench still needed the feedback to lead by 9.7 ps at tt before the filter's charge held still, against the project row static_phase_error of at most 5 ps.
 - **Cause:** each pump switch pair is steered by a PFD output and its complement. The PFD's true outputs lead their complements, so the up pair switches over from up's rise to upb's rise, while the dn pair switches over from dnb's fall to dn's fall: the up window runs longer than the dn window by the skew of both pairs, and the loop shifts the edges until the charges match (a one-off run of the pulsed detector, pump and filter at tt with every switch edge timed; schematic).
-- **Fix, in part:** the PFD's pass gates, which hold up and dn onto their complements, at 1 fin: 9.7 to 6.5 ps at tt. Pump switches of 4 and 2 fins were worse, and stronger or weaker PFD output drivers moved nothing. The row stays missed at tt (6.5 ps) and ss (10.8 ps) and is listed in signoff/pending.
+- **Fix, in part:** the PFD's pass gates, which hold up and dn onto their complements, at 1 fin: 9.7 to 6.5 ps at tt. Pump switches of 4 and 2 fins were worse, and stronger or weaker PFD output drivers moved nothing.
+
+Static phase error from the pump's surplus of up charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** after the 1-fin pass gates the spur bench still needed fb to lead by 6.5 ps at tt and 10.8 ps at ss.
+- **Cause:** the PFD's outputs already crossed together at vdd/2, within 2 ps, but the pump put out more up than dn charge at zero offset: 62 aC a cycle at icp 10 and 96 aC at icp 20 at tt, about 3 ps of longer up window and 26 aC that does not scale with the current, most of it as the pulse starts (one-off runs of the spur deck with ammeters in the vctrl switches, schematic).
+- **Fix:** the fb flop takes its reset through an always-on 1-fin pass gate, so dn ends a few ps after up and the extra dn charge cancels the surplus. The surplus is matched, not removed, so the pulse is no longer balanced in time and the reference spur rose to about −90 dBc, far inside its −35 dBc row.
+
+Static phase error with gate-driven detector inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the spur bench first drove ref and fb straight from B-source clocks behind 200 Ω. Once each was driven through two inverters, as gates drive both pins in the chip, and the offset was taken at the PFD's pins, the rvt pass gate of the fb flop's reset left fb lagging by 2.05 ps at tt and 2.62 ps at ss, against 0.36 and 1.12 ps before.
+- **Cause:** the sharper input edges cut the pump's surplus of up charge, and the delayed end of dn now overcompensated it. Extra load on the delayed reset node moved the figure the wrong way, by about 13 ps/fF at tt and 31 ps/fF at ss, so that node's wire after layout needs its own check.
+- **Fix:** the pass gate's pmos, which carries the rising reset that ends dn, at lvt. The static phase error is 0.32, 0.74 and 1.42 ps at tt, ss and ff (spur bench, schematic, a5c91a5), lock_det's thresholds did not move, and the reset pulse grew by 0.2 to 0.5 ps.
 
 Spur operating point at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -685,12 +699,33 @@ Tests that read built netlists
 Model and jitter
 ----------------
 
+Settle bench over its CPU share (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the settle bench, the transistor detector, pump, bias and filter closed through the behavioural ring and divider on each corner's own tuning run, meets its three rows at every corner (3.5, 4.9 and 1.5 ps; 9.2, 11.7 and 1.6 ppm; 8.4, 12.0 and 7.4% of the step at tt, ss and ff, on its own branch), but takes 10 to 12 CPU minutes a corner against its share of 2.
+- **Cause:** its 500 ns run holds a 4 ps largest step, about 5.4 ms a step for 223 FinFETs. The behavioural ring and divider alone hold their edges within 0.02 ps up to 20 ps. With the detector's inputs behind two inverters, 10 and 20 ps steps stopped with "timestep too small" at 0.4 and 42 ns; gear, trtol, itl4 and reltol options stopped at the same edge; breakpoints around each clock edge with 40 to 50 ps between ran at tt in 6.7 CPU minutes, moved the frequency figure from 9.2 to 17.3 ppm and stopped at ss.
+- **Fix:** not made. The bench stays off the sign-off until it fits, and its rows are listed in signoff/pending with the branch's figures.
+
+Model bench timed out in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** in the two-core CI run of the tree committed as 88c30d9 the model bench gave no figure at any corner: it had not finished within its 30-minute time-out, so the second circuit fault, whose row it prints, could catch nothing either.
+- **Cause:** as with the phases bench before it, the bench runs at the lowest priority on the core that the other benches share beside the whole-loop run, so its wall time is set by theirs, not by its own 4 to 5 CPU minutes.
+- **Fix:** its time-out is 90 minutes, as for the other benches of that core.
+
 Icp operating point at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Failed:** the model bench's first ff run stopped in its Icp deck. A DC sweep of bias_cgm and one cp_core, with the icp bits altered between sweeps, found no operating point at icp 11 and 14; gmin and source stepping and the transient operating point failed too, noopiter moved the failures to icp 14 and 15, and itl1 = 1000 with gmin 1e-15 left them where they were.
 - **Cause:** not traced. The pump bench met the same kind of failure at ff, on a sink's inner drain, with bias_cgm in the deck.
 - **Fix:** one transient from 0 V with uic that holds bias_cgm and a cp_core copy for each code, with vctrl stepped through the levels (150 ns for the bias to start, then 20 ns a level, each read as the mean of its last 5 ns). It agrees with the codes that the DC sweep did solve within 0.05% at tt and ff, for about 4 CPU seconds.
+
+Jitter over its row from the V-I converter's fixed share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the first jitter estimate gave 4.91 ps at tt, 5.44 ps at ss and 3.73 ps at ff, against 4 ps (stretch 3 ps).
+- **Cause:** vco_vi's fixed-share reference, a 3-fin nmos_sram device with its gate at vdd and a 16-fin diode, mirrored 1:24 into the ring's supply current, so its flicker noise reached the ring 576 times over in power: 83 to 87% of the jitter power. With that mirror's gate held by an ideal source the estimate was 2.29, 2.74 and 1.68 ps (one-off runs). The ring itself stands at about −160 dBc/Hz figure of merit.
+- **Fix:** both references k times larger at the same current density, mirrored at 1/k the ratio, which puts 1/k of their noise power into the ring current: the fixed share at 1:1.5 and the controlled branch at 1:2. The jitter is 2.20, 2.67 and 1.71 ps (model bench on 0a51bf5), and the top's power at tt rose by 0.89 mW. Every band's frequency moved by under 0.04%. A low-pass on the mirror's gate was not taken, because every ring run reads its frequency about 0.3 ns after the en edge, where such a filter would still be settling.
 
 False impulse sensitivity from the ring's drift
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -180,8 +180,8 @@ def test_header_without_a_factor_or_garbled_fails():
 
 
 def test_timing_of_an_unknown_corner_fails():
-    assert measure_model.timing("tt").reset == pytest.approx(68.2e-12, abs=0)
-    assert measure_model.timing("ss").static_n8 == pytest.approx(-8.11e-12, abs=0)
+    assert measure_model.timing("tt").reset == pytest.approx(68.5e-12, abs=0)
+    assert measure_model.timing("ss").static_n8 == pytest.approx(-0.74e-12, abs=0)
     with pytest.raises(measure.MeasureError):
         measure_model.timing("fs")
 
@@ -315,12 +315,12 @@ def test_icp_deck_holds_a_copy_for_every_code():
 
 
 def test_sized_timing_never_longer_than_the_default():
-    model_bench = bench("model")
-    default = model_bench.ring.default_timing(3)
-    assert model_bench.sized_timing(3, None) == default
-    short = model_bench.sized_timing(3, 200e-12)
+    from diglane import ring
+    default = ring.default_timing(3)
+    assert ring.sized_timing(3, None) == default
+    short = ring.sized_timing(3, 200e-12)
     assert short.dwell < default.dwell and short.step == default.step
-    assert model_bench.sized_timing(3, 2e-9) == default
+    assert ring.sized_timing(3, 2e-9) == default
 
 
 # LOCK BENCH AGREEMENT

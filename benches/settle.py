@@ -18,7 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 5.0e9
 RATIO = 16
 STEP_ERROR = 100e-12    # reference lags the divider by this much at the first edge
-RUN = 500e-9
+# The 500 ns runs cut short kept every row with margin at 400 ns (at most 5.5 ps and 26 ppm), and at 350 ns
+# tt was at 44 ppm. The settling run is nearly all of the bench's CPU, so it stops at 400 ns.
+RUN = 400e-9
 LEVELS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 FIRST_EDGE = 0.4e-9     # first divider edge after the start
 FOLLOWED = 2            # divider edges that the reference copies before the step

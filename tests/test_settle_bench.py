@@ -79,7 +79,7 @@ def test_step_has_the_feedback_leading_after_two_followed_edges():
     switch, ref_delay, stop = settle.hand_over()
     assert switch == pytest.approx(5.8e-9, abs=1e-18)
     assert ref_delay == pytest.approx(6.9e-9, abs=1e-18)
-    assert stop == pytest.approx(505.8e-9, abs=1e-18)
+    assert stop == pytest.approx(405.8e-9, abs=1e-18)
     # The last followed edge comes before the switch, and no divider edge between the switch and the clock's edge.
     edges = settle.divider_edges(4)
     assert edges[1] < switch < edges[2] < ref_delay < edges[2] + 0.5 / top.REFERENCE_HZ

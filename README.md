@@ -162,7 +162,9 @@ and lock detector, with each phase loaded by the lane load's capacitance. Its ow
 as the control logic's search would, the vctrl that gives 5.0 GHz in that band, and icp as the gain trim
 would: with C1's node forced to mid, the ring is counted once with the pump idle and once with trim high
 at icp 4, and icp = 4 · 2πN · 4.7 MHz · (1 + FORCE_SHARE) / Δf. The bias, pump and filter settle on their
-own for 200 ns, an 18 ns preset run of the whole loop starts from there at the en edge, and the loop then
+own for 200 ns, an 8.2 ns preset run of the whole loop starts from there at the en edge, and vctrl is
+corrected by the ring's local gain from the rate of the ring's own edges after 2 ns. The main run goes on
+from the preset's end state, its first divider edge predicted from the preset's last one, and the loop then
 runs 400 ns from a 100 ps phase step.
 
 The lock bench in the CI run of the tree committed as 8c3ace6 gave (schematic, tt):
@@ -189,8 +191,8 @@ bias and pump at their own settled state.
 committed as 3ae8b59 it gave 3.69 ps, 0.24 ppm and no phase_ok miss, against 3.94 ps, 0.17 ppm and none at
 4 ps (one run of each, schematic, tt).
 
-The cycles bench stands for the whole loop at every corner. It takes the lock bench's preset and hand-over
-with the feedback 30 ps early, runs ten reference cycles of the whole transistor loop at a 3 ps largest
+The cycles bench stands for the whole loop at every corner. It takes the lock bench's preset with the
+feedback 30 ps early, runs ten reference cycles of the whole transistor loop at a 3 ps largest
 step, and counts the ring's periods between fdiv edges. At every corner each cycle held 16 periods, and the
 offset shrank by 59 to 75% in the ten cycles (table above). Its first cut found the divider dropping a
 period at ss (`doc/failures.rst`).

@@ -136,7 +136,8 @@ def _window(t, v, frequency_hz, cycles):
     span = cycles / frequency_hz
     if t[-1] - t[0] < span * (1 - 1e-9):
         raise MeasureError("the waveform is shorter than the window")
-    points = 64 * cycles
+    # a 1 ps grid, because the pump's kick on vctrl lasts tens of ps
+    points = max(64 * cycles, int(np.ceil(span / 1e-12)))
     grid = t[-1] - span + np.arange(points) * span / points
     return grid, np.interp(grid, t, v)
 

@@ -133,6 +133,22 @@ def test_mismatch_statistic_needs_seeds():
 
 
 # REFERENCE SPUR
+def test_ripple_amplitude_of_a_short_kick():
+    # a 20 ps kick of 1 mV each 3.2 ns: first harmonic 2 A (w/T) sinc(w/T), wherever the window falls
+    period, width = 3.2e-9, 20e-12
+    expected = 2 * 1e-3 * width / period * np.sinc(width / period)
+    for shift in (0.0, 13e-12, 31e-12):
+        t, v = [0.0], [0.0]
+        for k in range(11):
+            start = k * period + 1e-9 + shift
+            t += [start, start + 1e-15, start + width, start + width + 1e-15]
+            v += [0.0, 1e-3, 1e-3, 0.0]
+        t.append(10.5 * period)
+        v.append(0.0)
+        t, v = np.array(t), np.array(v)
+        assert measure.ripple_amplitude(t, v, 1 / period, 8) == pytest.approx(expected, rel=0.02, abs=0)
+
+
 def test_ripple_amplitude_of_a_known_tone():
     t = np.linspace(0, 20 / 312.5e6, 20001)
     v = 0.35 + 1e-3 * np.sin(2 * np.pi * 312.5e6 * t) + 3e-3 * np.sin(2 * np.pi * 625e6 * t)

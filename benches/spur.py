@@ -22,17 +22,57 @@ C1, C2 = 13e-12, 0.9e-12    # lpf's, both times cfac, which cancels in the drift
 
 # EDGE SEARCH
 # The drift rises with the edge offset at about Icp / (C1 + C2), 0.8 uV a cycle per ps at icp 13, but at ff it
-# steepened several times over within 1 ps of its zero. The first run holds the edge at each starting offset in
-# turn. Each further run holds it at one offset, from a secant until the zero is bracketed and from false
-# position on the bracket after that, and the search fails after STEPS such runs.
-STARTS = (0.0, -10e-12)     # the pump's own charge has needed the feedback to lead; either sign converges
+# steepened several times over within 1 ps of its zero. Each run holds the edge at one offset. The first target
+# starts from FIRST_GUESS and the second from the offset that the first one ended on, which the same drivers
+# and pump at the same corner keep within about 1 ps. A first run that misses is followed by one at the offset
+# that the typical slope gives, then by a secant until the zero is bracketed and by false position on the
+# bracket after that, and the search fails after STEPS runs past the first.
+# fb's driver, with the lighter load, is 1.2 to 2.2 ps faster than ref's, so the source edge that holds the charge
+# lags by about that much. At N = 16 the drift at FIRST_GUESS was +0.10, -0.23 and +0.20 uV a cycle at tt, ss
+# and ff.
+FIRST_GUESS = 2.4e-12
+SLOPE_PER_CODE = 0.8e-6 / 1e-12 / 13    # V a cycle per second of lag, per icp code
 TOLERANCE = 1e-6            # V a cycle
 STEPS = 4
 LIMIT = 100e-12             # beyond lock_det's threshold at every corner
 # The first run starts from the bias settled with both switches off, and the amplifier then takes about ten
 # cycles to find its balance under the pulses; each later run goes on from the end of the one before.
 FIRST_SKIP, SKIP = 6, 1     # cycles left out at the start of the first run and after each edge move
-SEGMENT, FINAL = 2, 3       # cycles sampled at each starting offset, and in a run at one offset
+SEGMENT, FINAL = 2, 3       # cycles sampled at each offset of a run that holds several, and in a run at one
+
+
+def search(simulate, guess, slope, tolerance=TOLERANCE, steps=STEPS, limit=LIMIT):
+    """(offset, drift, points) with the drift under tolerance, from one run at guess, one at the offset that
+    slope (V a cycle per second of lag) predicts from it, and measure_spur.find_edge from those two points.
+    simulate is find_edge's measure."""
+    if not (slope > 0 and steps >= 2):
+        raise measure.MeasureError("the search needs a positive slope and at least two steps")
+
+    def drift_at(offset):
+        drifts = simulate([offset])
+        if len(drifts) != 1 or not np.isfinite(drifts[0]):
+            raise measure.MeasureError(f"the run at {offset * 1e12:.2f} ps gave the drifts {drifts}")
+        return drifts[0]
+
+    first = drift_at(guess)
+    if abs(first) < tolerance:
+        return guess, first, [(guess, first)]
+    offset = guess - first / slope
+    if abs(offset) > limit:
+        raise measure.MeasureError(f"the edge search asks for {offset * 1e12:.1f} ps, beyond ±{limit * 1e12:.0f} ps")
+    second = drift_at(offset)
+    if abs(second) < tolerance:
+        return offset, second, [(guess, first), (offset, second)]
+
+    # find_edge asks for both starting offsets first, and they have run already
+    ran = [first, second]
+
+    def resume(offsets):
+        if ran:
+            return [ran.pop(0) for _ in offsets]
+        return simulate(offsets)
+
+    return measure_spur.find_edge(resume, [guess, offset], tolerance, steps - 1, limit)
 
 
 # RING COUNTS
@@ -244,8 +284,8 @@ class Target:
                               for (offset, *_), skew, drift in zip(segments, self.skews, drifts))
         return drifts
 
-    def search(self):
-        return measure_spur.find_edge(self.measure, STARTS, TOLERANCE, STEPS, LIMIT)
+    def search(self, guess):
+        return search(self.measure, guess, SLOPE_PER_CODE * self.icp)
 
 
 def cpu_seconds():
@@ -259,6 +299,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     errors = []
+    guess = FIRST_GUESS
     start = cpu_seconds()
     counts = Counts(folder / "ring", header, netlist, vdd)
     print(f"ngspice CPU trim levels {cpu_seconds() - start:.0f} s", file=sys.stderr)
@@ -267,7 +308,8 @@ def main():
         start = cpu_seconds()
         target = Target(folder / ratio, counts, frequency)
         prepared = cpu_seconds()
-        source_offset, drift, _ = target.search()
+        source_offset, drift, _ = target.search(guess)
+        guess = source_offset
         print(f"ngspice CPU {ratio}: ring runs and bias {prepared - start:.0f} s, {target.runs} spur runs "
               f"{cpu_seconds() - prepared:.0f} s", file=sys.stderr)
         # The drivers' difference in delay, from the last run, turns the sources' offset into the one at the pins

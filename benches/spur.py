@@ -22,11 +22,11 @@ C1, C2 = 13e-12, 0.9e-12    # lpf's, both times cfac, which cancels in the drift
 
 # EDGE SEARCH
 # The drift rises with the edge offset at about Icp / (C1 + C2), 0.8 uV a cycle per ps at icp 13, but at ff it
-# steepened several times over within 1 ps of its zero. Each run holds the edge at one offset. The first target
-# starts from FIRST_GUESS and the second from the offset that the first one ended on, which the same drivers
-# and pump at the same corner keep within about 1 ps. A first run that misses is followed by one at the offset
-# that the typical slope gives, then by a secant until the zero is bracketed and by false position on the
-# bracket after that, and the search fails after STEPS runs past the first.
+# steepened several times over within 1 ps of its zero. Each run holds the edge at one offset. N = 16 starts
+# from FIRST_GUESS, and N = 8, which has the same drivers and pump, from the offset that N = 16 ended on. A first
+# run that misses is followed by one at the offset that the typical slope gives, then by a secant until the zero
+# is bracketed and by false position on the bracket after that, and the search fails after STEPS runs past the
+# first.
 # fb's driver, with the lighter load, is 1.2 to 2.2 ps faster than ref's, so the source edge that holds the charge
 # lags by about that much. At N = 16 the drift at FIRST_GUESS was +0.10, -0.23 and +0.20 uV a cycle at tt, ss
 # and ff.

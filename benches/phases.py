@@ -12,12 +12,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import measure, mismatch, ngspice, ring, top  # noqa: E402
+from benches import spur  # noqa: E402
+from diglane import measure, measure_osc, mismatch, ngspice, ring  # noqa: E402
 from diglane.measure_phases import PHASES, rising_edges, spacing_errors, spread  # noqa: E402
 
 TARGET_HZ = 5.0e9
 SEEDS = range(1, 31)
-PERIODS = 2         # whole spacings of each kind averaged in a run; one period scatters by about 0.02 ps
+# Each spacing is read once, over one period after the ring has settled. For one seed this moved a spacing from
+# the two-period mean at the same start by at most 0.03 ps at tt and ss and 0.13 ps at ff, inside the spacing
+# sigma of about 0.6 ps, so a second period is not worth its CPU.
+PERIODS = 1
 MARGIN = 1.2        # the seeds ran from 4.58 to 5.27 GHz at tt
 WORKERS = 2
 RING_PROBES = "wrdata ring.dat v(p0) v(p4) i(Vring_supply) v(vctrl) v(xvco.vring)"
@@ -28,6 +32,52 @@ PROBES = ("wrdata phases.dat " + " ".join(f"v(ph{k})" for k in range(PHASES)) + 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def prediction(folder, header, netlist, vdd):
+    """(band, vctrl) that put the ring at TARGET_HZ, from the band search at mid vctrl and the pair of tuning levels
+    either side of the target. These are the counts of top.predict, each at its band's default step, in runs whose
+    waits are sized from the periods already counted, as the spur bench takes them."""
+    folder = Path(folder)
+    periods = {}
+
+    def count(where, band, levels, period=None):
+        timing = ring.sized_timing(band, period)
+        found = ring.frequencies(where, header, netlist, band, levels, vdd, timing)
+        for level, frequency in found:
+            if period is not None and not 1 / frequency <= spur.ALLOWANCE * period:
+                raise ngspice.SimulationError(f"band {band} ran at {frequency / 1e9:.4f} GHz at {level:.4f} V, "
+                                              f"slower than the {period * 1e12:.0f} ps its timing was sized for")
+        return dict(found)
+
+    def at_mid(band):
+        if band not in periods:
+            mid = 0.5 * vdd
+            periods[band] = 1 / count(folder / f"band{band}", band, [mid], spur.period_bound(band, periods))[mid]
+        return 1 / periods[band]
+
+    band, _ = measure_osc.search_band(at_mid, TARGET_HZ)
+    pair = spur.tuning_pair(0.5 * vdd, at_mid(band), TARGET_HZ)
+    curve = count(folder / "tuning", band, pair, spur.ALLOWANCE * periods[band])
+
+    # WIDER PAIR
+    point = spur.lock_point(curve, TARGET_HZ)
+    while point is None:
+        level = next_level(curve, TARGET_HZ)
+        curve |= count(folder / f"tuning_{level:.2f}", band, [level])
+        point = spur.lock_point(curve, TARGET_HZ)
+    return band, point[0]
+
+
+def next_level(curve, target):
+    """The tuning level next out from the counted ones {vctrl: frequency} on the side where target lies beyond them."""
+    low, high = min(curve), max(curve)
+    if target < curve[low] and low > spur.GRID[0]:
+        return spur.GRID[spur.GRID.index(low) - 1]
+    if target > curve[high] and high < spur.GRID[-1]:
+        return spur.GRID[spur.GRID.index(high) + 1]
+    raise ngspice.SimulationError(f"the ring does not reach {target / 1e9:g} GHz between {spur.GRID[0]} and "
+                                  f"{spur.GRID[-1]} V")
 
 
 def timing():
@@ -71,7 +121,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # Every seed runs at the one predicted vctrl, so its frequency follows its own V-I offsets.
-    band, vctrl, _, _, _ = top.predict(folder / "predict", header, netlist, vdd, TARGET_HZ)
+    band, vctrl = prediction(folder / "predict", header, netlist, vdd)
     predicted = cpu_seconds()
 
     with ThreadPoolExecutor(WORKERS) as pool:

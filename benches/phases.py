@@ -18,11 +18,11 @@ from diglane.measure_phases import PHASES, rising_edges, spacing_errors, spread 
 
 TARGET_HZ = 5.0e9
 SEEDS = range(1, 31)
-# Each spacing is read once, over one period after the ring has settled. For one seed this moved a spacing from
-# the two-period mean at the same start by at most 0.03 ps at tt and ss and 0.13 ps at ff, inside the spacing
-# sigma of about 0.6 ps, so a second period is not worth its CPU.
+# Each spacing is read once, over one period after the ring has settled. Against the two-period mean of the
+# same 30 runs this moved a spacing by 0.01 to 0.04 ps rms (0.12 ps at most), where the spacing sigma is about
+# 0.6 ps, so a second period is not worth its CPU.
 PERIODS = 1
-MARGIN = 1.2        # the seeds ran from 4.58 to 5.27 GHz at tt
+MARGIN = 1.2        # the seeds ran from 4.91 to 5.12 GHz, and an earlier spine from 4.58 to 5.27 GHz at tt
 WORKERS = 2
 RING_PROBES = "wrdata ring.dat v(p0) v(p4) i(Vring_supply) v(vctrl) v(xvco.vring)"
 PROBES = ("wrdata phases.dat " + " ".join(f"v(ph{k})" for k in range(PHASES)) + " "

@@ -42,6 +42,16 @@ def test_prediction_finds_band_and_vctrl(tmp_path, monkeypatch):
     assert calls[-1][1] == [0.35, 0.40]
 
 
+def test_prediction_keeps_the_searched_band_when_it_is_nearer(tmp_path, monkeypatch):
+    frequencies, calls = fake_ring()
+    monkeypatch.setattr(phases.ring, "frequencies", frequencies)
+    monkeypatch.setattr(phases, "TARGET_HZ", 5.2e9)
+    band, vctrl = phases.prediction(tmp_path, "header.spice", "cells.spice", VDD)
+    assert band == 2
+    assert vctrl == pytest.approx(0.35 + (5.2e9 * 1.14 / 6.0e9 - 1) / 0.9, abs=1e-6)
+    assert calls[-1][:2] == (2, [0.30, 0.35])
+
+
 def test_prediction_counts_are_shorter_than_the_default_ones(tmp_path, monkeypatch):
     frequencies, calls = fake_ring()
     monkeypatch.setattr(phases.ring, "frequencies", frequencies)

@@ -72,8 +72,8 @@ First review
      - high
      - The whole loop runs at tt alone; settle and cycles runs stand in at every corner.
      - lock bench at tt (``lock_typical``, ``lock_typical_frequency``); cycles bench at every corner
-       (``lock_cycles_count``, ``lock_cycles_correction``). The settle bench is not built (pending
-       ``settle``).
+       (``lock_cycles_count``, ``lock_cycles_correction``); settle bench at every corner
+       (``lock_corners``, ``lock_corners_frequency``, ``model_agreement``), 400 ns from a 100 ps step.
    * - 9
      - The bandwidth was undefined, and trim spread put the crossover near 3 MHz at ff.
      - medium

@@ -650,6 +650,27 @@ Spur operating point at ff
 - **Fix:** the spur deck sets rshunt = 1e12 Ω with the default reltol, which adds under 1 pA to any node.
   It then gave −93.7 dBc at ff.
 
+Spur figures set by where the search enters the tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the edge search started from one guess, to save edge runs, static_phase_error at tt came out 0.54 ps from a first guess of 2.4 ps and 1.29 ps from one of −3 ps, against 0.32 ps from the earlier two-offset start, and ref_spur moved between −91.1 and −92.4 dBc over the same runs.
+- **Cause:** near its zero the drift is flat at tt and ss (about 0.5 µV a cycle per ps of lag at tt), so the 1 µV tolerance spans several ps of edge offset. The ripple falls with lag as well.
+- **Fix:** accepted, because both rows hold by wide margins. Every edge run holds one offset, N = 16 starts from 2.4 ps (about the skew of the two clock drivers) and N = 8 from where N = 16 ended, and both targets ended in one run at every corner (1.6 to 1.9 CPU minutes a corner, from 2.5 to 3.1).
+
+Spur ripple read on too coarse a grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** moving the spur bench's measurement window by 1 to 50 ps changed the ripple by up to 4 dB of ref_spur.
+- **Cause:** the ripple's first harmonic was taken on 64 points a reference cycle (50 ps apart), which sample the pump's kick on vctrl, a few tens of ps wide, at a few points or none.
+- **Fix:** the window is resampled on a 1 ps grid; on it the ripple holds within 0.05 µV as the window moves. A test with a 20 ps kick train at three window offsets fails on the old grid. The spur at tt went from −92.0 to −92.4 dBc.
+
+Mmd runs at a longer step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the mmd bench's slow run at an 8 ps largest step in place of 4 ps kept its counts at ss, but at ff (2.119 GHz) it stopped at 0.60 ns of 19.7 ns with no error line in the log.
+- **Cause:** not traced. It is the clock-driver stop already met at 5 ps at ff.
+- **Fix:** none. The mmd bench keeps 4 ps and stays at 2.3 to 2.8 CPU minutes a corner, over its share of 2. Chaining the ratios in one run would save only the start of each deck, about 3 s a corner, because each ratio still needs its own count from its enable edge.
+
 CI over its time limit on two cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -689,6 +710,13 @@ CI over its time limit on two cores
   other benches, about 95 CPU minutes, now end after it. The cut that remains is in the circuit: the
   divider is 267 of the 751 FinFETs of the whole loop and most of the mmd bench.
 
+Fault runs timed off the two cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the two-core CI run of the tree committed as 8c3ace6 gave 77 min 36 s, of which the fault runs took 4.4 minutes. They need about 20 CPU minutes, so on two cores they cannot take under ten.
+- **Cause:** while that run was held to cores 0 and 1, a watcher moved every other ngspice run on the machine to the remaining cores, and it told the CI's runs apart by their folder. signoff plants each fault in a copy under /var/tmp, so the fault runs were moved to the other six cores. The two-core time of that tree was about ten minutes longer than recorded.
+- **Fix:** the watcher now leaves every process whose affinity is the CI's two cores, wherever it runs. The README gives the two-core time of the later run only.
+
 Tests that read built netlists
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -699,12 +727,19 @@ Tests that read built netlists
 Model and jitter
 ----------------
 
-Settle bench over its CPU share (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Settle bench over its CPU share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** the settle bench, the transistor detector, pump, bias and filter closed through the behavioural ring and divider on each corner's own tuning run, meets its three rows at every corner (3.5, 4.9 and 1.5 ps; 9.2, 11.7 and 1.6 ppm; 8.4, 12.0 and 7.4% of the step at tt, ss and ff, on its own branch), but takes 10 to 12 CPU minutes a corner against its share of 2.
-- **Cause:** its 500 ns run holds a 4 ps largest step, about 5.4 ms a step for 223 FinFETs. The behavioural ring and divider alone hold their edges within 0.02 ps up to 20 ps. With the detector's inputs behind two inverters, 10 and 20 ps steps stopped with "timestep too small" at 0.4 and 42 ns; gear, trtol, itl4 and reltol options stopped at the same edge; breakpoints around each clock edge with 40 to 50 ps between ran at tt in 6.7 CPU minutes, moved the frequency figure from 9.2 to 17.3 ppm and stopped at ss.
-- **Fix:** not made. The bench stays off the sign-off until it fits, and its rows are listed in signoff/pending with the branch's figures.
+- **Failed:** the settle bench, the transistor detector, pump, bias and filter closed through the behavioural ring and divider on each corner's own tuning run, met its three rows at every corner, but its 500 ns run took 10 to 12 CPU minutes a corner against its share of 2.
+- **Cause:** the run holds a 4 ps largest step, about 5.4 ms a step for 223 FinFETs. The behavioural ring and divider alone hold their edges within 0.02 ps up to 20 ps. With the detector's inputs behind two inverters, 10 and 20 ps steps stopped with "timestep too small" at 0.4 and 42 ns; gear, trtol, itl4 and reltol options stopped at the same edge; breakpoints around each clock edge with 40 to 50 ps between ran at tt in 6.7 CPU minutes, moved the frequency figure from 9.2 to 17.3 ppm and stopped at ss. These are three recorded attempts at the step.
+- **Fix:** the run ends 400 ns after the phase step. The three figures were first read from 500 ns runs cut at 300, 350, 400 and 450 ns: at 350 ns tt rose to 7.4 ps and 43.9 ppm, and at 400 ns the worst corner (ss) held 5.54 ps and 25.5 ppm. The 400 ns runs then gave exactly those figures, in 7.9 to 8.6 CPU minutes a corner, still about four times the share. The bench is in the sign-off at that cost.
+
+Ring counts in shorter runs moved the trim code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the settle bench's band search, tuning levels and trim counts run as the spur bench runs them (waits sized from the counted period), icp came out 10 at tt where the lock bench's trim gives 11.
+- **Cause:** the trim's count difference moved by 0.14%, and the rule gives 10.51 and 10.50 codes for the two, so the tt code sits 0.015 codes from a rounding edge.
+- **Fix:** none needed. The settle bench keeps the lock bench's band search and trim.
 
 Model bench timed out in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

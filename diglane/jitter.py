@@ -27,13 +27,15 @@ BAND = (1e4, 1e8)               # integration band of the jitter row, Hz
 INPUT_FLOOR_DBC = -150.0
 
 # ISF RUN
-KICKS = 24
-KICK_PERIODS = 4                # periods between kicks
-KICK_SETTLE = 2                 # periods after a kick that the edge train leaves out
+# The ring's phase step is complete one period after a kick: with one period left out in place of two, the steps
+# moved by 0.02 mrad at most (ss and ff, steps of 2 to 4 mrad rms), so the kicks can come every three periods.
+KICKS = 20
+KICK_PERIODS = 3                # periods between kicks
+KICK_SETTLE = 1                 # periods after a kick that the edge train leaves out
 KICK_WIDTH = 2e-12
 KICK_CHARGE = 0.4e-15           # C, about 1% of the node's swing charge; 0.2 fC gave half the steps
-LEAD_PERIODS = 10               # unkicked edge train before the first kick
-START = 3e-9                    # the ring's start from the en edge, left out
+LEAD_PERIODS = 6                # unkicked edge train before the first kick
+START = 2e-9                    # the ring's start from the en edge, left out; its period holds from 1 ns
 STEP = 1e-12                    # 200 steps a period, for jitter
 NOISE_POINTS = 8                # bias points over the cycle for .noise
 NOISE_SWEEP = "dec 5 1e3 1e10"

@@ -2,6 +2,7 @@
 the codes the trim can set, then the linear loop's crossover and margin over every outcome."""
 
 import csv
+import dataclasses
 import os
 import re
 import resource
@@ -14,14 +15,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import jitter, measure, measure_model, model, ngspice, ring, top  # noqa: E402
 from diglane.measure_pump import mean_before  # noqa: E402
 
-# Kvco/f reaches 92 %/V in the locking bands, so 0.2 V runs up to 16% slower than mid; a full run's waits are
-# sized from 1.3 times the period at mid and checked against every level.
-FULL_SLOWDOWN = 1.3
+# TUNING RUN TIMING
+# A level settles for 0.75 of the band's period at mid, which moved the trim's count difference by 0.5% at most
+# against a full period, and is read over 1.55 periods of a level 1.2 times slower than mid (0.2 V ran at most
+# 13.5% slower at tt, ss and ff).
+TUNE_SETTLE = 0.75
+TUNE_READ = 1.55
+FULL_SLOWDOWN = 1.2
 
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def stopped_at_end(log_text, stop):
+    """Whether a run's log says that its step collapsed at its stop time and nowhere else."""
+    found = re.findall(r"timestep too small; time = (\S+?),", log_text, re.I)
+    return len(found) == 1 and abs(float(found[0]) - stop) <= ngspice.TOLERANCE * stop
+
+
+def tuning_timing(band, period):
+    """Timing of a tuning run in band from its period at mid vctrl, never longer than the band's default."""
+    default = ring.default_timing(band)
+    slowest = FULL_SLOWDOWN * period
+    settle = round(TUNE_SETTLE * period, 11)
+    read = np.ceil(TUNE_READ * slowest / 1e-11) * 1e-11      # the deck's times are kept to 10 ps
+    timing = ring.Timing(start=round(0.1e-9 + 0.5 * slowest, 11), settle=settle, dwell=round(settle + read, 11),
+                         step=default.step)
+    return default if timing.dwell >= default.dwell else timing
 
 
 class Rings:
@@ -33,9 +55,19 @@ class Rings:
         self.trim_levels = trim_levels
         self.periods, self.curves, self.deltas = {}, {}, {}
 
-    def run(self, name, band, levels, period):
-        timing = ring.sized_timing(band, period)
-        counts = ring.frequencies(self.folder / name, self.header, self.netlist, band, levels, self.vdd, timing)
+    def run(self, name, band, levels, period, timing):
+        try:
+            counts = ring.frequencies(self.folder / name, self.header, self.netlist, band, levels, self.vdd, timing)
+        except ngspice.SimulationError:
+            # A tuning run at ss stopped with "timestep too small" within a rounding error of its stop time, after
+            # every level had been read; such a run is made once more, 10 ps later, in a folder of its own.
+            log = self.folder / name / "ring.log"
+            stop = timing.start + timing.dwell * len(levels)
+            if not (log.is_file() and stopped_at_end(log.read_text(errors="replace"), stop)):
+                raise
+            timing = dataclasses.replace(timing, start=round(timing.start + 10e-12, 11))
+            counts = ring.frequencies(self.folder / f"{name}_later", self.header, self.netlist, band, levels, self.vdd,
+                                      timing)
         for level, frequency in counts:
             if not (np.isfinite(frequency) and frequency > 0):
                 raise ngspice.SimulationError(f"band {band} gave {frequency} Hz at {level:.4f} V")
@@ -47,7 +79,7 @@ class Rings:
     def at_mid(self, band):
         if band not in self.periods:
             bound = measure_model.period_bound(band, self.periods)
-            (_, frequency), = self.run(f"mid{band:02d}", band, [0.5 * self.vdd], bound)
+            (_, frequency), = self.run(f"mid{band:02d}", band, [0.5 * self.vdd], bound, ring.sized_timing(band, bound))
             self.periods[band] = 1 / frequency
         return 1 / self.periods[band]
 
@@ -56,7 +88,8 @@ class Rings:
         if band not in self.curves:
             self.at_mid(band)
             levels = list(measure_model.LEVELS) + list(self.trim_levels)
-            counts = self.run(f"tune{band:02d}", band, levels, FULL_SLOWDOWN * self.periods[band])
+            slowest = FULL_SLOWDOWN * self.periods[band]
+            counts = self.run(f"tune{band:02d}", band, levels, slowest, tuning_timing(band, self.periods[band]))
             self.curves[band] = counts[:len(measure_model.LEVELS)]
             self.deltas[band] = counts[-1][1] - counts[-2][1]
         return self.curves[band], self.deltas[band]

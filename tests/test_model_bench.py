@@ -323,6 +323,30 @@ def test_sized_timing_never_longer_than_the_default():
     assert ring.sized_timing(3, 2e-9) == default
 
 
+def test_tuning_timing_reads_the_slowest_level_over_one_and_a_half_periods():
+    from diglane import ring
+    model_bench = bench("model")
+    timing = model_bench.tuning_timing(5, 250e-12)
+    assert timing.settle == pytest.approx(187.5e-12, abs=5e-12)
+    assert 1.55 * 1.2 * 250e-12 <= timing.dwell - timing.settle < 1.55 * 1.2 * 250e-12 + 10e-12
+    assert timing.start == pytest.approx(0.1e-9 + 0.6 * 250e-12, abs=5e-12)
+    assert timing.step == ring.default_timing(5).step
+    assert timing.dwell < ring.sized_timing(5, 1.3 * 250e-12).dwell
+    assert model_bench.tuning_timing(5, 2e-9) == ring.default_timing(5)
+
+
+def test_step_collapse_at_the_stop_time_alone_is_run_again():
+    stopped_at_end = bench("model").stopped_at_end
+    log = ("doAnalyses: TRAN:  Timestep too small; time = {}, timestep = 5.55e-24: trouble with node \"vb2#branch\"\n"
+           "run simulation(s) aborted\n")
+    assert stopped_at_end(log.format("6.01e-09"), 6.01e-9)
+    assert not stopped_at_end(log.format("4.2e-09"), 6.01e-9)
+    assert not stopped_at_end(log.format("6.01e-09") + log.format("6.01e-09"), 6.01e-9)
+    assert not stopped_at_end("Error: no such vector v(p0)\n", 6.01e-9)
+    with pytest.raises(ValueError):
+        stopped_at_end(log.format("6.0x-09"), 6.01e-9)
+
+
 # LOCK BENCH AGREEMENT
 # The blocks' timing at tt when the recorded run was made, before the PFD's dn reset was delayed
 RECORDED_TIMING = measure_model.Timing(65.5e-12, 7.19e-12, -6.40e-12, -6.54e-12, 38.7e-12, 43.8e-12,

@@ -59,13 +59,14 @@ class Rings:
         try:
             counts = ring.frequencies(self.folder / name, self.header, self.netlist, band, levels, self.vdd, timing)
         except ngspice.SimulationError:
-            # A tuning run at ss stopped with "timestep too small" within a rounding error of its stop time, after
-            # every level had been read; such a run is made once more, 10 ps later, in a folder of its own.
+            # Band 2's tuning run at ss stopped with "timestep too small" at its stop time, after every level had
+            # been read, and again with its start 10 ps later. Such a run is made once more with every level 10 ps
+            # longer, in a folder of its own.
             log = self.folder / name / "ring.log"
             stop = timing.start + timing.dwell * len(levels)
             if not (log.is_file() and stopped_at_end(log.read_text(errors="replace"), stop)):
                 raise
-            timing = dataclasses.replace(timing, start=round(timing.start + 10e-12, 11))
+            timing = dataclasses.replace(timing, dwell=round(timing.dwell + 10e-12, 11))
             counts = ring.frequencies(self.folder / f"{name}_later", self.header, self.netlist, band, levels, self.vdd,
                                       timing)
         for level, frequency in counts:

@@ -16,9 +16,9 @@ from diglane import jitter, measure, measure_model, model, ngspice, ring, top  #
 from diglane.measure_pump import mean_before  # noqa: E402
 
 # TUNING RUN TIMING
-# A level settles for 0.75 of the band's period at mid, which moved the trim's count difference by 0.5% at most
-# against a full period, and is read over 1.55 periods of a level 1.2 times slower than mid (0.2 V ran at most
-# 13.5% slower at tt, ss and ff).
+# A level settles for 0.75 of the band's period at mid and is read over 1.55 periods of a level 1.2 times
+# slower than mid (0.2 V ran at most 13.5% slower at tt, ss and ff). Against the earlier settle of 0.98 of a
+# period, the trim's count difference moved by 0.5% at most.
 TUNE_SETTLE = 0.75
 TUNE_READ = 1.55
 FULL_SLOWDOWN = 1.2

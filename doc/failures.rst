@@ -769,6 +769,13 @@ False impulse sensitivity from the ring's drift
 - **Cause:** the ring's period still drifts after its start (0.7 fs a ns at tt). The ring supply and its current show no trend beyond 0.1 mV and 1.5 µA, so its source was not traced.
 - **Fix:** the edge train is fitted as a cubic in the edge number, with an offset for each interval between kicks. A run with near-zero kicks now reads within ±0.15 mrad.
 
+Tuning run stopped at its stop time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the model bench's shorter tuning timing (0.75 of a period to settle at each level), band 2's tuning run at ss stopped with "timestep too small" at 6.01 ns, its stop time, after every level had been read. With its start 10 ps later it stopped the same way at 6.02 ns.
+- **Cause:** not traced. The run is deterministic. The same deck with its stop 1 or 10 ps later, with a 4.4 ps largest step, or with every level 10 ps longer ran through.
+- **Fix:** a ring run whose only step collapse is at its stop time is made once more with every level 10 ps longer, in a folder of its own. Any other failure still stops the bench. The retried timing and the same with its start 10 ps later gave frequencies within 1e-4 of each other.
+
 Checks that could not fail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -243,7 +243,7 @@ budget, and every code that the trim's count resolution can round to. The bench 
 model_cases.csv.
 
 The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient. At
-the 5.0 GHz lock point that the search and trim set, 24 charge kicks of 0.4 fC walk once over the ring's
+the 5.0 GHz lock point that the search and trim set, 20 charge kicks of 0.4 fC, three ring periods apart, walk once over the ring's
 cycle in one transient and give its impulse sensitivity; .noise of one ring stage at eight points of its
 cycle gives its device noise, so the ring's free-running phase noise follows as in "A General Theory of
 Phase Noise in Electrical Oscillators" (Hajimiri and Lee, sections III to V). vco_vi, the pump with its

@@ -45,7 +45,7 @@ bias 15, with the lanes as their capacitance.
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by the
-two-core CI run of the tree committed as 8c3ace6 (`signoff run`, in a fresh clone), except where a table
+two-core CI run of the tree committed as 749311d (`signoff run`, in a fresh clone), except where a table
 names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet.
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 The model bench's rows are in "Loop model and jitter" below.
@@ -57,15 +57,18 @@ Rows of the specification:
 | range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.30 | 0.82 | 2.12 | osc |
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.00 | 5.58 | 8.51 | osc |
 | band_overlap (%) | ≥ 25 | 62.5 | 59.5 | 67.7 | osc |
-| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −91.1 | −92.4 | −90.3 | spur |
+| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −92.4 | −93.7 | −92.7 | spur |
 | pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 3.61 | | | power (tt only) |
-| phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 1.98 | 2.25 | 1.86 | phases |
-| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.84 | | | lock (tt only) |
-| lock_typical_frequency (ppm) | ≤ 50 | 8.73 | | | lock (tt only) |
-| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 2.29 | | | lock (tt only) |
+| phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 1.98 | 2.26 | 1.91 | phases |
+| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.42 | | | lock (tt only) |
+| lock_typical_frequency (ppm) | ≤ 50 | 6.89 | | | lock (tt only) |
+| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 3.80 | | | lock (tt only) |
+| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.65 | 5.54 | 1.15 | settle |
+| lock_corners_frequency (ppm) | ≤ 50 | 25.4 | 25.5 | 0.78 | settle |
+| model_agreement: model against the settling run (% of the step) | ≤ 20 | 2.33 | 3.40 | 1.04 | settle |
 | lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
-| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 61.3 | 58.9 | 75.1 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 64.3 | 61.9 | 85.2 | cycles |
 
 Rows of the project, which hold the plan's budgets and the checks that the specification's rows rest on:
 
@@ -77,7 +80,7 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.33 | 1.32 | 1.40 | osc |
 | trim_drop: vctrl − V(C1) against Icp·R (%) | ≤ 5 | 1.68 | 3.84 | 1.51 | trim |
-| static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.32 | 0.74 | 1.42 | spur |
+| static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 1.21 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 2.55 | | | power (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
 | mmd_count: miscounts at 1.1 × band 0, at band 31 and at 5.0 GHz | 0 | 0 | 0 | 0 | mmd |
@@ -95,7 +98,7 @@ Other figures that the same runs print:
 | least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.235, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
 | icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 8, 6 | 13, 13 | spur |
-| static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.25, +0.32 | +0.69, −0.74 | +1.42, +1.40 | spur |
+| static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +1.21, +1.21 | spur |
 | Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
 | amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
 | mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
@@ -105,7 +108,8 @@ Other figures that the same runs print:
 | lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 41.2 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
 | PFD reset pulse (ps) | 68.5 | 97.1 | 49.9 | lockdet |
 | divider input at 1.1 × band 0 and at band 31 (GHz) | 7.70, 1.30 | 6.14, 0.82 | 9.36, 2.12 | mmd |
-| band and icp of the cycles run, and its phase error after ten cycles from −30.2 ps (ps) | 3, 11; −11.7 | 0, 8; −12.4 | 8, 13; −7.5 | cycles |
+| band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −10.9 | 0, 8; −11.6 | 8, 13; −4.5 | cycles |
+| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 3.71, 24.3 | 0, 8; 6.19, 27.4 | 8, 13; 1.55, 5.9 | settle |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
@@ -124,7 +128,7 @@ and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
   those benches by hand.
 - Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons:
   the lock from reset through the control logic, the control logic with its bench, reset test and flow, the
-  settle bench, the logic fault, the doubled-wire run and the datasheet.
+  logic fault, the doubled-wire run and the datasheet.
 
 ## Charge pump matching
 
@@ -167,20 +171,20 @@ corrected by the ring's local gain from the rate of the ring's own edges after 2
 from the preset's end state, its first divider edge predicted from the preset's last one, and the loop then
 runs 400 ns from a 100 ps phase step.
 
-The lock bench in the CI run of the tree committed as 8c3ace6 gave (schematic, tt):
+The lock bench in the CI run of the tree committed as 749311d gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.84 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 8.73 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.42 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 6.89 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
-| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 2.29 |
+| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 3.80 |
 | band, icp, final vctrl | | 3, 11, 0.3645 V |
 
-The phase error overshoots to +17.1 ps at 130 ns and then settles toward the pump's static phase error,
-which the spur bench puts at +0.3 ps at tt; the frequency figure is that slow tail. The sampled model,
+The phase error overshoots to +15.2 ps at 120 ns and then settles toward the pump's static phase error,
+which the spur bench puts at +0.5 ps at tt; the frequency figure is that slow tail. The sampled model,
 built from the run's own tuning table and icp with the PFD and pump timing that the block benches measure
-at tt, follows the run within 2.3% of the 100 ps step in every cycle.
+at tt, follows the run within 3.8% of the 100 ps step in every cycle.
 
 The run of the tree committed as 3ae8b59 had met the rows too (3.94 ps, 0.17 ppm), but its phase error
 swung to +323 ps at 66 ns, because the preset run had kicked the pump's amplifier off its balance
@@ -194,8 +198,20 @@ committed as 3ae8b59 it gave 3.69 ps, 0.24 ppm and no phase_ok miss, against 3.9
 The cycles bench stands for the whole loop at every corner. It takes the lock bench's preset with the
 feedback 30 ps early, runs ten reference cycles of the whole transistor loop at a 3 ps largest
 step, and counts the ring's periods between fdiv edges. At every corner each cycle held 16 periods, and the
-offset shrank by 59 to 75% in the ten cycles (table above). Its first cut found the divider dropping a
+offset shrank by 62 to 85% in the ten cycles (table above). Its first cut found the divider dropping a
 period at ss (`doc/failures.rst`).
+
+The settle bench stands for the whole loop's settling at every corner. It closes the transistor PFD, lock
+detector, bias, pump and filter through a behavioural ring and divider (`spice/behavioural/ring.sp`), whose
+frequency runs linearly between the seven 50 mV points of the corner's own tuning run in the locking band,
+with vco_vi on vctrl as its load and ref and fdiv each driven through two inverters to the detector. Band,
+icp and the settled bias come from the same runs as in the lock bench. It runs 400 ns from a 100 ps phase
+step at a 4 ps largest step and reads the phase error at the detector's pins. The sampled model runs the
+same step from the run's first error with the corner's Icp, R, C1, C2 and detector timing. In the CI run of
+749311d (schematic) the loop ended 4.65, 5.54 and 1.15 ps from the static error at tt, ss and ff, with the
+model within 2.3, 3.4 and 1.0% of the step in every cycle. At tt and ss the loop is still settling at 400 ns,
+which shows as 25 ppm over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
+from the 500 ns runs that the 400 ns length was chosen on (`doc/failures.rst`).
 
 ## Crossings
 
@@ -253,17 +269,20 @@ is integrated from 10 kHz to 100 MHz.
 
 ![Phase noise at 5.0 GHz by source, tt](doc/plots/jitter_tt.png)
 
-The model bench on the tree merged at 0a51bf5 gave (schematic; tt from `make plots`, ss and ff from
-`signoff sim`):
+The model bench in the CI run of 749311d gave (schematic):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 4.06 | 3.82 | 4.47 |
-| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.71 | 4.52 | 4.95 |
+| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 4.06 | 3.84 | 4.46 |
+| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.69 | 4.50 | 4.95 |
 | phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.8 | 55.6 |
-| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.67 | 1.71 |
-| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.32, 0.68, 1.06, 0.07 | 1.60, 1.52, 0.86, 1.23, 0.07 | 0.91, 1.06, 0.54, 0.83, 0.08 |
-| cases judged | | 37 | 35 | 63 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.30 | 2.68 | 1.71 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.27, 1.39, 0.71, 1.12, 0.07 | 1.61, 1.52, 0.86, 1.23, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
+| cases judged | | 36 | 35 | 62 |
+
+The plot is drawn from the same run's spectrum at tt. There the trim's code for N = 16 sits 0.03 codes from a
+rounding edge (10.50), and the shorter tuning runs of this tree moved it from 11 to 10, which moved the tt
+jitter from 2.20 to 2.30 ps; the lock bench's own trim still gives 11.
 
 vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at ss), because
 its reference branch was mirrored 1:24 into the ring's current. Both references are now larger, at the
@@ -290,35 +309,38 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 | `make doubled` | every row again with all wire loads doubled |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-8c3ace6, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 77 min 36 s and
-ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec check took 72.5 minutes and the fault runs 4.4. The whole-loop run sets the
-time: it keeps one core at normal priority while the other benches share the second at the lowest. The run
-of 88c30d9 before it took 66 min 0 s and failed, because the model bench, at its lowest priority, had not
-finished within its 30-minute time-out (`doc/failures.rst`). Earlier runs: 40 min 15 s for 0bbf86b, before
-the cycles, model and second fault runs came in.
+749311d, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`) with nothing else running
+on them, took 58 min 32 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec
+check took 53.0 minutes and the fault runs 5.0. The whole-loop run keeps one core at normal priority and
+ended after 33.4 minutes; the other benches share the second at the lowest priority and end after it, so
+the run's time is set by their sum. The run of 8c3ace6 before it was recorded as 77 min 36 s, but its fault
+runs had been moved off the two cores (`doc/failures.rst`, "Fault runs timed off the two cores"), so its
+two-core time was about ten minutes longer.
 
-The CPU time of each bench at each corner on this machine, measured beside other runs (ngspice CPU that the
-bench prints, or `/usr/bin/time` of `signoff sim`), against its share in the plan:
+The CPU time of each bench at each corner in the CI run of 749311d (ngspice CPU that the bench prints; for
+the lock bench its wall time on its own core; for the four short benches earlier runs beside other work),
+against its share in the plan:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | 50.2 (426994b's bench, beside about eight other runs) | 45 |
-| osc | 1.7 to 2.1, 2.5, 1.5 to 2.0 | 3 |
-| mmd | 2.4, 2.9, 2.2 (two periods after the first count and two runs at 5.0 GHz) | 2 |
-| pump | 2.0 to 2.5, 2.2, 2.2 | 3 |
-| phases | 2.4, 2.3, 2.4 | 2 |
-| spur | 3.1, 3.1, 3.5 (gate-driven detector inputs; ff needs three edge runs) | 2 |
-| lockdet | 1.2, 1.1, 0.9 | 1.5 |
-| power (tt only) | 1.5 to 2.1 | 3 |
+| lock (tt only) | 33.4 at most | 45 |
+| osc | 1.5, 1.7, 1.3 | 3 |
+| mmd | 2.1, 2.4, 1.9 (two periods after the first count and two runs at 5.0 GHz) | 2 |
+| pump | 1.4, 1.2, 1.3 | 3 |
+| phases | 1.1, 1.0, 1.1 | 2 |
+| spur | 1.4, 1.6, 1.5 | 2 |
+| lockdet | 0.7, 0.7, 0.7 | 1.5 |
+| power (tt only) | 1.5 | 3 |
 | startup, trim, force, lanes | 0.4 to 0.5, 0.3, 0.1, under 0.1 | 0.5 |
-| cycles | 8.3, 8.8, 9.3 (the whole loop's preset and hand-over take 3.3 to 4.0 of it, the ten cycles 4.7 to 5.0) | 4 |
-| model | 4.2, 4.0, 4.9 (the jitter estimate 1.6 to 2.1 of it) | 5 |
-| settle (on its branch, not in the sign-off) | 10.1, 11.7, 11.9 | 2 |
-| faults: pump bench and model bench, three corners each | about 13 and 13 | 25 in all |
+| cycles | 5.0, 4.4, 5.2 (the ten cycles 3.8 of it at tt, the preset 1.0) | 4 |
+| model | 2.1, 2.0, 2.4 (the jitter estimate 0.8 of it at tt) | 5 |
+| settle | 8.3, 8.2, 7.2 | 2 |
+| faults: trim bench and model bench, three corners each | about 1 and 7 | 25 in all |
 
-The spur, phases, mmd, cycles and lock benches are over their shares. The cycles bench's ten cycles alone
-take more than its share, because they are 33 ns of the whole transistor loop, and the settle bench's
-500 ns at a 4 ps step takes five to six times its share.
+The plan's CPU table puts the whole sign-off at about 155 CPU minutes; this run took about 106 in its spec
+check. The settle bench is four times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), and the
+cycles and mmd benches are slightly over theirs. The same benches run beside other work on this machine take
+up to half as long again.
 
 ## Repository
 

@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled clean
+.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled lint synth reset clean
 
 all: netlist
 
@@ -84,6 +84,23 @@ crossings: venv netlist
 # every row again with all wire loads doubled
 doubled: venv netlist
 	signoff run signoff/diglane.toml -D wires=double -j $(JOBS) --out build/signoff-doubled
+
+# CONTROL LOGIC
+RTL := $(wildcard rtl/*.sv)
+
+lint:
+	verilator --lint-only -Wall --top-module diglane_ctrl $(RTL)
+
+# yosys stops with an error status on any error, and the cell count comes from its own statistics.
+synth: $(RTL)
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top diglane_ctrl; synth -top diglane_ctrl; tee -o build/synth/stat.txt stat"
+	@cells=$$(awk '$$2 == "cells" { print $$1; exit }' build/synth/stat.txt); \
+	test -n "$$cells" || { echo "no cell count in build/synth/stat.txt" >&2; exit 1; }; \
+	echo "cells = $$cells"
+
+reset: venv
+	signoff sim signoff/diglane.toml reset --corner tt --out build/signoff-reset
 
 clean:
 	rm -rf build

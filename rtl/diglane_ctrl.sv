@@ -117,6 +117,7 @@ module diglane_ctrl #(
 
   // REGISTERS
   state_t                 state;
+  state_t                 state_next;
   logic                   ctrl_en;
   logic                   manual;
   logic                   restart;
@@ -160,8 +161,9 @@ module diglane_ctrl #(
   assign en = ctrl_en;
 
   // LOCK MONITOR
-  assign monitor_run = state == STATE_CLOSE || state == STATE_LOCK_WAIT || state == STATE_LOCKED
-                    || state == STATE_MANUAL;
+  // The monitor follows the next state, so that lock falls on the same edge as the state that leaves lock.
+  assign monitor_run = state_next == STATE_CLOSE || state_next == STATE_LOCK_WAIT || state_next == STATE_LOCKED
+                    || state_next == STATE_MANUAL;
 
   lock_monitor #(
       .COUNT_WIDTH     (COUNT_WIDTH),
@@ -211,7 +213,6 @@ module diglane_ctrl #(
   logic [1:0]             step,           step_next;
   logic [4:0]             band_code,      band_next;
   logic [4:0]             icp_code,       icp_next;
-  state_t                 state_next;
 
   logic [COUNT_WIDTH-1:0] measured;
   logic                   timer_done;

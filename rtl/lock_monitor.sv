@@ -8,7 +8,7 @@ module lock_monitor #(
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
-    input  logic                   run,
+    input  logic                   run,       // monitored from the next cycle on
     input  logic                   phase_ok,
     input  logic [COUNT_WIDTH-1:0] fdiv_count,
     output logic                   lock,
@@ -44,13 +44,13 @@ module lock_monitor #(
   assign window_good  = window_ok && phase_ok
                      && window_count >= COUNT_WIDTH'(WINDOW_CYCLES - WINDOW_TOLERANCE)
                      && window_count <= COUNT_WIDTH'(WINDOW_CYCLES + WINDOW_TOLERANCE);
-  assign lock_set     = run && window_end && window_good && last_window_good;
+  assign lock_set     = window_end && window_good && last_window_good;
 
   // LOSS WHILE LOCKED
   assign slip_next  = slip + $signed({2'b00, fdiv_count - fdiv_last}) - 1;
   assign phase_loss = !phase_ok && fail_run == FAIL_WIDTH'(PHASE_FAIL_LIMIT - 1);
   assign slip_loss  = slip_next >= SLIP_HIGH || slip_next <= SLIP_LOW;
-  assign loss       = run && lock && (phase_loss || slip_loss);
+  assign loss       = lock && (phase_loss || slip_loss);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

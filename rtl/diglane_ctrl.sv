@@ -257,7 +257,7 @@ module diglane_ctrl #(
     icp_next          = icp_code;
     divide_start      = 1'b0;
 
-    // Settle, then count: every measurement runs on the same timer
+    // Shared settle and count timer
     if (!timer_done) begin
       timer_next = timer - TIMER_WIDTH'(1);
     end else if (!counting) begin

@@ -1,5 +1,4 @@
-// Smoke test: the sequence from reset to lock against a ring stand-in, then loss of lock, a refused RATIO
-// write and a calibration that fails.
+// Smoke test of the sequencer against a ring stand-in, from reset to lock and through its special cases.
 `timescale 1ps / 1fs
 module smoke_tb;
 
@@ -20,6 +19,7 @@ module smoke_tb;
   logic [2:0]  reg_addr  = 3'd4;
   logic [15:0] reg_wdata = 16'h0000;
   logic        ring_slow = 1'b0;  // no band reaches the target
+  logic        loop_gate = 1'b1;  // low drops closed-loop fdiv edges
   logic        fdiv;
 
   logic [15:0] reg_rdata;
@@ -76,7 +76,7 @@ module smoke_tb;
   // Closed loop, fdiv follows ref 100 ps late.
   always @(ref_clk) loop_clk <= #100 ref_clk;
 
-  assign fdiv = cp_en ? loop_clk : ring_clk;
+  assign fdiv = cp_en ? loop_clk && loop_gate : ring_clk;
 
   // CHECKS
   task automatic check(input bit condition, input string what);
@@ -109,6 +109,15 @@ module smoke_tb;
       #1 waited++;
     end
     #1;
+  endtask
+
+  // Gate changes 800 ps after the falling ref edge, while the delayed copy is low
+  task automatic drop_fdiv_edges(input int edges);
+    @(negedge ref_clk);
+    #800 loop_gate = 1'b0;
+    repeat (edges) @(posedge ref_clk);
+    @(negedge ref_clk);
+    #800 loop_gate = 1'b1;
   endtask
 
   // STATE WALK
@@ -202,6 +211,16 @@ module smoke_tb;
     repeat (520) @(posedge ref_clk);
     #1;
     check(dut.state == 4'd10 && lock, "no lock in manual");
+    // Slips in manual: lock falls and lol is set, with no restart
+    write_register(3'd4, 16'h0002);
+    drop_fdiv_edges(1);
+    repeat (100) @(posedge ref_clk);
+    check(lock, "lock lost on one slipped fdiv edge");
+    drop_fdiv_edges(1);
+    repeat (4) @(posedge ref_clk);
+    read_register(3'd4, value);
+    check(!lock && value[1] && dut.state == 4'd10, "two slipped fdiv edges kept lock");
+
     write_register(3'd0, 16'b001);
     repeat (2) @(posedge ref_clk);
     #1;

@@ -19,6 +19,7 @@ module smoke_tb;
   logic [2:0]  reg_addr  = 3'd4;
   logic [15:0] reg_wdata = 16'h0000;
   logic        ring_slow = 1'b0;  // no band reaches the target
+  logic        ring_fast = 1'b0;  // every band above the target, fdiv near 1.3 GHz
   logic        loop_gate = 1'b1;  // low drops closed-loop fdiv edges
   logic        fdiv;
 
@@ -65,6 +66,7 @@ module smoke_tb;
     real frequency;
     frequency = 312.5e6 * (1.315 - 0.02 * band) + (trim ? 3.2806e6 * icp : 0.0);
     if (ring_slow) frequency = frequency * 0.5;
+    if (ring_fast) frequency = frequency * 4.2;
     return 0.5e12 / frequency;
   endfunction
 
@@ -195,8 +197,19 @@ module smoke_tb;
     read_register(3'd4, value);
     check(value[3] && !value[2], "STATUS.cal_fail not set");
 
-    // A legal RATIO write restarts calibration
+    // Fast ring: the search keeps every bit, band 31 is counted only once, and its count is far off
     ring_slow = 1'b0;
+    ring_fast = 1'b1;
+    write_register(3'd0, 16'b011);
+    repeat (2) @(posedge ref_clk);
+    #1;
+    check(dut.state == 4'd1, "CTRL.restart did not leave cal_fail");
+    wait_state(9, 6000, waited);
+    check(dut.state == 4'd9 && band == 5'd31, "a ring above the target in every band did not fail at band 31");
+    check(dut.base_count >= 16'd746 && dut.base_count <= 16'd748, $sformatf("band 31 counted %0d, not 747", dut.base_count));
+
+    // A legal RATIO write restarts calibration
+    ring_fast = 1'b0;
     write_register(3'd1, 16'd12);
     repeat (3) @(posedge ref_clk);
     check(ratio == 5'd12 && dut.state == 4'd1, "RATIO 12 did not restart calibration");

@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled clean
+.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled logic model-cases clean
 
 all: netlist
 
@@ -69,6 +69,16 @@ plots: venv netlist
 	$(PYTHON) tools/plot_tuning.py build/signoff-plots/spec/osc/tt/tuning.csv doc/plots/tuning_tt.png
 	$(PYTHON) tools/plot_pump.py build/signoff-plots/spec/pump/tt/mismatch.csv --out doc/plots/pump_mismatch_tt.png
 	$(PYTHON) -m diglane.jitter build/signoff-plots/spec/model/tt/jitter_spectrum.csv doc/plots/jitter_tt.png
+
+# CONTROL LOGIC
+# The RTL under cocotb and Icarus, with the loop model at each corner as its analog side
+logic: venv
+	$(PYTHON) benches/logic/run.py --out build/logic
+
+# The logic bench's corner files from a model bench run, by default the last local sign-off's
+MODEL_RUN ?= build/signoff/diglane/spec/model
+model-cases: venv
+	$(PYTHON) tools/model_cases.py $(MODEL_RUN)
 
 # CROSSINGS
 # The shortest bench of each block at the corners that CI leaves out: ss cold, ff hot at the low supply, and each

@@ -1,0 +1,423 @@
+import json
+import os
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Event, FallingEdge, First, Timer
+
+from diglane import analog
+
+PERIOD_PS = 3200
+FIRST_REFERENCE = 1.6e-9
+RESET_CYCLES = 8
+LOCK_LIMIT_US = 20.0
+FREQUENCY_LIMIT_PPM = 50.0
+CORNERS = ("tt", "ss", "ff")
+RATIOS = tuple(range(8, 17))
+SLOTS = 8
+
+CTRL, RATIO, BAND, ICP, STATUS, KCOUNT = range(6)
+STATE_SEARCH, STATE_LOCK_WAIT, STATE_LOCKED, STATE_FAIL = 2, 7, 8, 9
+
+# Every case the bench runs, so that the runner can count one that never reported as a failure
+SPECIAL_CASES = ("no_band", "trim_range", "ratio_refused", "reset_in_search", "railed", "drift", "fast_end",
+                 "glitch")
+CASES = tuple(f"ratio_{corner}_{ratio}" for corner in CORNERS for ratio in RATIOS) + SPECIAL_CASES
+
+# The drift case heats a lock made at ff by 10% of ring frequency, at a rate that the loop tracks with about
+# 15 ps of phase error, so that the bench stays within its CPU share.
+DRIFT_CORNER, DRIFT_RATIO = "ff", 13
+DRIFT_PPM_PER_US = -4000.0
+DRIFT_TOTAL_PPM = -100000.0
+RAIL_PPM = -2000.0
+
+
+def decode(word):
+    return analog.Controls(en=word >> 17 & 1, band=word & 31, icp=word >> 5 & 31, ratio=word >> 10 & 31,
+                           cp_en=word >> 18 & 1, force=word >> 19 & 1, fsel=word >> 15 & 3, trim=word >> 20 & 1)
+
+
+def plan(rises, now, toggle):
+    """The wrapper's plan word for the divider edges of the coming cycle."""
+    if len(rises) > SLOTS:
+        raise analog.ModelError(f"{len(rises)} divider edges in one reference cycle")
+    word = toggle << 120 | len(rises) << 116
+    for slot, (time, high) in enumerate(rises):
+        offset = min(max(round((time - now) * 1e12), 0), 8191)
+        word |= min(max(round(high * 1e12), 1), 4095) << 104
+        word |= offset << (13 * slot)
+    return word
+
+
+class Bench:
+    def __init__(self, dut, corner, hooks=None):
+        self.dut = dut
+        self.corner = analog.Corner.load(corner)
+        self.hooks = hooks or analog.Hooks()
+        self.analog = None
+        self.release = None
+        self.lock = 0
+        self.locks, self.losses = [], []    # (time, figures) at each lock rise, time at each fall
+        self.lock_event = Event()
+        self.loss_event = Event()
+        self.toggle = 0
+        self.last = None
+        self.error = None
+
+    # ANALOG SIDE
+    async def drive(self):
+        """The analog side, run on every falling edge of ref. An error stops it and is kept for the case."""
+        try:
+            await self._drive()
+        except Exception as error:  # noqa: BLE001
+            self.error = error
+
+    async def _drive(self):
+        dut = self.dut
+        falling = FallingEdge(dut.ref_clock)
+        while True:
+            await falling
+            now = get_sim_time("ps") * 1e-12
+            if self.analog is None:
+                self.analog = analog.Analog(self.corner, self.hooks, FIRST_REFERENCE, now)
+            loop = self.analog
+            dut.phase_ok.value = int(loop.phase_ok(loop.index - 1))
+            value = dut.controls.value
+            if not value.is_resolvable:
+                raise analog.ModelError(f"unknown analog controls {value} at {now * 1e9:.1f} ns")
+            word = value.to_unsigned()
+            controls = decode(word)
+            self.last = controls
+            loop.apply(controls)
+            rises = loop.advance(now + PERIOD_PS * 1e-12)
+            self.toggle ^= 1
+            dut.plan.value = plan(rises, now, self.toggle)
+
+            lock = word >> 21 & 1
+            if lock and not self.lock:
+                try:
+                    figures = loop.lock_figures()
+                except analog.ModelError:
+                    figures = (float("nan"), float("nan"))
+                self.locks.append((now, figures))
+                self.lock_event.set()
+            if self.lock and not lock:
+                self.losses.append(now)
+                self.loss_event.set()
+            self.lock = lock
+
+    async def start(self):
+        dut = self.dut
+        await FallingEdge(dut.ref_clock)
+        dut.rst_n.value = 0
+        dut.reg_write.value = 0
+        cocotb.start_soon(self.drive())
+        await self.cycles(RESET_CYCLES)
+        dut.rst_n.value = 1
+        self.release = get_sim_time("ps") * 1e-12
+
+    async def cycles(self, count):
+        await Timer(count * PERIOD_PS, "ps")
+
+    def now(self):
+        return get_sim_time("ps") * 1e-12
+
+    # REGISTER PORT
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clock)
+        dut.reg_addr.value, dut.reg_wdata.value, dut.reg_write.value = address, data, 1
+        await FallingEdge(dut.ref_clock)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        """Good for a read port that is combinational or one cycle late."""
+        dut = self.dut
+        await FallingEdge(dut.ref_clock)
+        dut.reg_addr.value = address
+        await FallingEdge(dut.ref_clock)
+        await FallingEdge(dut.ref_clock)
+        return dut.reg_rdata.value.to_unsigned()
+
+    async def status(self):
+        word = await self.read(STATUS)
+        return {"lock": word & 1, "lol": word >> 1 & 1, "cal_done": word >> 2 & 1, "cal_fail": word >> 3 & 1,
+                "err": word >> 4 & 1, "state": word >> 8 & 15}
+
+    # WAITS
+    async def wait_lock(self, limit_us):
+        """Seconds from the reset release to the next lock rise, or None within limit_us of now."""
+        self.lock_event.clear()
+        waited = await First(self.lock_event.wait(), Timer(round(limit_us * 1e6), "ps"))
+        return None if not self.lock_event.is_set() else self.locks[-1][0] - self.release
+
+    async def wait_state(self, state, cycles):
+        for _ in range(cycles // 64 + 1):
+            if (await self.status())["state"] == state:
+                return True
+            await self.cycles(61)
+        return False
+
+
+# RESULTS
+def record(name, misses, bench=None, **figures):
+    if bench is not None and bench.error is not None:
+        misses.append(f"analog side stopped: {bench.error}")
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        with open(path, "a") as stream:
+            stream.write(json.dumps({"case": name, "passed": not misses, "misses": misses} | figures) + "\n")
+    cocotb.log.info(f"{name}: {'pass' if not misses else 'FAIL ' + '; '.join(misses)} {figures}")
+    assert not misses, "; ".join(misses)
+
+
+def check(misses, condition, text):
+    if not condition:
+        misses.append(text)
+
+
+async def lock_from_reset(bench, ratio, misses):
+    """Resets, sets the ratio during the bias wait and waits for lock; (lock time in us, ppm) or None."""
+    await bench.start()
+    if ratio != 16:
+        await bench.cycles(4)
+        await bench.write(RATIO, ratio)
+    elapsed = await bench.wait_lock(LOCK_LIMIT_US + 5)
+    if elapsed is None:
+        misses.append(f"no lock within {LOCK_LIMIT_US + 5:g} us")
+        return None
+    _, (_, ppm) = bench.locks[-1]
+    check(misses, elapsed * 1e6 <= LOCK_LIMIT_US, f"lock after {elapsed * 1e6:.2f} us")
+    check(misses, ppm <= FREQUENCY_LIMIT_PPM, f"frequency error {ppm:.1f} ppm at lock")
+    return elapsed * 1e6, ppm
+
+
+def codes_in_use(bench):
+    return bench.last.band, bench.last.icp
+
+
+# NORMAL OPERATION
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, ratio=RATIOS)
+async def ratio_lock(dut, corner, ratio):
+    """Lock from reset at every ratio and corner, in the band and at the code that the model expects."""
+    name, misses, figures = f"ratio_{corner}_{ratio}", [], {}
+    bench = None
+    try:
+        bench = Bench(dut, corner)
+        result = await lock_from_reset(bench, ratio, misses)
+        if result:
+            band, icp = codes_in_use(bench)
+            figures = {"lock_time_us": result[0], "freq_error_ppm": result[1], "band": band, "icp": icp}
+            kept = bench.corner.expected_bands(ratio)
+            check(misses, band in kept, f"band {band}, model keeps {kept}")
+            if band in bench.corner.deltas:
+                codes = bench.corner.expected_codes(ratio, band)
+                check(misses, icp in codes, f"icp {icp}, model sets {codes}")
+                figures["kcount"] = await bench.read(KCOUNT)
+                figures["kcount_model"] = round(bench.corner.kcount(band, ratio), 2)
+            check(misses, await bench.read(BAND) == band and await bench.read(ICP) == icp,
+                  "BAND or ICP reads other than the codes in use")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record(name, misses, bench, **figures)
+
+
+# SPECIAL CASES
+async def expect_fail(bench, misses, cycles=3200):
+    ok = await bench.wait_state(STATE_FAIL, cycles)
+    check(misses, ok, "no cal_fail")
+    status = await bench.status()
+    check(misses, status["cal_fail"] == 1 and status["lock"] == 0, f"STATUS {status}")
+    controls = bench.last
+    check(misses, not controls.force and not controls.cp_en, "force or cp_en high in cal_fail")
+    check(misses, not bench.locks, "lock was flagged")
+    check(misses, await bench.read(RATIO) == 16 and (await bench.read(CTRL)) & 0b101 == 1,
+          "RATIO or CTRL changed")
+    return status
+
+
+@cocotb.test()
+async def no_band(dut):
+    """A target beyond the fastest band: the ring slowed until band 0 counts 64 short of 256 at N = 16."""
+    misses = []
+    bench = None
+    try:
+        corner = analog.Corner.load("tt")
+        offset = (0.75 * 16 * analog.REFERENCE_HZ / corner.mid_frequency(0) - 1) * 1e6
+        bench = Bench(dut, "tt", analog.Hooks(offset_ppm=offset))
+        await bench.start()
+        await expect_fail(bench, misses)
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("no_band", misses, bench)
+
+
+@cocotb.test()
+async def trim_range(dut):
+    """A trim whose count difference is out of range: the pump's rise through R a tenth of its own."""
+    misses, figures = [], {}
+    bench = None
+    try:
+        bench = Bench(dut, "tt", analog.Hooks(trim_gain=0.1))
+        await bench.start()
+        await expect_fail(bench, misses, cycles=6000)
+        figures["kcount"] = await bench.read(KCOUNT)
+        check(misses, figures["kcount"] < 15, f"KCOUNT {figures['kcount']} is in range")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("trim_range", misses, bench, **figures)
+
+
+@cocotb.test()
+async def ratio_refused(dut):
+    """RATIO writes outside 8 to 16 while locked: refused, STATUS.err set, nothing else changed."""
+    misses = []
+    bench = None
+    try:
+        bench = Bench(dut, "tt")
+        if await lock_from_reset(bench, 12, misses):
+            before = codes_in_use(bench)
+            for value in (7, 17, 0):
+                await bench.write(RATIO, value)
+                await bench.cycles(4)
+                status = await bench.status()
+                check(misses, status["err"] == 1, f"RATIO {value}: err not set")
+                check(misses, status["lock"] == 1 and status["state"] == STATE_LOCKED and status["lol"] == 0,
+                      f"RATIO {value}: STATUS {status}")
+                check(misses, await bench.read(RATIO) == 12, f"RATIO {value}: RATIO changed")
+                check(misses, codes_in_use(bench) == before and bench.last.ratio == 12,
+                      f"RATIO {value}: band, icp or ratio changed")
+                await bench.write(STATUS, 1 << 4)
+                check(misses, (await bench.status())["err"] == 0, "err not cleared by a write of 1")
+            check(misses, not bench.losses, "lock dropped")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("ratio_refused", misses, bench)
+
+
+@cocotb.test()
+async def reset_in_search(dut):
+    """Reset during the band search, then a clean lock from the second release."""
+    misses, figures = [], {}
+    bench = None
+    try:
+        bench = Bench(dut, "tt")
+        await bench.start()
+        check(misses, await bench.wait_state(STATE_SEARCH, 1000), "no band search")
+        await bench.cycles(300)
+        await FallingEdge(dut.ref_clock)
+        dut.rst_n.value = 0
+        await bench.cycles(RESET_CYCLES)
+        await FallingEdge(dut.ref_clock)
+        controls = bench.last
+        check(misses, not controls.force and not controls.cp_en and not bench.lock,
+              "force, cp_en or lock high in reset")
+        dut.rst_n.value = 1
+        bench.release = bench.now()
+        check(misses, (await bench.status())["state"] == 0, "the sequence did not start again at the bias wait")
+        elapsed = await bench.wait_lock(LOCK_LIMIT_US + 5)
+        if elapsed is None:
+            misses.append("no lock after the second release")
+        else:
+            band, icp = codes_in_use(bench)
+            figures = {"lock_time_us": elapsed * 1e6, "band": band, "icp": icp}
+            check(misses, elapsed * 1e6 <= LOCK_LIMIT_US, f"lock after {elapsed * 1e6:.2f} us")
+            check(misses, band in bench.corner.expected_bands(16), f"band {band}")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("reset_in_search", misses, bench, **figures)
+
+
+@cocotb.test()
+async def railed(dut):
+    """A loop railed at the top of its range, the ring 2000 ppm short: every window counts 255 or 256, and
+    lock must stay low."""
+    misses = []
+    bench = None
+    try:
+        bench = Bench(dut, "tt", analog.Hooks(rail_ppm=RAIL_PPM))
+        await bench.start()
+        check(misses, await bench.wait_state(STATE_LOCK_WAIT, 7000), "no loop closure")
+        await bench.cycles(3000)
+        status = await bench.status()
+        check(misses, not bench.locks and status["lock"] == 0, f"lock flagged on a railed loop, STATUS {status}")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("railed", misses, bench)
+
+
+@cocotb.test()
+async def drift(dut):
+    """Heating after a cold lock: the ring slows by 10%, the loop rails, lock drops, lol is set and the
+    calibration runs again to a new lock."""
+    misses, figures = [], {}
+    bench = None
+    try:
+        hooks = analog.Hooks()
+        bench = Bench(dut, DRIFT_CORNER, hooks)
+        if await lock_from_reset(bench, DRIFT_RATIO, misses):
+            first_band = bench.last.band
+            hooks.drift_start, hooks.drift_ppm_per_us, hooks.drift_total_ppm = (
+                bench.now(), DRIFT_PPM_PER_US, DRIFT_TOTAL_PPM)
+            bench.loss_event.clear()
+            await First(bench.loss_event.wait(), Timer(40, "us"))
+            if not bench.losses:
+                misses.append("lock held through the drift")
+            else:
+                lost = bench.losses[-1]
+                check(misses, (await bench.status())["lol"] == 1, "lol not set")
+                bench.release = lost
+                elapsed = await bench.wait_lock(LOCK_LIMIT_US + 5)
+                if elapsed is None:
+                    misses.append("no lock after the loss")
+                else:
+                    _, (_, ppm) = bench.locks[-1]
+                    figures = {"relock_us": elapsed * 1e6, "freq_error_ppm": ppm, "first_band": first_band,
+                               "band": bench.last.band, "drift_ppm": hooks.ring_scale(bench.now()) * 1e6 - 1e6}
+                    check(misses, elapsed * 1e6 <= LOCK_LIMIT_US, f"relock after {elapsed * 1e6:.2f} us")
+                    check(misses, ppm <= FREQUENCY_LIMIT_PPM, f"frequency error {ppm:.1f} ppm at relock")
+                    check(misses, bench.last.band < first_band, f"band {bench.last.band} after the drift")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("drift", misses, bench, **figures)
+
+
+@cocotb.test()
+async def fast_end(dut):
+    """5.0 GHz just past band 3's mid at tt: the binary steps end on band 2, 7% fast, and the neighbour count
+    must keep band 3, 1% slow at mid."""
+    misses, figures = [], {}
+    bench = None
+    try:
+        corner = analog.Corner.load("tt")
+        offset = (0.99 * 16 * analog.REFERENCE_HZ / corner.mid_frequency(3) - 1) * 1e6
+        bench = Bench(dut, "tt", analog.Hooks(offset_ppm=offset))
+        result = await lock_from_reset(bench, 16, misses)
+        if result:
+            figures = {"lock_time_us": result[0], "freq_error_ppm": result[1], "band": bench.last.band}
+            check(misses, bench.last.band == 3, f"band {bench.last.band}, not 3")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("fast_end", misses, bench, **figures)
+
+
+@cocotb.test()
+async def glitch(dut):
+    """phase_ok low for three cycles in lock: lock holds and lol stays clear."""
+    misses = []
+    bench = None
+    try:
+        hooks = analog.Hooks()
+        bench = Bench(dut, "tt", hooks)
+        if await lock_from_reset(bench, 16, misses):
+            await bench.cycles(50)
+            first = bench.analog.index + 2
+            hooks.glitches.append((first, first + 2))
+            await bench.cycles(600)
+            status = await bench.status()
+            check(misses, not bench.losses and status["lock"] == 1 and status["lol"] == 0,
+                  f"lock lost on a three-cycle glitch, STATUS {status}")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("glitch", misses, bench)

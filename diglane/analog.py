@@ -1,5 +1,3 @@
-"""The analog part as the control logic sees it, one reference cycle at a time, from one corner's model inputs."""
-
 import bisect
 import heapq
 import json
@@ -171,7 +169,7 @@ class Corner:
             bottom = max(frequencies[0] - low_slope * (volts[0] - TABLE_ENDS[0]), SLOWEST_SHARE * frequencies[0])
             top = frequencies[-1] + high_slope * (TABLE_ENDS[1] - volts[-1])
             self.rings[band] = Ring(np.concatenate([[TABLE_ENDS[0]], volts, [TABLE_ENDS[1]]]),
-                                          np.concatenate([[bottom], frequencies, [top]]))
+                                    np.concatenate([[bottom], frequencies, [top]]))
         return self.rings[band]
 
     def icp(self, code, vctrl):
@@ -271,6 +269,11 @@ class Analog:
         if not controls.en:
             self.en_since, self.remaining = None, None
             self._pfd_reset()
+        if not self.closed():
+            # The pump's switching is only followed while the loop is closed; it starts again from the next pulse.
+            self.sources = {"up": 0, "dn": 0}
+            self.events = [event for event in self.events if event[2] in ("reference", "clear")]
+            heapq.heapify(self.events)
         if controls.ratio != old.ratio and self.remaining is not None:
             self.remaining = min(self.remaining, float(controls.ratio))
         self._hold()
@@ -299,7 +302,9 @@ class Analog:
         """Nodes that something other than the pump holds: the force switch, or a railed loop."""
         c = self.controls
         if c.en and c.force:
-            level = FSEL_SHARES[c.fsel] * self.corner.vdd if c.fsel < 3 else self.v1
+            if c.fsel >= len(FSEL_SHARES):
+                raise ModelError(f"fsel {c.fsel} selects no ladder tap")
+            level = FSEL_SHARES[c.fsel] * self.corner.vdd
             self.v1 = level
             self.v2 = level + (self.hooks.trim_gain * self.corner.trim_rise(c.icp) if c.trim else 0.0)
         elif self.railed():
@@ -323,15 +328,16 @@ class Analog:
         return self.pump
 
     def _clear_later(self):
-        pump = self._pump()
-        (_, up_off), (_, dn_off) = model.pump_windows(self.up_edge, self.dn_edge, self.corner.timing["reset"], pump)
-        heapq.heappush(self.events, (up_off, 0, "up off"))
-        heapq.heappush(self.events, (dn_off, 0, "dn off"))
+        if self.closed():
+            pump = self._pump()
+            (_, up_off), (_, dn_off) = model.pump_windows(self.up_edge, self.dn_edge, self.corner.timing["reset"],
+                                                          pump)
+            heapq.heappush(self.events, (up_off, 0, "up off"))
+            heapq.heappush(self.events, (dn_off, 0, "dn off"))
         heapq.heappush(self.events, (max(self.up_edge, self.dn_edge) + self.corner.timing["reset"], 2, "clear"))
         self.clearing = True
         error = self.dn_edge - self.up_edge
-        self.flags[self.up_index] = bool(model.phase_ok([error], self.corner.timing["lead"],
-                                                        self.corner.timing["lag"])[0])
+        self.flags[self.up_index] = -self.corner.timing["lead"] < error < self.corner.timing["lag"]
 
     def _reference_edge(self):
         self.references.append(self.t)
@@ -340,7 +346,8 @@ class Analog:
         if self.clearing or self.up:
             return
         self.up, self.up_edge, self.up_index = True, self.t, index
-        heapq.heappush(self.events, (self.t + self._pump().turn_on, 0, "up on"))
+        if self.closed():
+            heapq.heappush(self.events, (self.t + self._pump().turn_on, 0, "up on"))
         if self.dn:
             self._clear_later()
 
@@ -350,7 +357,8 @@ class Analog:
         if self.clearing or self.dn:
             return
         self.dn, self.dn_edge = True, self.t
-        heapq.heappush(self.events, (self.t + self._pump().turn_on, 0, "dn on"))
+        if self.closed():
+            heapq.heappush(self.events, (self.t + self._pump().turn_on, 0, "dn on"))
         if self.up:
             self._clear_later()
 
@@ -359,6 +367,7 @@ class Analog:
         """Runs the loop to until and returns the divider's rising edges on the way, each with its high time."""
         self.rise_times = []
         self.pump = None                # Icp at vctrl as the window starts
+        self.open_rate = None
         while True:
             reference = self.first_reference + self.index * PERIOD
             if reference < until - 1e-18:
@@ -405,7 +414,9 @@ class Analog:
         ring = self.corner.ring(self.controls.band)
         scale = self.scale()
         if not self.closed() or (current == 0.0 and self.v1 == self.v2):
-            rate = ring.rate(self.v2) * scale
+            if self.open_rate is None or self.closed():
+                self.open_rate = ring.rate(self.v2) * scale
+            rate = self.open_rate
             edge = self.remaining / rate if self.remaining <= rate * duration else None
             if edge is None:
                 self.remaining -= rate * duration

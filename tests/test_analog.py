@@ -234,3 +234,39 @@ def test_committed_corner_files_name_their_run():
         data = json.loads((analog.CASES / f"model_{name}.json").read_text())
         assert data["corner"] == name
         assert "make model-cases" in data["generated"] and "committed as" in data["generated"]
+
+
+# LOGIC BENCH
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+import run as runner  # noqa: E402
+import test_logic as logic  # noqa: E402
+
+
+def test_controls_word_is_read_field_by_field():
+    word = 1 << 21 | 1 << 20 | 1 << 19 | 0 << 18 | 1 << 17 | 2 << 15 | 13 << 10 | 22 << 5 | 7
+    assert logic.decode(word) == analog.Controls(en=1, band=7, icp=22, ratio=13, cp_en=0, force=1, fsel=2, trim=1)
+    assert logic.decode(1 << 18) == analog.Controls(en=0, band=0, icp=0, ratio=0, cp_en=1, force=0, fsel=0, trim=0)
+
+
+def test_divider_plan_places_each_edge_from_now():
+    word = logic.plan([(10.5e-9, 0.4e-9), (12.25e-9, 0.5e-9)], 10e-9, 1)
+    assert word >> 120 == 1 and word >> 116 & 15 == 2
+    assert word >> 104 & 4095 == 500
+    assert (word & 8191, word >> 13 & 8191) == (500, 2250)
+    with pytest.raises(model.ModelError):
+        logic.plan([(10e-9 + k * 0.3e-9, 0.1e-9) for k in range(9)], 10e-9, 0)
+
+
+def test_a_case_that_never_reported_is_a_failure():
+    rows = runner.tally({"glitch": {"case": "glitch", "passed": True, "misses": []}}, ["glitch", "drift"])
+    assert [row["passed"] for row in rows] == [True, False]
+    assert "never reported" in rows[1]["misses"][0]
+
+
+def test_a_garbled_result_line_fails_the_bench(tmp_path):
+    path = tmp_path / "results.jsonl"
+    path.write_text('{"case": "glitch", "passed": true, "misses": []}\n{"case": "drift", "pass\n')
+    with pytest.raises(SystemExit):
+        runner.read_results(path)
+    path.write_text('{"case": "glitch", "passed": true, "misses": []}\n')
+    assert runner.read_results(path)["glitch"]["passed"]

@@ -1,5 +1,3 @@
-"""Writes tests/cases/model_<corner>.json, the logic bench's analog side at each corner, from a model bench run."""
-
 import argparse
 import json
 import re

@@ -1,5 +1,3 @@
-"""Logic bench: the control logic's RTL in Icarus through cocotb, with the loop model as its analog side."""
-
 import argparse
 import csv
 import json
@@ -14,7 +12,8 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 from test_logic import CASES  # noqa: E402
 
-FIGURES = ("lock_time_us", "freq_error_ppm", "relock_us", "band", "icp", "kcount", "kcount_model", "misses")
+FIGURES = ("lock_time_us", "freq_error_ppm", "relock_us", "band", "icp", "kcount", "kcount_model", "first_band",
+           "drift_ppm", "vctrl_at_loss", "phase_ok_share", "misses")
 
 
 def cpu_seconds():
@@ -41,11 +40,19 @@ def read_results(path):
     return results
 
 
+def tally(results, expected):
+    """One row for each expected case; a case that never reported is a failure."""
+    missing = {"passed": False, "misses": ["no result: the case never reported"]}
+    return [results.get(name, {"case": name} | missing) for name in expected]
+
+
 def test_name(case):
     """The cocotb test that runs a case, as a pattern."""
     if case.startswith("ratio_"):
         _, corner, ratio = case.split("_")
         return rf"ratio_lock/corner={corner}/ratio={ratio}\b"
+    if case.startswith("glitch"):
+        return rf"glitch/length={4 if case == 'glitch_four' else 3}\b"
     return rf"\.{case}$"
 
 
@@ -85,12 +92,7 @@ def main():
     except Exception as error:  # noqa: BLE001 - a crashed run is counted below, case by case
         print(f"logic bench: the simulation stopped: {error!r}", file=sys.stderr)
 
-    results = read_results(results_path)
-    expected = selected or list(CASES)
-    rows = []
-    for name in expected:
-        result = results.get(name, {"case": name, "passed": False, "misses": ["no result: the case never reported"]})
-        rows.append(result)
+    rows = tally(read_results(results_path), selected or list(CASES))
     with open(out / "cases.csv", "w", newline="") as stream:
         table = csv.DictWriter(stream, fieldnames=["case", "passed", *FIGURES], extrasaction="ignore")
         table.writeheader()

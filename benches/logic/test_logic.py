@@ -21,7 +21,7 @@ STATE_SEARCH, STATE_LOCK_WAIT, STATE_LOCKED, STATE_FAIL = 2, 7, 8, 9
 
 # Every case the bench runs, so that the runner can count one that never reported as a failure
 SPECIAL_CASES = ("no_band", "trim_range", "ratio_refused", "reset_in_search", "railed", "drift", "fast_end",
-                 "glitch")
+                 "glitch", "glitch_four")
 CASES = tuple(f"ratio_{corner}_{ratio}" for corner in CORNERS for ratio in RATIOS) + SPECIAL_CASES
 
 # The drift case heats a lock made at ff by 10% of ring frequency, at a rate that the loop tracks with about
@@ -58,11 +58,13 @@ class Bench:
         self.release = None
         self.lock = 0
         self.locks, self.losses = [], []    # (time, figures) at each lock rise, time at each fall
+        self.loss_vctrl = []                # C1's node at each fall
         self.lock_event = Event()
         self.loss_event = Event()
         self.toggle = 0
         self.last = None
         self.error = None
+        self.closed_cycles = self.closed_ok = 0
 
     # ANALOG SIDE
     async def drive(self):
@@ -81,7 +83,11 @@ class Bench:
             if self.analog is None:
                 self.analog = analog.Analog(self.corner, self.hooks, FIRST_REFERENCE, now)
             loop = self.analog
-            dut.phase_ok.value = int(loop.phase_ok(loop.index - 1))
+            flag = loop.phase_ok(loop.index - 1)
+            dut.phase_ok.value = int(flag)
+            if self.last is not None and self.last.cp_en:
+                self.closed_cycles += 1
+                self.closed_ok += flag
             value = dut.controls.value
             if not value.is_resolvable:
                 raise analog.ModelError(f"unknown analog controls {value} at {now * 1e9:.1f} ns")
@@ -103,6 +109,7 @@ class Bench:
                 self.lock_event.set()
             if self.lock and not lock:
                 self.losses.append(now)
+                self.loss_vctrl.append(loop.v1)
                 self.loss_event.set()
             self.lock = lock
 
@@ -333,7 +340,7 @@ async def reset_in_search(dut):
 async def railed(dut):
     """A loop railed at the top of its range, the ring 2000 ppm short: every window counts 255 or 256, and
     lock must stay low."""
-    misses = []
+    misses, figures = [], {}
     bench = None
     try:
         bench = Bench(dut, "tt", analog.Hooks(rail_ppm=RAIL_PPM))
@@ -342,9 +349,10 @@ async def railed(dut):
         await bench.cycles(3000)
         status = await bench.status()
         check(misses, not bench.locks and status["lock"] == 0, f"lock flagged on a railed loop, STATUS {status}")
+        figures["phase_ok_share"] = round(bench.closed_ok / max(bench.closed_cycles, 1), 4)
     except Exception as error:
         misses.append(f"bench error: {error!r}")
-    record("railed", misses, bench)
+    record("railed", misses, bench, **figures)
 
 
 @cocotb.test()
@@ -374,7 +382,9 @@ async def drift(dut):
                 else:
                     _, (_, ppm) = bench.locks[-1]
                     figures = {"relock_us": elapsed * 1e6, "freq_error_ppm": ppm, "first_band": first_band,
-                               "band": bench.last.band, "drift_ppm": hooks.ring_scale(bench.now()) * 1e6 - 1e6}
+                               "band": bench.last.band,
+                               "drift_ppm": round(hooks.ring_scale(bench.now()) * 1e6 - 1e6, 1),
+                               "vctrl_at_loss": round(bench.loss_vctrl[-1], 4)}
                     check(misses, elapsed * 1e6 <= LOCK_LIMIT_US, f"relock after {elapsed * 1e6:.2f} us")
                     check(misses, ppm <= FREQUENCY_LIMIT_PPM, f"frequency error {ppm:.1f} ppm at relock")
                     check(misses, bench.last.band < first_band, f"band {bench.last.band} after the drift")
@@ -403,8 +413,10 @@ async def fast_end(dut):
 
 
 @cocotb.test()
-async def glitch(dut):
-    """phase_ok low for three cycles in lock: lock holds and lol stays clear."""
+@cocotb.parametrize(length=(3, 4))
+async def glitch(dut, length):
+    """phase_ok low in lock: three cycles leave lock and lol alone, four drop lock and set lol."""
+    name = "glitch" if length == 3 else "glitch_four"
     misses = []
     bench = None
     try:
@@ -413,11 +425,16 @@ async def glitch(dut):
         if await lock_from_reset(bench, 16, misses):
             await bench.cycles(50)
             first = bench.analog.index + 2
-            hooks.glitches.append((first, first + 2))
-            await bench.cycles(600)
+            hooks.glitches.append((first, first + length - 1))
+            await bench.cycles(40)
             status = await bench.status()
-            check(misses, not bench.losses and status["lock"] == 1 and status["lol"] == 0,
-                  f"lock lost on a three-cycle glitch, STATUS {status}")
+            if length == 3:
+                check(misses, not bench.losses and status["lock"] == 1 and status["lol"] == 0,
+                      f"lock lost on a three-cycle glitch, STATUS {status}")
+            else:
+                check(misses, len(bench.losses) == 1 and status["lock"] == 0 and status["lol"] == 1,
+                      f"lock held through a four-cycle glitch, STATUS {status}")
+                check(misses, status["state"] not in (STATE_LOCKED, STATE_LOCK_WAIT), "no recalibration")
     except Exception as error:
         misses.append(f"bench error: {error!r}")
-    record("glitch", misses, bench)
+    record(name, misses, bench)

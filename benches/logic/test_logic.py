@@ -94,6 +94,7 @@ class Bench:
             word = value.to_unsigned()
             controls = decode(word)
             self.last = controls
+            held = loop.v1
             loop.apply(controls)
             rises = loop.advance(now + PERIOD_PS * 1e-12)
             self.toggle ^= 1
@@ -109,7 +110,7 @@ class Bench:
                 self.lock_event.set()
             if self.lock and not lock:
                 self.losses.append(now)
-                self.loss_vctrl.append(loop.v1)
+                self.loss_vctrl.append(held)
                 self.loss_event.set()
             self.lock = lock
 

@@ -156,7 +156,7 @@ class Bench:
     async def wait_lock(self, limit_us):
         """Seconds from the reset release to the next lock rise, or None within limit_us of now."""
         self.lock_event.clear()
-        waited = await First(self.lock_event.wait(), Timer(round(limit_us * 1e6), "ps"))
+        await First(self.lock_event.wait(), Timer(round(limit_us * 1e6), "ps"))
         return None if not self.lock_event.is_set() else self.locks[-1][0] - self.release
 
     async def wait_state(self, state, cycles):
@@ -279,14 +279,15 @@ async def trim_range(dut):
 
 @cocotb.test()
 async def ratio_refused(dut):
-    """RATIO writes outside 8 to 16 while locked: refused, STATUS.err set, nothing else changed."""
+    """RATIO writes outside 8 to 16 while locked, 40 among them for its low five bits of 8: refused, STATUS.err
+    set, nothing else changed."""
     misses = []
     bench = None
     try:
         bench = Bench(dut, "tt")
         if await lock_from_reset(bench, 12, misses):
             before = codes_in_use(bench)
-            for value in (7, 17, 0):
+            for value in (7, 17, 0, 40):
                 await bench.write(RATIO, value)
                 await bench.cycles(4)
                 status = await bench.status()

@@ -270,3 +270,9 @@ def test_a_garbled_result_line_fails_the_bench(tmp_path):
         runner.read_results(path)
     path.write_text('{"case": "glitch", "passed": true, "misses": []}\n')
     assert runner.read_results(path)["glitch"]["passed"]
+
+
+def test_each_case_selects_its_own_test():
+    assert runner.test_name("ratio_ss_12") == r"ratio_lock/corner=ss/ratio=12\b"
+    assert runner.test_name("ratio_refused") == r"\.ratio_refused$"
+    assert runner.test_name("glitch_four") == r"glitch/length=4\b"

@@ -2,6 +2,7 @@ import argparse
 import csv
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -48,9 +49,9 @@ def tally(results, expected):
 
 def test_name(case):
     """The cocotb test that runs a case, as a pattern."""
-    if case.startswith("ratio_"):
-        _, corner, ratio = case.split("_")
-        return rf"ratio_lock/corner={corner}/ratio={ratio}\b"
+    ratio_case = re.fullmatch(r"ratio_([a-z]+)_(\d+)", case)
+    if ratio_case:
+        return rf"ratio_lock/corner={ratio_case[1]}/ratio={ratio_case[2]}\b"
     if case.startswith("glitch"):
         return rf"glitch/length={4 if case == 'glitch_four' else 3}\b"
     return rf"\.{case}$"
@@ -106,8 +107,9 @@ def main():
         print(f"partial run of {len(rows)} cases, {len(failures)} missed", file=sys.stderr)
         return
 
-    locks = [row["lock_time_us"] for row in rows if row["case"].startswith("ratio_") and "lock_time_us" in row]
-    errors = [row["freq_error_ppm"] for row in rows if row["case"].startswith("ratio_") and "freq_error_ppm" in row]
+    ratio_rows = [row for row in rows if re.fullmatch(r"ratio_[a-z]+_\d+", row["case"])]
+    locks = [row["lock_time_us"] for row in ratio_rows if "lock_time_us" in row]
+    errors = [row["freq_error_ppm"] for row in ratio_rows if "freq_error_ppm" in row]
     print(f"cases = {len(rows)}")
     print(f"failures = {len(failures)}")
     if locks and errors:

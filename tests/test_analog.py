@@ -1,4 +1,5 @@
 import copy
+import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -237,9 +238,14 @@ def test_committed_corner_files_name_their_run():
 
 
 # LOGIC BENCH
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
-import run as runner  # noqa: E402
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "logic"
+sys.path.insert(0, str(BENCH))
 import test_logic as logic  # noqa: E402
+
+# The runner is loaded under a name of its own, since "run" is too common a module name to share sys.modules.
+_spec = importlib.util.spec_from_file_location("logic_runner", BENCH / "run.py")
+runner = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(runner)
 
 
 def test_controls_word_is_read_field_by_field():

@@ -86,6 +86,20 @@ class Ring(model.Ring):
         base = levels[step - 1] - gain * volts[step - 1]
         return base * (stop - start) + gain * (segment.area(stop) - segment.area(start))
 
+    def run(self, segment, duration, cycles):
+        """(time of the cycles-th ring cycle or None, ring cycles run by then or by duration), from one pass
+        over the pieces where model.Ring's time_for and cycles would take two."""
+        times = self._pieces(segment, duration)
+        done = 0.0
+        for start, stop in zip(times[:-1], times[1:]):
+            piece = self._piece_cycles(segment, start, stop)
+            if done + piece >= cycles:
+                left = cycles - done
+                return optimize.brentq(lambda t: self._piece_cycles(segment, start, t) - left, start, stop,
+                                       xtol=model.TIME_TOLERANCE), cycles
+            done += piece
+        return None, done
+
     def rate(self, vctrl):
         self._check(vctrl)
         step = self._interval(vctrl)
@@ -423,9 +437,9 @@ class Analog:
                 return False
         else:
             segment = self.corner.network.segment(self.v1, self.v2, current)
-            edge = ring.time_for(segment, duration, self.remaining / scale) if self.remaining > 0 else 0.0
+            edge, cycles = ring.run(segment, duration, self.remaining / scale) if self.remaining > 0 else (0.0, 0.0)
             if edge is None:
-                self.remaining -= ring.cycles(segment, duration) * scale
+                self.remaining -= cycles * scale
                 return False
             if self.closed():
                 self._filter(current, edge)

@@ -377,6 +377,8 @@ async def drift(dut):
             else:
                 lost = bench.losses[-1]
                 check(misses, (await bench.status())["lol"] == 1, "lol not set")
+                check(misses, bench.loss_vctrl[-1] > analog.VCTRL_RANGE[1] - 1e-3,
+                      f"lock lost at {bench.loss_vctrl[-1]:.3f} V, before the loop railed")
                 bench.release = lost
                 elapsed = await bench.wait_lock(LOCK_LIMIT_US + 5)
                 if elapsed is None:

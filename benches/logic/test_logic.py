@@ -77,6 +77,7 @@ class Bench:
     async def _drive(self):
         dut = self.dut
         falling = FallingEdge(dut.ref_clock)
+        controls_handle = dut.controls._handle
         while True:
             await falling
             now = get_sim_time("ps") * 1e-12
@@ -88,10 +89,12 @@ class Bench:
             if self.last is not None and self.last.cp_en:
                 self.closed_cycles += 1
                 self.closed_ok += flag
-            value = dut.controls.value
-            if not value.is_resolvable:
-                raise analog.ModelError(f"unknown analog controls {value} at {now * 1e9:.1f} ns")
-            word = value.to_unsigned()
+            # The simulator's own bit string is read in place of a LogicArray, which cost a fifth of the bench's
+            # CPU for this one read a cycle.
+            bits = controls_handle.get_signal_val_binstr()
+            if bits.strip("01"):
+                raise analog.ModelError(f"unknown analog controls {bits} at {now * 1e9:.1f} ns")
+            word = int(bits, 2)
             controls = decode(word)
             self.last = controls
             held = loop.v1

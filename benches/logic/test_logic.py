@@ -24,8 +24,8 @@ SPECIAL_CASES = ("no_band", "trim_range", "ratio_refused", "reset_in_search", "r
                  "glitch", "glitch_four")
 CASES = tuple(f"ratio_{corner}_{ratio}" for corner in CORNERS for ratio in RATIOS) + SPECIAL_CASES
 
-# The drift case heats a lock made at ff by 10% of ring frequency, at a rate that the loop tracks with about
-# 15 ps of phase error, so that the bench stays within its CPU share.
+# The drift case heats a lock made at ff by 10% of ring frequency, at a rate that the loop should track with an
+# estimated 15 ps of phase error, so that the bench stays within its CPU share.
 DRIFT_CORNER, DRIFT_RATIO = "ff", 13
 DRIFT_PPM_PER_US = -4000.0
 DRIFT_TOTAL_PPM = -100000.0

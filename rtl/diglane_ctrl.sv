@@ -16,9 +16,7 @@ module diglane_ctrl #(
     parameter int PHASE_FAIL_LIMIT   = 4,
     parameter int SLIP_LIMIT         = 2
 ) (
-    // ref and force are keywords, so these two ports are escaped identifiers. Every tool and the
-    // cocotb handles see them as plain ref and force.
-    input  logic        \ref ,
+    input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        fdiv,
     input  logic        phase_ok,
@@ -33,7 +31,7 @@ module diglane_ctrl #(
     output logic [4:0]  icp,
     output logic [4:0]  ratio,
     output logic        cp_en,
-    output logic        \force ,
+    output logic        force_c1,
     output logic [1:0]  fsel,
     output logic        trim,
     output logic        lock
@@ -78,7 +76,7 @@ module diglane_ctrl #(
   logic rst_sync_n;
   logic fdiv_rst_n;
 
-  assign clk  = \ref ;
+  assign clk  = ref_clk;
   assign fsel = 2'd1;
 
   // RESETS
@@ -422,7 +420,7 @@ module diglane_ctrl #(
       icp_code     <= 5'd15;
       band         <= 5'd0;
       icp          <= 5'd15;
-      \force       <= 1'b0;
+      force_c1      <= 1'b0;
       trim         <= 1'b0;
       cp_en        <= 1'b0;
     end else begin
@@ -442,7 +440,7 @@ module diglane_ctrl #(
       icp_code     <= icp_next;
       band         <= state_next == STATE_MANUAL ? band_override : band_next;
       icp          <= state_next == STATE_MANUAL ? icp_override : icp_next;
-      \force       <= state_next == STATE_FORCE || state_next == STATE_SEARCH || state_next == STATE_NEIGHBOUR
+      force_c1      <= state_next == STATE_FORCE || state_next == STATE_SEARCH || state_next == STATE_NEIGHBOUR
                    || state_next == STATE_TRIM_LOW || state_next == STATE_TRIM_HIGH;
       trim         <= state_next == STATE_TRIM_HIGH;
       cp_en        <= state_next == STATE_CLOSE || state_next == STATE_LOCK_WAIT || state_next == STATE_LOCKED

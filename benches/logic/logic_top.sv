@@ -32,7 +32,7 @@ module logic_top;
   end
 
   diglane_ctrl dut (
-      .\ref      (ref_clock),
+      .ref_clk     (ref_clock),
       .rst_n     (rst_n),
       .fdiv      (fdiv),
       .phase_ok  (phase_ok),
@@ -45,7 +45,7 @@ module logic_top;
       .icp       (icp),
       .ratio     (ratio),
       .cp_en     (cp_en),
-      .\force    (force_high),
+      .force_c1   (force_high),
       .fsel      (fsel),
       .trim      (trim),
       .lock      (lock)

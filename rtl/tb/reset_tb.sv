@@ -27,7 +27,7 @@ module reset_tb;
   logic        lock;
 
   diglane_ctrl dut (
-      .\ref      (ref_clk),
+      .ref_clk     (ref_clk),
       .rst_n     (rst_n),
       .fdiv      (fdiv),
       .phase_ok  (phase_ok),
@@ -40,7 +40,7 @@ module reset_tb;
       .icp       (icp),
       .ratio     (ratio),
       .cp_en     (cp_en),
-      .\force    (force_c1),
+      .force_c1   (force_c1),
       .fsel      (fsel),
       .trim      (trim),
       .lock      (lock)

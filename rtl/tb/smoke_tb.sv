@@ -38,7 +38,7 @@ module smoke_tb;
   int          cycle  = 0;
 
   diglane_ctrl dut (
-      .\ref      (ref_clk),
+      .ref_clk     (ref_clk),
       .rst_n     (rst_n),
       .fdiv      (fdiv),
       .phase_ok  (phase_ok),
@@ -51,7 +51,7 @@ module smoke_tb;
       .icp       (icp),
       .ratio     (ratio),
       .cp_en     (cp_en),
-      .\force    (force_c1),
+      .force_c1   (force_c1),
       .fsel      (fsel),
       .trim      (trim),
       .lock      (lock)

@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled clean
+.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled lint synth reset logic model-cases clean
 
 all: netlist
 
@@ -70,6 +70,16 @@ plots: venv netlist
 	$(PYTHON) tools/plot_pump.py build/signoff-plots/spec/pump/tt/mismatch.csv --out doc/plots/pump_mismatch_tt.png
 	$(PYTHON) -m diglane.jitter build/signoff-plots/spec/model/tt/jitter_spectrum.csv doc/plots/jitter_tt.png
 
+# CONTROL LOGIC
+# The RTL under cocotb and Icarus, with the loop model at each corner as its analog side
+logic: venv
+	$(PYTHON) benches/logic/run.py --out build/logic
+
+# The logic bench's corner files from a model bench run, by default the last local sign-off's
+MODEL_RUN ?= build/signoff/diglane/spec/model
+model-cases: venv
+	$(PYTHON) tools/model_cases.py $(MODEL_RUN)
+
 # CROSSINGS
 # The shortest bench of each block at the corners that CI leaves out: ss cold, ff hot at the low supply, and each
 # process with the opposite passives. Every corner runs even when the one before it misses a row, and the misses
@@ -84,6 +94,23 @@ crossings: venv netlist
 # every row again with all wire loads doubled
 doubled: venv netlist
 	signoff run signoff/diglane.toml -D wires=double -j $(JOBS) --out build/signoff-doubled
+
+# CONTROL LOGIC
+RTL := $(wildcard rtl/*.sv)
+
+lint:
+	verilator --lint-only -Wall --top-module diglane_ctrl $(RTL)
+
+# yosys stops with an error status on any error, and the cell count comes from its own statistics.
+synth: $(RTL)
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top diglane_ctrl; synth -top diglane_ctrl; tee -o build/synth/stat.txt stat"
+	@cells=$$(awk '$$2 == "cells" { print $$1; exit }' build/synth/stat.txt); \
+	test -n "$$cells" || { echo "no cell count in build/synth/stat.txt" >&2; exit 1; }; \
+	echo "cells = $$cells"
+
+reset: venv
+	signoff sim signoff/diglane.toml reset --corner tt --out build/signoff-reset
 
 clean:
 	rm -rf build

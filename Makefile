@@ -33,7 +33,7 @@ build/netlist/levels/%.sp: spice/%.sp tools/netlist.py diglane/finfet.py
 	python3 tools/netlist.py --levels $*
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: lint synth pytest signoff
 
 # Some tests read the built netlists.
 pytest: venv netlist

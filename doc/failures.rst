@@ -782,3 +782,42 @@ Checks that could not fail
 - **Failed:** checks of a period, a charge or a jitter in seconds passed with the wrong value: 0.9 ps passed a check for 1.35 ps, and a pump charge of the wrong sign passed its check.
 - **Cause:** pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which is larger than every figure in seconds or coulombs.
 - **Fix:** the model and jitter tests compare with no absolute floor. A pump charge of the wrong sign now fails three tests.
+
+Control logic
+-------------
+
+Port names that are keywords
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** diglane_ctrl did not compile with ports named ref and force, as the top level names them.
+- **Cause:** both are keywords of SystemVerilog. Escaped identifiers compiled in Verilator, yosys-slang and Icarus, but would carry their escapes into the flow's netlist and constraints.
+- **Fix:** the logic's ports are ref_clk and force_c1.
+
+Lock flag one cycle late against the state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** lock stayed high for one cycle after a loss or a restart had already moved the sequencer to force.
+- **Cause:** the lock monitor was enabled by the present state.
+- **Fix:** the monitor is enabled from the next state, so lock and the state code change on the same edge. The smoke testbench checks it in every cycle.
+
+Unknown fdiv count after a reset held from time zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the logic bench's first run stopped in the band search with an unknown band bit, because the fdiv count read as x.
+- **Cause:** the bench's top declared rst_n as 0, so the fdiv domain's flops, reset on the falling edge of rst_n, never saw one, and fdiv had no edge during the reset because the ring starts 300 ns after en. In silicon the reset acts on its level, so this is a simulation effect.
+- **Fix:** the bench starts rst_n high and every case pulls it low.
+
+RATIO write lost after the reset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** every ratio case locked in the band for N = 16.
+- **Cause:** the write came in the cycle after the release, while the two-flop reset synchroniser still held the registers in reset.
+- **Fix:** the bench writes RATIO four cycles after the release. Software must wait at least two reference cycles after reset (README).
+
+Assertion rewriting broke the model's imports
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the logic bench's test module did not import, with an attribute error inside scipy.
+- **Cause:** cocotb 2.1 rewrites the assertions of every module it imports, scipy included.
+- **Fix:** the runner limits the rewriting to the test module (COCOTB_REWRITE_ASSERTION_FILES).
+

@@ -33,8 +33,10 @@ First review
      - A sixth count of the neighbouring band keeps the band whose count is nearer the target.
      - The lock, spur, power and model benches choose their band by the same six-count search
        (``diglane/top.py``, ``diglane/measure_model.py``); the model bench keeps both bands where the
-       target sits within two counts of a band's edge. The logic bench case and the model's lock rows are
-       not built (pending ``logic-bench``, ``model``).
+       target sits within two counts of a band's edge. The control logic's neighbour count
+       (``rtl/diglane_ctrl.sv``) is checked by the logic bench's fast_end case and the band of its 27 ratio
+       cases (``logic_bench``), and the logic fault reverses it. The model's lock rows are pending
+       (``model``).
    * - 3
      - Budgets summed exactly to their limits (overlap 24.8%, spacing 4 ps, pump 2.9 to 3.05%).
      - high
@@ -58,15 +60,15 @@ First review
      - high
      - ``ring_stage`` holds stage 1 differential while en is low.
      - osc bench, every band from the en edge with every node at 0 V, at every corner; the cycles
-       bench's ring starts in the whole loop at every corner. The crossing runs are not built (pending
-       ``crossings``).
+       bench's ring starts in the whole loop at every corner. ``make crossings`` runs it at ss and −20 °C and at ff,
+       105 °C and 0.665 V (README).
    * - 7
      - Lock by counts reads 255 to 257 for any error under 3,906 ppm, so a slipping loop keeps lock.
      - high
      - ``lock_det`` flags each reference cycle, and lock needs phase_ok in every cycle of two windows.
      - lockdet bench at every corner (``lockdet_flags``), and the lock bench's ``phase_ok_misses``.
-       The logic cases and the model's frequency row are not built (pending ``logic-bench``,
-       ``model``).
+       The logic bench's railed, drift and glitch cases (``logic_bench``); the model's frequency row
+       is pending (``model``).
    * - 8
      - The whole transistor lock run needs about 400 ns, over 30 minutes a corner.
      - high
@@ -86,7 +88,8 @@ First review
      - medium
      - The divider must count correctly up to 1.1 times the fastest band at ff.
      - mmd bench at every corner (``mmd_count``), driven at 1.1 times its own measurement of the
-       fastest band.
+       fastest band. The control logic's fdiv counter is driven at 1.31 GHz in its smoke testbench
+       (``tests/test_reset_bench.py``); the logic bench's fdiv stays under 0.46 GHz.
 
 Second review
 -------------
@@ -218,7 +221,7 @@ claim needed one. The numbers follow the review's own.
        device's instance path; the pump's held copies take the balanced pump's own copy.
      - ``tests/test_mismatch.py`` (two instances of one cell differ, in a leaf cell and in a level above;
        σ over 2000 instances) and ``tests/test_pump_bench.py`` (the copies carry the pump's offsets); the
-       phases bench (``phase_spacing``, every corner, missed and pending).
+       phases bench (``phase_spacing``, every corner, 1.9 to 2.3 ps).
    * - 22
      - The pump amplifier's stability was shown at icp 15 only.
      - medium
@@ -266,7 +269,8 @@ Review of the changed plan
        icp for the ratio from the difference.
      - trim bench (``trim_drop``), ``tests/test_trim.py``; the model bench (``bandwidth_min``,
        ``bandwidth_max``, ``phase_margin``, every corner, over every ratio, kept band, Icp at ±3σ and
-       trim rounding).
+       trim rounding); the logic bench's ratio cases check the RTL's code against the trim's rule at
+       every ratio and corner (``logic_bench``).
    * - 28
      - The CPU table gave the whole-loop run 40 minutes where its device count needed about 70.
      - high

@@ -1,8 +1,11 @@
-"""Model bench: the ring in every band that the search can keep for N = 8 to 16, the trim's levels and Icp at
-the codes the trim can set, then the linear loop's crossover and margin over every outcome."""
+"""Model bench: the ring at mid in every band, the control logic's RTL choosing the bands and trim codes from
+them, the tuning runs and Icp there, the lock from reset through the RTL, then the linear loop's crossover and
+margin over every outcome."""
 
 import csv
 import dataclasses
+import importlib.util
+import json
 import os
 import re
 import resource
@@ -14,6 +17,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from diglane import jitter, measure, measure_model, model, ngspice, ring, top  # noqa: E402
 from diglane.measure_pump import mean_before  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # TUNING RUN TIMING
 # A level settles for 0.75 of the band's period at mid and is read over 1.55 periods of a level 1.2 times
@@ -47,8 +52,8 @@ def tuning_timing(band, period):
 
 
 class Rings:
-    """Ring runs of one corner: one count at mid vctrl in each band that the search visits, and one run over the
-    tuning levels and the trim's two levels in each band that it can keep."""
+    """Ring runs of one corner: one count at mid vctrl in every band, and one run over the tuning levels and the
+    trim's two levels in each band that the control logic keeps."""
 
     def __init__(self, folder, header, netlist, vdd, trim_levels):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
@@ -152,6 +157,54 @@ def pump_currents(folder, header, netlist, vdd, codes):
     return read_currents(folder / "icp.dat", codes, measure_model.LEVELS)
 
 
+# CONTROL LOGIC RUNS
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def corner_data(corner, vdd, filter_rc, trim_levels, timing, rings, tuned=()):
+    """A partial corner file for the RTL runs before the Icp sweep: the mid counts, and the tuning tables of
+    the bands in tuned."""
+    r, c1, c2 = filter_rc
+    return {"corner": corner, "vdd": vdd, "filter": {"r": r, "c1": c1, "c2": c2},
+            "trim_levels": {"idle": trim_levels[0], "high": trim_levels[1], "code": top.TRIAL_CODE},
+            "mid": {band: 1 / period for band, period in sorted(rings.periods.items())},
+            "timing": {name: getattr(timing, name) for name in ("reset", "turn_on", "static_n16", "static_n8",
+                                                                  "lead", "lag")},
+            "bands": {band: {"vctrl": [v for v, _ in rings.curves[band]],
+                             "frequency": [f for _, f in rings.curves[band]],
+                             "trim_difference": rings.deltas[band]} for band in sorted(tuned)}}
+
+
+class Logic:
+    """The control logic's RTL in Icarus under the logic bench's test module, one run for each stage."""
+
+    def __init__(self, folder, corner):
+        self.folder, self.corner = Path(folder) / "logic", corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runner = load("logic_runner", "benches/logic/run.py")
+        self.built = False
+
+    def run(self, stage, test, cases_folder):
+        results = self.folder / f"{stage}.jsonl"
+        self.runner.simulate(self.folder, results, rf"\.{test}/", {"MODEL_CASES": str(cases_folder),
+                                                                    "MODEL_CORNER": self.corner},
+                             build=not self.built, log_name=f"{stage}.log")
+        self.built = True
+        if not results.is_file():
+            raise measure.MeasureError(f"the RTL's {stage} run wrote no result, see {self.folder / stage}.log")
+        return measure_model.read_results(results.read_text())
+
+    def partial(self, stage, test, data):
+        cases_folder = self.folder / stage
+        cases_folder.mkdir(exist_ok=True)
+        (cases_folder / f"model_{self.corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+        return self.run(stage, test, cases_folder)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -164,59 +217,47 @@ def main():
     # TRIM LEVELS
     trim_levels = top.trim_levels(folder / "trim", header, netlist, vdd)
 
-    # BAND SEARCH
+    # MID COUNTS
+    # From the slowest band up, so that each count's timing is sized on the slower band beside it
     rings = Rings(folder, header, netlist, vdd, trim_levels)
     search_start = cpu_seconds()
-    searches = {ratio: measure_model.search(rings.at_mid, ratio * top.REFERENCE_HZ) for ratio in measure_model.RATIOS}
+    for band in reversed(range(measure_model.BANDS)):
+        rings.at_mid(band)
     mid_runs = len(rings.periods)
-    tuning_start = cpu_seconds()
+
+    # BAND SEARCH IN THE RTL
+    logic_start = cpu_seconds()
+    logic = Logic(folder, corner)
+    bands = measure_model.searched_bands(
+        logic.partial("search", "model_search", corner_data(corner, vdd, filter_rc, trim_levels, timing, rings)))
+    logic_cpu = cpu_seconds() - logic_start
 
     # TUNING AND TRIM COUNTS
-    for ratio, (picked, kept) in searches.items():
-        for band in kept:
-            rings.tune(band)
+    tuning_start = cpu_seconds()
+    for band in sorted(set(bands.values())):
+        rings.tune(band)
     ring_cpu = cpu_seconds()
+
+    # GAIN TRIM IN THE RTL
+    data = corner_data(corner, vdd, filter_rc, trim_levels, timing, rings, rings.curves)
+    trims = measure_model.trimmed_codes(logic.partial("trim", "model_trim", data), bands)
+    logic_cpu += cpu_seconds() - ring_cpu
 
     # PUMP CURRENT
     codes = set()
-    for ratio, (picked, kept) in searches.items():
-        for band in kept:
-            for scale in measure_model.scales():
-                codes.update(measure_model.trim_codes(rings.deltas[band], ratio, scale))
+    for ratio, outcomes in trims.items():
+        for kcount, code in outcomes.values():
+            codes.update(measure_model.code_spread(kcount, code))
     icps = pump_currents(folder / "icp", header, netlist, vdd, sorted(codes))
 
-    # LINEAR LOOP
-    cases = []
-    for ratio, (picked, kept) in searches.items():
-        for band in kept:
-            cases += measure_model.band_cases(ratio, band, band == picked, rings.curves[band], rings.deltas[band],
-                                              icps, filter_rc)
-    lowest, highest, least_margin = measure_model.worst(cases)
-
-    # JITTER
-    # At 5.0 GHz, in the band and at the code that the search and trim set, with Icp at its mean
-    jitter_start = cpu_seconds()
-    locked = measure_model.lock_case(cases)
-    r, c1, c2 = filter_rc
-    loop = model.LinearLoop(locked.icp, r, c1, c2, locked.kvco, locked.ratio)
-    noise = jitter.estimate(folder / "jitter", header, netlist, vdd, locked.band, locked.vctrl, locked.code, loop,
-                            timing.turn_on + timing.reset)
-    jitter.write_spectrum(noise, folder / "jitter_spectrum.csv")
-    jitter_cpu = cpu_seconds() - jitter_start
-
-    with open(folder / "model_cases.csv", "w", newline="") as stream:
-        rows = list(measure_model.rows(cases))
-        table = csv.DictWriter(stream, fieldnames=list(rows[0]))
-        table.writeheader()
-        table.writerows(rows)
     r, c1, c2 = filter_rc
     with open(folder / "model_inputs.txt", "w") as stream:
         stream.write(f"corner {corner}: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF\n")
         stream.write(f"trim levels: idle {trim_levels[0]:.4f} V, trim high {trim_levels[1]:.4f} V\n")
         stream.write("search at mid vctrl: " + ", ".join(f"{band}: {1 / period / 1e9:.4f} GHz"
                                                           for band, period in sorted(rings.periods.items())) + "\n")
-        for ratio, (picked, kept) in searches.items():
-            stream.write(f"N = {ratio}: band {picked}, kept {kept}\n")
+        for ratio, band in bands.items():
+            stream.write(f"N = {ratio}: band {band}, kept [{band}]\n")
         for band, curve in sorted(rings.curves.items()):
             stream.write(f"band {band}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in curve) +
                          f"; trim difference {rings.deltas[band] / 1e6:.3f} MHz\n")
@@ -228,13 +269,58 @@ def main():
                      f"(N = 16) and {timing.static_n8 * 1e12:.2f} ps (N = 8), lock_det {timing.lead * 1e12:.1f} "
                      f"and {timing.lag * 1e12:.1f} ps\n")
 
+    # LOCK FROM RESET IN THE RTL
+    # The corner file is written by the same converter as make model-cases, from this run's own folder
+    lock_start = cpu_seconds()
+    load("model_cases", "tools/model_cases.py").write_corner(folder, corner, folder, f"by benches/model.py (tools/model_cases.py) from the model "
+                                                     f"bench's run at {corner} in {folder}")
+    locks = measure_model.lock_results(logic.run("lock", "model_lock", folder), bands)
+    (slow_ratio, lock_time), (far_ratio, lock_error) = measure_model.worst_lock(locks)
+    logic_cpu += cpu_seconds() - lock_start
+    for ratio, (_, _, _, code) in locks.items():
+        if code != trims[ratio][1.0][1]:
+            raise measure.MeasureError(f"N = {ratio} locked at icp {code}, its trim run set {trims[ratio][1.0][1]}")
+
+    with open(folder / "rtl_outcomes.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["ratio", "band", *(f"{name}_{scale:.2f}" for scale in measure_model.scales()
+                                           for name in ("kcount", "icp")), "lock_time_us", "freq_error_ppm"])
+        for ratio, band in bands.items():
+            outcome = [value for scale in measure_model.scales() for value in trims[ratio][scale]]
+            table.writerow([ratio, band, *outcome, f"{locks[ratio][0]:.3f}", f"{locks[ratio][1]:.4f}"])
+
+    # LINEAR LOOP
+    cases = []
+    for ratio, band in bands.items():
+        cases += measure_model.band_cases(ratio, band, trims[ratio], rings.curves[band], rings.deltas[band], icps,
+                                          filter_rc)
+    lowest, highest, least_margin = measure_model.worst(cases)
+
+    # JITTER
+    # At 5.0 GHz, in the band and at the code that the RTL sets, with Icp at its mean
+    jitter_start = cpu_seconds()
+    locked = measure_model.lock_case(cases)
+    loop = model.LinearLoop(locked.icp, r, c1, c2, locked.kvco, locked.ratio)
+    noise = jitter.estimate(folder / "jitter", header, netlist, vdd, locked.band, locked.vctrl, locked.code, loop,
+                            timing.turn_on + timing.reset)
+    jitter.write_spectrum(noise, folder / "jitter_spectrum.csv")
+    jitter_cpu = cpu_seconds() - jitter_start
+
+    with open(folder / "model_cases.csv", "w", newline="") as stream:
+        rows = list(measure_model.rows(cases))
+        table = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        table.writeheader()
+        table.writerows(rows)
+
     def label(case):
         return f"N {case.ratio}, band {case.band}, icp {case.code}, Icp x{case.scale:.2f}"
 
-    print(f"ngspice CPU {cpu_seconds():.0f} s: {mid_runs} search counts {tuning_start - search_start:.0f} s, "
-          f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, jitter {jitter_cpu:.0f} s", file=sys.stderr)
+    print(f"ngspice CPU {cpu_seconds():.0f} s: {mid_runs} mid counts {logic_start - search_start:.0f} s, "
+          f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, RTL runs {logic_cpu:.0f} s, "
+          f"jitter {jitter_cpu:.0f} s", file=sys.stderr)
     for name, case in (("lowest crossover", lowest), ("highest crossover", highest), ("least margin", least_margin)):
         print(f"{name}: {label(case)}", file=sys.stderr)
+    print(f"slowest lock: N {slow_ratio}; largest frequency error at lock: N {far_ratio}", file=sys.stderr)
     print(f"bw_min_mhz = {lowest.crossover_hz / 1e6:.4f}")
     print(f"bw_max_mhz = {highest.crossover_hz / 1e6:.4f}")
     print(f"pm_min_deg = {least_margin.margin_deg:.3f}")
@@ -244,6 +330,9 @@ def main():
         if source != "total":
             print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps = {value:.3f}")
     print(f"closed_loop_3db_max_mhz = {max(case.bandwidth_hz for case in cases) / 1e6:.4f}")
+    # From the RTL in Icarus with the loop model as its analog side, not a transistor run
+    print(f"lock_time_us = {lock_time:.3f}")
+    print(f"lock_freq_error_ppm = {lock_error:.4f}")
     print(f"cases = {len(cases)}")
     print(f"search_counts = {mid_runs}")
     print(f"tuning_runs = {len(rings.curves)}")

@@ -1,4 +1,5 @@
 import bisect
+import dataclasses
 import heapq
 import json
 import math
@@ -18,6 +19,8 @@ MID = 0.5
 VCTRL_RANGE = (0.20, 0.50)      # C1's node stays inside the pump's range, so a loop that runs off it rails here
 TABLE_ENDS = (-1.0, 2.0)        # the ring table carried on at its end slopes, for vctrl's brief kicks through R
 SLOWEST_SHARE = 0.1
+NOMINAL_ICP_STEP = 1e-6
+SEARCH_SLOPE = 0.5              # relative gain per vdd of the stand-in table of a corner with no tuning run
 BIAS_READY = 300e-9             # en to a running ring and a balanced pump
 TRIAL_CODE = 4
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
@@ -112,7 +115,7 @@ class Ring(model.Ring):
 class Corner:
     """One corner's ring, trim, pump, filter and timing, as tools/model_cases.py wrote them."""
 
-    def __init__(self, data):
+    def __init__(self, data, partial=False):
         try:
             self.name = data["corner"]
             self.vdd = float(data["vdd"])
@@ -120,13 +123,15 @@ class Corner:
             self.idle = float(data["trim_levels"]["idle"])
             self.high = float(data["trim_levels"]["high"])
             self.mid = {int(band): float(hz) for band, hz in data["mid"].items()}
+            # A partial file, which the model bench writes before its tuning runs or its Icp sweep, may lack these
+            empty = {} if partial else None
             self.searches = {int(ratio): (int(search["band"]), [int(b) for b in search["kept"]])
-                             for ratio, search in data["searches"].items()}
+                             for ratio, search in data.get("searches", empty).items()}
             self.tables = {int(band): (np.array(entry["vctrl"], float), np.array(entry["frequency"], float))
-                           for band, entry in data["bands"].items()}
-            self.deltas = {int(band): float(entry["trim_difference"]) for band, entry in data["bands"].items()}
+                           for band, entry in data.get("bands", empty).items()}
+            self.deltas = {int(band): float(entry["trim_difference"]) for band, entry in data.get("bands", empty).items()}
             self.icps = {int(code): (np.array(entry["vctrl"], float), np.array(entry["current"], float))
-                         for code, entry in data["icp"].items()}
+                         for code, entry in data.get("icp", empty).items()}
             self.timing = {name: float(data["timing"][name])
                            for name in ("reset", "turn_on", "static_n16", "static_n8", "lead", "lag")}
         except (KeyError, TypeError, ValueError, AttributeError) as error:
@@ -134,18 +139,27 @@ class Corner:
         for code, (levels, currents) in self.icps.items():
             if levels.shape != currents.shape or len(levels) < 2 or not np.all(currents > 0):
                 raise ModelError(f"Icp at icp {code} is unreadable")
-        if not self.tables or not self.mid or not self.icps:
-            raise ModelError("the corner file has no tuning table, mid count or Icp")
+        if not self.mid:
+            raise ModelError("the corner file has no mid count")
+        if partial:
+            self.rings = {}
+            return
+        if not self.tables or not self.icps:
+            raise ModelError("the corner file has no tuning table or Icp")
         if sorted(self.searches) != list(measure_model.RATIOS):
             raise ModelError(f"the corner file holds searches for {sorted(self.searches)}, not N = 8 to 16")
         self.rings = {}
 
     @classmethod
-    def load(cls, corner, folder=CASES):
+    def load(cls, corner, folder=CASES, partial=False):
         path = Path(folder) / f"model_{corner}.json"
         if not path.is_file():
             raise ModelError(f"{path} is missing; make model-cases writes it")
-        return cls(json.loads(path.read_text()))
+        try:
+            data = json.loads(path.read_text())
+        except ValueError as error:
+            raise ModelError(f"{path} is not JSON: {error}") from None
+        return cls(data, partial)
 
     @property
     def mid_vctrl(self):
@@ -174,8 +188,13 @@ class Corner:
         """model.Ring of band over TABLE_ENDS: a tuned band's own table, any other band the tuning shape of the
         nearest tuned band scaled to its mid frequency."""
         if band not in self.rings:
-            nearest = band if band in self.tables else min(self.tables, key=lambda b: (abs(b - band), b))
-            volts, frequencies = self.tables[nearest]
+            if self.tables:
+                nearest = band if band in self.tables else min(self.tables, key=lambda b: (abs(b - band), b))
+                volts, frequencies = self.tables[nearest]
+            else:
+                # Before any tuning run only the force's mid level is used, but the table must still rise
+                volts = np.array([0.0, self.vdd])
+                frequencies = np.array([1 - SEARCH_SLOPE * MID, 1 + SEARCH_SLOPE * (1 - MID)])
             shape = np.interp(self.mid_vctrl, volts, frequencies)
             frequencies = frequencies * (self.mid_frequency(band) / shape)
             low_slope = (frequencies[1] - frequencies[0]) / (volts[1] - volts[0])
@@ -190,6 +209,9 @@ class Corner:
         """Icp in A: a measured code from its sweep, any other in proportion to the nearest measured code."""
         if not 1 <= code <= 31:
             raise ModelError(f"icp code {code} lies outside 1 to 31")
+        if not self.icps:
+            # A partial file has no Icp sweep, and its runs end at the close, so the nominal 1 uA a code will do
+            return code * NOMINAL_ICP_STEP
         nearest = min(self.icps, key=lambda c: (abs(c - code), c))
         levels = self.icps[nearest][0]
         level = float(np.clip(vctrl, levels[0], levels[-1]))
@@ -239,6 +261,7 @@ class Hooks:
     drift_total_ppm: float = 0.0    # the drift stops here
     rail_ppm: float = None          # the closed loop held at the top of VCTRL_RANGE, the ring this far off N fref
     trim_gain: float = 1.0          # the trim's rise scaled, for a trim whose count difference is out of range
+    icp_scale: float = 1.0          # every pump current scaled, in the trim's rise and in the closed loop
     glitches: list = field(default_factory=list)    # (first, last) reference edge indices of a forced low phase_ok
 
     def ring_scale(self, time):
@@ -320,7 +343,8 @@ class Analog:
                 raise ModelError(f"fsel {c.fsel} selects no ladder tap")
             level = FSEL_SHARES[c.fsel] * self.corner.vdd
             self.v1 = level
-            self.v2 = level + (self.hooks.trim_gain * self.corner.trim_rise(c.icp) if c.trim else 0.0)
+            gain = self.hooks.trim_gain * self.hooks.icp_scale
+            self.v2 = level + (gain * self.corner.trim_rise(c.icp) if c.trim else 0.0)
         elif self.railed():
             self.v1 = self.v2 = VCTRL_RANGE[1]
 
@@ -338,7 +362,8 @@ class Analog:
     def _pump(self):
         if self.pump is None:
             c = self.controls
-            self.pump = self.corner.pump(min(max(c.icp, 1), 31), self.v2, c.ratio)
+            pump = self.corner.pump(min(max(c.icp, 1), 31), self.v2, c.ratio)
+            self.pump = dataclasses.replace(pump, icp=pump.icp * self.hooks.icp_scale)
         return self.pump
 
     def _clear_later(self):

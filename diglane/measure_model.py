@@ -1,5 +1,8 @@
-"""The loop model's inputs from block runs, and its crossover and margin over the search's and trim's outcomes."""
+"""The loop model's inputs from block runs, the control logic's outcomes from its RTL, and the crossover and margin
+over them."""
 
+import json
+import math
 import re
 from dataclasses import dataclass, asdict
 
@@ -16,6 +19,8 @@ SEARCH_CYCLES = 256     # reference cycles of each band search count
 TRIM_CYCLES = 1024      # reference cycles of each trim count
 ICP_SIGMA = 0.05        # the budget of pump.icp_sigma_pct
 SIGMAS = 3
+TRIM_NUMERATOR = 929    # half counts, as rtl/diglane_ctrl.sv
+KCOUNT_MIN = 8
 
 
 # PFD, PUMP AND DETECTOR TIMING
@@ -98,26 +103,6 @@ def filter_values(netlist_text, params):
 
 
 # BAND SEARCH
-def search(frequency, target):
-    """(band, kept bands) of the control logic's search for target: five binary steps at mid vctrl and a count
-    of the band on the other side, the nearer kept. frequency(band) is the ring at mid vctrl. A band search
-    count is good to one count of SEARCH_CYCLES, so where the two candidates' distances from the target differ
-    by two counts or less either can be kept, and both are returned."""
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        if frequency(trial) >= target:
-            band = trial
-    if band == BANDS - 1:
-        return band, [band]
-    faster, slower = band, band + 1
-    near = abs(frequency(slower) - target) - abs(frequency(faster) - target)
-    picked = slower if near < 0 else faster
-    if abs(near) <= 2 * target / SEARCH_CYCLES:
-        return picked, sorted({faster, slower})
-    return picked, [picked]
-
-
 def period_bound(band, periods):
     """Longest period that band can have at mid vctrl, from the periods {band: s} already counted there, or
     None. A higher code is a slower band, and the period grows with the code on a line or bowed below it."""
@@ -150,6 +135,95 @@ def scales():
     return (1 - SIGMAS * ICP_SIGMA, 1.0, 1 + SIGMAS * ICP_SIGMA)
 
 
+def rtl_code(kcount):
+    """The control logic's code for a count difference: round(TRIM_NUMERATOR / 2 / KCOUNT), halves up."""
+    if not (isinstance(kcount, int) and kcount >= KCOUNT_MIN):
+        raise MeasureError(f"KCOUNT {kcount} gives no code (cal_fail)")
+    return (TRIM_NUMERATOR + kcount) // (2 * kcount)
+
+
+def code_spread(kcount, code):
+    """Codes that the trim sets at KCOUNT and one count either way, the trim's resolution. code is the one the RTL
+    set, which must be its own rule's at kcount."""
+    if code != rtl_code(kcount):
+        raise MeasureError(f"the RTL set icp {code} for KCOUNT {kcount}, its rule gives {rtl_code(kcount)}")
+    codes = sorted({rtl_code(kcount + 1), code, rtl_code(kcount - 1)})
+    if not (1 <= codes[0] and codes[-1] <= 31):
+        raise MeasureError(f"KCOUNT {kcount} either way gives icp {codes}, outside 1 to 31")
+    return codes
+
+
+# RTL RESULTS
+def read_results(text):
+    """{case: result} from the cocotb tests' JSON lines; a line that does not parse fails."""
+    results = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        try:
+            result = json.loads(line)
+            results[str(result["case"])] = result
+        except (ValueError, KeyError, TypeError):
+            raise MeasureError(f"result line {number} is unreadable: {line!r}") from None
+    return results
+
+
+def _result(results, name, figures):
+    result = results.get(name)
+    if result is None:
+        raise MeasureError(f"the RTL run {name} never reported")
+    if not result.get("passed") or any(result.get(figure) is None for figure in figures):
+        raise MeasureError(f"the RTL run {name} failed: {'; '.join(result.get('misses', [])) or 'no figure'}")
+    return result
+
+
+def _integer(result, figure, low, high):
+    value = result[figure]
+    if not (isinstance(value, int) and not isinstance(value, bool) and low <= value <= high):
+        raise MeasureError(f"{result['case']} gave {figure} {value!r}")
+    return value
+
+
+def searched_bands(results):
+    """{ratio: band} that the RTL kept after its band search and neighbour count."""
+    return {ratio: _integer(_result(results, f"search_{ratio}", ["band"]), "band", 0, BANDS - 1)
+            for ratio in RATIOS}
+
+
+def trimmed_codes(results, bands):
+    """{ratio: {scale: (KCOUNT, code)}} of the RTL's trim in each kept band with Icp at each scale."""
+    codes = {}
+    for ratio in RATIOS:
+        codes[ratio] = {}
+        for scale in scales():
+            result = _result(results, f"trim_{ratio}_{round(scale, 4)}", ["band", "icp", "kcount"])
+            if _integer(result, "band", 0, BANDS - 1) != bands[ratio]:
+                raise MeasureError(f"N = {ratio} trimmed in band {result['band']}, the search kept {bands[ratio]}")
+            codes[ratio][scale] = (_integer(result, "kcount", -(1 << 15), 1 << 15), _integer(result, "icp", 0, 31))
+    return codes
+
+
+def lock_results(results, bands):
+    """{ratio: (lock time in us, frequency error in ppm, band, code)} from reset to the lock flag."""
+    locks = {}
+    for ratio in RATIOS:
+        result = _result(results, f"lock_{ratio}", ["lock_time_us", "freq_error_ppm", "band", "icp"])
+        figures = [result["lock_time_us"], result["freq_error_ppm"]]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in figures):
+            raise MeasureError(f"lock_{ratio} gave lock figures {figures}")
+        if _integer(result, "band", 0, BANDS - 1) != bands[ratio]:
+            raise MeasureError(f"N = {ratio} locked in band {result['band']}, the search kept {bands[ratio]}")
+        locks[ratio] = (float(figures[0]), float(figures[1]), result["band"], _integer(result, "icp", 1, 31))
+    return locks
+
+
+def worst_lock(locks):
+    """(ratio, lock time) of the slowest lock and (ratio, error) of the largest frequency error."""
+    if not locks:
+        raise MeasureError("no lock to judge")
+    slowest = max(locks, key=lambda ratio: locks[ratio][0])
+    farthest = max(locks, key=lambda ratio: locks[ratio][1])
+    return (slowest, locks[slowest][0]), (farthest, locks[farthest][1])
+
+
 # PUMP CURRENT
 def icp_table(codes, levels, currents):
     """{code: (levels, currents)} from a sweep of each code over the vctrl levels, the currents positive."""
@@ -176,7 +250,7 @@ def icp_at(table, code, vctrl):
 class Case:
     ratio: int
     band: int
-    picked: bool
+    trimmed: bool           # the RTL's own code at this scale, not one a count either way
     vctrl: float
     kvco: float
     delta_hz: float
@@ -188,9 +262,10 @@ class Case:
     bandwidth_hz: float
 
 
-def band_cases(ratio, band, picked, curve, delta_hz, icp_table_, filter_rc):
-    """Every trim outcome of one ratio in one band: the ring's local gain at the vctrl that locks, and Icp at
-    its spread either way and the trim's resolution, each through the linear loop with the reference's hold."""
+def band_cases(ratio, band, codes, curve, delta_hz, icp_table_, filter_rc):
+    """Every trim outcome of one ratio in its kept band: the ring's local gain at the vctrl that locks, and at
+    each Icp scale the RTL's code and the codes a count either way, each through the linear loop with the
+    reference's hold. codes is {scale: (KCOUNT, the RTL's code)}."""
     ring = model.Ring.from_points(curve)
     target = ratio * REFERENCE_HZ
     try:
@@ -202,11 +277,12 @@ def band_cases(ratio, band, picked, curve, delta_hz, icp_table_, filter_rc):
     r, c1, c2 = filter_rc
     cases = []
     for scale in scales():
-        for code in trim_codes(delta_hz, ratio, scale):
+        kcount, own = codes[scale]
+        for code in code_spread(kcount, own):
             icp = scale * icp_at(icp_table_, code, vctrl)
             figures = model.LinearLoop(icp, r, c1, c2, kvco, ratio, hold=True).figures()
-            cases.append(Case(ratio, band, picked, vctrl, kvco, delta_hz, scale, code, icp, figures["crossover_hz"],
-                              figures["margin_deg"], figures["bandwidth_hz"]))
+            cases.append(Case(ratio, band, code == own, vctrl, kvco, delta_hz, scale, code, icp,
+                              figures["crossover_hz"], figures["margin_deg"], figures["bandwidth_hz"]))
     return cases
 
 
@@ -223,10 +299,8 @@ def worst(cases):
 
 
 def lock_case(cases, ratio=16):
-    """The case the trim sets at ratio in the band the search picks: Icp at its mean and the code rounded from the
-    count difference itself, the lock point the jitter estimate takes."""
-    chosen = [case for case in cases if case.ratio == ratio and case.picked and case.scale == 1.0 and
-              case.code == int(np.floor(unrounded_code(case.delta_hz, ratio) + 0.5))]
+    """The RTL's own outcome at ratio with Icp at its mean, the lock point the jitter estimate takes."""
+    chosen = [case for case in cases if case.ratio == ratio and case.trimmed and case.scale == 1.0]
     if len(chosen) != 1:
         raise MeasureError(f"{len(chosen)} cases stand for the trim's own outcome at N = {ratio}, not one")
     return chosen[0]
@@ -236,7 +310,7 @@ def rows(cases):
     """The cases as table rows in customary units."""
     for case in cases:
         row = asdict(case)
-        yield {"ratio": row["ratio"], "band": row["band"], "picked": int(row["picked"]),
+        yield {"ratio": row["ratio"], "band": row["band"], "trimmed": int(row["trimmed"]),
                "vctrl_v": f"{row['vctrl']:.4f}", "kvco_ghz_per_v": f"{row['kvco'] / 1e9:.4f}",
                "trim_delta_mhz": f"{row['delta_hz'] / 1e6:.3f}", "icp_scale": f"{row['scale']:.2f}",
                "icp_code": row["code"], "icp_ua": f"{row['icp'] * 1e6:.3f}",

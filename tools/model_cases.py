@@ -95,6 +95,14 @@ def corner_case(folder, corner):
     return case
 
 
+def write_corner(folder, corner, out, generated):
+    """The corner file model_<corner>.json in out from the model bench's folder at corner."""
+    case = {"generated": generated} | corner_case(folder, corner)
+    path = Path(out) / f"model_{corner}.json"
+    path.write_text(json.dumps(case, indent=1) + "\n")
+    return path, case
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="the model bench's output folder, which holds tt, ss and ff")
@@ -103,11 +111,9 @@ def main():
     run = Path(args.run).resolve()
     commit = tree_commit(run)
     for corner in CORNERS:
-        case = corner_case(run / corner, corner)
-        case = {"generated": f"by {COMMAND.format(run=run)} (tools/model_cases.py) from the model bench's run at "
-                             f"{corner} in {run / corner}, on the tree committed as {commit}"} | case
-        path = Path(args.out) / f"model_{corner}.json"
-        path.write_text(json.dumps(case, indent=1) + "\n")
+        generated = (f"by {COMMAND.format(run=run)} (tools/model_cases.py) from the model bench's run at {corner} "
+                     f"in {run / corner}, on the tree committed as {commit}")
+        path, case = write_corner(run / corner, corner, args.out, generated)
         print(f"{path}: {len(case['bands'])} tuned bands, {len(case['mid'])} mid counts, icp {sorted(case['icp'])}")
 
 

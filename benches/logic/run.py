@@ -17,6 +17,9 @@ FIGURES = ("lock_time_us", "freq_error_ppm", "relock_us", "band", "icp", "kcount
            "drift_ppm", "vctrl_at_loss", "phase_ok_share", "misses")
 
 
+RUNNERS = {}
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -57,6 +60,38 @@ def test_name(case):
     return rf"\.{case}$"
 
 
+def simulate(out, results_path, filter_text=None, environment=None, build=True, log_name="test.log"):
+    """Builds the RTL with the testbench top and runs the selected tests of test_logic in one Icarus run, which
+    write their results to results_path."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        fail(f"no RTL in {ROOT / 'rtl'}")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        fail(f"cocotb is not installed: {error}")
+
+    results_path.unlink(missing_ok=True)
+    # A run without its own build must reuse the runner object that built it
+    runner = RUNNERS.get(out) if not build else None
+    if runner is None:
+        runner = RUNNERS[out] = get_runner("icarus")
+        runner.build(sources=[*sources, HERE / "logic_top.sv"], hdl_toplevel="logic_top",
+                     build_dir=out / "sim_build", timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
+                     log_file=out / "build.log")
+    # Assertion rewriting is kept to the test module: rewriting scipy on import breaks it.
+    extra = {"LOGIC_RESULTS": str(results_path), "COCOTB_REWRITE_ASSERTION_FILES": "test_logic.py",
+             "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    try:
+        runner.test(test_module="test_logic", hdl_toplevel="logic_top", build_dir=out / "sim_build", test_dir=out,
+                    extra_env=extra | (environment or {}), log_file=out / log_name,
+                    test_filter=filter_text, seed=1)
+    except SystemExit:
+        pass
+    except Exception as error:  # noqa: BLE001 - a crashed run is counted by its caller, case by case
+        print(f"logic bench: the simulation stopped: {error!r}", file=sys.stderr)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
@@ -66,32 +101,11 @@ def main():
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        fail(f"no RTL in {ROOT / 'rtl'}")
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        fail(f"cocotb is not installed: {error}")
-
-    results_path = out / "results.jsonl"
-    results_path.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=[*sources, HERE / "logic_top.sv"], hdl_toplevel="logic_top", build_dir=out / "sim_build",
-                 timescale=("1ps", "1ps"), build_args=["-g2012"], always=True, log_file=out / "build.log")
-    # Assertion rewriting is kept to the test module: rewriting scipy on import breaks it.
-    environment = {"LOGIC_RESULTS": str(results_path), "COCOTB_REWRITE_ASSERTION_FILES": "test_logic.py",
-                   "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])}
     selected = args.cases.split(",") if args.cases else None
     # Each case is one cocotb test of a single Icarus run, so that one simulator process runs at a time.
     filter_text = "|".join(test_name(name) for name in selected) if selected else None
-    try:
-        runner.test(test_module="test_logic", hdl_toplevel="logic_top", build_dir=out / "sim_build", test_dir=out,
-                    extra_env=environment, log_file=out / "test.log", test_filter=filter_text, seed=1)
-    except SystemExit:
-        pass
-    except Exception as error:  # noqa: BLE001 - a crashed run is counted below, case by case
-        print(f"logic bench: the simulation stopped: {error!r}", file=sys.stderr)
+    results_path = out / "results.jsonl"
+    simulate(out, results_path, filter_text)
 
     rows = tally(read_results(results_path), selected or list(CASES))
     with open(out / "cases.csv", "w", newline="") as stream:

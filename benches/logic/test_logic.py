@@ -5,7 +5,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, First, Timer
 
-from diglane import analog
+from diglane import analog, measure_model
 
 PERIOD_PS = 3200
 FIRST_REFERENCE = 1.6e-9
@@ -17,7 +17,12 @@ RATIOS = tuple(range(8, 17))
 SLOTS = 8
 
 CTRL, RATIO, BAND, ICP, STATUS, KCOUNT = range(6)
-STATE_SEARCH, STATE_LOCK_WAIT, STATE_LOCKED, STATE_FAIL = 2, 7, 8, 9
+STATE_SEARCH, STATE_TRIM_LOW, STATE_CLOSE, STATE_LOCK_WAIT, STATE_LOCKED, STATE_FAIL = 2, 4, 6, 7, 8, 9
+
+# The model bench runs the model_ tests on its own corner file, named by these, and the logic bench skips them
+MODEL_CASES = os.environ.get("MODEL_CASES")
+MODEL_CORNER = os.environ.get("MODEL_CORNER", "")
+ICP_SCALES = tuple(round(scale, 4) for scale in measure_model.scales())
 
 # Every case the bench runs, so that the runner can count one that never reported as a failure
 SPECIAL_CASES = ("no_band", "trim_range", "ratio_refused", "reset_in_search", "railed", "drift", "fast_end",
@@ -52,7 +57,7 @@ def plan(rises, now, toggle):
 class Bench:
     def __init__(self, dut, corner, hooks=None):
         self.dut = dut
-        self.corner = analog.Corner.load(corner)
+        self.corner = corner if isinstance(corner, analog.Corner) else analog.Corner.load(corner)
         self.hooks = hooks or analog.Hooks()
         self.analog = None
         self.release = None
@@ -163,11 +168,16 @@ class Bench:
         return None if not self.lock_event.is_set() else self.locks[-1][0] - self.release
 
     async def wait_state(self, state, cycles):
+        return await self.wait_states((state,), cycles) is not None
+
+    async def wait_states(self, states, cycles):
+        """STATUS once the state is one of states, or None after about cycles."""
         for _ in range(cycles // 64 + 1):
-            if (await self.status())["state"] == state:
-                return True
+            status = await self.status()
+            if status["state"] in states:
+                return status
             await self.cycles(61)
-        return False
+        return None
 
 
 # RESULTS
@@ -187,19 +197,25 @@ def check(misses, condition, text):
         misses.append(text)
 
 
-async def lock_from_reset(bench, ratio, misses):
-    """Resets, sets the ratio during the bias wait and waits for lock; (lock time in us, ppm) or None."""
+async def start_at(bench, ratio):
+    """Resets and sets the ratio during the bias wait."""
     await bench.start()
     if ratio != 16:
         await bench.cycles(4)
         await bench.write(RATIO, ratio)
+
+
+async def lock_from_reset(bench, ratio, misses, judge=True):
+    """Resets, sets the ratio during the bias wait and waits for lock; (lock time in us, ppm) or None."""
+    await start_at(bench, ratio)
     elapsed = await bench.wait_lock(LOCK_LIMIT_US + 5)
     if elapsed is None:
         misses.append(f"no lock within {LOCK_LIMIT_US + 5:g} us")
         return None
     _, (_, ppm) = bench.locks[-1]
-    check(misses, elapsed * 1e6 <= LOCK_LIMIT_US, f"lock after {elapsed * 1e6:.2f} us")
-    check(misses, ppm <= FREQUENCY_LIMIT_PPM, f"frequency error {ppm:.1f} ppm at lock")
+    if judge:
+        check(misses, elapsed * 1e6 <= LOCK_LIMIT_US, f"lock after {elapsed * 1e6:.2f} us")
+        check(misses, ppm <= FREQUENCY_LIMIT_PPM, f"frequency error {ppm:.1f} ppm at lock")
     return elapsed * 1e6, ppm
 
 
@@ -445,3 +461,68 @@ async def glitch(dut, length):
     except Exception as error:
         misses.append(f"bench error: {error!r}")
     record(name, misses, bench)
+
+
+# MODEL BENCH RUNS
+@cocotb.test(skip=MODEL_CASES is None)
+@cocotb.parametrize(ratio=RATIOS)
+async def model_search(dut, ratio):
+    """The band that the band search and the neighbour count keep, from a file of mid counts alone."""
+    misses, figures = [], {"ratio": ratio}
+    bench = None
+    try:
+        bench = Bench(dut, analog.Corner.load(MODEL_CORNER, MODEL_CASES, partial=True))
+        await start_at(bench, ratio)
+        status = await bench.wait_states((STATE_TRIM_LOW, STATE_FAIL), 3000)
+        if status is None:
+            misses.append("the band search did not end")
+        elif status["state"] == STATE_FAIL:
+            misses.append("cal_fail at the end of the band search")
+        else:
+            figures["band"] = bench.last.band
+            check(misses, bench.last.ratio == ratio, f"ratio {bench.last.ratio} in use")
+            check(misses, await bench.read(BAND) == figures["band"], "BAND reads other than the band in use")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record(f"search_{ratio}", misses, bench, **figures)
+
+
+@cocotb.test(skip=MODEL_CASES is None)
+@cocotb.parametrize(ratio=RATIOS, scale=ICP_SCALES)
+async def model_trim(dut, ratio, scale):
+    """The gain trim's KCOUNT and code with every pump current scaled, from a file with no Icp sweep."""
+    misses, figures = [], {"ratio": ratio, "scale": scale}
+    bench = None
+    try:
+        corner = analog.Corner.load(MODEL_CORNER, MODEL_CASES, partial=True)
+        bench = Bench(dut, corner, analog.Hooks(icp_scale=scale))
+        await start_at(bench, ratio)
+        status = await bench.wait_states((STATE_CLOSE, STATE_LOCK_WAIT, STATE_FAIL), 6000)
+        if status is None:
+            misses.append("the trim did not end")
+        elif status["state"] == STATE_FAIL:
+            misses.append("cal_fail in the trim")
+        else:
+            kcount = await bench.read(KCOUNT)
+            figures |= {"band": await bench.read(BAND), "icp": await bench.read(ICP),
+                        "kcount": kcount - (1 << 16) if kcount >> 15 else kcount}
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record(f"trim_{ratio}_{scale}", misses, bench, **figures)
+
+
+@cocotb.test(skip=MODEL_CASES is None)
+@cocotb.parametrize(ratio=RATIOS)
+async def model_lock(dut, ratio):
+    """Reset release to the lock flag, and the frequency error when lock is flagged."""
+    misses, figures = [], {"ratio": ratio}
+    bench = None
+    try:
+        bench = Bench(dut, analog.Corner.load(MODEL_CORNER, MODEL_CASES))
+        result = await lock_from_reset(bench, ratio, misses, judge=False)
+        if result:
+            band, icp = codes_in_use(bench)
+            figures |= {"lock_time_us": result[0], "freq_error_ppm": result[1], "band": band, "icp": icp}
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record(f"lock_{ratio}", misses, bench, **figures)

@@ -28,57 +28,7 @@ def bench(name):
     return module
 
 
-def linear_bands(band):
-    """7.0 GHz in band 0, 150 MHz slower a code."""
-    return 7.0e9 - 0.15e9 * band
-
-
 # BAND SEARCH
-def test_search_keeps_the_nearer_band_alone_away_from_the_edge():
-    # 5.0 GHz: band 13 at 5.05 GHz is 50 MHz off and band 14 at 4.90 GHz 100 MHz, beyond two counts (39 MHz)
-    assert measure_model.search(linear_bands, 5.0e9) == (13, [13])
-    assert measure_model.search(linear_bands, 4.93e9) == (14, [14])
-
-
-def test_search_keeps_both_bands_near_the_edge_either_way():
-    # 70 and 80 MHz off, and the other way round: the nearer is picked and both are kept
-    assert measure_model.search(linear_bands, 4.98e9) == (13, [13, 14])
-    assert measure_model.search(linear_bands, 4.97e9) == (14, [13, 14])
-
-
-def test_search_visits_the_binary_path_and_one_neighbour():
-    visited = []
-
-    def counted(band):
-        visited.append(band)
-        return linear_bands(band)
-
-    measure_model.search(counted, 5.0e9)
-    # f >= 5.0 GHz up to band 13: 16 no, 8 yes, 12 yes, 14 no, 13 yes, then band 14 against 13
-    assert visited[:5] == [16, 8, 12, 14, 13]
-    assert set(visited) == {16, 8, 12, 14, 13}
-
-
-def test_selection_of_bands_for_every_ratio():
-    # A bank whose period grows 3.8% a code from 7.13 GHz, about the tt bank at mid vctrl
-    def bank(band):
-        return 7.13e9 / (1 + 0.038 * band)
-
-    picked = {ratio: measure_model.search(bank, ratio * top.REFERENCE_HZ) for ratio in measure_model.RATIOS}
-    for ratio, (band, kept) in picked.items():
-        target = ratio * top.REFERENCE_HZ
-        distances = {code: abs(bank(code) - target) for code in range(32)}
-        assert band == min(distances, key=distances.get)
-        nearest_two = sorted(distances, key=distances.get)[:2]
-        near = abs(distances[nearest_two[0]] - distances[nearest_two[1]]) <= 2 * target / 256
-        assert kept == (sorted(nearest_two) if near else [band])
-
-
-def test_search_at_the_ends_of_the_bank():
-    assert measure_model.search(linear_bands, 7.5e9) == (0, [0])
-    assert measure_model.search(linear_bands, 1.0e9) == (31, [31])
-
-
 def test_period_bound_from_slower_and_faster_bands():
     assert measure_model.period_bound(8, {}) is None
     assert measure_model.period_bound(8, {16: 400e-12}) == pytest.approx(400e-12)
@@ -198,10 +148,16 @@ def crossover_without_c2(icp, kvco, ratio):
     return omega / (2 * np.pi)
 
 
+# KCOUNT and the RTL's code at Icp x 0.85, 1 and 1.15: 38 sets 12 and 37 would set 13, 44 sets 11 and 45 would
+# set 10, and 51 to 53 all set 9
+TRIMS = {0.85: (38, 12), 1.0: (44, 11), 1.15: (52, 9)}
+
+
 def test_band_cases_against_the_second_order_loop():
     # C2 = 0, Icp = code x 1 uA: crossover in closed form, and margin atan(wc R C1) less the hold's 180 fc T
-    cases = measure_model.band_cases(16, 3, True, straight_curve(), delta_for(10), flat_icp(range(1, 32)), (R, C1, 0.0))
-    assert [(case.scale, case.code) for case in cases] == [(0.85, 11), (0.85, 12), (1.0, 10), (1.15, 9)]
+    cases = measure_model.band_cases(16, 3, TRIMS, straight_curve(), delta_for(10), flat_icp(range(1, 32)), (R, C1, 0.0))
+    assert [(case.scale, case.code, case.trimmed) for case in cases] == [
+        (0.85, 12, True), (0.85, 13, False), (1.0, 10, False), (1.0, 11, True), (1.15, 9, True)]
     for case in cases:
         assert case.vctrl == pytest.approx(0.35, abs=1e-9) and case.kvco == pytest.approx(KVCO, rel=1e-9)
         assert case.icp == pytest.approx(case.scale * case.code * 1e-6, rel=1e-12)
@@ -211,7 +167,7 @@ def test_band_cases_against_the_second_order_loop():
         assert case.margin_deg == pytest.approx(margin, abs=0.1)
     # 4.59 MHz and 72.4 degrees at 10 uA without the ripple capacitor
     nominal = cases[2]
-    assert nominal.crossover_hz == pytest.approx(4.59e6, rel=0.01) and nominal.margin_deg == pytest.approx(72.4, abs=0.2)
+    assert nominal.code == 10 and nominal.crossover_hz == pytest.approx(4.59e6, rel=0.01) and nominal.margin_deg == pytest.approx(72.4, abs=0.2)
 
 
 def test_band_cases_take_the_local_gain_at_the_locking_vctrl():
@@ -220,8 +176,8 @@ def test_band_cases_take_the_local_gain_at_the_locking_vctrl():
         return [(v, at_knee + (3e9 if v < 0.35 else 6e9) * (v - 0.35)) for v in measure_model.LEVELS]
 
     def nominal(curve):
-        found, = [case for case in measure_model.band_cases(16, 3, True, curve, delta_for(10), flat_icp(range(1, 32)),
-                                                            (R, C1, C2)) if case.scale == 1.0]
+        found, = [case for case in measure_model.band_cases(16, 3, TRIMS, curve, delta_for(10), flat_icp(range(1, 32)),
+                                                            (R, C1, C2)) if case.scale == 1.0 and case.trimmed]
         return found
 
     lower, upper = nominal(kinked(5.1e9)), nominal(kinked(4.7e9))
@@ -232,8 +188,14 @@ def test_band_cases_take_the_local_gain_at_the_locking_vctrl():
 
 def test_band_that_does_not_reach_the_target_fails():
     with pytest.raises(measure.MeasureError):
-        measure_model.band_cases(16, 3, True, straight_curve(centre=6.0e9), delta_for(10), flat_icp(range(1, 32)),
+        measure_model.band_cases(16, 3, TRIMS, straight_curve(centre=6.0e9), delta_for(10), flat_icp(range(1, 32)),
                                  (R, C1, C2))
+
+
+def test_band_cases_refuse_a_code_that_is_not_the_rules():
+    with pytest.raises(measure.MeasureError):
+        measure_model.band_cases(16, 3, TRIMS | {1.0: (44, 10)}, straight_curve(), delta_for(10),
+                                 flat_icp(range(1, 32)), (R, C1, C2))
 
 
 def case(crossover, margin, ratio=16):
@@ -261,7 +223,7 @@ def test_worst_of_nothing_or_a_missing_figure_fails():
 def test_rows_carry_every_case():
     rows = list(measure_model.rows([case(4.2e6, 58.8), case(5.1e6, 56.0)]))
     assert [row["crossover_mhz"] for row in rows] == ["4.2000", "5.1000"]
-    assert rows[0]["icp_ua"] == "10.000" and rows[0]["picked"] == 1
+    assert rows[0]["icp_ua"] == "10.000" and rows[0]["trimmed"] == 1
 
 
 # BENCH
@@ -392,15 +354,14 @@ def test_lock_bench_agreement_refuses_garbled_errors(errors):
 # LOCK POINT OF THE JITTER ESTIMATE
 def trimmed_cases(order):
     delta = delta_for(10)
-    cases = [measure_model.Case(16, 3, True, 0.35, 4.5e9, delta, scale, code, code * 1e-6, 4.5e6, 58.0, 7e6)
+    cases = [measure_model.Case(16, 3, code == 10, 0.35, 4.5e9, delta, scale, code, code * 1e-6, 4.5e6, 58.0, 7e6)
              for scale in (0.85, 1.0, 1.15) for code in (9, 10, 11)]
-    cases.append(measure_model.Case(16, 4, False, 0.30, 4.4e9, delta, 1.0, 10, 10e-6, 4.4e6, 58.0, 7e6))
     cases.append(measure_model.Case(8, 3, True, 0.35, 4.5e9, delta, 1.0, 10, 10e-6, 4.4e6, 58.0, 7e6))
     return cases[::order]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_lock_case_is_the_trims_own_code_in_the_picked_band(order):
+def test_lock_case_is_the_trims_own_code_at_the_mean_icp(order):
     locked = measure_model.lock_case(trimmed_cases(order))
     assert (locked.ratio, locked.band, locked.scale, locked.code) == (16, 3, 1.0, 10)
 

@@ -269,26 +269,6 @@ def main():
                      f"(N = 16) and {timing.static_n8 * 1e12:.2f} ps (N = 8), lock_det {timing.lead * 1e12:.1f} "
                      f"and {timing.lag * 1e12:.1f} ps\n")
 
-    # LOCK FROM RESET IN THE RTL
-    # The corner file is written by the same converter as make model-cases, from this run's own folder
-    lock_start = cpu_seconds()
-    load("model_cases", "tools/model_cases.py").write_corner(folder, corner, folder, f"by benches/model.py (tools/model_cases.py) from the model "
-                                                     f"bench's run at {corner} in {folder}")
-    locks = measure_model.lock_results(logic.run("lock", "model_lock", folder), bands)
-    (slow_ratio, lock_time), (far_ratio, lock_error) = measure_model.worst_lock(locks)
-    logic_cpu += cpu_seconds() - lock_start
-    for ratio, (_, _, _, code) in locks.items():
-        if code != trims[ratio][1.0][1]:
-            raise measure.MeasureError(f"N = {ratio} locked at icp {code}, its trim run set {trims[ratio][1.0][1]}")
-
-    with open(folder / "rtl_outcomes.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["ratio", "band", *(f"{name}_{scale:.2f}" for scale in measure_model.scales()
-                                           for name in ("kcount", "icp")), "lock_time_us", "freq_error_ppm"])
-        for ratio, band in bands.items():
-            outcome = [value for scale in measure_model.scales() for value in trims[ratio][scale]]
-            table.writerow([ratio, band, *outcome, f"{locks[ratio][0]:.3f}", f"{locks[ratio][1]:.4f}"])
-
     # LINEAR LOOP
     cases = []
     for ratio, band in bands.items():
@@ -315,12 +295,8 @@ def main():
     def label(case):
         return f"N {case.ratio}, band {case.band}, icp {case.code}, Icp x{case.scale:.2f}"
 
-    print(f"ngspice CPU {cpu_seconds():.0f} s: {mid_runs} mid counts {logic_start - search_start:.0f} s, "
-          f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, RTL runs {logic_cpu:.0f} s, "
-          f"jitter {jitter_cpu:.0f} s", file=sys.stderr)
     for name, case in (("lowest crossover", lowest), ("highest crossover", highest), ("least margin", least_margin)):
         print(f"{name}: {label(case)}", file=sys.stderr)
-    print(f"slowest lock: N {slow_ratio}; largest frequency error at lock: N {far_ratio}", file=sys.stderr)
     print(f"bw_min_mhz = {lowest.crossover_hz / 1e6:.4f}")
     print(f"bw_max_mhz = {highest.crossover_hz / 1e6:.4f}")
     print(f"pm_min_deg = {least_margin.margin_deg:.3f}")
@@ -330,12 +306,39 @@ def main():
         if source != "total":
             print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps = {value:.3f}")
     print(f"closed_loop_3db_max_mhz = {max(case.bandwidth_hz for case in cases) / 1e6:.4f}")
-    # From the RTL in Icarus with the loop model as its analog side, not a transistor run
-    print(f"lock_time_us = {lock_time:.3f}")
-    print(f"lock_freq_error_ppm = {lock_error:.4f}")
     print(f"cases = {len(cases)}")
     print(f"search_counts = {mid_runs}")
     print(f"tuning_runs = {len(rings.curves)}")
+
+    # LOCK FROM RESET IN THE RTL
+    # After the loop's figures, so that a loop that never locks still reports its margin
+    sys.stdout.flush()
+    # The corner file is written by the same converter as make model-cases, from this run's own folder
+    lock_start = cpu_seconds()
+    generated = f"by benches/model.py (tools/model_cases.py) from the model bench's run at {corner} in {folder}"
+    load("model_cases", "tools/model_cases.py").write_corner(folder, corner, folder, generated)
+    locks = measure_model.lock_results(logic.run("lock", "model_lock", folder), bands)
+    (slow_ratio, lock_time), (far_ratio, lock_error) = measure_model.worst_lock(locks)
+    logic_cpu += cpu_seconds() - lock_start
+    for ratio, (_, _, _, code) in locks.items():
+        if code != trims[ratio][1.0][1]:
+            raise measure.MeasureError(f"N = {ratio} locked at icp {code}, its trim run set {trims[ratio][1.0][1]}")
+
+    with open(folder / "rtl_outcomes.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["ratio", "band", *(f"{name}_{scale:.2f}" for scale in measure_model.scales()
+                                           for name in ("kcount", "icp")), "lock_time_us", "freq_error_ppm"])
+        for ratio, band in bands.items():
+            outcome = [value for scale in measure_model.scales() for value in trims[ratio][scale]]
+            table.writerow([ratio, band, *outcome, f"{locks[ratio][0]:.3f}", f"{locks[ratio][1]:.4f}"])
+
+    print(f"ngspice CPU {cpu_seconds():.0f} s: {mid_runs} mid counts {logic_start - search_start:.0f} s, "
+          f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, RTL runs {logic_cpu:.0f} s, "
+          f"jitter {jitter_cpu:.0f} s", file=sys.stderr)
+    print(f"slowest lock: N {slow_ratio}; largest frequency error at lock: N {far_ratio}", file=sys.stderr)
+    # From the RTL in Icarus with the loop model as its analog side, not a transistor run
+    print(f"lock_time_us = {lock_time:.3f}")
+    print(f"lock_freq_error_ppm = {lock_error:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

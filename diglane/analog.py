@@ -129,7 +129,8 @@ class Corner:
                              for ratio, search in data.get("searches", empty).items()}
             self.tables = {int(band): (np.array(entry["vctrl"], float), np.array(entry["frequency"], float))
                            for band, entry in data.get("bands", empty).items()}
-            self.deltas = {int(band): float(entry["trim_difference"]) for band, entry in data.get("bands", empty).items()}
+            self.deltas = {int(band): float(entry["trim_difference"])
+                           for band, entry in data.get("bands", empty).items()}
             self.icps = {int(code): (np.array(entry["vctrl"], float), np.array(entry["current"], float))
                          for code, entry in data.get("icp", empty).items()}
             self.timing = {name: float(data["timing"][name])

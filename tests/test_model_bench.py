@@ -155,7 +155,8 @@ TRIMS = {0.85: (38, 12), 1.0: (44, 11), 1.15: (52, 9)}
 
 def test_band_cases_against_the_second_order_loop():
     # C2 = 0, Icp = code x 1 uA: crossover in closed form, and margin atan(wc R C1) less the hold's 180 fc T
-    cases = measure_model.band_cases(16, 3, TRIMS, straight_curve(), delta_for(10), flat_icp(range(1, 32)), (R, C1, 0.0))
+    cases = measure_model.band_cases(16, 3, TRIMS, straight_curve(), delta_for(10), flat_icp(range(1, 32)),
+                                     (R, C1, 0.0))
     assert [(case.scale, case.code, case.trimmed) for case in cases] == [
         (0.85, 12, True), (0.85, 13, False), (1.0, 10, False), (1.0, 11, True), (1.15, 9, True)]
     for case in cases:
@@ -167,7 +168,8 @@ def test_band_cases_against_the_second_order_loop():
         assert case.margin_deg == pytest.approx(margin, abs=0.1)
     # 4.59 MHz and 72.4 degrees at 10 uA without the ripple capacitor
     nominal = cases[2]
-    assert nominal.code == 10 and nominal.crossover_hz == pytest.approx(4.59e6, rel=0.01) and nominal.margin_deg == pytest.approx(72.4, abs=0.2)
+    assert nominal.code == 10
+    assert nominal.crossover_hz == pytest.approx(4.59e6, rel=0.01) and nominal.margin_deg == pytest.approx(72.4, abs=0.2)
 
 
 def test_band_cases_take_the_local_gain_at_the_locking_vctrl():

@@ -1,10 +1,8 @@
 import importlib.util
 import json
 import math
-import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from diglane import analog, measure_model
@@ -191,7 +189,6 @@ def nearest(target):
     return min(distances, key=distances.get)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_search_only_run_reads_the_band_the_rtl_keeps(tmp_path):
     spec = importlib.util.spec_from_file_location("logic_runner_search", ROOT / "benches" / "logic" / "run.py")
     runner = importlib.util.module_from_spec(spec)

@@ -218,7 +218,7 @@ def main():
     trim_levels = top.trim_levels(folder / "trim", header, netlist, vdd)
 
     # MID COUNTS
-    # From the slowest band up, so that each count's timing is sized on the slower band beside it
+    # From the slowest band to the fastest, so that each count's timing is sized on the slower band beside it
     rings = Rings(folder, header, netlist, vdd, trim_levels)
     search_start = cpu_seconds()
     for band in reversed(range(measure_model.BANDS)):
@@ -332,7 +332,7 @@ def main():
             outcome = [value for scale in measure_model.scales() for value in trims[ratio][scale]]
             table.writerow([ratio, band, *outcome, f"{locks[ratio][0]:.3f}", f"{locks[ratio][1]:.4f}"])
 
-    print(f"ngspice CPU {cpu_seconds():.0f} s: {mid_runs} mid counts {logic_start - search_start:.0f} s, "
+    print(f"ngspice and Icarus CPU {cpu_seconds():.0f} s: {mid_runs} mid counts {logic_start - search_start:.0f} s, "
           f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, RTL runs {logic_cpu:.0f} s, "
           f"jitter {jitter_cpu:.0f} s", file=sys.stderr)
     print(f"slowest lock: N {slow_ratio}; largest frequency error at lock: N {far_ratio}", file=sys.stderr)

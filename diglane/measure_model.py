@@ -143,11 +143,11 @@ def rtl_code(kcount):
 
 
 def code_spread(kcount, code):
-    """Codes that the trim sets at KCOUNT and one count either way, the trim's resolution. code is the one the RTL
-    set, which must be its own rule's at kcount."""
+    """Codes that the trim sets at KCOUNT and up to two counts either way, the trim's resolution: each of its two
+    counts is good to one count of fdiv. code is the one the RTL set, which must be its own rule's at kcount."""
     if code != rtl_code(kcount):
         raise MeasureError(f"the RTL set icp {code} for KCOUNT {kcount}, its rule gives {rtl_code(kcount)}")
-    codes = sorted({rtl_code(kcount + 1), code, rtl_code(kcount - 1)})
+    codes = sorted({rtl_code(kcount + step) for step in (-2, -1, 1, 2)} | {code})
     if not (1 <= codes[0] and codes[-1] <= 31):
         raise MeasureError(f"KCOUNT {kcount} either way gives icp {codes}, outside 1 to 31")
     return codes

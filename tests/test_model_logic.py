@@ -30,10 +30,12 @@ def test_rtl_code_refuses_a_kcount_that_fails_the_trim(kcount):
         measure_model.rtl_code(kcount)
 
 
-def test_code_spread_one_count_either_way():
+def test_code_spread_two_counts_either_way():
     assert measure_model.code_spread(44, 11) == [10, 11]
     assert measure_model.code_spread(38, 12) == [12, 13]
     assert measure_model.code_spread(52, 9) == [9]
+    # one count either way would give [12] alone
+    assert measure_model.code_spread(39, 12) == [11, 12, 13]
 
 
 def test_code_spread_refuses_another_code_or_one_out_of_range():

@@ -35,8 +35,8 @@ First review
        (``diglane/top.py``, ``diglane/measure_model.py``); the model bench keeps both bands where the
        target sits within two counts of a band's edge. The control logic's neighbour count
        (``rtl/diglane_ctrl.sv``) is checked by the logic bench's fast_end case and the band of its 27 ratio
-       cases (``logic_bench``), and the logic fault reverses it. The model's lock rows are pending
-       (``model``).
+       cases (``logic_bench``), and the logic fault reverses it. The model bench's band choice is
+       the RTL's at every ratio and corner (``lock_time``, ``bandwidth_min``).
    * - 3
      - Budgets summed exactly to their limits (overlap 24.8%, spacing 4 ps, pump 2.9 to 3.05%).
      - high
@@ -67,8 +67,8 @@ First review
      - high
      - ``lock_det`` flags each reference cycle, and lock needs phase_ok in every cycle of two windows.
      - lockdet bench at every corner (``lockdet_flags``), and the lock bench's ``phase_ok_misses``.
-       The logic bench's railed, drift and glitch cases (``logic_bench``); the model's frequency row
-       is pending (``model``).
+       The logic bench's railed, drift and glitch cases (``logic_bench``); the model bench's
+       ``lock_flag_frequency`` at every corner.
    * - 8
      - The whole transistor lock run needs about 400 ns, over 30 minutes a corner.
      - high
@@ -125,14 +125,16 @@ Second review
        corner in both directions.
      - lockdet bench (``lockdet_flags``, ``threshold_lead_ps``, ``threshold_lag_ps``) and the lock
        bench's ``phase_ok_misses``. The model holds the measured thresholds per corner
-       (``diglane/measure_model.py``); its use in the lock from reset is pending (``model``).
+       (``diglane/measure_model.py``), and the model bench's lock from reset through the RTL flags
+       phase_ok by them (``lock_time``, ``lock_flag_frequency``).
    * - C
      - No bench started the constant-gm bias and the pump from zero current, so a start-up device too
        weak at one corner would pass every row and leave the loop with no pump current.
      - high
      - The startup bench starts bias_cgm and the pump from the en edge with every node at 0 V.
      - startup bench at every corner (``pump_startup``, settled within the 256-cycle bias wait). The
-       model's use of the measured time is pending (``model``).
+       model's analog side starts the ring and pump 300 ns after en, later than the measured 36 to 45 ns,
+       and well inside the bias wait.
 
 Review of the first loop
 ------------------------

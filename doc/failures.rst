@@ -821,3 +821,24 @@ Assertion rewriting broke the model's imports
 - **Cause:** cocotb 2.1 rewrites the assertions of every module it imports, scipy included.
 - **Fix:** the runner limits the rewriting to the test module (COCOTB_REWRITE_ASSERTION_FILES).
 
+Second RTL run of one bench found no build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the model bench's trim stage stopped in cocotb's runner with no build to test, after the search stage had built the RTL.
+- **Cause:** the runner keeps its build's state in the runner object, and a fresh one cannot test without building.
+- **Fix:** the logic bench's runner keeps one runner per build folder, so the model bench's later stages test without rebuilding.
+
+Lock flag frequency error read as a wrong unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** at ss, signoff printed lock_flag_frequency as not measured (0.001 ppm against at most 50).
+- **Cause:** the loop model has settled when lock is flagged, 512 cycles after closure, and signoff takes a figure that small for a slipped unit prefix.
+- **Fix:** the model bench's entry takes lock_freq_error_ppm as printed.
+
+Trim resolution taken as one count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the same ring and trim tables, the RTL read KCOUNT two counts apart in the model bench and the logic bench at tt for N = 15 (43 and 45) and at ff for N = 9 (34 and 36), so the code differed by one, while the model bench judged codes at KCOUNT and one count either way.
+- **Cause:** KCOUNT is the difference of two counts, each good to one count of fdiv, depending on the divider's phase when a count starts.
+- **Fix:** the model bench judges the codes at KCOUNT and up to two counts either way.
+

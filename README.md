@@ -130,9 +130,13 @@ and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
 - The model holds the PFD's reset pulse, the pump's turn-on, the static phase error and lock_det's
   thresholds per corner from the block benches' runs (`diglane/measure_model.py`), so they must follow
   those benches by hand.
-- Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons:
-  the lock from reset through the control logic, the control logic with its bench, reset test and flow, the
-  logic fault, the doubled-wire run and the datasheet.
+- The model does not carry Icp's drift with temperature after the trim, the drift of vgp during a trim
+  count, or PFD activity during the forced counts (cp_en does not gate the pump's sinks).
+- The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
+  RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
+  kept in its own run.
+- Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons: the
+  control logic's flow, the doubled-wire run and the datasheet.
 
 ## Charge pump matching
 
@@ -252,14 +256,16 @@ Three rows miss, none of them yet mended:
 
 ## Loop model and jitter
 
-The model bench runs, at every corner, the block runs that the loop model needs and then the model. It
-counts every band that the band search visits for each ratio from 8 to 16 at mid vctrl, runs each band
-that the search can keep from 0.2 to 0.5 V in 50 mV steps together with the trim's two levels, and takes
-Icp at every code that the trim can set from one transient of bias_cgm and a cp_core copy for each code.
-R, C1 and C2 come from the netlist with the corner's factors. The linear loop, with the reference's
-hold counted, then runs at the ring's local gain where each band locks, for every ratio, every band that
-the search can keep (both when the target lies within two counts of a band's edge), Icp at ±3σ of its 5%
-budget, and every code that the trim's count resolution can round to. The bench writes every case to
+The model bench runs, at every corner, the block runs that the loop model needs, then the control logic's
+RTL under cocotb with the model as its analog side, then the linear loop. It counts all 32 bands at mid
+vctrl, and the RTL's band search and neighbour count run on those counts for each ratio from 8 to 16. Each
+band that the RTL keeps is run from 0.2 to 0.5 V in 50 mV steps together with the trim's two levels, and
+Icp is taken at every code that the trim can set from one transient of bias_cgm and a cp_core copy for each
+code. R, C1 and C2 come from the netlist with the corner's factors. The RTL's trim then runs with the
+model's Icp at nominal and at ±3σ of its 5% budget, and the RTL runs from reset to the lock flag at every
+ratio. The linear loop, with the reference's hold counted, runs at the ring's local gain where each kept
+band locks, at every code that the RTL set and every code that its rule gives at KCOUNT and up to two
+counts either way (each of the trim's two counts is good to one count). The bench writes every case to
 model_cases.csv.
 
 The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient. At

@@ -842,3 +842,10 @@ Trim resolution taken as one count
 - **Cause:** KCOUNT is the difference of two counts, each good to one count of fdiv, depending on the divider's phase when a count starts.
 - **Fix:** the model bench judges the codes at KCOUNT and up to two counts either way.
 
+Logic bench timed out in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** in the two-core CI run of the tree committed as 24166c7 the logic bench gave no figure: it had not finished within its 20-minute time-out.
+- **Cause:** as with the model and phases benches before it, it runs at the lowest priority on the core that the other benches share beside the whole-loop run, so its wall time is set by theirs, not by its own minute of CPU.
+- **Fix:** the logic and reset benches have 90-minute time-outs, as the other benches of that core.
+

@@ -283,16 +283,19 @@ The model bench in the CI run of 749311d gave (schematic):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 4.06 | 3.84 | 4.46 |
-| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.69 | 4.50 | 4.95 |
-| phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.8 | 55.6 |
-| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.30 | 2.68 | 1.71 |
-| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.27, 1.39, 0.71, 1.12, 0.07 | 1.61, 1.52, 0.86, 1.23, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
-| cases judged | | 36 | 35 | 62 |
+| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.82 | 4.25 |
+| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.55 | 5.24 |
+| phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.7 | 55.1 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.68 | 1.71 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.69, 1.07, 0.07 | 1.61, 1.52, 0.86, 1.23, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
+| lock_time: reset release to the lock flag, worst ratio, RTL and model (µs) | ≤ 20 | 15.59 | 16.46 | 15.59 |
+| lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.001 | 0.000 |
+| cases judged | | 53 | 42 | 69 |
 
-The plot is drawn from the same run's spectrum at tt. There the trim's code for N = 16 sits 0.03 codes from a
-rounding edge (10.50), and the shorter tuning runs of this tree moved it from 11 to 10, which moved the tt
-jitter from 2.20 to 2.30 ps; the lock bench's own trim still gives 11.
+The plot is drawn from the same run's spectrum at tt. The lock times are the earliest that the sequence
+allows (two 256-cycle windows after closure), but for ss at N = 15 and 16, where the model's loop needs a
+third window. The frequency error at the flag is near zero because the flag needs 512 cycles of phase_ok,
+by which time the model's loop has settled; it is a figure of the model, not of the transistor loop.
 
 vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at ss), because
 its reference branch was mirrored 1:24 into the ring's current. Both references are now larger, at the
@@ -427,11 +430,11 @@ against its share in the plan:
 | power (tt only) | 1.5 | 3 |
 | startup, trim, force, lanes | 0.4 to 0.5, 0.3, 0.1, under 0.1 | 0.5 |
 | cycles | 5.0, 4.4, 5.2 (the ten cycles 3.8 of it at tt, the preset 1.0) | 4 |
-| model | 2.1, 2.0, 2.4 (the jitter estimate 0.8 of it at tt) | 5 |
+| model | 3.6, 3.8, 3.6 (the 32 mid counts 0.7 to 1.0 of it, the RTL runs 0.7, the jitter estimate 0.9) | 5 |
 | settle | 8.3, 8.2, 7.2 | 2 |
 | logic (tt only) | about 1.0 (Icarus and the model, from the bench's own runs) | 1.5 |
 | reset (tt only) | under 0.1 | 0.5 |
-| faults: trim bench and model bench, three corners each | about 1 and 7 | 25 in all |
+| faults: trim bench and model bench, three corners each, and the logic bench at tt | about 1, 11 and 1 | 25 in all |
 
 The plan's CPU table puts the whole sign-off at about 155 CPU minutes; this run took about 106 in its spec
 check. The settle bench is four times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), and the

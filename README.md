@@ -46,7 +46,8 @@ bias 15, with the lanes as their capacitance.
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by the
 two-core CI run of the tree committed as 749311d (`signoff run`, in a fresh clone), except where a table
-names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet.
+names another run. The rows of the control logic and the model bench's rows come from the CI run of 3a82ed2,
+which gave the same figures as 749311d for every other row. None comes from a layout, and none from the doubled-wire run, which is not made yet.
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 The model bench's rows are in "Loop model and jitter" below.
 
@@ -279,7 +280,8 @@ is integrated from 10 kHz to 100 MHz.
 
 ![Phase noise at 5.0 GHz by source, tt](doc/plots/jitter_tt.png)
 
-The model bench in the CI run of 749311d gave (schematic):
+The model bench in the CI run of 3a82ed2 gave (schematic; the lock from reset from the RTL under cocotb
+with the model):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|

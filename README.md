@@ -408,16 +408,18 @@ ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the 
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-749311d, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`) with nothing else running
-on them, took 58 min 32 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec
-check took 53.0 minutes and the fault runs 5.0. The whole-loop run keeps one core at normal priority and
-ended after 33.4 minutes; the other benches share the second at the lowest priority and end after it, so
-the run's time is set by their sum. The run of 8c3ace6 before it was recorded as 77 min 36 s, but its fault
+3a82ed2, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`) with nothing else running
+on them, took 76 min 15 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec
+check took 66.1 minutes and the fault runs 9.1. The whole-loop run keeps one core at normal priority;
+the other benches share the second at the lowest priority and end after it, so the run's time is set by
+their sum. The run of 749311d, before the control logic, its benches and the lock from reset came in, took
+58 min 32 s (spec 53.0 minutes). The run of 8c3ace6 before that was recorded as 77 min 36 s, but its fault
 runs had been moved off the two cores (`doc/failures.rst`, "Fault runs timed off the two cores"), so its
 two-core time was about ten minutes longer.
 
-The CPU time of each bench at each corner in the CI run of 749311d (ngspice CPU that the bench prints; for
-the lock bench its wall time on its own core; for the four short benches earlier runs beside other work),
+The CPU time of each bench at each corner in the CI run of 749311d, and for the model, logic and reset benches
+in the run of 3a82ed2 (ngspice and Icarus CPU that the bench prints; for the lock bench its wall time on its own
+core; for the four short benches earlier runs beside other work),
 against its share in the plan:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
@@ -434,7 +436,7 @@ against its share in the plan:
 | cycles | 5.0, 4.4, 5.2 (the ten cycles 3.8 of it at tt, the preset 1.0) | 4 |
 | model | 3.6, 3.8, 3.6 (the 32 mid counts 0.7 to 1.0 of it, the RTL runs 0.7, the jitter estimate 0.9) | 5 |
 | settle | 8.3, 8.2, 7.2 | 2 |
-| logic (tt only) | about 1.0 (Icarus and the model, from the bench's own runs) | 1.5 |
+| logic (tt only) | 1.1 | 1.5 |
 | reset (tt only) | under 0.1 | 0.5 |
 | faults: trim bench and model bench, three corners each, and the logic bench at tt | about 1, 11 and 1 | 25 in all |
 

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import json
 import os
 import re
 import resource
@@ -12,6 +11,8 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 from test_logic import CASES  # noqa: E402
+from diglane import measure_model  # noqa: E402
+from diglane.measure import MeasureError  # noqa: E402
 
 FIGURES = ("lock_time_us", "freq_error_ppm", "relock_us", "band", "icp", "kcount", "kcount_model", "first_band",
            "drift_ppm", "vctrl_at_loss", "phase_ok_share", "misses")
@@ -32,16 +33,12 @@ def fail(message):
 
 def read_results(path):
     """{case: result} from the test module's lines; a line that does not parse fails the bench."""
-    results = {}
     if not path.is_file():
-        return results
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        try:
-            result = json.loads(line)
-            results[result["case"]] = result
-        except (ValueError, KeyError, TypeError):
-            fail(f"{path} line {number} is not a case result: {line!r}")
-    return results
+        return {}
+    try:
+        return measure_model.read_results(path.read_text())
+    except MeasureError as error:
+        fail(f"{path}: {error}")
 
 
 def tally(results, expected):

@@ -23,6 +23,7 @@ NOMINAL_ICP_STEP = 1e-6
 SEARCH_SLOPE = 0.5              # relative gain per vdd of the stand-in table of a corner with no tuning run
 BIAS_READY = 300e-9             # en to a running ring and a balanced pump
 TRIAL_CODE = 4
+SHARED = 1e-12                  # V between C1 and C2 below which an open filter is taken as settled
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 
@@ -263,6 +264,7 @@ class Hooks:
     rail_ppm: float = None          # the closed loop held at the top of VCTRL_RANGE, the ring this far off N fref
     trim_gain: float = 1.0          # the trim's rise scaled, for a trim whose count difference is out of range
     icp_scale: float = 1.0          # every pump current scaled, in the trim's rise and in the closed loop
+    pump_dead: bool = False         # the pump's sources never deliver: no trim rise and no loop current
     glitches: list = field(default_factory=list)    # (first, last) reference edge indices of a forced low phase_ok
 
     def ring_scale(self, time):
@@ -297,6 +299,7 @@ class Analog:
         self.references, self.feedbacks = [], []
         self.rise_times = []            # divider edges found by the last advance
         self.pump = None
+        self.open_rate = None
 
     # CONTROLS
     def apply(self, controls):
@@ -306,6 +309,7 @@ class Analog:
             self.en_since = self.t
         if not controls.en:
             self.en_since, self.remaining = None, None
+        if not controls.cp_en:
             self._pfd_reset()
         if not self.closed():
             # The pump's switching is only followed while the loop is closed; it starts again from the next pulse.
@@ -320,9 +324,16 @@ class Analog:
         time = self.t if time is None else time
         return self.en_since is not None and time >= self.en_since + BIAS_READY - 1e-15
 
+    def sources_on(self, time=None):
+        """The pump's sources and amplifier, on from en once the bias has settled."""
+        return bool(self.controls.en and self.ready(time) and not self.hooks.pump_dead)
+
     def closed(self):
         c = self.controls
-        return bool(c.en and c.cp_en and not c.force and not self.railed() and self.ready())
+        return bool(c.cp_en and not c.force and not self.railed() and self.sources_on())
+
+    def held(self):
+        return bool(self.controls.force or self.railed())
 
     def railed(self):
         c = self.controls
@@ -339,13 +350,15 @@ class Analog:
     def _hold(self):
         """Nodes that something other than the pump holds: the force switch, or a railed loop."""
         c = self.controls
-        if c.en and c.force:
+        self.open_rate = None
+        if c.force:
+            # The ladder has no en of its own, so it holds C1's node whatever en
             if c.fsel >= len(FSEL_SHARES):
                 raise ModelError(f"fsel {c.fsel} selects no ladder tap")
             level = FSEL_SHARES[c.fsel] * self.corner.vdd
             self.v1 = level
             gain = self.hooks.trim_gain * self.hooks.icp_scale
-            self.v2 = level + (gain * self.corner.trim_rise(c.icp) if c.trim else 0.0)
+            self.v2 = level + (gain * self.corner.trim_rise(c.icp) if c.trim and self.sources_on() else 0.0)
         elif self.railed():
             self.v1 = self.v2 = VCTRL_RANGE[1]
 
@@ -382,6 +395,10 @@ class Analog:
     def _reference_edge(self):
         self.references.append(self.t)
         index = round((self.t - self.first_reference) / PERIOD)
+        if not self.controls.cp_en:
+            # A PFD held in reset gives lock_det no pulse, so the cycle reads as in phase
+            self.flags[index] = True
+            return
         # An edge inside the reset pulse is lost, as the PFD's flops are held clear.
         if self.clearing or self.up:
             return
@@ -394,7 +411,7 @@ class Analog:
     def _feedback_edge(self):
         self.feedbacks.append(self.t)
         self.rise_times.append(self.t)
-        if self.clearing or self.dn:
+        if not self.controls.cp_en or self.clearing or self.dn:
             return
         self.dn, self.dn_edge = True, self.t
         if self.closed():
@@ -426,15 +443,17 @@ class Analog:
             duration = max(upcoming - self.t, 0.0)
             closed = self.closed()
             current = self._pump().icp * (self.sources["up"] - self.sources["dn"]) if closed else 0.0
+            free = not self.held()
             if self.remaining is not None:
-                if self._ring_to_edge(current, duration):
+                if self._ring_to_edge(current, duration, free):
                     continue
-            if closed:
+            if free:
                 self._filter(current, duration)
             self.t = upcoming
             if kind == "stop":
                 break
             if kind == "ready":
+                self._hold()
                 continue
             heapq.heappop(self.events)
             if kind == "reference":
@@ -449,11 +468,12 @@ class Analog:
         half = 0.5 * self.controls.ratio / self.frequency() if self.controls.en else 0.0
         return [(time, half) for time in self.rise_times]
 
-    def _ring_to_edge(self, current, duration):
-        """Moves the ring on by duration, or to its next divider edge if that comes first (True)."""
+    def _ring_to_edge(self, current, duration, free):
+        """Moves the ring on by duration, or to its next divider edge if that comes first (True). A free filter
+        moves with the current, or with no current while C1 and C2 share their charge through R."""
         ring = self.corner.ring(self.controls.band)
         scale = self.scale()
-        if not self.closed() or (current == 0.0 and self.v1 == self.v2):
+        if not free or (current == 0.0 and self.v1 == self.v2):
             if self.open_rate is None or self.closed():
                 self.open_rate = ring.rate(self.v2) * scale
             rate = self.open_rate
@@ -467,15 +487,18 @@ class Analog:
             if edge is None:
                 self.remaining -= cycles * scale
                 return False
-            if self.closed():
-                self._filter(current, edge)
+            self._filter(current, edge)
         self.t += edge
         self.remaining = float(self.controls.ratio)
         self._feedback_edge()
         return True
 
     def _filter(self, current, duration):
-        self.v1, self.v2 = self.corner.network.response(self.v1, self.v2, current, duration)
+        network = self.corner.network
+        self.v1, self.v2 = network.response(self.v1, self.v2, current, duration)
+        # The open filter's last picovolts are shared at once, which returns the ring to its fixed rate
+        if current == 0.0 and not self.closed() and abs(self.v1 - self.v2) < SHARED:
+            self.v1 = self.v2 = (network.c1 * self.v1 + network.c2 * self.v2) / network.total
         low, high = VCTRL_RANGE
         if self.v1 > high or self.v1 < low:
             shift = (high if self.v1 > high else low) - self.v1
@@ -483,7 +506,8 @@ class Analog:
 
     # FIGURES
     def phase_ok(self, index):
-        """lock_det's flag for the cycle from reference edge index: False if that edge was never paired."""
+        """lock_det's flag for the cycle from reference edge index: True while the PFD is held in reset, False
+        for an edge that the running PFD never paired."""
         if any(first <= index <= last for first, last in self.hooks.glitches):
             return False
         return self.flags.get(index, False)

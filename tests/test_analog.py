@@ -71,8 +71,105 @@ def test_force_levels_and_the_trim_rise():
     assert np.diff(rises)[-1] == approx(16 / (5e9 + 0.05 * 4.46e9), rel=1e-12)
 
     # Icp is 10 uA at code 10 and 8 uA at code 8, so code 8 rises twice as far as code 4
-    loop, _ = forced(corner, 3, 16, trim=1, icp=8, cycles=2)
+    loop, _ = forced(corner, 3, 16, trim=1, icp=8, cycles=100)
     assert loop.v2 - loop.v1 == approx(0.10)
+
+
+def test_trim_waits_for_the_pump_sources():
+    corner = analog.Corner(synthetic())
+    loop = analog.Analog(corner, first_reference=0.0, start=0.0)
+    loop.apply(analog.Controls(en=1, band=3, icp=4, ratio=16, force=1, trim=1))
+    assert (loop.v1, loop.v2) == (approx(0.35), approx(0.35))
+    rises = loop.advance(analog.BIAS_READY - 1e-12)
+    assert not rises and loop.v2 == approx(0.35)
+    rises = loop.advance(analog.BIAS_READY + 1e-12)
+    assert loop.v2 == approx(0.40)
+
+    # The ring starts at the bias wait's end already at the raised vctrl
+    rises += loop.advance(analog.BIAS_READY + 20e-9)
+    assert rises[0][0] == approx(analog.BIAS_READY + 16 / (5e9 + 0.05 * 4.46e9), rel=1e-12)
+
+
+def test_no_trim_rise_while_en_is_low():
+    corner = analog.Corner(synthetic())
+    loop, _ = forced(corner, 3, 16, fsel=2, cycles=100, icp=4, trim=1)
+    assert loop.v2 - loop.v1 == approx(0.05)
+
+    # The ladder still holds C1's node, and vctrl falls back to it
+    loop.apply(analog.Controls(en=0, band=3, icp=4, ratio=16, force=1, fsel=2, trim=1))
+    assert loop.v1 == loop.v2 == approx(0.64 * 0.7)
+    loop.advance(loop.t + 100 * PERIOD)
+    assert loop.v1 == loop.v2 == approx(0.64 * 0.7)
+
+    # en again: no rise until the bias wait is over
+    now = loop.t
+    loop.apply(analog.Controls(en=1, band=3, icp=4, ratio=16, force=1, fsel=2, trim=1))
+    loop.advance(now + analog.BIAS_READY - 1e-12)
+    assert loop.v2 == approx(0.64 * 0.7)
+    loop.advance(now + analog.BIAS_READY + 1e-12)
+    assert loop.v2 - loop.v1 == approx(0.05)
+
+
+def test_a_dead_pump_gives_no_rise_and_no_current():
+    corner = analog.Corner(synthetic())
+    hooks = analog.Hooks(pump_dead=True)
+    loop = analog.Analog(corner, hooks, first_reference=0.0, start=0.0)
+    loop.apply(analog.Controls(en=1, band=3, icp=4, ratio=16, force=1, trim=1))
+    loop.advance(200 * PERIOD)
+    assert loop.v1 == loop.v2 == approx(0.35)
+
+    # Closed with the ring 5% fast, the PFD pulses but nothing reaches the filter
+    hooks.offset_ppm = 50000
+    loop.apply(analog.Controls(en=1, band=3, icp=10, ratio=16, cp_en=1))
+    rises = []
+    for k in range(200, 400):
+        rises += loop.advance((k + 1) * PERIOD)
+    assert loop.v1 == loop.v2 == approx(0.35)
+    times = np.array([time for time, _ in rises])
+    assert np.diff(times) == approx(np.full(len(times) - 1, 16 / 5.25e9), rel=1e-12)
+    assert not all(loop.phase_ok(k) for k in range(201, 400))
+
+
+@pytest.mark.parametrize("force", [1, 0])
+def test_a_held_pfd_gives_no_pulse(force):
+    corner = analog.Corner(synthetic())
+    loop = analog.Analog(corner, analog.Hooks(offset_ppm=50000), first_reference=0.0, start=0.0)
+    loop.apply(analog.Controls(en=1, band=3, icp=15, ratio=16, force=force))
+    rises = []
+    for k in range(400):
+        rises += loop.advance((k + 1) * PERIOD)
+        assert loop.sources == {"up": 0, "dn": 0} and not (loop.up or loop.dn or loop.clearing)
+    assert loop.v1 == loop.v2 == 0.35
+
+    # Every edge is still recorded, and lock_det reads in phase in every cycle
+    times = np.array([time for time, _ in rises])
+    assert len(loop.references) == 400 and list(loop.feedbacks) == list(times)
+    assert np.diff(times) == approx(np.full(len(times) - 1, 16 / 5.25e9), rel=1e-12)
+    assert all(loop.phase_ok(k) for k in range(400))
+
+
+def test_the_pfd_starts_from_reset_when_the_loop_closes():
+    corner = analog.Corner(synthetic())
+    loop, _ = forced(corner, 3, 16, cycles=100, icp=10)
+    loop.advance(100.5 * PERIOD)
+
+    # Divider edges fall at 0.75 of each cycle, so the first pair is the edge at 100.75 T and the reference at
+    # 101 T: dn leads by T/4 and takes Icp T/4 from the filter.
+    loop.apply(analog.Controls(en=1, band=3, icp=10, ratio=16, cp_en=1))
+    assert not (loop.up or loop.dn)
+    loop.advance(101.5 * PERIOD)
+    assert all(loop.phase_ok(k) for k in range(101))
+    assert 101 in loop.flags and not loop.phase_ok(101)
+    charge = C1 * loop.v1 + C2 * loop.v2 - (C1 + C2) * 0.35
+    assert charge == approx(-10e-6 * PERIOD / 4, rel=1e-6)
+
+
+def test_an_open_filter_shares_its_charge():
+    corner = analog.Corner(synthetic())
+    loop, _ = forced(corner, 3, 16, cycles=100, icp=4, trim=1)
+    loop.apply(analog.Controls(en=1, band=3, icp=4, ratio=16))
+    loop.advance(loop.t + 100 * PERIOD)
+    assert loop.v1 == loop.v2 == approx((C1 * 0.35 + C2 * 0.40) / (C1 + C2))
 
 
 def test_unmeasured_codes_follow_the_nearest_code():
@@ -282,3 +379,4 @@ def test_each_case_selects_its_own_test():
     assert runner.test_name("ratio_ss_12") == r"ratio_lock/corner=ss/ratio=12\b"
     assert runner.test_name("ratio_refused") == r"\.ratio_refused$"
     assert runner.test_name("glitch_four") == r"glitch/length=4\b"
+    assert "pump_dead" in logic.CASES and runner.test_name("pump_dead") == r"\.pump_dead$"

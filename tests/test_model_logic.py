@@ -181,6 +181,7 @@ def test_icp_scale_moves_the_trims_rise():
     for scale in (1.0, 1.15):
         loop = analog.Analog(corner, analog.Hooks(icp_scale=scale))
         loop.apply(analog.Controls(en=1, band=3, icp=4, force=1, trim=1))
+        loop.advance(2 * analog.BIAS_READY)
         rises.append(loop.v2 - loop.v1)
     assert rises[0] == pytest.approx(0.05, rel=1e-9) and rises[1] == pytest.approx(0.0575, rel=1e-9)
 

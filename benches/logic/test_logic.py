@@ -25,8 +25,8 @@ MODEL_CORNER = os.environ.get("MODEL_CORNER", "")
 ICP_SCALES = tuple(round(scale, 4) for scale in measure_model.scales())
 
 # Every case the bench runs, so that the runner can count one that never reported as a failure
-SPECIAL_CASES = ("no_band", "trim_range", "ratio_refused", "reset_in_search", "railed", "drift", "fast_end",
-                 "glitch", "glitch_four")
+SPECIAL_CASES = ("no_band", "trim_range", "pump_dead", "ratio_refused", "reset_in_search", "railed", "drift",
+                 "fast_end", "glitch", "glitch_four")
 CASES = tuple(f"ratio_{corner}_{ratio}" for corner in CORNERS for ratio in RATIOS) + SPECIAL_CASES
 
 # The drift case heats a lock made at ff by 10% of ring frequency, at a rate that the loop should track with an
@@ -294,6 +294,24 @@ async def trim_range(dut):
     except Exception as error:
         misses.append(f"bench error: {error!r}")
     record("trim_range", misses, bench, **figures)
+
+
+@cocotb.test()
+async def pump_dead(dut):
+    """A pump whose sources give no current: the trim's two counts agree, and the sequence ends in cal_fail."""
+    misses, figures = [], {}
+    bench = None
+    try:
+        bench = Bench(dut, "tt", analog.Hooks(pump_dead=True))
+        await bench.start()
+        check(misses, await bench.wait_state(STATE_TRIM_LOW, 3000), "no trim")
+        await expect_fail(bench, misses, cycles=6000)
+        kcount = await bench.read(KCOUNT)
+        figures["kcount"] = kcount - (1 << 16) if kcount >> 15 else kcount
+        check(misses, abs(figures["kcount"]) <= 1, f"KCOUNT {figures['kcount']} from a dead pump")
+    except Exception as error:
+        misses.append(f"bench error: {error!r}")
+    record("pump_dead", misses, bench, **figures)
 
 
 @cocotb.test()

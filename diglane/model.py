@@ -2,7 +2,9 @@
 
 import heapq
 from dataclasses import dataclass
+from functools import cached_property
 
+import control
 import numpy as np
 from scipy import optimize, signal
 
@@ -11,6 +13,10 @@ from diglane.measure import MeasureError
 
 REFERENCE_HZ = 312.5e6
 TIME_TOLERANCE = 1e-21      # edge and breakpoint times, in s
+# Order 4 keeps the rational hold within 1e-9 of the exact one up to fref/10, where order 3 is off by 6e-7 and
+# would show in a margin at a crossover near fref/10; a higher order only widens the margin's root polynomials.
+HOLD_ORDER = 4
+HALF_POWER_DB = -10 * np.log10(2)
 
 
 class ModelError(MeasureError):
@@ -420,29 +426,48 @@ class LinearLoop:
     def _highest(self):
         return 0.5 * self.fref if self.hold else 1e12
 
+    # RATIONAL FORM
+    def hold_system(self):
+        """The reference's hold as (D - N) / (sT D), from the Pade form N / D of exp(-sT), with the root of
+        D - N at s = 0 cancelled against the s below it."""
+        period = 1 / self.fref
+        numerator, denominator = control.pade(period, HOLD_ORDER)
+        difference = np.polysub(denominator, numerator)
+        return control.tf(difference[:-1], period * np.asarray(denominator))
+
+    def system(self):
+        """The open loop as a control.TransferFunction in s, with the hold in its rational form if counted."""
+        gain = self.icp * self.kvco / (self.ratio * (self.c1 + self.c2))
+        poles = [self.r * self.series, 1.0, 0.0, 0.0] if self.c2 > 0 else [1.0, 0.0, 0.0]
+        loop = control.tf(gain * np.array([self.r * self.c1, 1.0]), poles)
+        return loop * self.hold_system() if self.hold else loop
+
+    @cached_property
+    def _margins(self):
+        _, margin, _, _, omega, _ = control.stability_margins(self.system())
+        crossover = omega / (2 * np.pi)
+        if not (np.isfinite(crossover) and 1.0 < crossover < self._highest()):
+            raise ModelError("the open loop does not cross unity gain between 1 Hz and its highest frequency")
+        return float(crossover), float(margin)
+
     def crossover(self):
         """Open-loop unity-gain frequency, the loop bandwidth."""
-        gain = lambda exponent: np.log(abs(self.open_loop(10.0 ** exponent)))
-        low, high = 0.0, np.log10(self._highest())
-        if not gain(low) > 0 > gain(high):
-            raise ModelError("the open loop does not cross unity gain between 1 Hz and its highest frequency")
-        return 10.0 ** optimize.brentq(gain, low, high, xtol=1e-12)
+        return self._margins[0]
 
     def margin(self):
-        return float(180 + self.phase_deg(self.crossover()))
+        return self._margins[1]
 
     def closed_loop(self, frequency):
         gain = self.open_loop(frequency)
         return gain / (1 + gain)
 
     def bandwidth(self):
-        """Lowest frequency at which the closed loop falls to -3 dB of its gain at low frequency."""
-        level = lambda exponent: abs(self.closed_loop(10.0 ** exponent)) - 2 ** -0.5
-        exponents = np.linspace(0.0, np.log10(self._highest()), 3001)
-        below = np.nonzero(level(exponents) < 0)[0]
-        if len(below) == 0 or below[0] == 0:
+        """Lowest frequency at which the closed loop falls to half power, its gain at low frequency being 1."""
+        omega = control.bandwidth(control.feedback(self.system(), 1), dbdrop=HALF_POWER_DB)
+        bandwidth = omega / (2 * np.pi)
+        if not (np.isfinite(bandwidth) and 1.0 < bandwidth < self._highest()):
             raise ModelError("the closed loop does not fall to -3 dB below its highest frequency")
-        return 10.0 ** optimize.brentq(level, exponents[below[0] - 1], exponents[below[0]], xtol=1e-12)
+        return float(bandwidth)
 
     def figures(self):
         return {"crossover_hz": self.crossover(), "margin_deg": self.margin(), "bandwidth_hz": self.bandwidth(),

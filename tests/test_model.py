@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy import optimize
 from scipy.integrate import solve_ivp
 
 from diglane import model
@@ -67,6 +68,27 @@ def test_crossover_follows_the_gain_product():
     fast = model.LinearLoop(20e-6, R, C1, C2, KVCO, 16)
     assert 1.6 < fast.crossover() / slow.crossover() < 2.0
     assert model.LinearLoop(10e-6, R, C1, C2, KVCO, 8).crossover() == approx(fast.crossover(), rel=1e-9)
+
+
+def test_rational_hold_follows_the_exact_hold():
+    loop = model.LinearLoop(10e-6, R, C1, C2, KVCO, 16)
+    frequency = np.geomspace(1e3, model.REFERENCE_HZ / 10, 61)
+    s = 2j * np.pi * frequency
+    exact = (1 - np.exp(-s * PERIOD)) / (s * PERIOD)
+    assert np.max(np.abs(loop.hold_system()(s) / exact - 1)) < 1e-9
+
+
+@pytest.mark.parametrize("icp, kvco, ratio", [(10e-6, KVCO, 16), (31e-6, 2 * KVCO, 8)])
+def test_held_loop_figures_agree_with_the_exact_hold(icp, kvco, ratio):
+    # The second loop crosses near fref/11, where the hold's phase matters most
+    loop = model.LinearLoop(icp, R, C1, C2, kvco, ratio)
+    crossover = optimize.brentq(lambda f: abs(loop.open_loop(f)) - 1, 1e5, 0.5 * model.REFERENCE_HZ,
+                                xtol=1e-9, rtol=1e-15)
+    assert loop.crossover() == approx(crossover, rel=1e-8)
+    assert loop.margin() == approx(180 + loop.phase_deg(crossover), rel=0, abs=1e-6)
+    bandwidth = optimize.brentq(lambda f: abs(loop.closed_loop(f)) - 2 ** -0.5, crossover, 3 * crossover,
+                                xtol=1e-9, rtol=1e-15)
+    assert loop.bandwidth() == approx(bandwidth, rel=1e-8)
 
 
 @pytest.mark.parametrize("values", [

@@ -382,7 +382,8 @@ def phase_ok(errors, lead, lag):
 class LinearLoop:
     """The loop's continuous open loop, Icp Kvco Z(s) / (N s), with Kvco the local gain in Hz/V. With hold, the
     reference's zero-order hold, (1 - exp(-sT)) / (sT) at T = 1/fref, is counted as well; without it the loop
-    is taken as continuous."""
+    is taken as continuous. The crossover, margin and bandwidth come from python-control on a rational form of
+    the hold, and the noise transfers from the exact one."""
     icp: float
     r: float
     c1: float

@@ -4,10 +4,10 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv phase_ok vctrl
 
 * DETECTOR AND PUMP
-xpfd ref fdiv up upb dn dnb vdd vss pfd
+xpfd ref fdiv cp_en up upb dn dnb vdd vss pfd
 xlock up dn ref phase_ok vdd vss lock_det
 xbias en ibias vdd vss bias_cgm
-xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim
+xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim
 xfilter vctrl force fsel1 fsel0 vdd vss lpf
 
 * OSCILLATOR AND DIVIDER

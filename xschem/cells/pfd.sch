@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} 0 -200 0 0 {name=p_ref lab=ref}
 C {ipin.sym} 120 -200 0 0 {name=p_fb lab=fb}
+C {ipin.sym} 180 -200 0 0 {name=p_en lab=en}
 C {opin.sym} 240 -200 0 0 {name=p_up lab=up}
 C {opin.sym} 360 -200 0 0 {name=p_upb lab=upb}
 C {opin.sym} 480 -200 0 0 {name=p_dn lab=dn}
@@ -263,7 +264,7 @@ T {reset delay} 360 1040 0 0 0.15 0.15 {}
 C {nfet.sym} 640 1000 0 0 {name=N41 model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 660 970 0 0 {name=l165 lab=rst}
 C {lab_pin.sym} 620 1000 0 0 {name=l166 lab=r1}
-C {lab_pin.sym} 660 1030 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 660 1030 0 0 {name=l167 lab=rst_s}
 C {lab_pin.sym} 660 1000 0 0 {name=l168 lab=vss}
 T {2 fins: drives both flops' reset} 680 1040 0 0 0.15 0.15 {}
 C {pfet.sym} 960 1000 0 0 {name=N42 model=pmos_lvt nfin=2 m=1}
@@ -284,4 +285,17 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1620 1030 0 0 {name=l179 lab=rst}
 C {lab_pin.sym} 1620 1000 0 0 {name=l180 lab=vdd}
 T {1 fin lvt: carries the rising reset that ends dn; at rvt, fb lagged by 2.0 ps at tt and 2.6 ps at ss with gate-driven inputs} 1640 1040 0 0 0.15 0.15 {}
+C {nfet.sym} 1920 1000 0 0 {name=N45 model=nmos_lvt nfin=4 m=1}
+C {lab_pin.sym} 1940 970 0 0 {name=l181 lab=rst_s}
+C {lab_pin.sym} 1900 1000 0 0 {name=l182 lab=en}
+C {lab_pin.sym} 1940 1030 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 1940 1000 0 0 {name=l184 lab=vss}
+T {4 fins: under N41, so the reset pulse stays within 0.3 ps of its timing without the hold at tt} 1960 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 2240 1000 0 0 {name=N46 model=pmos_lvt nfin=1 m=1}
+C {lab_pin.sym} 2260 970 0 0 {name=l185 lab=vdd}
+C {lab_pin.sym} 2220 1000 0 0 {name=l186 lab=en}
+C {lab_pin.sym} 2260 1030 0 0 {name=l187 lab=rst}
+C {lab_pin.sym} 2260 1000 0 0 {name=l188 lab=vdd}
+T {1 fin: holds both flops in reset while en is low, so no pulse reaches the pump's switches while the loop is open; it only has to hold, so the least load on rst} 2280 1040 0 0 0.15 0.15 {}
 T {The fb side has no precharge of y, so dn holds after the short fdiv pulse until the reset.} 0 -400 0 0 0.2 0.2 {}
+T {en low (loop open): rst is held high, so up and dn stay low and both pump currents stay on the dummy node.} 0 -360 0 0 0.2 0.2 {}

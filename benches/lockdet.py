@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import finfet, measure, measure_div, ngspice  # noqa: E402
+from diglane import finfet, measure, measure_div, ngspice, rtl  # noqa: E402
 
 PERIOD = 3.2e-9
 FB_WIDTH = 200e-12          # divider output pulse, one ring period at 5 GHz
@@ -73,7 +73,9 @@ def deck_text(header, netlist, offsets, vdd):
         "Xfb fb_in fb vdd 0 driver",
         "",
         "* DETECTOR, FLAG AND LOADS",
-        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "* cp_en as the logic drives it while the lock monitor runs, with the loop closed",
+        f"Vcp_en cp_en 0 {vdd if rtl.levels()['locked'].cp_en else 0}",
+        "Xpfd ref fb cp_en up upb dn dnb vdd 0 pfd",
         "Xlock up dn ref phase_ok vdd 0 lock_det",
         "Xl1 up vdd 0 switch_load",
         "Xl2 upb vdd 0 switch_load",

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import finfet, measure, measure_div, ngspice  # noqa: E402
+from diglane import finfet, measure, measure_div, ngspice, rtl  # noqa: E402
 
 MARGIN = 1.1
 FAST_RATIOS = range(8, 17)
@@ -46,7 +46,13 @@ def timing(ratio, fin_hz):
     return en_edge, stop, min(max(period / STEPS_PER_PERIOD, FAST_STEP), SLOW_STEP)
 
 
-def deck_text(header, netlist, ratio, fin_hz, vdd):
+def pfd_enable(name):
+    """cp_en at the PFD as the logic drives it: in the band search for the fast and slow counts, and in lock at
+    5.0 GHz."""
+    return rtl.levels()["locked" if name.startswith("lock") else "search"].cp_en
+
+
+def deck_text(header, netlist, ratio, fin_hz, vdd, cp_en):
     bits = [(ratio >> bit) & 1 for bit in range(4, -1, -1)]
     period = 1 / fin_hz
     en_edge, stop, step = timing(ratio, fin_hz)
@@ -90,7 +96,8 @@ def deck_text(header, netlist, ratio, fin_hz, vdd):
         f"Bref ref_source 0 v={{{vdd}*0.5*(1-tanh(20*cos(2*pi*{fin_hz / ratio:.6e}*(time-{reference:.4e})))))}}",
         "Rref ref_source ref_in 200",
         "Xref ref_in ref vdd 0 driver",
-        "Xpfd ref fdiv up upb dn dnb vdd 0 pfd",
+        f"Vcp_en cp_en 0 {vdd if cp_en else 0}",
+        "Xpfd ref fdiv cp_en up upb dn dnb vdd 0 pfd",
     ]
     lines += [f"Xload_{net} {net} vdd 0 switch_load" for net in ["up", "upb", "dn", "dnb"]]
     local = ["clk_in", "tap", "fin", "en_in", "en", "high", "low", "fdiv", "ref_in", "ref", "up", "upb", "dn", "dnb"]
@@ -114,7 +121,7 @@ def deck_text(header, netlist, ratio, fin_hz, vdd):
 def simulate(folder, header, netlist, ratio, fin_hz, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "mmd.sp"
-    deck.write_text(deck_text(header, netlist, ratio, fin_hz, vdd))
+    deck.write_text(deck_text(header, netlist, ratio, fin_hz, vdd, pfd_enable(folder.name)))
     ngspice.run(deck, stop=timing(ratio, fin_hz)[1])
     return ngspice.read_wrdata(folder / "mmd.dat", 4)
 

@@ -110,10 +110,10 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
     table = " ".join(f"v{index}={volts:.3f} f{index}={frequency:.6e}" for index, (volts, frequency) in enumerate(points, 1))
     lines += [".subckt settle_loop vdd vss ref en icp4 icp3 icp2 icp1 icp0 cp_en force fsel1 fsel0 trim fdiv phase_ok vctrl"]
     lines += drivers("ref", "ref_pin") + drivers("fdiv", "fdiv_pin")
-    lines += ["xpfd ref_pin fdiv_pin up upb dn dnb vdd vss pfd",
+    lines += ["xpfd ref_pin fdiv_pin cp_en up upb dn dnb vdd vss pfd",
               "xlock up dn ref_pin phase_ok vdd vss lock_det",
               "xbias en ibias vdd vss bias_cgm",
-              "xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim",
+              "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim",
               "xfilter vctrl force fsel1 fsel0 vdd vss lpf",
               "xvi vctrl en vring enb vdd vss vco_vi",
               f"xring vctrl phase vdd vss ring_table_phase fcenter={TARGET_HZ:.6e}",
@@ -124,7 +124,7 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
 
     # SUPPLY, ENABLE AND CODES
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}"]
-    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "trim": 0}
+    codes = top.loop_controls()
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(top.bits(icp))}
     lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in codes.items()]
 

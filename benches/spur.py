@@ -190,8 +190,8 @@ def feedback(segments):
 def deck(header, netlist, icp, state, segments, stop):
     lines = ["* reference spur and static phase error", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{finfet.level("charge_pump")}"']
-    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vforce force 0 0", "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}",
-              "vtrim trim 0 0"]
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}"]
+    lines += [f"v{pin} {pin} 0 {'{vdd}' if level else 0}" for pin, level in top.loop_controls().items()]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(icp))]
 
     # CLOCKS
@@ -207,7 +207,7 @@ def deck(header, netlist, icp, state, segments, stop):
         lines += [f"cw_{name} {name} 0 {{0.15f*wirefac}}" for name in (f"{net}_in", f"{net}b", net)]
 
     lines += [
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd",
         "xlock up dn ref phase_ok vdd 0 lock_det",
         "xbias en ibias vdd 0 bias_cgm",
         "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",

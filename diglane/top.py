@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from diglane import finfet, measure, ngspice, ring
+from diglane import finfet, measure, ngspice, ring, rtl
 from diglane.measure_pump import mean_before
 
 LEVELS = ["charge_pump", "vco", "spine", "lanes", "mmd", "diglane"]
@@ -20,6 +20,12 @@ def clock(name, node, delay):
 
 def bits(value, width=5):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def loop_controls():
+    """{pin: 0 or 1} of the loop controls that the RTL drives once the loop is closed (its locked state)."""
+    locked = rtl.levels()["locked"]
+    return {pin: int(level != 0) for pin, level in locked.pins().items() if pin in ("cp_en", "force", "fsel1", "fsel0", "trim")}
 
 
 def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=0.0, step="4p",
@@ -39,7 +45,7 @@ def deck(header, netlist, band, ratio, icp, vctrl, stop, switch=None, ref_delay=
     # SUPPLY, ENABLE AND CODES
     en_edge = state is None if en_edge is None else en_edge
     lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)" if en_edge else "ven en 0 {vdd}"]
-    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "trim": 0}
+    codes = loop_controls()
     codes |= {f"band{4 - index}": bit for index, bit in enumerate(bits(band))}
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
     codes |= {f"ratio{4 - index}": bit for index, bit in enumerate(bits(ratio))}
@@ -88,7 +94,7 @@ SETTLE_STEP = 500e-12
 
 def settled_deck(header, netlist, icp, vctrl, settle=200e-9, step=SETTLE_STEP):
     """The deck of settled_bias, under the node names of the top level."""
-    codes = {"cp_en": 1, "force": 0, "fsel1": 0, "fsel0": 1, "trim": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    codes = {"force": 0, "fsel1": 0, "fsel0": 1, "trim": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(icp))}
     ports = " ".join(codes)
     lines = ["* bias, pump and filter alone", f'.include "{header}"', f'.include "{netlist}"',
@@ -96,7 +102,7 @@ def settled_deck(header, netlist, icp, vctrl, settle=200e-9, step=SETTLE_STEP):
              # The instances and nets of spice/diglane.sp, so that the state names its nodes
              f".subckt bias_part vdd vss en vctrl {ports}",
              "xbias en ibias vdd vss bias_cgm",
-             "xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim",
+             "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim",
              "xfilter vctrl force fsel1 fsel0 vdd vss lpf",
              ".ends bias_part",
              "vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)"]
@@ -225,29 +231,44 @@ def trim_code(trial, delta_hz, ratio):
     return code
 
 
-def trim_levels(folder, header, netlist, vdd, code=TRIAL_CODE):
-    """(vctrl with the pump idle, vctrl with trim high) from a run of bias, pump and filter alone, force high at
-    mid and both pump switches off."""
+def trim_states():
+    """(Levels, Levels) that the RTL drives in the trim's idle and high counts. Both must force C1's node with the
+    loop open, as the decks below stand them, and the high count must use TRIAL_CODE, as trim_code's rule does."""
+    levels = rtl.levels()
+    low, high = levels["trim_low"], levels["trim_high"]
+    if low.cp_en or high.cp_en or not (low.en and high.en and low.force and high.force and high.trim and not low.trim):
+        raise ngspice.SimulationError(f"the RTL's trim states are not forced with the loop open: {low}, {high}")
+    if high.icp != TRIAL_CODE:
+        raise ngspice.SimulationError(f"the RTL trims at icp {high.icp}, the rule at icp {TRIAL_CODE}")
+    return low, high
+
+
+def trim_levels(folder, header, netlist, vdd):
+    """(vctrl in the trim's idle count, vctrl in its high count) from a run of bias, pump and filter alone at the
+    levels that the RTL drives in the two states. cp_en is low in both, so the PFD holds both pump switches off."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    mid = 0.5 * vdd
-    codes = {"force": 1, "fsel1": 0, "fsel0": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    codes |= {f"icp{4 - index}": bit for index, bit in enumerate(bits(code))}
+    low, high = trim_states()
+    tap = (0.36, 0.50, 0.64)[low.fsel] * vdd
+    before, after = low.pins(), high.pins()
     lines = ["* gain trim levels", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{finfet.level("charge_pump")}"',
              "vsupply vdd 0 {vdd}",
-             f"vtrim_source trim_source 0 pwl(0 0 {TRIM_ON:.6g} 0 {TRIM_ON + 30e-12:.6g} {{vdd}})",
+             f"vtrim_source trim_source 0 pwl(0 {before['trim']} {TRIM_ON:.6g} {before['trim']} {TRIM_ON + 30e-12:.6g} "
+             f"{after['trim']})",
              finfet.line("1n", "trim_bar", "trim_source", "0", "0", "nmos_rvt", 2),
              finfet.line("1p", "trim_bar", "trim_source", "vdd", "vdd", "pmos_rvt", 2),
              finfet.line("2n", "trim", "trim_bar", "0", "0", "nmos_rvt", 2),
              finfet.line("2p", "trim", "trim_bar", "vdd", "vdd", "pmos_rvt", 2),
              "cw1 trim_bar 0 {0.15f*wirefac}", "cw2 trim 0 {0.15f*wirefac}",
-             "xbias vdd ibias vdd 0 bias_cgm",
-             "xpump up upb dn dnb vctrl vdd trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",
-             "xfilter vctrl force fsel1 fsel0 vdd 0 lpf"]
-    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in codes.items()]
+             "xbias en ibias vdd 0 bias_cgm",
+             "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",
+             "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
+    lines += [f"v{pin} {pin} 0 pwl(0 {before[pin]} {TRIM_ON:.6g} {before[pin]} {TRIM_ON + 30e-12:.6g} {after[pin]})"
+              for pin in before if pin not in ("trim", "cp_en")]
     # The filter and the dummy node start at the tap, which saves the ladder's slow charge of C1.
-    lines += [f".ic v(vctrl)={mid:.4f} v(xfilter.vc1)={mid:.4f} v(xpump.vdum)={mid:.4f}",
+    lines += [f".ic v(vctrl)={tap:.4f} v(xfilter.vc1)={tap:.4f} v(xpump.vdum)={tap:.4f}",
               ".options method=trap rshunt=1e12", ".control", f"tran 0.1n {TRIM_OFF:.6g} 0 2n uic",
               "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"', "wrdata levels.dat v(vctrl)",
               ".endc", ".end"]

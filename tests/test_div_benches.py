@@ -56,7 +56,7 @@ def test_run_holds_the_first_count_and_two_periods_more(ratio):
 
 
 def test_deck_sets_the_ratio_bits():
-    deck = mmd.deck_text("header.spice", "cells.spice", 13, 8e9, 0.7)
+    deck = mmd.deck_text("header.spice", "cells.spice", 13, 8e9, 0.7, 0)
     line = next(line for line in deck.splitlines() if line.startswith("Xmmd "))
     assert line.split()[2:7] == ["low", "high", "high", "low", "high"]
 

@@ -122,9 +122,9 @@ def test_deck_wires_the_behavioural_ring_and_divider():
     divider = next(line for line in lines if line.startswith("xdivider "))
     assert divider.split()[1:6] == ["phase", "fdiv", "vdd", "vss", "mmd_behavioural"]
     assert "ratio=16" in divider.split() and "offset=0.125000000" in divider.split()
-    assert "xpfd ref_pin fdiv_pin up upb dn dnb vdd vss pfd" in lines
+    assert "xpfd ref_pin fdiv_pin cp_en up upb dn dnb vdd vss pfd" in lines
     assert "xlock up dn ref_pin phase_ok vdd vss lock_det" in lines
-    assert "xpump up upb dn dnb vctrl cp_en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim" in lines
+    assert "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd vss charge_pump_trim" in lines
     assert [line for line in lines if line.startswith("vicp")] == [
         "vicp4 icp4 0 0", "vicp3 icp3 0 {vdd}", "vicp2 icp2 0 0", "vicp1 icp1 0 {vdd}", "vicp0 icp0 0 0"]
     assert not any(line.startswith(("xvco", "xspine", "xlane")) or " mmd " in f" {line} " for line in lines)

@@ -24,8 +24,8 @@ def deck(arguments, stop, switch, ref_delay, vdd=0.7):
     lines += [f'.include "{ROOT / "build/netlist" / (cell + ".spice")}"' for cell in cells]
     lines += [f'.include "{finfet.level(name)}"' for name in ["charge_pump"] * arguments.pump + ["mmd"] * arguments.divider]
     lines += [f'.include "{ROOT / "spice/behavioural" / name}"' for name in ("ring.sp", "divider.sp", "pfd.sp", "pump.sp")]
-    lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)", "vforce force 0 0", "vfsel1 fsel1 0 0",
-              "vfsel0 fsel0 0 {vdd}"]
+    lines += ["vsupply vdd 0 {vdd}", "ven en 0 pulse(0 {vdd} 20p 20p 20p 1 2)", "vcp_en cp_en 0 {vdd}", "vforce force 0 0",
+              "vfsel1 fsel1 0 0", "vfsel0 fsel0 0 {vdd}"]
     lines += [f"vicp{4 - index} icp{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(15))]
     lines += [f"vratio{4 - index} ratio{4 - index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(top.bits(16))]
     # The reference follows fdiv until switch, as in the lock bench, while the bias and pump start.
@@ -33,7 +33,7 @@ def deck(arguments, stop, switch, ref_delay, vdd=0.7):
               f"bref refsource 0 v={{time < {switch:.6e} ? v(fdiv) : v(clock)}}", "rref refsource ref 200"]
 
     if arguments.pfd:
-        lines += ["xpfd ref fdiv up upb dn dnb vdd 0 pfd", "xlock up dn ref phase_ok vdd 0 lock_det"]
+        lines += ["xpfd ref fdiv cp_en up upb dn dnb vdd 0 pfd", "xlock up dn ref phase_ok vdd 0 lock_det"]
     else:
         lines += ["xpfd ref fdiv up upb dn dnb vdd 0 pfd_behavioural"]
     if arguments.pump:

@@ -1,0 +1,111 @@
+"""The calibration-state and trim benches under the RTL's levels: the states they run and the decks they write."""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from diglane import ngspice, rtl, top
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+calstates = bench("calstates")
+trim = bench("trim")
+
+
+def levels(**changes):
+    base = dict(en=1, icp=15, ratio=16, cp_en=0, force=1, fsel=1, trim=0, band=0)
+    return rtl.Levels(**(base | changes))
+
+
+SEQUENCE = {"bias": levels(force=0), "force": levels(), "search": levels(band=16), "neighbour": levels(band=9),
+            "trim_low": levels(band=8), "trim_high": levels(icp=4, trim=1, band=8),
+            "close": levels(icp=11, cp_en=1, force=0), "locked": levels(icp=11, cp_en=1, force=0)}
+
+
+# STATES
+def test_forced_states_with_equal_levels_run_once_after_the_state_before_them():
+    groups = calstates.groups(SEQUENCE)
+    assert [states for states, _, _ in groups] == [["force", "search", "neighbour", "trim_low"], ["trim_high"]]
+    assert groups[0][2] == SEQUENCE["bias"]
+    assert groups[1][2] == SEQUENCE["trim_low"]
+    assert groups[1][1].trim == 1 and groups[1][1].icp == 4
+
+
+def test_a_forced_state_with_other_levels_runs_on_its_own():
+    sequence = dict(SEQUENCE) | {"neighbour": levels(icp=9)}
+    assert [states for states, _, _ in calstates.groups(sequence)] == [["force", "search", "trim_low"], ["neighbour"],
+                                                                       ["trim_high"]]
+
+
+def test_no_forced_state_or_one_from_reset_fails():
+    with pytest.raises(ngspice.SimulationError):
+        calstates.groups({name: level for name, level in SEQUENCE.items() if not level.force})
+    with pytest.raises(ngspice.SimulationError):
+        calstates.groups({"force": levels(), "locked": SEQUENCE["locked"]})
+
+
+# DECK
+def test_deck_enters_the_state_from_the_one_before(tmp_path):
+    text = calstates.deck("header.spice", "cells.spice", ["trim_high"], SEQUENCE["trim_high"], SEQUENCE["trim_low"],
+                          tmp_path / "state.ic", 0.05)
+    entry = f"{calstates.ENTRY:.6e}"
+    assert re.search(rf"^vtrim trim 0 pwl\(0 0 {entry} 0 \S+ \{{vdd\}}\)$", text, re.M)
+    assert re.search(rf"^vicp0 icp0 0 pwl\(0 \{{vdd\}} {entry} \{{vdd\}} \S+ 0\)$", text, re.M)
+    assert re.search(r"^vicp2 icp2 0 \{vdd\}$", text, re.M)
+    assert "vcp_en cp_en 0 0" in text
+    assert "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd" in text
+    assert "xpump up upb dn dnb vctrl en trim ibias" in text
+
+
+def test_feedback_runs_five_percent_off_and_clocks_hold_in_the_reference_run(tmp_path):
+    fast = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", 0.05)
+    slow = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", -0.05)
+    held = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", None)
+    period = lambda text, name: float(re.search(rf"^v{name} {name}source 0 pulse\((?:\S+ ){{6}}(\S+)\)$", text, re.M)[1])
+    assert period(fast, "ref") == pytest.approx(3.2e-9)
+    assert period(fast, "fb") == pytest.approx(3.2e-9 / 1.05)
+    assert period(slow, "fb") == pytest.approx(3.2e-9 / 0.95)
+    assert "vref refsource 0 0" in held and "vfb fbsource 0 0" in held
+    assert f"0 {calstates.IDLE_STEP}" in held and f"0 {calstates.MAX_STEP}" in fast
+
+
+# TRIM STATES
+def test_trim_states_come_from_the_rtl():
+    low, high = top.trim_states()
+    assert (low.trim, high.trim, high.icp, low.cp_en, high.cp_en) == (0, 1, top.TRIAL_CODE, 0, 0)
+
+
+@pytest.mark.parametrize("changes", [{"trim_high": levels(icp=5, trim=1)}, {"trim_low": levels(cp_en=1)},
+                                     {"trim_high": levels(icp=4, trim=1, force=0)}])
+def test_trim_states_the_decks_cannot_stand_fail(monkeypatch, changes):
+    monkeypatch.setattr(rtl, "levels", lambda: dict(SEQUENCE) | changes)
+    with pytest.raises(ngspice.SimulationError):
+        top.trim_states()
+
+
+def test_trim_deck_switches_the_code_with_trim(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(top.finfet, "probe", lambda *arguments: "* probe")
+    monkeypatch.setattr(top.finfet, "level", lambda name: f"{name}.sp")
+    text = trim.deck(tmp_path, 0.7, SEQUENCE["trim_low"], SEQUENCE["trim_high"]).read_text()
+    on = f"{trim.TRIM_ON:.6g}"
+    assert re.search(rf"^Vts trim_source 0 pwl\(0 0 {on} 0 \S+ 0.7\)$", text, re.M)
+    assert re.search(rf"^Vicp0 icp0 0 pwl\(0 0.7 {on} 0.7 \S+ 0\)$", text, re.M)
+    assert re.search(r"^Vicp2 icp2 0 0.7$", text, re.M)
+    assert re.search(r"^Vlevel probe_level 0 0.3500$", text, re.M)
+    assert "Ven en 0 0.7" in text and "Vforce force 0 0.7" in text
+
+
+def test_loop_controls_close_the_loop():
+    assert top.loop_controls() == {"cp_en": 1, "force": 0, "trim": 0, "fsel1": 0, "fsel0": 1}

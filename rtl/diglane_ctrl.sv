@@ -272,13 +272,17 @@ module diglane_ctrl #(
       counting_next = 1'b0;
       if (timer_done) begin
         if (manual) state_next = STATE_MANUAL;
-        else state_next = STATE_FORCE;
+        else begin
+          state_next = STATE_FORCE;
+          icp_next   = 5'(TRIM_TRIAL);
+        end
         timer_next = TIMER_WIDTH'(FORCE_CYCLES - 1);
       end
     end else if (manual) begin
       state_next = STATE_MANUAL;
     end else if (state == STATE_MANUAL || restart || ratio_changed || loss) begin
       state_next    = STATE_FORCE;
+      icp_next      = 5'(TRIM_TRIAL);
       timer_next    = TIMER_WIDTH'(FORCE_CYCLES - 1);
       counting_next = 1'b0;
     end else begin
@@ -350,7 +354,6 @@ module diglane_ctrl #(
           if (measure_done) begin
             state_next    = STATE_TRIM_HIGH;
             count0_next   = measured;
-            icp_next      = 5'(TRIM_TRIAL);
             step_next     = STEP_COUNT;
             counting_next = 1'b0;
             timer_next    = TIMER_WIDTH'(TRIM_SETTLE_CYCLES - 1);
@@ -401,7 +404,9 @@ module diglane_ctrl #(
   end
 
   // SEQUENCER REGISTERS
-  // The analog controls are decoded from the next state and registered, so that they never glitch.
+  // The analog controls are decoded from the next state and registered, so that they never glitch. icp holds the
+  // trim's trial code from the force step on: the trim's high count opens the pump's amplifier, so vgp must have
+  // balanced at that code in the states before it.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       state        <= STATE_BIAS;

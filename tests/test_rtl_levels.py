@@ -30,9 +30,11 @@ def test_rtl_holds_the_loop_open_while_c1_is_forced(tmp_path):
     assert levels["bias"].force == 0 and levels["bias"].cp_en == 0 and levels["bias"].en == 1
 
 
-def test_rtl_trims_at_the_trial_code_from_the_code_of_reset(tmp_path):
+def test_rtl_holds_the_trial_code_from_the_force_step_to_the_trim(tmp_path):
     levels = rtl.state_levels(tmp_path)
-    assert (levels["trim_low"].trim, levels["trim_low"].icp) == (0, 15)
+    assert levels["bias"].icp == 15
+    for state in ("force", "search", "neighbour", "trim_low"):
+        assert (levels[state].trim, levels[state].icp) == (0, 4), state
     assert (levels["trim_high"].trim, levels["trim_high"].icp) == (1, 4)
     assert levels["trim_high"].fsel == 1
 

@@ -20,7 +20,7 @@ ENTRY = 20e-9
 FIRST_EDGE = 0.1e-9
 EDGE = 30e-12
 # With both clocks held no device switches, and the step is left to the truncation error up to IDLE_STEP.
-MAX_STEP = "40p"
+MAX_STEP = "100p"
 IDLE_STEP = "1n"
 OFFSETS = {"fast": 0.05, "slow": -0.05}
 FSEL_SHARES = (0.36, 0.50, 0.64)

@@ -45,8 +45,7 @@ signoff: venv netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # MAIN JOB: the whole transistor loop at tt
-# The plot is written whatever the verdict; make ends with signoff's status, which is 1 while a row of the
-# bench (model_agreement_typical, pending) has no figure.
+# The plot is written whatever the verdict, and make ends with signoff's status.
 lock: venv netlist
 	@status=0; signoff sim signoff/diglane.toml lock --corner tt --out build/signoff-lock || status=$$?; \
 	$(PYTHON) tools/plot_lock.py build/signoff-lock/spec/lock/tt/lock_transient.csv doc/plots/lock_tt.png || status=1; \
@@ -62,8 +61,7 @@ lock-fine: venv netlist
 	signoff sim signoff/diglane.toml lock --corner tt -D lock_step=2p --out build/signoff-lock-fine
 
 # PLOTS
-# The model bench's lock rows have no figure until the control logic is built, so the run's status is left to the
-# plots, each of which fails on a missing file.
+# The run's status is left to the plots, each of which fails on a missing file.
 plots: venv netlist
 	-signoff sim signoff/diglane.toml osc pump model --corner tt --out build/signoff-plots
 	$(PYTHON) tools/plot_tuning.py build/signoff-plots/spec/osc/tt/tuning.csv doc/plots/tuning_tt.png

@@ -289,3 +289,40 @@ Review of the changed plan
      - Stacks only where headroom allows; the output sink and source stay near weak inversion, with an
        slvt cascode on the up source.
      - pump bench (``pump_mismatch``, every corner).
+
+Review of the calibration on transistors
+----------------------------------------
+
+Once the model, the corner runs and the control logic had landed, the leaf netlists, the levels above, the
+benches, the model's analog side and the RTL were read together, with two runs at tt on the circuit of
+a02f5f2. Both findings lie between the logic and the circuit. The top fed cp_en to the pump's en, so cp_en
+meant both "pump on" and "loop closed", and no bench or model state stood the pump where the RTL put it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The trim's high count runs with the pump's up sources off: the trim bench with only the pump's en
+       held low, as the RTL drove it, gave vctrl − V(C1) of 0.37 and 0.38 mV against Icp·R of 40.4 and
+       145 mV (99.1% and 99.7% short), so KCOUNT reads near 0 and every calibration ends in cal_fail.
+     - high
+     - The pump's sources and amplifier take the top's en. cp_en only closes the loop.
+     - trim bench at the RTL's trim states (``trim_drop``, every corner); the model's trim levels from the
+       same states; the analog side's rise only with the sources on (``tests/test_analog.py``); the
+       logic bench's pump_dead case, which must end in cal_fail with lock low (``logic_bench``).
+   * - 32
+     - During the forced counts the running PFD drives the sinks and phase-locks the forced ring: with
+       a feedback 5% fast at the forced 0.350 V, vctrl fell to 0.297 V over the last 64 cycles of a 400 ns
+       run and the feedback ran at the reference frequency, so a count reads the target.
+     - high
+     - The PFD holds both flops in reset while cp_en is low, so both currents stay on the dummy node.
+     - calibration-state bench (``forced_hold``, every forced state at the RTL's levels, feedback 5% fast
+       and 5% slow, every corner); the analog side gives no PFD pulse while cp_en is low
+       (``tests/test_analog.py``). lock_det is not in that bench's runs (``signoff/pending``,
+       calstates-lock-det).

@@ -33,21 +33,40 @@ Python script. Every FinFET carries junction areas from its fin count, and every
 | ring_stage | xschem/cells/ring_stage.sch | pseudo-differential lvt stage, stage-1 hold and node clears while en is low | 12 a stage |
 | cap_bank | xschem/cells/cap_bank.sch | 5-bit bank of kit capacitors (9.2 fF LSB) behind 4-fin switches, off plates held at vdd by 2 MΩ, a fixed gate-capacitor base; band 0 fastest | 6 a bank |
 | div23 | xschem/cells/div23.sch | 2/3 cell of two TSPC flops | 28 |
-| pfd | xschem/cells/pfd.sch | tri-state PFD with an RC-delayed reset, true and complement outputs; the fb flop's reset comes through a pass gate, so dn outlasts up | 44 |
+| pfd | xschem/cells/pfd.sch | tri-state PFD with an RC-delayed reset, true and complement outputs; the fb flop's reset comes through a pass gate, so dn outlasts up; en low holds both flops in reset | 46 |
 | lock_det | xschem/cells/lock_det.sch | phase_ok high in a cycle whose up and dn differ by under about 40 ps | 32 |
 | spine_buf | xschem/cells/spine_buf.sch | tap of 16 fins a side, spine buffer and divider clock of one phase | 10 |
 | charge_pump, vco, spine, mmd, diglane | spice/*.sp | levels above, and the top with the lane load on each phase | |
 | lane_load (capacitance) | spice/lane_caps.sp | the lane load as its capacitance, for runs where the lanes carry nothing back | |
 
-The whole loop holds 537 FinFETs: vco 108, spine 108, mmd 108, pump 90, pfd 44, lock_det 32, lpf 32 and
+The whole loop holds 539 FinFETs: vco 108, spine 108, mmd 108, pump 90, pfd 46, lock_det 32, lpf 32 and
 bias 15, with the lanes as their capacitance.
+
+The analog top (`spice/diglane.sp`) takes its controls from the control logic:
+
+| port | dir | function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V |
+| ref | in | 312.5 MHz reference |
+| en | in | bias, the pump's sources and amplifier, V-I, ring and divider on |
+| band[4:0], icp[4:0], ratio[4:0] | in | bank code (0 fastest), pump current (icp × 1 µA), N from 8 to 16 |
+| cp_en | in | loop closed; while it is low the PFD is held in reset, so up and dn stay low and both pump currents stay on the dummy node |
+| force, fsel[1:0] | in | hold C1's node at 0.36, 0.50 or 0.64 of vdd |
+| trim | in | with force high, the pump's up current flows through R into the forced node |
+| ph[7:0] | out | eight phases to the lanes |
+| fdiv, phase_ok | out | divided clock and lock_det's flag, to the control logic |
+| vctrl | analog | test access |
+
+The pump runs from the end of the bias wait, so its amplifier keeps vgp balanced through the band search and
+the trim, and cp_en only closes the loop. A PFD left running while C1's node is forced would drive the pump's
+switches and phase-lock the ring through R, and every count would read the target (`doc/failures.rst`,
+"PFD running while C1's node is forced").
 
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by the
-two-core CI run of the tree committed as 749311d (`signoff run`, in a fresh clone), except where a table
-names another run. The rows of the control logic and the model bench's rows come from the CI run of 3a82ed2,
-which gave the same figures as 749311d for every other row. None comes from a layout, and none from the doubled-wire run, which is not made yet.
+two-core CI run of the tree committed as af2a78e (`signoff run`, in a fresh clone), except where a table
+names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet.
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 The model bench's rows are in "Loop model and jitter" below.
 
@@ -58,20 +77,20 @@ Rows of the specification:
 | range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.30 | 0.82 | 2.12 | osc |
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.00 | 5.58 | 8.51 | osc |
 | band_overlap (%) | ≥ 25 | 62.5 | 59.5 | 67.7 | osc |
-| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −92.4 | −93.7 | −92.7 | spur |
+| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −92.4 | −94.2 | −92.6 | spur |
 | pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 3.61 | | | power (tt only) |
 | phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 1.98 | 2.26 | 1.91 | phases |
-| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.42 | | | lock (tt only) |
-| lock_typical_frequency (ppm) | ≤ 50 | 6.89 | | | lock (tt only) |
-| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 3.80 | | | lock (tt only) |
-| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.65 | 5.54 | 1.15 | settle |
-| lock_corners_frequency (ppm) | ≤ 50 | 25.4 | 25.5 | 0.78 | settle |
-| model_agreement: model against the settling run (% of the step) | ≤ 20 | 2.33 | 3.40 | 1.04 | settle |
+| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.49 | | | lock (tt only) |
+| lock_typical_frequency (ppm) | ≤ 50 | 7.13 | | | lock (tt only) |
+| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 3.83 | | | lock (tt only) |
+| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.65 | 5.88 | 1.19 | settle |
+| lock_corners_frequency (ppm) | ≤ 50 | 25.7 | 31.3 | 1.30 | settle |
+| model_agreement: model against the settling run (% of the step) | ≤ 20 | 2.38 | 3.10 | 1.05 | settle |
 | lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
-| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 64.3 | 61.9 | 85.2 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 64.2 | 54.4 | 85.1 | cycles |
 | logic_bench: failed cases of the logic bench | 0 | 0 | | | logic (tt only) |
-| logic_cases: cases run | ≥ 6 | 36 | | | logic (tt only) |
+| logic_cases: cases run | ≥ 6 | 37 | | | logic (tt only) |
 | logic_reset: output bits unknown after reset | 0 | 0 | | | reset (tt only) |
 | logic_reset_checked: output bits checked | ≥ 20 | 456 | | | reset (tt only) |
 
@@ -84,7 +103,8 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | amp_settle: vgp after a 10 mV vctrl step (ns) | ≤ 150 | 76.4 | 105.1 | 48.9 | pump |
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.33 | 1.32 | 1.40 | osc |
-| trim_drop: vctrl − V(C1) against Icp·R (%) | ≤ 5 | 1.68 | 3.84 | 1.51 | trim |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.86 | 4.13 | 0.75 | trim |
+| forced_hold: vctrl's shift in a forced state with the feedback 5% off (mV) | ≤ 1 | 0.0066 | 0.0033 | 0.028 | calstates |
 | static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 1.21 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 2.55 | | | power (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
@@ -102,19 +122,20 @@ Other figures that the same runs print:
 | ring supply current at 5.0 GHz (mA) | 3.64 | 2.42 | 5.35 | osc |
 | least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.235, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
-| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 8, 6 | 13, 13 | spur |
+| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 7, 6 | 13, 13 | spur |
 | static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +1.21, +1.21 | spur |
 | Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
 | amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
 | mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
 | pulsed check, seed 1 at icp 31 and three vctrl (%) | 0.19 | 0.78 | 0.29 | pump |
 | pump switch turn-on (ps) | 7.2 | 9.2 | 6.5 | pump |
-| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.7 | 22.3 | 19.8 | trim |
+| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.3 | 21.5 | 19.8 | trim |
+| current into the filter in the trim's high count against Icp at icp 4 (%) | −0.86 | +4.15 | −0.75 | trim |
 | lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 41.2 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
-| PFD reset pulse (ps) | 68.5 | 97.1 | 49.9 | lockdet |
+| PFD reset pulse (ps) | 68.8 | 97.4 | 50.1 | lockdet |
 | divider input at 1.1 × band 0 and at band 31 (GHz) | 7.70, 1.30 | 6.14, 0.82 | 9.36, 2.12 | mmd |
-| band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −10.9 | 0, 8; −11.6 | 8, 13; −4.5 | cycles |
-| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 3.71, 24.3 | 0, 8; 6.19, 27.4 | 8, 13; 1.55, 5.9 | settle |
+| band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −10.9 | 0, 7; −13.9 | 8, 13; −4.5 | cycles |
+| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 3.71, 24.3 | 0, 7; 7.62, 36.0 | 8, 13; 1.55, 5.9 | settle |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
@@ -125,19 +146,26 @@ and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
 
 - The crossing runs (`make crossings`, below) miss three rows outside CI's corners: pump_mismatch at ss and
   −20 °C (6.6% against 3%, at icp 6 and vctrl 0.2 V alone), kvco_spread there (1.57 against 1.5), and
-  trim_drop at ff, 105 °C and 0.665 V (5.7% against 5%). They are not mended yet.
+  trim_drop at ff, 105 °C and 0.665 V (5.7% against 5%). They are not mended yet. The trim figure there is
+  from the trim bench before it took the RTL's trim states, when it also ran icp 15 from the low tap.
 - Kvco/f in the locking band runs at 59 to 92 %/V against the plan's 65 %/V, and the force path takes 20
   to 22% of the trim's drop, which the trim's rule counts (FORCE_SHARE = 0.2 in `diglane/top.py`).
 - The model holds the PFD's reset pulse, the pump's turn-on, the static phase error and lock_det's
   thresholds per corner from the block benches' runs (`diglane/measure_model.py`), so they must follow
   those benches by hand.
-- The model does not carry Icp's drift with temperature after the trim, the drift of vgp during a trim
-  count, or PFD activity during the forced counts (cp_en does not gate the pump's sinks).
+- The model does not carry Icp's drift with temperature after the trim, or the drift of vgp during a trim
+  count.
+- lock_det is not in the calibration-state runs: beside the PFD on ref it stopped them with "timestep too
+  small" at 10 to 40 ps steps, and at 5 ps the bench would take about 11 CPU minutes a corner
+  (`doc/failures.rst`, "lock_det stops the calibration-state runs").
+- The logic bench's corner files (`tests/cases/model_{tt,ss,ff}.json`) are from the model bench of 749311d,
+  whose trim levels tied the pump's en to vdd and held icp 4 in both counts; the RTL's idle count runs at
+  icp 15 with the switches off, where vctrl does not depend on the code.
 - The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
   RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
   kept in its own run.
 - Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons: the
-  control logic's flow, the doubled-wire run and the datasheet.
+  control logic's flow, the doubled-wire run, the datasheet and lock_det in the calibration-state runs.
 
 ## Charge pump matching
 
@@ -180,20 +208,21 @@ corrected by the ring's local gain from the rate of the ring's own edges after 2
 from the preset's end state, its first divider edge predicted from the preset's last one, and the loop then
 runs 400 ns from a 100 ps phase step.
 
-The lock bench in the CI run of the tree committed as 749311d gave (schematic, tt):
+The lock bench in the CI run of the tree committed as af2a78e gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.42 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 6.89 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.49 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 7.13 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
-| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 3.80 |
+| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 3.83 |
 | band, icp, final vctrl | | 3, 11, 0.3645 V |
 
 The phase error overshoots to +15.2 ps at 120 ns and then settles toward the pump's static phase error,
 which the spur bench puts at +0.5 ps at tt; the frequency figure is that slow tail. The sampled model,
 built from the run's own tuning table and icp with the PFD and pump timing that the block benches measure
-at tt, follows the run within 3.8% of the 100 ps step in every cycle.
+at tt, follows the run within 3.8% of the 100 ps step in every cycle. The run of 749311d, on the PFD without
+its hold and with the pump's en on cp_en, gave 2.42 ps, 6.89 ppm and 3.80%.
 
 The run of the tree committed as 3ae8b59 had met the rows too (3.94 ps, 0.17 ppm), but its phase error
 swung to +323 ps at 66 ns, because the preset run had kicked the pump's amplifier off its balance
@@ -207,7 +236,7 @@ committed as 3ae8b59 it gave 3.69 ps, 0.24 ppm and no phase_ok miss, against 3.9
 The cycles bench stands for the whole loop at every corner. It takes the lock bench's preset with the
 feedback 30 ps early, runs ten reference cycles of the whole transistor loop at a 3 ps largest
 step, and counts the ring's periods between fdiv edges. At every corner each cycle held 16 periods, and the
-offset shrank by 62 to 85% in the ten cycles (table above). Its first cut found the divider dropping a
+offset shrank by 54 to 85% in the ten cycles (table above). Its first cut found the divider dropping a
 period at ss (`doc/failures.rst`).
 
 The settle bench stands for the whole loop's settling at every corner. It closes the transistor PFD, lock
@@ -217,10 +246,42 @@ with vco_vi on vctrl as its load and ref and fdiv each driven through two invert
 icp and the settled bias come from the same runs as in the lock bench. It runs 400 ns from a 100 ps phase
 step at a 4 ps largest step and reads the phase error at the detector's pins. The sampled model runs the
 same step from the run's first error with the corner's Icp, R, C1, C2 and detector timing. In the CI run of
-749311d (schematic) the loop ended 4.65, 5.54 and 1.15 ps from the static error at tt, ss and ff, with the
-model within 2.3, 3.4 and 1.0% of the step in every cycle. At tt and ss the loop is still settling at 400 ns,
-which shows as 25 ppm over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
+af2a78e (schematic) the loop ended 4.65, 5.88 and 1.19 ps from the static error at tt, ss and ff, with the
+model within 2.4, 3.1 and 1.1% of the step in every cycle. At tt and ss the loop is still settling at 400 ns,
+which shows as 26 and 31 ppm over the last 32 cycles. At ss the trim now sets icp 7 where it set 8, because
+its high count runs on the vgp that the amplifier balanced at the idle count's icp 15. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
 from the 500 ns runs that the 400 ns length was chosen on (`doc/failures.rst`).
+
+## Calibration states
+
+The control logic stands the pump and filter in states that the closed loop never sees: C1's node forced
+to mid with the loop open through the band search and the trim's idle count, and with the pump's up current
+flowing through R in the trim's high count. The benches that stand a block in one of these states take the
+levels that the RTL drives there from the RTL itself: `diglane/rtl.py` runs `rtl/tb/levels_tb.sv` in Icarus
+from reset to lock and reads en, cp_en, force, fsel, trim and icp in each state, so a change of the RTL moves
+every bench that depends on it. The trim bench and the model's trim levels run the trim's idle and high counts
+this way, and the lock, cycles, power, settle, spur, lockdet and mmd benches take the locked state's loop
+controls (the mmd bench the search state's for its fast and slow counts).
+
+The calibration-state bench (`benches/calstates.py`) runs the transistor PFD, pump, bias, filter and vco_vi's
+input under the levels of every state that forces C1's node, with the reference and a feedback clock 5% fast
+and then 5% slow, each a 30 ps-edge pulse behind 200 Ω. States with equal levels at these blocks run once
+(force, search, neighbour and the trim's idle count share theirs), and each run enters its state from the
+state before it, from the bias, pump and filter settled on their own. forced_hold_mv is the largest distance
+of vctrl's mean over the last 64 reference cycles of a 300 ns run from the same mean with both clocks held.
+CI of CIRUN (schematic):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| forced_hold (mV) | ≤ 1 | CS_TT | CS_SS | CS_FF |
+| vctrl − V(C1) in the trim's high count, 280 ns in (mV) | | TD_TT | TD_SS | TD_FF |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, 700 ns in (%) | ≤ 5 | TR_TT | TR_SS | TR_FF |
+
+Both findings of the review of the calibration were run on the circuit before the fix (`doc/failures.rst`,
+"Calibration states"). The trim bench at tt with the pump's en held low, as the top drove it, read 99.7%.
+With the PFD running in the forced states and a feedback 5% fast that follows vctrl, vctrl fell 53 mV under
+the forced level and the feedback ran at the reference frequency. The same deck on the new PFD held vctrl at
+the forced level within 0.1 µV, with no pulse on up or dn.
 
 ## Crossings
 
@@ -260,13 +321,16 @@ Three rows miss, none of them yet mended:
 The model bench runs, at every corner, the block runs that the loop model needs, then the control logic's
 RTL under cocotb with the model as its analog side, then the linear loop. It counts all 32 bands at mid
 vctrl, and the RTL's band search and neighbour count run on those counts for each ratio from 8 to 16. Each
-band that the RTL keeps is run from 0.2 to 0.5 V in 50 mV steps together with the trim's two levels, and
+band that the RTL keeps is run from 0.2 to 0.5 V in 50 mV steps together with the trim's two levels (bias,
+pump and filter at the levels that the RTL drives in its idle and high counts), and
 Icp is taken at every code that the trim can set from one transient of bias_cgm and a cp_core copy for each
 code. R, C1 and C2 come from the netlist with the corner's factors. The RTL's trim then runs with the
 model's Icp at nominal and at ±3σ of its 5% budget, and the RTL runs from reset to the lock flag at every
 ratio. The linear loop, with the reference's hold counted, runs at the ring's local gain where each kept
 band locks, at every code that the RTL set and every code that its rule gives at KCOUNT and up to two
-counts either way (each of the trim's two counts is good to one count). The bench writes every case to
+counts either way (each of the trim's two counts is good to one count). Its crossover, phase margin and
+closed-loop bandwidth come from python-control, with the hold as the order-4 Padé form of its delay, which
+stays within 1e-9 of the exact hold up to a tenth of the reference frequency. The bench writes every case to
 model_cases.csv.
 
 The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient. At
@@ -280,19 +344,19 @@ is integrated from 10 kHz to 100 MHz.
 
 ![Phase noise at 5.0 GHz by source, tt](doc/plots/jitter_tt.png)
 
-The model bench in the CI run of 3a82ed2 gave (schematic; the lock from reset from the RTL under cocotb
+The model bench in the CI run of af2a78e gave (schematic; the lock from reset from the RTL under cocotb
 with the model):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.82 | 4.25 |
-| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.55 | 5.24 |
-| phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.7 | 55.1 |
-| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.68 | 1.71 |
-| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.69, 1.07, 0.07 | 1.61, 1.52, 0.86, 1.23, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
+| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.65 | 4.25 |
+| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.38 | 5.24 |
+| phase_margin: least margin (°) | ≥ 50 | 58.7 | 58.1 | 55.1 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.78 | 1.71 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.69, 1.07, 0.07 | 1.69, 1.62, 0.75, 1.30, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
 | lock_time: reset release to the lock flag, worst ratio, RTL and model (µs) | ≤ 20 | 15.59 | 16.46 | 15.59 |
 | lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.001 | 0.000 |
-| cases judged | | 53 | 42 | 69 |
+| cases judged | | 52 | 35 | 68 |
 
 The plot is drawn from the same run's spectrum at tt. The lock times are the earliest that the sequence
 allows (two 256-cycle windows after closure), but for ss at N = 15 and 16, where the model's loop needs a
@@ -338,19 +402,19 @@ lock and sets lol.
 
 The sequence from reset, in reference cycles:
 
-| state | code | what the logic drives | cycles |
-|---|---|---|---|
-| bias wait | 0 | en high, force low, cp_en low | 256 |
-| force | 1 | force high at mid | 64 |
-| band search | 2 | five binary steps, each 16 to settle and a 256-cycle count against 256 | 1360 |
-| neighbour | 3 | the band on the other side counted, the one nearer 256 kept; cal_fail beyond 32 counts | 273 |
-| trim, idle count | 4 | 16 to settle, then 1024 | 1040 |
-| trim, high count | 5 | trim high at icp 4, 64 to settle, 1024, then icp = round(464.5 / KCOUNT) | 1108 |
-| close | 6 | force and trim low, cp_en high, cal_done | 1 |
-| lock wait | 7 | lock after two 256-cycle windows with phase_ok in every cycle and counts of 255 to 257 | 512 at least |
-| locked | 8 | lock high until four cycles without phase_ok in a row, or fdiv and reference counts 2 apart | |
-| cal_fail | 9 | force, cp_en and lock low, registers kept | until restart or a RATIO write |
-| manual | 10 | BAND and ICP applied, cp_en high | while CTRL.manual |
+| state | code | what the logic drives | cp_en | pump | cycles |
+|---|---|---|---|---|---|
+| bias wait | 0 | en high, force low | low | sources and amplifier starting, switches held off | 256 |
+| force | 1 | force high at mid | low | balanced, switches held off | 64 |
+| band search | 2 | five binary steps, each 16 to settle and a 256-cycle count against 256 | low | balanced, switches held off | 1360 |
+| neighbour | 3 | the band on the other side counted, the one nearer 256 kept; cal_fail beyond 32 counts | low | balanced, switches held off | 273 |
+| trim, idle count | 4 | 16 to settle, then 1024 | low | balanced at icp 15 (or the last code), switches held off | 1040 |
+| trim, high count | 5 | trim high at icp 4, 64 to settle, 1024, then icp = round(464.5 / KCOUNT) | low | up current through R into the forced node, amplifier open | 1108 |
+| close | 6 | force and trim low, cal_done | high | PFD released, switches follow up and dn | 1 |
+| lock wait | 7 | lock after two 256-cycle windows with phase_ok in every cycle and counts of 255 to 257 | high | closed loop | 512 at least |
+| locked | 8 | lock high until four cycles without phase_ok in a row, or fdiv and reference counts 2 apart | high | closed loop | |
+| cal_fail | 9 | force and lock low, registers kept | low | balanced, switches held off | until restart or a RATIO write |
+| manual | 10 | BAND and ICP applied | high | closed loop | while CTRL.manual |
 
 The trim's rule takes the trial code 4 times 2π · 4.7 MHz · (1 + FORCE_SHARE) over the count difference at the
 ring, in which N cancels: over 1024 cycles that is 464.5 fdiv counts. KCOUNT below 8 or a code outside 1 to 31
@@ -359,7 +423,10 @@ earliest.
 
 The logic bench (`benches/logic/`, cocotb on Icarus) closes the RTL's loops around the sampled loop model
 (`diglane/analog.py`, built on `diglane/model.py`), stepped once a reference cycle, with each corner's model
-inputs from `tests/cases/model_{tt,ss,ff}.json`. Those files are generated by `make model-cases` from the model
+inputs from `tests/cases/model_{tt,ss,ff}.json`. The analog side follows the circuit in each state that the
+logic drives: the pump's sources run from en once the bias has settled (300 ns), the trim's rise appears only
+with them on, and while cp_en is low the PFD gives no pulse, so lock_det reads phase_ok high and no current
+reaches the filter. Those files are generated by `make model-cases` from the model
 bench's runs in the CI run of 749311d. Its cases, each a pass or a fail:
 
 | case | checked | result |
@@ -367,6 +434,7 @@ bench's runs in the CI run of 749311d. Its cases, each a pass or a fail:
 | every ratio 8 to 16 at tt, ss and ff (27) | lock within 20 µs, the band that the model's search keeps, a code from the model's trim, BAND and ICP read back, frequency error at lock | all pass |
 | no band reaches | cal_fail, lock, force and cp_en low, RATIO and CTRL intact | pass |
 | trim out of range (a tenth of the trim's rise) | cal_fail with KCOUNT 4 | pass |
+| pump that gives no current | cal_fail with KCOUNT 0, lock low, RATIO and CTRL intact | pass |
 | RATIO writes of 7, 17, 0 and 40 in lock | refused, err set, nothing else changed | pass |
 | reset in the band search | outputs safe in reset, lock after the second release | pass |
 | loop railed at 0.5 V, the ring 2000 ppm slow | lock never flagged | pass |
@@ -379,7 +447,7 @@ rate the loop still tracks with about 15 ps of phase error, an estimate from its
 ratio and corner lock came 15.59 µs after the reset release, 16.46 µs at ss for N = 15 and 16, where the loop
 needs a third window (model and RTL, logic bench at tt). These lock times are from the model, not the
 transistor loop. The bench runs in about 1 CPU minute. The logic fault, the neighbour comparison reversed
-(`tests/faults/`), makes 27 of the 36 cases fail.
+(`tests/faults/`), makes 27 of the 37 cases fail.
 
 The reset test (`benches/reset.py`, Icarus) drives every input, releases reset and samples every output bit at
 twelve cycles from 1 to 600 after the release: 456 bits checked, none unknown.
@@ -390,8 +458,8 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 every row of `signoff/diglane.toml`, which includes the specification's limits in
 `signoff/diglane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The other tools are
-ngspice, xschem and Python 3 with the packages in `requirements.txt`, which the Makefile installs into
-`.venv`.
+ngspice, xschem, Icarus Verilog, Verilator, Yosys and Python 3 with the packages in `requirements.txt`
+(numpy, scipy, python-control, matplotlib, pytest and cocotb), which the Makefile installs into `.venv`.
 
 | command | what it does |
 |---|---|

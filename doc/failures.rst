@@ -867,6 +867,13 @@ PFD running while C1's node is forced
 - **Cause:** with cp_en low only the up sources were off. The PFD kept running, its dn pulses drove the sinks, and vctrl hangs off C1's forced node through R, so the ring was phase-locked by a dn-only loop whose pull range (about Icp·R·Kvco) is larger than a band step.
 - **Fix:** the PFD has an en port that holds both flops in reset while it is low, and the top drives it from cp_en. The same deck on the new cells gave 0.34995 V over the last 64 cycles, the forced level within 0.1 µV, with the feedback at +5.000% and no up or dn pulse. The calibration-state bench holds this in every forced state at every corner (``forced_hold``).
 
+Trim's high count on a vgp balanced at another code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** once the benches took the RTL's levels, the CI run of the tree committed as af2a78e read trim_drop at 4.13% at ss against 0.86% at tt and 0.75% at ff, with the current into the filter 4.15% over Icp at icp 4. The model's trim levels at ss rose by 76.5 mV where the same run with the pump balanced at icp 4 had risen by 72.4 mV, so the trim set icp 7 where it had set 8, and the crossover at ss fell to 3.65 to 4.38 MHz.
+- **Cause:** the RTL switched icp from the idle count's 15 to the trial code 4 on the edge that raised trim, and trim opens the amplifier's path to vgp. The high count's up current therefore ran on the vgp balanced at icp 15.
+- **Fix:** icp holds the trial code from the force step on, so the amplifier balances vgp at it through the search and the idle count. The trim bench then read 0.53, 1.45 and 0.44% at tt, ss and ff, and the trim at ss set icp 8 again (one ``signoff sim`` of each corner, schematic).
+
 lock_det stops the calibration-state runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

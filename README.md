@@ -65,7 +65,7 @@ switches and phase-lock the ring through R, and every count would read the targe
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by the
-two-core CI run of the tree committed as af2a78e (`signoff run`, in a fresh clone), except where a table
+two-core CI run of the tree committed as fef9759 (`signoff run`, in a fresh clone), except where a table
 names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet.
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 The model bench's rows are in "Loop model and jitter" below.
@@ -77,18 +77,18 @@ Rows of the specification:
 | range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.30 | 0.82 | 2.12 | osc |
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.00 | 5.58 | 8.51 | osc |
 | band_overlap (%) | ≥ 25 | 62.5 | 59.5 | 67.7 | osc |
-| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −92.4 | −94.2 | −92.6 | spur |
+| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −92.4 | −93.9 | −92.6 | spur |
 | pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 3.61 | | | power (tt only) |
 | phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 1.98 | 2.26 | 1.91 | phases |
 | lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.49 | | | lock (tt only) |
 | lock_typical_frequency (ppm) | ≤ 50 | 7.13 | | | lock (tt only) |
 | model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 3.83 | | | lock (tt only) |
-| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.65 | 5.88 | 1.19 | settle |
-| lock_corners_frequency (ppm) | ≤ 50 | 25.7 | 31.3 | 1.30 | settle |
-| model_agreement: model against the settling run (% of the step) | ≤ 20 | 2.38 | 3.10 | 1.05 | settle |
+| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.65 | 5.50 | 1.19 | settle |
+| lock_corners_frequency (ppm) | ≤ 50 | 25.7 | 25.0 | 1.30 | settle |
+| model_agreement: model against the settling run (% of the step) | ≤ 20 | 2.38 | 3.46 | 1.05 | settle |
 | lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
-| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 64.2 | 54.4 | 85.1 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 64.2 | 61.9 | 85.1 | cycles |
 | logic_bench: failed cases of the logic bench | 0 | 0 | | | logic (tt only) |
 | logic_cases: cases run | ≥ 6 | 37 | | | logic (tt only) |
 | logic_reset: output bits unknown after reset | 0 | 0 | | | reset (tt only) |
@@ -103,8 +103,8 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | amp_settle: vgp after a 10 mV vctrl step (ns) | ≤ 150 | 76.4 | 105.1 | 48.9 | pump |
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.33 | 1.32 | 1.40 | osc |
-| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.86 | 4.13 | 0.75 | trim |
-| forced_hold: vctrl's shift in a forced state with the feedback 5% off (mV) | ≤ 1 | 0.0066 | 0.0033 | 0.028 | calstates |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.53 | 1.45 | 0.44 | trim |
+| forced_hold: vctrl's shift in a forced state with the feedback 5% off (mV) | ≤ 1 | 0.013 | 0.0041 | 0.092 | calstates |
 | static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 1.21 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 2.55 | | | power (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
@@ -122,20 +122,20 @@ Other figures that the same runs print:
 | ring supply current at 5.0 GHz (mA) | 3.64 | 2.42 | 5.35 | osc |
 | least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.235, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
-| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 7, 6 | 13, 13 | spur |
+| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 8, 6 | 13, 13 | spur |
 | static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +1.21, +1.21 | spur |
 | Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
 | amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
 | mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
 | pulsed check, seed 1 at icp 31 and three vctrl (%) | 0.19 | 0.78 | 0.29 | pump |
 | pump switch turn-on (ps) | 7.2 | 9.2 | 6.5 | pump |
-| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.3 | 21.5 | 19.8 | trim |
-| current into the filter in the trim's high count against Icp at icp 4 (%) | −0.86 | +4.15 | −0.75 | trim |
+| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.3 | 20.3 | 19.8 | trim |
+| current into the filter in the trim's high count against Icp at icp 4 (%) | −0.53 | −1.43 | −0.45 | trim |
 | lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 41.2 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
 | PFD reset pulse (ps) | 68.8 | 97.4 | 50.1 | lockdet |
 | divider input at 1.1 × band 0 and at band 31 (GHz) | 7.70, 1.30 | 6.14, 0.82 | 9.36, 2.12 | mmd |
-| band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −10.9 | 0, 7; −13.9 | 8, 13; −4.5 | cycles |
-| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 3.71, 24.3 | 0, 7; 7.62, 36.0 | 8, 13; 1.55, 5.9 | settle |
+| band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −10.9 | 0, 8; −11.6 | 8, 13; −4.5 | cycles |
+| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 3.71, 24.3 | 0, 8; 6.19, 27.4 | 8, 13; 1.55, 5.9 | settle |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
@@ -158,9 +158,6 @@ and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
 - lock_det is not in the calibration-state runs: beside the PFD on ref it stopped them with "timestep too
   small" at 10 to 40 ps steps, and at 5 ps the bench would take about 11 CPU minutes a corner
   (`doc/failures.rst`, "lock_det stops the calibration-state runs").
-- The logic bench's corner files (`tests/cases/model_{tt,ss,ff}.json`) are from the model bench of 749311d,
-  whose trim levels tied the pump's en to vdd and held icp 4 in both counts; the RTL's idle count runs at
-  icp 15 with the switches off, where vctrl does not depend on the code.
 - The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
   RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
   kept in its own run.
@@ -208,7 +205,7 @@ corrected by the ring's local gain from the rate of the ring's own edges after 2
 from the preset's end state, its first divider edge predicted from the preset's last one, and the loop then
 runs 400 ns from a 100 ps phase step.
 
-The lock bench in the CI run of the tree committed as af2a78e gave (schematic, tt):
+The lock bench in the CI run of the tree committed as fef9759 gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
@@ -236,7 +233,7 @@ committed as 3ae8b59 it gave 3.69 ps, 0.24 ppm and no phase_ok miss, against 3.9
 The cycles bench stands for the whole loop at every corner. It takes the lock bench's preset with the
 feedback 30 ps early, runs ten reference cycles of the whole transistor loop at a 3 ps largest
 step, and counts the ring's periods between fdiv edges. At every corner each cycle held 16 periods, and the
-offset shrank by 54 to 85% in the ten cycles (table above). Its first cut found the divider dropping a
+offset shrank by 62 to 85% in the ten cycles (table above). Its first cut found the divider dropping a
 period at ss (`doc/failures.rst`).
 
 The settle bench stands for the whole loop's settling at every corner. It closes the transistor PFD, lock
@@ -246,10 +243,9 @@ with vco_vi on vctrl as its load and ref and fdiv each driven through two invert
 icp and the settled bias come from the same runs as in the lock bench. It runs 400 ns from a 100 ps phase
 step at a 4 ps largest step and reads the phase error at the detector's pins. The sampled model runs the
 same step from the run's first error with the corner's Icp, R, C1, C2 and detector timing. In the CI run of
-af2a78e (schematic) the loop ended 4.65, 5.88 and 1.19 ps from the static error at tt, ss and ff, with the
-model within 2.4, 3.1 and 1.1% of the step in every cycle. At tt and ss the loop is still settling at 400 ns,
-which shows as 26 and 31 ppm over the last 32 cycles. At ss the trim now sets icp 7 where it set 8, because
-its high count runs on the vgp that the amplifier balanced at the idle count's icp 15. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
+fef9759 (schematic) the loop ended 4.65, 5.50 and 1.19 ps from the static error at tt, ss and ff, with the
+model within 2.4, 3.5 and 1.1% of the step in every cycle. At tt and ss the loop is still settling at 400 ns,
+which shows as 26 and 25 ppm over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
 from the 500 ns runs that the 400 ns length was chosen on (`doc/failures.rst`).
 
 ## Calibration states
@@ -261,7 +257,10 @@ levels that the RTL drives there from the RTL itself: `diglane/rtl.py` runs `rtl
 from reset to lock and reads en, cp_en, force, fsel, trim and icp in each state, so a change of the RTL moves
 every bench that depends on it. The trim bench and the model's trim levels run the trim's idle and high counts
 this way, and the lock, cycles, power, settle, spur, lockdet and mmd benches take the locked state's loop
-controls (the mmd bench the search state's for its fast and slow counts).
+controls (the mmd bench the search state's for its fast and slow counts). The trim's high count opens the
+pump's amplifier and holds vgp, so the RTL sets icp to the trial code from the force step on, and the
+amplifier balances vgp at that code through the search and the idle count (`doc/failures.rst`, "Trim's high
+count on a vgp balanced at another code").
 
 The calibration-state bench (`benches/calstates.py`) runs the transistor PFD, pump, bias, filter and vco_vi's
 input under the levels of every state that forces C1's node, with the reference and a feedback clock 5% fast
@@ -269,13 +268,13 @@ and then 5% slow, each a 30 ps-edge pulse behind 200 Ω. States with equal level
 (force, search, neighbour and the trim's idle count share theirs), and each run enters its state from the
 state before it, from the bias, pump and filter settled on their own. forced_hold_mv is the largest distance
 of vctrl's mean over the last 64 reference cycles of a 300 ns run from the same mean with both clocks held.
-CI of CIRUN (schematic):
+CI of fef9759 (schematic):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| forced_hold (mV) | ≤ 1 | CS_TT | CS_SS | CS_FF |
-| vctrl − V(C1) in the trim's high count, 280 ns in (mV) | | TD_TT | TD_SS | TD_FF |
-| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, 700 ns in (%) | ≤ 5 | TR_TT | TR_SS | TR_FF |
+| forced_hold (mV) | ≤ 1 | 0.013 | 0.0041 | 0.092 |
+| vctrl − V(C1) in the trim's high count, 280 ns in (mV) | | 36.0 | 48.6 | 33.8 |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, 700 ns in (%) | ≤ 5 | 0.53 | 1.45 | 0.44 |
 
 Both findings of the review of the calibration were run on the circuit before the fix (`doc/failures.rst`,
 "Calibration states"). The trim bench at tt with the pump's en held low, as the top drove it, read 99.7%.
@@ -344,19 +343,19 @@ is integrated from 10 kHz to 100 MHz.
 
 ![Phase noise at 5.0 GHz by source, tt](doc/plots/jitter_tt.png)
 
-The model bench in the CI run of af2a78e gave (schematic; the lock from reset from the RTL under cocotb
+The model bench in the CI run of fef9759 gave (schematic; the lock from reset from the RTL under cocotb
 with the model):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.65 | 4.25 |
-| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.38 | 5.24 |
-| phase_margin: least margin (°) | ≥ 50 | 58.7 | 58.1 | 55.1 |
-| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.78 | 1.71 |
-| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.69, 1.07, 0.07 | 1.69, 1.62, 0.75, 1.30, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
+| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.82 | 4.25 |
+| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.55 | 5.24 |
+| phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.7 | 55.1 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.68 | 1.71 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.69, 1.07, 0.07 | 1.61, 1.52, 0.86, 1.23, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
 | lock_time: reset release to the lock flag, worst ratio, RTL and model (µs) | ≤ 20 | 15.59 | 16.46 | 15.59 |
 | lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.001 | 0.000 |
-| cases judged | | 52 | 35 | 68 |
+| cases judged | | 53 | 42 | 69 |
 
 The plot is drawn from the same run's spectrum at tt. The lock times are the earliest that the sequence
 allows (two 256-cycle windows after closure), but for ss at N = 15 and 16, where the model's loop needs a
@@ -372,7 +371,7 @@ same current density, with ratios of 1.5 and 2, for 0.89 mW more at tt (`doc/fai
 The control logic (`rtl/`, SystemVerilog, one module a file) calibrates the loop from reset and watches its
 lock. It runs on the reference clock. The divider's output is counted in its own clock domain and reaches the
 reference domain as a Gray-coded count through a two-flop synchroniser. `make lint` runs Verilator
-(`-Wall`, no waivers) and `make synth` runs Yosys with read_slang, which gives 2091 generic cells, 325 of them
+(`-Wall`, no waivers) and `make synth` runs Yosys with read_slang, which gives 2088 generic cells, 325 of them
 flops (no Liberty mapping yet).
 
 | port | dir | width | function |
@@ -404,12 +403,12 @@ The sequence from reset, in reference cycles:
 
 | state | code | what the logic drives | cp_en | pump | cycles |
 |---|---|---|---|---|---|
-| bias wait | 0 | en high, force low | low | sources and amplifier starting, switches held off | 256 |
-| force | 1 | force high at mid | low | balanced, switches held off | 64 |
-| band search | 2 | five binary steps, each 16 to settle and a 256-cycle count against 256 | low | balanced, switches held off | 1360 |
-| neighbour | 3 | the band on the other side counted, the one nearer 256 kept; cal_fail beyond 32 counts | low | balanced, switches held off | 273 |
-| trim, idle count | 4 | 16 to settle, then 1024 | low | balanced at icp 15 (or the last code), switches held off | 1040 |
-| trim, high count | 5 | trim high at icp 4, 64 to settle, 1024, then icp = round(464.5 / KCOUNT) | low | up current through R into the forced node, amplifier open | 1108 |
+| bias wait | 0 | en high, force low, icp 15 from reset | low | sources and amplifier starting, switches held off | 256 |
+| force | 1 | force high at mid, icp at the trim's trial code 4 | low | balanced at icp 4, switches held off | 64 |
+| band search | 2 | five binary steps, each 16 to settle and a 256-cycle count against 256 | low | balanced at icp 4, switches held off | 1360 |
+| neighbour | 3 | the band on the other side counted, the one nearer 256 kept; cal_fail beyond 32 counts | low | balanced at icp 4, switches held off | 273 |
+| trim, idle count | 4 | 16 to settle, then 1024 | low | balanced at icp 4, switches held off | 1040 |
+| trim, high count | 5 | trim high, 64 to settle, 1024, then icp = round(464.5 / KCOUNT) | low | up current through R into the forced node, amplifier open with vgp held | 1108 |
 | close | 6 | force and trim low, cal_done | high | PFD released, switches follow up and dn | 1 |
 | lock wait | 7 | lock after two 256-cycle windows with phase_ok in every cycle and counts of 255 to 257 | high | closed loop | 512 at least |
 | locked | 8 | lock high until four cycles without phase_ok in a row, or fdiv and reference counts 2 apart | high | closed loop | |
@@ -476,42 +475,44 @@ ngspice, xschem, Icarus Verilog, Verilator, Yosys and Python 3 with the packages
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-3a82ed2, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`) with nothing else running
-on them, took 76 min 15 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec
-check took 66.1 minutes and the fault runs 9.1. The whole-loop run keeps one core at normal priority;
-the other benches share the second at the lowest priority and end after it, so the run's time is set by
-their sum. The run of 749311d, before the control logic, its benches and the lock from reset came in, took
-58 min 32 s (spec 53.0 minutes). The run of 8c3ace6 before that was recorded as 77 min 36 s, but its fault
-runs had been moved off the two cores (`doc/failures.rst`, "Fault runs timed off the two cores"), so its
-two-core time was about ten minutes longer.
+fef9759, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`) with nothing else running
+on them, took 44 min 26 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec
+check took 40.0 minutes and the fault runs 3.7, with all three faults caught. The whole-loop run keeps one
+core at normal priority, and the other benches share the second at the lowest priority and end after it, so
+the run's time is set by their sum.
 
-The CPU time of each bench at each corner in the CI run of 749311d, and for the model, logic and reset benches
-in the run of 3a82ed2 (ngspice and Icarus CPU that the bench prints; for the lock bench its wall time on its own
-core; for the four short benches earlier runs beside other work),
-against its share in the plan:
+This machine is faster than the one that ran the earlier records: the benches that this tree does not change
+took 0.55 to 0.65 of the CPU minutes that the CI run of 749311d printed for them (osc 0.9 against 1.5 at tt,
+settle 4.8 against 8.3), and the run of 3a82ed2 took 76 min 15 s there. The two times are therefore not a
+measure of this tree against that one. The run of af2a78e on this machine, before icp took the trim's trial
+code from the force step, took 42 min 32 s.
+
+The CPU time of each bench at each corner in the CI run of fef9759 (ngspice and Icarus CPU that the bench
+prints; for the lock bench its wall time on its own core; the four short benches print none, and took under
+0.5 CPU minutes a corner in earlier runs), against its share in the plan:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | 33.4 at most | 45 |
-| osc | 1.5, 1.7, 1.3 | 3 |
-| mmd | 2.1, 2.4, 1.9 (two periods after the first count and two runs at 5.0 GHz) | 2 |
-| pump | 1.4, 1.2, 1.3 | 3 |
-| phases | 1.1, 1.0, 1.1 | 2 |
-| spur | 1.4, 1.6, 1.5 | 2 |
-| lockdet | 0.7, 0.7, 0.7 | 1.5 |
-| power (tt only) | 1.5 | 3 |
-| startup, trim, force, lanes | 0.4 to 0.5, 0.3, 0.1, under 0.1 | 0.5 |
-| cycles | 5.0, 4.4, 5.2 (the ten cycles 3.8 of it at tt, the preset 1.0) | 4 |
-| model | 3.6, 3.8, 3.6 (the 32 mid counts 0.7 to 1.0 of it, the RTL runs 0.7, the jitter estimate 0.9) | 5 |
-| settle | 8.3, 8.2, 7.2 | 2 |
-| logic (tt only) | 1.1 | 1.5 |
+| lock (tt only) | 24.4 at most | 45 |
+| osc | 1.0, 1.2, 0.9 | 3 |
+| mmd | 1.7, 1.9, 1.4 (two periods after the first count and two runs at 5.0 GHz) | 2 |
+| pump | 0.9, 0.8, 0.9 | 3 |
+| phases | 0.8, 0.7, 0.8 | 2 |
+| spur | 1.0, 1.2, 0.9 | 2 |
+| lockdet | 0.5, 0.5, 0.5 | 1.5 |
+| calstates | 1.8, 1.4, 1.9 (four clocked runs of 300 ns, two with the clocks held, two settled biases) | 2 |
+| power (tt only) | 1.0 | 3 |
+| startup, trim, force, lanes | not printed | 0.5 |
+| cycles | 3.6, 3.4, 3.7 | 4 |
+| model | 2.3, 2.5, 2.3 | 5 |
+| settle | 4.8, 5.0, 5.0 | 2 |
+| logic (tt only) | 0.7 | 1.5 |
 | reset (tt only) | under 0.1 | 0.5 |
-| faults: trim bench and model bench, three corners each, and the logic bench at tt | about 1, 11 and 1 | 25 in all |
+| faults: trim bench and model bench, three corners each, and the logic bench at tt | 3.7 on two cores in all | 25 in all |
 
-The plan's CPU table puts the whole sign-off at about 155 CPU minutes; this run took about 106 in its spec
-check. The settle bench is four times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), and the
-cycles and mmd benches are slightly over theirs. The same benches run beside other work on this machine take
-up to half as long again.
+The settle bench is still two and a half times its share (its 400 ns at a 4 ps step, `doc/failures.rst`).
+The calibration-state bench is within its share on this machine; on the machine of the earlier records it
+would take about 3 CPU minutes a corner.
 
 ## Repository
 

@@ -23,7 +23,6 @@ EDGE = 30e-12
 MAX_STEP = "100p"
 IDLE_STEP = "1n"
 OFFSETS = {"fast": 0.05, "slow": -0.05}
-FSEL_SHARES = (0.36, 0.50, 0.64)
 
 
 def cpu_seconds():
@@ -61,9 +60,7 @@ def deck(header, netlist, states, levels, before, state, offset):
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{finfet.level("charge_pump")}"',
              "vsupply vdd 0 {vdd}"]
     # The state before holds until ENTRY, as the pump has balanced in it when the RTL enters the state
-    previous, entered = before.pins(), levels.pins()
-    lines += [f"v{pin} {pin} 0 pwl(0 {previous[pin]} {ENTRY:.6e} {previous[pin]} {ENTRY + EDGE:.6e} {entered[pin]})"
-              if previous[pin] != entered[pin] else f"v{pin} {pin} 0 {entered[pin]}" for pin in entered]
+    lines += rtl.step_sources(before, levels, ENTRY, edge=EDGE)
 
     # CLOCKS
     # Each behind 200 ohms, as the reference in the whole-loop decks
@@ -109,7 +106,7 @@ def main():
             name = "+".join(states)
             detail.write(f"{name}: {level}, entered at {ENTRY * 1e9:.0f} ns from {before}\n")
 
-            tap = FSEL_SHARES[level.fsel] * vdd
+            tap = top.FSEL_SHARES[level.fsel] * vdd
             settled = top.settled_bias(folder / f"group{index}_bias", header, netlist, before.icp, tap)
             state = folder / f"group{index}_bias" / "state.ic"
             state.write_text(settled.read_text().replace("v(xdut.", "v("))

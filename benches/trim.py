@@ -15,7 +15,6 @@ from diglane import finfet, ngspice, rtl, top  # noqa: E402
 from diglane.measure_pump import mean_before  # noqa: E402
 
 FILTER_R = 10e3         # lpf's R1, times rfac
-FSEL_SHARES = (0.36, 0.50, 0.64)
 TRIM_ON = 300e-9        # the pump balances from the en edge first
 TRIM_OFF = 1000e-9      # the forced node settles with a tail of about 100 ns through the force switch
 AVERAGE = 10e-9         # each level is the mean over the last stretch before a state change
@@ -34,20 +33,14 @@ def resistor_factor(header):
     return float(found[1])
 
 
-def level_source(name, pin, before, after):
-    """The pin's level in the trim's low state until TRIM_ON, then in its high state."""
-    return (f"V{name} {pin} 0 pwl(0 {before} {TRIM_ON:.6g} {before} {TRIM_ON + 30e-12:.6g} {after})"
-            if before != after else f"V{name} {pin} 0 {before}")
-
-
 def deck(folder, vdd, low, high):
     """The pump balances in the trim's low state, and the trim's high state starts at TRIM_ON. cp_en is low in
     both, so the PFD holds up and dn low and both switches are off. Vsense carries the pump's whole current into
     the filter."""
-    start = FSEL_SHARES[low.fsel] * vdd
-    before, after = low.pins(vdd), high.pins(vdd)
-    levels = "\n".join(level_source(pin, pin, before[pin], after[pin]) for pin in before if pin not in ("trim", "cp_en"))
-    trim = before["trim"], after["trim"]
+    start = top.FSEL_SHARES[low.fsel] * vdd
+    pins = [pin for pin in high.pins() if pin not in ("trim", "cp_en")]
+    levels = "\n".join(rtl.step_sources(low, high, TRIM_ON, pins, high=vdd))
+    trim = low.pins(vdd)["trim"], high.pins(vdd)["trim"]
     text = f"""* gain trim, pump side, icp {low.icp} then {high.icp}, fsel {high.fsel}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}

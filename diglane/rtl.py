@@ -47,6 +47,20 @@ class Levels:
         return {pin: high if level else 0 for pin, level in levels.items()}
 
 
+def step_sources(before, after, time, pins=None, edge=30e-12, high="{vdd}"):
+    """Source lines that hold each pin at its level in before until time, then step it in edge to its level in
+    after, as the RTL's registers change every control on one reference edge; a pin that does not change is a
+    constant. pins picks and orders them (every pin by default)."""
+    old, new = before.pins(high), after.pins(high)
+    lines = []
+    for pin in pins or new:
+        if old[pin] == new[pin]:
+            lines.append(f"v{pin} {pin} 0 {new[pin]}")
+        else:
+            lines.append(f"v{pin} {pin} 0 pwl(0 {old[pin]} {time:.6g} {old[pin]} {time + edge:.6g} {new[pin]})")
+    return lines
+
+
 def parse(text):
     """{state: Levels} from levels_tb's lines. Each state is entered once, and its levels other than band and lock
     hold while it lasts; a line that does not parse, a state never entered or a run that never locked fails."""

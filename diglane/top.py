@@ -9,6 +9,7 @@ from diglane.measure_pump import mean_before
 
 LEVELS = ["charge_pump", "vco", "spine", "lanes", "mmd", "diglane"]
 REFERENCE_HZ = 312.5e6
+FSEL_SHARES = (0.36, 0.50, 0.64)    # lpf's ladder taps, of vdd
 
 
 def clock(name, node, delay):
@@ -249,7 +250,7 @@ def trim_levels(folder, header, netlist, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     low, high = trim_states()
-    tap = (0.36, 0.50, 0.64)[low.fsel] * vdd
+    tap = FSEL_SHARES[low.fsel] * vdd
     before, after = low.pins(), high.pins()
     lines = ["* gain trim levels", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{finfet.level("charge_pump")}"',
@@ -265,8 +266,7 @@ def trim_levels(folder, header, netlist, vdd):
              "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",
              "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
-    lines += [f"v{pin} {pin} 0 pwl(0 {before[pin]} {TRIM_ON:.6g} {before[pin]} {TRIM_ON + 30e-12:.6g} {after[pin]})"
-              for pin in before if pin not in ("trim", "cp_en")]
+    lines += rtl.step_sources(low, high, TRIM_ON, [pin for pin in after if pin not in ("trim", "cp_en")])
     # The filter and the dummy node start at the tap, which saves the ladder's slow charge of C1.
     lines += [f".ic v(vctrl)={tap:.4f} v(xfilter.vc1)={tap:.4f} v(xpump.vdum)={tap:.4f}",
               ".options method=trap rshunt=1e12", ".control", f"tran 0.1n {TRIM_OFF:.6g} 0 2n uic",

@@ -58,7 +58,7 @@ def test_no_forced_state_or_one_from_reset_fails():
 def test_deck_enters_the_state_from_the_one_before(tmp_path):
     text = calstates.deck("header.spice", "cells.spice", ["trim_high"], SEQUENCE["trim_high"], SEQUENCE["trim_low"],
                           tmp_path / "state.ic", 0.05)
-    entry = f"{calstates.ENTRY:.6e}"
+    entry = f"{calstates.ENTRY:.6g}"
     assert re.search(rf"^vtrim trim 0 pwl\(0 0 {entry} 0 \S+ \{{vdd\}}\)$", text, re.M)
     assert re.search(rf"^vicp0 icp0 0 pwl\(0 \{{vdd\}} {entry} \{{vdd\}} \S+ 0\)$", text, re.M)
     assert re.search(r"^vicp2 icp2 0 \{vdd\}$", text, re.M)
@@ -101,10 +101,11 @@ def test_trim_deck_switches_the_code_with_trim(tmp_path, monkeypatch):
     text = trim.deck(tmp_path, 0.7, SEQUENCE["trim_low"], SEQUENCE["trim_high"]).read_text()
     on = f"{trim.TRIM_ON:.6g}"
     assert re.search(rf"^Vts trim_source 0 pwl\(0 0 {on} 0 \S+ 0.7\)$", text, re.M)
-    assert re.search(rf"^Vicp0 icp0 0 pwl\(0 0.7 {on} 0.7 \S+ 0\)$", text, re.M)
-    assert re.search(r"^Vicp2 icp2 0 0.7$", text, re.M)
+    assert re.search(rf"^vicp0 icp0 0 pwl\(0 0.7 {on} 0.7 \S+ 0\)$", text, re.M)
+    assert re.search(r"^vicp2 icp2 0 0.7$", text, re.M)
+    assert not re.search(r"^v(trim|cp_en) ", text, re.M)
     assert re.search(r"^Vlevel probe_level 0 0.3500$", text, re.M)
-    assert "Ven en 0 0.7" in text and "Vforce force 0 0.7" in text
+    assert "ven en 0 0.7" in text and "vforce force 0 0.7" in text
 
 
 def test_loop_controls_close_the_loop():

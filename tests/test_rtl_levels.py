@@ -85,3 +85,12 @@ def test_pins_split_the_codes_into_their_bits():
     assert (pins["fsel1"], pins["fsel0"]) == (0, 0.7)
     assert (pins["en"], pins["cp_en"], pins["force"], pins["trim"]) == (0.7, 0, 0.7, 0.7)
     assert rtl.Levels(en=0, icp=17, ratio=8, cp_en=1, force=0, fsel=2, trim=0, band=0).pins()["icp4"] == "{vdd}"
+
+
+def test_step_sources_step_only_the_pins_that_change():
+    low = rtl.Levels(en=1, icp=15, ratio=16, cp_en=0, force=1, fsel=1, trim=0, band=8)
+    high = rtl.Levels(en=1, icp=4, ratio=16, cp_en=0, force=1, fsel=1, trim=1, band=8)
+    lines = rtl.step_sources(low, high, 300e-9, ["icp0", "icp2", "trim", "en"], high=0.7)
+    assert lines == ["vicp0 icp0 0 pwl(0 0.7 3e-07 0.7 3.0003e-07 0)", "vicp2 icp2 0 0.7",
+                     "vtrim trim 0 pwl(0 0 3e-07 0 3.0003e-07 0.7)", "ven en 0 0.7"]
+    assert len(rtl.step_sources(low, high, 20e-9)) == len(low.pins())

@@ -856,27 +856,27 @@ Calibration states
 Trim with the pump's sources off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** every calibration would have ended in cal_fail. The trim bench of the tree committed as a02f5f2, run at tt with only the pump's en held low, as the top then drove it in the trim states, gave vctrl − V(C1) of 0.371 mV at icp 4 against an Icp·R of 40.379 mV (−99.08%), and 0.380 mV at icp 15 against 144.97 mV (−99.74%). trim_error_pct read 99.74%, and vgp sat 175 to 178 mV off its balance. KCOUNT would then read near 0, under KCOUNT_MIN.
+- **Failed:** every calibration would have ended in cal_fail. The trim bench of the tree committed as a02f5f2, run at tt on the schematic with only the pump's en held low, as the top then drove it in the trim states, gave vctrl − V(C1) of 0.371 mV at icp 4 against an Icp·R of 40.379 mV (−99.08%), and 0.380 mV at icp 15 against 144.97 mV (−99.74%). trim_error_pct read 99.74%, and vgp sat 175 to 178 mV off its balance. KCOUNT would then read near 0, under KCOUNT_MIN.
 - **Cause:** the top fed cp_en to the pump's en, and the RTL raises cp_en only from loop closure on, so the up sources were off in both trim counts. The trim bench and the model's trim levels tied the pump's en to vdd, and the model's analog side added the trim's rise whatever cp_en was, so nothing saw it.
 - **Fix:** the pump's sources and amplifier take the top's en, and cp_en only holds the PFD (next note). The trim bench, the model's trim levels (``diglane/top.py``) and the calibration-state bench take their levels from the RTL in Icarus (``diglane/rtl.py``), and the analog side gives no trim rise while the pump's sources are off. The trim bench at tt then gives 0.86%.
 
 PFD running while C1's node is forced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** the forced counts would have read the target. The PFD, lock_det, pump, bias and filter of the tree committed as a02f5f2, at tt with force high at mid, cp_en low and icp 15, with the reference through 200 Ω and two inverters and the feedback from a behavioural ring and divider that run 5% fast at the forced 0.350 V and follow vctrl at 0.9/V, ran 400 ns at a 5 ps step (211 CPU seconds). Over the last 64 reference cycles vctrl's mean was 0.2967 V, 53 mV under the forced level, C1's node sat at 0.3406 V, and the feedback ran 325 ppm under the reference, so a 256-cycle count would read 256 in place of 268.8.
+- **Failed:** the forced counts would have read the target. The PFD, lock_det, pump, bias and filter of the tree committed as a02f5f2 (schematic), at tt with force high at mid, cp_en low and icp 15, with the reference through 200 Ω and two inverters and the feedback from a behavioural ring and divider that run 5% fast at the forced 0.350 V and follow vctrl at 0.9/V, ran 400 ns at a 5 ps step (211 CPU seconds). Over the last 64 reference cycles vctrl's mean was 0.2967 V, 53 mV under the forced level, C1's node sat at 0.3406 V, and the feedback ran 325 ppm under the reference, so a 256-cycle count would read 256 in place of 268.8.
 - **Cause:** with cp_en low only the up sources were off. The PFD kept running, its dn pulses drove the sinks, and vctrl hangs off C1's forced node through R, so the ring was phase-locked by a dn-only loop whose pull range (about Icp·R·Kvco) is larger than a band step.
-- **Fix:** the PFD has an en port that holds both flops in reset while it is low, and the top drives it from cp_en. The same deck on the new cells gave 0.34995 V over the last 64 cycles, the forced level within 0.1 µV, with the feedback at +5.000% and no up or dn pulse. The calibration-state bench holds this in every forced state at every corner (``forced_hold``).
+- **Fix:** the PFD has an en port that holds both flops in reset while it is low, and the top drives it from cp_en. The same deck on the new cells (schematic, one run) gave 0.34995 V over the last 64 cycles, the forced level within 0.1 µV, with the feedback at +5.000% and no up or dn pulse. The calibration-state bench holds this in every forced state at every corner (``forced_hold``).
 
 Trim's high count on a vgp balanced at another code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** once the benches took the RTL's levels, the CI run of the tree committed as af2a78e read trim_drop at 4.13% at ss against 0.86% at tt and 0.75% at ff, with the current into the filter 4.15% over Icp at icp 4. The model's trim levels at ss rose by 76.5 mV where the same run with the pump balanced at icp 4 had risen by 72.4 mV, so the trim set icp 7 where it had set 8, and the crossover at ss fell to 3.65 to 4.38 MHz.
+- **Failed:** once the benches took the RTL's levels, the CI run of the tree committed as af2a78e (schematic) read trim_drop at 4.13% at ss against 0.86% at tt and 0.75% at ff, with the current into the filter 4.15% over Icp at icp 4. The model's trim levels at ss rose by 76.5 mV where the same run with the pump balanced at icp 4 had risen by 72.4 mV, so the trim set icp 7 where it had set 8, and the crossover at ss fell to 3.65 to 4.38 MHz.
 - **Cause:** the RTL switched icp from the idle count's 15 to the trial code 4 on the edge that raised trim, and trim opens the amplifier's path to vgp. The high count's up current therefore ran on the vgp balanced at icp 15.
 - **Fix:** icp holds the trial code from the force step on, so the amplifier balances vgp at it through the search and the idle count. The trim bench then read 0.53, 1.45 and 0.44% at tt, ss and ff, and the trim at ss set icp 8 again (one ``signoff sim`` of each corner, schematic).
 
 lock_det stops the calibration-state runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Failed:** with lock_det on ref beside the PFD, the 300 to 400 ns calibration-state runs stopped with "timestep too small" in 1 of 12 runs at a 10 ps largest step, in each of the 3 that ended at 15 ps, and in 13 of 24 at 30 and 40 ps over the three corners, most often within the first reference cycle. Without lock_det, 18 of 18 ran at 30 and 40 ps at every corner.
+- **Failed:** with lock_det on ref beside the PFD, the 300 to 400 ns calibration-state runs on the schematic stopped with "timestep too small" in 1 of 12 runs at a 10 ps largest step, in each of the 3 that ended at 15 ps, and in 13 of 24 at 30 and 40 ps over the three corners, most often within the first reference cycle. Without lock_det, 18 of 18 ran at 30 and 40 ps at every corner.
 - **Cause:** not traced to one device. Deleting either lock_det's clear stack (N18 and N19) or the inverter that ends the clear (N22 and N23) let the run finish, as did a 5 ps step. More Newton iterations, a larger vntol, a stronger rshunt, Gear, or 20 fF on the clock input did not.
 - **Fix:** none. lock_det is left out of the calibration-state runs, where it draws no current from the filter and the PFD that drives it is held. At 5 ps the bench would take about 11 CPU minutes a corner against its 2, so the item stays open in ``signoff/pending``.

@@ -29,8 +29,9 @@ CODES = tuple(int(code) for code in os.environ.get("PUMP_CODES", "6 31").split()
 ICP_CODE = 15
 POINTS = (0.2, 0.275, 0.35, 0.425, 0.5)
 START = 0.35
-SETTLE_FIRST = 300e-9   # from zero; the first point then matched a 600 ns start to 1e-5
-BALANCE = 250e-9        # at ss 150 ns left the up current at icp 6 0.3% short after a 75 mV ramp
+SETTLE_FIRST = 600e-9   # from zero; at ss and -20 C, icp 6 and 0.2 V, vgp was still 0.2 mV short at 300 ns
+DRIFT_WINDOW = 50e-9    # vgp is read this long before each balanced reading too, to show that it has settled
+BALANCE = 400e-9        # at ss 150 ns left the up current at icp 6 0.3% short after a 75 mV ramp, and at ss and -20 C 250 ns left vgp moving by 0.18 mV in its last 50 ns
 RAMP = 10e-9
 SUPPLY_RAMP = 5e-9
 HELD_FIRST = 40e-9
@@ -109,9 +110,10 @@ def balance_deck(folder, tag, netlist, vdd, seed=None):
                     f'echo "bias {code} $&bias"']
         for index, at in enumerate(samples):
             control += [f"meas tran offset{index} find offset at={at:.6g}",
-                        f"meas tran vgp{index} find v(vgp) at={at:.6g}"]
+                        f"meas tran vgp{index} find v(vgp) at={at:.6g}",
+                    f"meas tran before{index} find v(vgp) at={at - DRIFT_WINDOW:.6g}"]
         for index, point in enumerate(POINTS):
-            control.append(f'echo "balanced {code} {point} $&offset{index} $&vgp{index}"')
+            control.append(f'echo "balanced {code} {point} $&offset{index} $&vgp{index} $&before{index}"')
 
     deck = folder / f"balance_{tag}.sp"
     write_deck(deck, f"""* pump balance, {tag}
@@ -445,15 +447,19 @@ def run_switch(folder, vdd):
 
 
 def parse_balance(text):
-    """({(code, point): (dummy node less vctrl, vgp)}, bias voltage) from a balance log."""
+    """({(code, point): (dummy node less vctrl, vgp, vgp's move over the DRIFT_WINDOW before)}, bias voltage) from a
+    balance log."""
     reached = re.findall(r"^tstop_reached\s*=\s*(\S+)", text, re.M)
     if len(reached) != len(CODES):
         raise ngspice.SimulationError(f"{len(reached)} of {len(CODES)} balancing transients finished")
     balanced = {}
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["balanced"] and len(words) == 5:
-            balanced[(int(words[1]), round(float(words[2]), 3))] = (float(words[3]), float(words[4]))
+        if words[:1] == ["balanced"]:
+            if len(words) != 6:
+                raise ngspice.SimulationError(f"unparsed balance line: {line}")
+            offset, vgp, before = (float(word) for word in words[3:])
+            balanced[(int(words[1]), round(float(words[2]), 3))] = (offset, vgp, vgp - before)
     bias = re.findall(r"^bias \d+ (\S+)$", text, re.M)
     if set(balanced) != {(code, point) for code in CODES for point in POINTS} or len(bias) != len(CODES):
         raise ngspice.SimulationError("the balance run gave fewer points than it should")
@@ -477,8 +483,8 @@ def parse_held(text, transient=True):
 
 
 def run_static(folder, tag, netlist, vdd, open_vgp, seed=None):
-    """([(code, loop, vctrl, Iup, Idn, dummy node less vctrl, vgp)], Icp) of the netlist, mismatch-free or with the
-    draws of one seed."""
+    """([(code, loop, vctrl, Iup, Idn, dummy node less vctrl, vgp)], Icp, vgp's largest move over the DRIFT_WINDOW
+    before a balanced reading) of the netlist, mismatch-free or with the draws of one seed."""
     deck, stop = balance_deck(folder, tag, netlist, vdd, seed)
     balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
     open_vgp = open_vgp or {code: balanced[(code, START)][1] for code in CODES}
@@ -499,11 +505,11 @@ def run_static(folder, tag, netlist, vdd, open_vgp, seed=None):
             held, icp = parse_held(ngspice.run(deck, stop=stop))
     rows = []
     for code, point in sorted(balanced):
-        offset, vgp = balanced[(code, point)]
+        offset, vgp, _ = balanced[(code, point)]
         up, down, open_up = held[(code, point)]
         rows.append((code, "closed", point, up, down, offset, vgp))
         rows.append((code, "open", point, open_up, down, 0.0, 0.0))
-    return rows, icp
+    return rows, icp, max(abs(drift) for _, _, drift in balanced.values())
 
 
 def run_pulsed(folder, tag, vdd, currents, seed):
@@ -528,7 +534,7 @@ def main():
     netlist.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
     # the mismatch-free pump sets the open-loop vgp at START for each code
-    nominal, icp_nominal = run_static(folder, "nominal", netlist, vdd, {})
+    nominal, icp_nominal, drift_nominal = run_static(folder, "nominal", netlist, vdd, {})
     open_vgp = {code: vgp for code, loop, point, _, _, _, vgp in nominal if loop == "closed" and point == START}
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -547,7 +553,7 @@ def main():
 
     # (Iup - Idn) / Icp, Icp the mean of the two
     table, offsets = {}, {}
-    for seed, (rows, _) in results.items():
+    for seed, (rows, _, _) in results.items():
         for code, loop, point, iup, idn, offset, _ in rows:
             table.setdefault((code, loop), {}).setdefault(point, []).append((iup - idn) / ((iup + idn) / 2))
             if loop == "closed":
@@ -564,7 +570,8 @@ def main():
                 values = np.array(points[point]) * 100
                 writer.writerow([code, loop, f"{point:.3f}", f"{values.mean():.5f}", f"{values.std(ddof=1):.5f}"])
     offset_samples = np.array(list(offsets.values())).T
-    icps = [icp for _, icp in results.values()]
+    icps = [icp for _, icp, _ in results.values()]
+    drift = max([drift_nominal] + [drift for _, _, drift in results.values()])
 
     static_same = {}
     for seed in PULSED_SEEDS:
@@ -608,6 +615,7 @@ def main():
     print(f"amp_settle_ns = {NOT_SETTLED_NS if None in settles else max(settles) * 1e9:.2f}")
     print(f"amp_overshoot_pct = {max(overshoot for _, overshoot, _ in steps.values()):.2f}")
     print(f"amp_ringing = {max(swings for _, _, swings in steps.values())}")
+    print(f"balance_drift_uv = {drift * 1e6:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 

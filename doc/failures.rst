@@ -880,3 +880,50 @@ lock_det stops the calibration-state runs
 - **Failed:** with lock_det on ref beside the PFD, the 300 to 400 ns calibration-state runs on the schematic stopped with "timestep too small" in 1 of 12 runs at a 10 ps largest step, in each of the 3 that ended at 15 ps, and in 13 of 24 at 30 and 40 ps over the three corners, most often within the first reference cycle. Without lock_det, 18 of 18 ran at 30 and 40 ps at every corner.
 - **Cause:** not traced to one device. Deleting either lock_det's clear stack (N18 and N19) or the inverter that ends the clear (N22 and N23) let the run finish, as did a 5 ps step. More Newton iterations, a larger vntol, a stronger rshunt, Gear, or 20 fF on the clock input did not.
 - **Fix:** none. lock_det is left out of the calibration-state runs, where it draws no current from the filter and the PFD that drives it is held. At 5 ps the bench would take about 11 CPU minutes a corner against its 2, so the item stays open in ``signoff/pending``.
+
+
+Crossings
+---------
+
+Pump balance read before it had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** ``make crossings`` on the tree committed as 88c30d9 read pump_mismatch at 6.59% of Icp at ss and −20 °C against the limit of 3%. The pump bench of 525b227 at the same crossing (schematic) read 6.59% again, all of it at icp 6 and vctrl 0.2 V, where the mismatch-free pump's up and down currents already differed by 0.83% (3.6567 against 3.6265 µA); every other level of icp 6 and 31 read 0.34% or less.
+- **Cause:** the bench, not the pump. The balance run starts every node from 0 V and read vgp at icp 6 and 0.2 V after 300 ns, where it was 0.459137 V. The same deck held at 0.2 V for 2 µs settled to 0.459338 V, 0.2 mV higher, which is 0.6 to 0.8% of Icp at the sources' gm/Id; it had reached 0.459338 V within a µV by 500 ns. At icp 31 the 300 ns reading was settled. The amplifier loop at icp 6 is slowest at the cold slow corner (a 10 mV step there settles in 143.5 ns), and its start from 0 V is slower still. The 250 ns after each later 75 mV step also left vgp moving by up to 0.18 mV over its last 50 ns (icp 6, 0.275 V, seed 18).
+- **Fix:** the bench waits 600 ns at the first level and 400 ns at each later one, reads vgp 50 ns before each reading too, and prints the largest move as balance_drift_uv, held to 20 µV by the row pump_balance_settled. At ss and −20 °C it then reads 0.238% with a largest move of 5 µV, and 0.318, 0.807 and 0.281% at tt, ss and ff with 1 µV (one ``signoff sim`` of each, schematic). The crossing stays in CI as the row pump_mismatch_ss_cold.
+
+Trim's drop at ff, 105 °C and 0.665 V from a state that the RTL does not drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** ``make crossings`` on 88c30d9 read trim_drop at 5.68% against 5% at ff, 105 °C and 0.665 V, with the pump's current through R 5.7% under Icp.
+- **Cause:** that trim bench ran icp 15 with C1's node held at the low tap, a case that the control logic never sets: its trim counts run at the force step's mid level and the trial code 4 (``diglane/rtl.py`` reads them from the RTL in Icarus). The cause of the 5.7% at icp 15 from the low tap was not traced further.
+- **Fix:** the trim bench runs the RTL's two trim states since 4a44344. On 525b227 it reads 2.04% at the crossing, with the current 2.04% under Icp (schematic, one run). The crossing stays in CI as the row trim_drop_ff_hot.
+
+Kvco spread at ss and −20 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** ``make crossings`` on 88c30d9 read kvco_spread at 1.57 against 1.5 at ss, 0.665 V and −20 °C, in band 0, which locks 5.0 GHz there. The oscillator bench of 525b227 at that crossing (schematic) reads 1.573: Kvco/f is 72, 104, 113, 109, 98 and 86 %/V over the six 50 mV steps from 0.2 to 0.5 V.
+- **Cause:** the low end. The ring current's step over 0.2 to 0.25 V is 90 µA against 169 to 179 µA in the middle of the range, because the slvt controlled source N3 is still near its threshold at 0.2 V at the cold slow corner. The top of the range falls less (86 %/V), since there the ring current has grown by 46%. ff, which is also at −20 °C, has the same shape (59 against 82 %/V, 1.404).
+- **Attempts** (the oscillator bench at ss and −20 °C and at ff, one run each on the schematic, cells otherwise as at 525b227; N3 nmos_slvt 7 fins, N4 nmos_lvt 6 fins, their m as given; N13 a third source beside N3):
+
+  ===  ====================================  ==============  ========
+  run  change                                ss, −20 °C      ff
+  ===  ====================================  ==============  ========
+  A    N4 m 3                                1.517           1.360
+  B    N3 m 6                                1.504           1.294
+  C    N3 m 6, N4 m 3                        1.534           1.312
+  D    N3 m 8, N4 m 3                        1.721           1.410
+  E    N3 m 8, N4 m 2                        1.845           1.488
+  F    N3 m 6, N4 m 6                        1.513           1.341
+  G    N3 m 5, N4 m 5                        1.519           1.370
+  H    N3 m 6, N4 m 5                        1.503           1.319
+  I    N13 nmos_lvt 7 fins m 2               1.659           1.480
+  J    N13 nmos_lvt 7 fins m 4               1.701           1.516
+  K    N13 nmos_rvt 7 fins m 4               1.635           1.512
+  L    N3 m 8, N4 m 8, N13 lvt m 4           1.798           1.470
+  M    N3 m 6, N4 m 6, N13 lvt m 4           1.577           1.423
+  N    N3 m 8, N4 m 8, N13 rvt 7 fins m 6    1.578           1.326
+  ===  ====================================  ==============  ========
+
+  A wider N3 moves the turn-on to lower vctrl and lifts the low end, but the middle rises with it and the top then falls (B: 92 to 130 and back to 86 %/V); more degeneration in N4 flattens the top and not the low end, and at −20 °C the lvt N4 itself limits the current at the top (E: 52 %/V at 0.45 to 0.5 V). Sources of a higher threshold beside N3 add gain in the middle of the range, where it is already highest. The wider sizings also raise Kvco/f by 20 to 80%, which would take the loop's crossover towards bandwidth_max.
+- **Fix:** none yet; no sizing of the present V-I converter reaches 1.5. The row stays unmet in ``signoff/pending`` at 1.573, the figure of the committed cells. What the analysis points to is a gate level nearer strong inversion at 0.2 V: a level shift of vctrl ahead of a degenerated source, or a converter whose gain follows its current (an exponential V-I). Neither is built.

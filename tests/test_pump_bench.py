@@ -189,3 +189,54 @@ def test_held_transient_needs_open_loop_vgp_only_for_the_codes_it_reads(tmp_path
     deck, _ = pump.held_deck(tmp_path, "seed1", tmp_path / "netlist.spice", 0.7, balanced_values(), 0.17,
                              {6: 0.47, 31: 0.46})
     assert re.findall(r"^alter vopen dc=(\S+)$", deck.read_text(), re.M) == ["0.470000", "0.460000", "0.470000"]
+
+
+# BALANCE LOGS
+def balance_log(short=None, garble=None, drop=None):
+    lines = []
+    for code in CODES:
+        lines += ["tstop_reached = 2.2e-06", f"bias {code} 0.203"]
+        for index, point in enumerate(pump.POINTS):
+            lines.append(f"balanced {code} {point} 0.00025 0.4580 {0.4580 - 1e-5 * (index + 1) * (1 if code == 6 else -1):.6f}")
+    if short is not None:
+        lines[short] = lines[short].rsplit(" ", 1)[0]
+    if garble is not None:
+        lines[garble] = lines[garble].replace("0.4580 ", "0.45x0 ", 1)
+    if drop is not None:
+        del lines[drop]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_balance_log_gives_vgps_move_before_each_reading(monkeypatch):
+    monkeypatch.setattr(pump, "CODES", CODES)
+    balanced, bias = pump.parse_balance(balance_log())
+    assert bias == pytest.approx(0.203)
+    assert balanced[(6, 0.2)] == pytest.approx((0.00025, 0.458, 1e-5))
+    # a fall counts as much as a rise, and the largest is at the last point of each code
+    assert balanced[(31, 0.5)][2] == pytest.approx(-5e-5)
+    assert max(abs(drift) for _, _, drift in balanced.values()) == pytest.approx(5e-5)
+
+
+@pytest.mark.parametrize("short", [2, 9])
+def test_a_balance_line_without_its_earlier_vgp_fails(monkeypatch, short):
+    monkeypatch.setattr(pump, "CODES", CODES)
+    with pytest.raises(SimulationError):
+        pump.parse_balance(balance_log(short=short))
+
+
+def test_a_garbled_or_missing_balance_line_fails(monkeypatch):
+    monkeypatch.setattr(pump, "CODES", CODES)
+    with pytest.raises(ValueError):
+        pump.parse_balance(balance_log(garble=3))
+    with pytest.raises(SimulationError):
+        pump.parse_balance(balance_log(drop=4))
+
+
+def test_the_balance_deck_reads_vgp_a_window_before_each_reading(decks):
+    text = decks[None]["balance"]
+    for index in range(len(pump.POINTS)):
+        at = float(re.search(rf"^meas tran vgp{index} find v\(vgp\) at=(\S+)$", text, re.M)[1])
+        before = float(re.search(rf"^meas tran before{index} find v\(vgp\) at=(\S+)$", text, re.M)[1])
+        assert at - before == pytest.approx(pump.DRIFT_WINDOW)
+    first = float(re.search(r"^meas tran vgp0 find v\(vgp\) at=(\S+)$", text, re.M)[1])
+    assert first == pytest.approx(pump.SETTLE_FIRST)

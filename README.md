@@ -144,10 +144,9 @@ and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
 
 ### What is still open
 
-- The crossing runs (`make crossings`, below) miss three rows outside CI's corners: pump_mismatch at ss and
-  −20 °C (6.6% against 3%, at icp 6 and vctrl 0.2 V alone), kvco_spread there (1.57 against 1.5), and
-  trim_drop at ff, 105 °C and 0.665 V (5.7% against 5%). They are not mended yet. The trim figure there is
-  from the trim bench before it took the RTL's trim states, when it also ran icp 15 from the low tap.
+- kvco_spread at ss, 0.665 V and −20 °C is 1.573 against 1.5 (row kvco_spread_ss_cold, pending): the
+  controlled source is near its threshold at 0.2 V there. Fourteen sizings of the V-I converter gave 1.503 to
+  1.845 (`doc/failures.rst`, "Kvco spread at ss and −20 °C"); none is adopted.
 - Kvco/f in the locking band runs at 59 to 92 %/V against the plan's 65 %/V, and the force path takes 20
   to 22% of the trim's drop, which the trim's rule counts (FORCE_SHARE = 0.2 in `diglane/top.py`).
 - The model holds the PFD's reset pulse, the pump's turn-on, the static phase error and lock_det's

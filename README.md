@@ -65,8 +65,9 @@ switches and phase-lock the ring through R, and every count would read the targe
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by the
-two-core CI run of the tree committed as fef9759 (`signoff run`, in a fresh clone), except where a table
-names another run. None comes from a layout, and none from the doubled-wire run, which is not made yet.
+two-core CI run of the tree committed as 31f700f (`signoff run`, in a fresh clone), except where a table
+names another run. That run printed the same figures as the CI runs of fef9759 and 525b227 for every bench but
+the pump's, whose balance waits longer since 31f700f. None comes from a layout, and none from the doubled-wire run, which is not made yet.
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 The model bench's rows are in "Loop model and jitter" below.
 
@@ -112,6 +113,16 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | lockdet_flags at 0, ±20, ±60, ±100 ps | 0 | 0 | 0 | 0 | lockdet |
 | pump_startup: en edge to settled Icp and vgp (ns) | ≤ 800 | 44.5 | 36.3 | 35.6 | startup |
 | force_level after 0.4 µs (%) | ≤ 1 | 0.014 | 0.178 | 0.034 | force |
+| pump_balance_settled: vgp's largest move over the last 50 ns of a pump balance (µV) | ≤ 20 | 1 | 1 | 1 | pump |
+
+Rows of the project at the crossings of the specification's ranges, each at the CI corner named (under
+"Crossings" below):
+
+| row | limit | figure | corner | bench |
+|---|---|---|---|---|
+| pump_mismatch_ss_cold (% of Icp) | ≤ 3 | 0.24 | ss, 0.665 V, −20 °C | pump |
+| kvco_spread_ss_cold | ≤ 1.5 | **1.573, unmet** | ss, 0.665 V, −20 °C | osc |
+| trim_drop_ff_hot (%) | ≤ 5 | 2.04 | ff, 0.665 V, 105 °C | trim |
 
 Other figures that the same runs print:
 
@@ -140,7 +151,7 @@ Other figures that the same runs print:
 | ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
 The overlap row at each process corner with the opposite passives, against the budget's 40%, is 67.5% at ss
-and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
+and 58.3% at ff (`make crossings` on 31f700f, under "Crossings" below).
 
 ### What is still open
 
@@ -168,7 +179,9 @@ and 58.3% at ff (`make crossings` on 88c30d9, under "Crossings" below).
 The pump bench draws 30 fixed seeds of threshold mismatch, σ = 20 mV/√(nfin·m) on every FinFET of the bias,
 amplifier and core, and measures (Iup − Idn)/Icp at vctrl 0.2 to 0.5 V in 75 mV steps at icp 6 and 31.
 At each vctrl the pump balances with both switches off, vgp is
-held, and the up and down currents are taken in turn. With the amplifier loop opened, vgp is held at the
+held, and the up and down currents are taken in turn. The balance is read 600 ns after the start from 0 V and 400 ns after each
+75 mV step, and vgp's move over the 50 ns before each reading is printed (balance_drift_uv) and held to 20 µV by
+the row pump_balance_settled. With the amplifier loop opened, vgp is held at the
 value that balances the mismatch-free pump at 0.35 V.
 
 ![Pump mismatch against vctrl at tt and icp 31, loop closed and opened](doc/plots/pump_mismatch_tt.png)
@@ -283,36 +296,49 @@ the forced level within 0.1 µV, with no pulse on up or dn.
 
 ## Crossings
 
-CI runs the three corners of the specification. `make crossings` runs the shortest bench of each block at
-the corners between them: ss at −20 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite
-passives (R and C at −20% at ss, +20% at ff). Its run on the tree committed as 88c30d9 gave (schematic;
-misses in bold):
+CI runs the three corners of the specification, and four rows of the project at the crossings between them,
+each by its block's own bench at the nearest CI corner: pump_mismatch_ss_cold and kvco_spread_ss_cold at ss
+with −20 °C, trim_drop_ff_hot at ff with 105 °C and 0.665 V, with the limits of their rows. Each is one
+more run of its bench: the pump bench took 0.9 CPU minutes there and the oscillator bench 1.1 in the CI run of 31f700f, against
+shares of 3 a corner, and the trim bench a few seconds. The fourth, pump_balance_settled, holds the pump
+bench's balance settled at every corner.
+
+`make crossings` runs the shortest bench of each block at the corners between them: ss at −20 °C, ff at
+105 °C and 0.665 V, and each process corner with the opposite passives (R and C at −20% at ss, +20% at ff).
+Its run on the tree committed as 31f700f gave (schematic; misses in bold):
 
 | row | limit | ss, −20 °C | ff, 105 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
 |---|---|---|---|---|---|
 | range_low (GHz) | ≤ 2.5 | 0.78 | 1.77 | 1.13 | 1.57 |
 | range_high (GHz) | ≥ 5.0 | 5.80 | 7.17 | 5.59 | 8.50 |
 | band_overlap (%) | ≥ 25 | 60.1 | 71.6 | 67.5 | 58.3 |
-| kvco_spread | ≤ 1.5 | **1.57** | 1.29 | 1.32 | 1.41 |
-| pump_mismatch (% of Icp) | ≤ 3 | **6.59** | 0.86 | 1.37 | 0.27 |
+| kvco_spread | ≤ 1.5 | **1.573** | 1.29 | 1.32 | 1.41 |
+| pump_mismatch (% of Icp) | ≤ 3 | 0.24 | 0.86 | 1.37 | 0.27 |
 | icp_spread (%) | ≤ 5 | 3.45 | 2.13 | 2.15 | 3.48 |
 | amp_settle (ns) | ≤ 150 | 143.5 | 40.1 | 52.6 | 101.6 |
-| trim_drop (%) | ≤ 5 | 1.05 | **5.68** | 3.93 | 1.56 |
-| static_phase_error (ps) | ≤ 5 | 3.54 | 0.27 | 1.63 | 0.70 |
-| ref_spur (dBc) | ≤ −35 | −93.8 | −86.9 | −88.5 | −97.3 |
-| phase_spacing (ps) | ≤ 4 | 2.12 | 2.26 | 2.25 | 1.89 |
+| trim_drop (%) | ≤ 5 | 0.51 | 2.04 | 1.32 | 0.50 |
+| static_phase_error (ps) | ≤ 5 | 0.45 | 0.79 | 1.63 | 1.21 |
+| ref_spur (dBc) | ≤ −35 | −90.5 | −89.3 | −88.9 | −95.8 |
+| phase_spacing (ps) | ≤ 4 | 2.12 | 2.27 | 2.24 | 1.92 |
 | mmd_count, lockdet_flags | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | pump_startup (ns) | ≤ 800 | 63.5 | 14.6 | 14.5 | 67.8 |
+| force_level (%) | ≤ 1 | 0.11 | 0.14 | 0.59 | 0.25 |
+| pump_balance_settled (µV) | ≤ 20 | 5 | 1 | 1 | 1 |
 
-Three rows miss, none of them yet mended:
+The same runs took the crossing rows with both their own conditions and the passives: pump_mismatch_ss_cold
+read 0.28% and kvco_spread_ss_cold 1.575 at ss with R and C −20% and −20 °C, and trim_drop_ff_hot 2.25% at ff
+with R and C +20%, 105 °C and 0.665 V.
 
-- pump_mismatch at ss and −20 °C comes from icp 6 at vctrl 0.2 V alone, where the mean is 1.65% and σ
-  1.65% with the amplifier loop closed. Every other level at icp 6 and every level at icp 31 stays at
-  0.34% or under. A sink short of headroom at the bottom of the range at the cold slow corner fits this,
-  but the cause is not traced yet.
-- kvco_spread there is 1.57: Kvco/f runs from 72 to 113 %/V over the locking band.
-- trim_drop at ff, 105 °C and 0.665 V is 5.7%: the pump's current through R with trim high runs 5.7% under its
-  Icp there (the bench's trim_current_error_pct), while the force path's share stays at 21.6%.
+Against the run of 88c30d9, which missed three rows here:
+
+- pump_mismatch at ss and −20 °C fell from 6.59 to 0.24%. The miss was the bench's: it read the balance at
+  icp 6 and 0.2 V after 300 ns from 0 V, 0.2 mV of vgp short of where it settles (`doc/failures.rst`, "Pump
+  balance read before it had settled"). The bench now waits 600 and 400 ns and shows its balance settled.
+- trim_drop at ff, 105 °C and 0.665 V fell from 5.68 to 2.04%: the miss came from icp 15 with C1's node at the
+  low tap, which the trim bench no longer runs because no state of the control logic drives it.
+- kvco_spread at ss and −20 °C is still 1.573, unmet, with the attempts in `doc/failures.rst`.
+
+No new row missed.
 
 ## Loop model and jitter
 
@@ -474,9 +500,11 @@ ngspice, xschem, Icarus Verilog, Verilator, Yosys and Python 3 with the packages
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-fef9759, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`) with nothing else running
-on them, took 44 min 26 s and ended in SIGNOFF OPEN: every row that failed is in `signoff/pending`. Its spec
-check took 40.0 minutes and the fault runs 3.7, with all three faults caught. The whole-loop run keeps one
+31f700f, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 41 min 7 s and ended
+in SIGNOFF OPEN: 42 of 46 rows passed, and the four that failed (the three flow rows and kvco_spread_ss_cold)
+are in `signoff/pending`. Its spec check took 37.6 minutes and the fault runs 3.0, with all three faults
+caught. The other four cores ran `make crossings` during the first ten minutes of it. The run of fef9759 took
+44 min 26 s, and that of 525b227 60 min 21 s with the host loaded. The whole-loop run keeps one
 core at normal priority, and the other benches share the second at the lowest priority and end after it, so
 the run's time is set by their sum.
 
@@ -486,16 +514,17 @@ settle 4.8 against 8.3), and the run of 3a82ed2 took 76 min 15 s there. The two 
 measure of this tree against that one. The run of af2a78e on this machine, before icp took the trim's trial
 code from the force step, took 42 min 32 s.
 
-The CPU time of each bench at each corner in the CI run of fef9759 (ngspice and Icarus CPU that the bench
+The CPU time of each bench at each corner in the CI run of fef9759, and for the pump and oscillator
+benches in that of 31f700f (ngspice and Icarus CPU that the bench
 prints; for the lock bench its wall time on its own core; the four short benches print none, and took under
 0.5 CPU minutes a corner in earlier runs), against its share in the plan:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
 | lock (tt only) | 24.4 at most | 45 |
-| osc | 1.0, 1.2, 0.9 | 3 |
+| osc | 0.9, 1.1, 0.8; 1.1 at ss and −20 °C (31f700f) | 3 |
 | mmd | 1.7, 1.9, 1.4 (two periods after the first count and two runs at 5.0 GHz) | 2 |
-| pump | 0.9, 0.8, 0.9 | 3 |
+| pump | 1.0, 1.4, 1.0; 0.9 at ss and −20 °C (31f700f, longer balance) | 3 |
 | phases | 0.8, 0.7, 0.8 | 2 |
 | spur | 1.0, 1.2, 0.9 | 2 |
 | lockdet | 0.5, 0.5, 0.5 | 1.5 |

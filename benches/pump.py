@@ -111,7 +111,7 @@ def balance_deck(folder, tag, netlist, vdd, seed=None):
         for index, at in enumerate(samples):
             control += [f"meas tran offset{index} find offset at={at:.6g}",
                         f"meas tran vgp{index} find v(vgp) at={at:.6g}",
-                    f"meas tran before{index} find v(vgp) at={at - DRIFT_WINDOW:.6g}"]
+                        f"meas tran before{index} find v(vgp) at={at - DRIFT_WINDOW:.6g}"]
         for index, point in enumerate(POINTS):
             control.append(f'echo "balanced {code} {point} $&offset{index} $&vgp{index} $&before{index}"')
 

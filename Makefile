@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled lint synth reset logic model-cases clean
+.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled area lint synth reset logic model-cases clean
 
 all: netlist
 
@@ -74,7 +74,7 @@ logic: venv
 	$(PYTHON) benches/logic/run.py --out build/logic
 
 # The logic bench's corner files from a model bench run, by default the last local sign-off's
-MODEL_RUN ?= build/signoff/diglane/spec/model
+MODEL_RUN ?= build/signoff/diglane-single/spec/model
 model-cases: venv
 	$(PYTHON) tools/model_cases.py $(MODEL_RUN)
 
@@ -89,9 +89,25 @@ crossings: venv netlist
 	-signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ss --at rfac=0.8 --at cfac=0.8 -j $(JOBS) --out build/signoff-crossings-ss-passives
 	-signoff sim signoff/diglane.toml $(CROSSING_BENCHES) --corner ff --at rfac=1.2 --at cfac=1.2 -j $(JOBS) --out build/signoff-crossings-ff-passives
 
-# every row again with all wire loads doubled
+# DOUBLED WIRES
+# Every row again with all wire loads doubled, against the single-wire run of `make signoff` (or SINGLE_RUN).
+# The tables are written whatever the verdict, and make ends with signoff's status.
+SINGLE_RUN ?= build/signoff/diglane-single
+DOUBLED_RUN ?= build/signoff/diglane-double
+RUNS ?= the sign-off runs in $(SINGLE_RUN) and $(DOUBLED_RUN) of the tree $(shell git describe --always --dirty)
 doubled: venv netlist
-	signoff run signoff/diglane.toml -D wires=double -j $(JOBS) --out build/signoff-doubled
+	@test -f $(SINGLE_RUN)/spec/values.csv || { echo "no single-wire run in $(SINGLE_RUN): run make signoff first" >&2; exit 1; }
+	@status=0; signoff run signoff/diglane.toml -D wires=double -j $(JOBS) --out $(DOUBLED_RUN) || status=$$?; \
+	table="$(PYTHON) tools/doubled_table.py $(SINGLE_RUN) $(DOUBLED_RUN)"; \
+	$$table --runs "$(RUNS)" --out doc/doubled.rst || status=1; \
+	$$table --runs "$(RUNS)" --out doc/doubled_worst.md --markdown || status=1; \
+	$$table --runs "$(RUNS)" --out doc/doubled_rows.rst --datasheet || status=1; \
+	exit $$status
+
+# AREA
+# The datasheet's area table; LOGIC_UM2 is the control logic's cell area that the flow bench prints.
+area: netlist
+	python3 tools/area.py --rst --netlists build/netlist $(if $(LOGIC_UM2),--logic-um2 $(LOGIC_UM2) --logic-run "$(LOGIC_RUN)") > doc/area_blocks.rst
 
 # CONTROL LOGIC
 RTL := $(wildcard rtl/*.sv)

@@ -215,6 +215,22 @@ def lock_results(results, bands):
     return locks
 
 
+def check_lock_codes(locks, trims):
+    """{ratio: (lock run's code, trim run's code)} where the two differ. The lock run counts the trim again from
+    its own divider phase, so its KCOUNT can land a count away; a code outside those that the linear loop judged
+    about the trim run's KCOUNT fails."""
+    moved = {}
+    for ratio, (_, _, _, code) in locks.items():
+        kcount, own = trims[ratio][1.0]
+        judged = code_spread(kcount, own)
+        if code not in judged:
+            raise MeasureError(f"N = {ratio} locked at icp {code}, outside the codes {judged} judged about KCOUNT "
+                               f"{kcount} of its trim run")
+        if code != own:
+            moved[ratio] = (code, own)
+    return moved
+
+
 def worst_lock(locks):
     """(ratio, lock time) of the slowest lock and (ratio, error) of the largest frequency error."""
     if not locks:

@@ -927,3 +927,46 @@ Kvco spread at ss and −20 °C
 
   A wider N3 moves the turn-on to lower vctrl and lifts the low end, but the middle rises with it and the top then falls (B: 92 to 130 and back to 86 %/V); more degeneration in N4 flattens the top and not the low end, and at −20 °C the lvt N4 itself limits the current at the top (E: 52 %/V at 0.45 to 0.5 V). Sources of a higher threshold beside N3 add gain in the middle of the range, where it is already highest. The wider sizings also raise Kvco/f by 20 to 80%, which would take the loop's crossover towards bandwidth_max.
 - **Fix:** none yet; no sizing of the present V-I converter reaches 1.5. The row stays unmet in ``signoff/pending`` at 1.573, the figure of the committed cells. What the analysis points to is a gate level nearer strong inversion at 0.2 V: a level shift of vctrl ahead of a degenerated source, or a converter whose gain follows its current (an exponential V-I). Neither is built.
+
+Doubled wire loads
+------------------
+
+The doubled-wire run is every row of ``signoff/diglane.toml`` with every wire load doubled (``make doubled``).
+Its first run, on the tree committed as 94998da, beside a single-wire run of the same tree (both schematic,
+sharing six cores), missed three rows.
+
+Model bench stopped on the lock run's code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the model bench stopped at ss and ff with doubled wires: "N = 11 locked at icp 7, its trim run
+  set 6" at ss and "locked at icp 14, its trim run set 13" at ff, so bandwidth, phase margin, jitter and
+  lock time had no figure there, and the planted ripple-capacitor fault could not be judged.
+- **Cause:** the bench's own check, not the loop. The lock run from reset counts the trim again, from its own
+  divider phase, and each of the trim's two counts is good to one fdiv count, so KCOUNT can land a count
+  away and round to the next code. The check asked for the same code in both runs. The linear loop already
+  judges every code that KCOUNT and up to two counts either way give.
+- **Fix:** the lock run's code must be one of the codes that the linear loop judged about the trim run's
+  KCOUNT (``measure_model.check_lock_codes``); a code beside the trim run's is printed. The bench then gave
+  every figure at ss and ff with doubled wires (``signoff sim ... model --corner ss,ff -D wires=double``).
+
+Static phase error at ss with doubled wires
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** static_phase_error read 5.42 ps against 5 at ss with doubled wires (N = 16; 1.91 ps at N = 8),
+  against 0.30 ps with single ones. tt and ff moved from 0.54 and 1.21 ps to 3.48 and 3.85 ps.
+- **Cause:** the fb flop takes its reset through an always-on 1-fin pass gate, so that dn ends a few ps after
+  up and cancels the pump's surplus of up charge. Load on that delayed reset node moves the figure by about
+  13 ps/fF at tt and 31 ps/fF at ss ("Static phase error with gate-driven detector inputs" above), and the
+  doubled run adds 0.15 fF to it and to each of its neighbours. The search's 1 µV a cycle tolerance, which
+  spans several ps where the drift is flat, takes a share of the rest.
+- **Fix:** none adopted yet. The row stands under ``diglane-double`` in ``signoff/pending``.
+
+lock_det threshold at ss with doubled wires
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** lockdet_flags read one wrong flag at ss with doubled wires: phase_ok stayed high at a 60 ps
+  offset. The thresholds, bisected to 2.5 ps, were 58.8 ps both ways, against 46.2 and 51.2 ps with single
+  wires; tt went from 38.7 and 41.2 ps to 48.8 and 56.2 ps.
+- **Cause:** not traced beyond the figures. The threshold is set by the pulse through 42 kΩ into 8 fins of
+  gate capacitance, and every local net of lock_det and the PFD carries another 0.15 fF in the doubled run.
+- **Fix:** none adopted yet. The row stands under ``diglane-double`` in ``signoff/pending``.

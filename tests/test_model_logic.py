@@ -214,3 +214,18 @@ def test_search_only_run_reads_the_band_the_rtl_keeps(tmp_path):
     assert not slow["search_16"]["passed"] and "band" not in slow["search_16"]
     with pytest.raises(MeasureError):
         measure_model.searched_bands(slow)
+
+
+# LOCK RUN'S CODE AGAINST THE TRIM RUN'S
+def test_lock_code_a_count_away_is_judged_and_reported():
+    # KCOUNT 44 gives 11 and 46 gives 10, so the codes judged about 44 are 10 and 11
+    locks = {11: (15.6, 0.0, 3, 10), 12: (15.6, 0.0, 3, 11)}
+    trims = {11: {1.0: (44, 11)}, 12: {1.0: (44, 11)}}
+    assert measure_model.check_lock_codes(locks, trims) == {11: (10, 11)}
+
+
+def test_lock_code_outside_the_judged_codes_fails():
+    locks = {11: (15.6, 0.0, 3, 13)}
+    trims = {11: {1.0: (44, 11)}}
+    with pytest.raises(MeasureError):
+        measure_model.check_lock_codes(locks, trims)

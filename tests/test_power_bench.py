@@ -47,3 +47,39 @@ def test_a_current_of_the_wrong_sign_fails():
     time, fdiv, supply = waveforms(6.3e-9)
     with pytest.raises(MeasureError):
         power.cycle_average(time, fdiv, -supply, 0.7, settle=4e-9, cycles=1)
+
+
+# SUPPLY OF EACH BLOCK
+TOP = """.subckt diglane vdd vss ref ph0 ph1
++ fdiv
+xpfd ref fdiv up dn vdd vss pfd
+xlane0 ph0 vdd vss lane_load
+xlane1 ph1 vdd vss lane_load
+.ends
+"""
+
+
+def test_metered_top_gives_each_block_its_own_supply():
+    text, blocks = power.metered_top(TOP)
+    assert blocks == ["pfd", "lanes"]
+    assert "xpfd ref fdiv up dn vdd_pfd vss pfd" in text
+    assert "xlane1 ph1 vdd_lanes vss lane_load" in text
+    assert "vmeter_pfd vdd vdd_pfd 0" in text and "vmeter_lanes vdd vdd_lanes 0" in text
+    assert text.startswith(".subckt diglane_metered vdd vss")
+    assert text.count(".ends") == 1 and text.rstrip().endswith(".ends diglane_metered")
+
+
+def test_metered_top_refuses_a_top_it_cannot_read():
+    with pytest.raises(power.measure.MeasureError):
+        power.metered_top(".subckt other a\n.ends\n")
+    with pytest.raises(power.measure.MeasureError):
+        power.metered_top(".subckt diglane vdd vss\nxodd vdd vdd vss cell\n.ends\n")
+
+
+def test_block_shares_must_add_up():
+    shares = {"vco": 3.6e-3, "spine": 1.2e-3}
+    assert power.block_shares(shares, 4.8e-3) == shares
+    with pytest.raises(power.measure.MeasureError):
+        power.block_shares(shares, 2 * 4.8e-3)
+    with pytest.raises(power.measure.MeasureError):
+        power.block_shares({"vco": 3.6e-3, "spine": -1.2e-3}, 4.8e-3)

@@ -1,0 +1,7 @@
+include = "signoff/case.limits.toml"
+
+[[spec]]
+name = "settle_time"
+figure = "startup.settle_ns"
+max = 800
+unit = "ns"

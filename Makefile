@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled lint synth reset logic model-cases clean
+.PHONY: all venv netlist test pytest signoff lock lock-fine pump300 plots crossings doubled lint synth reset logic model-cases flow clean
 
 all: netlist
 
@@ -109,6 +109,12 @@ synth: $(RTL)
 
 reset: venv
 	signoff sim signoff/diglane.toml reset --corner tt --out build/signoff-reset
+
+# LAYOUT
+# The flow bench under signoff; its routed layout image is copied to the plots only when every figure was read.
+flow: venv
+	signoff sim signoff/diglane.toml flow --corner tt --out build/signoff-flow
+	cp build/signoff-flow/spec/flow/tt/flow_layout.png doc/plots/flow_layout.png
 
 clean:
 	rm -rf build

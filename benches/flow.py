@@ -22,14 +22,15 @@ CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 # The datasheet's power is the flow's figure at the fast corner, the highest of its two.
 POWER_CORNER = "fast"
 
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTER_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
-WORST_SLACK = re.compile(r"worst slack (max|min) (\S+)")
+WORST_SLACK = re.compile(r"worst slack (max|min) (.*)")
 TIMING_DONE = re.compile(r"timing_done corner (\w+)")
 DESIGN_AREA = re.compile(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.")
 CELL_ROW = re.compile(r"  (\S.*?)\s{2,}(\d+)\s+([0-9.]+)")
 POWER_CORNER_LINE = re.compile(r"Corner: (\w+)")
-POWER_TOTAL = re.compile(r"Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%")
+POWER_TOTAL = re.compile(rf"Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%")
 
 
 class FlowError(RuntimeError):
@@ -63,10 +64,9 @@ def corner_slacks(text, corner):
     for side, value in WORST_SLACK.findall(text):
         if side in found:
             raise FlowError(f"{corner}: a second worst {side} slack")
-        try:
-            found[side] = float(value)
-        except ValueError:
-            raise FlowError(f"{corner}: unparsed worst {side} slack {value!r}") from None
+        if not re.fullmatch(NUMBER, value.strip()):
+            raise FlowError(f"{corner}: unparsed worst {side} slack {value!r}")
+        found[side] = float(value)
     if set(found) != {"max", "min"}:
         raise FlowError(f"{corner}: the worst setup or hold slack is missing")
     return found["max"], found["min"]
@@ -117,7 +117,7 @@ def total_power(text, corner):
         if corner_line:
             current = corner_line.group(1)
         elif line.startswith("Total") and current == corner:
-            match = POWER_TOTAL.match(line)
+            match = POWER_TOTAL.fullmatch(line.strip())
             if not match:
                 raise FlowError(f"unparsed power total: {line!r}")
             found.append(float(match.group(4)))

@@ -30,3 +30,8 @@ the pulsed deck in 30 s of CPU.
 `lock_tt_transient.csv` and `lock_tt_prediction.txt` are the lock bench's own outputs from its run at tt on
 the tree committed as 5573a3e (`signoff sim signoff/diglane.toml lock --corner tt`, schematic), kept
 unchanged. The lock bench's model agreement is tested on them in place of the hour-long run.
+
+The `flow_*` files are excerpts of ORFS and OpenROAD reports of `diglane_ctrl` on ASAP7, for the flow bench's
+parsers. `flow_report.log`, `flow_finish.rpt` and the two `flow_timing_*.log` keep the lines of a real run as
+they were written. `flow_route.log` and `flow_route_drc.rpt` were edited from it so that the router ends at
+three violations, which the report lists one by one; a clean run leaves that report empty.

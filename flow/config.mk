@@ -31,8 +31,7 @@ export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.60
 
 # TIMING REPAIR
-# Margins in ps. The flow's hold repair sees the slow corner's clock latency at the fast one too, so a modest
-# margin covers the 5% derate of the sign-off timing without chasing phantom misses.
+# Margins in ps, so that the bench's 5% derate on the routed design still leaves both slacks positive.
 export SETUP_SLACK_MARGIN     = 20
 export HOLD_SLACK_MARGIN      = 15
 export SKIP_CTS_REPAIR_TIMING = 1

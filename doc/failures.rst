@@ -970,3 +970,39 @@ lock_det threshold at ss with doubled wires
 - **Cause:** not traced beyond the figures. The threshold is set by the pulse through 42 kΩ into 8 fins of
   gate capacitance, and every local net of lock_det and the PFD carries another 0.15 fF in the doubled run.
 - **Fix:** none adopted yet. The row stands under ``diglane-double`` in ``signoff/pending``.
+
+Control logic layout
+--------------------
+
+fdiv counter too slow at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the first routed run of the flow missed setup on the fdiv clock at the slow corner by 111.6 ps
+  against its 770 ps period, with the 5% derate.
+- **Cause:** the platform's adder map (ADDER_MAP_FILE) builds the 16-bit increment of ``fdiv_counter`` as a
+  ripple of half adders, about 928 ps from the first bit to the last.
+- **Fix:** the flow clears ADDER_MAP_FILE, so ABC builds the carry for speed. Setup slack is +62.6 ps at the
+  slow corner with the derate, with no change to the RTL.
+
+Gray count's top flop merged with the binary count's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Found:** synthesis merges ``gray[15]`` into ``count[15]``, since the two bits are equal, so the
+  synchroniser's first stage samples the binary flop for its top bit.
+- **Cause:** the top bit of a Gray code is the binary top bit.
+- **Fix:** none needed: the bit still comes straight from a register, with no decode in front of the
+  synchroniser, and the crossing's max-delay covers it like the other fifteen.
+
+Timing session stopped on check_setup
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the flow bench's one-corner timing session stopped on ``check_setup -unclocked``.
+- **Cause:** this openroad has no such option.
+- **Fix:** the session runs ``check_setup -no_clock``, and any warning it prints fails the bench.
+
+Power total of n/a read as a figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** a test with ``n/a`` in place of the power report's total passed the flow bench's parser.
+- **Cause:** the parser took any token in the total's column.
+- **Fix:** the power and slack parsers accept numbers only, and the test stays.

@@ -34,70 +34,70 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=dn}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
 T {2 fins: nor pull-down, starts the pulse} 1000 40 0 0 0.15 0.15 {}
-C {nfet.sym} 1280 0 0 0 {name=N5 model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 1280 0 0 0 {name=N5 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=e}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=up}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=e_s}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
-T {2 fins: both high, no pulse} 1320 40 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 0 0 0 {name=N6 model=nmos_lvt nfin=2 m=1}
+T {1 fin: both high, no pulse; little diffusion on e_s, which an up pulse charges with e} 1320 40 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 0 0 0 {name=N6 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=e_s}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=dn}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
-T {2 fins: both high, no pulse} 1640 40 0 0 0.15 0.15 {}
+T {1 fin: both high, no pulse; little diffusion on e_s, which an up pulse charges with e} 1640 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1920 0 0 0 {name=N7 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=e}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=nr}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=vss}
 T {1 fin: both low, no pulse} 1960 40 0 0 0.15 0.15 {}
-C {pfet.sym} 2240 0 0 0 {name=N8 model=pmos_lvt nfin=2 m=1}
+C {pfet.sym} 2240 0 0 0 {name=N8 model=pmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=up}
 C {lab_pin.sym} 2260 30 0 0 {name=l31 lab=e_p}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=vdd}
-T {2 fins: drives the RC} 2280 40 0 0 0.15 0.15 {}
-C {pfet.sym} 0 200 0 0 {name=N9 model=pmos_lvt nfin=2 m=1}
+T {4 fins: drives the RC; strong, so the wire on e and e_p moves the threshold little} 2280 40 0 0 0.15 0.15 {}
+C {pfet.sym} 0 200 0 0 {name=N9 model=pmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=dn}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=e_p}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vdd}
-T {2 fins: drives the RC} 40 240 0 0 0.15 0.15 {}
-C {pfet.sym} 320 200 0 0 {name=N10 model=pmos_lvt nfin=2 m=1}
+T {4 fins: drives the RC; strong, so the wire on e and e_p moves the threshold little} 40 240 0 0 0.15 0.15 {}
+C {pfet.sym} 320 200 0 0 {name=N10 model=pmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 340 170 0 0 {name=l37 lab=e_p}
 C {lab_pin.sym} 300 200 0 0 {name=l38 lab=nr}
 C {lab_pin.sym} 340 230 0 0 {name=l39 lab=e}
 C {lab_pin.sym} 340 200 0 0 {name=l40 lab=vdd}
-T {2 fins: drives the RC} 360 240 0 0 0.15 0.15 {}
-C {res.sym} 640 200 0 0 {name=R1 value=\{42k*rfac\}}
+T {4 fins: drives the RC; strong, so the wire on e and e_p moves the threshold little} 360 240 0 0 0.15 0.15 {}
+C {res.sym} 640 200 0 0 {name=R1 value=\{27k*rfac\}}
 C {lab_pin.sym} 640 170 0 0 {name=l41 lab=e}
 C {lab_pin.sym} 640 230 0 0 {name=l42 lab=c}
-T {42k into 8 fins of gate capacitance: sets the 40 ps width threshold} 680 240 0 0 0.15 0.15 {}
-C {pfet.sym} 960 200 0 0 {name=N11 model=pmos_slvt nfin=8 m=1}
+T {27k into 16 fins of gate capacitance: sets the width threshold, about 30 ps at ff and 50 ps at ss with doubled wires} 680 240 0 0 0.15 0.15 {}
+C {pfet.sym} 960 200 0 0 {name=N11 model=pmos_slvt nfin=16 m=1}
 C {lab_pin.sym} 980 170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 940 200 0 0 {name=l44 lab=c}
 C {lab_pin.sym} 980 230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 980 200 0 0 {name=l46 lab=vdd}
-T {PMOS gate capacitor, inverted over 0 to vdd/2, which does not follow the passive spread} 1000 240 0 0 0.15 0.15 {}
-C {nfet.sym} 1280 200 0 0 {name=N12 model=nmos_lvt nfin=1 m=1}
+T {16 fins: PMOS gate capacitor, inverted over 0 to vdd/2, which does not follow the passive spread; at 16 fins the wire on c is half the share it had at 8} 1000 240 0 0 0.15 0.15 {}
+C {nfet.sym} 1280 200 0 0 {name=N12 model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l47 lab=cb}
 C {lab_pin.sym} 1260 200 0 0 {name=l48 lab=c}
 C {lab_pin.sym} 1300 230 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1300 200 0 0 {name=l50 lab=vss}
-T {1 fin: threshold near vdd/2} 1320 240 0 0 0.15 0.15 {}
-C {pfet.sym} 1600 200 0 0 {name=N13 model=pmos_lvt nfin=1 m=1}
+T {2 fins: threshold near vdd/2, quick onto N14 and the wire on cb} 1320 240 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 200 0 0 {name=N13 model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 1620 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l52 lab=c}
 C {lab_pin.sym} 1620 230 0 0 {name=l53 lab=cb}
 C {lab_pin.sym} 1620 200 0 0 {name=l54 lab=vdd}
-T {1 fin: threshold near vdd/2} 1640 240 0 0 0.15 0.15 {}
-C {pfet.sym} 1920 200 0 0 {name=N14 model=pmos_lvt nfin=2 m=1}
+T {2 fins: threshold near vdd/2, quick onto N14 and the wire on cb} 1640 240 0 0 0.15 0.15 {}
+C {pfet.sym} 1920 200 0 0 {name=N14 model=pmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 1940 170 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1900 200 0 0 {name=l56 lab=cb}
 C {lab_pin.sym} 1940 230 0 0 {name=l57 lab=bad}
 C {lab_pin.sym} 1940 200 0 0 {name=l58 lab=vdd}
-T {2 fins: sets the flag node} 1960 240 0 0 0.15 0.15 {}
+T {4 fins: sets the flag node before a pulse just past the threshold ends} 1960 240 0 0 0.15 0.15 {}
 C {nfet.sym} 2240 200 0 0 {name=N15 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 2260 170 0 0 {name=l59 lab=badb}
 C {lab_pin.sym} 2220 200 0 0 {name=l60 lab=bad}

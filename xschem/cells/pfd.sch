@@ -278,13 +278,13 @@ C {lab_pin.sym} 1300 970 0 0 {name=l173 lab=d_rst}
 C {lab_pin.sym} 1260 1000 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 1300 1030 0 0 {name=l175 lab=rst}
 C {lab_pin.sym} 1300 1000 0 0 {name=l176 lab=vss}
-T {1 fin rvt: with N44, delays the dn flop's reset so dn outlasts up by the pump's surplus of up charge; rvt so the delay grows at ss as the surplus does} 1320 1040 0 0 0.15 0.15 {}
-C {pfet.sym} 1600 1000 0 0 {name=N44 model=pmos_lvt nfin=1 m=1}
+T {1 fin rvt: with N44 and C2, delays the dn flop's reset so dn outlasts up by the pump's surplus of up charge; rvt so the delay grows at ss as the surplus does} 1320 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1000 0 0 {name=N44 model=pmos_lvt nfin=3 m=1}
 C {lab_pin.sym} 1620 970 0 0 {name=l177 lab=d_rst}
 C {lab_pin.sym} 1580 1000 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1620 1030 0 0 {name=l179 lab=rst}
 C {lab_pin.sym} 1620 1000 0 0 {name=l180 lab=vdd}
-T {1 fin lvt: carries the rising reset that ends dn; at rvt, fb lagged by 2.0 ps at tt and 2.6 ps at ss with gate-driven inputs} 1640 1040 0 0 0.15 0.15 {}
+T {3 fins lvt: carries the rising reset that ends dn into C2. At 1 fin with no C2, doubling d_rst's wire moved the static phase error by 5 ps at ss. At rvt, fb lagged by 2.6 ps at ss} 1640 1040 0 0 0.15 0.15 {}
 C {nfet.sym} 1920 1000 0 0 {name=N45 model=nmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 1940 970 0 0 {name=l181 lab=rst_s}
 C {lab_pin.sym} 1900 1000 0 0 {name=l182 lab=en}
@@ -297,5 +297,9 @@ C {lab_pin.sym} 2220 1000 0 0 {name=l186 lab=en}
 C {lab_pin.sym} 2260 1030 0 0 {name=l187 lab=rst}
 C {lab_pin.sym} 2260 1000 0 0 {name=l188 lab=vdd}
 T {1 fin: holds both flops in reset while en is low, so no pulse reaches the pump's switches while the loop is open; it only has to hold, so the least load on rst} 2280 1040 0 0 0.15 0.15 {}
+C {cap.sym} 0 1200 0 0 {name=C2 value=\{0.4f*cfac\}}
+C {lab_pin.sym} 0 1170 0 0 {name=l189 lab=d_rst}
+C {lab_pin.sym} 0 1230 0 0 {name=l190 lab=vss}
+T {0.4f: most of d_rst's load, so its wire moves the dn reset delay a third as much; follows cfac, so the delay grows at ss with the surplus} 40 1240 0 0 0.15 0.15 {}
 T {The fb side has no precharge of y, so dn holds after the short fdiv pulse until the reset.} 0 -400 0 0 0.2 0.2 {}
 T {en low (loop open): rst is held high, so up and dn stay low and both pump currents stay on the dummy node.} 0 -360 0 0 0.2 0.2 {}

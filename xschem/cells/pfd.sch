@@ -261,18 +261,18 @@ C {cap.sym} 320 1000 0 0 {name=C1 value=\{1f*cfac\}}
 C {lab_pin.sym} 320 970 0 0 {name=l163 lab=r1}
 C {lab_pin.sym} 320 1030 0 0 {name=l164 lab=vss}
 T {reset delay} 360 1040 0 0 0.15 0.15 {}
-C {nfet.sym} 640 1000 0 0 {name=N41 model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 640 1000 0 0 {name=N41 model=nmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 660 970 0 0 {name=l165 lab=rst}
 C {lab_pin.sym} 620 1000 0 0 {name=l166 lab=r1}
 C {lab_pin.sym} 660 1030 0 0 {name=l167 lab=rst_s}
 C {lab_pin.sym} 660 1000 0 0 {name=l168 lab=vss}
-T {2 fins: drives both flops' reset} 680 1040 0 0 0.15 0.15 {}
-C {pfet.sym} 960 1000 0 0 {name=N42 model=pmos_lvt nfin=2 m=1}
+T {4 fins: drives both flops' reset and C2 through N44; at 2 fins that load lengthened the reset pulse by 10 ps at ss} 680 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 960 1000 0 0 {name=N42 model=pmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 980 970 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 940 1000 0 0 {name=l170 lab=r1}
 C {lab_pin.sym} 980 1030 0 0 {name=l171 lab=rst}
 C {lab_pin.sym} 980 1000 0 0 {name=l172 lab=vdd}
-T {2 fins: drives both flops' reset} 1000 1040 0 0 0.15 0.15 {}
+T {4 fins: drives both flops' reset and C2 through N44; at 2 fins that load lengthened the reset pulse by 10 ps at ss} 1000 1040 0 0 0.15 0.15 {}
 C {nfet.sym} 1280 1000 0 0 {name=N43 model=nmos_rvt nfin=1 m=1}
 C {lab_pin.sym} 1300 970 0 0 {name=l173 lab=d_rst}
 C {lab_pin.sym} 1260 1000 0 0 {name=l174 lab=vdd}
@@ -285,12 +285,12 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1620 1030 0 0 {name=l179 lab=rst}
 C {lab_pin.sym} 1620 1000 0 0 {name=l180 lab=vdd}
 T {3 fins lvt: carries the rising reset that ends dn into C2. At 1 fin with no C2, doubling d_rst's wire moved the static phase error by 5 ps at ss. At rvt, fb lagged by 2.6 ps at ss} 1640 1040 0 0 0.15 0.15 {}
-C {nfet.sym} 1920 1000 0 0 {name=N45 model=nmos_lvt nfin=4 m=1}
+C {nfet.sym} 1920 1000 0 0 {name=N45 model=nmos_lvt nfin=6 m=1}
 C {lab_pin.sym} 1940 970 0 0 {name=l181 lab=rst_s}
 C {lab_pin.sym} 1900 1000 0 0 {name=l182 lab=en}
 C {lab_pin.sym} 1940 1030 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1940 1000 0 0 {name=l184 lab=vss}
-T {4 fins: under N41, so the reset pulse stays within 0.3 ps of its timing without the hold at tt} 1960 1040 0 0 0.15 0.15 {}
+T {6 fins: under N41, in the ratio that kept the reset pulse within 0.3 ps of its timing without the hold at tt} 1960 1040 0 0 0.15 0.15 {}
 C {pfet.sym} 2240 1000 0 0 {name=N46 model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 2260 970 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 2220 1000 0 0 {name=l186 lab=en}

@@ -26,7 +26,7 @@ KCOUNT_MIN = 8
 # PFD, PUMP AND DETECTOR TIMING
 # Taken from the block benches' own runs at each corner (schematic): reset pulse and lock_det thresholds from
 # lockdet and the static phase error at N = 16 and N = 8 from spur with gate-driven detector inputs, on the PFD
-# as committed at a5c91a5, and the switch turn-on from pump (3ae8b59). Those benches cost 1 to 4 CPU minutes a
+# and lock_det as committed at afc6ca6, and the switch turn-on from pump (3ae8b59). Those benches cost 1 to 4 CPU minutes a
 # corner, more than this bench's own share, so their figures are held here and must follow them when they move.
 @dataclass(frozen=True)
 class Timing:
@@ -40,12 +40,12 @@ class Timing:
 
 
 TIMING = {
-    "tt": Timing(68.5e-12, 7.19e-12, 0.25e-12, 0.32e-12, 38.7e-12, 41.2e-12,
-                 "lockdet and spur at tt on a5c91a5, pump at tt on 3ae8b59"),
-    "ss": Timing(97.1e-12, 9.21e-12, 0.69e-12, -0.74e-12, 46.2e-12, 51.2e-12,
-                 "lockdet and spur at ss on a5c91a5, pump at ss on 3ae8b59"),
-    "ff": Timing(49.9e-12, 6.51e-12, 1.42e-12, 1.41e-12, 33.8e-12, 36.2e-12,
-                 "lockdet and spur at ff on a5c91a5, pump at ff on 3ae8b59"),
+    "tt": Timing(70.8e-12, 7.19e-12, 0.54e-12, 0.54e-12, 33.8e-12, 36.2e-12,
+                 "lockdet and spur at tt on afc6ca6, pump at tt on 3ae8b59"),
+    "ss": Timing(100.2e-12, 9.21e-12, 0.30e-12, 0.30e-12, 38.7e-12, 41.2e-12,
+                 "lockdet and spur at ss on afc6ca6, pump at ss on 3ae8b59"),
+    "ff": Timing(51.7e-12, 6.51e-12, 0.54e-12, 0.54e-12, 31.2e-12, 31.2e-12,
+                 "lockdet and spur at ff on afc6ca6, pump at ff on 3ae8b59"),
 }
 
 

@@ -933,7 +933,7 @@ Doubled wire loads
 
 The doubled-wire run is every row of ``signoff/diglane.toml`` with every wire load doubled (``make doubled``).
 Its first run, on the tree committed as 94998da, beside a single-wire run of the same tree (both schematic,
-sharing six cores), missed three rows.
+sharing six cores), missed three rows. The figures below are from the spur and lockdet benches (schematic).
 
 Model bench stopped on the lock run's code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -959,7 +959,29 @@ Static phase error at ss with doubled wires
   13 ps/fF at tt and 31 ps/fF at ss ("Static phase error with gate-driven detector inputs" above), and the
   doubled run adds 0.15 fF to it and to each of its neighbours. The search's 1 µV a cycle tolerance, which
   spans several ps where the drift is flat, takes a share of the rest.
-- **Fix:** none adopted yet. The row stands under ``diglane-double`` in ``signoff/pending``.
+- **Fix:** the delayed reset comes from a 3-fin lvt pass gate (N44, from 1 fin) into 0.4 fF of its own
+  (C2, with the passive spread, so the delay still grows at ss), so the node's wire is a smaller share of it.
+  With doubled wires, dn's end moved against up's by 0.6, 0.9 and 0.4 ps at tt, ss and ff, against 1.8, 2.7
+  and 1.3 ps before. The heavier reset node stretched the reset pulse by 10 ps at ss, so the reset driver
+  went from 2 to 4 fins (N41, N42) with a 6-fin enable footer (N45). Screens on the lockdet deck at zero
+  offset, dn's end less up's in ps with single and doubled wires (schematic, one run each):
+
+  ====================================  ============  =============  ============
+  sizing                                tt            ss             ff
+  ====================================  ============  =============  ============
+  as before                             5.21, 7.03    7.15, 9.81     4.00, 5.25
+  N44 2 fins, 0.2 fF                    4.52, 5.47    6.80, 8.20     3.21, 3.87
+  N44 2 fins, 0.3 fF                    5.28, 6.24    8.13, 9.54     3.62, 4.28
+  N44 2 fins, 0.5 fF                    6.88, 7.81    10.90, 12.30   4.48, 5.13
+  N44 and N43 2 fins, 0.6 fF            6.94, 7.77    11.01, 12.26   4.45, 5.03
+  N44 3 fins, 4-fin nmos gate capacitor 3.34, 3.97    4.46, 5.38     2.72, 3.15
+  N44 3 fins, 0.5 fF                    4.81, 5.42    7.62, 8.53     3.21, 3.63
+  N44 3 fins, 0.4 fF (adopted)          4.28, 4.90    6.68, 7.60     2.91, 3.35
+  ====================================  ============  =============  ============
+
+  The reset driver at 2, 3 and 4 fins gave up pulses of 75.0, 71.6 and 70.7 ps at tt and 107.6, 102.0 and
+  100.0 ps at ss (single wires). The spur bench then read static_phase_error at 0.54, 0.30 and 0.54 ps with
+  single wires and 0.26, 2.72 and 0.53 ps with doubled ones at tt, ss and ff.
 
 lock_det threshold at ss with doubled wires
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -967,9 +989,18 @@ lock_det threshold at ss with doubled wires
 - **Failed:** lockdet_flags read one wrong flag at ss with doubled wires: phase_ok stayed high at a 60 ps
   offset. The thresholds, bisected to 2.5 ps, were 58.8 ps both ways, against 46.2 and 51.2 ps with single
   wires; tt went from 38.7 and 41.2 ps to 48.8 and 56.2 ps.
-- **Cause:** not traced beyond the figures. The threshold is set by the pulse through 42 kΩ into 8 fins of
-  gate capacitance, and every local net of lock_det and the PFD carries another 0.15 fF in the doubled run.
-- **Fix:** none adopted yet. The row stands under ``diglane-double`` in ``signoff/pending``.
+- **Cause:** the wire on the nodes ahead of the RC and on the flag path, not the RC. At ss with doubled
+  wires, holding only lock_det's own wires at single gave 46.2 and 53.7 ps with no wrong flag; holding only
+  e, c, e_p, nr, nr_s and e_s at single gave 48.8 and 58.8 ps and none wrong; holding only cb, bad and badb
+  gave 53.7 and 58.8 ps and one wrong. A larger gate capacitor with a smaller resistor (16 fins and 19 to
+  21 kΩ, 24 fins and 13 kΩ) moved nothing.
+- **Fix:** a stronger front end and flag path, so the wire is a smaller share of each node: N8 to N10, which
+  drive the RC, at 4 fins (from 2), N12 and N13 at 2 (from 1), N14 at 4 (from 2), N5 and N6 at 1 (from 2),
+  and the RC at 27 kΩ into 16 fins (from 42 kΩ into 8). The thresholds, bisected to 2.5 ps, are 33.8 and
+  36.2 ps at tt, 38.7 and 41.2 ps at ss and 31.2 ps both ways at ff with single wires, and 43.8 and 51.2 ps
+  at ss with doubled ones, with no wrong flag. lock_det now loads up and dn with 8 fins of gate each, against
+  7. Seventeen other sizings were screened on the lockdet bench; those without the stronger front end kept
+  58.8 ps at ss with doubled wires.
 
 Control logic layout
 --------------------

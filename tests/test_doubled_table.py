@@ -124,3 +124,14 @@ def test_datasheet_takes_the_least_single_margin_and_names_the_source():
     line = next(line for line in lines if line.startswith("settle_time"))
     # the doubled column gives the row's least doubled margin, from tt where ss temp=-20 was not run
     assert line.split()[-3:] == ["50", "750", "tt"]
+
+
+def test_runs_in_several_folders_add_up_and_may_not_repeat(tmp_path):
+    extra = tmp_path / "extra/spec"
+    extra.mkdir(parents=True)
+    (extra / "values.csv").write_text("row,where,value,unit,netlist\nspur,ss,-90.0,,configured\n")
+    values = doubled_table.read_runs(f"{CASES / 'single'},{tmp_path / 'extra'}")
+    assert values["spur", "ss"] == -90.0 and values["spur", "tt"] == -92.0
+    (extra / "values.csv").write_text("row,where,value,unit,netlist\nspur,tt,-90.0,,configured\n")
+    with pytest.raises(TableError):
+        doubled_table.read_runs(f"{CASES / 'single'},{tmp_path / 'extra'}")

@@ -130,8 +130,8 @@ def test_header_without_a_factor_or_garbled_fails():
 
 
 def test_timing_of_an_unknown_corner_fails():
-    assert measure_model.timing("tt").reset == pytest.approx(68.5e-12, abs=0)
-    assert measure_model.timing("ss").static_n8 == pytest.approx(-0.74e-12, abs=0)
+    assert measure_model.timing("tt").reset == pytest.approx(70.8e-12, abs=0)
+    assert measure_model.timing("ss").lag == pytest.approx(41.2e-12, abs=0)
     with pytest.raises(measure.MeasureError):
         measure_model.timing("fs")
 

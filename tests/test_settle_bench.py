@@ -182,7 +182,7 @@ def test_model_takes_the_corner_values():
     assert loop.pump.icp == pytest.approx(8 * 17.7e-6 / 15)
     assert loop.network.r == pytest.approx(8e3) and loop.network.c1 == pytest.approx(15.6e-12)
     assert loop.network.c2 == pytest.approx(1.08e-12)
-    assert (loop.reset, loop.pump.turn_on, loop.pump.static_error) == pytest.approx((97.1e-12, 9.21e-12, 0.69e-12))
+    assert (loop.reset, loop.pump.turn_on, loop.pump.static_error) == pytest.approx((100.2e-12, 9.21e-12, 0.30e-12))
     assert loop.ratio == 16 and loop.locked_vctrl == pytest.approx(0.348148, abs=1e-6)
 
 

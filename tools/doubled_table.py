@@ -88,6 +88,18 @@ def margin(value, minimum, maximum):
     return min(distances) if distances else None
 
 
+def read_runs(folders):
+    """The values of one or more run folders, given with commas between them; a place in two of them fails."""
+    values = {}
+    for folder in folders.split(","):
+        found = read_values(Path(folder) / "spec/values.csv")
+        repeated = sorted(f"{row} at {where}" for row, where in set(found) & set(values))
+        if repeated:
+            raise TableError(f"{folder} repeats {', '.join(repeated)}")
+        values.update(found)
+    return values
+
+
 def compare(rows, single, doubled):
     """One entry for each row and place that either run measured, in the order of the rows."""
     unknown = sorted({row for row, _ in [*single, *doubled]} - set(rows))
@@ -186,8 +198,8 @@ def datasheet_lines(entries):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("single", help="folder of the run with single wire loads")
-    parser.add_argument("doubled", help="folder of the run with doubled wire loads")
+    parser.add_argument("single", help="folders of the runs with single wire loads, with commas between them")
+    parser.add_argument("doubled", help="folders of the runs with doubled wire loads, with commas between them")
     parser.add_argument("--config", default="signoff/diglane.toml")
     parser.add_argument("--runs", required=True, help="words that name the two runs, for the file's first lines")
     parser.add_argument("--out", required=True)
@@ -196,8 +208,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = read_rows(args.config)
-        entries = compare(rows, read_values(Path(args.single) / "spec/values.csv"),
-                          read_values(Path(args.doubled) / "spec/values.csv"))
+        entries = compare(rows, read_runs(args.single), read_runs(args.doubled))
     except TableError as error:
         sys.exit(f"doubled table: {error}")
     command = "python3 tools/doubled_table.py " + " ".join(argv if argv is not None else sys.argv[1:])

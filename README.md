@@ -9,7 +9,17 @@ same two sources at the dummy node, so the random mismatch of the sources drops 
 This is a pre-layout design on the kit's predictive FinFET models. Leaf cells are xschem schematics,
 the levels above them are hand-written SPICE, and every bench is an ngspice deck written by a short
 Python script. Every FinFET carries junction areas from its fin count, and every local net of a leaf cell
-0.15 fF of wire load.
+0.15 fF of wire load. Nothing analog is drawn: the post-layout stand-in is every row again with all wire
+loads doubled (`make doubled`). The control logic is laid out by the kit's stock OpenROAD flow. The
+datasheet for the lane block's designers is `doc/datasheet.rst`.
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), which judges
+every row of `signoff/diglane.toml` against the specification's limits. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. This tree is not signed off. `signoff run --release` on a fresh clone of
+6e050bf ended in `SIGNOFF FAIL diglane-single (not signed off): 1 passed; failed: spec`, with exit status 1:
+45 of 46 rows passed, and kvco_spread_ss_cold (1.573 against 1.5 at ss and −20 °C) failed, because an open
+row may not stand at a release unless it is recorded as out of reach. All four faults were caught. CI's
+`signoff run` ends in SIGNOFF OPEN, since that row is in `signoff/pending`.
 
 ## Block diagram
 
@@ -33,8 +43,8 @@ Python script. Every FinFET carries junction areas from its fin count, and every
 | ring_stage | xschem/cells/ring_stage.sch | pseudo-differential lvt stage, stage-1 hold and node clears while en is low | 12 a stage |
 | cap_bank | xschem/cells/cap_bank.sch | 5-bit bank of kit capacitors (9.2 fF LSB) behind 4-fin switches, off plates held at vdd by 2 MΩ, a fixed gate-capacitor base; band 0 fastest | 6 a bank |
 | div23 | xschem/cells/div23.sch | 2/3 cell of two TSPC flops | 28 |
-| pfd | xschem/cells/pfd.sch | tri-state PFD with an RC-delayed reset, true and complement outputs; the fb flop's reset comes through a pass gate, so dn outlasts up; en low holds both flops in reset | 46 |
-| lock_det | xschem/cells/lock_det.sch | phase_ok high in a cycle whose up and dn differ by under about 40 ps | 32 |
+| pfd | xschem/cells/pfd.sch | tri-state PFD with an RC-delayed reset, true and complement outputs; the fb flop's reset comes through a 3-fin pass gate into 0.4 fF, so dn outlasts up; en low holds both flops in reset | 46 |
+| lock_det | xschem/cells/lock_det.sch | phase_ok high in a cycle whose up and dn differ by under about 35 ps (31 to 41 ps over corners) | 32 |
 | spine_buf | xschem/cells/spine_buf.sch | tap of 16 fins a side, spine buffer and divider clock of one phase | 10 |
 | charge_pump, vco, spine, mmd, diglane | spice/*.sp | levels above, and the top with the lane load on each phase | |
 | lane_load (capacitance) | spice/lane_caps.sp | the lane load as its capacitance, for runs where the lanes carry nothing back | |
@@ -64,10 +74,12 @@ switches and phase-lock the ring through R, and every count would read the targe
 
 ## Results
 
-Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by the
-two-core CI run of the tree committed as 31f700f (`signoff run`, in a fresh clone), except where a table
-names another run. That run printed the same figures as the CI runs of fef9759 and 525b227 for every bench but
-the pump's, whose balance waits longer since 31f700f. None comes from a layout, and none from the doubled-wire run, which is not made yet.
+Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by
+`signoff run --release` on a fresh clone of the tree committed as 6e050bf, except where a table names another
+run. Against the CI run of 31f700f, only the figures of the benches that run the PFD and lock_det moved, since
+those two cells were resized for the doubled wire loads (`doc/failures.rst`, "Doubled wire loads"). None comes
+from a layout of the analog blocks; the doubled-wire run is under "Doubled wire loads" below, and the control
+logic's layout under "Control logic".
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
 The model bench's rows are in "Loop model and jitter" below.
 
@@ -78,22 +90,25 @@ Rows of the specification:
 | range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.30 | 0.82 | 2.12 | osc |
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.00 | 5.58 | 8.51 | osc |
 | band_overlap (%) | ≥ 25 | 62.5 | 59.5 | 67.7 | osc |
-| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −92.4 | −93.9 | −92.6 | spur |
+| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −90.7 | −93.6 | −94.6 | spur |
 | pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 3.61 | | | power (tt only) |
 | phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 1.98 | 2.26 | 1.91 | phases |
-| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.49 | | | lock (tt only) |
-| lock_typical_frequency (ppm) | ≤ 50 | 7.13 | | | lock (tt only) |
-| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 3.83 | | | lock (tt only) |
-| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.65 | 5.50 | 1.19 | settle |
-| lock_corners_frequency (ppm) | ≤ 50 | 25.7 | 25.0 | 1.30 | settle |
-| model_agreement: model against the settling run (% of the step) | ≤ 20 | 2.38 | 3.46 | 1.05 | settle |
+| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 1.43 | | | lock (tt only) |
+| lock_typical_frequency (ppm) | ≤ 50 | 8.71 | | | lock (tt only) |
+| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 4.90 | | | lock (tt only) |
+| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 3.86 | 5.28 | 0.63 | settle |
+| lock_corners_frequency (ppm) | ≤ 50 | 21.2 | 24.3 | 3.24 | settle |
+| model_agreement: model against the settling run (% of the step) | ≤ 20 | 1.39 | 3.53 | 1.58 | settle |
 | lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
-| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 64.2 | 61.9 | 85.1 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 62.8 | 61.6 | 83.2 | cycles |
 | logic_bench: failed cases of the logic bench | 0 | 0 | | | logic (tt only) |
 | logic_cases: cases run | ≥ 6 | 37 | | | logic (tt only) |
 | logic_reset: output bits unknown after reset | 0 | 0 | | | reset (tt only) |
 | logic_reset_checked: output bits checked | ≥ 20 | 456 | | | reset (tt only) |
+| flow_routing: detailed router violations | 0 | 0 | | | flow (tt only) |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.063 | | | flow (tt only) |
+| flow_hold: worst hold slack, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.021 | | | flow (tt only) |
 
 Rows of the project, which hold the plan's budgets and the checks that the specification's rows rest on:
 
@@ -106,7 +121,7 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.33 | 1.32 | 1.40 | osc |
 | trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.53 | 1.45 | 0.44 | trim |
 | forced_hold: vctrl's shift in a forced state with the feedback 5% off (mV) | ≤ 1 | 0.013 | 0.0041 | 0.092 | calstates |
-| static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 1.21 | spur |
+| static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 0.54 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 2.55 | | | power (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
 | mmd_count: miscounts at 1.1 × band 0, at band 31 and at 5.0 GHz | 0 | 0 | 0 | 0 | mmd |
@@ -134,7 +149,7 @@ Other figures that the same runs print:
 | least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.235, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
 | icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 8, 6 | 13, 13 | spur |
-| static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +1.21, +1.21 | spur |
+| static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +0.54, +0.54 | spur |
 | Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
 | amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
 | mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
@@ -142,11 +157,11 @@ Other figures that the same runs print:
 | pump switch turn-on (ps) | 7.2 | 9.2 | 6.5 | pump |
 | force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.3 | 20.3 | 19.8 | trim |
 | current into the filter in the trim's high count against Icp at icp 4 (%) | −0.53 | −1.43 | −0.45 | trim |
-| lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 38.7, 41.2 | 46.2, 51.2 | 33.8, 36.2 | lockdet |
-| PFD reset pulse (ps) | 68.8 | 97.4 | 50.1 | lockdet |
+| lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 33.8, 36.2 | 38.7, 41.2 | 31.2, 31.2 | lockdet |
+| PFD reset pulse (ps) | 70.8 | 100.2 | 51.7 | lockdet |
 | divider input at 1.1 × band 0 and at band 31 (GHz) | 7.70, 1.30 | 6.14, 0.82 | 9.36, 2.12 | mmd |
-| band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −10.9 | 0, 8; −11.6 | 8, 13; −4.5 | cycles |
-| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 3.71, 24.3 | 0, 8; 6.19, 27.4 | 8, 13; 1.55, 5.9 | settle |
+| band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −11.4 | 0, 8; −11.7 | 8, 13; −5.1 | cycles |
+| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 4.01, 24.4 | 0, 8; 5.78, 27.3 | 8, 13; 0.67, 5.8 | settle |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
@@ -171,8 +186,8 @@ and 58.3% at ff (`make crossings` on 31f700f, under "Crossings" below).
 - The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
   RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
   kept in its own run.
-- Rows with no figure yet, and the parts not built, are listed in `signoff/pending` with their reasons: the
-  control logic's flow, the doubled-wire run, the datasheet and lock_det in the calibration-state runs.
+- The flow bench takes about 10.3 CPU minutes against its planned 6, most of it in the detailed router.
+- The part not built, lock_det in the calibration-state runs, is listed in `signoff/pending` with its reason.
 
 ## Charge pump matching
 
@@ -217,21 +232,21 @@ corrected by the ring's local gain from the rate of the ring's own edges after 2
 from the preset's end state, its first divider edge predicted from the preset's last one, and the loop then
 runs 400 ns from a 100 ps phase step.
 
-The lock bench in the CI run of the tree committed as fef9759 gave (schematic, tt):
+The lock bench in the `signoff run --release` of the tree committed as 6e050bf gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.49 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 7.13 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 1.43 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 8.71 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
-| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 3.83 |
+| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 4.90 |
 | band, icp, final vctrl | | 3, 11, 0.3645 V |
 
-The phase error overshoots to +15.2 ps at 120 ns and then settles toward the pump's static phase error,
-which the spur bench puts at +0.5 ps at tt; the frequency figure is that slow tail. The sampled model,
-built from the run's own tuning table and icp with the PFD and pump timing that the block benches measure
-at tt, follows the run within 3.8% of the 100 ps step in every cycle. The run of 749311d, on the PFD without
-its hold and with the pump's en on cp_en, gave 2.42 ps, 6.89 ppm and 3.80%.
+The sampled model, built from the run's own tuning table and icp with the PFD and pump timing that the block
+benches measure at tt, follows the run within 4.9% of the 100 ps step in every cycle. In the CI run of fef9759,
+on the PFD and lock_det before their resizing, the same bench gave 2.49 ps, 7.13 ppm and 3.83%, and its phase
+error overshot to +15.2 ps at 120 ns before it settled toward the pump's static phase error; the plot is from
+that run.
 
 The run of the tree committed as 3ae8b59 had met the rows too (3.94 ps, 0.17 ppm), but its phase error
 swung to +323 ps at 66 ns, because the preset run had kicked the pump's amplifier off its balance
@@ -254,10 +269,10 @@ frequency runs linearly between the seven 50 mV points of the corner's own tunin
 with vco_vi on vctrl as its load and ref and fdiv each driven through two inverters to the detector. Band,
 icp and the settled bias come from the same runs as in the lock bench. It runs 400 ns from a 100 ps phase
 step at a 4 ps largest step and reads the phase error at the detector's pins. The sampled model runs the
-same step from the run's first error with the corner's Icp, R, C1, C2 and detector timing. In the CI run of
-fef9759 (schematic) the loop ended 4.65, 5.50 and 1.19 ps from the static error at tt, ss and ff, with the
-model within 2.4, 3.5 and 1.1% of the step in every cycle. At tt and ss the loop is still settling at 400 ns,
-which shows as 26 and 25 ppm over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
+same step from the run's first error with the corner's Icp, R, C1, C2 and detector timing. In the
+`signoff run --release` of 6e050bf (schematic) the loop ended 3.86, 5.28 and 0.63 ps from the static error at
+tt, ss and ff, with the model within 1.4, 3.5 and 1.6% of the step in every cycle. At tt and ss the loop is
+still settling at 400 ns, which shows as 21 and 24 ppm over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
 from the 500 ns runs that the 400 ns length was chosen on (`doc/failures.rst`).
 
 ## Calibration states
@@ -305,7 +320,9 @@ bench's balance settled at every corner.
 
 `make crossings` runs the shortest bench of each block at the corners between them: ss at −20 °C, ff at
 105 °C and 0.665 V, and each process corner with the opposite passives (R and C at −20% at ss, +20% at ff).
-Its run on the tree committed as 31f700f gave (schematic; misses in bold):
+Its run on the tree committed as 31f700f, before the PFD and lock_det were resized, gave (schematic; misses in
+bold; not run again since, so the static_phase_error, ref_spur and lockdet_flags figures are of the earlier
+cells):
 
 | row | limit | ss, −20 °C | ff, 105 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
 |---|---|---|---|---|---|
@@ -340,6 +357,82 @@ Against the run of 88c30d9, which missed three rows here:
 
 No new row missed.
 
+## Doubled wire loads
+
+Nothing analog is drawn, so the post-layout stand-in is every row of `signoff/diglane.toml` run again with
+every wire load doubled: 0.3 fF on every local net of the leaf cells and the benches' own nets, and 40 fF of
+spine wire on each phase. The forced-state and crossing rows are among them. `make doubled` runs the sign-off
+with `-D wires=double` and writes, against the single-wire run of `make signoff`, three tables with
+`tools/doubled_table.py`: every row at every corner with both figures and the change in its margin
+(`doc/doubled.rst`), each row at its least doubled margin (`doc/doubled_worst.md`, below), and the
+datasheet's rows (`doc/doubled_rows.rst`).
+
+<!-- Generated by tools/doubled_table.py from signoff run --release (single wires) and signoff run -D wires=double of the tree committed as 6e050bf, schematic: python3 tools/doubled_table.py build/signoff/diglane-single build/signoff/diglane-double --runs 'signoff run --release (single wires) and signoff run -D wires=double of the tree committed as 6e050bf, schematic' --out doc/doubled_worst.md --markdown -->
+| row | where | limit | unit | single | doubled | margin single | margin doubled | change | status |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | ff | ≤ 2.5 | GHz | 2.119 | 2.115 | 0.3813 | 0.3854 | 0.0041 | met |
+| range_high | ss | ≥ 5 | GHz | 5.582 | 5.487 | 0.5823 | 0.4866 | -0.0957 | met |
+| band_overlap | ss | ≥ 25 | % | 59.54 | 60.48 | 34.54 | 35.48 | 0.94 | met |
+| bandwidth_min | ss | ≥ 3 | MHz | 3.823 | 3.658 | 0.8227 | 0.6584 | -0.1643 | met |
+| bandwidth_max | ff | ≤ 7 | MHz | 5.242 | 5.244 | 1.758 | 1.756 | -0.0023 | met |
+| phase_margin | ff | ≥ 50 | deg | 55.12 | 55.27 | 5.125 | 5.267 | 0.142 | met |
+| jitter | ss | ≤ 4 | ps rms | 2.682 | 2.636 | 1.318 | 1.364 | 0.046 | met |
+| jitter_stretch | ss | ≤ 3 | ps rms | 2.682 | 2.636 | 0.318 | 0.364 | 0.046 | met (stretch) |
+| ref_spur | ss | ≤ -35 | dBc | -93.59 | -89.21 | 58.59 | 54.21 | -4.38 | met |
+| pump_mismatch | ss | ≤ 3 | % of Icp | 0.8068 | 0.807 | 2.193 | 2.193 | -0.0002 | met |
+| phase_spacing | ss | ≤ 4 | ps | 2.263 | 2.373 | 1.737 | 1.627 | -0.1102 | met |
+| lock_time | ss | ≤ 20 | us | 16.46 | 16.46 | 3.542 | 3.542 | 0 | met |
+| lock_flag_frequency | ss | ≤ 50 | ppm | 0.0006 | 0.0009 | 50 | 50 | -0.0003 | met |
+| power | tt | ≤ 30 | mW | 3.606 | 4.073 | 26.39 | 25.93 | -0.467 | met |
+| lock_typical | tt | ≤ 10 | ps | 1.433 | 3.605 | 8.567 | 6.395 | -2.172 | met |
+| lock_typical_frequency | tt | ≤ 50 | ppm | 8.705 | 6.746 | 41.3 | 43.25 | 1.959 | met |
+| model_agreement_typical | tt | ≤ 20 | % of step | 4.902 | 2.596 | 15.1 | 17.4 | 2.306 | met |
+| lock_corners | ss | ≤ 10 | ps | 5.283 | 7.261 | 4.717 | 2.739 | -1.978 | met |
+| lock_corners_frequency | tt | ≤ 50 | ppm | 21.17 | 26.33 | 28.83 | 23.67 | -5.156 | met |
+| model_agreement | ss | ≤ 20 | % of step | 3.53 | 6.59 | 16.47 | 13.41 | -3.06 | met |
+| lock_cycles_count | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| lock_cycles_correction | ss | ≥ 1 | % | 61.56 | 64.6 | 60.56 | 63.6 | 3.04 | met |
+| logic_bench | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| logic_cases | tt | ≥ 6 |  | 37 | 37 | 31 | 31 | 0 | met |
+| logic_reset | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| logic_reset_checked | tt | ≥ 20 |  | 456 | 456 | 436 | 436 | 0 | met |
+| flow_routing | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| flow_setup | tt | ≥ 0 | ns | 0.0626 | 0.0626 | 0.0626 | 0.0626 | 0 | met |
+| flow_hold | tt | ≥ 0 | ns | 0.0212 | 0.0212 | 0.0212 | 0.0212 | 0 | met |
+| mmd_count | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| lockdet_flags | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| pump_startup | tt | ≤ 800 | ns | 44.5 | 44.53 | 755.5 | 755.5 | -0.03 | met |
+| static_phase_error | ss | ≤ 5 | ps | 0.3 | 2.72 | 4.7 | 2.28 | -2.42 | met |
+| icp_spread | ff | ≤ 5 | % | 3.441 | 3.441 | 1.559 | 1.559 | 0 | met |
+| pump_mismatch_budget | ss | ≤ 2.4 | % of Icp | 0.8068 | 0.807 | 1.593 | 1.593 | -0.0002 | met |
+| amp_settle | ss | ≤ 150 | ns | 105.1 | 105.1 | 44.88 | 44.88 | 0 | met |
+| amp_ringing | tt | ≤ 1 |  | 1 | 1 | 0 | 0 | 0 | met |
+| trim_drop | ss | ≤ 5 | % | 1.449 | 1.449 | 3.551 | 3.551 | 0.0002 | met |
+| forced_hold | ff | ≤ 1 | mV | 0.0918 | 0.0475 | 0.9082 | 0.9525 | 0.0443 | met |
+| force_level | ss | ≤ 1 | % | 0.1781 | 0.178 | 0.8219 | 0.822 | 0.0001 | met |
+| lock_flag_typical | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| ring_power | tt | ≥ 1 | mW | 2.553 | 2.586 | 1.553 | 1.586 | 0.033 | met |
+| kvco_spread | ff | ≤ 1.5 |  | 1.404 | 1.402 | 0.096 | 0.098 | 0.002 | met |
+| lane_gates | tt | none | fF | 1.077 | 1.072 |  |  |  | printed |
+| pump_mismatch_open | tt | none | % of Icp | 32.14 | 32.14 |  |  |  | printed |
+| pump_mismatch_ss_cold | ss temp=-20 | ≤ 3 | % of Icp | 0.2378 | 0.2392 | 2.762 | 2.761 | -0.0014 | met |
+| kvco_spread_ss_cold | ss temp=-20 | ≤ 1.5 |  | 1.573 | 1.573 | -0.073 | -0.073 | 0 | unmet |
+| trim_drop_ff_hot | ff temp=105 vdd=0.665 | ≤ 5 | % | 2.038 | 2.038 | 2.962 | 2.962 | -0.0004 | met |
+| pump_balance_settled | tt | ≤ 20 | uV | 1 | 1 | 19 | 19 | 0 | met |
+
+A margin is the distance inside the row's limit, in its unit; the change is the doubled margin less the
+single one. Every row but kvco_spread_ss_cold, which misses with single wires too, is met with doubled ones.
+The largest moves are in the loop's settling (lock_corners at ss from 5.28 to 7.26 ps, with the model's
+agreement from 3.5 to 6.6% of the step), in the static phase error (0.30 to 2.72 ps at ss), in the
+reference spur (−93.6 to −89.2 dBc at ss) and in the power (3.61 to 4.07 mW). range_high at ss falls from
+5.58 to 5.49 GHz, and band 0 still covers 5.0 GHz. bandwidth_min at ss falls from 3.82 to 3.66 MHz.
+
+The first doubled-wire run, on 94998da, missed static_phase_error (5.42 ps at ss) and lockdet_flags (one wrong
+flag at ss, with lock_det's threshold at 58.8 ps), and stopped the model bench at ss and ff on its own check of
+the lock run's trim code. The PFD's delayed reset and lock_det's front end were resized so that the wire is a
+smaller share of their nodes, and the model bench now takes any code that its linear loop judged
+(`doc/failures.rst`, "Doubled wire loads").
+
 ## Loop model and jitter
 
 The model bench runs, at every corner, the block runs that the loop model needs, then the control logic's
@@ -368,21 +461,21 @@ is integrated from 10 kHz to 100 MHz.
 
 ![Phase noise at 5.0 GHz by source, tt](doc/plots/jitter_tt.png)
 
-The model bench in the CI run of fef9759 gave (schematic; the lock from reset from the RTL under cocotb
-with the model):
+The model bench in the `signoff run --release` of 6e050bf gave (schematic; the lock from reset from the RTL
+under cocotb with the model):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.82 | 4.25 |
 | bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.55 | 5.24 |
 | phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.7 | 55.1 |
-| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.20 | 2.68 | 1.71 |
-| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.69, 1.07, 0.07 | 1.61, 1.52, 0.86, 1.23, 0.07 | 0.92, 1.05, 0.54, 0.83, 0.08 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.21 | 2.68 | 1.72 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.70, 1.07, 0.07 | 1.61, 1.52, 0.87, 1.23, 0.07 | 0.92, 1.05, 0.55, 0.83, 0.08 |
 | lock_time: reset release to the lock flag, worst ratio, RTL and model (µs) | ≤ 20 | 15.59 | 16.46 | 15.59 |
 | lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.001 | 0.000 |
 | cases judged | | 53 | 42 | 69 |
 
-The plot is drawn from the same run's spectrum at tt. The lock times are the earliest that the sequence
+The plot is drawn from the model bench's spectrum at tt in the CI run of fef9759, before the PFD and lock_det were resized (2.20 against 2.21 ps). The lock times are the earliest that the sequence
 allows (two 256-cycle windows after closure), but for ss at N = 15 and 16, where the model's loop needs a
 third window. The frequency error at the flag is near zero because the flag needs 512 cycles of phase_ok,
 by which time the model's loop has settled; it is a figure of the model, not of the transistor loop.
@@ -451,7 +544,7 @@ inputs from `tests/cases/model_{tt,ss,ff}.json`. The analog side follows the cir
 logic drives: the pump's sources run from en once the bias has settled (300 ns), the trim's rise appears only
 with them on, and while cp_en is low the PFD gives no pulse, so lock_det reads phase_ok high and no current
 reaches the filter. Those files are generated by `make model-cases` from the model
-bench's runs in the CI run of 749311d. Its cases, each a pass or a fail:
+bench's runs in the `signoff run --release` of 6e050bf, with the PFD and lock_det at their present sizes. Its cases, each a pass or a fail:
 
 | case | checked | result |
 |---|---|---|
@@ -476,6 +569,42 @@ transistor loop. The bench runs in about 1 CPU minute. The logic fault, the neig
 The reset test (`benches/reset.py`, Icarus) drives every input, releases reset and samples every output bit at
 twelve cycles from 1 to 600 after the release: 456 bits checked, none unknown.
 
+### Layout
+
+`flow/` takes the RTL through the kit's stock OpenROAD-flow-scripts on ASAP7 in one script (`flow/run.sh`,
+run by the flow bench and `make flow`). Synthesis maps to the slow library, and placement, the clock tree and
+routing repair the slow and fast corners together. ref_clk is constrained at 312.5 MHz and fdiv at 1.3 GHz,
+its fastest during the band search at ff. The two clocks are asynchronous. A clock group would also cut the
+Gray-coded crossing, so each fdiv-to-ref path, the Gray count into the synchroniser's first stage, is held
+under one fdiv period (datapath only, with its hold check cut) in its place; the 16 paths are timed, the
+worst at 134 ps. rst_n is bounded to one reference period into the two reset synchronisers. The flow bench
+(`benches/flow.py`) then times the routed design with its extracted parasitics at the slow corner and at the
+fast corner, each in its own session, with a 5% derate, and fails on any unconstrained endpoint or unread
+report.
+
+The flow bench in the `signoff run --release` of 6e050bf gave (the routed layout; the same figures in the doubled-wire run,
+since the flow has no wire variable):
+
+| figure | limit | slow corner | fast corner |
+|---|---|---|---|
+| router_violations | 0 | 0 | |
+| setup slack with 5% derate (ns) | ≥ 0 | 0.0626 | 0.4314 |
+| hold slack with 5% derate (ns) | ≥ 0 | 0.0514 | 0.0212 |
+| standard-cell area, taps and ties included, fill left out (µm²) | | 418.0, 3536 cells | |
+| power, OpenSTA's default activity with fdiv at 1.3 GHz throughout (µW) | | | 462 |
+| CPU of the bench (minutes) | | 10.3 | |
+
+The power is the fast corner's, the higher of the two that the flow loads, with every register toggling as
+OpenSTA assumes and fdiv running at its fastest all the time. It is an upper figure: in lock fdiv runs at the
+reference rate.
+
+![Routed layout of the control logic](doc/plots/flow_layout.png)
+
+The platform's adder map built the fdiv count's increment as a ripple of half adders, 112 ps too slow at the
+slow corner, so the flow lets ABC build it (`doc/failures.rst`, "fdiv counter too slow at the slow
+corner"). The flow fault types the fdiv period as 77 ps in place of 770 (`tests/faults/`); the flow_setup
+row fails it at −0.488 ns.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges
@@ -494,7 +623,9 @@ ngspice, xschem, Icarus Verilog, Verilator, Yosys and Python 3 with the packages
 | `make pump300` | the pump bench with 300 seeds at ss and icp 31 |
 | `make plots` | the tuning, pump and phase-noise plots from fresh osc, pump and model runs at tt |
 | `make crossings` | the shortest bench of each block at ss cold, ff hot at the low supply, and each process with the opposite passives |
-| `make doubled` | every row again with all wire loads doubled |
+| `make doubled` | every row again with all wire loads doubled, and the tables of both runs' figures and margins in `doc/` (after `make signoff`) |
+| `make flow` | the control logic's stock OpenROAD flow and its timing at the slow and fast corners, and `doc/plots/flow_layout.png` |
+| `make area` | the datasheet's area table from the built netlists (`LOGIC_UM2` from the flow bench) |
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of `rtl/` |
 | `make reset`, `make logic` | the control logic's reset test and its cocotb bench |
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "diglane_ctrl"
-FLOW_TIMEOUT_S = 30 * 60
+FLOW_TIMEOUT_S = 80 * 60     # a hang guard only: under CI the flow shares its core with the other benches
 TIMING_TIMEOUT_S = 5 * 60
 IMAGE_TIMEOUT_S = 2 * 60
 IMAGE_PIXELS = 600

@@ -1037,3 +1037,13 @@ Power total of n/a read as a figure
 - **Failed:** a test with ``n/a`` in place of the power report's total passed the flow bench's parser.
 - **Cause:** the parser took any token in the total's column.
 - **Fix:** the power and slack parsers accept numbers only, and the test stays.
+
+Flow bench past its time-out in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the two-core CI run of 3e02745 stopped the flow bench at its own 30-minute limit, so the three
+  flow rows had no figure. The bench takes about 10.5 CPU minutes.
+- **Cause:** the bench ran at the lowest priority, like every bench but the whole-loop run, so on the second
+  core it waited behind all the others, and its limit was one of wall time.
+- **Fix:** the flow runs at normal priority beside the whole-loop run, and its own limit is 80 minutes, a
+  guard against a hang and not a measure of its speed.

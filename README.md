@@ -166,7 +166,7 @@ Other figures that the same runs print:
 | ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
 The overlap row at each process corner with the opposite passives, against the budget's 40%, is 67.5% at ss
-and 58.3% at ff (`make crossings` on 31f700f, under "Crossings" below).
+and 58.3% at ff (`make crossings` on 3e02745, under "Crossings" below).
 
 ### What is still open
 
@@ -320,9 +320,7 @@ bench's balance settled at every corner.
 
 `make crossings` runs the shortest bench of each block at the corners between them: ss at −20 °C, ff at
 105 °C and 0.665 V, and each process corner with the opposite passives (R and C at −20% at ss, +20% at ff).
-Its run on the tree committed as 31f700f, before the PFD and lock_det were resized, gave (schematic; misses in
-bold; not run again since, so the static_phase_error, ref_spur and lockdet_flags figures are of the earlier
-cells):
+Its run on the tree committed as 3e02745 gave (schematic; misses in bold):
 
 | row | limit | ss, −20 °C | ff, 105 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
 |---|---|---|---|---|---|
@@ -334,8 +332,8 @@ cells):
 | icp_spread (%) | ≤ 5 | 3.45 | 2.13 | 2.15 | 3.48 |
 | amp_settle (ns) | ≤ 150 | 143.5 | 40.1 | 52.6 | 101.6 |
 | trim_drop (%) | ≤ 5 | 0.51 | 2.04 | 1.32 | 0.50 |
-| static_phase_error (ps) | ≤ 5 | 0.45 | 0.79 | 1.63 | 1.21 |
-| ref_spur (dBc) | ≤ −35 | −90.5 | −89.3 | −88.9 | −95.8 |
+| static_phase_error (ps) | ≤ 5 | 0.45 | 1.12 | 0.30 | 0.70 |
+| ref_spur (dBc) | ≤ −35 | −90.9 | −93.8 | −89.9 | −99.6 |
 | phase_spacing (ps) | ≤ 4 | 2.12 | 2.27 | 2.24 | 1.92 |
 | mmd_count, lockdet_flags | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | pump_startup (ns) | ≤ 800 | 63.5 | 14.6 | 14.5 | 67.8 |
@@ -611,8 +609,10 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 every row of `signoff/diglane.toml`, which includes the specification's limits in
 `signoff/diglane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The other tools are
-ngspice, xschem, Icarus Verilog, Verilator, Yosys and Python 3 with the packages in `requirements.txt`
-(numpy, scipy, python-control, matplotlib, pytest and cocotb), which the Makefile installs into `.venv`.
+ngspice, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with the kit's OpenROAD-flow-scripts
+(`$FLOW_HOME`, by default /opt/orfs/flow), the klayout module of `$PYTHON_EXE` (by default /opt/eda/bin/python)
+and Python 3 with the packages in `requirements.txt` (numpy, scipy, python-control, matplotlib, pytest and
+cocotb), which the Makefile installs into `.venv`.
 
 | command | what it does |
 |---|---|

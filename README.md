@@ -186,7 +186,7 @@ and 58.3% at ff (`make crossings` on 3e02745, under "Crossings" below).
 - The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
   RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
   kept in its own run.
-- The flow bench takes about 10.3 CPU minutes against its planned 6, most of it in the detailed router.
+- The flow bench takes about 10.7 CPU minutes against its planned 6, most of it in the detailed router.
 - The part not built, lock_det in the calibration-state runs, is listed in `signoff/pending` with its reason.
 
 ## Charge pump matching
@@ -590,7 +590,7 @@ since the flow has no wire variable):
 | hold slack with 5% derate (ns) | ≥ 0 | 0.0514 | 0.0212 |
 | standard-cell area, taps and ties included, fill left out (µm²) | | 418.0, 3536 cells | |
 | power, OpenSTA's default activity with fdiv at 1.3 GHz throughout (µW) | | | 462 |
-| CPU of the bench (minutes) | | 10.3 | |
+| CPU of the bench (minutes) | | 10.7 | |
 
 The power is the fast corner's, the higher of the two that the flow loads, with every register toggling as
 OpenSTA assumes and fdiv running at its fastest all the time. It is an upper figure: in lock fdiv runs at the
@@ -631,47 +631,41 @@ cocotb), which the Makefile installs into `.venv`.
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-31f700f, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 41 min 7 s and ended
-in SIGNOFF OPEN: 42 of 46 rows passed, and the four that failed (the three flow rows and kvco_spread_ss_cold)
-are in `signoff/pending`. Its spec check took 37.6 minutes and the fault runs 3.0, with all three faults
-caught. The other four cores ran `make crossings` during the first ten minutes of it. The run of fef9759 took
-44 min 26 s, and that of 525b227 60 min 21 s with the host loaded. The whole-loop run keeps one
-core at normal priority, and the other benches share the second at the lowest priority and end after it, so
-the run's time is set by their sum.
+32274f2, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 54 min 26 s and ended
+in SIGNOFF OPEN: 45 of 46 rows passed, and the one that failed, kvco_spread_ss_cold, is in `signoff/pending`. Its spec check took 43.3 minutes and the fault runs 10.6, with all four faults
+caught. The other six cores were idle. The whole-loop run and the flow each keep a core at normal priority, and the other benches
+share what is left at the lowest priority and end after them, so the run's time is set by their sum. The
+first two-core run of the flow, at the lowest priority behind the other benches, ran past the flow's own
+30-minute limit (`doc/failures.rst`, "Flow bench past its time-out in CI"). The CI run of 31f700f, before the
+flow, took 41 min 7 s.
 
-This machine is faster than the one that ran the earlier records: the benches that this tree does not change
-took 0.55 to 0.65 of the CPU minutes that the CI run of 749311d printed for them (osc 0.9 against 1.5 at tt,
-settle 4.8 against 8.3), and the run of 3a82ed2 took 76 min 15 s there. The two times are therefore not a
-measure of this tree against that one. The run of af2a78e on this machine, before icp took the trim's trial
-code from the force step, took 42 min 32 s.
-
-The CPU time of each bench at each corner in the CI run of fef9759, and for the pump and oscillator
-benches in that of 31f700f (ngspice and Icarus CPU that the bench
-prints; for the lock bench its wall time on its own core; the four short benches print none, and took under
-0.5 CPU minutes a corner in earlier runs), against its share in the plan:
+The CPU time of each bench at each corner (ngspice, Icarus and flow CPU that the bench prints; for the lock
+bench its wall time on its own core; the four short benches print none, and took under 0.5 CPU minutes a
+corner in earlier runs), against its share in the plan. The figures are from the `signoff run --release` of
+6e050bf, on six cores of this machine, but for the lock bench's, which is from the CI run above:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | 24.4 at most | 45 |
-| osc | 0.9, 1.1, 0.8; 1.1 at ss and −20 °C (31f700f) | 3 |
-| mmd | 1.7, 1.9, 1.4 (two periods after the first count and two runs at 5.0 GHz) | 2 |
-| pump | 1.0, 1.4, 1.0; 0.9 at ss and −20 °C (31f700f, longer balance) | 3 |
-| phases | 0.8, 0.7, 0.8 | 2 |
-| spur | 1.0, 1.2, 0.9 | 2 |
+| lock (tt only) | 24.1 | 45 |
+| osc | 1.1, 1.3, 1.0; 1.1 at ss and −20 °C | 3 |
+| mmd | 1.2, 1.5, 1.3 (two periods after the first count and two runs at 5.0 GHz) | 2 |
+| pump | 0.9, 1.4, 1.0; 1.1 at ss and −20 °C | 3 |
+| phases | 0.7, 0.6, 0.7 | 2 |
+| spur | 0.8, 0.8, 1.2 | 2 |
 | lockdet | 0.5, 0.5, 0.5 | 1.5 |
-| calstates | 1.8, 1.4, 1.9 (four clocked runs of 300 ns, two with the clocks held, two settled biases) | 2 |
-| power (tt only) | 1.0 | 3 |
+| calstates | 1.3, 1.3, 1.5 (four clocked runs of 300 ns, two with the clocks held, two settled biases) | 2 |
+| power (tt only) | 0.8 | 3 |
 | startup, trim, force, lanes | not printed | 0.5 |
-| cycles | 3.6, 3.4, 3.7 | 4 |
-| model | 2.3, 2.5, 2.3 | 5 |
-| settle | 4.8, 5.0, 5.0 | 2 |
-| logic (tt only) | 0.7 | 1.5 |
+| cycles | 2.8, 2.7, 3.1 | 4 |
+| model | 2.3, 2.4, 2.2 | 5 |
+| settle | 4.1, 4.1, 4.2 | 2 |
+| logic (tt only) | 0.5 | 1.5 |
 | reset (tt only) | under 0.1 | 0.5 |
-| faults: trim bench and model bench, three corners each, and the logic bench at tt | 3.7 on two cores in all | 25 in all |
+| flow (tt only) | 10.7 | 6 |
+| faults: trim and model benches at three corners each, the logic bench and the flow bench at tt | 10.6 on two cores in all | 25 in all |
 
-The settle bench is still two and a half times its share (its 400 ns at a 4 ps step, `doc/failures.rst`).
-The calibration-state bench is within its share on this machine; on the machine of the earlier records it
-would take about 3 CPU minutes a corner.
+The settle bench is still about twice its share (its 400 ns at a 4 ps step, `doc/failures.rst`), and the flow
+bench nearly twice its share, most of it in the detailed router; a looser placement took as long.
 
 ## Repository
 

@@ -20,6 +20,8 @@ STATES = {"STATE_BIAS": "bias", "STATE_FORCE": "force", "STATE_SEARCH": "search"
 FIELDS = ("en", "band", "icp", "ratio", "cp_en", "force", "fsel", "trim", "lock", "cycle")
 LINE = re.compile(r"levels state=(\w+)" + "".join(rf" {name}=(\d+)" for name in FIELDS))
 DONE = re.compile(r"levels_done cycle=(\d+) lock=([01])")
+COUNT = re.compile(r"count_start state=(\w+) cycle=(\d+)")
+PERIOD = 3.2e-9         # reference period of levels_tb
 
 
 class LevelsError(MeasureError):
@@ -123,6 +125,38 @@ def simulate(folder):
 def state_levels(folder):
     """{state: Levels} of the RTL in rtl/, run in folder."""
     return parse(simulate(folder))
+
+
+def first_count_delay(text):
+    """Time from the reference edge that raises force to the start of the first frequency count, from
+    levels_tb's lines; a run with no forced state, or no count after it, fails."""
+    force_cycle = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("levels") and not line.startswith("levels_done") and force_cycle is None:
+            match = LINE.fullmatch(line)
+            if not match:
+                raise LevelsError(f"unparsed levels line: {line!r}")
+            values = dict(zip(FIELDS, map(int, match.groups()[1:])))
+            if values["force"]:
+                force_cycle = values["cycle"]
+        elif line.startswith("count_start"):
+            match = COUNT.fullmatch(line)
+            if not match:
+                raise LevelsError(f"unparsed count line: {line!r}")
+            if force_cycle is not None:
+                if STATES.get(match[1]) != "search":
+                    raise LevelsError(f"the first count after force is in {match[1]}, not the band search")
+                return (int(match[2]) - force_cycle) * PERIOD
+    raise LevelsError("levels_tb shows no count after force rises" if force_cycle is not None else
+                      "levels_tb never raises force")
+
+
+@functools.lru_cache(maxsize=None)
+def force_to_count():
+    """first_count_delay of the RTL in rtl/, once a process."""
+    with tempfile.TemporaryDirectory(prefix="levels-") as scratch:
+        return first_count_delay(simulate(scratch))
 
 
 @functools.lru_cache(maxsize=None)

@@ -94,3 +94,27 @@ def test_step_sources_step_only_the_pins_that_change():
     assert lines == ["vicp0 icp0 0 pwl(0 0.7 3e-07 0.7 3.0003e-07 0)", "vicp2 icp2 0 0.7",
                      "vtrim trim 0 pwl(0 0 3e-07 0 3.0003e-07 0.7)", "ven en 0 0.7"]
     assert len(rtl.step_sources(low, high, 20e-9)) == len(low.pins())
+
+
+# FIRST COUNT AFTER FORCE
+def test_rtl_starts_its_first_count_256_ns_after_force():
+    assert rtl.force_to_count() == pytest.approx(80 * 3.2e-9)
+
+
+def test_first_count_delay_counts_from_the_force_edge():
+    text = "\n".join([LINE.format(state="STATE_BIAS", band=0, icp=15, cp_en=0, force=0, trim=0, cycle=5),
+                      "count_start state=STATE_BIAS cycle=6",
+                      LINE.format(state="STATE_FORCE", band=0, icp=4, cp_en=0, force=1, trim=0, cycle=262),
+                      LINE.format(state="STATE_SEARCH", band=16, icp=4, cp_en=0, force=1, trim=0, cycle=326),
+                      "count_start state=STATE_SEARCH cycle=342", "count_start state=STATE_SEARCH cycle=614"])
+    assert rtl.first_count_delay(text) == pytest.approx(80 * 3.2e-9)
+
+
+def test_first_count_delay_without_a_count_or_force_fails():
+    forced = LINE.format(state="STATE_FORCE", band=0, icp=4, cp_en=0, force=1, trim=0, cycle=262)
+    with pytest.raises(rtl.LevelsError, match="no count"):
+        rtl.first_count_delay(forced)
+    with pytest.raises(rtl.LevelsError, match="never raises force"):
+        rtl.first_count_delay("count_start state=STATE_SEARCH cycle=342")
+    with pytest.raises(rtl.LevelsError, match="unparsed count"):
+        rtl.first_count_delay(forced + "\ncount_start state=STATE_SEARCH cycle=x")

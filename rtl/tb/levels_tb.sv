@@ -27,6 +27,7 @@ module levels_tb;
   logic        lock;
 
   int          cycle = 0;
+  logic        counted = 1'b0;
 
   diglane_ctrl dut (
       .ref_clk  (ref_clk),
@@ -82,6 +83,13 @@ module levels_tb;
       $display("%s cycle=%0d", line, cycle);
       last = line;
     end
+  end
+
+  // The start of each frequency count, on the same edge as the levels
+  always @(posedge ref_clk) begin
+    #1;
+    if (dut.counting && !counted) $display("count_start state=%s cycle=%0d", dut.state.name(), cycle);
+    counted = dut.counting;
   end
 
   initial begin

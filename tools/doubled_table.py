@@ -6,12 +6,14 @@ the sign-off configuration and the files that it includes.
 
 import argparse
 import csv
+import importlib.util
 import math
 import shlex
 import sys
 import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -28,6 +30,18 @@ SOURCES = {
     "settle": "settling run",
     "lock": "whole loop",
 }
+
+
+def _flow_corners():
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches/flow.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return " and ".join(bench.CORNERS)
+
+
+# The flow bench builds the logic once and times its own corners, so its rows are placed by those corners and
+# not by the corner that the run passed it.
+OWN_CORNERS = {"flow": _flow_corners()}
 
 
 # LIMITS
@@ -101,11 +115,28 @@ def read_runs(folders):
     return values
 
 
+def own_corners(rows, values):
+    """The values with each row of a bench that times its own corners placed by those; such a row given at two
+    places fails."""
+    placed = {}
+    for (row, where), value in values.items():
+        bench = rows[row][4]
+        if bench in OWN_CORNERS:
+            earlier = [place for name, place in values if name == row and place != where]
+            if earlier:
+                raise TableError(f"{row} is given at {where} and {earlier[0]}, but the {bench} bench times its own "
+                                 "corners and runs once")
+            where = OWN_CORNERS[bench]
+        placed[row, where] = value
+    return placed
+
+
 def compare(rows, single, doubled):
     """One entry for each row and place that either run measured, in the order of the rows."""
     unknown = sorted({row for row, _ in [*single, *doubled]} - set(rows))
     if unknown:
         raise TableError(f"figures of rows that the configuration does not have: {', '.join(unknown)}")
+    single, doubled = own_corners(rows, single), own_corners(rows, doubled)
     places = list(dict.fromkeys([*single, *doubled]))
     entries = []
     for row, (minimum, maximum, unit, stretch, bench) in rows.items():

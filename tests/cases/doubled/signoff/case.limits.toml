@@ -18,3 +18,15 @@ stretch = true
 name = "lane_gates"
 figure = "lanes.gates_ff"
 stretch = true
+
+[[spec]]
+name = "flow_setup"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+
+[[spec]]
+name = "flow_hold"
+figure = "flow.hold_slack_ns"
+min = 0
+unit = "ns"

@@ -18,11 +18,18 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2 [all_outputs]
 
 # PORT DELAYS
-set bus_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*] phase_ok}]
+set bus_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
 set outside [at_mean_arrival ref_clk]
 
 set_input_delay  {*}$outside -max [expr {0.30 * $ref_period}] $bus_inputs
 set_input_delay  {*}$outside -min [expr {0.05 * $ref_period}] $bus_inputs
+
+# lock_det's flag flop is clocked by the inverted reference, so phase_ok changes just after the falling edge.
+# The lockdet bench (schematic, tt, ss and ff) reads 13.5 ps (ff) to 45.8 ps (ss) from that edge, counting the
+# short dip at each edge while the flag stays high; the window is widened to 0 and 100 ps for the route to the
+# logic, which also covers the doubled-wire run's 18.5 to 65.0 ps.
+set_input_delay  {*}$outside -clock_fall -max 100 [get_ports phase_ok]
+set_input_delay  {*}$outside -clock_fall -min 0   [get_ports phase_ok]
 set_output_delay {*}$outside -max [expr {0.30 * $ref_period}] [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 

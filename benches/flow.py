@@ -15,7 +15,7 @@ DESIGN = "diglane_ctrl"
 FLOW_TIMEOUT_S = 80 * 60     # a hang guard only: under CI the flow shares its core with the other benches
 TIMING_TIMEOUT_S = 5 * 60
 IMAGE_TIMEOUT_S = 2 * 60
-IMAGE_PIXELS = 600
+IMAGE_HEIGHT = 460         # pixels; the width follows the two panels and the legend
 
 # corner name and the ORFS variable that lists its Liberty files
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
@@ -30,6 +30,8 @@ TIMING_DONE = re.compile(r"timing_done corner (\w+)")
 DESIGN_AREA = re.compile(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.")
 CELL_ROW = re.compile(r"  (\S.*?)\s{2,}(\d+)\s+([0-9.]+)")
 POWER_CORNER_LINE = re.compile(r"Corner: (\w+)")
+OUTLINE = re.compile(rf"\[INFO IFP-010[01]\] (Die|Core) BBox:\s*\(\s*{NUMBER}\s+{NUMBER}\s*\)\s*"
+                     rf"\(\s*{NUMBER}\s+{NUMBER}\s*\) um")
 POWER_TOTAL = re.compile(rf"Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%")
 
 
@@ -126,6 +128,21 @@ def total_power(text, corner):
     return found[0]
 
 
+def outlines(text):
+    """{"die": (x0, y0, x1, y1), "core": ...} in um from the floorplan's log; the core must lie inside the die."""
+    found = {}
+    for name, *corners in OUTLINE.findall(text):
+        if name.lower() in found:
+            raise FlowError(f"a second {name.lower()} outline in the floorplan's log")
+        found[name.lower()] = tuple(float(value) for value in corners)
+    if set(found) != {"die", "core"}:
+        raise FlowError("the floorplan's log lacks the die or the core outline")
+    (die_x0, die_y0, die_x1, die_y1), (core_x0, core_y0, core_x1, core_y1) = found["die"], found["core"]
+    if not (die_x0 <= core_x0 < core_x1 <= die_x1 and die_y0 <= core_y0 < core_y1 <= die_y1):
+        raise FlowError(f"the core {found['core']} does not lie inside the die {found['die']}")
+    return found
+
+
 # FLOW
 def read(path):
     if not path.is_file():
@@ -174,12 +191,13 @@ def time_corner(corner, libraries, results, folder):
     return corner_slacks(read(log), corner)
 
 
-def draw_layout(gds, image, folder):
+def draw_layout(gds, areas, image, folder):
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise FlowError("PYTHON_EXE is unset; its klayout module draws the layout")
     layers = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
-    run([python, str(FLOW / "layout_image.py"), str(gds), str(layers), str(image), str(IMAGE_PIXELS)],
+    outline = [",".join(f"{value:g}" for value in areas[name]) for name in ("die", "core")]
+    run([python, str(FLOW / "layout_image.py"), str(gds), str(layers), str(image), str(IMAGE_HEIGHT), *outline],
         folder / "layout_image.log", IMAGE_TIMEOUT_S)
     if not image.is_file() or image.stat().st_size == 0:
         raise FlowError(f"no layout image at {image}")
@@ -211,7 +229,8 @@ def main():
             slacks[corner] = time_corner(corner, library_files(work, variable, folder), results, folder)
         setup, hold = worst_over_corners(slacks)
 
-        draw_layout(results / "6_final.gds", folder / "flow_layout.png", folder)
+        areas = outlines(read(logs / "2_1_floorplan.log"))
+        draw_layout(results / "6_final.gds", areas, folder / "flow_layout.png", folder)
     except (FlowError, OSError) as error:
         sys.exit(f"flow bench failed: {error}")
 

@@ -106,3 +106,24 @@ def test_missing_or_garbled_report_fails(reader, text):
 def test_missing_report_file_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read(tmp_path / "6_finish.rpt")
+
+
+# FLOORPLAN
+def test_die_and_core_outlines():
+    found = flow.outlines(case("flow_floorplan.log"))
+    assert found["die"] == pytest.approx((0.0, 0.0, 33.37, 33.37))
+    assert found["core"] == pytest.approx((1.026, 1.08, 32.346, 32.13))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "",
+    lambda text: text.replace("[INFO IFP-0101]", "[INFO IFP-0199]"),
+    lambda text: text.replace("[INFO IFP-0100]", "[INFO IFP-0199]"),
+    lambda text: text + "[INFO IFP-0101] Core BBox: (  1.026  1.080 ) ( 32.346 32.130 ) um\n",
+    lambda text: text.replace("( 32.346 32.130 ) um", "( 32.346 32.130 ) dbu"),
+    lambda text: text.replace("( 33.370 33.370 )", "( 30.370 33.370 )"),
+    lambda text: text.replace("(  1.026  1.080 ) ( 32.346 32.130 )", "( 32.346 32.130 ) (  1.026  1.080 )"),
+])
+def test_missing_garbled_or_misplaced_outline_fails(edit):
+    with pytest.raises(flow.FlowError):
+        flow.outlines(edit(case("flow_floorplan.log")))

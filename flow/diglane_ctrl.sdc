@@ -25,11 +25,12 @@ set_input_delay  {*}$outside -max [expr {0.30 * $ref_period}] $bus_inputs
 set_input_delay  {*}$outside -min [expr {0.05 * $ref_period}] $bus_inputs
 
 # lock_det's flag flop is clocked by the inverted reference, so phase_ok changes just after the falling edge.
-# The lockdet bench (schematic, tt, ss and ff) reads 13.5 ps (ff) to 45.8 ps (ss) from that edge, counting the
-# short dip at each edge while the flag stays high; the window is widened to 0 and 100 ps for the route to the
-# logic, which also covers the doubled-wire run's 18.5 to 65.0 ps.
+# The lockdet bench on the schematic (signoff sim at tt, ss and ff) reads it 13.5 ps (ff) to 45.8 ps (ss) after
+# that edge, including a short dip at each edge while the flag stays high. The window is widened to 0 and 100 ps
+# for the route to the logic, which also covers the doubled-wire run's 18.5 to 65.0 ps.
 set_input_delay  {*}$outside -clock_fall -max 100 [get_ports phase_ok]
 set_input_delay  {*}$outside -clock_fall -min 0   [get_ports phase_ok]
+
 set_output_delay {*}$outside -max [expr {0.30 * $ref_period}] [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 

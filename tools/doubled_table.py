@@ -122,9 +122,9 @@ def own_corners(rows, values):
     for (row, where), value in values.items():
         bench = rows[row][4]
         if bench in OWN_CORNERS:
-            earlier = [place for name, place in values if name == row and place != where]
-            if earlier:
-                raise TableError(f"{row} is given at {where} and {earlier[0]}, but the {bench} bench times its own "
+            others = [place for name, place in values if name == row and place != where]
+            if others:
+                raise TableError(f"{row} is given at {where} and {others[0]}, but the {bench} bench times its own "
                                  "corners and runs once")
             where = OWN_CORNERS[bench]
         placed[row, where] = value

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Calibration states: detector, pump, bias and filter under the levels that the RTL drives while
-C1's node is forced, with the feedback clock 5% fast and 5% slow."""
+"""Calibration states: detector, lock detector, pump, bias and filter under the levels that the RTL drives while
+C1's node is forced, with the feedback clock 5% fast and 5% slow, from a settled bias and from a railed vctrl."""
 
 import os
 import resource
@@ -23,6 +23,20 @@ EDGE = 30e-12
 MAX_STEP = "100p"
 IDLE_STEP = "1n"
 OFFSETS = {"fast": 0.05, "slow": -0.05}
+
+# lock_det's inner nodes hold about 1e-16 C, a hundredth of ngspice's default charge tolerance, so the truncation
+# check never saw them and let 40 to 100 ps steps cross their RC-delayed edges. A Newton step that then ran away
+# could not be retried: the kit's OSDI models start the next try from the failed iterate (doc/failures.rst).
+CHARGE_TOL = 1e-16
+
+# RAILED STARTS
+# In cal_fail nothing drives the filter, and a loss of lock leaves C1's node railed, so the RTL's restart meets
+# vctrl at a rail. These runs enter force from cal_fail, where cp_en is already low, so the PFD is held from the
+# start and the clocks run from the start as in the other runs; lock_det then clears its flag every cycle, as on
+# the chip. An entry from locked steps cp_en and icp on the same edge as well, which the held and clocked runs
+# share. The feedback runs on the side that the ring is on at that rail.
+RAILS = {"0 V": (0.0, OFFSETS["slow"]), "vdd": (1.0, OFFSETS["fast"])}
+RAIL_BEFORE = "cal_fail"
 
 
 def cpu_seconds():
@@ -47,6 +61,18 @@ def groups(levels):
     return list(found.values())
 
 
+def railed_entry(text, levels):
+    """(states, Levels, Levels before) of the forced group that the RTL enters on a restart from cal_fail."""
+    entered = [group for group in groups(levels) if "force" in group[0]]
+    if not entered:
+        raise ngspice.SimulationError("the RTL's force state forces no node")
+    before = rtl.entered_from(text, "force")
+    if RAIL_BEFORE not in before:
+        raise ngspice.SimulationError(f"the RTL never enters force from {RAIL_BEFORE}: {', '.join(before)}")
+    states, level, _ = entered[0]
+    return states, level, before[RAIL_BEFORE]
+
+
 def clock(name, rate):
     """A pulse clock of 30 ps edges whose first rising edge starts at FIRST_EDGE, or held low (rate None)."""
     if rate is None:
@@ -55,7 +81,23 @@ def clock(name, rate):
     return f"v{name} {name}source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.6e} {EDGE:.6e} {period / 2 - EDGE:.6e} {period:.6e})"
 
 
-def deck(header, netlist, states, levels, before, state, offset):
+def lock_detector(vdd):
+    """lock_det on up, dn and ref as at the top level, phase_ok loaded as in the lockdet bench, and its flag
+    latch cleared: with up and dn low every falling ref edge clears it, as it has been cleared for thousands of
+    cycles when the RTL enters a forced state. From the operating point the latch can sit set, and the first clear
+    then fights its keeper."""
+    return ["xlock up dn ref phase_ok vdd 0 lock_det",
+            ".subckt logic_input a y vdd vss",
+            finfet.line("n", "y", "a", "vss", "vss", "nmos_lvt", 2),
+            finfet.line("p", "y", "a", "vdd", "vdd", "pmos_lvt", 2),
+            ".ends logic_input",
+            "xlogic phase_ok phase_ok_load vdd 0 logic_input",
+            "cw_phase_ok phase_ok 0 {0.15f*wirefac}", "cw_phase_ok_load phase_ok_load 0 {0.15f*wirefac}",
+            f".ic v(xlock.bad)=0 v(xlock.cl_s)=0 v(xlock.badb)={vdd:.4f}"]
+
+
+def deck(header, netlist, states, levels, before, state, offset, vdd, step=None):
+    step = step or (MAX_STEP if offset is not None else IDLE_STEP)
     lines = [f"* calibration states {', '.join(states)}, feedback {'held low' if offset is None else f'{offset:+.0%}'}",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{finfet.level("charge_pump")}"',
              "vsupply vdd 0 {vdd}"]
@@ -69,28 +111,40 @@ def deck(header, netlist, states, levels, before, state, offset):
     lines += ["rref refsource ref 200", "rfb fbsource fb 200"]
 
     # BLOCKS
-    # lock_det is left out: beside the PFD on ref it stopped these runs with 'timestep too small' at 10 to 40 ps
-    # steps (doc/failures.rst), and it draws no current from the filter.
     lines += ["xpfd ref fb cp_en up upb dn dnb vdd 0 pfd",
               "xbias en ibias vdd 0 bias_cgm",
               "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",
               "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
               "xvi vctrl en vring enb vdd 0 vco_vi"]
+    lines += lock_detector(vdd)
 
     # The bias, pump and filter start settled on their own with the switches off (top.settled_bias), from an
     # operating point with those voltages held.
-    lines += [f'.include "{state}"', ".options method=trap rshunt=1e10", ".control",
-              f"tran 1p {STOP:.6e} 0 {MAX_STEP if offset is not None else IDLE_STEP}", "let tend = time[length(time)-1]",
+    lines += [f'.include "{state}"', f".options method=trap rshunt=1e10 chgtol={CHARGE_TOL:g}", ".control",
+              f"tran 1p {STOP:.6e} 0 {step}", "let tend = time[length(time)-1]",
               'echo "tstop_reached = $&tend"',
-              "wrdata calstates.dat v(vctrl) v(xfilter.vc1) v(fb) v(up) v(dn)", ".endc", ".end"]
+              "wrdata calstates.dat v(vctrl) v(xfilter.vc1) v(fb) v(up) v(dn) v(phase_ok)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, states, levels, before, state, offset):
+def run(folder, header, netlist, states, levels, before, state, offset, vdd, **options):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "calstates.sp").write_text(deck(header, netlist, states, levels, before, state, offset))
+    (folder / "calstates.sp").write_text(deck(header, netlist, states, levels, before, state, offset, vdd, **options))
     ngspice.run(folder / "calstates.sp", stop=STOP)
-    return ngspice.read_wrdata(folder / "calstates.dat", 5)
+    return ngspice.read_wrdata(folder / "calstates.dat", 6)
+
+
+def settled(folder, header, netlist, icp, vctrl):
+    """State file of the bias, pump and filter settled at icp with vctrl held, under this deck's node names."""
+    path = top.settled_bias(folder, header, netlist, icp, vctrl)
+    state = folder / "state.ic"
+    state.write_text(path.read_text().replace("v(xdut.", "v("))
+    return state
+
+
+def pulses(t, up, dn, vdd, start):
+    late = t >= start
+    return len(measure.crossings(t[late], up[late], vdd / 2)) + len(measure.crossings(t[late], dn[late], vdd / 2))
 
 
 def main():
@@ -100,38 +154,57 @@ def main():
     start, stop = STOP - AVERAGED * PERIOD, STOP
 
     shifts, drops = {}, {}
-    levels = rtl.state_levels(folder / "rtl")
+    text = rtl.simulate(folder / "rtl")
+    levels = rtl.parse(text)
     with open(folder / "calstates_detail.txt", "w") as detail:
         for index, (states, level, before) in enumerate(groups(levels)):
             name = "+".join(states)
             detail.write(f"{name}: {level}, entered at {ENTRY * 1e9:.0f} ns from {before}\n")
-
             tap = top.FSEL_SHARES[level.fsel] * vdd
-            settled = top.settled_bias(folder / f"group{index}_bias", header, netlist, before.icp, tap)
-            state = folder / f"group{index}_bias" / "state.ic"
-            state.write_text(settled.read_text().replace("v(xdut.", "v("))
+            state = settled(folder / f"group{index}_bias", header, netlist, before.icp, tap)
 
             # FORCED LEVEL
             # Both clocks held low, so that nothing but the forced node sets vctrl
-            t, (vctrl, vc1, *_) = run(folder / f"group{index}_idle", header, netlist, states, level, before, state, None)
+            t, (vctrl, vc1, *_) = run(folder / f"group{index}_idle", header, netlist, states, level, before, state,
+                                      None, vdd)
             forced = window_mean(t, vctrl, start, stop)
             drops[name] = forced - window_mean(t, vc1, start, stop)
             detail.write(f"  clocks held: vctrl {forced:.5f} V, vctrl - V(C1) {drops[name] * 1e3:+.3f} mV\n")
 
             for case, offset in OFFSETS.items():
-                t, (vctrl, vc1, fb, up, dn) = run(folder / f"group{index}_{case}", header, netlist, states,
-                                                  level, before, state, offset)
+                t, (vctrl, vc1, fb, up, dn, _) = run(folder / f"group{index}_{case}", header, netlist, states,
+                                                     level, before, state, offset, vdd)
                 held = window_mean(t, vctrl, start, stop)
                 shifts[f"{name} {case}"] = held - forced
                 rate = measure.frequency(t, fb, vdd / 2, start, stop)
-                late = t >= start
-                pulses = len(measure.crossings(t[late], up[late], vdd / 2)) + len(measure.crossings(t[late], dn[late], vdd / 2))
                 detail.write(f"  feedback {offset:+.0%}: vctrl {held:.5f} V ({(held - forced) * 1e3:+.3f} mV), "
                              f"V(C1) {window_mean(t, vc1, start, stop):.5f} V, feedback at "
-                             f"{(rate / top.REFERENCE_HZ - 1) * 100:+.3f}% of fref, {pulses} up and dn pulses\n")
+                             f"{(rate / top.REFERENCE_HZ - 1) * 100:+.3f}% of fref, {pulses(t, up, dn, vdd, start)} "
+                             f"up and dn pulses\n")
+
+        # FROM A RAIL
+        # The force path is still pulling vctrl in the window, at a speed that is the force bench's row. The held
+        # run takes the clocked run's step, so that both follow the same pull and their difference is what the
+        # clocks move through the held PFD.
+        states, level, before = railed_entry(text, levels)
+        name = "+".join(states)
+        for rail, (share, offset) in RAILS.items():
+            tag = rail.replace(" ", "")
+            detail.write(f"{name} from vctrl at {rail}: {level}, entered at {ENTRY * 1e9:.0f} ns from {before}\n")
+            state = settled(folder / f"rail{tag}_bias", header, netlist, before.icp, share * vdd)
+            t, (vctrl, *_) = run(folder / f"rail{tag}_idle", header, netlist, states, level, before, state, None, vdd,
+                                 step=MAX_STEP)
+            forced = window_mean(t, vctrl, start, stop)
+            t, (vctrl, _, fb, up, dn, _) = run(folder / f"rail{tag}_clocked", header, netlist, states, level, before,
+                                               state, offset, vdd)
+            held = window_mean(t, vctrl, start, stop)
+            shifts[f"{name} from {rail}, feedback {offset:+.0%}"] = held - forced
+            detail.write(f"  clocks held: vctrl {forced:.5f} V; feedback {offset:+.0%}: vctrl {held:.5f} V "
+                         f"({(held - forced) * 1e3:+.4f} mV), vctrl {vctrl[-1]:.4f} V at the end, "
+                         f"{pulses(t, up, dn, vdd, start)} up and dn pulses\n")
 
     worst, shift = worst_shift(shifts)
-    print(f"forced_hold_mv = {abs(shift) * 1e3:.4f}")
+    print(f"forced_hold_mv = {abs(shift) * 1e3:.5f}")
     print(f"worst forced hold: {worst}", file=sys.stderr)
     trimmed = [drop for name, drop in drops.items() if "trim_high" in name.split("+")]
     if len(trimmed) != 1:

@@ -54,10 +54,33 @@ def test_no_forced_state_or_one_from_reset_fails():
         calstates.groups({"force": levels(), "locked": SEQUENCE["locked"]})
 
 
+def test_railed_runs_enter_force_from_cal_fail(monkeypatch):
+    failed = levels(force=0, icp=4, band=1)
+    sequence = dict(SEQUENCE) | {"cal_fail": failed}
+    monkeypatch.setattr(rtl, "entered_from", lambda text, state: {"bias": SEQUENCE["bias"], "cal_fail": failed,
+                                                                   "locked": SEQUENCE["locked"]})
+    states, level, before = calstates.railed_entry("", sequence)
+    assert states == ["force", "search", "neighbour", "trim_low"] and level == SEQUENCE["force"]
+    assert before == failed
+
+
+def test_railed_runs_without_a_restart_from_cal_fail_fail(monkeypatch):
+    monkeypatch.setattr(rtl, "entered_from", lambda text, state: {"bias": SEQUENCE["bias"], "locked": SEQUENCE["locked"]})
+    with pytest.raises(ngspice.SimulationError, match="never enters force from cal_fail"):
+        calstates.railed_entry("", SEQUENCE)
+
+
+def test_railed_entry_of_the_rtl_itself(tmp_path):
+    text = rtl.simulate(tmp_path)
+    states, level, before = calstates.railed_entry(text, rtl.parse(text))
+    assert states[0] == "force" and level.force == 1 and level.cp_en == 0
+    assert (before.force, before.cp_en, before.icp) == (0, 0, level.icp)
+
+
 # DECK
 def test_deck_enters_the_state_from_the_one_before(tmp_path):
     text = calstates.deck("header.spice", "cells.spice", ["trim_high"], SEQUENCE["trim_high"], SEQUENCE["trim_low"],
-                          tmp_path / "state.ic", 0.05)
+                          tmp_path / "state.ic", 0.05, 0.7)
     entry = f"{calstates.ENTRY:.6g}"
     assert re.search(rf"^vtrim trim 0 pwl\(0 0 {entry} 0 \S+ \{{vdd\}}\)$", text, re.M)
     assert re.search(rf"^vicp0 icp0 0 pwl\(0 \{{vdd\}} {entry} \{{vdd\}} \S+ 0\)$", text, re.M)
@@ -67,16 +90,32 @@ def test_deck_enters_the_state_from_the_one_before(tmp_path):
     assert "xpump up upb dn dnb vctrl en trim ibias" in text
 
 
+def test_deck_runs_lock_det_beside_the_pfd_with_its_flag_cleared(tmp_path):
+    text = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", 0.05, 0.665)
+    assert "xlock up dn ref phase_ok vdd 0 lock_det" in text
+    assert "xlogic phase_ok phase_ok_load vdd 0 logic_input" in text
+    assert re.search(r"^Nn y a vss vss nmos_lvt l=20n nfin=2 asej=\S+", text, re.M)
+    assert ".ic v(xlock.bad)=0 v(xlock.cl_s)=0 v(xlock.badb)=0.6650" in text
+    assert re.search(r"^\.options method=trap rshunt=1e10 chgtol=1e-16$", text, re.M)
+
+
 def test_feedback_runs_five_percent_off_and_clocks_hold_in_the_reference_run(tmp_path):
-    fast = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", 0.05)
-    slow = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", -0.05)
-    held = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", None)
+    fast = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", 0.05, 0.7)
+    slow = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", -0.05, 0.7)
+    held = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", None, 0.7)
+    railed = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", None, 0.7,
+                            step=calstates.MAX_STEP)
     period = lambda text, name: float(re.search(rf"^v{name} {name}source 0 pulse\((?:\S+ ){{6}}(\S+)\)$", text, re.M)[1])
     assert period(fast, "ref") == pytest.approx(3.2e-9)
     assert period(fast, "fb") == pytest.approx(3.2e-9 / 1.05)
     assert period(slow, "fb") == pytest.approx(3.2e-9 / 0.95)
     assert "vref refsource 0 0" in held and "vfb fbsource 0 0" in held
     assert f"0 {calstates.IDLE_STEP}" in held and f"0 {calstates.MAX_STEP}" in fast
+    assert "vref refsource 0 0" in railed and f"0 {calstates.MAX_STEP}" in railed
+
+
+def test_rails_run_the_feedback_on_the_ring_side_of_each_rail():
+    assert calstates.RAILS["0 V"] == (0.0, -0.05) and calstates.RAILS["vdd"] == (1.0, 0.05)
 
 
 # TRIM STATES

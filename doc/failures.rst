@@ -881,6 +881,64 @@ lock_det stops the calibration-state runs
 - **Cause:** not traced to one device. Deleting either lock_det's clear stack (N18 and N19) or the inverter that ends the clear (N22 and N23) let the run finish, as did a 5 ps step. More Newton iterations, a larger vntol, a stronger rshunt, Gear, or 20 fF on the clock input did not.
 - **Fix:** none. lock_det is left out of the calibration-state runs, where it draws no current from the filter and the PFD that drives it is held. At 5 ps the bench would take about 11 CPU minutes a corner against its 2, so the item stays open in ``signoff/pending``.
 
+lock_det's runs stopped by a Newton step that could not be retried
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with lock_det on ref beside the PFD and phase_ok loaded as in the lockdet bench, the deck of the
+  force group with the feedback 5% fast stopped with "timestep too small" at 0.281 ns at tt at the bench's 100 ps
+  step (schematic, tree of 36863f7), on the first rising ref edge. lock_det alone on the same 200 Ω clock stopped
+  at the same instant. ngspice's debug output showed every node at NaN. It names ref only because that is the
+  first node in its list that no source sets.
+- **Cause:** two things together. lock_det's inner nodes hold about 1e-16 C, a hundredth of ngspice's default
+  charge tolerance, so the truncation check does not see them. 100 to 300 ps after each ref edge the inverter
+  that ends the clear (N22, N23) switches from its RC-delayed input, away from any breakpoint, and the step,
+  regrown to 40 to 100 ps since the edge, crosses it at once while the flag node and the clear stack's middle
+  node float (the keeper holds the flag only when it is set). The Newton step there can run away, and ngspice
+  evaluates the kit's OSDI models at the previous iterate, not at a prediction from the accepted points as its
+  own MOS models do, so every shorter try starts from the failed one and fails down to 1e-22 s. lock_det alone,
+  started with uic from the node voltages of its last accepted point, went on at 100 ps and at 1 ps. Besides, the
+  flag's latch can sit set at the operating point, and its first clear then fights the keeper; that stopped most
+  runs at 1.8 ns.
+- **Tried without effect:** Gear of order 1 and 2, trtol from 1 to 1e6, itl4 3 to 200, reltol 1e-4, vntol up to
+  1e-4, gmin 1e-10, KLU, a larger pivrel, 2 fF more on any one of lock_det's nodes, and B-source clocks with no
+  breakpoints (stopped on the first edge). With the flag cleared at the start, a charge tolerance of 2e-16 and
+  3e-16 C stopped the run at 293 and 3.5 ns.
+- **The cell:** no fault found. The flag's low state is held by charge alone between clears. With the clock
+  running it stays within ±42 mV at ff, 105 °C and 0.735 V. With the clock stopped it leaks up to 0.3 V, near the
+  keeper's threshold, in 15 ns there and in 23 ns at ss, 105 °C, and the next clear fights the keeper.
+- **Fix:** every deck of the bench sets the charge tolerance to 1e-16 C, and lock_det starts with its flag
+  cleared (flag and middle node at 0 V), as it is after thousands of cycles with up and dn low. The runs from a
+  railed vctrl enter force from cal_fail, where the PFD is held from the start, so that their clocks also run
+  from the start: with the clocks started a period after an entry from locked, the flag had been set before the
+  first clear and the run from 0 V stopped at 23.4 ns. All 18 clocked runs at tt, ss and ff then ran their 300 ns
+  at the 100 ps step (db112d8, schematic).
+
+forced_hold read the held run's truncation error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the CI run of fef9759 read forced_hold at 0.013, 0.0041 and 0.092 mV at tt, ss and ff. In the run
+  of 2f8155e at ff (schematic) the trim_high state's held run averaged 408.0339 mV and its run with the feedback
+  5% fast 408.1257 mV.
+- **Cause:** the held run steps up to 1 ns, and under the default charge tolerance the truncation check let the
+  slow settle after the trim step through with 90 µV of error. The same two decks with a tolerance of 1e-16 C
+  averaged 408.1237 and 408.1241 mV.
+- **Fix:** the tolerance of the note above. forced_hold is then 0.00010, 0.00003 and 0.00051 mV at tt, ss and ff
+  (db112d8, schematic). The held runs from a rail take the clocked run's 100 ps step, because vctrl is still
+  moving in their window: at 1 ns the held mean from 0 V at tt moved by 0.7 µV, against 0.09 µV between the
+  clocked and held runs.
+
+Calibration-state bench over its CPU share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the bench took 3.7, 3.3 and 4.2 CPU minutes at tt, ss and ff (db112d8) against its share of 2.
+- **Cause:** with lock_det and the tighter tolerance a clocked run takes about 8400 points at 3.5 Newton
+  iterations each, 31 to 35 CPU seconds, where it took 6500 points at 2.3 iterations and 15 seconds without
+  lock_det. There are six clocked runs of 300 ns (two groups with the feedback fast and slow, and one run from
+  each rail), and the two held runs from a rail take 10.5 s each at the clocked step.
+- **Fix:** none found. Gear took 39 s a run, a tolerance of 5e-17 C 38 s, and vntol of 1e-5 and 1e-4 33 and 28 s.
+  Without lock_det, with the same tolerance and the railed runs, the bench took 2.1 CPU minutes at tt (one run of
+  db112d8's bench with lock_det removed). The bench is in the sign-off at its cost.
+
 
 Crossings
 ---------

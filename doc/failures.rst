@@ -938,6 +938,37 @@ Calibration-state bench over its CPU share
 - **Fix:** none found. Gear took 39 s a run, a tolerance of 5e-17 C 38 s, and vntol of 1e-5 and 1e-4 33 and 28 s.
   Without lock_det, with the same tolerance and the railed runs, the bench took 2.1 CPU minutes at tt (one run of
   db112d8's bench with lock_det removed). The bench is in the sign-off at its cost.
+- **Attempts at the default tolerance:** the deck of the force group with the feedback 5% fast at tt, as the bench
+  of 30425fb writes it (schematic), with the machine shared by other runs. As written it took 44 s, 9306 points
+  and 29640 Newton iterations, and averaged 349.95021 mV over the last 64 cycles. lock_det's inverter N22/N23
+  switches 195, 264 and 139 ps after each ref edge at tt, ss and ff, so the short steps are only needed in the
+  first 400 ps of each half period.
+
+  ======================================  =====  ======  ==========  ============
+  deck                                    CPU    points  iterations  vctrl mean
+  ======================================  =====  ======  ==========  ============
+  as written, 1e-16 C                     44 s   9306    29640       349.95021 mV
+  default, breakpoints                    46 s   12446   36457       349.95046 mV
+  default, copy of N22/N23's output       41 s   8481    36866       349.95046 mV
+  default, copies of three nodes          43 s   10103   38523       349.95046 mV
+  ======================================  =====  ======  ==========  ============
+
+  The breakpoints came from two pulse sources on dummy nodes, with corners every 50 ps from each ref edge to
+  350 ps after it. The copies are VCVSs that draw nothing from lock_det and drive 1 pF on dummy nodes, so that
+  the truncation check sees a copied node's charge: N22/N23's output alone, or with the flag and the clear
+  stack's middle node.
+
+  All of them ran their 300 ns. The breakpoints cut the step to a tenth of their spacing and add 32 points a half
+  period. The copy lets the step follow N22/N23 alone, and the run then has fewer points than the tight
+  tolerance's, but each point takes 4.3 iterations in place of 3.2. On 100 ns of the same deck with the copy
+  (17 s, 2865 points, 4.4 iterations a point), abstol of 1e-10 and vntol of 1e-4 took 16 s with the same
+  iteration count, xmu of 0.2 took 19 s, and Gear of order 2 stopped at 84.9 ns. The same 100 ns without
+  lock_det took 5 s at 2.4 iterations a point. The cost is thus lock_det's Newton iterations at every point, not
+  the points that its edges add, and no step control reaches it. The held runs take about a tenth of the bench
+  (two at a 1 ns step and two of 10 s each at 100 ps), and the settled bias is already shared by the group's three
+  runs, so neither would bring the bench to its share. What is left to try is where lock_det's iterations come
+  from (its floating flag and clear-stack nodes are the first suspects). The bench is unchanged, and on 30425fb it
+  took 247 CPU seconds at tt on the shared machine, with the same figures (schematic).
 
 
 Crossings

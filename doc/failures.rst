@@ -966,8 +966,12 @@ Calibration-state bench over its CPU share
   lock_det took 5 s at 2.4 iterations a point. The cost is thus lock_det's Newton iterations at every point, not
   the points that its edges add, and no step control reaches it. The held runs take about a tenth of the bench
   (two at a 1 ns step and two of 10 s each at 100 ps), and the settled bias is already shared by the group's three
-  runs, so neither would bring the bench to its share. What is left to try is where lock_det's iterations come
-  from (its floating flag and clear-stack nodes are the first suspects). The bench is unchanged, and on 30425fb it
+  runs, so neither would bring the bench to its share. To find where the iterations come from, the 100 ns deck
+  with the copy ran on copies of lock_det with devices taken out (diagnosis only). Without the phase_ok stage
+  (N24 to N32) it took 8785 iterations against 12713, without the clear stack (N18, N19) 11455, without both
+  8580, and without the detector and flag (N1 to N17, R1) 12710. The phase_ok stage, whose stacked nodes float
+  between ref edges, sets about a third of lock_det's iterations, and the cause within it is not traced further.
+  The bench is unchanged, and on 30425fb it
   took 247 CPU seconds at tt on the shared machine, with the same figures (schematic).
 
 

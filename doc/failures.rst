@@ -971,8 +971,8 @@ Calibration-state bench over its CPU share
   (N24 to N32) it took 8785 iterations against 12713, without the clear stack (N18, N19) 11455, without both
   8580, and without the detector and flag (N1 to N17, R1) 12710. The phase_ok stage, whose stacked nodes float
   between ref edges, sets about a third of lock_det's iterations, and the cause within it is not traced further.
-  The bench is unchanged, and on 30425fb it
-  took 247 CPU seconds at tt on the shared machine, with the same figures (schematic).
+  The bench is unchanged, and on 30425fb it took 247 CPU seconds at tt on the shared machine, with the same
+  figures (schematic).
 
 
 Crossings

@@ -326,6 +326,26 @@ Mid tap slow at ss and −20 °C
 - **Cause:** 0.33 V of gate drive on an rvt device when cold.
 - **Fix:** 64 fins, 0.11%.
 
+Force from a cold start
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** at power-up vctrl and C1's node sit at 0 V, and a restart can find vctrl at a rail, while the force bench started from 0.2 and 0.5 V only. The bench now starts every fsel from 0 V, 0.2 V, 0.5 V and vdd, and reads vctrl at the start of the first band-search count, 256 ns after force as the RTL times it (``diglane/rtl.py``), over that count (256 reference cycles), and at 0.4 µs as before. On the lpf of 2f8155e (schematic, one ``signoff sim`` of each corner) the worst errors were:
+
+  ====================================  ================  ==============  ==========
+  corner                                at count's start  over the count  at 0.4 µs
+  ====================================  ================  ==============  ==========
+  tt                                    0.45%             0.03%           0.017%
+  ss                                    2.55%             0.28%           0.25%
+  ff                                    0.034%            0.034%          0.034%
+  ss, −20 °C                            38.2%             4.5%            8.66%
+  ff, 105 °C, 0.665 V                   0.141%            0.140%          0.140%
+  ss, R and C 20% low                   0.59%             0.59%           0.59%
+  ff, R and C 20% high                  3.68%             0.27%           0.26%
+  ====================================  ================  ==============  ==========
+
+  At ss and −20 °C the mid tap from 0 V read 0.205 V against 0.3325 V at the count's start and 0.304 V at 0.4 µs, and the high tap from 0 V 3.8% low at the count's start. At ss the low tap from vdd read 2.55% high, and at ff with R and C 20% high the mid tap from 0 V 3.68% low.
+- **Cause:** each tap had a switch of one polarity. From 0 V the rvt PMOS of the mid and high taps has only the tap's voltage as gate drive (0.33 V at the mid tap at ss), and from vdd the low tap's NMOS pair has vdd less the tap. The ladder's own 1.7 to 1.8 kΩ at each tap with C1 (15.6 pF at ss) takes about 28 ns of the 256, so a slow switch misses the count.
+
 Spur operating point at ff with junction areas
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

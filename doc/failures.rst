@@ -344,7 +344,41 @@ Force from a cold start
   ====================================  ================  ==============  ==========
 
   At ss and −20 °C the mid tap from 0 V read 0.205 V against 0.3325 V at the count's start and 0.304 V at 0.4 µs, and the high tap from 0 V 3.8% low at the count's start. At ss the low tap from vdd read 2.55% high, and at ff with R and C 20% high the mid tap from 0 V 3.68% low.
-- **Cause:** each tap had a switch of one polarity. From 0 V the rvt PMOS of the mid and high taps has only the tap's voltage as gate drive (0.33 V at the mid tap at ss), and from vdd the low tap's NMOS pair has vdd less the tap. The ladder's own 1.7 to 1.8 kΩ at each tap with C1 (15.6 pF at ss) takes about 28 ns of the 256, so a slow switch misses the count.
+- **Cause:** each tap had a switch of one polarity. From 0 V the rvt PMOS of the mid and high taps has only the tap's voltage as gate drive (0.33 V at the mid tap at ss), and from vdd the low tap's NMOS pair has vdd less the tap. The ladder's own 1.7 to 1.8 kΩ at each tap with C1 (15.6 pF at ss) is already a time constant of about 28 ns, so a slow switch misses the count.
+- **Fix:** every tap has an NMOS and a PMOS side. The mid and high taps get NMOS pairs (32 fins rvt on C1's node and 32 lvt on the tap, 24 and 24), whose middle nodes are held at vdd while off as the low tap's is, and the low tap gets a 24-fin rvt PMOS and a pair of 32 fins in place of 24. Each size is the smallest of those tried that kept its tap near 0.5% at the count's start at ss or at ss and −20 °C (the reasons are beside the devices in ``xschem/cells/lpf.sch``). The same bench on the new cell (schematic, one ``signoff sim`` of each corner):
+
+  ====================================  ================  ==============  ==========
+  corner                                at count's start  over the count  at 0.4 µs
+  ====================================  ================  ==============  ==========
+  tt                                    0.028%            0.014%          0.014%
+  ss                                    0.51%             0.19%           0.18%
+  ff                                    0.034%            0.034%          0.034%
+  ss, −20 °C                            0.49%             0.030%          0.020%
+  ff, 105 °C, 0.665 V                   0.140%            0.140%          0.140%
+  ss, R and C 20% low                   0.59%             0.59%           0.59%
+  ff, R and C 20% high                  0.42%             0.25%           0.25%
+  ====================================  ================  ==============  ==========
+
+  About 0.18% at ss and 0.25% at ff with R and C high is the taps' settled error, and the 0.59% with R and C low is the header's fixed resistance against a smaller ladder, as before. The rows force_count and force_count_ss_cold now hold the reading at the count's start to 1%.
+- **Cost:** the leakage at C1's node with force low grows, most at vctrl 0.5 V, where the new NMOS devices' drain leakage adds to the PMOS switches' (DC sweeps of the cell alone at fsel 01, current into vctrl, one-off runs):
+
+  ==================  ===============  ===============  ===============
+  corner              vctrl 0.2 V      vctrl 0.35 V     vctrl 0.5 V
+  ==================  ===============  ===============  ===============
+  tt                  +5 → +15 pA      +21 → +69 pA     +60 → +211 pA
+  ss                  −66 → −101 pA    +22 → +64 pA     +350 → +552 pA
+  ff                  +7 → +18 pA      +25 → +85 pA     +76 → +279 pA
+  ff, 105 °C          −167 → −264 pA   +30 → +98 pA     +587 → +935 pA
+  ==================  ===============  ===============  ===============
+
+  A positive current leaves the filter. By the scale of the note on the floating ladder (0.16 µA for 42 ps at icp 13), the largest change, 0.35 nA, is about 0.1 ps of static phase error. The spur bench was not rerun. The force path's share of the trim's resistance (force_shift_pct of the trim bench) fell from 20.3, 20.3, 19.8 and 19.7% to 18.8, 19.0, 18.3 and 18.4% at tt, ss, ff and ff at 105 °C and 0.665 V, against the trim rule's 0.2, and trim_drop moved from 0.53, 1.45, 0.44 and 2.04% to 0.52, 1.42, 0.44 and 2.02%.
+
+NMOS pair's middle node stops the calibration-state runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the NMOS pairs above, the calibration-state bench at tt stopped with "timestep too small" 0.3 ns after force rose, in the run with both clocks held (trap, 1 ns largest step). Sizings near it stopped at ff instead, in a clocked run at the force edge or 0.24 ns into the trim_high run, and a copy of the bench with xmu 0.45 or with Gear stopped too (one-off runs, schematic).
+- **Cause:** as the selected pair's gates rise, they lift its middle node from vdd to 0.81 V (tt, a Gear run of the same deck at 2 ps) before the pair conducts, and the node then falls to the tap within picoseconds. The lpf of 2f8155e does the same on its low tap: with fsel 00 in place of 01, its trim_high run at tt stopped 0.12 ns after the start, where the state file settled with force low meets force high. The calibration-state runs use fsel 01, so they never switched that pair.
+- **Fix:** 20 fF on each pair's middle node, which keeps it within 16 mV of vdd. The bench then ran at tt, ss and ff with single and doubled wire loads, with forced_hold at 0.018, 0.026 and 0.045 mV (doubled 0.027, 0.013 and 0.054 mV) against 0.013, 0.004 and 0.092 mV on the old cell. trim_state_drop_mv (vctrl − V(C1) in the trim_high run, not a row) rose by 0.3 to 0.4 mV. At ss, started from a state consistent with force high, it is 48.59 mV on the old cell and 48.75 mV on the new, whose forced node moves less with trim (above), and the other 0.2 mV comes from the snap at the start of the run.
 
 Spur operating point at ff with junction areas
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

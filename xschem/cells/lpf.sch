@@ -13,8 +13,10 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 T {force holds vctrl at 0.36, 0.50 or 0.64 of vdd (fsel 00, 01 or 11, 10)} -400 280 0 0 0.25 0.25 {}
 T {the ladder draws 120 uA while force is high, and only the header's leakage otherwise} -400 310 0 0 0.25 0.25 {}
-T {with force low the taps rest near vss: the PMOS switches are off by vdd - vc1, and the low tap's NMOS pair by vc1 with its middle node at vdd} -400 340 0 0 0.25 0.25 {}
+T {with force low the taps rest near vss: the PMOS switches are off by vdd - vc1, and the NMOS pairs by vc1 with their middle nodes at vdd} -400 340 0 0 0.25 0.25 {}
 T {a ladder left floating rises towards vdd at ss and 105 C, and its switches then leak into vc1} -400 370 0 0 0.25 0.25 {}
+T {every tap has an NMOS and a PMOS side, so that vc1 reaches it from 0 V or vdd within the 256 ns before the first search count} -400 400 0 0 0.25 0.25 {}
+T {from 0 V the NMOS side has vdd of gate drive, where the PMOS side has only the tap's voltage, and from vdd the other way round} -400 430 0 0 0.25 0.25 {}
 C {res.sym} 0 0 0 0 {name=R1 value=\{10k*rfac\}}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vc1}
@@ -205,13 +207,13 @@ C {res.sym} 1800 960 0 0 {name=R5 value=\{2.16k*rfac\}}
 C {lab_pin.sym} 1800 930 0 0 {name=l121 lab=t36}
 C {lab_pin.sym} 1800 990 0 0 {name=l122 lab=vss}
 T {2.16k: 0.36 of the ladder, no footer} 1760 1010 0 0 0.15 0.15 {}
-C {nfet.sym} 2160 960 0 0 {name=N28 model=nmos_lvt nfin=24 m=1}
+C {nfet.sym} 2160 960 0 0 {name=N28 model=nmos_lvt nfin=32 m=1}
 C {lab_pin.sym} 2180 930 0 0 {name=l123 lab=tlo}
 C {lab_pin.sym} 2140 960 0 0 {name=l124 lab=slo}
 C {lab_pin.sym} 2180 990 0 0 {name=l125 lab=t36}
 C {lab_pin.sym} 2180 960 0 0 {name=l126 lab=vss}
-T {24 fins lvt: the pair is 1k at ss} 2120 1010 0 0 0.15 0.15 {}
-C {nfet.sym} 0 1200 0 0 {name=N29 model=nmos_lvt nfin=24 m=1}
+T {32 fins lvt: 24 left the low tap 0.72% high at the first count from vdd at ss and -20 C} 2120 1010 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1200 0 0 {name=N29 model=nmos_lvt nfin=32 m=1}
 C {lab_pin.sym} 20 1170 0 0 {name=l127 lab=vc1}
 C {lab_pin.sym} -20 1200 0 0 {name=l128 lab=slo}
 C {lab_pin.sym} 20 1230 0 0 {name=l129 lab=tlo}
@@ -235,3 +237,69 @@ C {lab_pin.sym} 1060 1200 0 0 {name=l140 lab=shib}
 C {lab_pin.sym} 1100 1230 0 0 {name=l141 lab=vc1}
 C {lab_pin.sym} 1100 1200 0 0 {name=l142 lab=vdd}
 T {32 fins rvt: 0.8k at ss} 1040 1250 0 0 0.15 0.15 {}
+C {nfet.sym} 1440 1200 0 0 {name=N33 model=nmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1460 1170 0 0 {name=l143 lab=slob}
+C {lab_pin.sym} 1420 1200 0 0 {name=l144 lab=slo}
+C {lab_pin.sym} 1460 1230 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 1460 1200 0 0 {name=l146 lab=vss}
+T {1 fin: decode} 1400 1250 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 1200 0 0 {name=N34 model=pmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1820 1170 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 1780 1200 0 0 {name=l148 lab=slo}
+C {lab_pin.sym} 1820 1230 0 0 {name=l149 lab=slob}
+C {lab_pin.sym} 1820 1200 0 0 {name=l150 lab=vdd}
+T {same reason as the device to the left} 1760 1250 0 0 0.15 0.15 {}
+C {pfet.sym} 2160 1200 0 0 {name=N35 model=pmos_rvt nfin=24 m=1}
+C {lab_pin.sym} 2180 1170 0 0 {name=l151 lab=t36}
+C {lab_pin.sym} 2140 1200 0 0 {name=l152 lab=slob}
+C {lab_pin.sym} 2180 1230 0 0 {name=l153 lab=vc1}
+C {lab_pin.sym} 2180 1200 0 0 {name=l154 lab=vdd}
+T {24 fins rvt: pulls vc1 from vdd to the low tap; 16 left it 0.58% high at the first count at ss and -20 C} 2120 1250 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1440 0 0 {name=N36 model=nmos_rvt nfin=32 m=1}
+C {lab_pin.sym} 20 1410 0 0 {name=l155 lab=vc1}
+C {lab_pin.sym} -20 1440 0 0 {name=l156 lab=smid}
+C {lab_pin.sym} 20 1470 0 0 {name=l157 lab=mmid}
+C {lab_pin.sym} 20 1440 0 0 {name=l158 lab=vss}
+T {32 fins rvt: an lvt device here let 0.35 nA more into vc1 at 0.2 V with force low (ff, 105 C)} -40 1490 0 0 0.15 0.15 {}
+C {nfet.sym} 360 1440 0 0 {name=N37 model=nmos_lvt nfin=32 m=1}
+C {lab_pin.sym} 380 1410 0 0 {name=l159 lab=mmid}
+C {lab_pin.sym} 340 1440 0 0 {name=l160 lab=smid}
+C {lab_pin.sym} 380 1470 0 0 {name=l161 lab=t50}
+C {lab_pin.sym} 380 1440 0 0 {name=l162 lab=vss}
+T {32 fins lvt: 24 left the mid tap 0.63% low at the first count from 0 V at ss and -20 C} 320 1490 0 0 0.15 0.15 {}
+C {pfet.sym} 720 1440 0 0 {name=N38 model=pmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 740 1410 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 700 1440 0 0 {name=l164 lab=smid}
+C {lab_pin.sym} 740 1470 0 0 {name=l165 lab=mmid}
+C {lab_pin.sym} 740 1440 0 0 {name=l166 lab=vdd}
+T {1 fin: holds the pair's middle node at vdd when off} 680 1490 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 1440 0 0 {name=N39 model=nmos_rvt nfin=24 m=1}
+C {lab_pin.sym} 1100 1410 0 0 {name=l167 lab=vc1}
+C {lab_pin.sym} 1060 1440 0 0 {name=l168 lab=shi}
+C {lab_pin.sym} 1100 1470 0 0 {name=l169 lab=mhi}
+C {lab_pin.sym} 1100 1440 0 0 {name=l170 lab=vss}
+T {24 fins rvt: as N36, at the high tap} 1040 1490 0 0 0.15 0.15 {}
+C {nfet.sym} 1440 1440 0 0 {name=N40 model=nmos_lvt nfin=24 m=1}
+C {lab_pin.sym} 1460 1410 0 0 {name=l171 lab=mhi}
+C {lab_pin.sym} 1420 1440 0 0 {name=l172 lab=shi}
+C {lab_pin.sym} 1460 1470 0 0 {name=l173 lab=t64}
+C {lab_pin.sym} 1460 1440 0 0 {name=l174 lab=vss}
+T {24 fins lvt: 16 left the high tap 0.59% low at the first count from 0 V at ss} 1400 1490 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 1440 0 0 {name=N41 model=pmos_rvt nfin=1 m=1}
+C {lab_pin.sym} 1820 1410 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 1780 1440 0 0 {name=l176 lab=shi}
+C {lab_pin.sym} 1820 1470 0 0 {name=l177 lab=mhi}
+C {lab_pin.sym} 1820 1440 0 0 {name=l178 lab=vdd}
+T {1 fin: holds the pair's middle node at vdd when off} 1760 1490 0 0 0.15 0.15 {}
+C {cap.sym} 2160 1440 0 0 {name=C3 value=\{20f*cfac\}}
+C {lab_pin.sym} 2160 1410 0 0 {name=l179 lab=mmid}
+C {lab_pin.sym} 2160 1470 0 0 {name=l180 lab=vss}
+T {20 fF: holds the pair's middle node within 16 mV of vdd as its gates rise (0.81 V without it), a swing that the calibration-state runs' steps could not follow} 2120 1490 0 0 0.15 0.15 {}
+C {cap.sym} 0 1680 0 0 {name=C4 value=\{20f*cfac\}}
+C {lab_pin.sym} 0 1650 0 0 {name=l181 lab=mhi}
+C {lab_pin.sym} 0 1710 0 0 {name=l182 lab=vss}
+T {same reason as the device to the left} -40 1730 0 0 0.15 0.15 {}
+C {cap.sym} 360 1680 0 0 {name=C5 value=\{20f*cfac\}}
+C {lab_pin.sym} 360 1650 0 0 {name=l183 lab=tlo}
+C {lab_pin.sym} 360 1710 0 0 {name=l184 lab=vss}
+T {same reason as the device to the left} 320 1730 0 0 0.15 0.15 {}

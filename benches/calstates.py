@@ -19,9 +19,9 @@ STOP = 300e-9
 ENTRY = 20e-9
 FIRST_EDGE = 0.1e-9
 EDGE = 30e-12
-# With both clocks held no device switches, and the step is left to the truncation error up to IDLE_STEP.
+# Held and clocked runs share one largest step. A held run at 1 ns stopped at ss 2.7 ns after the force edge,
+# where the force switches' middle nodes swing (doc/failures.rst).
 MAX_STEP = "100p"
-IDLE_STEP = "1n"
 OFFSETS = {"fast": 0.05, "slow": -0.05}
 
 # lock_det's inner nodes hold about 1e-16 C, a hundredth of ngspice's default charge tolerance, so the truncation
@@ -97,7 +97,7 @@ def lock_detector(vdd):
 
 
 def deck(header, netlist, states, levels, before, state, offset, vdd, step=None):
-    step = step or (MAX_STEP if offset is not None else IDLE_STEP)
+    step = step or MAX_STEP
     lines = [f"* calibration states {', '.join(states)}, feedback {'held low' if offset is None else f'{offset:+.0%}'}",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{finfet.level("charge_pump")}"',
              "vsupply vdd 0 {vdd}"]
@@ -116,14 +116,17 @@ def deck(header, netlist, states, levels, before, state, offset, vdd, step=None)
               "xpump up upb dn dnb vctrl en trim ibias icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump_trim",
               "xfilter vctrl force fsel1 fsel0 vdd 0 lpf",
               "xvi vctrl en vring enb vdd 0 vco_vi"]
-    lines += lock_detector(vdd)
+    # With the reference held lock_det's flag leaks towards its threshold, which the chip never sees, and at ss a
+    # held run stopped there 23 ns after its entry. It draws nothing from the filter, so held runs leave it out.
+    if offset is not None:
+        lines += lock_detector(vdd)
 
     # The bias, pump and filter start settled on their own with the switches off (top.settled_bias), from an
     # operating point with those voltages held.
     lines += [f'.include "{state}"', f".options method=trap rshunt=1e10 chgtol={CHARGE_TOL:g}", ".control",
               f"tran 1p {STOP:.6e} 0 {step}", "let tend = time[length(time)-1]",
               'echo "tstop_reached = $&tend"',
-              "wrdata calstates.dat v(vctrl) v(xfilter.vc1) v(fb) v(up) v(dn) v(phase_ok)", ".endc", ".end"]
+              "wrdata calstates.dat v(vctrl) v(xfilter.vc1) v(fb) v(up) v(dn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -131,7 +134,7 @@ def run(folder, header, netlist, states, levels, before, state, offset, vdd, **o
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "calstates.sp").write_text(deck(header, netlist, states, levels, before, state, offset, vdd, **options))
     ngspice.run(folder / "calstates.sp", stop=STOP)
-    return ngspice.read_wrdata(folder / "calstates.dat", 6)
+    return ngspice.read_wrdata(folder / "calstates.dat", 5)
 
 
 def settled(folder, header, netlist, icp, vctrl):
@@ -172,7 +175,7 @@ def main():
             detail.write(f"  clocks held: vctrl {forced:.5f} V, vctrl - V(C1) {drops[name] * 1e3:+.3f} mV\n")
 
             for case, offset in OFFSETS.items():
-                t, (vctrl, vc1, fb, up, dn, _) = run(folder / f"group{index}_{case}", header, netlist, states,
+                t, (vctrl, vc1, fb, up, dn) = run(folder / f"group{index}_{case}", header, netlist, states,
                                                      level, before, state, offset, vdd)
                 held = window_mean(t, vctrl, start, stop)
                 shifts[f"{name} {case}"] = held - forced
@@ -183,19 +186,17 @@ def main():
                              f"up and dn pulses\n")
 
         # FROM A RAIL
-        # The force path is still pulling vctrl in the window, at a speed that is the force bench's row. The held
-        # run takes the clocked run's step, so that both follow the same pull and their difference is what the
-        # clocks move through the held PFD.
+        # The force path is still pulling vctrl in the window, at a speed that is the force bench's row. Both runs
+        # follow the same pull, so their difference is what the clocks move through the held PFD.
         states, level, before = railed_entry(text, levels)
         name = "+".join(states)
         for rail, (share, offset) in RAILS.items():
             tag = rail.replace(" ", "")
             detail.write(f"{name} from vctrl at {rail}: {level}, entered at {ENTRY * 1e9:.0f} ns from {before}\n")
             state = settled(folder / f"rail{tag}_bias", header, netlist, before.icp, share * vdd)
-            t, (vctrl, *_) = run(folder / f"rail{tag}_idle", header, netlist, states, level, before, state, None, vdd,
-                                 step=MAX_STEP)
+            t, (vctrl, *_) = run(folder / f"rail{tag}_idle", header, netlist, states, level, before, state, None, vdd)
             forced = window_mean(t, vctrl, start, stop)
-            t, (vctrl, _, fb, up, dn, _) = run(folder / f"rail{tag}_clocked", header, netlist, states, level, before,
+            t, (vctrl, _, fb, up, dn) = run(folder / f"rail{tag}_clocked", header, netlist, states, level, before,
                                                state, offset, vdd)
             held = window_mean(t, vctrl, start, stop)
             shifts[f"{name} from {rail}, feedback {offset:+.0%}"] = held - forced

@@ -326,3 +326,70 @@ meant both "pump on" and "loop closed", and no bench or model state stood the pu
        and 5% slow, every corner); the analog side gives no PFD pulse while cp_en is low
        (``tests/test_analog.py``). lock_det is not in that bench's runs (``signoff/pending``,
        calstates-lock-det).
+
+Review after the calibration, the crossings and the doubled wires
+-----------------------------------------------------------------
+
+Once the doubled-wire run, the flow and the datasheet had landed, the changed cells, benches, model, RTL and
+constraints were read together, with short decks at the corners: the PFD's release from en, the step from the
+trim's high count to loop closure, the force path from several starting levels, and the RTL's levels in
+Icarus. The findings lie where a bench or the model took something as given that the chip does not promise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The model, lock and settle benches took the PFD's reset pulse, the static phase error and lock_det's
+       thresholds from figures held per corner name, and settle took Icp at code 15 the same way. With
+       doubled wires the model at ss got 0.30 ps of static error and 38.7/41.2 ps thresholds while the
+       doubled run's own benches measured 2.72 ps and 43.8/51.2 ps, so lock_time did not move and
+       model_agreement at ss rose from 3.53 to 6.59%.
+     - high
+     - Each bench that feeds the sampled model measures the reset pulse, the pump's turn-on and the static
+       error in an aligned-edge PFD and pump run at its own code and vctrl, bisects lock_det's thresholds on
+       the shared lockdet deck, and takes Icp from its own pump current run, all at its own corner and wire
+       load. No figure is held per corner.
+     - model, lock and settle benches (``lock_time``, ``model_agreement_typical``, ``model_agreement``), the
+       aligned-edge and threshold measures' tests (``tests/test_loop_inputs.py``), and the doubled-wire
+       run, whose model rows now move with its own figures (``doc/doubled.rst``).
+   * - 34
+     - From 0 V at ss, −20 °C, 0.665 V and R and C +20%, C1's node reached 0.205 V of its 0.3325 V at the
+       first search count, 256 ns after force rises, and 0.304 V at 0.4 µs (8.7% against the row's 1%). The
+       mid tap's rvt PMOS has about 0.33 V of gate drive there.
+     - medium
+     - Each tap has an NMOS and a PMOS side, so the path conducts from 0 V and from vdd. The force bench
+       starts every fsel from 0 V, 0.2 V, 0.5 V and vdd and reads at the first count's start as the RTL
+       times it (``rtl.force_to_count``), over that count, and at 0.4 µs.
+     - force bench (``force_level``, ``force_count``, each at every corner, and ``force_level_ss_cold``,
+       ``force_count_ss_cold`` at ss and −20 °C); ``doc/failures.rst``, "Force from a cold start".
+   * - 35
+     - forced_hold's description said 400 ns and a feedback that follows vctrl, while the bench runs 300 ns
+       with fixed-rate clocks.
+     - low
+     - The row's text says what the bench runs.
+     - ``signoff/diglane.toml``, row forced_hold.
+   * - 36
+     - lock_det's output flop is clocked by the inverted reference, so phase_ok changes just after the
+       falling reference edge, about 1.6 ns after the rising one; the SDC gave it 160 to 960 ps from the
+       rising edge, about 0.7 ns optimistic.
+     - low
+     - phase_ok's input delay counts from the falling reference edge, 0 to 100 ps, from the lockdet runs at
+       tt, ss and ff (13.5 to 45.8 ps; 18.5 to 65.0 ps with doubled wires).
+     - flow bench (``flow_setup``, ``flow_hold``); the routed slack on phase_ok is 514 ps at the slow
+       corner.
+   * - 37
+     - The state-level reader knew no cal_fail or manual state, and no bench ran cal_fail, a restart from a
+       railed vctrl or a reset in the middle of a calibration. In cal_fail force and cp_en are low, so
+       vctrl floats.
+     - low
+     - levels_tb runs reset to lock, a loss of lock and the restart, a reset in the band search, cal_fail and
+       its restart, and manual, and the reader checks each case's path and each state's levels at every
+       entry. The calibration-state bench enters the force state from cal_fail with vctrl at 0 V and at vdd,
+       and runs lock_det beside the PFD in every clocked run.
+     - ``tests/test_rtl_levels.py``; calibration-state bench (``forced_hold``, every corner).

@@ -1194,3 +1194,19 @@ Flow bench past its time-out in CI
   core it waited behind all the others, and its limit was one of wall time.
 - **Fix:** the flow runs at normal priority beside the whole-loop run, and its own limit is 80 minutes, a
   guard against a hang and not a measure of its speed.
+
+Held calibration-state runs stopped on the new force path
+----------------------------------------------------------
+
+With the complementary force taps merged beside lock_det in the calibration-state runs, the runs with both
+clocks held stopped with "timestep too small": at ss the force group's held run at its 1 ns largest step
+stopped 2.7 ns after the force edge (22.7 ns), and at a 100 ps step the trim_high group's held run stopped
+at 23.3 ns, 3.3 ns after its entry (schematic, merged tree, one ``signoff sim`` a corner). tt and ff passed.
+
+- With the reference held, lock_det's flag node is cleared by no edge and leaks towards its threshold, which
+  it reaches in about 15 to 23 ns (ss, ff at 105 °C). The chip's reference never stops, so the held runs
+  met a state that the chip does not.
+- Fix: the held runs leave lock_det out, since it draws nothing from the filter, and every run, held or
+  clocked, takes the same 100 ps largest step, so that the force edge is stepped alike in both. On the
+  merged tree forced_hold read 0.00207, 0.00092 and 0.00238 mV at tt, ss and ff, and 0.00058 and 0.00195 mV
+  at ss and ff with doubled wires, in 3.8 to 5.1 CPU minutes a corner on a loaded machine.

@@ -103,15 +103,13 @@ def test_feedback_runs_five_percent_off_and_clocks_hold_in_the_reference_run(tmp
     fast = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", 0.05, 0.7)
     slow = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", -0.05, 0.7)
     held = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", None, 0.7)
-    railed = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", None, 0.7,
-                            step=calstates.MAX_STEP)
     period = lambda text, name: float(re.search(rf"^v{name} {name}source 0 pulse\((?:\S+ ){{6}}(\S+)\)$", text, re.M)[1])
     assert period(fast, "ref") == pytest.approx(3.2e-9)
     assert period(fast, "fb") == pytest.approx(3.2e-9 / 1.05)
     assert period(slow, "fb") == pytest.approx(3.2e-9 / 0.95)
     assert "vref refsource 0 0" in held and "vfb fbsource 0 0" in held
-    assert f"0 {calstates.IDLE_STEP}" in held and f"0 {calstates.MAX_STEP}" in fast
-    assert "vref refsource 0 0" in railed and f"0 {calstates.MAX_STEP}" in railed
+    assert f"0 {calstates.MAX_STEP}" in held and f"0 {calstates.MAX_STEP}" in fast
+    assert "lock_det" in fast and "lock_det" not in held
 
 
 def test_rails_run_the_feedback_on_the_ring_side_of_each_rail():

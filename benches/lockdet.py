@@ -5,148 +5,10 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diglane import finfet, measure, measure_div, ngspice, rtl  # noqa: E402
-
-PERIOD = 3.2e-9
-FB_WIDTH = 200e-12          # divider output pulse, one ring period at 5 GHz
-CLEAR_EDGE = 0.4e-9         # first falling ref edge, which clears the flag node after the start from 0 V
-FIRST_EDGE = 1.0e-9         # first rising ref edge with an fb pulse
-EDGE = 20e-12
-GUARD = 300e-12             # phase_ok is read this long after a sample and this long before the next
-OK_OFFSETS = [0, 20e-12, -20e-12]
-BAD_OFFSETS = [60e-12, -60e-12, 100e-12, -100e-12]
-STEPS = 4
-MAX_STEP = 2e-12
-
-
-def rising_edges(offsets):
-    """Rising ref edges of the checked cycles, and the one after them."""
-    return FIRST_EDGE + PERIOD * np.arange(len(offsets) + 1)
-
-
-def reading_instants(offsets):
-    """[(just after the sample, just before the next sample)] of each cycle; the flop samples on the falling ref edge."""
-    samples = rising_edges(offsets) + PERIOD / 2
-    return list(zip(samples[:-1] + GUARD, samples[1:] - GUARD))
-
-
-def inverted_pulses(name, node, vdd, pulses):
-    """A B-source, low during each (rise, fall) and high between, of tanh edges without breakpoints."""
-    tau = EDGE / 4
-    terms = " + ".join(f"tanh((time-{rise:.5e})/{tau:.2e})-tanh((time-{fall:.5e})/{tau:.2e})" for rise, fall in pulses)
-    return f"B{name} {node} 0 v={{{vdd}*(1-0.5*({terms}))}}"
-
-
-def deck_text(header, netlist, offsets, vdd):
-    rises = rising_edges(offsets)
-    stop = float(f"{rises[-1] + PERIOD / 2:.4g}")
-    ref = [(-PERIOD, CLEAR_EDGE)] + [(rise, rise + PERIOD / 2) for rise in rises]
-    fb = [(rise + offset, rise + offset + FB_WIDTH) for rise, offset in zip(rises, offsets)]
-    lines = [
-        "* pfd and lock detector, fb offsets " + " ".join(f"{offset * 1e12:+.1f}" for offset in offsets) + " ps",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        ".subckt driver a y vdd vss",
-        finfet.line("n", "y", "a", "vss", "vss", "nmos_lvt", 2),
-        finfet.line("p", "y", "a", "vdd", "vdd", "pmos_lvt", 2),
-        ".ends driver",
-        "",
-        "* Gate load of one pump steering switch pair on each pfd output, about 1.5 fF",
-        ".subckt switch_load a vdd vss",
-        finfet.line("n", "vss", "a", "vss", "vss", "nmos_lvt", 8),
-        finfet.line("p", "vdd", "a", "vdd", "vdd", "pmos_lvt", 8),
-        ".ends switch_load",
-        "",
-        "* SUPPLIES",
-        f"Vdd vdd 0 {vdd}",
-        "",
-        "* REF AND FB FROM INVERTERS",
-        inverted_pulses("ref", "ref_in", vdd, ref),
-        "Xref ref_in ref vdd 0 driver",
-        inverted_pulses("fb", "fb_in", vdd, fb),
-        "Xfb fb_in fb vdd 0 driver",
-        "",
-        "* DETECTOR, FLAG AND LOADS",
-        "* cp_en as the logic drives it while the lock monitor runs, with the loop closed",
-        f"Vcp_en cp_en 0 {vdd if rtl.levels()['locked'].cp_en else 0}",
-        "Xpfd ref fb cp_en up upb dn dnb vdd 0 pfd",
-        "Xlock up dn ref phase_ok vdd 0 lock_det",
-        "Xl1 up vdd 0 switch_load",
-        "Xl2 upb vdd 0 switch_load",
-        "Xl3 dn vdd 0 switch_load",
-        "Xl4 dnb vdd 0 switch_load",
-        "Xlogic phase_ok phase_ok_load vdd 0 driver",
-    ]
-    local = ["ref", "fb", "up", "upb", "dn", "dnb", "phase_ok", "phase_ok_load"]
-    lines += [f"Cw_{net} {net} 0 {{0.15f*wirefac}}" for net in local]
-    lines += [
-        "",
-        "* Every node starts at 0 V: the pfd holds its state on dynamic nodes, so its operating point is not unique.",
-        ".options method=trap reltol=3e-3 rshunt=1e12",
-        f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g} uic",
-        ".control",
-        "run",
-        "let tend = time[length(time)-1]",
-        'echo "tstop_reached = $&tend"',
-        "wrdata lockdet.dat v(ref) v(fb) v(up) v(dn) v(phase_ok) v(upb) v(dnb)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", stop
-
-
-def simulate(folder, header, netlist, offsets, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    text, stop = deck_text(header, netlist, offsets, vdd)
-    deck = folder / "lockdet.sp"
-    deck.write_text(text)
-    ngspice.run(deck, stop=stop)
-    return ngspice.read_wrdata(folder / "lockdet.dat", 7)
-
-
-def readings(time, ref, phase_ok, vdd, offsets):
-    """phase_ok of each cycle: [(after its sample, before the next sample)], once the ref edges are where they were set."""
-    edges = measure.crossings(time, ref, vdd / 2)
-    edges = edges[edges > CLEAR_EDGE]       # the ref driver rises from 0 V at the start
-    wanted = rising_edges(offsets)
-    if len(edges) != len(wanted) or np.any(np.abs(edges - wanted) > PERIOD / 4):
-        raise measure.MeasureError(f"{len(edges)} rising ref edges where {len(wanted)} were set")
-    after, before = zip(*reading_instants(offsets))
-    return list(zip(measure_div.sampled_levels(time, phase_ok, vdd / 2, after),
-                    measure_div.sampled_levels(time, phase_ok, vdd / 2, before)))
-
-
-def flags(folder, header, netlist, offsets, vdd):
-    time, (ref, _, _, _, phase_ok, _, _) = simulate(folder, header, netlist, offsets, vdd)
-    return readings(time, ref, phase_ok, vdd, offsets)
-
-
-def pfd_figures(folder, vdd, cycle):
-    """Reset pulse width (the shorter of up and dn) and the delays from ref to up and fb to dn, in one cycle."""
-    time, (ref, fb, up, dn, _, upb, _) = ngspice.read_wrdata(folder / "lockdet.dat", 7)
-    level = vdd / 2
-    start = FIRST_EDGE + cycle * PERIOD - PERIOD / 4
-
-    def first(wave, rising=True):
-        edges = measure.crossings(time, wave, level, rising)
-        edges = edges[(edges > start) & (edges < start + PERIOD / 2)]
-        if len(edges) == 0:
-            raise measure.MeasureError(f"no edge in the cycle at {start * 1e9:.2f} ns")
-        return edges[0]
-
-    up_rise, dn_rise = first(up), first(dn)
-    return {
-        "reset_pulse_ps": min(first(up, False) - up_rise, first(dn, False) - dn_rise) * 1e12,
-        "ref_to_up_ps": (up_rise - first(ref)) * 1e12,
-        "fb_to_dn_ps": (dn_rise - first(fb)) * 1e12,
-        "up_to_upb_skew_ps": (first(upb, False) - up_rise) * 1e12,
-    }
+from diglane import lockdet, measure, ngspice  # noqa: E402
 
 
 def cpu_seconds():
@@ -159,28 +21,20 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    offsets = OK_OFFSETS + BAD_OFFSETS
     try:
-        results = flags(folder / "offsets", header, netlist, offsets, vdd)
-        wrong = measure_div.wrong_flags(offsets, results, OK_OFFSETS)
-        figures = pfd_figures(folder / "offsets", vdd, offsets.index(0))
-
-        # Both signs are bisected together, one cycle each in a run.
-        def is_ok(lead, lag):
-            found = flags(folder / f"bisect{lead * 1e12:.2f}_{lag * 1e12:.2f}", header, netlist, [-lead, lag], vdd)
-            return [all(reading) for reading in found]
-        lead, lag = measure_div.paired_bisection(is_ok, 20e-12, 60e-12, STEPS)
+        found = lockdet.thresholds(folder, header, netlist, vdd)
+        figures = lockdet.pfd_figures(folder / "offsets", vdd, found.offsets.index(0))
     except (ngspice.SimulationError, measure.MeasureError) as error:
         ngspice.fail(str(error))
 
     with open(folder / "pfd.txt", "w") as log:
-        for offset, (after, before) in zip(offsets, results):
+        for offset, (after, before) in zip(found.offsets, found.readings):
             log.write(f"offset {offset * 1e12:+.0f} ps: phase_ok {int(after)} after the sample, {int(before)} before the next\n")
         for name, value in figures.items():
             log.write(f"{name} {value:.1f}\n")
-    print(f"wrong_flags = {wrong}")
-    print(f"threshold_lead_ps = {lead * 1e12:.1f}")
-    print(f"threshold_lag_ps = {lag * 1e12:.1f}")
+    print(f"wrong_flags = {found.wrong}")
+    print(f"threshold_lead_ps = {found.lead * 1e12:.1f}")
+    print(f"threshold_lag_ps = {found.lag * 1e12:.1f}")
     print(f"reset_pulse_ps = {figures['reset_pulse_ps']:.1f}")
     print(f"ngspice CPU {cpu_seconds():.0f} s", file=sys.stderr)
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from diglane import lockdet
 from diglane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +20,6 @@ def bench(name):
 
 
 mmd = bench("mmd")
-lockdet = bench("lockdet")
 
 
 # MMD

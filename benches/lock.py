@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import measure, measure_model, model, ngspice, top  # noqa: E402
+from diglane import loop_inputs, measure, measure_model, model, ngspice, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 RATIO = 16
@@ -20,9 +20,10 @@ LANES = "lane_caps"
 
 def model_error(curve, icp, errors, filter_rc, timing):
     """Largest cycle-by-cycle difference, in % of the first error, between the phase errors of the run and the
-    sampled loop's, built from the run's own tuning table and icp and the corner's PFD and pump timing."""
+    sampled loop's, built from the run's own tuning table, and Icp (A) and the PFD and pump timing measured in
+    the run at its code and vctrl."""
     r, c1, c2 = filter_rc
-    pump = model.Pump.at_code(icp, turn_on=timing.turn_on, static_error=timing.static_n16)
+    pump = model.Pump(icp, turn_on=timing.turn_on, static_error=timing.static_n16)
     loop = model.SampledLoop(model.Ring.from_points(curve), model.Filter(r, c1, c2), pump, RATIO, timing.reset)
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 2:
@@ -41,7 +42,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     params = measure_model.header_params(Path(header).read_text())
     filter_rc = measure_model.filter_values(Path(netlist).read_text(), params)
-    timing = measure_model.timing(os.environ.get("SIGNOFF_CORNER", ""))
 
     # PREDICTION FROM THE RING
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
@@ -51,6 +51,10 @@ def main():
     vctrl, switch, ref_delay, state, start = top.align(folder / "first", header, netlist, band, RATIO, icp, vctrl, kvco,
                                                        vdd, STEP_ERROR, lanes=LANES, step=step)
     stop = switch + RUN
+
+    # MODEL INPUTS
+    # Before the lock run, at its code and preset vctrl, so that a failed measurement costs no whole-loop run
+    icp_current, timing = loop_inputs.at_lock(folder / "inputs", header, netlist, vdd, filter_rc[1], icp, vctrl)
 
     # LOCK RUN
     # It goes on from the end of the preset run, so its times count from there.
@@ -79,10 +83,12 @@ def main():
         stream.write(f"trim: count difference {delta / 1e6:.2f} MHz at icp {top.TRIAL_CODE}, icp {icp}\n")
         stream.write("search at mid vctrl: " + ", ".join(f"{key}: {value / 1e9:.3f} GHz" for key, value in sorted(searched.items())) + "\n")
         stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.3f} GHz" for v, f in curve) + "\n")
+        stream.write(f"model: Icp {icp_current * 1e6:.3f} uA at icp {icp}, {vctrl:.4f} V\n")
+        stream.write(f"PFD and pump timing measured at icp {icp}, {vctrl:.4f} V: {loop_inputs.timing_line(timing)}\n")
 
     # MODEL AGREEMENT
     # after the files are written, so that a model that fails still leaves the run's own record
-    agreement = model_error(curve, icp, errors, filter_rc, timing)
+    agreement = model_error(curve, icp_current, errors, filter_rc, timing)
 
     print(f"band = {band}")
     print(f"icp = {icp}")
@@ -93,6 +99,8 @@ def main():
     print(f"phase_ok_misses = {misses}")
     print(f"model_error_pct = {agreement:.3f}")
     print(f"final_vctrl_v = {vctrl_wave[-1]:.4f}")
+    for name, value in loop_inputs.figures(timing, icp_current).items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -15,8 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import jitter, measure, measure_model, model, ngspice, ring, top  # noqa: E402
-from diglane.measure_pump import mean_before  # noqa: E402
+from diglane import jitter, lockdet, loop_inputs, measure, measure_model, model, ngspice, ring, top  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -101,60 +100,25 @@ class Rings:
         return self.curves[band], self.deltas[band]
 
 
-# PUMP CURRENT
-# A DC sweep of bias_cgm and cp_core found no operating point at ff for some codes (gmin and source stepping
-# failed), so Icp comes from one transient from 0 V, as in the trim's levels: the bias starts within 50 ns
-# and the copies, which have no loop, follow each vctrl step within nanoseconds.
-ICP_SETTLE = 150e-9
-ICP_DWELL = 20e-9
-ICP_RAMP = 1e-9
-ICP_AVERAGE = 5e-9
+# PFD AND PUMP AT THE LOCK POINTS
+def lock_vctrl(curve, ratio):
+    try:
+        return model.Ring.from_points(curve).vctrl_for(ratio * measure_model.REFERENCE_HZ)
+    except model.ModelError:
+        raise measure.MeasureError(f"the tuning run {curve} does not reach N = {ratio}") from None
 
 
-def icp_times(count):
-    """End of each level's dwell, where its current is read."""
-    return [ICP_SETTLE + ICP_DWELL * index for index in range(count)]
+def edges_at(folder, header, netlist, vdd, c1, points, icps):
+    """{ratio: loop_inputs.Edges} at each ratio's (code, vctrl), with Icp from the sweep icps."""
+    return {ratio: loop_inputs.aligned(folder / f"n{ratio}_icp{code}", header, netlist, vdd, c1, code, vctrl,
+                                       measure_model.icp_at(icps, code, vctrl))
+            for ratio, (code, vctrl) in points.items()}
 
 
-def icp_deck(header, netlist, vdd, codes, levels):
-    """bias_cgm and one cp_core for each code, its up source off and its dn source on, its output and dummy node
-    on vctrl, which steps through the levels; the current through vi<code> is that code's Icp."""
-    ends = icp_times(len(levels))
-    wave = [(0.0, levels[0])]
-    for end, level in zip(ends[:-1], levels[1:]):
-        wave += [(end, wave[-1][1]), (end + ICP_RAMP, level)]
-    stop = ends[-1]
-    pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in wave)
-    lines = ["* pump current at the trim's codes", f".include {header}", f".include {netlist}",
-             f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", f"Vhigh high 0 {vdd}", f"Vc vctrl 0 pwl({pwl})",
-             "Xbias en ibias vdd 0 bias_cgm"]
-    for code in codes:
-        pins = " ".join(f"c{code}b{bit}" for bit in reversed(range(5)))
-        lines += [f"Vb{code}_{bit} c{code}b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"Vi{code} vctrl o{code} 0",
-                  f"X{code} 0 high high 0 o{code} vctrl high 0 {pins} en 0 ibias vdd 0 cp_core"]
-    lines += [".options method=trap rshunt=1e12", ".control", f"tran 0.1n {stop:.6g} 0 1n uic",
-              "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
-              "wrdata icp.dat " + " ".join(f"i(vi{code})" for code in codes), ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
-
-
-def read_currents(path, codes, levels):
-    time, currents = ngspice.read_wrdata(path, len(codes))
-    ends = icp_times(len(levels))
-    if not time[-1] >= ends[-1] * (1 - 1e-9):
-        raise ngspice.SimulationError(f"{path} ends at {time[-1]:g} s, before the last level's reading")
-    rows = [[mean_before(time, current, end, ICP_AVERAGE) for end in ends] for current in currents]
-    return measure_model.icp_table(codes, levels, rows)
-
-
-def pump_currents(folder, header, netlist, vdd, codes):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text, stop = icp_deck(header, netlist, vdd, codes, measure_model.LEVELS)
-    (folder / "icp.sp").write_text(text)
-    ngspice.run(folder / "icp.sp", stop=stop)
-    return read_currents(folder / "icp.dat", codes, measure_model.LEVELS)
+def timing_of(edges, lead, lag):
+    """The corner's timing from the edges at N = 16 and N = 8: the shorter reset pulse and the slower turn-on."""
+    return measure_model.Timing(min(edges[16].reset, edges[8].reset), max(edges[16].turn_on, edges[8].turn_on),
+                                edges[16].static, edges[8].static, lead, lag)
 
 
 # CONTROL LOGIC RUNS
@@ -165,18 +129,20 @@ def load(name, path):
     return module
 
 
-def corner_data(corner, vdd, filter_rc, trim_levels, timing, rings, tuned=()):
-    """A partial corner file for the RTL runs before the Icp sweep: the mid counts, and the tuning tables of
-    the bands in tuned."""
+def corner_data(corner, vdd, filter_rc, trim_levels, rings, tuned=(), timing=None):
+    """A partial corner file for the RTL runs before the Icp sweep: the mid counts, the tuning tables of the
+    bands in tuned, and the PFD and pump timing once it has been measured."""
     r, c1, c2 = filter_rc
-    return {"corner": corner, "vdd": vdd, "filter": {"r": r, "c1": c1, "c2": c2},
+    data = {"corner": corner, "vdd": vdd, "filter": {"r": r, "c1": c1, "c2": c2},
             "trim_levels": {"idle": trim_levels[0], "high": trim_levels[1], "code": top.TRIAL_CODE},
             "mid": {band: 1 / period for band, period in sorted(rings.periods.items())},
-            "timing": {name: getattr(timing, name) for name in ("reset", "turn_on", "static_n16", "static_n8",
-                                                                  "lead", "lag")},
             "bands": {band: {"vctrl": [v for v, _ in rings.curves[band]],
                              "frequency": [f for _, f in rings.curves[band]],
                              "trim_difference": rings.deltas[band]} for band in sorted(tuned)}}
+    if timing is not None:
+        data["timing"] = {name: getattr(timing, name) for name in ("reset", "turn_on", "static_n16", "static_n8",
+                                                                  "lead", "lag")}
+    return data
 
 
 class Logic:
@@ -212,7 +178,6 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     params = measure_model.header_params(Path(header).read_text())
     filter_rc = measure_model.filter_values(Path(netlist).read_text(), params)
-    timing = measure_model.timing(corner)
 
     # TRIM LEVELS
     trim_levels = top.trim_levels(folder / "trim", header, netlist, vdd)
@@ -229,7 +194,7 @@ def main():
     logic_start = cpu_seconds()
     logic = Logic(folder, corner)
     bands = measure_model.searched_bands(
-        logic.partial("search", "model_search", corner_data(corner, vdd, filter_rc, trim_levels, timing, rings)))
+        logic.partial("search", "model_search", corner_data(corner, vdd, filter_rc, trim_levels, rings)))
     logic_cpu = cpu_seconds() - logic_start
 
     # TUNING AND TRIM COUNTS
@@ -238,17 +203,40 @@ def main():
         rings.tune(band)
     ring_cpu = cpu_seconds()
 
+    # PFD, PUMP AND LOCK_DET
+    # The RTL's trim closes the loop at its end, so the timing is measured first, at the code that the trim's rule
+    # gives for each count difference. A ratio whose RTL code differs is measured again at that code below.
+    inputs_start = cpu_seconds()
+    lead, lag = lockdet.bracketed(lockdet.thresholds(folder / "lockdet", header, netlist, vdd))
+    points = {ratio: (top.trim_code(top.TRIAL_CODE, rings.deltas[bands[ratio]], ratio),
+                      lock_vctrl(rings.curves[bands[ratio]], ratio)) for ratio in (16, 8)}
+    first_icps = loop_inputs.pump_currents(folder / "icp_first", header, netlist, vdd,
+                                           sorted({code for code, _ in points.values()}))
+    edges = edges_at(folder / "edges", header, netlist, vdd, filter_rc[1], points, first_icps)
+    timing = timing_of(edges, lead, lag)
+    inputs_cpu = cpu_seconds() - inputs_start
+
     # GAIN TRIM IN THE RTL
-    data = corner_data(corner, vdd, filter_rc, trim_levels, timing, rings, rings.curves)
+    trim_start = cpu_seconds()
+    data = corner_data(corner, vdd, filter_rc, trim_levels, rings, rings.curves, timing)
     trims = measure_model.trimmed_codes(logic.partial("trim", "model_trim", data), bands)
-    logic_cpu += cpu_seconds() - ring_cpu
+    logic_cpu += cpu_seconds() - trim_start
 
     # PUMP CURRENT
     codes = set()
     for ratio, outcomes in trims.items():
         for kcount, code in outcomes.values():
             codes.update(measure_model.code_spread(kcount, code))
-    icps = pump_currents(folder / "icp", header, netlist, vdd, sorted(codes))
+    icps = loop_inputs.pump_currents(folder / "icp", header, netlist, vdd, sorted(codes))
+
+    # TIMING AT THE RTL'S CODES
+    inputs_start = cpu_seconds()
+    moved = {ratio: (trims[ratio][1.0][1], vctrl) for ratio, (code, vctrl) in points.items()
+             if trims[ratio][1.0][1] != code}
+    if moved:
+        edges |= edges_at(folder / "edges", header, netlist, vdd, filter_rc[1], moved, icps)
+        timing = timing_of(edges, lead, lag)
+    inputs_cpu += cpu_seconds() - inputs_start
 
     r, c1, c2 = filter_rc
     with open(folder / "model_inputs.txt", "w") as stream:
@@ -264,10 +252,10 @@ def main():
         for code, (levels, currents) in sorted(icps.items()):
             points = ", ".join(f"{v:.2f} V {i * 1e6:.3f} uA" for v, i in zip(levels, currents))
             stream.write(f"icp {code}: {points}\n")
-        stream.write(f"PFD and pump timing held from {timing.source}: reset {timing.reset * 1e12:.1f} ps, "
-                     f"turn-on {timing.turn_on * 1e12:.2f} ps, static error {timing.static_n16 * 1e12:.2f} ps "
-                     f"(N = 16) and {timing.static_n8 * 1e12:.2f} ps (N = 8), lock_det {timing.lead * 1e12:.1f} "
-                     f"and {timing.lag * 1e12:.1f} ps\n")
+        for ratio, found in sorted(edges.items(), reverse=True):
+            stream.write(f"N = {ratio} edges at {loop_inputs.record(found)}\n")
+        stream.write(f"PFD and pump timing measured at icp {edges[16].code} (N = 16) and icp {edges[8].code} (N = 8): "
+                     f"{loop_inputs.timing_line(timing)}\n")
 
     # LINEAR LOOP
     cases = []
@@ -309,6 +297,10 @@ def main():
     print(f"cases = {len(cases)}")
     print(f"search_counts = {mid_runs}")
     print(f"tuning_runs = {len(rings.curves)}")
+    # Icp at the RTL's code and vctrl of N = 16
+    icp_n16 = measure_model.icp_at(icps, edges[16].code, edges[16].vctrl)
+    for name, value in loop_inputs.figures(timing, icp_n16, ratios=(16, 8)).items():
+        print(f"{name} = {value}")
 
     # LOCK FROM RESET IN THE RTL
     # After the loop's figures, so that a loop that never locks still reports its margin
@@ -333,7 +325,7 @@ def main():
 
     print(f"ngspice and Icarus CPU {cpu_seconds():.0f} s: {mid_runs} mid counts {logic_start - search_start:.0f} s, "
           f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, RTL runs {logic_cpu:.0f} s, "
-          f"jitter {jitter_cpu:.0f} s", file=sys.stderr)
+          f"PFD, pump and lock_det {inputs_cpu:.0f} s, jitter {jitter_cpu:.0f} s", file=sys.stderr)
     print(f"slowest lock: N {slow_ratio}; largest frequency error at lock: N {far_ratio}", file=sys.stderr)
     # From the RTL in Icarus with the loop model as its analog side, not a transistor run
     print(f"lock_time_us = {lock_time:.3f}")

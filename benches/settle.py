@@ -4,7 +4,6 @@ fitted to the corner's own ring run, from a 100 ps phase step, against the sampl
 import argparse
 import csv
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import finfet, measure, measure_model, model, ngspice, top  # noqa: E402
+from diglane import finfet, loop_inputs, measure, measure_model, model, ngspice, top  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 5.0e9
@@ -32,32 +31,6 @@ MAX_STEP = "4p"
 # The phase error is taken at the detector's pins, as the spur bench takes the static error. ref and fdiv
 # ahead of the drivers are kept to compare with the runs before the drivers.
 PROBES = ["v(xdut.ref_pin)", "v(xdut.fdiv_pin)", "v(vctrl)", "v(phase_ok)", "v(ref)", "v(fdiv)"]
-
-# Loop filter of lpf, before rfac and cfac
-FILTER_R = 10e3
-FILTER_C1 = 13e-12
-FILTER_C2 = 0.9e-12
-
-# ICP AT ICP 15 BY CORNER
-# At 0.35 V, pump bench, mean of 30 seeds, schematic. The model scales Icp with the code, as the pump's binary
-# sources do, and takes the reset pulse, turn-on and static error from measure_model's corner timing.
-ICP15 = {"tt": 14.9e-6, "ss": 17.7e-6, "ff": 16.3e-6}
-
-
-def header_values(header_text):
-    """(corner, rfac, cfac) from a corner header; a header without them fails."""
-    corner = re.match(r"\*[ \t]*(\w+)", header_text)
-    passives = [re.search(rf"^\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)", header_text, re.M) for name in ("rfac", "cfac")]
-    if not (corner and all(passives)):
-        raise ngspice.SimulationError("the header names no corner, rfac or cfac")
-    if corner[1] not in ICP15:
-        raise ngspice.SimulationError(f"no model inputs for the corner {corner[1]}")
-    try:
-        rfac, cfac = (ngspice.spice_number(found[1]) for found in passives)
-    except ValueError as error:
-        raise ngspice.SimulationError(f"the header's rfac or cfac is not a number ({error})") from None
-    return corner[1], rfac, cfac
-
 
 def ring_table(curve, levels=LEVELS):
     """The ring's tuning run as the parameters of ring_table: the seven 50 mV levels in order, each with a
@@ -86,16 +59,6 @@ def hand_over(followed=FOLLOWED, error=STEP_ERROR, run=RUN):
     return switch, edge + error, round(switch + run, 12)
 
 
-def drivers(net, pin):
-    """Two inverters from net to the detector pin, the last a 2-fin slvt one as the divider's output stage."""
-    inverted = f"{net}b"
-    lines = [finfet.line(f"{net}1n", inverted, net, "vss", "vss", "nmos_rvt", 2),
-             finfet.line(f"{net}1p", inverted, net, "vdd", "vdd", "pmos_rvt", 2),
-             finfet.line(f"{net}2n", pin, inverted, "vss", "vss", "nmos_slvt", 2),
-             finfet.line(f"{net}2p", pin, inverted, "vdd", "vdd", "pmos_slvt", 2)]
-    return lines + [f"cw_{name} {name} vss {{0.15f*wirefac}}" for name in (net, inverted, pin)]
-
-
 def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, state, step=MAX_STEP, ratio=RATIO):
     """The lock bench's top-level wiring with the ring and divider behavioural. The reference follows fdiv and
     vctrl is held until switch; from there the reference is a clock whose first rising edge is at ref_delay."""
@@ -109,7 +72,7 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
     # input is driven by two inverters, as a gate drives it in the whole loop, and only the divider reads the ring.
     table = " ".join(f"v{index}={volts:.3f} f{index}={frequency:.6e}" for index, (volts, frequency) in enumerate(points, 1))
     lines += [".subckt settle_loop vdd vss ref en icp4 icp3 icp2 icp1 icp0 cp_en force fsel1 fsel0 trim fdiv phase_ok vctrl"]
-    lines += drivers("ref", "ref_pin") + drivers("fdiv", "fdiv_pin")
+    lines += loop_inputs.drivers("ref", "ref_pin") + loop_inputs.drivers("fdiv", "fdiv_pin")
     lines += ["xpfd ref_pin fdiv_pin cp_en up upb dn dnb vdd vss pfd",
               "xlock up dn ref_pin phase_ok vdd vss lock_det",
               "xbias en ibias vdd vss bias_cgm",
@@ -149,12 +112,11 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
     return "\n".join(lines) + "\n"
 
 
-def loop_model(points, corner, rfac, cfac, icp, ratio=RATIO):
-    """The sampled loop on the same ring table, Icp, filter and corner timing as the settling run."""
-    timing = measure_model.timing(corner)
-    pump = model.Pump(icp * ICP15[corner] / 15, turn_on=timing.turn_on, static_error=timing.static_n16)
-    network = model.Filter(FILTER_R * rfac, FILTER_C1 * cfac, FILTER_C2 * cfac)
-    return model.SampledLoop(model.Ring.from_points(points), network, pump, ratio, timing.reset)
+def loop_model(points, filter_rc, icp, timing, ratio=RATIO):
+    """The sampled loop on the same ring table and filter as the settling run, with Icp and the PFD and pump
+    timing measured in this run at its code and vctrl."""
+    pump = model.Pump(icp, turn_on=timing.turn_on, static_error=timing.static_n16)
+    return model.SampledLoop(model.Ring.from_points(points), model.Filter(*filter_rc), pump, ratio, timing.reset)
 
 
 def agreement(loop, errors, vctrl):
@@ -183,7 +145,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner, rfac, cfac = header_values(Path(header).read_text())
+    params = measure_model.header_params(Path(header).read_text())
+    filter_rc = measure_model.filter_values(Path(netlist).read_text(), params)
 
     # RING TABLE AND TRIM
     band, vctrl, kvco, searched, curve = top.predict(folder, header, netlist, vdd, TARGET_HZ)
@@ -194,10 +157,15 @@ def main():
     prepared = cpu_seconds()
     print(f"ngspice CPU ring runs and trim {prepared:.0f} s", file=sys.stderr)
 
+    # MODEL INPUTS
+    icp_current, timing = loop_inputs.at_lock(folder / "inputs", header, netlist, vdd, filter_rc[1], icp, vctrl)
+    measured = cpu_seconds()
+    print(f"ngspice CPU model inputs {measured - prepared:.0f} s", file=sys.stderr)
+
     # SETTLING RUN
     bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
     settled = cpu_seconds()
-    print(f"ngspice CPU bias {settled - prepared:.0f} s", file=sys.stderr)
+    print(f"ngspice CPU bias {settled - measured:.0f} s", file=sys.stderr)
     switch, ref_delay, stop = hand_over()
     (folder / "settle.sp").write_text(deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, bias,
                                            step=arguments.step))
@@ -216,7 +184,7 @@ def main():
     cycles, errors = measure.phase_error_track(reference, feedback)
 
     # MODEL
-    loop = loop_model(points, corner, rfac, cfac, icp)
+    loop = loop_model(points, filter_rc, icp_current, timing)
     response, error_pct = agreement(loop, errors, vctrl)
     model_worst, model_ppm = model.lock_figures(response)
 
@@ -233,10 +201,9 @@ def main():
         stream.write(f"band {band}, vctrl {vctrl:.4f} V on the table, local Kvco {kvco / 1e9:.3f} GHz/V\n")
         stream.write(f"trim: count difference {delta / 1e6:.2f} MHz at icp {top.TRIAL_CODE}, icp {icp}\n")
         stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in points) + "\n")
-        stream.write(f"model: Icp {loop.pump.icp * 1e6:.2f} uA, R {loop.network.r / 1e3:.2f} kohm, "
-                     f"C1 {loop.network.c1 * 1e12:.2f} pF, C2 {loop.network.c2 * 1e12:.3f} pF, reset "
-                     f"{loop.reset * 1e12:.1f} ps, turn-on {loop.pump.turn_on * 1e12:.1f} ps, static error "
-                     f"{loop.pump.static_error * 1e12:.2f} ps\n")
+        stream.write(f"model: Icp {loop.pump.icp * 1e6:.3f} uA, R {loop.network.r / 1e3:.2f} kohm, "
+                     f"C1 {loop.network.c1 * 1e12:.2f} pF, C2 {loop.network.c2 * 1e12:.3f} pF\n")
+        stream.write(f"PFD and pump timing measured at icp {icp}, {vctrl:.4f} V: {loop_inputs.timing_line(timing)}\n")
 
     print(f"band = {band}")
     print(f"icp = {icp}")
@@ -248,6 +215,8 @@ def main():
     print(f"model_freq_error_ppm = {model_ppm:.3f}")
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"final_vctrl_v = {vctrl_wave[-1]:.4f}")
+    for name, value in loop_inputs.figures(timing, icp_current).items():
+        print(f"{name} = {value}")
     print(f"ngspice CPU {cpu_seconds():.0f} s", file=sys.stderr)
 
 

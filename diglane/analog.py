@@ -25,6 +25,7 @@ BIAS_READY = 300e-9             # en to a running ring and a balanced pump
 TRIAL_CODE = 4
 SHARED = 1e-12                  # V between C1 and C2 below which an open filter is taken as settled
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+TIMING = ("reset", "turn_on", "static_n16", "static_n8", "lead", "lag")
 
 
 # SCALAR RING AND FILTER
@@ -134,8 +135,10 @@ class Corner:
                            for band, entry in data.get("bands", empty).items()}
             self.icps = {int(code): (np.array(entry["vctrl"], float), np.array(entry["current"], float))
                          for code, entry in data.get("icp", empty).items()}
-            self.timing = {name: float(data["timing"][name])
-                           for name in ("reset", "turn_on", "static_n16", "static_n8", "lead", "lag")}
+            # The model bench's band search runs before the PFD and pump are measured, from a file without them
+            self.timing = {}
+            if "timing" in data or not partial:
+                self.timing = {name: float(data["timing"][name]) for name in TIMING}
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise ModelError(f"unreadable corner file: {error!r}") from None
         for code, (levels, currents) in self.icps.items():
@@ -162,6 +165,12 @@ class Corner:
         except ValueError as error:
             raise ModelError(f"{path} is not JSON: {error}") from None
         return cls(data, partial)
+
+    def time(self, name):
+        """A PFD, pump or lock_det figure of the timing, in s."""
+        if name not in self.timing:
+            raise ModelError("the corner file holds no PFD and pump timing, so the loop cannot close")
+        return self.timing[name]
 
     @property
     def mid_vctrl(self):
@@ -227,8 +236,8 @@ class Corner:
 
     def pump(self, code, vctrl, ratio):
         share = (ratio - 8) / 8
-        static = self.timing["static_n8"] + share * (self.timing["static_n16"] - self.timing["static_n8"])
-        return model.Pump(self.icp(code, vctrl), self.timing["turn_on"], static)
+        static = self.time("static_n8") + share * (self.time("static_n16") - self.time("static_n8"))
+        return model.Pump(self.icp(code, vctrl), self.time("turn_on"), static)
 
     # MODEL EXPECTATIONS
     def expected_bands(self, ratio):
@@ -383,14 +392,14 @@ class Analog:
     def _clear_later(self):
         if self.closed():
             pump = self._pump()
-            (_, up_off), (_, dn_off) = model.pump_windows(self.up_edge, self.dn_edge, self.corner.timing["reset"],
+            (_, up_off), (_, dn_off) = model.pump_windows(self.up_edge, self.dn_edge, self.corner.time("reset"),
                                                           pump)
             heapq.heappush(self.events, (up_off, 0, "up off"))
             heapq.heappush(self.events, (dn_off, 0, "dn off"))
-        heapq.heappush(self.events, (max(self.up_edge, self.dn_edge) + self.corner.timing["reset"], 2, "clear"))
+        heapq.heappush(self.events, (max(self.up_edge, self.dn_edge) + self.corner.time("reset"), 2, "clear"))
         self.clearing = True
         error = self.dn_edge - self.up_edge
-        self.flags[self.up_index] = -self.corner.timing["lead"] < error < self.corner.timing["lag"]
+        self.flags[self.up_index] = -self.corner.time("lead") < error < self.corner.time("lag")
 
     def _reference_edge(self):
         self.references.append(self.t)

@@ -24,35 +24,93 @@ KCOUNT_MIN = 8
 
 
 # PFD, PUMP AND DETECTOR TIMING
-# Taken from the block benches' own runs at each corner (schematic): reset pulse and lock_det thresholds from
-# lockdet and the static phase error at N = 16 and N = 8 from spur with gate-driven detector inputs, on the PFD
-# and lock_det as committed at afc6ca6, and the switch turn-on from pump (3ae8b59). Those benches cost 1 to 4 CPU minutes a
-# corner, more than this bench's own share, so their figures are held here and must follow them when they move.
 @dataclass(frozen=True)
 class Timing:
     reset: float            # PFD reset pulse, s
     turn_on: float          # pump switch turn-on, s
-    static_n16: float       # feedback less reference at balance, 5.0 GHz, s
-    static_n8: float        # the same at N = 8, 2.5 GHz
+    static_n16: float       # feedback less reference at balance, at the code and vctrl of N = 16, s
+    static_n8: float        # the same at N = 8
     lead: float             # lock_det threshold, feedback leading, s
     lag: float              # lock_det threshold, feedback lagging, s
-    source: str
 
 
-TIMING = {
-    "tt": Timing(70.8e-12, 7.19e-12, 0.54e-12, 0.54e-12, 33.8e-12, 36.2e-12,
-                 "lockdet and spur at tt on afc6ca6, pump at tt on 3ae8b59"),
-    "ss": Timing(100.2e-12, 9.21e-12, 0.30e-12, 0.30e-12, 38.7e-12, 41.2e-12,
-                 "lockdet and spur at ss on afc6ca6, pump at ss on 3ae8b59"),
-    "ff": Timing(51.7e-12, 6.51e-12, 0.54e-12, 0.54e-12, 31.2e-12, 31.2e-12,
-                 "lockdet and spur at ff on afc6ca6, pump at ff on 3ae8b59"),
-}
+def _series(t, v):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("the waveform holds a value that is not finite, or its time does not rise")
+    return t, v
 
 
-def timing(corner):
-    if corner not in TIMING:
-        raise MeasureError(f"no PFD and pump timing is held for corner {corner!r}")
-    return TIMING[corner]
+def step_means(t, current):
+    """(middle of each time step, mean current over it). With trapezoidal integration the current of a source
+    that holds a node alternates about its true value from one step to the next, while the charge that each
+    step moves, and so its mean, is right."""
+    t, current = _series(t, current)
+    return 0.5 * (t[1:] + t[:-1]), 0.5 * (current[1:] + current[:-1])
+
+
+def cycle_charges(t, current, vc1, c1, starts, period):
+    """Net charge into the free filter in each window from a start, one period long, with vctrl held by a source
+    whose current is current. That current holds the pump's and the leakage into vctrl, and whatever C1 gives
+    up through R, which adds C1's own change back. Each window takes the whole time steps whose middles fall in
+    it, as step_means does."""
+    t, current = _series(t, current)
+    _, vc1 = _series(t, vc1)
+    starts = np.asarray(starts, dtype=float)
+    if not (c1 > 0 and period > 0) or starts.ndim != 1 or len(starts) == 0:
+        raise MeasureError("the charges need C1, a period and one window or more")
+    if starts[0] < t[0] or starts[-1] + period > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"windows from {starts[0]:g} to {starts[-1] + period:g} s fall outside the waveform")
+    middles, means = step_means(t, current)
+    moved = means * np.diff(t)
+    charges = []
+    for start in starts:
+        inside = np.flatnonzero((middles >= start) & (middles < start + period))
+        if len(inside) < 2:
+            raise MeasureError(f"the window from {start:g} s holds {len(inside)} time steps")
+        first, last = inside[0], inside[-1] + 1
+        charges.append(moved[inside].sum() + c1 * (vc1[last] - vc1[first]))
+    return np.array(charges)
+
+
+def balance(offsets, charges):
+    """(static error, slope): the feedback offset at which the line through the cycles' net charges crosses zero,
+    and its slope in A. A feedback edge that lags lengthens the up pulse, so the charge must rise with it."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or len(offsets) < 2:
+        raise MeasureError(f"the balance needs an offset for each charge, two or more, not {offsets.size} and "
+                           f"{charges.size}")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or charge is not finite")
+    if np.ptp(offsets) < 1e-12:
+        raise MeasureError("the offsets span less than 1 ps")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise MeasureError(f"the net charge does not rise as the feedback edge lags (slope {slope:g} A)")
+    return float(-intercept / slope), float(slope)
+
+
+def reset_pulse(up, dn):
+    """The PFD's reset pulse, the shortest up or dn pulse of the cycles at aligned edges."""
+    widths = []
+    for name, values in (("up", up), ("dn", dn)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise MeasureError(f"the {name} pulse widths are {values}")
+        widths.append(values.min())
+    return float(min(widths))
+
+
+def worst_turn_on(times):
+    """The slowest of the pump's switches, each from its gate's edge to 90% of its current; a switch that never
+    turned its current on (None) fails."""
+    if not times or any(time is None for time in times):
+        raise MeasureError(f"a pump switch never turned its current on: {times}")
+    if not all(np.isfinite(time) and time >= 0 for time in times):
+        raise MeasureError(f"turn-on times {times}")
+    return float(max(times))
 
 
 # FILTER

@@ -199,12 +199,6 @@ class Pump:
         if self.turn_on < 0:
             raise ModelError("the pump's turn-on time must not be negative")
 
-    @classmethod
-    def at_code(cls, code, step=1e-6, **timing):
-        if not (isinstance(code, (int, np.integer)) and 1 <= code <= 31):
-            raise ModelError(f"icp code {code} lies outside 1 to 31")
-        return cls(code * step, **timing)
-
 
 def pump_windows(reference, feedback, reset, pump):
     """((up on, up off), (dn on, dn off)) for a reference edge and the feedback edge paired with it. The PFD sets

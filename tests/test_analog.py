@@ -276,11 +276,13 @@ def test_a_missing_corner_file_fails(tmp_path):
         analog.Corner.load("tt", tmp_path)
 
 
-@pytest.mark.parametrize("garble", ["no_timing", "short_search", "negative_icp", "text"])
+@pytest.mark.parametrize("garble", ["no_timing", "short_timing", "short_search", "negative_icp", "text"])
 def test_garbled_corner_files_fail(garble):
     data = copy.deepcopy(synthetic())
     if garble == "no_timing":
         del data["timing"]
+    elif garble == "short_timing":
+        del data["timing"]["lag"]
     elif garble == "short_search":
         del data["searches"]["12"]
     elif garble == "negative_icp":
@@ -291,6 +293,19 @@ def test_garbled_corner_files_fail(garble):
         analog.Corner(data)
 
 
+def test_a_partial_file_without_timing_runs_open_and_never_closes():
+    data = copy.deepcopy(synthetic())
+    del data["timing"], data["icp"]
+    corner = analog.Corner(data, partial=True)
+    loop, rises = forced(corner, 3, 16)
+    assert len(rises) > 100
+    data["timing"] = {"reset": 60e-12}
+    with pytest.raises(model.ModelError):
+        analog.Corner(data, partial=True)
+    with pytest.raises(model.ModelError, match="timing"):
+        closed_from(corner, 100e-12, 0.35, 10)
+
+
 MODEL_INPUTS = """corner tt: R 10.000 kOhm, C1 13.000 pF, C2 0.900 pF
 trim levels: idle 0.3500 V, trim high 0.3983 V
 search at mid vctrl: 3: 4.9276 GHz, 16: 2.3678 GHz
@@ -298,7 +313,8 @@ search at mid vctrl: 3: 4.9276 GHz, 16: 2.3678 GHz
 band 2: 0.20 V 4.7000 GHz, 0.50 V 6.0000 GHz; trim difference 230.000 MHz
 band 3: 0.20 V 4.3562 GHz, 0.50 V 5.5704 GHz; trim difference 215.354 MHz
 icp 8: 0.20 V 7.611 uA, 0.50 V 8.271 uA
-PFD and pump timing held from lockdet: reset 68.5 ps, turn-on 7.19 ps, static error 0.25 ps (N = 16) and -0.32 ps (N = 8), lock_det 38.7 and 41.2 ps
+N = 16 edges at icp 8 at 0.3512 V: reset 68.5 ps, turn-on 7.19 ps, static error 0.25 ps, net charge slope 8.02 uA
+PFD and pump timing measured at icp 8 (N = 16) and icp 8 (N = 8): reset 68.5 ps, turn-on 7.19 ps, static error 0.25 ps (N = 16) and -0.32 ps (N = 8), lock_det 38.7 and 41.2 ps
 """
 
 

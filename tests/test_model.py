@@ -260,9 +260,6 @@ def test_reset_must_outlast_the_turn_on():
         sampled(turn_on=70e-12, reset=60e-12)
     with pytest.raises(ValueError):
         sampled(turn_on=7e-12, static_error=55e-12, reset=60e-12)
-    with pytest.raises(ValueError):
-        model.Pump.at_code(0)
-    assert model.Pump.at_code(15).icp == approx(15e-6)
 
 
 # SAMPLED LOOP

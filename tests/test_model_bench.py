@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import importlib.util
 import re
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diglane import measure, measure_model, model, top
+from diglane import loop_inputs, measure, measure_model, model, ngspice, top
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -129,13 +130,6 @@ def test_header_without_a_factor_or_garbled_fails():
         measure_model.header_params(".param rfac\n")
 
 
-def test_timing_of_an_unknown_corner_fails():
-    assert measure_model.timing("tt").reset == pytest.approx(70.8e-12, abs=0)
-    assert measure_model.timing("ss").lag == pytest.approx(41.2e-12, abs=0)
-    with pytest.raises(measure.MeasureError):
-        measure_model.timing("fs")
-
-
 # LINEAR LOOP OVER THE CASES
 def straight_curve(kvco=KVCO, centre=5.0e9):
     return [(level, centre + kvco * (level - 0.35)) for level in measure_model.LEVELS]
@@ -231,8 +225,7 @@ def test_rows_carry_every_case():
 # BENCH
 def write_currents(path, codes, levels, stop=None, bad=False):
     """A wrdata file of the Icp run: each code's current at code x 1 uA plus 10 nA a level, from 0.5 ns steps."""
-    model_bench = bench("model")
-    ends = model_bench.icp_times(len(levels))
+    ends = loop_inputs.icp_times(len(levels))
     time = np.arange(0, (stop or ends[-1]) + 1e-13, 0.5e-9)
     level = np.searchsorted(np.array(ends) + 1e-13, time)
     columns = []
@@ -248,28 +241,26 @@ def write_currents(path, codes, levels, stop=None, bad=False):
 
 
 def test_icp_read_at_the_end_of_each_level(tmp_path):
-    model_bench = bench("model")
     levels = measure_model.LEVELS
     write_currents(tmp_path / "icp.dat", [4, 10], levels)
-    table = model_bench.read_currents(tmp_path / "icp.dat", [4, 10], levels)
+    table = loop_inputs.read_currents(tmp_path / "icp.dat", [4, 10], levels)
     assert measure_model.icp_at(table, 10, 0.2) == pytest.approx(10e-6)
     assert measure_model.icp_at(table, 4, 0.5) == pytest.approx(4e-6 + 6e-8)
     assert measure_model.icp_at(table, 10, 0.35) == pytest.approx(10e-6 + 3e-8)
 
 
 def test_icp_run_garbled_short_or_missing_fails(tmp_path):
-    model_bench = bench("model")
     levels = measure_model.LEVELS
     write_currents(tmp_path / "short.dat", [10], levels, stop=200e-9)
     write_currents(tmp_path / "garbled.dat", [10], levels, bad=True)
     write_currents(tmp_path / "one.dat", [10], levels)
     for name, codes in (("short.dat", [10]), ("garbled.dat", [10]), ("one.dat", [4, 10]), ("missing.dat", [10])):
-        with pytest.raises((model_bench.ngspice.SimulationError, measure.MeasureError)):
-            model_bench.read_currents(tmp_path / name, codes, levels)
+        with pytest.raises((ngspice.SimulationError, measure.MeasureError)):
+            loop_inputs.read_currents(tmp_path / name, codes, levels)
 
 
 def test_icp_deck_holds_a_copy_for_every_code():
-    text, stop = bench("model").icp_deck("h.spice", "n.spice", 0.7, [4, 10], measure_model.LEVELS)
+    text, stop = loop_inputs.icp_deck("h.spice", "n.spice", 0.7, [4, 10], measure_model.LEVELS)
     assert stop == pytest.approx(270e-9)
     assert "Vb4_2 c4b2 0 0.7" in text and "Vb10_1 c10b1 0 0.7" in text and "Vb10_0 c10b0 0 0" in text
     assert re.search(r"^X10 0 high high 0 o10 vctrl high 0 c10b4 c10b3 c10b2 c10b1 c10b0 en 0 ibias vdd 0 cp_core$",
@@ -312,9 +303,10 @@ def test_step_collapse_at_the_stop_time_alone_is_run_again():
 
 
 # LOCK BENCH AGREEMENT
-# The blocks' timing at tt when the recorded run was made, before the PFD's dn reset was delayed
-RECORDED_TIMING = measure_model.Timing(65.5e-12, 7.19e-12, -6.40e-12, -6.54e-12, 38.7e-12, 43.8e-12,
-                                       "lockdet, pump and spur at tt on 3ae8b59")
+# The blocks' timing at tt when the recorded run was made, before the PFD's dn reset was delayed (lockdet, pump
+# and spur at tt on 3ae8b59), and its Icp as the model then took it, 1 uA a code
+RECORDED_TIMING = measure_model.Timing(65.5e-12, 7.19e-12, -6.40e-12, -6.54e-12, 38.7e-12, 43.8e-12)
+RECORDED_ICP = 10e-6
 
 
 def recorded_lock():
@@ -332,25 +324,28 @@ def test_lock_bench_agreement_on_the_recorded_run():
     curve, icp, errors = recorded_lock()
     assert icp == 10 and len(curve) == 7 and len(errors) == 125
     lock = bench("lock")
-    agreement = lock.model_error(curve, icp, errors, (R, C1, C2), RECORDED_TIMING)
+    agreement = lock.model_error(curve, RECORDED_ICP, errors, (R, C1, C2), RECORDED_TIMING)
     # 2.35% with the static error at N = 16, -6.40 ps; 2.17% with the N = 8 figure of -6.54 ps
     assert agreement == pytest.approx(2.35, abs=0.1)
 
 
 def test_lock_bench_agreement_catches_a_wrong_loop():
-    curve, icp, errors = recorded_lock()
+    curve, _, errors = recorded_lock()
     lock = bench("lock")
     timing = RECORDED_TIMING
-    right = lock.model_error(curve, icp, errors, (R, C1, C2), timing)
-    assert lock.model_error(curve, 2 * icp, errors, (R, C1, C2), timing) > 10 * right
-    assert lock.model_error(curve, icp // 2, errors, (R, C1, C2), timing) > 10 * right
+    right = lock.model_error(curve, RECORDED_ICP, errors, (R, C1, C2), timing)
+    assert lock.model_error(curve, 2 * RECORDED_ICP, errors, (R, C1, C2), timing) > 10 * right
+    assert lock.model_error(curve, RECORDED_ICP / 2, errors, (R, C1, C2), timing) > 10 * right
+    # The static error with its sign swapped shows as twice its size at the end of the run
+    swapped = dataclasses.replace(timing, static_n16=-timing.static_n16)
+    assert lock.model_error(curve, RECORDED_ICP, errors, (R, C1, C2), swapped) > 4 * right
 
 
 @pytest.mark.parametrize("errors", [[], [-100e-12], [-100e-12, np.nan, 3e-12]])
 def test_lock_bench_agreement_refuses_garbled_errors(errors):
-    curve, icp, _ = recorded_lock()
+    curve, _, _ = recorded_lock()
     with pytest.raises(measure.MeasureError):
-        bench("lock").model_error(curve, icp, errors, (R, C1, C2), RECORDED_TIMING)
+        bench("lock").model_error(curve, RECORDED_ICP, errors, (R, C1, C2), RECORDED_TIMING)
 
 
 # LOCK POINT OF THE JITTER ESTIMATE
@@ -374,3 +369,37 @@ def test_lock_case_missing_or_doubled_fails():
         measure_model.lock_case([case for case in cases if case.ratio != 16])
     with pytest.raises(measure.MeasureError):
         measure_model.lock_case(cases + [cases[4]])
+
+
+# PFD AND PUMP AT THE LOCK POINTS
+def edges(code, reset, turn_on, static):
+    return loop_inputs.Edges(code, 0.35, reset, turn_on, static, code * 1e-6, (0.0, 10e-12), (0.0, 1e-16))
+
+
+@pytest.mark.parametrize("n16, n8", [((70e-12, 11e-12), (72e-12, 9e-12)), ((72e-12, 9e-12), (70e-12, 11e-12))])
+def test_timing_takes_the_shorter_reset_and_the_slower_turn_on_in_both_orders(n16, n8):
+    timing = bench("model").timing_of({16: edges(10, *n16, 0.4e-12), 8: edges(13, *n8, -0.3e-12)}, 33e-12, 37e-12)
+    assert (timing.reset, timing.turn_on) == (70e-12, 11e-12)
+    assert (timing.static_n16, timing.static_n8, timing.lead, timing.lag) == (0.4e-12, -0.3e-12, 33e-12, 37e-12)
+
+
+def test_lock_vctrl_of_each_ratio_on_the_tuning_table():
+    curve = straight_curve()
+    model_bench = bench("model")
+    assert model_bench.lock_vctrl(curve, 16) == pytest.approx(0.35, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        model_bench.lock_vctrl(curve, 8)
+
+
+def test_partial_corner_data_holds_the_timing_once_measured():
+    class Rings:
+        periods, curves, deltas = {3: 200e-12}, {3: straight_curve()}, {3: 200e6}
+
+    model_bench = bench("model")
+    before = model_bench.corner_data("tt", 0.7, (R, C1, C2), (0.35, 0.40), Rings())
+    assert "timing" not in before and before["bands"] == {}
+    timing = measure_model.Timing(70e-12, 11e-12, 0.4e-12, -0.3e-12, 33e-12, 37e-12)
+    after = model_bench.corner_data("tt", 0.7, (R, C1, C2), (0.35, 0.40), Rings(), [3], timing)
+    assert after["timing"] == {"reset": 70e-12, "turn_on": 11e-12, "static_n16": 0.4e-12, "static_n8": -0.3e-12,
+                               "lead": 33e-12, "lag": 37e-12}
+    assert after["bands"][3]["trim_difference"] == 200e6

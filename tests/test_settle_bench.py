@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diglane import measure, model, ngspice, top
+from diglane import measure, measure_model, model, ngspice, top
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("settle_bench", ROOT / "benches" / "settle.py")
@@ -16,7 +16,6 @@ SPEC.loader.exec_module(settle)
 # The tt ring run of band 3 (osc bench), in Hz
 CURVE = [(0.20, 4.427592e9), (0.25, 4.582810e9), (0.30, 4.785165e9), (0.35, 5.008264e9), (0.40, 5.235640e9),
          (0.45, 5.456127e9), (0.50, 5.662312e9)]
-HEADER = "* ss\n.include x.pm\n.temp 105\n.param vdd=0.665\n.param rfac=1.2\n.param cfac=1.2\n"
 
 
 def run_ring(tmp_path, body, stop, columns):
@@ -162,32 +161,21 @@ def test_each_detector_input_is_driven_by_two_inverters(net, pin):
     assert all("nfin=2 asej=" in line for line in lines if line.startswith(f"N{net}"))
 
 
-# HEADER
-def test_header_gives_corner_and_passives():
-    assert settle.header_values(HEADER) == ("ss", 1.2, 1.2)
-    assert settle.header_values(HEADER.replace("ss", "ff").replace("1.2", "0.8")) == ("ff", 0.8, 0.8)
-
-
-@pytest.mark.parametrize("text", [HEADER.replace("* ss\n", ""), HEADER.replace(".param cfac=1.2\n", ""),
-                                  HEADER.replace("rfac=1.2", "rfac="), HEADER.replace("* ss", "* sf"), ""])
-def test_garbled_header_fails(text):
-    with pytest.raises(ngspice.SimulationError):
-        settle.header_values(text)
-
-
 # MODEL
-def test_model_takes_the_corner_values():
-    # ss with the opposite passives
-    loop = settle.loop_model(CURVE, "ss", 0.8, 1.2, 8)
-    assert loop.pump.icp == pytest.approx(8 * 17.7e-6 / 15)
-    assert loop.network.r == pytest.approx(8e3) and loop.network.c1 == pytest.approx(15.6e-12)
-    assert loop.network.c2 == pytest.approx(1.08e-12)
-    assert (loop.reset, loop.pump.turn_on, loop.pump.static_error) == pytest.approx((100.2e-12, 9.21e-12, 0.30e-12))
+TIMING = measure_model.Timing(100.2e-12, 9.21e-12, 0.30e-12, -0.50e-12, 38.7e-12, 41.2e-12)
+
+
+def test_model_takes_the_measured_values():
+    # ss with the opposite passives; the static error at N = 16 is the one of a run at 5.0 GHz
+    loop = settle.loop_model(CURVE, (8e3, 15.6e-12, 1.08e-12), 9.47e-6, TIMING)
+    assert loop.pump.icp == 9.47e-6
+    assert (loop.network.r, loop.network.c1, loop.network.c2) == (8e3, 15.6e-12, 1.08e-12)
+    assert (loop.reset, loop.pump.turn_on, loop.pump.static_error) == (100.2e-12, 9.21e-12, 0.30e-12)
     assert loop.ratio == 16 and loop.locked_vctrl == pytest.approx(0.348148, abs=1e-6)
 
 
 def model_track(cycles=60, step=-100e-12):
-    loop = settle.loop_model(CURVE, "tt", 1.0, 1.0, 10)
+    loop = settle.loop_model(CURVE, (10e3, 13e-12, 0.9e-12), 10e-6, TIMING)
     response = model.step_response(loop, step, loop.locked_vctrl, cycles)
     return loop, response
 

@@ -204,11 +204,12 @@ def main():
     ring_cpu = cpu_seconds()
 
     # PFD, PUMP AND LOCK_DET
-    # The RTL's trim closes the loop at its end, so the timing is measured first, at the code that the trim's rule
-    # gives for each count difference. A ratio whose RTL code differs is measured again at that code below.
+    # The RTL's trim closes the loop at its end, so the timing is measured first, at the code that the RTL's rule
+    # gives for each count difference. A ratio whose RTL code differs, its count landing one away, is measured
+    # again at that code below.
     inputs_start = cpu_seconds()
     lead, lag = lockdet.bracketed(lockdet.thresholds(folder / "lockdet", header, netlist, vdd))
-    points = {ratio: (top.trim_code(top.TRIAL_CODE, rings.deltas[bands[ratio]], ratio),
+    points = {ratio: (measure_model.expected_code(rings.deltas[bands[ratio]], ratio),
                       lock_vctrl(rings.curves[bands[ratio]], ratio)) for ratio in (16, 8)}
     first_icps = loop_inputs.pump_currents(folder / "icp_first", header, netlist, vdd,
                                            sorted({code for code, _ in points.values()}))

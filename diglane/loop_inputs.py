@@ -73,11 +73,11 @@ def pump_currents(folder, header, netlist, vdd, codes):
 # the clocks' low time.
 FIRST_EDGE = PERIOD / 4
 # After the bias's own settling with both switches off, the amplifier rebalances the up source under the pulses
-# over about ten cycles: at tt the net charge of a cycle moved by 0.0006 fC from the tenth to the eleventh. Those
-# cycles run at a 10 ps step, after which the charge of each cycle came within 0.001 fC of a run at 2 ps from the
-# start; at 20 ps the run stopped with "timestep too small".
-SETTLE_CYCLES = 12
-SETTLE_STEP = "10p"
+# over about ten cycles. Ten cycles at a 5 ps step left the next three at 2 ps within 0.0013, 0.0005 and 0.0003 fC
+# of their final charge at tt, 0.13 ps of offset at most. At 10 ps the run of N = 8 at tt stopped with "timestep
+# too small" on ref's driver at its first edge.
+SETTLE_CYCLES = 10
+SETTLE_STEP = "5p"
 # Against 1 ps at tt, 2 ps moved the static error by 0.02 ps, the turn-on by 0.3 ps and the reset pulse by under
 # 0.1 ps, for half the CPU; 4 ps moved the static error by 0.1 ps and the turn-on by 0.8 ps.
 STEP = "2p"
@@ -166,7 +166,7 @@ class Edges:
 
 
 def read_aligned(path, vdd, c1, offsets=OFFSETS):
-    """Edges (without code and vctrl) from the run of aligned_deck with OFFSETS."""
+    """aligned_figures of the run of aligned_deck written at path."""
     t, (ref, fb, up, dn, current, vc1) = ngspice.read_wrdata(path, len(PROBES))
     return aligned_figures(t, ref, fb, up, dn, current, vc1, vdd, c1, offsets)
 
@@ -238,8 +238,8 @@ def aligned(folder, header, netlist, vdd, c1, icp, vctrl, icp_current):
 
     # The slope is the up current that the lagging fb adds, so it must be near Icp
     if not 0.5 < slope / icp_current < 2:
-        raise measure.MeasureError(f"the net charge rises by {slope * 1e6:.2f} uA a cycle per second of lag, "
-                                   f"where Icp is {icp_current * 1e6:.2f} uA")
+        raise measure.MeasureError(f"the net charge of a cycle rises with fb's lag at {slope * 1e6:.2f} uA, where Icp "
+                                   f"is {icp_current * 1e6:.2f} uA")
     edges = Edges(icp, vctrl, reset, turn_on, static, slope, pins, charges)
     with open(folder / "edges.txt", "w") as stream:
         stream.write(record(edges) + "\n")

@@ -200,6 +200,12 @@ def rtl_code(kcount):
     return (TRIM_NUMERATOR + kcount) // (2 * kcount)
 
 
+def expected_code(delta_hz, ratio):
+    """The code that the RTL sets for a count difference of delta_hz at the ring, with KCOUNT the nearest whole
+    count of fdiv over the trim's count."""
+    return rtl_code(int(round(delta_hz / ratio * TRIM_CYCLES / REFERENCE_HZ)))
+
+
 def code_spread(kcount, code):
     """Codes that the trim sets at KCOUNT and up to two counts either way, the trim's resolution: each of its two
     counts is good to one count of fdiv. code is the one the RTL set, which must be its own rule's at kcount."""

@@ -403,3 +403,12 @@ def test_partial_corner_data_holds_the_timing_once_measured():
     assert after["timing"] == {"reset": 70e-12, "turn_on": 11e-12, "static_n16": 0.4e-12, "static_n8": -0.3e-12,
                                "lead": 33e-12, "lag": 37e-12}
     assert after["bands"][3]["trim_difference"] == 200e6
+
+
+def test_expected_code_rounds_kcount_as_the_rtl_counts_it():
+    # 216.024 MHz at N = 16 is KCOUNT 44.24: the RTL's 464.5 / 44 gives 11, where the unrounded rule gives 10.498
+    assert measure_model.expected_code(216.024e6, 16) == 11
+    assert top.trim_code(top.TRIAL_CODE, 216.024e6, 16) == 10
+    assert measure_model.expected_code(109.787e6, 8) == 10
+    with pytest.raises(measure.MeasureError):
+        measure_model.expected_code(20e6, 16)

@@ -55,7 +55,7 @@ def test_step_means_remove_the_ringing():
     current = 3e-6 + 5e-6 * (-1) ** np.arange(10)
     middles, means = measure_model.step_means(time, current)
     assert middles == pytest.approx(time[:-1] + 0.5e-12, abs=1e-18)
-    assert means == pytest.approx(np.full(9, 3e-6), rel=1e-12)
+    assert means == pytest.approx(np.full(9, 3e-6), rel=1e-12, abs=0)
 
 
 def test_cycle_charge_counts_the_pulse_and_c1_but_not_the_ringing():
@@ -90,7 +90,7 @@ def test_balance_gives_the_offset_of_zero_charge_and_its_sign(static):
     offsets = np.array([-1.5e-12, 8.5e-12, -11.5e-12])
     found, slope = measure_model.balance(offsets, ICP * (offsets - static))
     assert found == pytest.approx(static, abs=1e-16)
-    assert slope == pytest.approx(ICP, rel=1e-9)
+    assert slope == pytest.approx(ICP, rel=1e-9, abs=0)
 
 
 def test_balance_refuses_a_charge_that_falls_as_fb_lags():
@@ -138,9 +138,9 @@ def test_figures_of_a_known_run():
     assert turn_on == pytest.approx(9e-12, abs=0.1e-12)
     # dn clears later and turns on slower, so fb lags at balance
     assert static == pytest.approx(balanced_at(6e-12, 9e-12), abs=0.05e-12) and static > 3e-12
-    assert slope == pytest.approx(ICP, rel=0.01)
+    assert slope == pytest.approx(ICP, rel=0.01, abs=0)
     assert pins == pytest.approx(loop_inputs.OFFSETS[:loop_inputs.BALANCED], abs=1e-15)
-    assert charges[0] == pytest.approx(-ICP * balanced_at(6e-12, 9e-12), rel=0.01)
+    assert charges[0] == pytest.approx(-ICP * balanced_at(6e-12, 9e-12), rel=0.01, abs=0)
 
 
 def test_figures_of_a_run_with_the_slower_up_switch_and_a_leak():
@@ -182,7 +182,7 @@ def test_deck_stands_the_pump_in_the_locked_state_at_its_code():
     assert [line for line in lines if line.startswith("vicp")] == [
         "vicp4 icp4 0 0", "vicp3 icp3 0 {vdd}", "vicp2 icp2 0 0", "vicp1 icp1 0 {vdd}", "vicp0 icp0 0 0"]
     assert "vhold vctrl 0 0.351200" in lines and '.include "state.ic"' in lines
-    assert "tran 1p 1.600000e-08 0 2p" in lines and stop == pytest.approx(5 * PERIOD)
+    assert "tran 1p 1.600000e-08 0 2p" in lines and stop == pytest.approx(5 * PERIOD, abs=1e-18)
     assert "wrdata aligned.dat " + " ".join(loop_inputs.PROBES) in lines
 
 
@@ -199,9 +199,9 @@ def test_each_clock_reaches_the_pfd_through_200_ohm_and_two_inverters(net):
 def test_fb_moves_in_the_low_half_before_each_new_offset():
     clock = loop_inputs.feedback_clock([0.0, 0.0, 10e-12, -10e-12])
     moves = [float(value) for value in re.findall(r"time < ([0-9.e+-]+)", clock)]
-    assert moves == pytest.approx([loop_inputs.FIRST_EDGE + 2.75 * PERIOD, loop_inputs.FIRST_EDGE + 1.75 * PERIOD])
+    assert moves == pytest.approx([loop_inputs.FIRST_EDGE + 2.75 * PERIOD, loop_inputs.FIRST_EDGE + 1.75 * PERIOD], abs=1e-15)
     delays = [float(value) for value in re.findall(r"[?:] ([0-9.e+-]+)\)", clock)]
-    assert delays == pytest.approx([loop_inputs.FIRST_EDGE + 10e-12, loop_inputs.FIRST_EDGE - 10e-12])
+    assert delays == pytest.approx([loop_inputs.FIRST_EDGE + 10e-12, loop_inputs.FIRST_EDGE - 10e-12], abs=1e-15)
 
 
 def test_settling_run_keeps_its_state_and_writes_no_waveform():

@@ -314,7 +314,7 @@ def main():
     (slow_ratio, lock_time), (far_ratio, lock_error) = measure_model.worst_lock(locks)
     logic_cpu += cpu_seconds() - lock_start
     for ratio, (code, own) in measure_model.check_lock_codes(locks, trims).items():
-        print(f"N = {ratio} locked at icp {code}, a judged code beside its trim run's {own}", file=sys.stderr)
+        print(f"N {ratio} locked at icp {code}, a judged code beside its trim run's {own}", file=sys.stderr)
 
     with open(folder / "rtl_outcomes.csv", "w", newline="") as stream:
         table = csv.writer(stream)

@@ -84,7 +84,7 @@ def main():
         stream.write("search at mid vctrl: " + ", ".join(f"{key}: {value / 1e9:.3f} GHz" for key, value in sorted(searched.items())) + "\n")
         stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.3f} GHz" for v, f in curve) + "\n")
         stream.write(f"model: Icp {icp_current * 1e6:.3f} uA at icp {icp}, {vctrl:.4f} V\n")
-        stream.write(f"PFD and pump timing measured at icp {icp}, {vctrl:.4f} V: {loop_inputs.timing_line(timing)}\n")
+        stream.write(f"PFD and pump timing measured at icp {icp}, {vctrl:.4f} V: {loop_inputs.timing_line(timing, (16,))}\n")
 
     # MODEL AGREEMENT
     # after the files are written, so that a model that fails still leaves the run's own record

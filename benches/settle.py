@@ -203,7 +203,7 @@ def main():
         stream.write("tuning: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in points) + "\n")
         stream.write(f"model: Icp {loop.pump.icp * 1e6:.3f} uA, R {loop.network.r / 1e3:.2f} kohm, "
                      f"C1 {loop.network.c1 * 1e12:.2f} pF, C2 {loop.network.c2 * 1e12:.3f} pF\n")
-        stream.write(f"PFD and pump timing measured at icp {icp}, {vctrl:.4f} V: {loop_inputs.timing_line(timing)}\n")
+        stream.write(f"PFD and pump timing measured at icp {icp}, {vctrl:.4f} V: {loop_inputs.timing_line(timing, (16,))}\n")
 
     print(f"band = {band}")
     print(f"icp = {icp}")

@@ -273,7 +273,7 @@ def figures(timing, icp, ratios=(16,)):
                     "icp_ua": f"{icp * 1e6:.3f}"}
 
 
-def timing_line(timing):
-    return (f"reset {timing.reset * 1e12:.1f} ps, turn-on {timing.turn_on * 1e12:.2f} ps, static error "
-            f"{timing.static_n16 * 1e12:.2f} ps (N = 16) and {timing.static_n8 * 1e12:.2f} ps (N = 8), lock_det "
-            f"{timing.lead * 1e12:.1f} and {timing.lag * 1e12:.1f} ps")
+def timing_line(timing, ratios=(16, 8)):
+    statics = " and ".join(f"{getattr(timing, f'static_n{ratio}') * 1e12:.2f} ps (N = {ratio})" for ratio in ratios)
+    return (f"reset {timing.reset * 1e12:.1f} ps, turn-on {timing.turn_on * 1e12:.2f} ps, static error {statics}, "
+            f"lock_det {timing.lead * 1e12:.1f} and {timing.lag * 1e12:.1f} ps")

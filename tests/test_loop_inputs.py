@@ -233,3 +233,18 @@ def test_thresholds_outside_the_bracket_fail(monkeypatch, tmp_path):
     assert found.wrong == 1
     with pytest.raises(MeasureError):
         lockdet.bracketed(found)
+
+
+# RECORDS
+TIMING = measure_model.Timing(70.3e-12, 11.23e-12, 0.40e-12, -1.19e-12, 33.8e-12, 36.2e-12)
+
+
+def test_the_records_read_back_as_written():
+    line = loop_inputs.timing_line(TIMING)
+    assert line == ("reset 70.3 ps, turn-on 11.23 ps, static error 0.40 ps (N = 16) and -1.19 ps (N = 8), "
+                    "lock_det 33.8 and 36.2 ps")
+    assert "N = 8" not in loop_inputs.timing_line(TIMING, (16,))
+    figures = loop_inputs.figures(TIMING, 11.049e-6, ratios=(16, 8))
+    assert figures == {"reset_pulse_ps": "70.3", "turn_on_ps": "11.23", "static_n16_ps": "0.40",
+                       "static_n8_ps": "-1.19", "threshold_lead_ps": "33.8", "threshold_lag_ps": "36.2",
+                       "icp_ua": "11.049"}

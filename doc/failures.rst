@@ -783,6 +783,34 @@ Checks that could not fail
 - **Cause:** pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which is larger than every figure in seconds or coulombs.
 - **Fix:** the model and jitter tests compare with no absolute floor. A pump charge of the wrong sign now fails three tests.
 
+Model inputs held per corner name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the model, lock and settle benches took the PFD's reset pulse, the pump's turn-on, the static phase error and lock_det's thresholds from figures held per corner name, and the settle bench took Icp at code 15 the same way. The doubled-wire run is still named ss, so its model got 100.2 ps, 0.30 ps and 38.7 and 41.2 ps, while that run's own spur and lockdet benches measured a static error of 2.72 ps and thresholds of 43.8 and 51.2 ps. Its model_agreement at ss rose from 3.53 to 6.59%, and a fault in the PFD or lock_det would not have moved the model (design review, finding 33).
+- **Cause:** the benches that measure these figures cost 1 to 4 CPU minutes a corner, so their results had been copied in by hand.
+- **Fix:** each of the three benches measures them in its own run, at its own code and vctrl. An aligned-edge run of pfd, lock_det, bias, pump and filter with vctrl held gives the reset pulse, the turn-on and the net charge of a cycle against the feedback offset, the lockdet bench's own run and bisection give the thresholds, and a pump current run gives Icp. The doubled-wire settle run at ss on 193242d gave its model 117.0 ps, 17.89 ps, 2.02 ps and 43.8 and 51.2 ps, and its model_agreement fell to 3.41%. The model bench's lock_time there stayed at 16.46 µs, which the control logic's 256-cycle lock windows set.
+
+Current of the held vctrl alternating between steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the first aligned-edge runs read pump turn-on times of 0.1 to 1 ps, and a cycle's net charge moved by up to 0.01 fC, 1 ps of offset at 10 µA, with the time at which its window began.
+- **Cause:** under trapezoidal integration the current of the source that holds vctrl alternated by up to ±28 µA about its true value from one time step to the next, a mode that trap never damps. Read point by point, it crosses any level at once.
+- **Fix:** the current is taken as its mean over each time step, which is the charge that the step moved, and each cycle's window holds whole steps. At tt the turn-on then read 3.8 and 11.1 ps for the up and dn sources at a 1 ps step, within 0.2 ps of the same run under gear, and the charges at 1 and 2 ps agreed within 0.001 fC.
+
+Aligned-edge settling cycles at a 10 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the model bench's first tt run stopped in the settling cycles of its N = 8 point (icp 10) with "timestep too small" on ref's driver input at the first edge. The N = 16 point and the settle bench's point had run through at the same step.
+- **Cause:** not traced. The same deck ran through at 8 ps. At the same code and vctrl a deck ran through at 10 ps with reltol 3e-3 and stopped under gear.
+- **Fix:** the settling cycles run at 5 ps, for about 7 CPU seconds more a point. After twelve of them the next cycles came within 0.0005 fC of a run at 2 ps throughout, against 0.0008 fC after settling at 10 ps.
+
+First code of the model bench's aligned-edge runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** at tt the model bench measured N = 16 first at icp 10 and then again at icp 11, the code that the RTL set, for 40 CPU seconds more.
+- **Cause:** the first code came from the trim's unrounded rule, 10.498 for a count difference of 216.0 MHz, where the RTL rounds 464.5 / KCOUNT with KCOUNT a whole count, 44.
+- **Fix:** the first code is the RTL's own rule at the nearest whole count. A ratio whose RTL code still differs, its count landing one away, is measured again at that code.
+
 Control logic
 -------------
 

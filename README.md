@@ -38,7 +38,7 @@ row may not stand at a release unless it is recorded as out of reach. All four f
 | bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up; its diode is the pump sinks' own reference | 15 |
 | cp_amp | xschem/cells/cp_amp.sch | balancing amplifier, inp the dummy node, inn vctrl, with its compensation | 29 |
 | cp_core | xschem/cells/cp_core.sch | steered sources, dummy node, 5-bit Icp (about 1 µA a step), vgp hold, trim path through R | 61 |
-| lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF; force holds C1's node at 0.36, 0.50 or 0.64 of vdd | 32 |
+| lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF; force holds C1's node at 0.36, 0.50 or 0.64 of vdd, each tap with an NMOS and a PMOS side so that it conducts from either rail | 41 |
 | vco_vi | xschem/cells/vco_vi.sch | vctrl to ring supply current through a 1:2 mirror, with a fixed share through a 1:1.5 mirror; no triode device in the supply path | 12 |
 | ring_stage | xschem/cells/ring_stage.sch | pseudo-differential lvt stage, stage-1 hold and node clears while en is low | 12 a stage |
 | cap_bank | xschem/cells/cap_bank.sch | 5-bit bank of kit capacitors (9.2 fF LSB) behind 4-fin switches, off plates held at vdd by 2 MΩ, a fixed gate-capacitor base; band 0 fastest | 6 a bank |
@@ -49,7 +49,7 @@ row may not stand at a release unless it is recorded as out of reach. All four f
 | charge_pump, vco, spine, mmd, diglane | spice/*.sp | levels above, and the top with the lane load on each phase | |
 | lane_load (capacitance) | spice/lane_caps.sp | the lane load as its capacitance, for runs where the lanes carry nothing back | |
 
-The whole loop holds 539 FinFETs: vco 108, spine 108, mmd 108, pump 90, pfd 46, lock_det 32, lpf 32 and
+The whole loop holds 548 FinFETs: vco 108, spine 108, mmd 108, pump 90, pfd 46, lpf 41, lock_det 32 and
 bias 15, with the lanes as their capacitance.
 
 The analog top (`spice/diglane.sp`) takes its controls from the control logic:
@@ -175,19 +175,19 @@ and 58.3% at ff (`make crossings` on 3e02745, under "Crossings" below).
   1.845 (`doc/failures.rst`, "Kvco spread at ss and −20 °C"); none is adopted.
 - Kvco/f in the locking band runs at 59 to 92 %/V against the plan's 65 %/V, and the force path takes 20
   to 22% of the trim's drop, which the trim's rule counts (FORCE_SHARE = 0.2 in `diglane/top.py`).
-- The model holds the PFD's reset pulse, the pump's turn-on, the static phase error and lock_det's
-  thresholds per corner from the block benches' runs (`diglane/measure_model.py`), so they must follow
-  those benches by hand.
 - The model does not carry Icp's drift with temperature after the trim, or the drift of vgp during a trim
   count.
-- lock_det is not in the calibration-state runs: beside the PFD on ref it stopped them with "timestep too
-  small" at 10 to 40 ps steps, and at 5 ps the bench would take about 11 CPU minutes a corner
-  (`doc/failures.rst`, "lock_det stops the calibration-state runs").
+- The calibration-state bench runs lock_det beside the PFD, at about 4 CPU minutes a corner against its
+  share of 2. lock_det's Newton iterations, a third of them in its phase_ok stage, set the cost; three
+  recorded attempts did not bring it down (`doc/failures.rst`, "Calibration-state bench over its CPU share").
+- The force path now takes 18 to 19% of the trim's drop against the rule's FORCE_SHARE of 0.2, which puts
+  the trim's code about 1% high, inside the trim's ±3% for its icp steps.
 - The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
   RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
   kept in its own run.
 - The flow bench takes about 10.7 CPU minutes against its planned 6, most of it in the detailed router.
-- The part not built, lock_det in the calibration-state runs, is listed in `signoff/pending` with its reason.
+- The fractional-N mode is not built. Its configuration, `signoff/fracn.toml`, includes its locked limits
+  and runs in CI, and its rows stand in `signoff/pending` as `fracn:spec:*`.
 
 ## Charge pump matching
 
@@ -269,7 +269,8 @@ frequency runs linearly between the seven 50 mV points of the corner's own tunin
 with vco_vi on vctrl as its load and ref and fdiv each driven through two inverters to the detector. Band,
 icp and the settled bias come from the same runs as in the lock bench. It runs 400 ns from a 100 ps phase
 step at a 4 ps largest step and reads the phase error at the detector's pins. The sampled model runs the
-same step from the run's first error with the corner's Icp, R, C1, C2 and detector timing. In the
+same step from the run's first error with R, C1 and C2 from the netlist, and with Icp, the PFD's reset
+pulse, the pump's turn-on, the static error and lock_det's thresholds measured in the same run. In the
 `signoff run --release` of 6e050bf (schematic) the loop ended 3.86, 5.28 and 0.63 ps from the static error at
 tt, ss and ff, with the model within 1.4, 3.5 and 1.6% of the step in every cycle. At tt and ss the loop is
 still settling at 400 ns, which shows as 21 and 24 ppm over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
@@ -281,21 +282,30 @@ The control logic stands the pump and filter in states that the closed loop neve
 to mid with the loop open through the band search and the trim's idle count, and with the pump's up current
 flowing through R in the trim's high count. The benches that stand a block in one of these states take the
 levels that the RTL drives there from the RTL itself: `diglane/rtl.py` runs `rtl/tb/levels_tb.sv` in Icarus
-from reset to lock and reads en, cp_en, force, fsel, trim and icp in each state, so a change of the RTL moves
-every bench that depends on it. The trim bench and the model's trim levels run the trim's idle and high counts
+in five cases and reads en, cp_en, force, fsel, trim and icp in each state, so a change of the RTL moves
+every bench that depends on it. The cases are reset to lock, a loss of lock and the restart, a reset in the
+band search, a calibration that ends in cal_fail and its restart, and manual; the reader checks each case's
+path of states and that a state drives the same levels every time it is entered (band in every state, and
+icp after the trim and in manual, excepted). `rtl.force_to_count` gives the time from force's rise to the
+first search count, 256 ns, for the force bench. The trim bench and the model's trim levels run the trim's idle and high counts
 this way, and the lock, cycles, power, settle, spur, lockdet and mmd benches take the locked state's loop
 controls (the mmd bench the search state's for its fast and slow counts). The trim's high count opens the
 pump's amplifier and holds vgp, so the RTL sets icp to the trial code from the force step on, and the
 amplifier balances vgp at that code through the search and the idle count (`doc/failures.rst`, "Trim's high
 count on a vgp balanced at another code").
 
-The calibration-state bench (`benches/calstates.py`) runs the transistor PFD, pump, bias, filter and vco_vi's
-input under the levels of every state that forces C1's node, with the reference and a feedback clock 5% fast
-and then 5% slow, each a 30 ps-edge pulse behind 200 Ω. States with equal levels at these blocks run once
-(force, search, neighbour and the trim's idle count share theirs), and each run enters its state from the
-state before it, from the bias, pump and filter settled on their own. forced_hold_mv is the largest distance
-of vctrl's mean over the last 64 reference cycles of a 300 ns run from the same mean with both clocks held.
-CI of fef9759 (schematic):
+The calibration-state bench (`benches/calstates.py`) runs the transistor PFD, lock_det, pump, bias, filter
+and vco_vi's input under the levels of every state that forces C1's node, with the reference and a feedback
+clock 5% fast and then 5% slow, each a 30 ps-edge pulse behind 200 Ω. States with equal levels at these
+blocks run once (force, search, neighbour and the trim's idle count share theirs), and each run enters its
+state from the state before it, from the bias, pump and filter settled on their own. The force state is also
+entered from cal_fail with vctrl at 0 V (feedback 5% slow) and at vdd (5% fast), as a restart meets it.
+forced_hold_mv is the largest distance of vctrl's mean over the last 64 reference cycles of a 300 ns run from
+the same mean with both clocks held. lock_det runs in every clocked run with phase_ok loaded as in the lockdet
+bench and its flag cleared at the start; its inner nodes hold about 1e-16 C, so the deck's charge tolerance
+is 1e-16 C, or the step control passes over them and a Newton step runs away (`doc/failures.rst`, "lock_det
+stops the calibration-state runs"). The held runs leave lock_det out, since with the reference held its flag
+leaks, and every run takes the same 100 ps largest step. RELEASE_CALSTATES (schematic):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -447,6 +457,17 @@ counts either way (each of the trim's two counts is good to one count). Its cros
 closed-loop bandwidth come from python-control, with the hold as the order-4 Padé form of its delay, which
 stays within 1e-9 of the exact hold up to a tenth of the reference frequency. The bench writes every case to
 model_cases.csv.
+
+The sampled model's detector and pump come from the same run, at the bench's own corner and wire load
+(`diglane/loop_inputs.py`, `diglane/lockdet.py`). One aligned-edge run holds vctrl at the locked level
+through a bench source and drives the transistor PFD, lock_det and pump at the code in question, with ref
+and fb each behind 200 Ω and two inverters. After ten cycles to settle it runs one cycle each with the
+feedback edge at 0, +10 and −10 ps and one with each source alone. The static phase error is the offset at
+which the line of net charge against offset crosses zero, the reset pulse is the shorter of up and dn at
+aligned edges, and the turn-on is the worse of the two sources from the gate's edge to 90% of the current.
+lock_det's thresholds come from a four-step bisection on the lockdet bench's deck, and Icp from a transient
+of the pump at the code. The model bench takes the static error at the codes that set N = 16 and N = 8, the
+lock and settle benches at their own code.
 
 The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient. At
 the 5.0 GHz lock point that the search and trim set, 20 charge kicks of 0.4 fC, three ring periods apart, walk once over the ring's
@@ -607,7 +628,8 @@ row fails it at −0.488 ns.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges
 every row of `signoff/diglane.toml`, which includes the specification's limits in
-`signoff/diglane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`signoff/diglane.limits.toml`, and of `signoff/fracn.toml`, which includes the fractional mode's locked limits
+in `signoff/fracn.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The other tools are
 ngspice, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with the kit's OpenROAD-flow-scripts
 (`$FLOW_HOME`, by default /opt/orfs/flow), the klayout module of `$PYTHON_EXE` (by default /opt/eda/bin/python)
@@ -616,7 +638,7 @@ cocotb), which the Makefile installs into `.venv`.
 
 | command | what it does |
 |---|---|
-| `make test` | lint and synthesis of the control logic, the Python tests, then `signoff run` on `signoff/diglane.toml` |
+| `make test` | lint and synthesis of the control logic, the Python tests, then `signoff run` on `signoff/diglane.toml` and `signoff/fracn.toml` |
 | `make netlist` | the leaf netlists and the levels above, with junction areas and wire loads, in `build/netlist/` |
 | `make lock` | the whole transistor loop at tt, and `doc/plots/lock_tt.png`; it ends with status 0 when the lock rows and model_agreement_typical are met |
 | `make lock-fine` | the same loop at a 2 ps largest step |

@@ -11,7 +11,9 @@ from diglane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "rtl/tb/levels_tb.sv"
-TIMEOUT_S = 120
+# A hang guard only, since levels_tb ends on its own cycle limit. At the lowest priority beside the whole-loop
+# and flow runs on two cores, a run of 1.3 CPU seconds took over 120 s.
+TIMEOUT_S = 1800
 
 # Sequencer states, as levels_tb prints the RTL's own enum names
 STATES = {"STATE_BIAS": "bias", "STATE_FORCE": "force", "STATE_SEARCH": "search", "STATE_NEIGHBOUR": "neighbour",

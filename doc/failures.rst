@@ -1238,3 +1238,12 @@ at 23.3 ns, 3.3 ns after its entry (schematic, merged tree, one ``signoff sim`` 
   clocked, takes the same 100 ps largest step, so that the force edge is stepped alike in both. On the
   merged tree forced_hold read 0.00207, 0.00092 and 0.00238 mV at tt, ss and ff, and 0.00058 and 0.00195 mV
   at ss and ff with doubled wires, in 3.8 to 5.1 CPU minutes a corner on a loaded machine.
+
+State levels timed out in two-core CI
+-------------------------------------
+
+The first two-core CI run of the five-case levels_tb (fresh clone of 1018c39, ``taskset -c 0,1``) stopped the
+mmd bench at every corner: its read of the RTL's levels in Icarus ran past the reader's 120 s limit. The run
+takes 1.3 CPU seconds, but the mmd bench runs at the lowest priority while the whole-loop and flow runs hold
+both cores at normal priority, so it waited. levels_tb ends on its own cycle limit, so the reader's limit is a
+hang guard alone, now 30 minutes.

@@ -14,12 +14,13 @@ loads doubled (`make doubled`). The control logic is laid out by the kit's stock
 datasheet for the lane block's designers is `doc/datasheet.rst`.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), which judges
-every row of `signoff/diglane.toml` against the specification's limits. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. This tree is not signed off. `signoff run --release` on a fresh clone of
-6e050bf ended in `SIGNOFF FAIL diglane-single (not signed off): 1 passed; failed: spec`, with exit status 1:
-45 of 46 rows passed, and kvco_spread_ss_cold (1.573 against 1.5 at ss and −20 °C) failed, because an open
-row may not stand at a release unless it is recorded as out of reach. All four faults were caught. CI's
-`signoff run` ends in SIGNOFF OPEN, since that row is in `signoff/pending`.
+every row of `signoff/diglane.toml` and `signoff/fracn.toml` against the specification's limits. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. This tree is not signed off. `signoff run
+signoff/diglane.toml` on a fresh clone of e2a80e5 ended in `SIGNOFF OPEN diglane-single (not signed off)`:
+48 of 49 rows passed, and kvco_spread_ss_cold (1.573 against 1.5 at ss and −20 °C) failed, which stands in
+`signoff/pending`. All four faults were caught. A release run would end in SIGNOFF FAIL on that row, since an
+open row may not stand at a release unless it is recorded as out of reach. The fractional mode is not built,
+so `signoff run signoff/fracn.toml` ends in SIGNOFF OPEN with all its rows in `signoff/pending`.
 
 ## Block diagram
 
@@ -75,9 +76,8 @@ switches and phase-lock the ring through R, and every count would read the targe
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by
-`signoff run --release` on a fresh clone of the tree committed as 6e050bf, except where a table names another
-run. Against the CI run of 31f700f, only the figures of the benches that run the PFD and lock_det moved, since
-those two cells were resized for the doubled wire loads (`doc/failures.rst`, "Doubled wire loads"). None comes
+`signoff run signoff/diglane.toml` on a fresh clone of the tree committed as e2a80e5 (the performance run),
+except where a table names another run. None comes
 from a layout of the analog blocks; the doubled-wire run is under "Doubled wire loads" below, and the control
 logic's layout under "Control logic".
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20%) and ff (0.735 V, −20 °C, R and C −20%).
@@ -90,25 +90,25 @@ Rows of the specification:
 | range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.30 | 0.82 | 2.12 | osc |
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.00 | 5.58 | 8.51 | osc |
 | band_overlap (%) | ≥ 25 | 62.5 | 59.5 | 67.7 | osc |
-| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −90.7 | −93.6 | −94.6 | spur |
+| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −90.8 | −93.6 | −95.3 | spur |
 | pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
 | power at 5.0 GHz (mW) | ≤ 30 | 3.61 | | | power (tt only) |
 | phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 1.98 | 2.26 | 1.91 | phases |
-| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 1.43 | | | lock (tt only) |
-| lock_typical_frequency (ppm) | ≤ 50 | 8.71 | | | lock (tt only) |
-| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 4.90 | | | lock (tt only) |
-| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 3.86 | 5.28 | 0.63 | settle |
-| lock_corners_frequency (ppm) | ≤ 50 | 21.2 | 24.3 | 3.24 | settle |
-| model_agreement: model against the settling run (% of the step) | ≤ 20 | 1.39 | 3.53 | 1.58 | settle |
+| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 1.45 | | | lock (tt only) |
+| lock_typical_frequency (ppm) | ≤ 50 | 8.70 | | | lock (tt only) |
+| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 4.74 | | | lock (tt only) |
+| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 3.92 | 5.38 | 0.65 | settle |
+| lock_corners_frequency (ppm) | ≤ 50 | 21.5 | 24.6 | 2.73 | settle |
+| model_agreement: model against the settling run (% of the step) | ≤ 20 | 1.05 | 2.34 | 1.75 | settle |
 | lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
-| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 62.8 | 61.6 | 83.2 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 62.8 | 61.5 | 83.1 | cycles |
 | logic_bench: failed cases of the logic bench | 0 | 0 | | | logic (tt only) |
 | logic_cases: cases run | ≥ 6 | 37 | | | logic (tt only) |
 | logic_reset: output bits unknown after reset | 0 | 0 | | | reset (tt only) |
 | logic_reset_checked: output bits checked | ≥ 20 | 456 | | | reset (tt only) |
 | flow_routing: detailed router violations | 0 | 0 | | | flow (tt only) |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.063 | | | flow (tt only) |
-| flow_hold: worst hold slack, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.021 | | | flow (tt only) |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.061 | | | flow (tt only) |
+| flow_hold: worst hold slack, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.022 | | | flow (tt only) |
 
 Rows of the project, which hold the plan's budgets and the checks that the specification's rows rest on:
 
@@ -119,15 +119,16 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 | amp_settle: vgp after a 10 mV vctrl step (ns) | ≤ 150 | 76.4 | 105.1 | 48.9 | pump |
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.33 | 1.32 | 1.40 | osc |
-| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.53 | 1.45 | 0.44 | trim |
-| forced_hold: vctrl's shift in a forced state with the feedback 5% off (mV) | ≤ 1 | 0.013 | 0.0041 | 0.092 | calstates |
-| static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 0.54 | spur |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.52 | 1.42 | 0.44 | trim |
+| forced_hold: vctrl's shift in a forced state with the feedback 5% off, and entered from either rail (mV) | ≤ 1 | 0.0021 | 0.00092 | 0.0024 | calstates |
+| static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 0.59 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 2.55 | | | power (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
 | mmd_count: miscounts at 1.1 × band 0, at band 31 and at 5.0 GHz | 0 | 0 | 0 | 0 | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps | 0 | 0 | 0 | 0 | lockdet |
 | pump_startup: en edge to settled Icp and vgp (ns) | ≤ 800 | 44.5 | 36.3 | 35.6 | startup |
-| force_level after 0.4 µs (%) | ≤ 1 | 0.014 | 0.178 | 0.034 | force |
+| force_level: vctrl 0.4 µs after force, from 0 V, 0.2 V, 0.5 V and vdd (%) | ≤ 1 | 0.014 | 0.18 | 0.034 | force |
+| force_count: the same at the first search count's start, 256 ns after force (%) | ≤ 1 | 0.028 | 0.51 | 0.034 | force |
 | pump_balance_settled: vgp's largest move over the last 50 ns of a pump balance (µV) | ≤ 20 | 1 | 1 | 1 | pump |
 
 Rows of the project at the crossings of the specification's ranges, each at the CI corner named (under
@@ -137,7 +138,9 @@ Rows of the project at the crossings of the specification's ranges, each at the 
 |---|---|---|---|---|
 | pump_mismatch_ss_cold (% of Icp) | ≤ 3 | 0.24 | ss, 0.665 V, −20 °C | pump |
 | kvco_spread_ss_cold | ≤ 1.5 | **1.573, unmet** | ss, 0.665 V, −20 °C | osc |
-| trim_drop_ff_hot (%) | ≤ 5 | 2.04 | ff, 0.665 V, 105 °C | trim |
+| trim_drop_ff_hot (%) | ≤ 5 | 2.02 | ff, 0.665 V, 105 °C | trim |
+| force_level_ss_cold (%) | ≤ 1 | 0.020 | ss, 0.665 V, −20 °C | force |
+| force_count_ss_cold (%) | ≤ 1 | 0.49 | ss, 0.665 V, −20 °C | force |
 
 Other figures that the same runs print:
 
@@ -149,19 +152,21 @@ Other figures that the same runs print:
 | least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.235, 0.075 | 0.227, 0.039 | 0.251, 0.105 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
 | icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 11, 10 | 8, 6 | 13, 13 | spur |
-| static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +0.54, +0.54 | spur |
+| static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +0.59, +0.59 | spur |
 | Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
 | amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
 | mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
 | pulsed check, seed 1 at icp 31 and three vctrl (%) | 0.19 | 0.78 | 0.29 | pump |
 | pump switch turn-on (ps) | 7.2 | 9.2 | 6.5 | pump |
-| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 20.3 | 20.3 | 19.8 | trim |
-| current into the filter in the trim's high count against Icp at icp 4 (%) | −0.53 | −1.43 | −0.45 | trim |
+| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 18.8 | 19.0 | 18.3 | trim |
+| current into the filter in the trim's high count against Icp at icp 4 (%) | −0.52 | −1.41 | −0.44 | trim |
 | lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 33.8, 36.2 | 38.7, 41.2 | 31.2, 31.2 | lockdet |
 | PFD reset pulse (ps) | 70.8 | 100.2 | 51.7 | lockdet |
 | divider input at 1.1 × band 0 and at band 31 (GHz) | 7.70, 1.30 | 6.14, 0.82 | 9.36, 2.12 | mmd |
 | band and icp of the cycles run, and its phase error after ten cycles from about −30.4 ps (ps) | 3, 11; −11.4 | 0, 8; −11.7 | 8, 13; −5.1 | cycles |
-| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 4.01, 24.4 | 0, 8; 5.78, 27.3 | 8, 13; 0.67, 5.8 | settle |
+| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 11; 3.84, 23.7 | 0, 8; 5.62, 26.0 | 8, 13; 0.62, 5.5 | settle |
+| the settling run's own aligned-edge run: reset pulse, turn-on, static error at its icp (ps), Icp (µA) | 70.3, 11.1, +0.44; 11.05 | 99.5, 14.9, +0.37; 9.69 | 51.5, 8.8, −0.04; 14.27 | settle |
+| the model bench's aligned-edge runs: static error at the N = 16 and N = 8 codes (ps) | +0.44, +0.41 | +0.37, −0.46 | +0.01, +0.01 | model |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 2.55 | | | power |
 
@@ -232,21 +237,20 @@ corrected by the ring's local gain from the rate of the ring's own edges after 2
 from the preset's end state, its first divider edge predicted from the preset's last one, and the loop then
 runs 400 ns from a 100 ps phase step.
 
-The lock bench in the `signoff run --release` of the tree committed as 6e050bf gave (schematic, tt):
+The lock bench in the performance run gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 1.43 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 8.71 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 1.45 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 8.70 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
-| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 4.90 |
+| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 4.74 |
+| its own aligned-edge run: reset pulse, turn-on, static error at icp 11 (ps), and Icp (µA) | | 70.3, 11.1, +0.46; 11.05 |
 | band, icp, final vctrl | | 3, 11, 0.3645 V |
 
-The sampled model, built from the run's own tuning table and icp with the PFD and pump timing that the block
-benches measure at tt, follows the run within 4.9% of the 100 ps step in every cycle. In the CI run of fef9759,
-on the PFD and lock_det before their resizing, the same bench gave 2.49 ps, 7.13 ppm and 3.83%, and its phase
-error overshot to +15.2 ps at 120 ns before it settled toward the pump's static phase error; the plot is from
-that run.
+The sampled model, built from the run's own tuning table and with Icp and the PFD's and pump's timing from
+its own aligned-edge run at icp 11 and the preset vctrl, follows the run within 4.7% of the 100 ps step in
+every cycle. The plot is from this run.
 
 The run of the tree committed as 3ae8b59 had met the rows too (3.94 ps, 0.17 ppm), but its phase error
 swung to +323 ps at 66 ns, because the preset run had kicked the pump's amplifier off its balance
@@ -271,9 +275,10 @@ icp and the settled bias come from the same runs as in the lock bench. It runs 4
 step at a 4 ps largest step and reads the phase error at the detector's pins. The sampled model runs the
 same step from the run's first error with R, C1 and C2 from the netlist, and with Icp, the PFD's reset
 pulse, the pump's turn-on, the static error and lock_det's thresholds measured in the same run. In the
-`signoff run --release` of 6e050bf (schematic) the loop ended 3.86, 5.28 and 0.63 ps from the static error at
-tt, ss and ff, with the model within 1.4, 3.5 and 1.6% of the step in every cycle. At tt and ss the loop is
-still settling at 400 ns, which shows as 21 and 24 ppm over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
+performance run (schematic) the loop ended 3.92, 5.38 and 0.65 ps from the static error at tt, ss and ff, with
+the model within 1.05, 2.34 and 1.75% of the step in every cycle (1.39, 3.53 and 1.58% on 6e050bf, when the
+model took held figures). At tt and ss the loop is still settling at 400 ns, which shows as 21 and 25 ppm
+over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
 from the 500 ns runs that the 400 ns length was chosen on (`doc/failures.rst`).
 
 ## Calibration states
@@ -305,13 +310,16 @@ the same mean with both clocks held. lock_det runs in every clocked run with pha
 bench and its flag cleared at the start; its inner nodes hold about 1e-16 C, so the deck's charge tolerance
 is 1e-16 C, or the step control passes over them and a Newton step runs away (`doc/failures.rst`, "lock_det
 stops the calibration-state runs"). The held runs leave lock_det out, since with the reference held its flag
-leaks, and every run takes the same 100 ps largest step. RELEASE_CALSTATES (schematic):
+leaks, and every run takes the same 100 ps largest step. The performance run gave (schematic):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| forced_hold (mV) | ≤ 1 | 0.013 | 0.0041 | 0.092 |
-| vctrl − V(C1) in the trim's high count, 280 ns in (mV) | | 36.0 | 48.6 | 33.8 |
-| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, 700 ns in (%) | ≤ 5 | 0.53 | 1.45 | 0.44 |
+| forced_hold (mV) | ≤ 1 | 0.0021 | 0.00092 | 0.0024 |
+| vctrl − V(C1) in the trim's high count, 280 ns in (mV) | | 36.3 | 48.9 | 34.2 |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, 700 ns in (%) | ≤ 5 | 0.52 | 1.42 | 0.44 |
+
+The earlier figures of 0.013, 0.0041 and 0.092 mV (CI of fef9759) were mostly the held run's integration
+error at its 1 ns step, not the clocks (`doc/failures.rst`).
 
 Both findings of the review of the calibration were run on the circuit before the fix (`doc/failures.rst`,
 "Calibration states"). The trim bench at tt with the pump's en held low, as the top drove it, read 99.7%.
@@ -321,9 +329,10 @@ the forced level within 0.1 µV, with no pulse on up or dn.
 
 ## Crossings
 
-CI runs the three corners of the specification, and four rows of the project at the crossings between them,
-each by its block's own bench at the nearest CI corner: pump_mismatch_ss_cold and kvco_spread_ss_cold at ss
-with −20 °C, trim_drop_ff_hot at ff with 105 °C and 0.665 V, with the limits of their rows. Each is one
+CI runs the three corners of the specification, and six rows of the project at the crossings between them,
+each by its block's own bench at the nearest CI corner: pump_mismatch_ss_cold, kvco_spread_ss_cold,
+force_level_ss_cold and force_count_ss_cold at ss with −20 °C, and trim_drop_ff_hot at ff with 105 °C and
+0.665 V, with the limits of their rows. Each is one
 more run of its bench: the pump bench took 0.9 CPU minutes there and the oscillator bench 1.1 in the CI run of 31f700f, against
 shares of 3 a corner, and the trim bench a few seconds. The fourth, pump_balance_settled, holds the pump
 bench's balance settled at every corner.
@@ -375,49 +384,50 @@ with `-D wires=double` and writes, against the single-wire run of `make signoff`
 (`doc/doubled.rst`), each row at its least doubled margin (`doc/doubled_worst.md`, below), and the
 datasheet's rows (`doc/doubled_rows.rst`).
 
-<!-- Generated by tools/doubled_table.py from signoff run --release (single wires) and signoff run -D wires=double of the tree committed as 6e050bf, both in one fresh clone (paths shown as in the tree), schematic: python3 tools/doubled_table.py build/signoff/diglane-single build/signoff/diglane-double --runs 'signoff run --release (single wires) and signoff run -D wires=double of the tree committed as 6e050bf, schematic' --out doc/doubled_worst.md --markdown -->
+<!-- Generated by tools/doubled_table.py from the sign-off runs `signoff run signoff/diglane.toml` and `signoff run signoff/diglane.toml -D wires=double` on a fresh clone of the tree committed as e2a80e5, both made in that clone, schematic: python3 tools/doubled_table.py build/signoff/diglane-single build/signoff/diglane-double --runs 'the sign-off runs `signoff run signoff/diglane.toml` and `signoff run signoff/diglane.toml -D wires=double` on a fresh clone of the tree committed as e2a80e5, both made in that clone, schematic' --out doc/doubled_worst.md --markdown -->
 | row | where | limit | unit | single | doubled | margin single | margin doubled | change | status |
 |---|---|---|---|---|---|---|---|---|---|
 | range_low | ff | ≤ 2.5 | GHz | 2.119 | 2.115 | 0.3813 | 0.3854 | 0.0041 | met |
 | range_high | ss | ≥ 5 | GHz | 5.582 | 5.487 | 0.5823 | 0.4866 | -0.0957 | met |
 | band_overlap | ss | ≥ 25 | % | 59.54 | 60.48 | 34.54 | 35.48 | 0.94 | met |
-| bandwidth_min | ss | ≥ 3 | MHz | 3.823 | 3.658 | 0.8227 | 0.6584 | -0.1643 | met |
+| bandwidth_min | ss | ≥ 3 | MHz | 3.836 | 3.658 | 0.8363 | 0.6584 | -0.1779 | met |
 | bandwidth_max | ff | ≤ 7 | MHz | 5.242 | 5.244 | 1.758 | 1.756 | -0.0023 | met |
-| phase_margin | ff | ≥ 50 | deg | 55.12 | 55.27 | 5.125 | 5.267 | 0.142 | met |
-| jitter | ss | ≤ 4 | ps rms | 2.682 | 2.636 | 1.318 | 1.364 | 0.046 | met |
-| jitter_stretch | ss | ≤ 3 | ps rms | 2.682 | 2.636 | 0.318 | 0.364 | 0.046 | met (stretch) |
-| ref_spur | ss | ≤ -35 | dBc | -93.59 | -89.21 | 58.59 | 54.21 | -4.38 | met |
+| phase_margin | ff | ≥ 50 | deg | 55.12 | 55.62 | 5.125 | 5.618 | 0.493 | met |
+| jitter | ss | ≤ 4 | ps rms | 2.689 | 2.668 | 1.311 | 1.332 | 0.021 | met |
+| jitter_stretch | ss | ≤ 3 | ps rms | 2.689 | 2.668 | 0.311 | 0.332 | 0.021 | met (stretch) |
+| ref_spur | ss | ≤ -35 | dBc | -93.6 | -89.08 | 58.6 | 54.08 | -4.52 | met |
 | pump_mismatch | ss | ≤ 3 | % of Icp | 0.8068 | 0.807 | 2.193 | 2.193 | -0.0002 | met |
 | phase_spacing | ss | ≤ 4 | ps | 2.263 | 2.373 | 1.737 | 1.627 | -0.1102 | met |
 | lock_time | ss | ≤ 20 | us | 16.46 | 16.46 | 3.542 | 3.542 | 0 | met |
-| lock_flag_frequency | ss | ≤ 50 | ppm | 0.0006 | 0.0009 | 50 | 50 | -0.0003 | met |
+| lock_flag_frequency | ss | ≤ 50 | ppm | 0.0007 | 0.0008 | 50 | 50 | -0.0001 | met |
 | power | tt | ≤ 30 | mW | 3.606 | 4.073 | 26.39 | 25.93 | -0.467 | met |
-| lock_typical | tt | ≤ 10 | ps | 1.433 | 3.605 | 8.567 | 6.395 | -2.172 | met |
-| lock_typical_frequency | tt | ≤ 50 | ppm | 8.705 | 6.746 | 41.3 | 43.25 | 1.959 | met |
-| model_agreement_typical | tt | ≤ 20 | % of step | 4.902 | 2.596 | 15.1 | 17.4 | 2.306 | met |
-| lock_corners | ss | ≤ 10 | ps | 5.283 | 7.261 | 4.717 | 2.739 | -1.978 | met |
-| lock_corners_frequency | tt | ≤ 50 | ppm | 21.17 | 26.33 | 28.83 | 23.67 | -5.156 | met |
-| model_agreement | ss | ≤ 20 | % of step | 3.53 | 6.59 | 16.47 | 13.41 | -3.06 | met |
+| lock_typical | tt | ≤ 10 | ps | 1.447 | 3.618 | 8.553 | 6.382 | -2.171 | met |
+| lock_typical_frequency | tt | ≤ 50 | ppm | 8.695 | 6.727 | 41.3 | 43.27 | 1.968 | met |
+| model_agreement_typical | tt | ≤ 20 | % of step | 4.739 | 3.929 | 15.26 | 16.07 | 0.81 | met |
+| lock_corners | ss | ≤ 10 | ps | 5.38 | 7.356 | 4.62 | 2.644 | -1.976 | met |
+| lock_corners_frequency | tt | ≤ 50 | ppm | 21.46 | 26.59 | 28.54 | 23.41 | -5.121 | met |
+| model_agreement | ss | ≤ 20 | % of step | 2.34 | 3.56 | 17.66 | 16.44 | -1.22 | met |
 | lock_cycles_count | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
-| lock_cycles_correction | ss | ≥ 1 | % | 61.56 | 64.6 | 60.56 | 63.6 | 3.04 | met |
+| lock_cycles_correction | ss | ≥ 1 | % | 61.52 | 64.57 | 60.52 | 63.57 | 3.05 | met |
 | logic_bench | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | logic_cases | tt | ≥ 6 |  | 37 | 37 | 31 | 31 | 0 | met |
 | logic_reset | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | logic_reset_checked | tt | ≥ 20 |  | 456 | 456 | 436 | 436 | 0 | met |
-| flow_routing | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
-| flow_setup | tt | ≥ 0 | ns | 0.0626 | 0.0626 | 0.0626 | 0.0626 | 0 | met |
-| flow_hold | tt | ≥ 0 | ns | 0.0212 | 0.0212 | 0.0212 | 0.0212 | 0 | met |
+| flow_routing | slow and fast | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
+| flow_setup | slow and fast | ≥ 0 | ns | 0.0607 | 0.0607 | 0.0607 | 0.0607 | 0 | met |
+| flow_hold | slow and fast | ≥ 0 | ns | 0.0219 | 0.0219 | 0.0219 | 0.0219 | 0 | met |
 | mmd_count | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | lockdet_flags | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | pump_startup | tt | ≤ 800 | ns | 44.5 | 44.53 | 755.5 | 755.5 | -0.03 | met |
-| static_phase_error | ss | ≤ 5 | ps | 0.3 | 2.72 | 4.7 | 2.28 | -2.42 | met |
+| static_phase_error | ss | ≤ 5 | ps | 0.3 | 2.79 | 4.7 | 2.21 | -2.49 | met |
 | icp_spread | ff | ≤ 5 | % | 3.441 | 3.441 | 1.559 | 1.559 | 0 | met |
 | pump_mismatch_budget | ss | ≤ 2.4 | % of Icp | 0.8068 | 0.807 | 1.593 | 1.593 | -0.0002 | met |
 | amp_settle | ss | ≤ 150 | ns | 105.1 | 105.1 | 44.88 | 44.88 | 0 | met |
 | amp_ringing | tt | ≤ 1 |  | 1 | 1 | 0 | 0 | 0 | met |
-| trim_drop | ss | ≤ 5 | % | 1.449 | 1.449 | 3.551 | 3.551 | 0.0002 | met |
-| forced_hold | ff | ≤ 1 | mV | 0.0918 | 0.0475 | 0.9082 | 0.9525 | 0.0443 | met |
-| force_level | ss | ≤ 1 | % | 0.1781 | 0.178 | 0.8219 | 0.822 | 0.0001 | met |
+| trim_drop | ss | ≤ 5 | % | 1.422 | 1.422 | 3.578 | 3.578 | -0.0003 | met |
+| forced_hold | ff | ≤ 1 | mV | 0.00238 | 0.00195 | 0.9976 | 0.998 | 0.00043 | met |
+| force_level | ss | ≤ 1 | % | 0.1791 | 0.1791 | 0.8209 | 0.8209 | 0 | met |
+| force_count | ss | ≤ 1 | % | 0.5149 | 0.5154 | 0.4851 | 0.4846 | -0.0005 | met |
 | lock_flag_typical | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | ring_power | tt | ≥ 1 | mW | 2.553 | 2.586 | 1.553 | 1.586 | 0.033 | met |
 | kvco_spread | ff | ≤ 1.5 |  | 1.404 | 1.402 | 0.096 | 0.098 | 0.002 | met |
@@ -425,15 +435,25 @@ datasheet's rows (`doc/doubled_rows.rst`).
 | pump_mismatch_open | tt | none | % of Icp | 32.14 | 32.14 |  |  |  | printed |
 | pump_mismatch_ss_cold | ss temp=-20 | ≤ 3 | % of Icp | 0.2378 | 0.2392 | 2.762 | 2.761 | -0.0014 | met |
 | kvco_spread_ss_cold | ss temp=-20 | ≤ 1.5 |  | 1.573 | 1.573 | -0.073 | -0.073 | 0 | unmet |
-| trim_drop_ff_hot | ff temp=105 vdd=0.665 | ≤ 5 | % | 2.038 | 2.038 | 2.962 | 2.962 | -0.0004 | met |
+| trim_drop_ff_hot | ff temp=105 vdd=0.665 | ≤ 5 | % | 2.024 | 2.024 | 2.976 | 2.976 | -0.0003 | met |
+| force_level_ss_cold | ss temp=-20 | ≤ 1 | % | 0.02 | 0.02 | 0.98 | 0.98 | 0 | met |
+| force_count_ss_cold | ss temp=-20 | ≤ 1 | % | 0.4856 | 0.4863 | 0.5144 | 0.5137 | -0.0007 | met |
 | pump_balance_settled | tt | ≤ 20 | uV | 1 | 1 | 19 | 19 | 0 | met |
 
 A margin is the distance inside the row's limit, in its unit; the change is the doubled margin less the
 single one. Every row but kvco_spread_ss_cold, which misses with single wires too, is met with doubled ones.
-The largest moves are in the loop's settling (lock_corners at ss from 5.28 to 7.26 ps, with the model's
-agreement from 3.5 to 6.6% of the step), in the static phase error (0.30 to 2.72 ps at ss), in the
-reference spur (−93.6 to −89.2 dBc at ss) and in the power (3.61 to 4.07 mW). range_high at ss falls from
-5.58 to 5.49 GHz, and band 0 still covers 5.0 GHz. bandwidth_min at ss falls from 3.82 to 3.66 MHz.
+The largest moves are in the loop's settling (lock_corners at ss from 5.38 to 7.36 ps, and lock_typical at tt
+from 1.45 to 3.62 ps), in the static phase error (0.30 to 2.79 ps at ss), in the reference spur (−93.6 to
+−89.1 dBc at ss) and in the power (3.61 to 4.07 mW). range_high at ss falls from 5.58 to 5.49 GHz, and band
+0 still covers 5.0 GHz. bandwidth_min at ss falls from 3.84 to 3.66 MHz.
+
+The model, lock and settle benches measure the PFD's reset pulse, the pump's turn-on, the static phase error,
+lock_det's thresholds and Icp in their own run, so the doubled run's model rows follow its own figures: at ss
+the model bench measured a 117 ps reset pulse, 2.07 ps of static error at N = 16 and thresholds of 43.8 and
+51.2 ps with doubled wires, against 99.4 ps, 0.37 ps, 38.7 and 41.2 ps with single ones. model_agreement at ss
+reads 3.56% of the step against 2.34%; before the figures were measured in the run, the doubled run's
+model had taken the single-wire figures and read 6.59%. lock_time stays at 16.46 µs at ss, because lock is
+flagged at the end of a 256-cycle window and the doubled loop locks in the same window.
 
 The first doubled-wire run, on 94998da, missed static_phase_error (5.42 ps at ss) and lockdet_flags (one wrong
 flag at ss, with lock_det's threshold at 58.8 ps), and stopped the model bench at ss and ff on its own check of
@@ -480,23 +500,25 @@ is integrated from 10 kHz to 100 MHz.
 
 ![Phase noise at 5.0 GHz by source, tt](doc/plots/jitter_tt.png)
 
-The model bench in the `signoff run --release` of 6e050bf gave (schematic; the lock from reset from the RTL
+The model bench in the performance run gave (schematic; the lock from reset from the RTL
 under cocotb with the model):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.82 | 4.25 |
-| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.55 | 5.24 |
-| phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.7 | 55.1 |
-| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.21 | 2.68 | 1.72 |
-| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.70, 1.07, 0.07 | 1.61, 1.52, 0.87, 1.23, 0.07 | 0.92, 1.05, 0.55, 0.83, 0.08 |
+| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 3.98 | 3.84 | 4.25 |
+| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.81 | 4.58 | 5.24 |
+| phase_margin: least margin (°) | ≥ 50 | 58.7 | 57.6 | 55.1 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3) | 2.21 | 2.69 | 1.66 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | | 1.22, 1.33, 0.71, 1.07, 0.07 | 1.61, 1.52, 0.89, 1.23, 0.07 | 0.89, 1.01, 0.54, 0.80, 0.08 |
 | lock_time: reset release to the lock flag, worst ratio, RTL and model (µs) | ≤ 20 | 15.59 | 16.46 | 15.59 |
-| lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.001 | 0.000 |
-| cases judged | | 53 | 42 | 69 |
+| lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.0007 | 0.000 |
+| cases judged | | 50 | 41 | 71 |
 
-The plot is drawn from the model bench's spectrum at tt in the CI run of fef9759, before the PFD and lock_det were resized (2.20 against 2.21 ps). The lock times are the earliest that the sequence
-allows (two 256-cycle windows after closure), but for ss at N = 15 and 16, where the model's loop needs a
-third window. The frequency error at the flag is near zero because the flag needs 512 cycles of phase_ok,
+The plot is drawn from the model bench's spectrum at tt in the same run. Lock needs two good 256-cycle
+windows in a row, counted from loop closure. The first window still holds the loop's settling from the trim's
+levels, so lock comes at the end of the third window at every ratio at tt and ff and at N = 8 to 14 at ss,
+770 cycles after closure, and at the end of the fourth at ss for N = 15 and 16, where the second window
+fails too. The frequency error at the flag is near zero because the flag needs 512 cycles of phase_ok,
 by which time the model's loop has settled; it is a figure of the model, not of the transistor loop.
 
 vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at ss), because

@@ -324,8 +324,8 @@ meant both "pump on" and "loop closed", and no bench or model state stood the pu
      - The PFD holds both flops in reset while cp_en is low, so both currents stay on the dummy node.
      - calibration-state bench (``forced_hold``, every forced state at the RTL's levels, feedback 5% fast
        and 5% slow, every corner); the analog side gives no PFD pulse while cp_en is low
-       (``tests/test_analog.py``). lock_det is not in that bench's runs (``signoff/pending``,
-       calstates-lock-det).
+       (``tests/test_analog.py``). lock_det runs beside the PFD in that bench's clocked runs since
+       finding 37.
 
 Review after the calibration, the crossings and the doubled wires
 -----------------------------------------------------------------

@@ -961,7 +961,7 @@ lock_det stops the calibration-state runs
 
 - **Failed:** with lock_det on ref beside the PFD, the 300 to 400 ns calibration-state runs on the schematic stopped with "timestep too small" in 1 of 12 runs at a 10 ps largest step, in each of the 3 that ended at 15 ps, and in 13 of 24 at 30 and 40 ps over the three corners, most often within the first reference cycle. Without lock_det, 18 of 18 ran at 30 and 40 ps at every corner.
 - **Cause:** not traced to one device. Deleting either lock_det's clear stack (N18 and N19) or the inverter that ends the clear (N22 and N23) let the run finish, as did a 5 ps step. More Newton iterations, a larger vntol, a stronger rshunt, Gear, or 20 fF on the clock input did not.
-- **Fix:** none. lock_det is left out of the calibration-state runs, where it draws no current from the filter and the PFD that drives it is held. At 5 ps the bench would take about 11 CPU minutes a corner against its 2, so the item stays open in ``signoff/pending``.
+- **Fix:** none. lock_det is left out of the calibration-state runs, where it draws no current from the filter and the PFD that drives it is held. At 5 ps the bench would take about 11 CPU minutes a corner against its 2, so the item stood open in ``signoff/pending`` until the cause in the next note was found.
 
 lock_det's runs stopped by a Newton step that could not be retried
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -22,12 +22,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        found = lockdet.thresholds(folder, header, netlist, vdd)
-        figures = lockdet.pfd_figures(folder / "offsets", vdd, found.offsets.index(0))
+        found, where = lockdet.shared_thresholds(header, netlist, vdd)
+        figures = lockdet.pfd_figures(where / "offsets", vdd, found.offsets.index(0))
     except (ngspice.SimulationError, measure.MeasureError) as error:
         ngspice.fail(str(error))
 
     with open(folder / "pfd.txt", "w") as log:
+        log.write(f"runs in {where}\n")
         for offset, (after, before) in zip(found.offsets, found.readings):
             log.write(f"offset {offset * 1e12:+.0f} ps: phase_ok {int(after)} after the sample, {int(before)} before the next\n")
         for name, value in figures.items():

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from diglane import jitter, lockdet, loop_inputs, measure, measure_model, model, ngspice, ring, top  # noqa: E402
+from diglane import jitter, loop_inputs, measure, measure_model, model, ngspice, ring, top  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -208,7 +208,7 @@ def main():
     # gives for each count difference. A ratio whose RTL code differs, its count landing one away, is measured
     # again at that code below.
     inputs_start = cpu_seconds()
-    lead, lag = lockdet.bracketed(lockdet.thresholds(folder / "lockdet", header, netlist, vdd))
+    lead, lag = loop_inputs.lockdet_thresholds(folder, header, netlist, vdd)
     points = {ratio: (measure_model.expected_code(rings.deltas[bands[ratio]], ratio),
                       lock_vctrl(rings.curves[bands[ratio]], ratio)) for ratio in (16, 8)}
     first_icps = loop_inputs.pump_currents(folder / "icp_first", header, netlist, vdd,

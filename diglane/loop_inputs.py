@@ -75,9 +75,10 @@ FIRST_EDGE = PERIOD / 4
 # After the bias's own settling with both switches off, the amplifier rebalances the up source under the pulses
 # over about ten cycles. Ten cycles at a 5 ps step left the next three at 2 ps within 0.0013, 0.0005 and 0.0003 fC
 # of their final charge at tt, 0.13 ps of offset at most. At 10 ps the run of N = 8 at tt stopped with "timestep
-# too small" on ref's driver at its first edge.
+# too small" on ref's driver at its first edge; with 100 Newton iterations allowed a step it ran, and the static
+# error from its end state moved by 0.03 ps (N = 16, tt). A settling run that still stops runs again at 5 ps.
 SETTLE_CYCLES = 10
-SETTLE_STEP = "5p"
+SETTLE_STEPS = (("10p", "itl4=100"), ("5p", ""))
 # Against 1 ps at tt, 2 ps moved the static error by 0.02 ps, the turn-on by 0.3 ps and the reset pulse by under
 # 0.1 ps, for half the CPU; 4 ps moved the static error by 0.1 ps and the turn-on by 0.8 ps.
 STEP = "2p"
@@ -110,7 +111,7 @@ def feedback_clock(offsets):
     return f"bfb fbsource 0 v={{vdd}}*0.5*(1+tanh(20*sin(2*pi*{top.REFERENCE_HZ:.6e}*(time-{delay}))))"
 
 
-def aligned_deck(header, netlist, icp, vctrl, state, offsets, step, keep_state=False):
+def aligned_deck(header, netlist, icp, vctrl, state, offsets, step, keep_state=False, options=""):
     """pfd, lock_det, bias, pump and filter with the ring's input, under the locked state's controls, ref and fb
     each through 200 ohm and two inverters. vctrl is held at the locked level by vhold, whose current is the
     pump's and the filter's."""
@@ -136,7 +137,7 @@ def aligned_deck(header, netlist, icp, vctrl, state, offsets, step, keep_state=F
               # every node voltage held for the operating point
               f'.include "{state}"',
               # 10 Gohm on every node, as in the spur deck, whose operating point at ff converges only with it
-              ".options rshunt=1e10",
+              f".options rshunt=1e10 {options}".rstrip(),
               ".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]",
               'echo "tstop_reached = $&tend"']
     lines += ["write state.raw"] if keep_state else ["wrdata aligned.dat " + " ".join(PROBES)]
@@ -226,14 +227,26 @@ def aligned(folder, header, netlist, vdd, c1, icp, vctrl, icp_current):
     state = folder / "bias_state.ic"
     state.write_text(bias.read_text().replace("v(xdut.", "v("))
 
-    runs = (("settle", [0.0] * SETTLE_CYCLES, SETTLE_STEP, True), ("edges", list(OFFSETS), STEP, False))
-    for name, offsets, step, keep in runs:
-        (folder / name).mkdir(parents=True, exist_ok=True)
-        text, stop = aligned_deck(header, netlist, icp, vctrl, state, offsets, step, keep)
-        (folder / name / "aligned.sp").write_text(text)
-        ngspice.run(folder / name / "aligned.sp", stop=stop)
-        if keep:
-            state = state_ic(folder / name / "state.raw", folder / name / "state.ic")
+    # SETTLING AT ALIGNED EDGES
+    for attempt, (step, options) in enumerate(SETTLE_STEPS):
+        run = folder / ("settle" if attempt == 0 else f"settle_{step}")
+        run.mkdir(parents=True, exist_ok=True)
+        text, stop = aligned_deck(header, netlist, icp, vctrl, state, [0.0] * SETTLE_CYCLES, step, True, options)
+        (run / "aligned.sp").write_text(text)
+        try:
+            ngspice.run(run / "aligned.sp", stop=stop)
+        except ngspice.SimulationError:
+            if attempt == len(SETTLE_STEPS) - 1:
+                raise
+            continue
+        state = state_ic(run / "state.raw", run / "state.ic")
+        break
+
+    # OFFSETS
+    (folder / "edges").mkdir(parents=True, exist_ok=True)
+    text, stop = aligned_deck(header, netlist, icp, vctrl, state, list(OFFSETS), STEP)
+    (folder / "edges" / "aligned.sp").write_text(text)
+    ngspice.run(folder / "edges" / "aligned.sp", stop=stop)
     reset, turn_on, static, slope, pins, charges = read_aligned(folder / "edges" / "aligned.dat", vdd, c1)
 
     # The slope is the up current that the lagging fb adds, so it must be near Icp
@@ -254,6 +267,15 @@ def record(edges):
             f"{edges.slope * 1e6:.2f} uA")
 
 
+def lockdet_thresholds(folder, header, netlist, vdd):
+    """(lead, lag) of lock_det at this corner, from the run that the benches of this sign-off share, and a note
+    in folder of where it ran."""
+    found, where = lockdet.shared_thresholds(header, netlist, vdd)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "lockdet.txt").write_text(f"lock_det thresholds from the runs in {where}\n")
+    return lockdet.bracketed(found)
+
+
 # ONE LOCK POINT
 def at_lock(folder, header, netlist, vdd, c1, code, vctrl):
     """(Icp in A, measure_model.Timing) at one code and the vctrl that locks, with the static error at N = 16
@@ -261,7 +283,7 @@ def at_lock(folder, header, netlist, vdd, c1, code, vctrl):
     folder = Path(folder)
     icp = measure_model.icp_at(pump_currents(folder / "icp", header, netlist, vdd, [code]), code, vctrl)
     edges = aligned(folder / "aligned", header, netlist, vdd, c1, code, vctrl, icp)
-    lead, lag = lockdet.bracketed(lockdet.thresholds(folder / "lockdet", header, netlist, vdd))
+    lead, lag = lockdet_thresholds(folder, header, netlist, vdd)
     return icp, measure_model.Timing(edges.reset, edges.turn_on, edges.static, edges.static, lead, lag)
 
 

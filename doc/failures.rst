@@ -1149,7 +1149,7 @@ Static phase error at ss with doubled wires
   N44 2 fins, 0.3 fF                    5.28, 6.24    8.13, 9.54     3.62, 4.28
   N44 2 fins, 0.5 fF                    6.88, 7.81    10.90, 12.30   4.48, 5.13
   N44 and N43 2 fins, 0.6 fF            6.94, 7.77    11.01, 12.26   4.45, 5.03
-  N44 3 fins, 4-fin nmos gate capacitor 3.34, 3.97    4.46, 5.38     2.72, 3.15
+  N44 3 fins, 4-fin nmos capacitor      3.34, 3.97    4.46, 5.38     2.72, 3.15
   N44 3 fins, 0.5 fF                    4.81, 5.42    7.62, 8.53     3.21, 3.63
   N44 3 fins, 0.4 fF (adopted)          4.28, 4.90    6.68, 7.60     2.91, 3.35
   ====================================  ============  =============  ============
@@ -1247,3 +1247,47 @@ mmd bench at every corner: its read of the RTL's levels in Icarus ran past the r
 takes 1.3 CPU seconds, but the mmd bench runs at the lowest priority while the whole-loop and flow runs hold
 both cores at normal priority, so it waited. levels_tb ends on its own cycle limit, so the reader's limit is a
 hang guard alone, now 30 minutes.
+
+Two-core CI over its 70 minutes
+-------------------------------
+
+- **Failed:** the two-core CI run of f6f4f52 took 76 min 2 s against the plan's 70: 61.6 minutes of spec
+  runs and 13.6 of fault runs. Both phases are bound by their CPU time, about 126 and 27 CPU minutes, since
+  the whole-loop and flow runs keep a core each and the rest fill both cores.
+- **Cause:** the model inputs that the model, settle and lock benches each measure in their own run, and
+  lock_det in the calibration-state runs. The lockdet bench and each of those benches ran the same threshold
+  bisection at a corner (about 35 CPU seconds each), and the model bench runs again at three corners in the
+  fault runs.
+- **Fix:** the thresholds run once a corner in a sign-off run. The first bench that asks runs them in the
+  run's shared folder (``spec/shared/lockdet_<key>``) under a file lock, and the others read its result. The
+  key covers the header and the files it includes, the pfd and lock_det subcircuits and the offsets deck, so
+  a bench with other wires or another detector runs its own. The lockdet, settle and model benches gave the
+  same figures at tt as before, in 576 CPU seconds together against 727. The aligned-edge runs settle the
+  amplifier at a 10 ps largest step with 100 Newton iterations allowed a step, where they took 5 ps; a run
+  that still stops runs again at 5 ps. The static error from the state that it leaves moved by 0.03 ps
+  (N = 16, tt), and each of these runs takes about 10 CPU seconds less.
+- **Attempts that gave nothing** (schematic, tt, one run each on a machine shared with other runs):
+
+  =====================================================  ============================================
+  change                                                 result
+  =====================================================  ============================================
+  settling run at 8 ps with itl4=100                     140 s against 297 s, but freq_error_ppm 40.5
+                                                         against 21.5: the edge times carry the step
+  settling run at 10 ps with itl4=100                    stopped at 180 ns ("timestep too small", fdiv)
+  20 fF on ref and fdiv, 10 and 20 ps steps              stopped at 3.6 and 0.4 ns on refsource
+  the RTL's trim run ahead of the aligned-edge runs      the trim run closes the loop at its end, and
+                                                         the analog side needs the timing there
+  calstates clocked deck, 100 ns: as written             17.9 s, 3121 points, 9962 iterations
+  the same without lock_det                              9.7 s, 2348 points, 5544 iterations
+  rshunt 1e8; gmin 1e-10                                 16.4 s; 16.3 s
+  default chgtol with itl4=100; reltol 3e-3              stopped at 1.9 ns; stopped at 0.26 ns
+  chgtol 1e-15, 3e-16 and 3e-17                          stopped at 64, 3.5 and 52 ns
+  trtol 20; largest step 400 ps                          stopped at 16 ns; stopped at 16 ns
+  tanh clocks in place of the pulse sources              stopped at 0.08 ns
+  KLU in place of Sparse 1.3 (aligned settling deck)     17.0 s against 16.2 s
+  flow at 30% utilisation and placement density 0.45     567 CPU s against 560, the detailed router
+                                                         6 min 13 s against 5 min 52 s
+  =====================================================  ============================================
+
+  Every "stopped" is ngspice's "timestep too small" at a clock node. lock_det nearly doubles the cost of a
+  calibration-state run, through both more points and more Newton iterations a point.

@@ -5,6 +5,7 @@ import pytest
 
 from diglane import lockdet, loop_inputs, measure_model, rtl, top
 from diglane.measure import MeasureError
+from diglane.ngspice import SimulationError
 
 PERIOD = loop_inputs.PERIOD
 VDD = 0.7
@@ -214,7 +215,7 @@ def detector(lead, lag, calls):
     """flags() of a lock_det whose flag is high for fb within lead before and lag after ref."""
     def flags(folder, header, netlist, offsets, vdd):
         calls.append(list(offsets))
-        return [(-lead < offset < lag,) * 2 for offset in offsets]
+        return [(np.bool_(-lead < offset < lag),) * 2 for offset in np.asarray(offsets)]
     return flags
 
 
@@ -248,3 +249,164 @@ def test_the_records_read_back_as_written():
     assert figures == {"reset_pulse_ps": "70.3", "turn_on_ps": "11.23", "static_n16_ps": "0.40",
                        "static_n8_ps": "-1.19", "threshold_lead_ps": "33.8", "threshold_lag_ps": "36.2",
                        "icp_ua": "11.049"}
+
+
+
+# SETTLING STEP
+def settling(monkeypatch, tmp_path, failing):
+    """aligned() with the runs faked: runs whose folder name is in failing stop; the decks that ran are returned."""
+    ran = []
+
+    def run(deck, stop=None):
+        if deck.parent.name in failing:
+            raise SimulationError(f"{deck}: timestep too small")
+        ran.append(deck.read_text())
+
+    monkeypatch.setattr(loop_inputs.ngspice, "run", run)
+    def settled_bias(folder, *args):
+        folder.mkdir(parents=True, exist_ok=True)
+        return tmp_path / "bias.ic"
+
+    monkeypatch.setattr(loop_inputs.top, "settled_bias", settled_bias)
+    (tmp_path / "bias.ic").write_text(".ic v(xdut.vgp)=0.4\n")
+    monkeypatch.setattr(loop_inputs, "state_ic", lambda raw, path: path)
+    monkeypatch.setattr(loop_inputs, "read_aligned",
+                        lambda path, vdd, c1: (70e-12, 11e-12, 0.4e-12, 11e-6, (0.0, 1e-11, -1e-11), (0.0,) * 3))
+    loop_inputs.aligned(tmp_path / "n16", "h", "n", VDD, 13e-12, 11, 0.3662, 11e-6)
+    return ran
+
+
+def test_settling_runs_at_10_ps_with_more_iterations(monkeypatch, tmp_path):
+    settle, edges = settling(monkeypatch, tmp_path, set())
+    assert "0 10p" in settle and "itl4=100" in settle and "write state.raw" in settle
+    assert "0 2p" in edges and "itl4" not in edges and "wrdata aligned.dat" in edges
+
+
+def test_settling_that_stops_runs_again_at_5_ps(monkeypatch, tmp_path):
+    first, edges = settling(monkeypatch, tmp_path, {"settle"})
+    assert "0 5p" in first and "itl4" not in first and "0 2p" in edges
+    assert (tmp_path / "n16" / "settle_5p" / "aligned.sp").is_file()
+
+
+def test_settling_that_stops_at_both_steps_fails(monkeypatch, tmp_path):
+    with pytest.raises(SimulationError):
+        settling(monkeypatch, tmp_path, {"settle", "settle_5p"})
+
+
+# THRESHOLDS SHARED BY ONE RUN
+NETLIST = """* cells
+.subckt inv a y vdd vss
+N1 y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt pfd ref fb en up upb dn dnb vdd vss
+Xi ref refb vdd vss inv
+.ends
+.subckt lock_det up dn ref phase_ok vdd vss
+N2 phase_ok up vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt lpf vctrl vss
+C1 vctrl vss 1p
+.ends
+"""
+
+
+def corner(tmp_path, netlist=NETLIST, wires="wirefac=1"):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "wires.spice").write_text(f".param {wires}\n")
+    (tmp_path / "header.spice").write_text(f'* tt\n.include "{tmp_path / "wires.spice"}"\n.param vdd=0.7\n')
+    (tmp_path / "cells.spice").write_text(netlist)
+    return tmp_path / "header.spice", tmp_path / "cells.spice"
+
+
+def test_subcircuits_follow_instances_and_leave_the_rest():
+    found = lockdet.subcircuits(NETLIST, lockdet.SHARED_CELLS)
+    assert ".subckt inv" in found and ".subckt pfd" in found and ".subckt lock_det" in found
+    assert "lpf" not in found
+
+
+def test_subcircuits_missing_cell_fails():
+    with pytest.raises(SimulationError):
+        lockdet.subcircuits(NETLIST.replace("lock_det", "lock_flag"), lockdet.SHARED_CELLS)
+
+
+def test_run_key_follows_the_detector_and_the_header_includes(tmp_path):
+    base = lockdet.run_key(*corner(tmp_path), VDD)
+    assert lockdet.run_key(*corner(tmp_path, NETLIST.replace("1p", "2p")), VDD) == base
+    assert lockdet.run_key(*corner(tmp_path, NETLIST.replace("nfin=1\n.ends\n.subckt lpf", "nfin=2\n.ends\n.subckt lpf")),
+                           VDD) != base
+    assert lockdet.run_key(*corner(tmp_path, NETLIST.replace("N1 y a", "N1 y a2")), VDD) != base
+    assert lockdet.run_key(*corner(tmp_path, wires="wirefac=2"), VDD) != base
+    assert lockdet.run_key(*corner(tmp_path), 0.665) != base
+
+
+def test_run_key_missing_include_fails(tmp_path):
+    header, netlist = corner(tmp_path)
+    (tmp_path / "wires.spice").unlink()
+    with pytest.raises(SimulationError):
+        lockdet.run_key(header, netlist, VDD)
+
+
+def test_shared_thresholds_run_once_for_two_benches(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(lockdet, "flags", detector(33e-12, 37e-12, calls))
+    header, netlist = corner(tmp_path)
+    first, where = lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
+    second, again = lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
+    assert len(calls) == 1 + lockdet.STEPS and where == again
+    assert second == first and lockdet.bracketed(second) == lockdet.bracketed(first)
+
+
+def test_shared_thresholds_of_another_corner_run_again(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(lockdet, "flags", detector(33e-12, 37e-12, calls))
+    lockdet.shared_thresholds(*corner(tmp_path / "a"), VDD, root=tmp_path / "shared")
+    lockdet.shared_thresholds(*corner(tmp_path / "b", wires="wirefac=2"), VDD, root=tmp_path / "shared")
+    assert len(calls) == 2 * (1 + lockdet.STEPS)
+
+
+def test_shared_thresholds_wait_for_the_bench_that_runs_them(monkeypatch, tmp_path):
+    import threading
+    import time as clock
+
+    calls = []
+    slow = detector(33e-12, 37e-12, calls)
+
+    def flags(*args):
+        clock.sleep(0.05)
+        return slow(*args)
+
+    monkeypatch.setattr(lockdet, "flags", flags)
+    header, netlist = corner(tmp_path)
+    results = []
+    threads = [threading.Thread(target=lambda: results.append(
+        lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")[0])) for _ in range(2)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(calls) == 1 + lockdet.STEPS and results[0] == results[1]
+
+
+def test_shared_thresholds_garbled_result_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(lockdet, "flags", detector(33e-12, 37e-12, []))
+    header, netlist = corner(tmp_path)
+    _, where = lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
+    (where / lockdet.RESULT).write_text('{"key": "')
+    with pytest.raises(SimulationError):
+        lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
+
+
+def test_shared_thresholds_of_another_key_fail(tmp_path):
+    header, netlist = corner(tmp_path)
+    path = tmp_path / lockdet.RESULT
+    path.write_text('{"key": "0", "offsets": [], "readings": [], "wrong": 0, "lead": 3e-11, "lag": 3e-11}')
+    with pytest.raises(SimulationError):
+        lockdet.read_result(path, lockdet.run_key(header, netlist, VDD))
+
+
+def test_shared_folder_needs_a_run(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SimulationError):
+        lockdet.shared_folder()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "model" / "tt"))
+    assert lockdet.shared_folder() == (tmp_path / "spec" / "shared").resolve()

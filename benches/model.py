@@ -203,18 +203,18 @@ def main():
         rings.tune(band)
     ring_cpu = cpu_seconds()
 
-    # PFD, PUMP AND LOCK_DET
-    # The RTL's trim closes the loop at its end, so the timing is measured first, at the code that the RTL's rule
-    # gives for each count difference. A ratio whose RTL code differs, its count landing one away, is measured
-    # again at that code below.
+    # PFD, PUMP AND LOCK_DET AT N = 16
+    # The RTL's trim closes the loop at its end, so some timing must be in place before it runs. N = 16 is measured
+    # first, at the code that the RTL's rule gives for its count difference, and stands in for N = 8 in the trim
+    # run. N = 8 is then measured at the code that the trim run sets, and N = 16 again if its code has moved, its
+    # count landing one away. The lock run from reset, on the measured timing, must land on a judged code.
     inputs_start = cpu_seconds()
     lead, lag = loop_inputs.lockdet_thresholds(folder, header, netlist, vdd)
     points = {ratio: (measure_model.expected_code(rings.deltas[bands[ratio]], ratio),
                       lock_vctrl(rings.curves[bands[ratio]], ratio)) for ratio in (16, 8)}
-    first_icps = loop_inputs.pump_currents(folder / "icp_first", header, netlist, vdd,
-                                           sorted({code for code, _ in points.values()}))
-    edges = edges_at(folder / "edges", header, netlist, vdd, filter_rc[1], points, first_icps)
-    timing = timing_of(edges, lead, lag)
+    first_icps = loop_inputs.pump_currents(folder / "icp_first", header, netlist, vdd, [points[16][0]])
+    edges = edges_at(folder / "edges", header, netlist, vdd, filter_rc[1], {16: points[16]}, first_icps)
+    timing = timing_of({8: edges[16], 16: edges[16]}, lead, lag)
     inputs_cpu = cpu_seconds() - inputs_start
 
     # GAIN TRIM IN THE RTL
@@ -233,10 +233,9 @@ def main():
     # TIMING AT THE RTL'S CODES
     inputs_start = cpu_seconds()
     moved = {ratio: (trims[ratio][1.0][1], vctrl) for ratio, (code, vctrl) in points.items()
-             if trims[ratio][1.0][1] != code}
-    if moved:
-        edges |= edges_at(folder / "edges", header, netlist, vdd, filter_rc[1], moved, icps)
-        timing = timing_of(edges, lead, lag)
+             if ratio == 8 or trims[ratio][1.0][1] != code}
+    edges |= edges_at(folder / "edges", header, netlist, vdd, filter_rc[1], moved, icps)
+    timing = timing_of(edges, lead, lag)
     inputs_cpu += cpu_seconds() - inputs_start
 
     r, c1, c2 = filter_rc

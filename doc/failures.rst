@@ -1265,7 +1265,10 @@ Two-core CI over its 70 minutes
   same figures at tt as before, in 576 CPU seconds together against 727. The aligned-edge runs settle the
   amplifier at a 10 ps largest step with 100 Newton iterations allowed a step, where they took 5 ps; a run
   that still stops runs again at 5 ps. The static error from the state that it leaves moved by 0.03 ps
-  (N = 16, tt), and each of these runs takes about 10 CPU seconds less.
+  (N = 16, tt), and each of these runs takes about 10 CPU seconds less. The model bench measured N = 8 at
+  the code that its rule predicted and again at the RTL's, one away, at tt and ss. It now measures N = 16
+  first, runs the RTL's trim with N = 16's timing standing in for N = 8, and measures N = 8 at the code that
+  the trim sets. At tt the figures were unchanged and the bench took 197 CPU seconds against 304.
 - **Attempts that gave nothing** (schematic, tt, one run each on a machine shared with other runs):
 
   =====================================================  ============================================

@@ -109,10 +109,14 @@ def lock_vctrl(curve, ratio):
 
 
 def edges_at(folder, header, netlist, vdd, c1, points, icps):
-    """{ratio: loop_inputs.Edges} at each ratio's (code, vctrl), with Icp from the sweep icps."""
-    return {ratio: loop_inputs.aligned(folder / f"n{ratio}_icp{code}", header, netlist, vdd, c1, code, vctrl,
-                                       measure_model.icp_at(icps, code, vctrl))
-            for ratio, (code, vctrl) in points.items()}
+    """{ratio: loop_inputs.Edges} at each ratio's code and vctrl on the shared grid, with Icp from the sweep
+    icps."""
+    found = {}
+    for ratio, (code, vctrl) in points.items():
+        vctrl = loop_inputs.on_grid(vctrl)
+        found[ratio] = loop_inputs.shared_aligned(folder / f"n{ratio}_icp{code}", header, netlist, vdd, c1, code,
+                                                  vctrl, measure_model.icp_at(icps, code, vctrl))
+    return found
 
 
 def timing_of(edges, lead, lag):

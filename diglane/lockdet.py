@@ -1,16 +1,11 @@
 """pfd and lock_det at 312.5 MHz with one fb offset a reference cycle, and lock_det's thresholds from it."""
 
-import fcntl
-import hashlib
-import json
-import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from diglane import finfet, measure, measure_div, ngspice, rtl
+from diglane import finfet, measure, measure_div, ngspice, rtl, shared
 
 PERIOD = 3.2e-9
 FB_WIDTH = 200e-12          # divider output pulse, one ring period at 5 GHz
@@ -187,91 +182,25 @@ def bracketed(found):
 
 
 # ONE RUN A CORNER
-# The lockdet, model, settle and lock benches of one sign-off run each need the thresholds at their corner. The
-# first to ask runs them in the run's shared folder under a lock, and the others read its result. A bench whose
-# header or detector netlist differs gets a folder of its own.
+# The lockdet, model, settle and lock benches of one sign-off run each need the thresholds at their corner, so they
+# share one run of them (diglane/shared.py). A bench whose header or detector netlist differs runs its own.
 SHARED_CELLS = ("pfd", "lock_det")
-RESULT = "thresholds.json"
 
 
-def subcircuits(text, names):
-    """The named .subckt blocks of a netlist and every block that they instantiate, in the netlist's order."""
-    blocks = {match[1].lower(): match[0] for match in
-              re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.I | re.M | re.S)}
-    wanted, queue = set(), [name.lower() for name in names]
-    while queue:
-        name = queue.pop()
-        if name in wanted:
-            continue
-        if name not in blocks:
-            raise ngspice.SimulationError(f"the netlist has no subcircuit {name}")
-        wanted.add(name)
-        for line in blocks[name].splitlines()[1:]:
-            fields = [field for field in line.split() if "=" not in field]
-            if line[:1].lower() == "x" and len(fields) > 1:
-                queue.append(fields[-1].lower())
-    return "".join(block + "\n" for name, block in blocks.items() if name in wanted)
+def encode(found):
+    return {"offsets": [float(offset) for offset in found.offsets],
+            "readings": [[bool(value) for value in pair] for pair in found.readings],
+            "wrong": int(found.wrong), "lead": float(found.lead), "lag": float(found.lag)}
 
 
-def included(text, base):
-    """The text of every file that a deck's .include lines name, each once."""
-    found = []
-    for match in re.finditer(r'^\.include\s+"?([^"\s]+)"?', text, re.I | re.M):
-        path = Path(match[1]) if Path(match[1]).is_absolute() else Path(base) / match[1]
-        if not path.is_file():
-            raise ngspice.SimulationError(f"{path}, which the header includes, is missing")
-        found.append(path.read_text(errors="replace"))
-    return found
-
-
-def run_key(header, netlist, vdd):
-    """A digest of all that the thresholds depend on: the header and the files that it includes, the detector's
-    subcircuits, and the offsets run's deck."""
-    header_text = Path(header).read_text()
-    digest = hashlib.sha256()
-    for part in [header_text, *included(header_text, Path(header).parent),
-                 subcircuits(Path(netlist).read_text(), SHARED_CELLS),
-                 deck_text("header", "netlist", OK_OFFSETS + BAD_OFFSETS, vdd)[0]]:
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:16]
-
-
-def shared_folder():
-    """The folder that the benches of the running sign-off share: beside the benches' own, under spec/."""
-    bench = os.environ.get("SIGNOFF_DIR")
-    if not bench:
-        raise ngspice.SimulationError("SIGNOFF_DIR is not set, so there is no run to share the thresholds with")
-    return Path(bench).resolve().parents[1] / "shared"
-
-
-def read_result(path, key):
-    try:
-        data = json.loads(Path(path).read_text())
-        if data["key"] != key:
-            raise ValueError(f"key {data['key']} where {key} was wanted")
-        return Thresholds(list(data["offsets"]), [tuple(bool(value) for value in pair) for pair in data["readings"]],
-                          int(data["wrong"]), float(data["lead"]), float(data["lag"]))
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ngspice.SimulationError(f"{path} holds no thresholds that can be read ({error})") from None
+def decode(data):
+    return Thresholds([float(offset) for offset in data["offsets"]],
+                      [tuple(bool(value) for value in pair) for pair in data["readings"]],
+                      int(data["wrong"]), float(data["lead"]), float(data["lag"]))
 
 
 def shared_thresholds(header, netlist, vdd, root=None):
-    """(Thresholds, the folder of its runs), run once for all benches of a sign-off run with this header and
+    """(Thresholds, the folder of its runs), run once for every bench of a sign-off run with this header and
     detector."""
-    key = run_key(header, netlist, vdd)
-    folder = Path(root or shared_folder()) / f"lockdet_{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = folder / RESULT
-        if result.exists():
-            return read_result(result, key), folder
-        found = thresholds(folder, header, netlist, vdd)
-        temporary = folder / (RESULT + ".part")
-        temporary.write_text(json.dumps({"key": key, "offsets": [float(offset) for offset in found.offsets],
-                                         "readings": [[bool(value) for value in pair] for pair in found.readings],
-                                         "wrong": int(found.wrong), "lead": float(found.lead),
-                                         "lag": float(found.lag)}))
-        temporary.replace(result)
-        return found, folder
+    digest = shared.key(header, netlist, SHARED_CELLS, deck_text("header", "netlist", OK_OFFSETS + BAD_OFFSETS, vdd)[0])
+    return shared.once("lockdet", digest, lambda folder: thresholds(folder, header, netlist, vdd), encode, decode, root)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from diglane import finfet, lockdet, measure, measure_div, measure_model, ngspice, top
+from diglane import finfet, lockdet, measure, measure_div, measure_model, ngspice, shared, top
 from diglane.measure_pump import mean_before, turn_on_time
 
 PERIOD = 1 / top.REFERENCE_HZ
@@ -219,9 +219,8 @@ def aligned_figures(t, ref, fb, up, dn, current, vc1, vdd, c1, offsets=OFFSETS):
     return reset, turn_on, static, slope, tuple(pins[:BALANCED]), tuple(charges)
 
 
-def aligned(folder, header, netlist, vdd, c1, icp, vctrl, icp_current):
-    """Edges at code icp and the locked vctrl, from the bias settled alone, SETTLE_CYCLES at aligned edges and
-    then OFFSETS. icp_current, Icp there, bounds the slope of the balance."""
+def measure_edges(folder, header, netlist, vdd, c1, icp, vctrl):
+    """Edges at code icp and vctrl, from the bias settled alone, SETTLE_CYCLES at aligned edges and then OFFSETS."""
     folder = Path(folder)
     bias = top.settled_bias(folder / "bias", header, netlist, icp, vctrl)
     state = folder / "bias_state.ic"
@@ -248,17 +247,68 @@ def aligned(folder, header, netlist, vdd, c1, icp, vctrl, icp_current):
     (folder / "edges" / "aligned.sp").write_text(text)
     ngspice.run(folder / "edges" / "aligned.sp", stop=stop)
     reset, turn_on, static, slope, pins, charges = read_aligned(folder / "edges" / "aligned.dat", vdd, c1)
+    return Edges(icp, vctrl, reset, turn_on, static, slope, pins, charges)
 
+
+def checked(edges, icp_current, folder, source=None):
+    """edges, once its slope is near icp_current, written to folder's edges.txt."""
     # The slope is the up current that the lagging fb adds, so it must be near Icp
-    if not 0.5 < slope / icp_current < 2:
-        raise measure.MeasureError(f"the net charge of a cycle rises with fb's lag at {slope * 1e6:.2f} uA, where Icp "
-                                   f"is {icp_current * 1e6:.2f} uA")
-    edges = Edges(icp, vctrl, reset, turn_on, static, slope, pins, charges)
-    with open(folder / "edges.txt", "w") as stream:
+    if not 0.5 < edges.slope / icp_current < 2:
+        raise measure.MeasureError(f"the net charge of a cycle rises with fb's lag at {edges.slope * 1e6:.2f} uA, "
+                                   f"where Icp is {icp_current * 1e6:.2f} uA")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with open(Path(folder) / "edges.txt", "w") as stream:
         stream.write(record(edges) + "\n")
-        for offset, charge in zip(pins, charges):
+        for offset, charge in zip(edges.offsets, edges.charges):
             stream.write(f"fb at {offset * 1e12:+.2f} ps: {charge * 1e15:+.4f} fC a cycle\n")
+        if source is not None:
+            stream.write(f"runs in {source}\n")
     return edges
+
+
+def aligned(folder, header, netlist, vdd, c1, icp, vctrl, icp_current):
+    """Edges at code icp and the locked vctrl, in folder. icp_current, Icp there, bounds the slope of the
+    balance."""
+    return checked(measure_edges(folder, header, netlist, vdd, c1, icp, vctrl), icp_current, folder)
+
+
+# SHARED LOCK POINTS
+# The model bench's N = 16 point and the settle and lock benches' points are one lock point at a corner when
+# their codes agree, so they share one run (diglane/shared.py) with vctrl held on a 1 mV grid.
+VCTRL_GRID = 1e-3
+ALIGNED_CELLS = ("pfd", "lock_det", "bias_cgm", "cp_amp", "cp_core", "lpf", "vco_vi")
+
+
+def on_grid(vctrl):
+    return round(round(vctrl / VCTRL_GRID) * VCTRL_GRID, 6)
+
+
+def encode_edges(edges):
+    return {"code": edges.code, "vctrl": edges.vctrl, "reset": edges.reset, "turn_on": edges.turn_on,
+            "static": edges.static, "slope": edges.slope, "offsets": [float(value) for value in edges.offsets],
+            "charges": [float(value) for value in edges.charges]}
+
+
+def decode_edges(data):
+    return Edges(int(data["code"]), float(data["vctrl"]), float(data["reset"]), float(data["turn_on"]),
+                 float(data["static"]), float(data["slope"]), tuple(float(value) for value in data["offsets"]),
+                 tuple(float(value) for value in data["charges"]))
+
+
+def shared_aligned(folder, header, netlist, vdd, c1, icp, vctrl, icp_current, root=None):
+    """Edges at code icp and vctrl on VCTRL_GRID, run once for every bench of a sign-off run at that point; vctrl
+    must already lie on the grid."""
+    if abs(vctrl - on_grid(vctrl)) > 1e-9:
+        raise measure.MeasureError(f"vctrl {vctrl:.6f} V is not on the {VCTRL_GRID * 1e3:g} mV grid")
+    decks = [top.settled_deck("header", "netlist", icp, vctrl),
+             aligned_deck("header", "netlist", icp, vctrl, "state", [0.0] * SETTLE_CYCLES, "step", True)[0],
+             aligned_deck("header", "netlist", icp, vctrl, "state", list(OFFSETS), STEP)[0]]
+    digest = shared.key(header, netlist, ALIGNED_CELLS, Path(finfet.level("charge_pump")).read_text(), *decks,
+                        SETTLE_STEPS, f"{c1:.9e}", f"{vdd:.6f}")
+    edges, where = shared.once("aligned", digest,
+                               lambda run: measure_edges(run, header, netlist, vdd, c1, icp, vctrl),
+                               encode_edges, decode_edges, root)
+    return checked(edges, icp_current, folder, where)
 
 
 def record(edges):
@@ -281,8 +331,9 @@ def at_lock(folder, header, netlist, vdd, c1, code, vctrl):
     """(Icp in A, measure_model.Timing) at one code and the vctrl that locks, with the static error at N = 16
     standing for both ratios."""
     folder = Path(folder)
+    vctrl = on_grid(vctrl)
     icp = measure_model.icp_at(pump_currents(folder / "icp", header, netlist, vdd, [code]), code, vctrl)
-    edges = aligned(folder / "aligned", header, netlist, vdd, c1, code, vctrl, icp)
+    edges = shared_aligned(folder / "aligned", header, netlist, vdd, c1, code, vctrl, icp)
     lead, lag = lockdet_thresholds(folder, header, netlist, vdd)
     return icp, measure_model.Timing(edges.reset, edges.turn_on, edges.static, edges.static, lead, lag)
 

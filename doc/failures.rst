@@ -1262,7 +1262,9 @@ Two-core CI over its 70 minutes
   run's shared folder (``spec/shared/lockdet_<key>``) under a file lock, and the others read its result. The
   key covers the header and the files it includes, the pfd and lock_det subcircuits and the offsets deck, so
   a bench with other wires or another detector runs its own. The lockdet, settle and model benches gave the
-  same figures at tt as before, in 576 CPU seconds together against 727. The aligned-edge runs settle the
+  same figures at tt as before, in 576 CPU seconds together against 727. The aligned-edge points are shared
+  the same way, with vctrl held on a 1 mV grid, so that the settle and lock benches read the model bench's
+  N = 16 point where their codes agree. The aligned-edge runs settle the
   amplifier at a 10 ps largest step with 100 Newton iterations allowed a step, where they took 5 ps; a run
   that still stops runs again at 5 ps. The static error from the state that it leaves moved by 0.03 ps
   (N = 16, tt), and each of these runs takes about 10 CPU seconds less. The model bench measured N = 8 at

@@ -293,57 +293,15 @@ def test_settling_that_stops_at_both_steps_fails(monkeypatch, tmp_path):
         settling(monkeypatch, tmp_path, {"settle", "settle_5p"})
 
 
+
 # THRESHOLDS SHARED BY ONE RUN
-NETLIST = """* cells
-.subckt inv a y vdd vss
-N1 y a vss vss nmos_lvt l=20n nfin=1
-.ends
-.subckt pfd ref fb en up upb dn dnb vdd vss
-Xi ref refb vdd vss inv
-.ends
-.subckt lock_det up dn ref phase_ok vdd vss
-N2 phase_ok up vss vss nmos_lvt l=20n nfin=1
-.ends
-.subckt lpf vctrl vss
-C1 vctrl vss 1p
-.ends
-"""
-
-
-def corner(tmp_path, netlist=NETLIST, wires="wirefac=1"):
+def corner(tmp_path, wires="wirefac=1"):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "wires.spice").write_text(f".param {wires}\n")
     (tmp_path / "header.spice").write_text(f'* tt\n.include "{tmp_path / "wires.spice"}"\n.param vdd=0.7\n')
-    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / "cells.spice").write_text(".subckt pfd ref fb en up upb dn dnb vdd vss\n.ends\n"
+                                          ".subckt lock_det up dn ref phase_ok vdd vss\n.ends\n")
     return tmp_path / "header.spice", tmp_path / "cells.spice"
-
-
-def test_subcircuits_follow_instances_and_leave_the_rest():
-    found = lockdet.subcircuits(NETLIST, lockdet.SHARED_CELLS)
-    assert ".subckt inv" in found and ".subckt pfd" in found and ".subckt lock_det" in found
-    assert "lpf" not in found
-
-
-def test_subcircuits_missing_cell_fails():
-    with pytest.raises(SimulationError):
-        lockdet.subcircuits(NETLIST.replace("lock_det", "lock_flag"), lockdet.SHARED_CELLS)
-
-
-def test_run_key_follows_the_detector_and_the_header_includes(tmp_path):
-    base = lockdet.run_key(*corner(tmp_path), VDD)
-    assert lockdet.run_key(*corner(tmp_path, NETLIST.replace("1p", "2p")), VDD) == base
-    assert lockdet.run_key(*corner(tmp_path, NETLIST.replace("nfin=1\n.ends\n.subckt lpf", "nfin=2\n.ends\n.subckt lpf")),
-                           VDD) != base
-    assert lockdet.run_key(*corner(tmp_path, NETLIST.replace("N1 y a", "N1 y a2")), VDD) != base
-    assert lockdet.run_key(*corner(tmp_path, wires="wirefac=2"), VDD) != base
-    assert lockdet.run_key(*corner(tmp_path), 0.665) != base
-
-
-def test_run_key_missing_include_fails(tmp_path):
-    header, netlist = corner(tmp_path)
-    (tmp_path / "wires.spice").unlink()
-    with pytest.raises(SimulationError):
-        lockdet.run_key(header, netlist, VDD)
 
 
 def test_shared_thresholds_run_once_for_two_benches(monkeypatch, tmp_path):
@@ -353,7 +311,8 @@ def test_shared_thresholds_run_once_for_two_benches(monkeypatch, tmp_path):
     first, where = lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
     second, again = lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
     assert len(calls) == 1 + lockdet.STEPS and where == again
-    assert second == first and lockdet.bracketed(second) == lockdet.bracketed(first)
+    assert second == first and lockdet.bracketed(second) == (pytest.approx(33e-12, abs=1.25e-12),
+                                                            pytest.approx(37e-12, abs=1.25e-12))
 
 
 def test_shared_thresholds_of_another_corner_run_again(monkeypatch, tmp_path):
@@ -361,52 +320,68 @@ def test_shared_thresholds_of_another_corner_run_again(monkeypatch, tmp_path):
     monkeypatch.setattr(lockdet, "flags", detector(33e-12, 37e-12, calls))
     lockdet.shared_thresholds(*corner(tmp_path / "a"), VDD, root=tmp_path / "shared")
     lockdet.shared_thresholds(*corner(tmp_path / "b", wires="wirefac=2"), VDD, root=tmp_path / "shared")
-    assert len(calls) == 2 * (1 + lockdet.STEPS)
+    lockdet.shared_thresholds(*corner(tmp_path / "c"), 0.665, root=tmp_path / "shared")
+    assert len(calls) == 3 * (1 + lockdet.STEPS)
 
 
-def test_shared_thresholds_wait_for_the_bench_that_runs_them(monkeypatch, tmp_path):
-    import threading
-    import time as clock
+# LOCK POINTS SHARED BY ONE RUN
+def lock_point(tmp_path):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in loop_inputs.ALIGNED_CELLS))
+    return tmp_path / "header.spice", tmp_path / "cells.spice"
 
+
+def faked_edges(monkeypatch, calls, slope=11e-6):
+    def measure_edges(folder, header, netlist, vdd, c1, icp, vctrl):
+        calls.append((icp, vctrl))
+        return loop_inputs.Edges(icp, vctrl, 70e-12, 11e-12, 0.4e-12, slope, (0.0, 1e-11, -1e-11), (0.0, 1e-16, -1e-16))
+    monkeypatch.setattr(loop_inputs, "measure_edges", measure_edges)
+
+
+@pytest.mark.parametrize("vctrl, grid", [(0.36624, 0.366), (0.36651, 0.367), (0.34951, 0.35)])
+def test_on_grid_rounds_to_the_millivolt(vctrl, grid):
+    assert loop_inputs.on_grid(vctrl) == pytest.approx(grid, abs=1e-12)
+
+
+def test_benches_at_one_lock_point_share_a_run(monkeypatch, tmp_path):
     calls = []
-    slow = detector(33e-12, 37e-12, calls)
-
-    def flags(*args):
-        clock.sleep(0.05)
-        return slow(*args)
-
-    monkeypatch.setattr(lockdet, "flags", flags)
-    header, netlist = corner(tmp_path)
-    results = []
-    threads = [threading.Thread(target=lambda: results.append(
-        lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")[0])) for _ in range(2)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert len(calls) == 1 + lockdet.STEPS and results[0] == results[1]
+    faked_edges(monkeypatch, calls)
+    header, netlist = lock_point(tmp_path)
+    first = loop_inputs.shared_aligned(tmp_path / "model", header, netlist, VDD, 13e-12, 11, 0.366, 11e-6,
+                                       root=tmp_path / "shared")
+    second = loop_inputs.shared_aligned(tmp_path / "settle", header, netlist, VDD, 13e-12, 11, 0.366, 10e-6,
+                                        root=tmp_path / "shared")
+    assert calls == [(11, 0.366)] and first == second
+    assert (tmp_path / "settle" / "edges.txt").read_text().startswith("icp 11 at 0.3660 V")
 
 
-def test_shared_thresholds_garbled_result_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(lockdet, "flags", detector(33e-12, 37e-12, []))
-    header, netlist = corner(tmp_path)
-    _, where = lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
-    (where / lockdet.RESULT).write_text('{"key": "')
-    with pytest.raises(SimulationError):
-        lockdet.shared_thresholds(header, netlist, VDD, root=tmp_path / "shared")
+def test_another_code_or_vctrl_runs_again(monkeypatch, tmp_path):
+    calls = []
+    faked_edges(monkeypatch, calls)
+    header, netlist = lock_point(tmp_path)
+    for code, vctrl in ((11, 0.366), (10, 0.366), (11, 0.367)):
+        loop_inputs.shared_aligned(tmp_path / "bench", header, netlist, VDD, 13e-12, code, vctrl, 11e-6,
+                                   root=tmp_path / "shared")
+    assert calls == [(11, 0.366), (10, 0.366), (11, 0.367)]
 
 
-def test_shared_thresholds_of_another_key_fail(tmp_path):
-    header, netlist = corner(tmp_path)
-    path = tmp_path / lockdet.RESULT
-    path.write_text('{"key": "0", "offsets": [], "readings": [], "wrong": 0, "lead": 3e-11, "lag": 3e-11}')
-    with pytest.raises(SimulationError):
-        lockdet.read_result(path, lockdet.run_key(header, netlist, VDD))
+def test_off_grid_vctrl_fails(monkeypatch, tmp_path):
+    faked_edges(monkeypatch, [])
+    with pytest.raises(MeasureError):
+        loop_inputs.shared_aligned(tmp_path / "bench", *lock_point(tmp_path), VDD, 13e-12, 11, 0.3662, 11e-6,
+                                   root=tmp_path / "shared")
 
 
-def test_shared_folder_needs_a_run(monkeypatch, tmp_path):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SimulationError):
-        lockdet.shared_folder()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "model" / "tt"))
-    assert lockdet.shared_folder() == (tmp_path / "spec" / "shared").resolve()
+@pytest.mark.parametrize("icp_current", [4e-6, 30e-6])
+def test_shared_point_still_checks_each_bench_slope(monkeypatch, tmp_path, icp_current):
+    faked_edges(monkeypatch, [])
+    with pytest.raises(MeasureError):
+        loop_inputs.shared_aligned(tmp_path / "bench", *lock_point(tmp_path), VDD, 13e-12, 11, 0.366, icp_current,
+                                   root=tmp_path / "shared")
+
+
+def test_edges_survive_their_record():
+    edges = loop_inputs.Edges(11, 0.366, 70.3e-12, 11.06e-12, 0.44e-12, 11.38e-6, (-1.5e-12, 8.5e-12, -11.5e-12),
+                              (-2.1e-17, 9.1e-17, -1.37e-16))
+    assert loop_inputs.decode_edges(loop_inputs.encode_edges(edges)) == edges

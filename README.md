@@ -501,10 +501,13 @@ feedback edge at 0, +10 and −10 ps and one with each source alone. The static 
 which the line of net charge against offset crosses zero, the reset pulse is the shorter of up and dn at
 aligned edges, and the turn-on is the worse of the two sources from the gate's edge to 90% of the current.
 The ten settling cycles take a 10 ps largest step (5 ps if a run stops there) and the offset cycles 2 ps.
-lock_det's thresholds come from a four-step bisection on the lockdet bench's deck, which runs once a corner
-in a sign-off run: the first bench to ask runs it in the run's shared folder and the others read its result.
-Icp comes from a transient of the pump at the code. The model bench takes the static error at the codes that
-set N = 16 and N = 8, the lock and settle benches at their own code.
+lock_det's thresholds come from a four-step bisection on the lockdet bench's deck, and Icp from a transient
+of the pump at the code. The model bench takes the static error at the codes that set N = 16 and N = 8, the
+lock and settle benches at their own code, with vctrl held on a 1 mV grid. Both the bisection and each
+aligned-edge point run once in a sign-off run (`diglane/shared.py`): the first bench to ask runs it in the
+run's shared folder, `spec/shared/`, under a file lock, and the others read its result. Its folder is named
+by a digest of the header and the files that it includes, the cells' subcircuits and the decks, so a bench
+with other wires, cells or levels runs its own.
 
 The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient. At
 the 5.0 GHz lock point that the search and trim set, 20 charge kicks of 0.4 fC, three ring periods apart, walk once over the ring's

@@ -19,7 +19,8 @@ SWEEP = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 BANDS = 32
 TARGET = 5.0e9
 TAPS = "tap"            # the tap inverter alone loads each ring node; the later stages load only the tap
-SOURCES = {"n3": "controlled source", "n6": "its mirror", "n8": "fixed-share reference", "n9": "fixed share"}
+SOURCES = {"n3": "rising controlled source", "n6": "its mirror", "n8": "fixed-share reference", "n9": "fixed share",
+           "n13": "falling controlled source"}
 SLOWEST_RATIO = 6.5     # band 31 against band 0, above the 5.5 seen at ss
 
 

@@ -20,6 +20,7 @@ N7 pb pb vdd vdd pmos_slvt l=20n nfin=16 m=1
 N8 pb en vss vss nmos_sram l=20n nfin=3 m=1
 N9 vring pb vdd vdd pmos_slvt l=20n nfin=16 m=24
 N10 vring enb vss vss nmos_rvt l=20n nfin=1 m=1
+N13 pb vctrl cp1 vdd pmos_slvt l=20n nfin=9 m=1
 .ends
 """
 
@@ -45,7 +46,8 @@ def test_the_sweep_and_the_ends_are_the_fixed_levels():
 
 def test_sources_are_read_from_the_netlist():
     nodes = osc.source_nodes("* cells\n" + VCO_VI)
-    assert nodes == {"n3": ("dio", "tail"), "n6": ("vring", "vdd"), "n8": ("pb", "vss"), "n9": ("vring", "vdd")}
+    assert nodes == {"n3": ("dio", "tail"), "n6": ("vring", "vdd"), "n8": ("pb", "vss"), "n9": ("vring", "vdd"),
+                     "n13": ("pb", "cp1")}
 
 
 def test_a_missing_source_or_cell_fails():

@@ -29,6 +29,14 @@ OFFSETS = {"fast": 0.05, "slow": -0.05}
 # could not be retried: the kit's OSDI models start the next try from the failed iterate (doc/failures.rst).
 CHARGE_TOL = 1e-16
 
+# SHUNTS
+# Every node has a shunt to ground for the operating point. With the complementary V-I converter on vctrl, a run
+# stopped with "timestep too small" at one shunt and ran through at another (ff: the held run's operating point
+# at 10 Gohm, a clocked run at 64 ns at 1 Gohm, both through at 3 Gohm), so the runs that the bench compares run
+# together again at the next shunt when one of them stops. 1 Gohm draws 0.4 nA from a forced vctrl, alike in
+# the runs compared.
+SHUNTS = (1e10, 3e9, 1e9)
+
 # RAILED STARTS
 # In cal_fail nothing drives the filter, and a loss of lock leaves C1's node railed, so the RTL's restart meets
 # vctrl at a rail. These runs enter force from cal_fail, where cp_en is already low, so the PFD is held from the
@@ -96,7 +104,7 @@ def lock_detector(vdd):
             f".ic v(xlock.bad)=0 v(xlock.cl_s)=0 v(xlock.badb)={vdd:.4f}"]
 
 
-def deck(header, netlist, states, levels, before, state, offset, vdd, step=None):
+def deck(header, netlist, states, levels, before, state, offset, vdd, step=None, shunt=SHUNTS[0]):
     step = step or MAX_STEP
     lines = [f"* calibration states {', '.join(states)}, feedback {'held low' if offset is None else f'{offset:+.0%}'}",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{finfet.level("charge_pump")}"',
@@ -123,7 +131,7 @@ def deck(header, netlist, states, levels, before, state, offset, vdd, step=None)
 
     # The bias, pump and filter start settled on their own with the switches off (top.settled_bias), from an
     # operating point with those voltages held.
-    lines += [f'.include "{state}"', f".options method=trap rshunt=1e10 chgtol={CHARGE_TOL:g}", ".control",
+    lines += [f'.include "{state}"', f".options method=trap rshunt={shunt:g} chgtol={CHARGE_TOL:g}", ".control",
               f"tran 1p {STOP:.6e} 0 {step}", "let tend = time[length(time)-1]",
               'echo "tstop_reached = $&tend"',
               "wrdata calstates.dat v(vctrl) v(xfilter.vc1) v(fb) v(up) v(dn)", ".endc", ".end"]
@@ -135,6 +143,19 @@ def run(folder, header, netlist, states, levels, before, state, offset, vdd, **o
     (folder / "calstates.sp").write_text(deck(header, netlist, states, levels, before, state, offset, vdd, **options))
     ngspice.run(folder / "calstates.sp", stop=STOP)
     return ngspice.read_wrdata(folder / "calstates.dat", 5)
+
+
+def compared(runs, folder, detail):
+    """{name: waves} of runs {name: function(folder, shunt)}, all at the first shunt of SHUNTS at which none
+    stops, each in folder/<name> (folder/<name>_<shunt> after the first shunt)."""
+    for index, shunt in enumerate(SHUNTS):
+        suffix = "" if index == 0 else f"_{shunt:.0e}"
+        try:
+            return {name: function(folder / f"{name}{suffix}", shunt) for name, function in runs.items()}
+        except ngspice.SimulationError as error:
+            if index == len(SHUNTS) - 1:
+                raise
+            detail.write(f"  at {shunt:.0e} ohm: {error}; again at {SHUNTS[index + 1]:.0e} ohm\n")
 
 
 def settled(folder, header, netlist, icp, vctrl):
@@ -167,16 +188,21 @@ def main():
             state = settled(folder / f"group{index}_bias", header, netlist, before.icp, tap)
 
             # FORCED LEVEL
-            # Both clocks held low, so that nothing but the forced node sets vctrl
-            t, (vctrl, vc1, *_) = run(folder / f"group{index}_idle", header, netlist, states, level, before, state,
-                                      None, vdd)
+            # Both clocks held low, so that nothing but the forced node sets vctrl, and then each feedback clock
+            def runner(offset):
+                return lambda run_folder, shunt: run(run_folder, header, netlist, states, level, before, state,
+                                                     offset, vdd, shunt=shunt)
+
+            waves = compared({f"group{index}_idle": runner(None)} |
+                             {f"group{index}_{case}": runner(offset) for case, offset in OFFSETS.items()},
+                             folder, detail)
+            t, (vctrl, vc1, *_) = waves[f"group{index}_idle"]
             forced = window_mean(t, vctrl, start, stop)
             drops[name] = forced - window_mean(t, vc1, start, stop)
             detail.write(f"  clocks held: vctrl {forced:.5f} V, vctrl - V(C1) {drops[name] * 1e3:+.3f} mV\n")
 
             for case, offset in OFFSETS.items():
-                t, (vctrl, vc1, fb, up, dn) = run(folder / f"group{index}_{case}", header, netlist, states,
-                                                     level, before, state, offset, vdd)
+                t, (vctrl, vc1, fb, up, dn) = waves[f"group{index}_{case}"]
                 held = window_mean(t, vctrl, start, stop)
                 shifts[f"{name} {case}"] = held - forced
                 rate = measure.frequency(t, fb, vdd / 2, start, stop)
@@ -194,10 +220,15 @@ def main():
             tag = rail.replace(" ", "")
             detail.write(f"{name} from vctrl at {rail}: {level}, entered at {ENTRY * 1e9:.0f} ns from {before}\n")
             state = settled(folder / f"rail{tag}_bias", header, netlist, before.icp, share * vdd)
-            t, (vctrl, *_) = run(folder / f"rail{tag}_idle", header, netlist, states, level, before, state, None, vdd)
+
+            def runner(clock):
+                return lambda run_folder, shunt: run(run_folder, header, netlist, states, level, before, state,
+                                                     clock, vdd, shunt=shunt)
+
+            waves = compared({f"rail{tag}_idle": runner(None), f"rail{tag}_clocked": runner(offset)}, folder, detail)
+            t, (vctrl, *_) = waves[f"rail{tag}_idle"]
             forced = window_mean(t, vctrl, start, stop)
-            t, (vctrl, _, fb, up, dn) = run(folder / f"rail{tag}_clocked", header, netlist, states, level, before,
-                                               state, offset, vdd)
+            t, (vctrl, _, fb, up, dn) = waves[f"rail{tag}_clocked"]
             held = window_mean(t, vctrl, start, stop)
             shifts[f"{name} from {rail}, feedback {offset:+.0%}"] = held - forced
             detail.write(f"  clocks held: vctrl {forced:.5f} V; feedback {offset:+.0%}: vctrl {held:.5f} V "

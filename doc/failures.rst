@@ -1101,7 +1101,28 @@ Kvco spread at ss and −20 °C
   ===  ====================================  ==============  ========
 
   A wider N3 moves the turn-on to lower vctrl and lifts the low end, but the middle rises with it and the top then falls (B: 92 to 130 and back to 86 %/V); more degeneration in N4 flattens the top and not the low end, and at −20 °C the lvt N4 itself limits the current at the top (E: 52 %/V at 0.45 to 0.5 V). Sources of a higher threshold beside N3 add gain in the middle of the range, where it is already highest. The wider sizings also raise Kvco/f by 20 to 80%, which would take the loop's crossover towards bandwidth_max.
-- **Fix:** none yet; no sizing of the present V-I converter reaches 1.5. The row stays unmet in ``signoff/pending`` at 1.573, the figure of the committed cells. What the analysis points to is a gate level nearer strong inversion at 0.2 V: a level shift of vctrl ahead of a degenerated source, or a converter whose gain follows its current (an exponential V-I). Neither is built.
+- **Fix:** no sizing of that converter reached 1.5, and the row stayed unmet at 1.573. The converter is now complementary: a pmos_slvt source on vctrl (N13 with N18, a 40 nm stack of 9 fins) takes current out of the fixed share's diode, so that the fixed share falls as vctrl falls. Its gain is highest at 0.2 V, where N3's is lowest at the cold slow corner, and the sum stays nearly level, as in a rail-to-rail input pair. It adds no resistor, amplifier or bias, so the bands still follow the transistors alone. The oscillator bench (schematic, one run each) reads kvco_spread 1.416 at ss and −20 °C (Kvco/f 78 to 111 %/V), 1.315, 1.367 and 1.291 at tt, ss and ff, 1.369 at ff, 105 °C and 0.665 V, and 1.367 and 1.272 with the opposite passives at ss and ff. range_high at ss has 12.1% margin against 11.6% before, and range_low at ff 12.1% against 15.3%.
+
+Converter's reference stopped the ring's start at ss and −20 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the fixed share's sram reference made a 60 nm stack of three devices, all three gated by en, the oscillator bench at ss and −20 °C stopped in its plates run with "Transient op failed" (schematic, first run of the complementary converter).
+- **Cause:** with en low every device of the stack was off, so its two inner nodes were held by leakage alone, and the operating point of the whole ring with en low did not converge. The same deck converged with the stack folded into one device.
+- **Fix:** the two lower devices (N15, N16) take vdd on their gates and N8 alone switches, so the inner nodes stay defined while disabled.
+
+Jitter of the V-I converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the complementary converter with a 60 nm reference and a 40 nm fixed-share mirror gives jitter_vco_vi_ps 1.186 at tt against the project's 1.0, and jitter_rms_ps 2.619 at ss against 2.5 (model bench, schematic, one run each; 1.325 and 2.68 with the converter before). The total at tt hardly moved (2.216 against 2.212 ps), since the ring's share rose from 1.221 to 1.29 ps and the filter resistor's from 1.066 to 1.13 ps with the new Kvco.
+- **Cause:** split by device (a copy of the model with each device's noise switched off in turn, tt), the fixed share was the converter's largest source: its reference N8 gave 66% of the noise power at 100 kHz and 36% at 5 MHz, and the mirror N7 and N9 most of the rest. At 5 MHz, 64% was thermal. The stacks cut the flicker, so the cell alone reads 0.66, 0.70 and 0.80 of the old noise at 1, 2.5 and 6.3 MHz, but the loop passes mostly the noise near its 4 to 5 MHz crossover, where the floor is the fixed-share mirror's thermal noise. With about 0.2 V across N9 its gm/I stays near 11 /V, which stacks do not lower.
+- **Fix:** see the attempts below.
+
+Calibration-state runs stopped on the complementary converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the first sign-off run with the complementary converter (schematic, six cores shared with other runs) gave forced_hold no figure: at tt the clocked run from vdd stopped with "timestep too small" at its first time point, and at ff the force group's held run did not find its operating point. Every other row was met.
+- **Cause:** the runs hold 10 Gohm on every node, and the converter's new stacked nodes on vctrl's side made the operating point, where the pump and force path leave vctrl to its capacitors, and the steps past lock_det's edges fail at that shunt. On the ff decks 1 Gohm found the held run's operating point but stopped the clocked run 64 ns in, and 3 Gohm ran it through; holding vring at 0.43 V, more Newton iterations or another charge tolerance did not help.
+- **Fix:** the runs that the bench compares (a group's held run and its two clocked runs, or a rail's held and clocked runs) run together again at the next shunt, 10, 3 and 1 Gohm in turn, when one of them stops, and the detail file says so. 1 Gohm draws 0.4 nA from a forced vctrl, alike in the runs compared.
 
 Doubled wire loads
 ------------------

@@ -1,6 +1,7 @@
 """The calibration-state and trim benches under the RTL's levels: the states they run and the decks they write."""
 
 import importlib.util
+import io
 import re
 from pathlib import Path
 
@@ -96,7 +97,7 @@ def test_deck_runs_lock_det_beside_the_pfd_with_its_flag_cleared(tmp_path):
     assert "xlogic phase_ok phase_ok_load vdd 0 logic_input" in text
     assert re.search(r"^Nn y a vss vss nmos_lvt l=20n nfin=2 asej=\S+", text, re.M)
     assert ".ic v(xlock.bad)=0 v(xlock.cl_s)=0 v(xlock.badb)=0.6650" in text
-    assert re.search(r"^\.options method=trap rshunt=1e10 chgtol=1e-16$", text, re.M)
+    assert re.search(r"^\.options method=trap rshunt=1e\+10 chgtol=1e-16$", text, re.M)
 
 
 def test_feedback_runs_five_percent_off_and_clocks_hold_in_the_reference_run(tmp_path):
@@ -147,3 +148,42 @@ def test_trim_deck_switches_the_code_with_trim(tmp_path, monkeypatch):
 
 def test_loop_controls_close_the_loop():
     assert top.loop_controls() == {"cp_en": 1, "force": 0, "trim": 0, "fsel1": 0, "fsel0": 1}
+
+
+# SHUNTS
+def shunt_runs(stops):
+    """Runs that stop at the shunts in stops[name]; each call is logged as (name, folder name, shunt)."""
+    calls = []
+
+    def runner(name):
+        def function(folder, shunt):
+            calls.append((name, folder.name, shunt))
+            if shunt in stops.get(name, ()):
+                raise calstates.ngspice.SimulationError("timestep too small")
+            return shunt
+        return function
+
+    return {name: runner(name) for name in ("idle", "fast", "slow")}, calls
+
+
+def test_compared_runs_share_the_first_shunt(tmp_path):
+    runs, calls = shunt_runs({})
+    detail = io.StringIO()
+    assert calstates.compared(runs, tmp_path, detail) == {name: calstates.SHUNTS[0] for name in runs}
+    assert [folder for _, folder, _ in calls] == ["idle", "fast", "slow"] and detail.getvalue() == ""
+
+
+def test_one_stopped_run_moves_every_compared_run_to_the_next_shunt(tmp_path):
+    runs, calls = shunt_runs({"slow": {calstates.SHUNTS[0]}})
+    detail = io.StringIO()
+    found = calstates.compared(runs, tmp_path, detail)
+    assert found == {name: calstates.SHUNTS[1] for name in runs}
+    assert [folder for _, folder, shunt in calls if shunt == calstates.SHUNTS[1]] == ["idle_3e+09", "fast_3e+09",
+                                                                                      "slow_3e+09"]
+    assert "again at 3e+09 ohm" in detail.getvalue()
+
+
+def test_runs_that_stop_at_every_shunt_fail(tmp_path):
+    runs, _ = shunt_runs({"idle": set(calstates.SHUNTS)})
+    with pytest.raises(calstates.ngspice.SimulationError):
+        calstates.compared(runs, tmp_path, io.StringIO())

@@ -47,24 +47,24 @@ C {lab_pin.sym} 380 700 0 1 {name=l22 lab=dio}
 C {lab_pin.sym} 420 730 0 0 {name=l23 lab=vring}
 C {lab_pin.sym} 420 700 0 0 {name=l24 lab=vdd}
 T {256 fins: controlled share, saturated with 0.2 V at ss} 380 760 0 0 0.15 0.15 {}
-C {pfet.sym} 800 700 0 0 {name=N7 model=pmos_slvt nfin=16 m=72}
+C {pfet.sym} 800 700 0 0 {name=N7 model=pmos_slvt nfin=16 m=48}
 C {lab_pin.sym} 820 670 0 0 {name=l25 lab=pbm}
 C {lab_pin.sym} 780 700 0 1 {name=l26 lab=pb}
 C {lab_pin.sym} 820 730 0 0 {name=l27 lab=pb}
 C {lab_pin.sym} 820 700 0 0 {name=l28 lab=vdd}
-T {1152 fins, with N14 a 40 nm diode: fixed-share mirror input at ratio 0.67, so that its own noise and the reference's reach the ring at two thirds} 780 760 0 0 0.15 0.15 {}
+T {768 fins, with N14 a 40 nm diode: fixed-share mirror input at ratio 0.67, so that its own noise and the reference's reach the ring at two thirds} 780 760 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 700 0 0 {name=N8 model=nmos_sram nfin=3 m=108}
 C {lab_pin.sym} 1220 670 0 0 {name=l29 lab=pb}
 C {lab_pin.sym} 1180 700 0 1 {name=l30 lab=en}
 C {lab_pin.sym} 1220 730 0 0 {name=l31 lab=ref1}
 C {lab_pin.sym} 1220 700 0 0 {name=l32 lab=vss}
 T {324 fins sram, with N15 and N16 a 60 nm reference: long against flicker} 1180 760 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1000 0 0 {name=N9 model=pmos_slvt nfin=16 m=48}
+C {pfet.sym} 0 1000 0 0 {name=N9 model=pmos_slvt nfin=16 m=32}
 C {lab_pin.sym} 20 970 0 0 {name=l33 lab=pbo}
 C {lab_pin.sym} -20 1000 0 1 {name=l34 lab=pb}
 C {lab_pin.sym} 20 1030 0 0 {name=l35 lab=vring}
 C {lab_pin.sym} 20 1000 0 0 {name=l36 lab=vdd}
-T {768 fins, with N17 a 40 nm source: fixed share, saturated with 0.2 V at ss} -20 1060 0 0 0.15 0.15 {}
+T {512 fins, with N17 a 40 nm source: fixed share, saturated with 0.2 V at ss} -20 1060 0 0 0.15 0.15 {}
 C {nfet.sym} 400 1000 0 0 {name=N10 model=nmos_rvt nfin=2 m=1}
 C {lab_pin.sym} 420 970 0 0 {name=l37 lab=vring}
 C {lab_pin.sym} 380 1000 0 1 {name=l38 lab=enb}
@@ -89,12 +89,12 @@ C {lab_pin.sym} -20 1300 0 1 {name=l50 lab=vctrl}
 C {lab_pin.sym} 20 1330 0 0 {name=l51 lab=pb}
 C {lab_pin.sym} 20 1300 0 0 {name=l52 lab=vdd}
 T {20 fins, with N18 a 40 nm source: falling half of the gain, strongest at the bottom of the range, where N3 is below its threshold at ss and -20 C} -20 1360 0 0 0.15 0.15 {}
-C {pfet.sym} 400 1300 0 0 {name=N14 model=pmos_slvt nfin=16 m=72}
+C {pfet.sym} 400 1300 0 0 {name=N14 model=pmos_slvt nfin=16 m=48}
 C {lab_pin.sym} 420 1270 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 380 1300 0 1 {name=l54 lab=pb}
 C {lab_pin.sym} 420 1330 0 0 {name=l55 lab=pbm}
 C {lab_pin.sym} 420 1300 0 0 {name=l56 lab=vdd}
-T {1152 fins: upper half of the diode N7} 380 1360 0 0 0.15 0.15 {}
+T {768 fins: upper half of the diode N7} 380 1360 0 0 0.15 0.15 {}
 C {nfet.sym} 800 1300 0 0 {name=N15 model=nmos_sram nfin=3 m=108}
 C {lab_pin.sym} 820 1270 0 0 {name=l57 lab=ref1}
 C {lab_pin.sym} 780 1300 0 1 {name=l58 lab=vdd}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 1180 1300 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1220 1330 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 1300 0 0 {name=l64 lab=vss}
 T {324 fins sram: bottom of the reference N8, gate at vdd like N15} 1180 1360 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1600 0 0 {name=N17 model=pmos_slvt nfin=16 m=48}
+C {pfet.sym} 0 1600 0 0 {name=N17 model=pmos_slvt nfin=16 m=32}
 C {lab_pin.sym} 20 1570 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} -20 1600 0 1 {name=l66 lab=pb}
 C {lab_pin.sym} 20 1630 0 0 {name=l67 lab=pbo}
 C {lab_pin.sym} 20 1600 0 0 {name=l68 lab=vdd}
-T {768 fins: upper half of the source N9} -20 1660 0 0 0.15 0.15 {}
+T {512 fins: upper half of the source N9} -20 1660 0 0 0.15 0.15 {}
 C {pfet.sym} 400 1600 0 0 {name=N18 model=pmos_slvt nfin=20 m=1}
 C {lab_pin.sym} 420 1570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 380 1600 0 1 {name=l70 lab=vctrl}

@@ -1270,7 +1270,8 @@ Two-core CI over its 70 minutes
   (N = 16, tt), and each of these runs takes about 10 CPU seconds less. The model bench measured N = 8 at
   the code that its rule predicted and again at the RTL's, one away, at tt and ss. It now measures N = 16
   first, runs the RTL's trim with N = 16's timing standing in for N = 8, and measures N = 8 at the code that
-  the trim sets. At tt the figures were unchanged and the bench took 197 CPU seconds against 304.
+  the trim sets. At tt the figures were unchanged and the bench took 197 CPU seconds against 304. The
+  two-core CI run of 0a40f0a then took 61 min 57 s: 50.5 minutes of spec runs and 10.8 of fault runs.
 - **Attempts that gave nothing** (schematic, tt, one run each on a machine shared with other runs):
 
   =====================================================  ============================================

@@ -191,8 +191,9 @@ and 58.3% at ff (`make crossings` on 3e02745, under "Crossings" below).
   RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
   kept in its own run.
 - The flow bench takes about 10.6 CPU minutes against its planned 6, most of it in the detailed router.
-- The two-core CI run took 76 min 2 s against the plan's 70 minutes ("Using it" below), most of the rise
-  from the calibration-state bench with lock_det and the model inputs that each bench now measures itself.
+- The calibration-state and settle benches stay over their CPU shares (about 4.5 and 5.2 CPU minutes a
+  corner against 2), and the flow bench at about 10 against 6; the two-core CI run fits its 70 minutes
+  ("Using it" below) because the model inputs run once a corner in a sign-off run.
 - The fractional-N mode is not built. Its configuration, `signoff/fracn.toml`, includes its locked limits
   and runs in CI, and its rows stand in `signoff/pending` as `fracn:spec:*`.
 
@@ -707,47 +708,46 @@ cocotb), which the Makefile installs into `.venv`.
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-f6f4f52, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 76 min 2 s and ended in
-SIGNOFF OPEN for both configurations: diglane-single passed 48 of 49 rows, and the one that failed,
-kvco_spread_ss_cold, is in `signoff/pending`, as are all the rows of fracn. Its spec check took 61.6 minutes
-and the fault runs 13.6, with all four faults caught. This is over the 70 minutes that the plan allows the
-two-core run: against the 54 min 26 s of 32274f2, the calibration-state bench with lock_det (about 2.5 CPU
-minutes more a corner), the model, lock and settle benches' own aligned-edge, threshold and Icp runs (about 1
-to 1.7 CPU minutes more a corner), and the model bench's added minutes in the fault runs add about 25 CPU
-minutes. The whole-loop run and the flow each keep a core at normal priority, and the other benches share
-what is left at the lowest priority and end after them, so the run's time is set by their sum. The commits
-after f6f4f52 change only documents. The first two-core run of this work, on 1018c39, stopped the mmd bench
-on the state-level reader's 120 s limit (`doc/failures.rst`, "State levels timed out in two-core CI").
+0a40f0a, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 61 min 57 s and ended
+in SIGNOFF OPEN for both configurations: diglane-single passed 48 of 49 rows, and the one that failed,
+kvco_spread_ss_cold, is in `signoff/pending`, as are all the rows of fracn. Its spec check took 50.5 minutes
+and the fault runs 10.8, with all four faults caught, and the 852 Python tests 19 s. The whole-loop run and
+the flow each keep a core at normal priority, and the other benches share what is left at the lowest
+priority and end after them, so the run's time is set by their sum. The run of f6f4f52 had taken 76 min 2 s;
+lock_det's thresholds and the aligned-edge points now run once a corner for the benches that share them,
+the aligned-edge runs settle at 10 ps, and the model bench measures N = 8 once, at the RTL's code
+(`doc/failures.rst`, "Two-core CI over its 70 minutes").
 
 The CPU time of each bench at each corner (ngspice, Icarus and flow CPU that the bench prints; for the lock
 bench its wall time on its own core; the short benches that print none took under 0.5 CPU minutes a corner
-in earlier runs), against its share in the plan, from the two-core CI run above:
+in earlier runs), against its share in the plan, from the two-core CI run above. A shared run's CPU is
+counted in the bench that ran it, whichever asked first:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | 29.1 wall, with its own aligned-edge, threshold and Icp runs | 45 |
-| osc | 1.0, 1.2, 0.9; 1.4 at ss and −20 °C | 3 |
-| mmd | 1.5, 1.7, 1.3 (two periods after the first count and two runs at 5.0 GHz) | 2 |
-| pump | 1.0, 1.5, 1.0; 1.2 at ss and −20 °C | 3 |
-| phases | 0.7, 0.7, 0.8 | 2 |
-| spur | 1.1, 1.1, 1.5 | 2 |
+| lock (tt only) | 34.7 wall: 20.7 in the lock run, 12.7 waiting on its shared inputs while the other benches ran | 45 |
+| osc | 0.9, 1.1, 0.8; 1.2 at ss and −20 °C | 3 |
+| mmd | 1.3, 1.6, 1.2 (two periods after the first count and two runs at 5.0 GHz) | 2 |
+| pump | 0.9, 1.4, 0.9; 1.0 at ss and −20 °C | 3 |
+| phases | 0.7, 0.6, 0.7 | 2 |
+| spur | 0.9, 1.0, 1.3 | 2 |
 | lockdet | 0.5, 0.5, 0.5 | 1.5 |
-| calstates | 5.2, 4.7, 5.6 (six clocked runs of 300 ns with lock_det, four held runs, four settled biases) | 2 |
-| power (tt only) | 1.1 | 3 |
-| force | 0.13, 0.12, 0.14; 0.14 at ss and −20 °C | 0.5 |
+| calstates | 4.5, 4.0, 4.8 (six clocked runs of 300 ns with lock_det, four held runs, four settled biases) | 2 |
+| power (tt only) | 1.0 | 3 |
+| force | 0.12, 0.12, 0.13; 0.13 at ss and −20 °C | 0.5 |
 | startup, trim, lanes | not printed | 0.5 |
-| cycles | 3.6, 3.3, 3.7 | 4 |
-| model | 5.2, 5.5, 5.2 (with the aligned-edge and threshold runs) | 5 |
-| settle | 6.6, 6.6, 6.9 (with the aligned-edge and threshold runs) | 2 |
-| logic (tt only) | 0.7 | 1.5 |
+| cycles | 3.3, 3.1, 3.4 | 4 |
+| model | 2.6, 2.7, 2.8 | 5 |
+| settle | 5.1, 5.1, 5.4 | 2 |
+| logic (tt only) | 0.6 | 1.5 |
 | reset (tt only) | under 0.1 | 0.5 |
-| flow (tt only) | 10.6 | 6 |
-| faults: trim and model benches at three corners each, the logic bench and the flow bench at tt | 13.6 on two cores in all | 25 in all |
+| flow (tt only) | 9.8 | 6 |
+| faults: trim and model benches at three corners each, the logic bench and the flow bench at tt | 10.8 on two cores in all | 25 in all |
 
-The settle bench is about three times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), the
+The settle bench is two and a half times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), the
 calibration-state bench more than twice its share (lock_det's Newton iterations, `doc/failures.rst`,
-"Calibration-state bench over its CPU share"), and the flow bench nearly twice its share, most of it in the
-detailed router. The model bench's aligned-edge runs bring it to its share.
+"Calibration-state bench over its CPU share"), and the flow bench over half again its share, most of it in
+the detailed router.
 
 ## Repository
 

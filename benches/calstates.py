@@ -34,8 +34,11 @@ CHARGE_TOL = 1e-16
 # stopped with "timestep too small" at one shunt and ran through at another (ff: the held run's operating point
 # at 10 Gohm, a clocked run at 64 ns at 1 Gohm, both through at 3 Gohm), so the runs that the bench compares run
 # together again at the next shunt when one of them stops. 1 Gohm draws 0.4 nA from a forced vctrl, alike in
-# the runs compared.
+# the runs compared. The last rung keeps 1 Gohm and integrates by gear: with the converter of 65f02e4 the ff
+# group's clocked run stopped at 1 Gohm by trap at a reference edge 128 ns in (time step 1.25e-22 s), and ran
+# through by gear, whose damping the averages over the last cycles do not see (doc/failures.rst).
 SHUNTS = (1e10, 3e9, 1e9)
+RUNGS = tuple((shunt, "trap") for shunt in SHUNTS) + ((SHUNTS[-1], "gear"),)
 
 # RAILED STARTS
 # In cal_fail nothing drives the filter, and a loss of lock leaves C1's node railed, so the RTL's restart meets
@@ -104,7 +107,7 @@ def lock_detector(vdd):
             f".ic v(xlock.bad)=0 v(xlock.cl_s)=0 v(xlock.badb)={vdd:.4f}"]
 
 
-def deck(header, netlist, states, levels, before, state, offset, vdd, step=None, shunt=SHUNTS[0]):
+def deck(header, netlist, states, levels, before, state, offset, vdd, step=None, shunt=SHUNTS[0], method="trap"):
     step = step or MAX_STEP
     lines = [f"* calibration states {', '.join(states)}, feedback {'held low' if offset is None else f'{offset:+.0%}'}",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{finfet.level("charge_pump")}"',
@@ -131,7 +134,7 @@ def deck(header, netlist, states, levels, before, state, offset, vdd, step=None,
 
     # The bias, pump and filter start settled on their own with the switches off (top.settled_bias), from an
     # operating point with those voltages held.
-    lines += [f'.include "{state}"', f".options method=trap rshunt={shunt:g} chgtol={CHARGE_TOL:g}", ".control",
+    lines += [f'.include "{state}"', f".options method={method} rshunt={shunt:g} chgtol={CHARGE_TOL:g}", ".control",
               f"tran 1p {STOP:.6e} 0 {step}", "let tend = time[length(time)-1]",
               'echo "tstop_reached = $&tend"',
               "wrdata calstates.dat v(vctrl) v(xfilter.vc1) v(fb) v(up) v(dn)", ".endc", ".end"]
@@ -145,17 +148,26 @@ def run(folder, header, netlist, states, levels, before, state, offset, vdd, **o
     return ngspice.read_wrdata(folder / "calstates.dat", 5)
 
 
+def rung_suffix(index):
+    """Folder suffix of RUNGS[index]: none for the first, then the shunt, and the method where it is not trap."""
+    if index == 0:
+        return ""
+    shunt, method = RUNGS[index]
+    return f"_{shunt:.0e}" + ("" if method == "trap" else f"_{method}")
+
+
 def compared(runs, folder, detail):
-    """{name: waves} of runs {name: function(folder, shunt)}, all at the first shunt of SHUNTS at which none
-    stops, each in folder/<name> (folder/<name>_<shunt> after the first shunt)."""
-    for index, shunt in enumerate(SHUNTS):
-        suffix = "" if index == 0 else f"_{shunt:.0e}"
+    """{name: waves} of runs {name: function(folder, shunt, method)}, all at the first rung of RUNGS at which
+    none stops, each in folder/<name><rung_suffix>."""
+    for index, (shunt, method) in enumerate(RUNGS):
         try:
-            return {name: function(folder / f"{name}{suffix}", shunt) for name, function in runs.items()}
+            return {name: function(folder / f"{name}{rung_suffix(index)}", shunt, method)
+                    for name, function in runs.items()}
         except ngspice.SimulationError as error:
-            if index == len(SHUNTS) - 1:
+            if index == len(RUNGS) - 1:
                 raise
-            detail.write(f"  at {shunt:.0e} ohm: {error}; again at {SHUNTS[index + 1]:.0e} ohm\n")
+            detail.write(f"  at {shunt:.0e} ohm by {method}: {error}; again at {RUNGS[index + 1][0]:.0e} ohm "
+                         f"by {RUNGS[index + 1][1]}\n")
 
 
 def settled(folder, header, netlist, icp, vctrl):
@@ -190,8 +202,8 @@ def main():
             # FORCED LEVEL
             # Both clocks held low, so that nothing but the forced node sets vctrl, and then each feedback clock
             def runner(offset):
-                return lambda run_folder, shunt: run(run_folder, header, netlist, states, level, before, state,
-                                                     offset, vdd, shunt=shunt)
+                return lambda run_folder, shunt, method: run(run_folder, header, netlist, states, level, before,
+                                                             state, offset, vdd, shunt=shunt, method=method)
 
             waves = compared({f"group{index}_idle": runner(None)} |
                              {f"group{index}_{case}": runner(offset) for case, offset in OFFSETS.items()},
@@ -222,8 +234,8 @@ def main():
             state = settled(folder / f"rail{tag}_bias", header, netlist, before.icp, share * vdd)
 
             def runner(clock):
-                return lambda run_folder, shunt: run(run_folder, header, netlist, states, level, before, state,
-                                                     clock, vdd, shunt=shunt)
+                return lambda run_folder, shunt, method: run(run_folder, header, netlist, states, level, before,
+                                                             state, clock, vdd, shunt=shunt, method=method)
 
             waves = compared({f"rail{tag}_idle": runner(None), f"rail{tag}_clocked": runner(offset)}, folder, detail)
             t, (vctrl, *_) = waves[f"rail{tag}_idle"]

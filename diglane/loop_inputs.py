@@ -77,8 +77,12 @@ FIRST_EDGE = PERIOD / 4
 # of their final charge at tt, 0.13 ps of offset at most. At 10 ps the run of N = 8 at tt stopped with "timestep
 # too small" on ref's driver at its first edge; with 100 Newton iterations allowed a step it ran, and the static
 # error from its end state moved by 0.03 ps (N = 16, tt). A settling run that still stops runs again at 5 ps.
+# With the converter of 65f02e4 the settling run's operating point at ff (single wires, N = 16) failed at both
+# steps with 10 Gohm on every node, and found it at 1 Gohm; the last two rungs run at 1 Gohm, and the offsets' run
+# keeps the shunt of the rung that ran. 1 Gohm adds vctrl / 1 Gohm, about 0.4 nA, to vhold's current in every
+# cycle alike: 1.3 aC a cycle, 0.04 ps of static error at 30 uA (doc/failures.rst).
 SETTLE_CYCLES = 10
-SETTLE_STEPS = (("10p", "itl4=100"), ("5p", ""))
+SETTLE_STEPS = (("10p", "itl4=100", 1e10), ("5p", "", 1e10), ("10p", "itl4=100", 1e9), ("5p", "", 1e9))
 # Against 1 ps at tt, 2 ps moved the static error by 0.02 ps, the turn-on by 0.3 ps and the reset pulse by under
 # 0.1 ps, for half the CPU; 4 ps moved the static error by 0.1 ps and the turn-on by 0.8 ps.
 STEP = "2p"
@@ -111,7 +115,7 @@ def feedback_clock(offsets):
     return f"bfb fbsource 0 v={{vdd}}*0.5*(1+tanh(20*sin(2*pi*{top.REFERENCE_HZ:.6e}*(time-{delay}))))"
 
 
-def aligned_deck(header, netlist, icp, vctrl, state, offsets, step, keep_state=False, options=""):
+def aligned_deck(header, netlist, icp, vctrl, state, offsets, step, keep_state=False, options="", shunt=1e10):
     """pfd, lock_det, bias, pump and filter with the ring's input, under the locked state's controls, ref and fb
     each through 200 ohm and two inverters. vctrl is held at the locked level by vhold, whose current is the
     pump's and the filter's."""
@@ -136,8 +140,9 @@ def aligned_deck(header, netlist, icp, vctrl, state, offsets, step, keep_state=F
               # From the bias settled with vctrl held (top.settled_bias), or from the end of the run before, with
               # every node voltage held for the operating point
               f'.include "{state}"',
-              # 10 Gohm on every node, as in the spur deck, whose operating point at ff converges only with it
-              f".options rshunt=1e10 {options}".rstrip(),
+              # 10 Gohm on every node, as in the spur deck, whose operating point at ff converges only with it,
+              # or 1 Gohm (SETTLE_STEPS)
+              f".options rshunt={shunt:g} {options}".rstrip(),
               ".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]",
               'echo "tstop_reached = $&tend"']
     lines += ["write state.raw"] if keep_state else ["wrdata aligned.dat " + " ".join(PROBES)]
@@ -227,10 +232,11 @@ def measure_edges(folder, header, netlist, vdd, c1, icp, vctrl):
     state.write_text(bias.read_text().replace("v(xdut.", "v("))
 
     # SETTLING AT ALIGNED EDGES
-    for attempt, (step, options) in enumerate(SETTLE_STEPS):
-        run = folder / ("settle" if attempt == 0 else f"settle_{step}")
+    for attempt, (step, options, shunt) in enumerate(SETTLE_STEPS):
+        run = folder / ("settle" if attempt == 0 else f"settle_{step}" + ("" if shunt == 1e10 else f"_{shunt:.0e}"))
         run.mkdir(parents=True, exist_ok=True)
-        text, stop = aligned_deck(header, netlist, icp, vctrl, state, [0.0] * SETTLE_CYCLES, step, True, options)
+        text, stop = aligned_deck(header, netlist, icp, vctrl, state, [0.0] * SETTLE_CYCLES, step, True, options,
+                                  shunt)
         (run / "aligned.sp").write_text(text)
         try:
             ngspice.run(run / "aligned.sp", stop=stop)
@@ -243,7 +249,7 @@ def measure_edges(folder, header, netlist, vdd, c1, icp, vctrl):
 
     # OFFSETS
     (folder / "edges").mkdir(parents=True, exist_ok=True)
-    text, stop = aligned_deck(header, netlist, icp, vctrl, state, list(OFFSETS), STEP)
+    text, stop = aligned_deck(header, netlist, icp, vctrl, state, list(OFFSETS), STEP, shunt=shunt)
     (folder / "edges" / "aligned.sp").write_text(text)
     ngspice.run(folder / "edges" / "aligned.sp", stop=stop)
     reset, turn_on, static, slope, pins, charges = read_aligned(folder / "edges" / "aligned.dat", vdd, c1)

@@ -1101,7 +1101,7 @@ Kvco spread at ss and −20 °C
   ===  ====================================  ==============  ========
 
   A wider N3 moves the turn-on to lower vctrl and lifts the low end, but the middle rises with it and the top then falls (B: 92 to 130 and back to 86 %/V); more degeneration in N4 flattens the top and not the low end, and at −20 °C the lvt N4 itself limits the current at the top (E: 52 %/V at 0.45 to 0.5 V). Sources of a higher threshold beside N3 add gain in the middle of the range, where it is already highest. The wider sizings also raise Kvco/f by 20 to 80%, which would take the loop's crossover towards bandwidth_max.
-- **Fix:** no sizing of that converter reached 1.5, and the row stayed unmet at 1.573. The converter is now complementary: a pmos_slvt source on vctrl (N13 with N18, a 40 nm stack of 9 fins) takes current out of the fixed share's diode, so that the fixed share falls as vctrl falls. Its gain is highest at 0.2 V, where N3's is lowest at the cold slow corner, and the sum stays nearly level, as in a rail-to-rail input pair. It adds no resistor, amplifier or bias, so the bands still follow the transistors alone. The oscillator bench (schematic, one run each) reads kvco_spread 1.416 at ss and −20 °C (Kvco/f 78 to 111 %/V), 1.315, 1.367 and 1.291 at tt, ss and ff, 1.369 at ff, 105 °C and 0.665 V, and 1.367 and 1.272 with the opposite passives at ss and ff. range_high at ss has 12.1% margin against 11.6% before, and range_low at ff 12.1% against 15.3%.
+- **Fix:** no sizing of that converter reached 1.5, and the row stayed unmet at 1.573. The converter is now complementary: a pmos_slvt source on vctrl (N13 with N18, a 40 nm stack of 20 fins) takes current out of the fixed share's diode, so that the fixed share falls as vctrl falls. Its gain is highest at 0.2 V, where N3's is lowest at the cold slow corner, and the sum stays nearly level, as in a rail-to-rail input pair. It adds no resistor, amplifier or bias, so the bands still follow the transistors alone, and the opposite passives move only the ring's load. The linear converter with an amplifier and a source resistor was screened and not built (attempt 7 under "Jitter of the V-I converter"): with vctrl at 0.4 to 0.5 V, the device and its diode have 0.2 V between them, too little for the current that I0/G ≥ 0.4 V asks. The cell of 65f02e4, in the oscillator bench (schematic, runs vi3E-osc-*, one run each), reads kvco_spread 1.419 at ss and −20 °C, 1.321, 1.445 and 1.292 at tt, ss and ff, 1.341 at tt and −20 °C, 1.385 at ff, 105 °C and 0.665 V, 1.449 and 1.416 with R and C −20% at ss and at ss and −20 °C, and 1.274 with R and C +20% at ff. The sign-off and crossing runs of the final tree are in the README.
 
 Converter's reference stopped the ring's start at ss and −20 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1115,7 +1115,31 @@ Jitter of the V-I converter
 
 - **Failed:** the complementary converter with a 60 nm reference and a 40 nm fixed-share mirror gives jitter_vco_vi_ps 1.186 at tt against the project's 1.0, and jitter_rms_ps 2.619 at ss against 2.5 (model bench, schematic, one run each; 1.325 and 2.68 with the converter before). The total at tt hardly moved (2.216 against 2.212 ps), since the ring's share rose from 1.221 to 1.29 ps and the filter resistor's from 1.066 to 1.13 ps with the new Kvco.
 - **Cause:** split by device (a copy of the model with each device's noise switched off in turn, tt), the fixed share was the converter's largest source: its reference N8 gave 66% of the noise power at 100 kHz and 36% at 5 MHz, and the mirror N7 and N9 most of the rest. At 5 MHz, 64% was thermal. The stacks cut the flicker, so the cell alone reads 0.66, 0.70 and 0.80 of the old noise at 1, 2.5 and 6.3 MHz, but the loop passes mostly the noise near its 4 to 5 MHz crossover, where the floor is the fixed-share mirror's thermal noise. With about 0.2 V across N9 its gm/I stays near 11 /V, which stacks do not lower.
-- **Fix:** see the attempts below.
+- **Attempts** (screens of vco_vi alone, ring supply held at 0.43 to 0.45 V: spread is the largest over the smallest d(ln I)/dV over the six 50 mV steps, and reads 0.02 to 0.04 above the oscillator bench; noise is sqrt(S_I)/I of the cell against the cell of 056ff09 at 6.3 MHz; model figures from the model bench, schematic, tt / ss / ff):
+
+  ===  ==================================================  ===========================  =====  ==========================
+  run  change                                              spread ss −20 °C / tt / ss  noise  model jitter_vco_vi_ps
+  ===  ==================================================  ===========================  =====  ==========================
+  3b   stacked reference and fixed-share mirror (056ff09)  1.356 / 1.284 / 1.298        1      1.186 / 1.364 / 0.837
+  4a   fixed-share mirror at ratio 1                       1.349 / 1.278 / 1.293        0.913  not run
+  4b   fixed share at 0.75, controlled at 1                1.355 / 1.275 / 1.291        0.804  not run
+  4c   fixed share at 0.67, controlled at 0.76             1.353 / 1.281 / 1.297        0.771  not run
+  4d   fixed share at 0.5                                  not monotonic at ss −20 °C   0.751  not run
+  5    4c with a 1152-fin diode (17cbe21)                  1.416 / 1.315 / 1.415 [1]_   0.771  0.906 / 1.037 / 0.662
+  6    4c with a 768-fin diode and a 512-fin source        1.419 / 1.321 / 1.445 [1]_   0.741  0.824 / 1.022 / 0.610
+  ===  ==================================================  ===========================  =====  ==========================
+
+  .. [1] oscillator bench, not the screen (runs vi3-osc-*, vi3E-osc-*).
+
+  A mirror of ratio k below 1 passes its input side's noise, and the reference's, to the ring at k, while the output device's own noise stays; the supply current at tt grows from 3.76 mA (3b) to 5.64 mA (6) at 0.35 V on the ring. Ratio 0.5 lowers the noise little more and bends the tuning curve at ss and −20 °C. Attempt 7, a linear converter (an ideal amplifier holding vctrl on the source of a 1024-fin nmos_lvt, with a 256-fin pmos_slvt diode on its drain), passes 0.93 mA at vctrl 0.4 V and 0.10 mA at 0.5 V at tt, against the 1.09 and 1.36 mA that a 367 Ω degeneration (I0/G = 0.49 V) needs, because vdd less vctrl leaves 0.2 V for the device and the diode; its deck did not converge at ss and −20 °C, and its noise was not screened. It was not built.
+- **Fix:** the fixed share's mirror at ratio 0.67 (a 768-fin diode N7 with N14, and a 512-fin source N9 with N17) and the controlled mirror at 0.76 (N5 into N6), with N13 at 20 fins to keep the falling half of the gain (65f02e4). The model bench (schematic, runs vi3E-model-tt, -ss, -ff) reads jitter_vco_vi_ps 0.824, 1.022 and 0.610 and jitter_rms_ps 1.970, 2.497 and 1.438 at tt, ss and ff. Split by device at tt and 5 MHz, the output devices N6, N9 and N17 give 49% of the converter's noise, the diodes N5, N7 and N14 28%, the reference 15% and N3 with N4 7%. The cost is power: the ring and converter draw 3.94 mW at tt against 2.59 mW for 3b, above the 1 to 3 mW that shared/architecture.md budgets for the ring. The ss jitter of 2.497 ps has 0.1% margin.
+
+Disabled operating point of a 1152-fin diode at ff and −20 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** with the fixed share at ratio 0.67 set by a 1152-fin diode (17cbe21), the oscillator bench at ff stopped in its plates run with "Transient op failed, timestep too small" (run vi3-osc-ff, schematic).
+- **Cause:** the operating point of the disabled ring deck did not converge at ff and −20 °C; dynamic and true gmin stepping and source stepping failed. Rerun alone, the plates decks of every oscillator corner failed at ff and −20 °C for diodes of 960, 1024 and 1152 fins, converged in all twelve for 512 and 768 fins, and failed elsewhere for 1280 fins. With 200 gmin steps the same deck converges to an ordinary state (pb at vdd, the ring supply at 0.1 V), so the Newton path failed, not the circuit. Larger N4 and N10 to N12, and 1-fin pull-ups on pbo and the tail, did not help.
+- **Fix:** the diode stays at 768 fins and the ratio comes from a 512-fin source (65f02e4); all twelve plates decks converged before the benches were run.
 
 Calibration-state runs stopped on the complementary converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1123,6 +1147,13 @@ Calibration-state runs stopped on the complementary converter
 - **Failed:** the first sign-off run with the complementary converter (schematic, six cores shared with other runs) gave forced_hold no figure: at tt the clocked run from vdd stopped with "timestep too small" at its first time point, and at ff the force group's held run did not find its operating point. Every other row was met.
 - **Cause:** the runs hold 10 Gohm on every node, and the converter's new stacked nodes on vctrl's side made the operating point, where the pump and force path leave vctrl to its capacitors, and the steps past lock_det's edges fail at that shunt. On the ff decks 1 Gohm found the held run's operating point but stopped the clocked run 64 ns in, and 3 Gohm ran it through; holding vring at 0.43 V, more Newton iterations or another charge tolerance did not help.
 - **Fix:** the runs that the bench compares (a group's held run and its two clocked runs, or a rail's held and clocked runs) run together again at the next shunt, 10, 3 and 1 Gohm in turn, when one of them stops, and the detail file says so. 1 Gohm draws 0.4 nA from a forced vctrl, alike in the runs compared.
+
+Aligned-edge and calibration-state runs at ff on the converter of 65f02e4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the single-wire sign-off run of aee5214 (schematic) gave the model bench's rows and forced_hold no figure at ff: the shared aligned-edge settling run at N = 16 found no operating point at 10 Gohm at either step ("timestep too small; initial timepoint"), and the calibration state bench's clocked run of its first group stopped at 1 Gohm, 128 ns in, at a reference edge, with a time step of 1.25e-22 s. lpf_ripple_capacitor_tenfold was then reported as catching nothing, since phase_margin failed without it. The doubled-wire run of the same tree ran every row through.
+- **Cause:** in both decks vctrl loads the converter, whose output node vring has no ring on it. The settling deck's operating point failed after dynamic and true gmin stepping and source stepping (ngspice reported a singular matrix at lock_det's node n11 first); 1 Gohm on every node, a 200 ohm load on vring, or the deck without the converter each found it. A load on vring did not move the calibration run's stop at 128 ns; integration by gear ran it through.
+- **Fix:** the aligned-edge settling run has two more rungs at 1 Gohm (``SETTLE_STEPS`` in ``diglane/loop_inputs.py``), and its offsets run keeps the rung's shunt: 1 Gohm adds about 0.4 nA to vhold's current in every cycle alike, about 0.04 ps of static error. The calibration-state bench's ladder has a last rung at 1 Gohm by gear (``RUNGS`` in ``benches/calstates.py``). ``signoff sim signoff/diglane.toml model calstates --corner ff`` then gave every row (forced_hold 0.00255 mV, every ff group at the gear rung, about 8 CPU minutes for calstates against about 4.5 before).
 
 Doubled wire loads
 ------------------

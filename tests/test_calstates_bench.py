@@ -152,38 +152,61 @@ def test_loop_controls_close_the_loop():
 
 # SHUNTS
 def shunt_runs(stops):
-    """Runs that stop at the shunts in stops[name]; each call is logged as (name, folder name, shunt)."""
+    """Runs that stop at the rungs (shunt, method) in stops[name]; each call is logged as (name, folder name,
+    rung)."""
     calls = []
 
     def runner(name):
-        def function(folder, shunt):
-            calls.append((name, folder.name, shunt))
-            if shunt in stops.get(name, ()):
+        def function(folder, shunt, method):
+            calls.append((name, folder.name, (shunt, method)))
+            if (shunt, method) in stops.get(name, ()):
                 raise calstates.ngspice.SimulationError("timestep too small")
-            return shunt
+            return shunt, method
         return function
 
     return {name: runner(name) for name in ("idle", "fast", "slow")}, calls
 
 
+def test_rungs_are_the_shunts_by_trap_and_then_the_last_by_gear():
+    assert calstates.RUNGS == ((1e10, "trap"), (3e9, "trap"), (1e9, "trap"), (1e9, "gear"))
+
+
 def test_compared_runs_share_the_first_shunt(tmp_path):
     runs, calls = shunt_runs({})
     detail = io.StringIO()
-    assert calstates.compared(runs, tmp_path, detail) == {name: calstates.SHUNTS[0] for name in runs}
+    assert calstates.compared(runs, tmp_path, detail) == {name: calstates.RUNGS[0] for name in runs}
     assert [folder for _, folder, _ in calls] == ["idle", "fast", "slow"] and detail.getvalue() == ""
 
 
 def test_one_stopped_run_moves_every_compared_run_to_the_next_shunt(tmp_path):
-    runs, calls = shunt_runs({"slow": {calstates.SHUNTS[0]}})
+    runs, calls = shunt_runs({"slow": {calstates.RUNGS[0]}})
     detail = io.StringIO()
     found = calstates.compared(runs, tmp_path, detail)
-    assert found == {name: calstates.SHUNTS[1] for name in runs}
-    assert [folder for _, folder, shunt in calls if shunt == calstates.SHUNTS[1]] == ["idle_3e+09", "fast_3e+09",
-                                                                                      "slow_3e+09"]
-    assert "again at 3e+09 ohm" in detail.getvalue()
+    assert found == {name: calstates.RUNGS[1] for name in runs}
+    assert [folder for _, folder, rung in calls if rung == calstates.RUNGS[1]] == ["idle_3e+09", "fast_3e+09",
+                                                                                   "slow_3e+09"]
+    assert "again at 3e+09 ohm by trap" in detail.getvalue()
 
 
-def test_runs_that_stop_at_every_shunt_fail(tmp_path):
-    runs, _ = shunt_runs({"idle": set(calstates.SHUNTS)})
+def test_runs_stopped_by_trap_at_every_shunt_move_to_gear(tmp_path):
+    trap = {rung for rung in calstates.RUNGS if rung[1] == "trap"}
+    runs, calls = shunt_runs({"fast": trap})
+    detail = io.StringIO()
+    found = calstates.compared(runs, tmp_path, detail)
+    assert found == {name: (1e9, "gear") for name in runs}
+    assert [folder for _, folder, rung in calls if rung == (1e9, "gear")] == ["idle_1e+09_gear",
+                                                                              "fast_1e+09_gear",
+                                                                              "slow_1e+09_gear"]
+    assert "again at 1e+09 ohm by gear" in detail.getvalue()
+
+
+def test_runs_that_stop_at_every_rung_fail(tmp_path):
+    runs, _ = shunt_runs({"idle": set(calstates.RUNGS)})
     with pytest.raises(calstates.ngspice.SimulationError):
         calstates.compared(runs, tmp_path, io.StringIO())
+
+
+def test_the_deck_takes_the_rung_method_and_shunt(tmp_path):
+    text = calstates.deck("h", "c", ["force"], SEQUENCE["force"], SEQUENCE["bias"], tmp_path / "s.ic", 0.05, 0.665,
+                          shunt=1e9, method="gear")
+    assert re.search(r"^\.options method=gear rshunt=1e\+09 chgtol=1e-16$", text, re.M)

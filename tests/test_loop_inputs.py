@@ -288,9 +288,21 @@ def test_settling_that_stops_runs_again_at_5_ps(monkeypatch, tmp_path):
     assert (tmp_path / "n16" / "settle_5p" / "aligned.sp").is_file()
 
 
-def test_settling_that_stops_at_both_steps_fails(monkeypatch, tmp_path):
+def test_settling_that_stops_at_both_steps_runs_again_at_1_gohm_and_its_offsets_keep_it(monkeypatch, tmp_path):
+    first, edges = settling(monkeypatch, tmp_path, {"settle", "settle_5p"})
+    assert "0 10p" in first and "itl4=100" in first and ".options rshunt=1e+09" in first
+    assert ".options rshunt=1e+09" in edges and "0 2p" in edges
+    assert (tmp_path / "n16" / "settle_10p_1e+09" / "aligned.sp").is_file()
+
+
+def test_settling_at_10_gohm_keeps_it_in_the_offsets_run(monkeypatch, tmp_path):
+    first, edges = settling(monkeypatch, tmp_path, set())
+    assert ".options rshunt=1e+10 itl4=100" in first and ".options rshunt=1e+10" in edges
+
+
+def test_settling_that_stops_at_every_step_and_shunt_fails(monkeypatch, tmp_path):
     with pytest.raises(SimulationError):
-        settling(monkeypatch, tmp_path, {"settle", "settle_5p"})
+        settling(monkeypatch, tmp_path, {"settle", "settle_5p", "settle_10p_1e+09", "settle_5p_1e+09"})
 
 
 

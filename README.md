@@ -40,7 +40,7 @@ so `signoff run signoff/fracn.toml` ends in SIGNOFF OPEN with all its rows in `s
 | cp_amp | xschem/cells/cp_amp.sch | balancing amplifier, inp the dummy node, inn vctrl, with its compensation | 29 |
 | cp_core | xschem/cells/cp_core.sch | steered sources, dummy node, 5-bit Icp (about 1 µA a step), vgp hold, trim path through R | 61 |
 | lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF; force holds C1's node at 0.36, 0.50 or 0.64 of vdd, each tap with an NMOS and a PMOS side so that it conducts from either rail | 41 |
-| vco_vi | xschem/cells/vco_vi.sch | vctrl to ring supply current through a 1:2 mirror, with a fixed share through a 1:1.5 mirror; no triode device in the supply path | 12 |
+| vco_vi | xschem/cells/vco_vi.sch | vctrl to ring supply current, complementary: an slvt source on vctrl, degenerated, through a mirror of ratio 0.76, beside a fixed share from a 60 nm sram reference through a mirror of ratio 0.67, from whose diode a pmos_slvt source on vctrl takes current, so that the gain stays level from 0.2 to 0.5 V; no triode device in the supply path | 18 |
 | ring_stage | xschem/cells/ring_stage.sch | pseudo-differential lvt stage, stage-1 hold and node clears while en is low | 12 a stage |
 | cap_bank | xschem/cells/cap_bank.sch | 5-bit bank of kit capacitors (9.2 fF LSB) behind 4-fin switches, off plates held at vdd by 2 MΩ, a fixed gate-capacitor base; band 0 fastest | 6 a bank |
 | div23 | xschem/cells/div23.sch | 2/3 cell of two TSPC flops | 28 |
@@ -313,7 +313,9 @@ the same mean with both clocks held. lock_det runs in every clocked run with pha
 bench and its flag cleared at the start; its inner nodes hold about 1e-16 C, so the deck's charge tolerance
 is 1e-16 C, or the step control passes over them and a Newton step runs away (`doc/failures.rst`, "lock_det
 stops the calibration-state runs"). The held runs leave lock_det out, since with the reference held its flag
-leaks, and every run takes the same 100 ps largest step. The performance run gave (schematic):
+leaks, and every run takes the same 100 ps largest step. Every node has 10 Gohm to ground; when one of the runs
+that the bench compares stops, all of them run again at 3 and then 1 Gohm by trap, and last at 1 Gohm by gear
+(at ff the complementary converter's decks need the last rung). The performance run gave (schematic):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -342,53 +344,45 @@ bench's balance settled at every corner.
 
 `make crossings` runs the shortest bench of each block at the corners between them: ss at −20 °C, ff at
 105 °C and 0.665 V, and each process corner with the opposite passives (R and C at −20% at ss, +20% at ff).
-Its run on the tree committed as 3e02745 gave (schematic; misses in bold):
+Its run on the tree committed as aee5214, whose cells and crossing benches are those of f4e09f5 (f4e09f5
+changes only the fallbacks of the settling and calibration-state runs, which no crossing run needed), gave
+(schematic):
 
 | row | limit | ss, −20 °C | ff, 105 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.5 | 0.78 | 1.77 | 1.13 | 1.57 |
-| range_high (GHz) | ≥ 5.0 | 5.80 | 7.17 | 5.59 | 8.50 |
-| band_overlap (%) | ≥ 25 | 60.1 | 71.6 | 67.5 | 58.3 |
-| kvco_spread | ≤ 1.5 | **1.573** | 1.29 | 1.32 | 1.41 |
+| range_low (GHz) | ≤ 2.5 | 0.79 | 1.71 | 1.11 | 1.60 |
+| range_high (GHz) | ≥ 5.0 | 5.88 | 7.10 | 5.56 | 8.73 |
+| band_overlap (%) | ≥ 25 | 63.8 | 74.2 | 71.1 | 61.8 |
+| kvco_spread | ≤ 1.5 | 1.419 | 1.385 | 1.449 | 1.274 |
 | pump_mismatch (% of Icp) | ≤ 3 | 0.24 | 0.86 | 1.37 | 0.27 |
 | icp_spread (%) | ≤ 5 | 3.45 | 2.13 | 2.15 | 3.48 |
 | amp_settle (ns) | ≤ 150 | 143.5 | 40.1 | 52.6 | 101.6 |
-| trim_drop (%) | ≤ 5 | 0.51 | 2.04 | 1.32 | 0.50 |
-| static_phase_error (ps) | ≤ 5 | 0.45 | 1.12 | 0.30 | 0.70 |
-| ref_spur (dBc) | ≤ −35 | −90.9 | −93.8 | −89.9 | −99.6 |
-| phase_spacing (ps) | ≤ 4 | 2.12 | 2.27 | 2.24 | 1.92 |
+| trim_drop (%) | ≤ 5 | 0.46 | 2.02 | 1.31 | 0.49 |
+| static_phase_error (ps) | ≤ 5 | 2.81 | 1.69 | 0.30 | 1.21 |
+| ref_spur (dBc) | ≤ −35 | −87.5 | −94.2 | −88.1 | −94.9 |
+| phase_spacing (ps) | ≤ 4 | 2.12 | 2.24 | 2.34 | 1.97 |
 | mmd_count, lockdet_flags | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | pump_startup (ns) | ≤ 800 | 63.5 | 14.6 | 14.5 | 67.8 |
-| force_level (%) | ≤ 1 | 0.11 | 0.14 | 0.59 | 0.25 |
-| pump_balance_settled (µV) | ≤ 20 | 5 | 1 | 1 | 1 |
-
-The force bench, which now starts from either rail and reads at the first search count as well, was run again
-at these four crossings on the new force path (one `signoff sim` of the force bench at each, tree f87dcfc,
-schematic):
-
-| row | limit | ss, −20 °C | ff, 105 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
-|---|---|---|---|---|---|
 | force_level (%) | ≤ 1 | 0.020 | 0.140 | 0.585 | 0.248 |
 | force_count: at the first search count's start (%) | ≤ 1 | 0.49 | 0.140 | 0.586 | 0.417 |
+| pump_balance_settled (µV) | ≤ 20 | 5 | 1 | 1 | 1 |
 
-The old path, from 0 V, read 38.2% at the first count's start and 8.66% at 0.4 µs at ss and −20 °C, and 3.68%
-at the count's start at ff with R and C +20% (`doc/failures.rst`, "Force from a cold start"). The 0.59% at ss
-with R and C −20% is the ladder header's settled error, the same on both paths.
+No row missed. The same runs took the crossing rows with both their own conditions and the passives:
+pump_mismatch_ss_cold read 0.28%, kvco_spread_ss_cold 1.416, force_level_ss_cold 0.32% and
+force_count_ss_cold 0.33% at ss with R and C −20% and −20 °C, and trim_drop_ff_hot 2.23% at ff with R and C
++20%, 105 °C and 0.665 V.
 
-The same runs took the crossing rows with both their own conditions and the passives: pump_mismatch_ss_cold
-read 0.28% and kvco_spread_ss_cold 1.575 at ss with R and C −20% and −20 °C, and trim_drop_ff_hot 2.25% at ff
-with R and C +20%, 105 °C and 0.665 V.
+Against the run of 3e02745 on the converter before (with the force bench's figures from f87dcfc), kvco_spread
+at ss and −20 °C fell from 1.573, unmet, to 1.419, and with R and C −20% rose from 1.32 to 1.449, the
+highest of the four: the complementary converter is flat where the old one bent at the cold slow end, and a
+little less flat at ss, 105 °C (`doc/failures.rst`, "Kvco spread at ss and −20 °C"). The static phase error
+at ss and −20 °C rose from 0.45 to 2.81 ps, at the N = 8 code (icp 9, band 7), where the spur bench took two
+aligned-edge runs; it is still under its 5 ps. range_high at ss with R and C −20% keeps 11.2% over 5.0 GHz
+(11.8% before), and range_low at ff, 105 °C and 0.665 V 31.6% under 2.5 GHz.
 
-Against the run of 88c30d9, which missed three rows here:
-
-- pump_mismatch at ss and −20 °C fell from 6.59 to 0.24%. The miss was the bench's: it read the balance at
-  icp 6 and 0.2 V after 300 ns from 0 V, 0.2 mV of vgp short of where it settles (`doc/failures.rst`, "Pump
-  balance read before it had settled"). The bench now waits 600 and 400 ns and shows its balance settled.
-- trim_drop at ff, 105 °C and 0.665 V fell from 5.68 to 2.04%: the miss came from icp 15 with C1's node at the
-  low tap, which the trim bench no longer runs because no state of the control logic drives it.
-- kvco_spread at ss and −20 °C is still 1.573, unmet, with the attempts in `doc/failures.rst`.
-
-No new row missed.
+The old force path, from 0 V, read 38.2% at the first count's start and 8.66% at 0.4 µs at ss and −20 °C, and
+3.68% at the count's start at ff with R and C +20% (`doc/failures.rst`, "Force from a cold start"). The 0.59%
+at ss with R and C −20% is the ladder header's settled error, the same on both paths.
 
 ## Doubled wire loads
 
@@ -501,7 +495,8 @@ and fb each behind 200 Ω and two inverters. After ten cycles to settle it runs 
 feedback edge at 0, +10 and −10 ps and one with each source alone. The static phase error is the offset at
 which the line of net charge against offset crosses zero, the reset pulse is the shorter of up and dn at
 aligned edges, and the turn-on is the worse of the two sources from the gate's edge to 90% of the current.
-The ten settling cycles take a 10 ps largest step (5 ps if a run stops there) and the offset cycles 2 ps.
+The ten settling cycles take a 10 ps largest step (5 ps if a run stops there, and both again with 1 Gohm on
+every node in place of 10 Gohm if those stop, as the ff run of N = 16 does) and the offset cycles 2 ps.
 lock_det's thresholds come from a four-step bisection on the lockdet bench's deck, and Icp from a transient
 of the pump at the code. The model bench takes the static error at the codes that set N = 16 and N = 8, the
 lock and settle benches at their own code, with vctrl held on a 1 mV grid. Both the bisection and each

@@ -16,9 +16,11 @@ datasheet for the lane block's designers is `doc/datasheet.rst`.
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), which judges
 every row of `signoff/diglane.toml` and `signoff/fracn.toml` against the specification's limits. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. The integer-N mode is signed off for release:
-`signoff run signoff/diglane.toml --release` on a fresh clone of the tree committed as f4e09f5 ended in
-`SIGNOFF PASS diglane-single`, with all 51 rows met and all four faults caught, and the doubled-wire run of the
-same tree (`-D wires=double`) ended in `SIGNOFF PASS diglane-double`. `signoff/pending` holds no row of the
+`signoff run signoff/diglane.toml --release` on a fresh clone of the tree committed as 8881da9 ended in
+`SIGNOFF PASS diglane-single`, with all 51 rows met and all four faults caught; the commits after it change
+only documents. The same release run on a fresh clone of f4e09f5, whose figures every table below gives,
+ended SIGNOFF PASS with the same figures in every row, and the doubled-wire run of f4e09f5
+(`-D wires=double`) ended in `SIGNOFF PASS diglane-double`. `signoff/pending` holds no row of the
 diglane configuration. The fractional mode is not built, so `signoff run signoff/fracn.toml` ends in SIGNOFF
 OPEN with all its rows in `signoff/pending`.
 

@@ -723,15 +723,14 @@ cocotb), which the Makefile installs into `.venv`.
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-0a40f0a, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 61 min 57 s and ended
-in SIGNOFF OPEN for both configurations: diglane-single passed 48 of 49 rows, and the one that failed,
-kvco_spread_ss_cold, is in `signoff/pending`, as are all the rows of fracn. Its spec check took 50.5 minutes
-and the fault runs 10.8, with all four faults caught, and the 852 Python tests 19 s. The whole-loop run and
-the flow each keep a core at normal priority, and the other benches share what is left at the lowest
-priority and end after them, so the run's time is set by their sum. The run of f6f4f52 had taken 76 min 2 s;
-lock_det's thresholds and the aligned-edge points now run once a corner for the benches that share them,
-the aligned-edge runs settle at 10 ps, and the model bench measures N = 8 once, at the RTL's code
-(`doc/failures.rst`, "Two-core CI over its 70 minutes").
+8881da9, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 66 min 2 s and ended
+in SIGNOFF PASS for diglane-single, with all 51 rows met and all four faults caught, and in SIGNOFF OPEN for
+fracn, all of whose rows are in `signoff/pending`. Its spec check took 54.3 minutes and the fault runs 11.2,
+and the 885 Python tests 17 s (one listed miss, xfail). The whole-loop run and the flow each keep a core at
+normal priority, and the other benches share what is left at the lowest priority and end after them, so the
+run's time is set by their sum. The run of 0a40f0a, on the converter before, had taken 61 min 57 s: the
+complementary converter's ring runs and the calibration-state bench's last rung at ff (1 Gohm by gear) added
+about 4 minutes.
 
 The CPU time of each bench at each corner (ngspice, Icarus and flow CPU that the bench prints; for the lock
 bench its wall time on its own core; the short benches that print none took under 0.5 CPU minutes a corner
@@ -740,29 +739,29 @@ counted in the bench that ran it, whichever asked first:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | 34.7 wall: 20.7 in the lock run, 12.7 waiting on its shared inputs while the other benches ran | 45 |
+| lock (tt only) | 25.4 wall: 23.5 in the lock run, 1.9 on its tuning, trim and shared inputs | 45 |
 | osc | 0.9, 1.1, 0.8; 1.2 at ss and −20 °C | 3 |
-| mmd | 1.3, 1.6, 1.2 (two periods after the first count and two runs at 5.0 GHz) | 2 |
-| pump | 0.9, 1.4, 0.9; 1.0 at ss and −20 °C | 3 |
-| phases | 0.7, 0.6, 0.7 | 2 |
-| spur | 0.9, 1.0, 1.3 | 2 |
-| lockdet | 0.5, 0.5, 0.5 | 1.5 |
-| calstates | 4.5, 4.0, 4.8 (six clocked runs of 300 ns with lock_det, four held runs, four settled biases) | 2 |
-| power (tt only) | 1.0 | 3 |
-| force | 0.12, 0.12, 0.13; 0.13 at ss and −20 °C | 0.5 |
+| mmd | 1.3, 1.5, 1.2 (two periods after the first count and two runs at 5.0 GHz) | 2 |
+| pump | 0.9, 1.3, 0.9; 1.0 at ss and −20 °C | 3 |
+| phases | 0.7, 0.7, 0.7 | 2 |
+| spur | 0.9, 1.0, 0.9 | 2 |
+| lockdet | under 0.1, 0.5, 0.5 (the thresholds at tt ran in another bench first) | 1.5 |
+| calstates | 5.1, 4.2, 9.1 (six clocked runs of 300 ns with lock_det, four held runs, four settled biases; at ff every group down its ladder to 1 Gohm by gear) | 2 |
+| power (tt only) | 0.9 | 3 |
+| force | 0.12, 0.11, 0.12; 0.12 at ss and −20 °C | 0.5 |
 | startup, trim, lanes | not printed | 0.5 |
-| cycles | 3.3, 3.1, 3.4 | 4 |
-| model | 2.6, 2.7, 2.8 | 5 |
-| settle | 5.1, 5.1, 5.4 | 2 |
+| cycles | 3.1, 2.9, 3.3 | 4 |
+| model | 3.7, 2.6, 3.9 | 5 |
+| settle | 5.3, 5.4, 5.6 | 2 |
 | logic (tt only) | 0.6 | 1.5 |
 | reset (tt only) | under 0.1 | 0.5 |
-| flow (tt only) | 9.8 | 6 |
-| faults: trim and model benches at three corners each, the logic bench and the flow bench at tt | 10.8 on two cores in all | 25 in all |
+| flow (tt only) | 9.2 | 6 |
+| faults: trim and model benches at three corners each, the logic bench and the flow bench at tt | 11.2 on two cores in all | 25 in all |
 
 The settle bench is two and a half times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), the
-calibration-state bench more than twice its share (lock_det's Newton iterations, `doc/failures.rst`,
-"Calibration-state bench over its CPU share"), and the flow bench over half again its share, most of it in
-the detailed router.
+calibration-state bench two to four and a half times its share (lock_det's Newton iterations, `doc/failures.rst`,
+"Calibration-state bench over its CPU share", and the gear rung at ff), and the flow bench half again its
+share, most of it in the detailed router.
 
 ## Repository
 

@@ -194,7 +194,7 @@ def test_bands_without_a_table_take_the_period_line_and_the_nearest_shape():
 # (xfail, not strict), with what was read. The files are model_*.json from the release run of f4e09f5.
 TRIM_DIFFERENCE_MISSES = {
     ("ss", 0): "the table's chord reads 300.17 MHz against the counted 303.46 MHz (-1.09%); every ss band reads "
-               "0.37 to 1.09% low, since the tuning table's 50 mV points cut the complementary converter's curve",
+               "0.37 to 1.09% low; the cause was not run down",
 }
 
 

@@ -4,6 +4,7 @@ margin over every outcome."""
 
 import csv
 import dataclasses
+from dataclasses import dataclass
 import importlib.util
 import json
 import os
@@ -98,6 +99,54 @@ class Rings:
             self.curves[band] = counts[:len(measure_model.LEVELS)]
             self.deltas[band] = counts[-1][1] - counts[-2][1]
         return self.curves[band], self.deltas[band]
+
+
+# TEMPERATURE ENDS
+# The control logic trims only on a loss of lock, a RATIO write, CTRL.restart or en, and a change of temperature
+# loses no lock, so the loop is also judged with the band and icp that the RTL sets at one end of the range, held
+# while the die goes to the other end.
+TEMPERATURE_ENDS = (-20.0, 105.0)
+
+
+@dataclass
+class Side:
+    """A corner at one temperature: its header, ring runs, the RTL's bands and trims there, and Icp."""
+    temp: float
+    header: str
+    rings: Rings
+    bands: dict
+    trims: dict
+
+
+def trimmed_at(folder, header, netlist, vdd, corner, filter_rc, timing, logic, stage):
+    """Side of the corner under header: the trim's levels, every band at mid, the RTL's band search, the kept
+    bands' tuning runs and the RTL's trim. The PFD and pump timing that the trim run's file carries is the
+    corner's own, since the loop closes only after the trim has set its code."""
+    trim_levels = top.trim_levels(folder / "trim", header, netlist, vdd)
+    rings = Rings(folder, header, netlist, vdd, trim_levels)
+    for band in reversed(range(measure_model.BANDS)):
+        rings.at_mid(band)
+    bands = measure_model.searched_bands(
+        logic.partial(f"search_{stage}", "model_search", corner_data(corner, vdd, filter_rc, trim_levels, rings)))
+    for band in sorted(set(bands.values())):
+        rings.tune(band)
+    data = corner_data(corner, vdd, filter_rc, trim_levels, rings, rings.curves, timing)
+    trims = measure_model.trimmed_codes(logic.partial(f"trim_{stage}", "model_trim", data), bands)
+    temp = measure_model.header_temperature(Path(header).read_text())
+    return Side(temp, header, rings, bands, trims)
+
+
+def held_cases(trimmed, running, folder, netlist, vdd, filter_rc):
+    """Cases of the bands and codes that the RTL set on side trimmed, held while the die runs at side running:
+    each band's tuning table and every judged code's Icp come from running's own runs."""
+    icps = loop_inputs.pump_currents(folder / f"icp_held_{trimmed.temp:g}", running.header, netlist, vdd,
+                                     measure_model.held_codes(trimmed.trims))
+    cases = []
+    for ratio, band in trimmed.bands.items():
+        curve, _ = running.rings.tune(band)
+        cases += measure_model.band_cases(ratio, band, trimmed.trims[ratio], curve, trimmed.rings.deltas[band], icps,
+                                          filter_rc, trim_temp=trimmed.temp, run_temp=running.temp)
+    return cases
 
 
 # PFD AND PUMP AT THE LOCK POINTS
@@ -242,6 +291,25 @@ def main():
     timing = timing_of(edges, lead, lag)
     inputs_cpu += cpu_seconds() - inputs_start
 
+    # TEMPERATURE ENDS
+    ends_start = cpu_seconds()
+    native = measure_model.header_temperature(Path(header).read_text())
+    sides = {}
+    for temp in TEMPERATURE_ENDS:
+        if temp == native:
+            sides[temp] = Side(native, header, rings, bands, trims)
+            continue
+        side_folder = folder / f"temp_{temp:g}"
+        side_folder.mkdir(exist_ok=True)
+        side_header = side_folder / "header.spice"
+        side_header.write_text(measure_model.header_at(Path(header).read_text(), temp, Path(header).parent))
+        sides[temp] = trimmed_at(side_folder, str(side_header), netlist, vdd, corner, filter_rc, timing, logic,
+                                 f"{temp:g}")
+    cold, hot = (sides[temp] for temp in TEMPERATURE_ENDS)
+    held = held_cases(hot, cold, folder, netlist, vdd, filter_rc) + held_cases(cold, hot, folder, netlist, vdd,
+                                                                               filter_rc)
+    ends_cpu = cpu_seconds() - ends_start
+
     r, c1, c2 = filter_rc
     with open(folder / "model_inputs.txt", "w") as stream:
         stream.write(f"corner {corner}: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF\n")
@@ -253,6 +321,12 @@ def main():
         for band, curve in sorted(rings.curves.items()):
             stream.write(f"band {band}: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in curve) +
                          f"; trim difference {rings.deltas[band] / 1e6:.3f} MHz\n")
+        for side in (cold, hot):
+            if side.temp != native:
+                stream.write(f"at {side.temp:g} C: trim levels {side.rings.trim_levels[0]:.4f} and "
+                             f"{side.rings.trim_levels[1]:.4f} V; " +
+                             ", ".join(f"N = {ratio} band {band} icp {side.trims[ratio][1.0][1]}"
+                                       for ratio, band in side.bands.items()) + "\n")
         for code, (levels, currents) in sorted(icps.items()):
             points = ", ".join(f"{v:.2f} V {i * 1e6:.3f} uA" for v, i in zip(levels, currents))
             stream.write(f"icp {code}: {points}\n")
@@ -265,8 +339,8 @@ def main():
     cases = []
     for ratio, band in bands.items():
         cases += measure_model.band_cases(ratio, band, trims[ratio], rings.curves[band], rings.deltas[band], icps,
-                                          filter_rc)
-    lowest, highest, least_margin = measure_model.worst(cases)
+                                          filter_rc, trim_temp=native, run_temp=native)
+    lowest, highest, least_margin = measure_model.worst(cases + held)
 
     # JITTER
     # At 5.0 GHz, in the band and at the code that the RTL sets, with Icp at its mean
@@ -279,19 +353,31 @@ def main():
     jitter_cpu = cpu_seconds() - jitter_start
 
     with open(folder / "model_cases.csv", "w", newline="") as stream:
-        rows = list(measure_model.rows(cases))
+        rows = list(measure_model.rows(cases + held))
         table = csv.DictWriter(stream, fieldnames=list(rows[0]))
         table.writeheader()
         table.writerows(rows)
 
     def label(case):
-        return f"N {case.ratio}, band {case.band}, icp {case.code}, Icp x{case.scale:.2f}"
+        return (f"N {case.ratio}, band {case.band}, icp {case.code}, Icp x{case.scale:.2f}, set at {case.trim_temp:g} C "
+                f"and run at {case.run_temp:g} C")
 
     for name, case in (("lowest crossover", lowest), ("highest crossover", highest), ("least margin", least_margin)):
         print(f"{name}: {label(case)}", file=sys.stderr)
     print(f"bw_min_mhz = {lowest.crossover_hz / 1e6:.4f}")
     print(f"bw_max_mhz = {highest.crossover_hz / 1e6:.4f}")
     print(f"pm_min_deg = {least_margin.margin_deg:.3f}")
+    # The same over the held cases alone, and for each direction of the swing
+    swings = (("held", held), ("cooled", [case for case in held if case.run_temp < case.trim_temp]),
+              ("heated", [case for case in held if case.run_temp > case.trim_temp]))
+    for name, chosen in swings:
+        low, high, least = measure_model.worst(chosen)
+        print(f"{name}_bw_min_mhz = {low.crossover_hz / 1e6:.4f}")
+        print(f"{name}_bw_max_mhz = {high.crossover_hz / 1e6:.4f}")
+        print(f"{name}_pm_min_deg = {least.margin_deg:.3f}")
+        if name == "held":
+            for text, case in (("lowest", low), ("highest", high), ("least margin", least)):
+                print(f"{text} held case: {label(case)}", file=sys.stderr)
     # An estimate from the ring's simulated impulse sensitivity and the blocks' device noise, not a transient
     print(f"jitter_rms_ps = {noise.jitter_rms_ps:.3f}")
     for source, value in noise.jitter_ps.items():
@@ -299,6 +385,7 @@ def main():
             print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps = {value:.3f}")
     print(f"closed_loop_3db_max_mhz = {max(case.bandwidth_hz for case in cases) / 1e6:.4f}")
     print(f"cases = {len(cases)}")
+    print(f"held_cases = {len(held)}")
     print(f"search_counts = {mid_runs}")
     print(f"tuning_runs = {len(rings.curves)}")
     # Icp at the RTL's code and vctrl of N = 16
@@ -329,7 +416,8 @@ def main():
 
     print(f"ngspice and Icarus CPU {cpu_seconds():.0f} s: {mid_runs} mid counts {logic_start - search_start:.0f} s, "
           f"{len(rings.curves)} tuning runs {ring_cpu - tuning_start:.0f} s, RTL runs {logic_cpu:.0f} s, "
-          f"PFD, pump and lock_det {inputs_cpu:.0f} s, jitter {jitter_cpu:.0f} s", file=sys.stderr)
+          f"PFD, pump and lock_det {inputs_cpu:.0f} s, temperature ends {ends_cpu:.0f} s, jitter {jitter_cpu:.0f} s",
+          file=sys.stderr)
     print(f"slowest lock: N {slow_ratio}; largest frequency error at lock: N {far_ratio}", file=sys.stderr)
     # From the RTL in Icarus with the loop model as its analog side, not a transistor run
     print(f"lock_time_us = {lock_time:.3f}")

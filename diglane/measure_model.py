@@ -5,6 +5,7 @@ import json
 import math
 import re
 from dataclasses import dataclass, asdict
+from pathlib import Path
 
 import numpy as np
 
@@ -133,6 +134,33 @@ def header_params(text):
             except (ValueError, TypeError):
                 raise MeasureError(f"unreadable .param line: {line}") from None
     return params
+
+
+def header_temperature(text):
+    """The .temp of a corner's header, in degrees C."""
+    found = [words for words in map(str.split, text.splitlines()) if words and words[0].lower() == ".temp"]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise MeasureError(f"the header sets .temp {len(found)} times, or not as one value")
+    try:
+        return ngspice.spice_number(found[0][1])
+    except (ValueError, TypeError):
+        raise MeasureError(f"unreadable .temp line: {' '.join(found[0])}") from None
+
+
+def header_at(text, temp, base):
+    """A corner's header at another temperature: its one .temp line set to temp, and every relative .include made
+    absolute from base, the original header's folder, so that the copy can be written anywhere."""
+    header_temperature(text)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".temp":
+            line = f".temp {temp:g}"
+        elif words and words[0].lower() == ".include":
+            path = Path(line.split(None, 1)[1].strip().strip('"'))
+            line = f'.include "{path if path.is_absolute() else (Path(base) / path).resolve()}"'
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def filter_values(netlist_text, params):
@@ -340,12 +368,20 @@ class Case:
     crossover_hz: float
     margin_deg: float
     bandwidth_hz: float
+    trim_temp: float = None     # where the band and code were set, degrees C
+    run_temp: float = None      # where the loop runs with them held
+
+    @property
+    def held(self):
+        """Set at one temperature and run at another."""
+        return self.trim_temp != self.run_temp
 
 
-def band_cases(ratio, band, codes, curve, delta_hz, icp_table_, filter_rc):
+def band_cases(ratio, band, codes, curve, delta_hz, icp_table_, filter_rc, trim_temp=None, run_temp=None):
     """Every trim outcome of one ratio in its kept band: the ring's local gain at the vctrl that locks, and at
     each Icp scale the RTL's code and the codes a count either way, each through the linear loop with the
-    reference's hold. codes is {scale: (KCOUNT, the RTL's code)}."""
+    reference's hold. codes is {scale: (KCOUNT, the RTL's code)}. For a band and codes set at trim_temp and held
+    at run_temp, curve and icp_table_ are those of run_temp."""
     ring = model.Ring.from_points(curve)
     target = ratio * REFERENCE_HZ
     try:
@@ -362,7 +398,8 @@ def band_cases(ratio, band, codes, curve, delta_hz, icp_table_, filter_rc):
             icp = scale * icp_at(icp_table_, code, vctrl)
             figures = model.LinearLoop(icp, r, c1, c2, kvco, ratio, hold=True).figures()
             cases.append(Case(ratio, band, code == own, vctrl, kvco, delta_hz, scale, code, icp,
-                              figures["crossover_hz"], figures["margin_deg"], figures["bandwidth_hz"]))
+                              figures["crossover_hz"], figures["margin_deg"], figures["bandwidth_hz"], trim_temp,
+                              run_temp))
     return cases
 
 
@@ -376,6 +413,15 @@ def worst(cases):
             raise MeasureError(f"a case has no figure: {case}")
     return (min(cases, key=lambda case: case.crossover_hz), max(cases, key=lambda case: case.crossover_hz),
             min(cases, key=lambda case: case.margin_deg))
+
+
+def held_codes(trims):
+    """Every code that the linear loop judges about the RTL's trims {ratio: {scale: (KCOUNT, code)}}."""
+    codes = set()
+    for outcomes in trims.values():
+        for kcount, code in outcomes.values():
+            codes.update(code_spread(kcount, code))
+    return sorted(codes)
 
 
 def lock_case(cases, ratio=16):
@@ -395,4 +441,6 @@ def rows(cases):
                "trim_delta_mhz": f"{row['delta_hz'] / 1e6:.3f}", "icp_scale": f"{row['scale']:.2f}",
                "icp_code": row["code"], "icp_ua": f"{row['icp'] * 1e6:.3f}",
                "crossover_mhz": f"{row['crossover_hz'] / 1e6:.4f}", "margin_deg": f"{row['margin_deg']:.3f}",
-               "closed_loop_3db_mhz": f"{row['bandwidth_hz'] / 1e6:.4f}"}
+               "closed_loop_3db_mhz": f"{row['bandwidth_hz'] / 1e6:.4f}",
+               "trim_temp_c": "" if row["trim_temp"] is None else f"{row['trim_temp']:g}",
+               "run_temp_c": "" if row["run_temp"] is None else f"{row['run_temp']:g}"}

@@ -130,6 +130,53 @@ def test_header_without_a_factor_or_garbled_fails():
         measure_model.header_params(".param rfac\n")
 
 
+# TEMPERATURE ENDS
+def test_header_temperature_and_its_copy_at_the_other_end(tmp_path):
+    header = (CASES / "header_ff.spice").read_text()
+    assert measure_model.header_temperature(header) == -20
+    copy = measure_model.header_at(header, 105.0, CASES)
+    assert measure_model.header_temperature(copy) == 105
+    assert measure_model.header_params(copy) == measure_model.header_params(header)
+    # The wire file's relative include now names the same file from anywhere
+    wires = [line for line in copy.splitlines() if "wires_single" in line]
+    assert wires == [f'.include "{(ROOT / "spice" / "wires_single.spice").resolve()}"']
+    assert ".include /opt/pdk/asap7/models/ngspice/7nm_FF.pm" not in copy
+    assert '.include "/opt/pdk/asap7/models/ngspice/7nm_FF.pm"' in copy
+
+
+@pytest.mark.parametrize("text", [".param vdd=0.7\n", ".temp 25\n.temp 105\n", ".temp\n", ".temp hot\n",
+                                  ".temp 25 105\n"])
+def test_header_without_one_readable_temperature_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure_model.header_temperature(text)
+    with pytest.raises(measure.MeasureError):
+        measure_model.header_at(text, 105.0, CASES)
+
+
+def test_held_codes_take_every_judged_code_of_every_ratio():
+    # N = 16 as TRIMS; N = 8 with KCOUNT 23, 22 and 26, which set 20, 21 and 18
+    trims = {16: TRIMS, 8: {0.85: (23, 20), 1.0: (22, 21), 1.15: (26, 18)}}
+    judged = set()
+    for outcomes in trims.values():
+        for kcount, code in outcomes.values():
+            judged |= set(measure_model.code_spread(kcount, code))
+    assert measure_model.held_codes(trims) == sorted(judged)
+    assert {9, 10, 11, 12, 13, 18, 21} <= set(measure_model.held_codes(trims))
+    with pytest.raises(measure.MeasureError):
+        measure_model.held_codes({16: {1.0: (44, 10)}})
+
+
+def test_held_cases_carry_both_temperatures():
+    hot = measure_model.band_cases(16, 3, TRIMS, straight_curve(), delta_for(10), flat_icp(range(1, 32)), (R, C1, C2),
+                                   trim_temp=105.0, run_temp=-20.0)
+    native = measure_model.band_cases(16, 3, TRIMS, straight_curve(), delta_for(10), flat_icp(range(1, 32)),
+                                      (R, C1, C2), trim_temp=25.0, run_temp=25.0)
+    assert all(case.held for case in hot) and not any(case.held for case in native)
+    rows = list(measure_model.rows(hot[:1] + native[:1]))
+    assert (rows[0]["trim_temp_c"], rows[0]["run_temp_c"]) == ("105", "-20")
+    assert (rows[1]["trim_temp_c"], rows[1]["run_temp_c"]) == ("25", "25")
+
+
 # LINEAR LOOP OVER THE CASES
 def straight_curve(kvco=KVCO, centre=5.0e9):
     return [(level, centre + kvco * (level - 0.35)) for level in measure_model.LEVELS]

@@ -40,6 +40,7 @@ HELD_RAMP = 1e-9
 HELD_STEP = 2e-9
 HELD_STEP_FINE = 0.1e-9  # the retry after a held transient stopped in the supply ramp
 MAX_STEP = 10e-9
+MAX_STEP_FINE = 1e-9
 PERIOD = 3.2e-9
 WIDTHS = (100e-12, 400e-12)
 PULSED_CYCLES = 1
@@ -87,7 +88,7 @@ def probe_subckt():
     return finfet.probe("charge_pump", "charge_pump_trim", ("vdum", "vgp"), "charge_pump_probe")
 
 
-def balance_deck(folder, tag, netlist, vdd, seed=None):
+def balance_deck(folder, tag, netlist, vdd, seed=None, step=None):
     """One transient for each code walks vctrl through the points with both switches off, the amplifier
     balancing the pump at each; the dummy node and vgp are read once settled."""
     wave = [(0.0, POINTS[0])]
@@ -104,7 +105,7 @@ def balance_deck(folder, tag, netlist, vdd, seed=None):
     control = []
     for code in CODES:
         control += [f"alter vb{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [f"tran 0.1n {stop:.6g} 0 {MAX_STEP:.3g} uic",
+        control += [f"tran 0.1n {stop:.6g} 0 {step or MAX_STEP:.3g} uic",
                     "let tend = time[length(time)-1]", 'echo "tstop_reached = $&tend"',
                     "let offset = v(vdum) - v(vctrl)", "let bias = v(ibias)[length(time)-1]",
                     f'echo "bias {code} $&bias"']
@@ -485,8 +486,15 @@ def parse_held(text, transient=True):
 def run_static(folder, tag, netlist, vdd, open_vgp, seed=None):
     """([(code, loop, vctrl, Iup, Idn, dummy node less vctrl, vgp)], Icp, vgp's largest move over the DRIFT_WINDOW
     before a balanced reading) of the netlist, mismatch-free or with the draws of one seed."""
-    deck, stop = balance_deck(folder, tag, netlist, vdd, seed)
-    balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
+    # With doubled wires at ff, seed 18's balance stopped with "timestep too small" on bias_cgm's enable inverter
+    # 2.3 ns into the supply ramp; the same deck at a 1 ns largest step ran through. A balance that stops runs once
+    # more so, in a deck of its own.
+    try:
+        deck, stop = balance_deck(folder, tag, netlist, vdd, seed)
+        balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
+    except ngspice.SimulationError:
+        deck, stop = balance_deck(folder, f"{tag}_fine", netlist, vdd, seed, step=MAX_STEP_FINE)
+        balanced, bias = parse_balance(ngspice.run(deck, stop=stop))
     open_vgp = open_vgp or {code: balanced[(code, START)][1] for code in CODES}
 
     # The DC sweep first, then the transients. The earlier sweep, with three copies and an operating point for each

@@ -59,7 +59,8 @@ def hand_over(followed=FOLLOWED, error=STEP_ERROR, run=RUN):
     return switch, edge + error, round(switch + run, 12)
 
 
-def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, state, step=MAX_STEP, ratio=RATIO):
+def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, state, step=MAX_STEP, ratio=RATIO,
+         shunt="1e10"):
     """The lock bench's top-level wiring with the ring and divider behavioural. The reference follows fdiv and
     vctrl is held until switch; from there the reference is a clock whose first rising edge is at ref_delay."""
     behavioural = ROOT / "spice" / "behavioural"
@@ -104,7 +105,7 @@ def deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, sta
     # The run starts from an operating point with the settled bias's voltages held (top.settled_bias), so the
     # devices' inner nodes start where those voltages put them. 10 Gohm on every node, as in the spur deck, whose
     # operating point at ff converges only with it.
-    lines += [".options rshunt=1e10 reltol=3e-3",
+    lines += [f".options rshunt={shunt} reltol=3e-3",
               f".save {' '.join(PROBES)} i(vsupply)",
               ".control", f"tran 1p {stop:.6e} 0 {step}", "let tend = time[length(time)-1]",
               'echo "tstop_reached = $&tend"', "wrdata waveforms.dat " + " ".join(PROBES),
@@ -167,9 +168,18 @@ def main():
     settled = cpu_seconds()
     print(f"ngspice CPU bias {settled - measured:.0f} s", file=sys.stderr)
     switch, ref_delay, stop = hand_over()
-    (folder / "settle.sp").write_text(deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay, bias,
-                                           step=arguments.step))
-    ngspice.run(folder / "settle.sp", stop=stop)
+    # With doubled wires at ff the operating point at 10 Gohm failed (singular at lock_det's inner node), and found
+    # one at 1 Gohm, as the aligned-edge runs did. 1 Gohm at vctrl draws about 0.4 nA, 1.2 aC a cycle, under
+    # 0.1 ps of static error at that corner's Icp. A run that stops runs once more so, in a deck of its own.
+    try:
+        (folder / "settle.sp").write_text(deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay,
+                                               bias, step=arguments.step))
+        ngspice.run(folder / "settle.sp", stop=stop)
+    except ngspice.SimulationError as error:
+        print(f"settling run at 10 Gohm: {error}; run again at 1 Gohm", file=sys.stderr)
+        (folder / "settle_1g.sp").write_text(deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay,
+                                                  bias, step=arguments.step, shunt="1e9"))
+        ngspice.run(folder / "settle_1g.sp", stop=stop)
     print(f"ngspice CPU settling run {cpu_seconds() - settled:.0f} s", file=sys.stderr)
 
     time, (ref_pin, fdiv_pin, vctrl_wave, *_) = ngspice.read_wrdata(folder / "waveforms.dat", len(PROBES))

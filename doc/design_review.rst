@@ -393,3 +393,8 @@ Icarus. The findings lie where a bench or the model took something as given that
        entry. The calibration-state bench enters the force state from cal_fail with vctrl at 0 V and at vdd,
        and runs lock_det beside the PFD in every clocked run.
      - ``tests/test_rtl_levels.py``; calibration-state bench (``forced_hold``, every corner).
+   * - 38
+     - Trimmed at 105 °C and held to −20 °C, ss read 2.54 MHz: Icp at a code rose 1.9 times hot.
+     - high
+     - bias_cgm's slvt K side and rvt mirror.
+     - model bench (``bandwidth_min_held`` and the bandwidth rows).

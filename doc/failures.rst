@@ -865,6 +865,14 @@ First code of the model bench's aligned-edge runs
 - **Cause:** the first code came from the trim's unrounded rule, 10.498 for a count difference of 216.0 MHz, where the RTL rounds 464.5 / KCOUNT with KCOUNT a whole count, 44.
 - **Fix:** the first code is the RTL's own rule at the nearest whole count. A ratio whose RTL code still differs, its count landing one away, is measured again at that code.
 
+Bandwidth out of range after a temperature swing at held codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the control logic trims only on a loss of lock, a RATIO write, CTRL.restart or en, so the band and icp that it sets stay while the die heats or cools. With the band and icp that the RTL sets at one end of −20 to 105 °C held at the other end, the model bench read 2.80 to 7.14 MHz at tt, 2.54 to 6.83 MHz at ss and 2.80 to 7.02 MHz at ff, with 48.6° of least margin at ff (trimmed at 105 °C and run at −20 °C). The worst, ss trimmed at 105 °C and run at −20 °C, read 2.54 MHz against 3 MHz (``signoff sim model`` on 05573aa, one run a corner, schematic).
+- **Cause:** at a held code Icp followed bias_cgm's current, which rose 1.8 to 2.0 times from −20 to 105 °C (icp 6 at ss 3.8 and 7.4 µA), while the ring's local gain in the held band fell only 1.19 to 1.35 times. n Vt ln 8 / R1 is proportional to temperature, and the lvt PMOS mirror's diode N9/N10 had 73 mV across it at 105 °C (tt), out of saturation, so the diode N3/N4 took 1.21 times the loop's current at −20 °C and 1.37 times at 105 °C. The model bench had judged every corner's loop at the codes trimmed at that corner alone, so the codes never met another temperature.
+- **Fix:** the model bench runs the trim at each temperature end and judges the held codes at the other (``bandwidth_min_held``, ``bandwidth_max_held``, ``phase_margin_held``, and the same cases in the specification's rows). bias_cgm's K side is slvt against the lvt diode at K = 2, so I·R1 = ΔVt + n·Vt·ln 2 with a threshold step of about 60 mV that barely moves with temperature, its PMOS mirror is rvt, and R1 is 1.3 kΩ, which keeps 80 µA in the diode at tt. Icp at a held code now rises 1.3 to 1.5 times over the range, and the held cases read 3.58 to 5.33, 3.46 to 5.06 and 3.66 to 5.44 MHz at tt, ss and ff, with 53.2° least margin at ff (``signoff sim model`` on 90566ae, schematic).
+- **Attempts,** each on the same bench at ss and ff: K = 8 on an slvt K side with R1 2.1 kΩ read 3.13 MHz at ss and put the jitter at ss at 2.531 ps, over the project's 2.5; K = 1, a threshold-step reference alone, with 1.17 kΩ read 3.54 MHz and 2.502 ps; K = 2 with 1.47 kΩ read 3.30 MHz but cut the amplifier's tail current at ss and 105 °C, so amp_settle read 145.3 ns against its 150. With 1.3 kΩ amp_settle reads 127.3 ns at ss and 115.6 ns at ss and −20 °C, where it was 105.1 and 143.5 ns.
+
 Control logic
 -------------
 
@@ -1228,6 +1236,13 @@ lock_det threshold at ss with doubled wires
   at ss with doubled ones, with no wrong flag. lock_det now loads up and dn with 8 fins of gate each, against
   7. Seventeen other sizings were screened on the lockdet bench; those without the stronger front end kept
   58.8 ps at ss with doubled wires.
+
+Settling and pump balance runs at ff on the bias of 90566ae
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** the doubled-wire run of 90566ae gave the settle and pump benches no figure at ff. The settling run found no operating point at 10 Gohm (singular at lock_det's node n11, then gmin and source stepping failed), and the balance run of seed 18 stopped with "timestep too small" on bias_cgm's enable inverter 2.3 ns into the supply ramp. The single-wire run of the same tree ran every row through.
+- **Cause:** not traced beyond the nodes that ngspice named. The same settling deck found its operating point at 1 Gohm, and the same balance deck ran through at a 1 ns largest step, with a 10 ns supply ramp, or at reltol 1e-4.
+- **Fix:** a settling run that stops runs once more at 1 Gohm (``settle_1g.sp``), about 0.4 nA at vctrl, under 0.1 ps of static error; a balance run that stops runs once more at a 1 ns largest step (``balance_<seed>_fine.sp``), whose settled readings are all that the bench takes. ``signoff sim signoff/diglane.toml pump settle --corner ff -D wires=double`` then gave every row (lock_corners 2.10 ps, pump_mismatch 0.285%).
 
 Control logic layout
 --------------------

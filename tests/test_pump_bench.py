@@ -232,6 +232,17 @@ def test_a_garbled_or_missing_balance_line_fails(monkeypatch):
         pump.parse_balance(balance_log(drop=4))
 
 
+def test_the_second_balance_deck_differs_in_its_largest_step_alone(tmp_path, decks):
+    text = decks[None]["balance"]
+    netlist = tmp_path / "netlist_nominal.spice"
+    fine = pump.balance_deck(tmp_path, "fine", netlist, 0.7, None, step=pump.MAX_STEP_FINE)[0].read_text()
+    steps = re.findall(r"^tran 0.1n \S+ 0 (\S+) uic$", text, re.M)
+    fine_steps = re.findall(r"^tran 0.1n \S+ 0 (\S+) uic$", fine, re.M)
+    assert steps and set(steps) == {"1e-08"} and fine_steps == ["1e-09"] * len(steps)
+    changed = [(a, b) for a, b in zip(text.splitlines(), fine.splitlines()) if a != b]
+    assert all(a.startswith(("tran ", "* pump balance")) for a, _ in changed)
+
+
 def test_the_balance_deck_reads_vgp_a_window_before_each_reading(decks):
     text = decks[None]["balance"]
     for index in range(len(pump.POINTS)):

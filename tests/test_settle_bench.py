@@ -148,6 +148,10 @@ def test_deck_hands_over_as_the_lock_bench_does():
     wrdata = next(line for line in lines if line.startswith("wrdata "))
     assert wrdata.split()[2:4] == ["v(xdut.ref_pin)", "v(xdut.fdiv_pin)"]
     assert "tran 1p 5.058000e-07 0 4p" in lines and ".options rshunt=1e10 reltol=3e-3" in lines
+    # The second try's deck differs in its shunt alone
+    first, second = settle_deck().splitlines(), settle_deck(shunt="1e9").splitlines()
+    assert ".options rshunt=1e9 reltol=3e-3" in second
+    assert [line for line in second if "rshunt" not in line] == [line for line in first if "rshunt" not in line]
 
 
 @pytest.mark.parametrize("net, pin", [("ref", "ref_pin"), ("fdiv", "fdiv_pin")])

@@ -38,7 +38,7 @@ OPEN with all its rows in `signoff/pending`.
 
 | block | file | contents | FinFETs |
 |---|---|---|---|
-| bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up; its diode is the pump sinks' own reference | 15 |
+| bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up, K = 2 on an slvt K side against the lvt diode, so that its current holds a threshold step beside n·Vt·ln 2 and rises 1.3 to 1.5 times from −20 to 105 °C; its diode is the pump sinks' own reference | 15 |
 | cp_amp | xschem/cells/cp_amp.sch | balancing amplifier, inp the dummy node, inn vctrl, with its compensation | 29 |
 | cp_core | xschem/cells/cp_core.sch | steered sources, dummy node, 5-bit Icp (about 1 µA a step), vgp hold, trim path through R | 61 |
 | lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF; force holds C1's node at 0.36, 0.50 or 0.64 of vdd, each tap with an NMOS and a PMOS side so that it conducts from either rail | 41 |
@@ -196,8 +196,11 @@ still level enough for kvco_spread (1.445 and 1.385). The overlap row at each pr
 - The tuning tables' 50 mV points read the trim's frequency step 0.4 to 1.1% under the counted one at ss; at
   band 0 the 1.09% is over the 1% that tests/test_analog.py holds, and stands there as a listed miss (xfail).
 - Kvco/f in the locking band runs at 64 to 95 %/V against the plan's 65 %/V.
-- The model does not carry Icp's drift with temperature after the trim, or the drift of vgp during a trim
-  count.
+- The model bench carries a trim's band and codes from one end of −20 to 105 °C to the other in the linear
+  loop, at each corner's own process, supply and passives. A trim at the corner's own temperature (25 °C at
+  tt) is not carried to either end, and the crossings have no model run. The cycle-by-cycle model that the
+  logic bench runs carries no drift with temperature (its drift case moves the ring's frequency alone), and
+  no drift of vgp during a trim count.
 - The force path takes 18 to 19% of the trim's drop against the rule's FORCE_SHARE of 0.2, which puts the
   trim's code about 1% high, inside the trim's ±3% for its icp steps.
 - The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
@@ -501,6 +504,15 @@ counts either way (each of the trim's two counts is good to one count). Its cros
 closed-loop bandwidth come from python-control, with the hold as the order-4 Padé form of its delay, which
 stays within 1e-9 of the exact hold up to a tenth of the reference frequency. The bench writes every case to
 model_cases.csv.
+
+The control logic trims only on a loss of lock, a RATIO write, CTRL.restart or en, and a change of
+temperature loses no lock, so the band and icp that it sets stay while the die heats or cools. The bench
+therefore runs the same steps, from the trim's levels to the RTL's trim, at each end of −20 to 105 °C that is
+not the corner's own temperature, on a copy of the corner's header with only its `.temp` changed. It then
+judges every ratio with the band and the judged codes set at one end, on the tuning runs of those bands and
+the Icp of those codes at the other end, in both directions. These held cases count in bandwidth_min,
+bandwidth_max and phase_margin with the others, and the project's rows bandwidth_min_held,
+bandwidth_max_held and phase_margin_held print them alone.
 
 The sampled model's detector and pump come from the same run, at the bench's own corner and wire load
 (`diglane/loop_inputs.py`, `diglane/lockdet.py`). One aligned-edge run holds vctrl at the locked level

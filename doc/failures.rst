@@ -778,6 +778,13 @@ Tests that read built netlists
 - **Cause:** the netlists are build products, not committed, and the test target ran before the netlist target. The ring deck read the level file before it checked its argument.
 - **Fix:** the pytest target depends on the netlist target, the divider test no longer skips, and the ring deck checks the tap load before it reads any file.
 
+Power read while the bias started again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Failed:** on the bias of 90566ae the power bench read 0.035 mW for the pump and 4.943 mW in all at tt, against 0.085 mW and 5.002 mW on the bias before, with the same ring and spine.
+- **Cause:** the whole-top run starts at an en edge from the bias, pump and filter settled on their own, and the bias starts again after it. The pump's supply fell from 155 to 12 µA and came back to 127 µA by 9.6 ns, where the bias before had taken about 2.6 ns. The averaged cycle, from the first divider edge after 4 ns, fell inside that dip.
+- **Fix:** the averaged cycle starts at the first divider edge after 12 ns. The pump then reads 0.089 mW, the bias 0.104 mW and the total 5.013 mW at tt (``signoff sim power --corner tt``, schematic), for about 35 CPU seconds more.
+
 Model and jitter
 ----------------
 

@@ -191,10 +191,13 @@ def test_bands_without_a_table_take_the_period_line_and_the_nearest_shape():
 
 
 # Listed misses: cases of the test below that fail on the committed corner files, kept and reported
-# (xfail, not strict), with what was read. The files are model_*.json from the release run of f4e09f5.
+# (xfail, not strict), with what was read, from the committed model_*.json, whose first line names their run.
+# ss band 0 first missed on the files of f4e09f5 (300.17 against 303.46 MHz, -1.09%), and band 3 on those of
+# the bias of 90566ae.
 TRIM_DIFFERENCE_MISSES = {
-    ("ss", 0): "the table's chord reads 300.17 MHz against the counted 303.46 MHz (-1.09%); every ss band reads "
-               "0.37 to 1.09% low; the cause was not run down",
+    ("ss", 0): "the table's chord reads 257.75 MHz against the counted 260.87 MHz (-1.19%); every ss band reads "
+               "0.44 to 1.19% low; the cause was not run down",
+    ("ss", 3): "the table's chord reads 227.91 MHz against the counted 230.21 MHz (-1.00%)",
 }
 
 

@@ -16,11 +16,9 @@ datasheet for the lane block's designers is `doc/datasheet.rst`.
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), which judges
 every row of `signoff/diglane.toml` and `signoff/fracn.toml` against the specification's limits. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. The integer-N mode is signed off for release:
-`signoff run signoff/diglane.toml --release` on a fresh clone of the tree committed as 8881da9 ended in
-`SIGNOFF PASS diglane-single`, with all 51 rows met and all four faults caught; the commits after it change
-only documents. The same release run on a fresh clone of f4e09f5, whose figures every table below gives,
-ended SIGNOFF PASS with the same figures in every row, and the doubled-wire run of f4e09f5
-(`-D wires=double`) ended in `SIGNOFF PASS diglane-double`. `signoff/pending` holds no row of the
+`signoff run signoff/diglane.toml --release` on a fresh clone of the tree committed as fda195f ended in
+`SIGNOFF PASS diglane-single`, with all 54 rows met and all four faults caught; the commits after it change
+only documents. The doubled-wire run of fda195f (`-D wires=double`) ended in `SIGNOFF PASS diglane-double`. `signoff/pending` holds no row of the
 diglane configuration. The fractional mode is not built, so `signoff run signoff/fracn.toml` ends in SIGNOFF
 OPEN with all its rows in `signoff/pending`.
 
@@ -78,7 +76,7 @@ switches and phase-lock the ring through R, and every count would read the targe
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and single wire loads, printed by
-`signoff run signoff/diglane.toml --release` on a fresh clone of the tree committed as f4e09f5 (the
+`signoff run signoff/diglane.toml --release` on a fresh clone of the tree committed as fda195f (the
 performance run), except where a table names another run. None comes
 from a layout of the analog blocks; the doubled-wire run is under "Doubled wire loads" below, and the control
 logic's layout under "Control logic".
@@ -92,18 +90,18 @@ Rows of the specification:
 | range_low: band 31 at vctrl 0.2 V (GHz) | ≤ 2.5 | 1.31 | 0.80 | 2.16 | osc |
 | range_high: band 0 at vctrl 0.5 V (GHz) | ≥ 5.0 | 7.10 | 5.55 | 8.73 | osc |
 | band_overlap (%) | ≥ 25 | 64.8 | 63.2 | 70.9 | osc |
-| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −92.2 | −93.0 | −89.1 | spur |
-| pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.32 | 0.81 | 0.28 | pump |
-| power at 5.0 GHz (mW) | ≤ 30 | 5.00 | | | power (tt only) |
+| ref_spur at 5.0 GHz (dBc) | ≤ −35 | −91.8 | −92.2 | −89.4 | spur |
+| pump_mismatch, mean + 3σ, loop closed (% of Icp) | ≤ 3 | 0.33 | 0.67 | 0.29 | pump |
+| power at 5.0 GHz (mW) | ≤ 30 | 5.01 | | | power (tt only) |
 | phase_spacing: adjacent spacing error, mean + 3σ over 30 seeds (ps) | ≤ 4 | 2.00 | 2.34 | 1.79 | phases |
-| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.18 | | | lock (tt only) |
-| lock_typical_frequency (ppm) | ≤ 50 | 12.8 | | | lock (tt only) |
-| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 4.12 | | | lock (tt only) |
-| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.61 | 5.37 | 0.30 | settle |
-| lock_corners_frequency (ppm) | ≤ 50 | 27.9 | 30.8 | 0.66 | settle |
-| model_agreement: model against the settling run (% of the step) | ≤ 20 | 1.19 | 2.39 | 1.56 | settle |
+| lock_typical: phase error, last 32 cycles (ps) | ≤ 10 | 2.36 | | | lock (tt only) |
+| lock_typical_frequency (ppm) | ≤ 50 | 11.9 | | | lock (tt only) |
+| model_agreement_typical: model against the whole loop (% of the step) | ≤ 20 | 3.34 | | | lock (tt only) |
+| lock_corners: phase error, last 32 cycles of the settling run (ps) | ≤ 10 | 4.42 | 4.84 | 0.54 | settle |
+| lock_corners_frequency (ppm) | ≤ 50 | 25.4 | 26.6 | 3.03 | settle |
+| model_agreement: model against the settling run (% of the step) | ≤ 20 | 0.91 | 2.64 | 1.83 | settle |
 | lock_cycles_count: cycles of ten whose ring periods between fdiv edges differ from N | 0 | 0 | 0 | 0 | cycles |
-| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 56.9 | 49.4 | 71.3 | cycles |
+| lock_cycles_correction: share of a 30 ps offset taken out in ten cycles (%) | ≥ 1 | 63.0 | 46.5 | 76.2 | cycles |
 | logic_bench: failed cases of the logic bench | 0 | 0 | | | logic (tt only) |
 | logic_cases: cases run | ≥ 6 | 37 | | | logic (tt only) |
 | logic_reset: output bits unknown after reset | 0 | 0 | | | reset (tt only) |
@@ -116,30 +114,33 @@ Rows of the project, which hold the plan's budgets and the checks that the speci
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| pump_mismatch_budget (% of Icp) | ≤ 2.4 | 0.32 | 0.81 | 0.28 | pump |
-| icp_spread: σ of Icp at icp 15 over 30 seeds (%) | ≤ 5 | 2.89 | 2.15 | 3.44 | pump |
-| amp_settle: vgp after a 10 mV vctrl step (ns) | ≤ 150 | 76.4 | 105.1 | 48.9 | pump |
+| pump_mismatch_budget (% of Icp) | ≤ 2.4 | 0.33 | 0.67 | 0.29 | pump |
+| icp_spread: σ of Icp at icp 15 over 30 seeds (%) | ≤ 5 | 2.83 | 2.18 | 3.32 | pump |
+| amp_settle: vgp after a 10 mV vctrl step (ns) | ≤ 150 | 72.8 | 127.3 | 41.9 | pump |
 | amp_ringing: swings outside 10% of the step | ≤ 1 | 1 | 1 | 1 | pump |
 | kvco_spread: local Kvco/f, greatest over least, locking band | ≤ 1.5 | 1.321 | 1.445 | 1.292 | osc |
-| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.52 | 1.42 | 0.44 | trim |
-| forced_hold: vctrl's shift in a forced state with the feedback 5% off, and entered from either rail (mV) | ≤ 1 | 0.0027 | 0.00094 | 0.0026 | calstates |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, at the RTL's levels (%) | ≤ 5 | 0.54 | 1.27 | 0.50 | trim |
+| forced_hold: vctrl's shift in a forced state with the feedback 5% off, and entered from either rail (mV) | ≤ 1 | 0.0021 | 0.00073 | 0.0021 | calstates |
 | static_phase_error, worse of N = 16 and N = 8 at the icp the trim sets (ps) | ≤ 5 | 0.54 | 0.30 | 1.21 | spur |
 | ring_power at 5.0 GHz (mW) | ≥ 1 | 3.95 | | | power (tt only) |
 | lock_flag_typical: cycles with phase_ok low, last 32 | 0 | 0 | | | lock (tt only) |
 | mmd_count: miscounts at 1.1 × band 0, at band 31 and at 5.0 GHz | 0 | 0 | 0 | 0 | mmd |
 | lockdet_flags at 0, ±20, ±60, ±100 ps | 0 | 0 | 0 | 0 | lockdet |
-| pump_startup: en edge to settled Icp and vgp (ns) | ≤ 800 | 44.5 | 36.3 | 35.6 | startup |
+| pump_startup: en edge to settled Icp and vgp (ns) | ≤ 800 | 44.4 | 41.7 | 33.4 | startup |
 | force_level: vctrl 0.4 µs after force, from 0 V, 0.2 V, 0.5 V and vdd (%) | ≤ 1 | 0.014 | 0.18 | 0.034 | force |
 | force_count: the same at the first search count's start, 256 ns after force (%) | ≤ 1 | 0.028 | 0.51 | 0.034 | force |
-| pump_balance_settled: vgp's largest move over the last 50 ns of a pump balance (µV) | ≤ 20 | 1 | 1 | 1 | pump |
-| jitter_vco_vi: vco_vi's share of the jitter estimate at 5.0 GHz (ps) | ≤ 1.0 | 0.824 | | | model (tt only) |
-| jitter_corners: the jitter estimate at 5.0 GHz at every corner (ps) | ≤ 2.5 | 1.970 | 2.497 | 1.438 | model |
+| pump_balance_settled: vgp's largest move over the last 50 ns of a pump balance (µV) | ≤ 20 | 1 | 2 | 1 | pump |
+| jitter_vco_vi: vco_vi's share of the jitter estimate at 5.0 GHz (ps) | ≤ 1.0 | 0.840 | | | model (tt only) |
+| jitter_corners: the jitter estimate at 5.0 GHz at every corner (ps) | ≤ 2.5 | 2.010 | 2.464 | 1.447 | model |
+| bandwidth_min_held: lowest crossover with a trim's band and icp held from one end of −20 to 105 °C to the other (MHz) | ≥ 3 | 3.58 | 3.46 | 3.66 | model |
+| bandwidth_max_held: highest crossover of the same cases (MHz) | ≤ 7 | 5.33 | 5.06 | 5.44 | model |
+| phase_margin_held: least margin of the same cases (°) | ≥ 50 | 58.3 | 56.5 | 53.2 | model |
 
 ring_power meets its row (at least 1 mW), but at 3.95 mW it is over the plan's budget of 1 to 3 mW for the
 ring, which the row's text gives and its limit does not hold: the complementary converter's mirrors of ratio
 0.67 and 0.76 take 1.4 mW more than the converter before (2.55 mW), for its lower noise (`doc/failures.rst`,
-"Jitter of the V-I converter"). The total, 5.0 mW analog and 0.455 mW of logic, stays under the
-specification's 30 mW. jitter_corners at ss reads 2.497 against 2.5, a margin of 0.1%.
+"Jitter of the V-I converter"). The total, 5.01 mW analog and 0.455 mW of logic, stays under the
+specification's 30 mW. jitter_corners at ss reads 2.464 against 2.5, a margin of 1.4%.
 
 Rows of the project at the crossings of the specification's ranges, each at the CI corner named (under
 "Crossings" below):
@@ -148,7 +149,7 @@ Rows of the project at the crossings of the specification's ranges, each at the 
 |---|---|---|---|---|
 | pump_mismatch_ss_cold (% of Icp) | ≤ 3 | 0.24 | ss, 0.665 V, −20 °C | pump |
 | kvco_spread_ss_cold | ≤ 1.5 | 1.419 | ss, 0.665 V, −20 °C | osc |
-| trim_drop_ff_hot (%) | ≤ 5 | 2.02 | ff, 0.665 V, 105 °C | trim |
+| trim_drop_ff_hot (%) | ≤ 5 | 1.90 | ff, 0.665 V, 105 °C | trim |
 | force_level_ss_cold (%) | ≤ 1 | 0.020 | ss, 0.665 V, −20 °C | force |
 | force_count_ss_cold (%) | ≤ 1 | 0.49 | ss, 0.665 V, −20 °C | force |
 
@@ -161,22 +162,22 @@ Other figures that the same runs print:
 | ring supply current at 5.0 GHz (mA) | 5.63 | 3.75 | 8.75 | osc |
 | least voltage across a vco_vi source, and its least margin over vdssat (V) | 0.170, 0.003 | 0.164, −0.067 | 0.183, 0.027 | osc |
 | lowest held bank plate with en low (V) | 0.698 | 0.639 | 0.734 | osc |
-| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 10, 10 | 8, 6 | 13, 13 | spur |
+| icp that the trim sets for 5.0 GHz, and for N = 8 at 2.5 GHz | 10, 10 | 9, 7 | 12, 12 | spur |
 | static phase error at N = 16 and N = 8, fb less ref at the pins (ps) | +0.54, +0.54 | +0.30, +0.30 | +1.21, +1.21 | spur |
-| Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 14.9 | 17.7 | 16.3 | pump |
-| amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.14 | 1.42 | pump |
-| mean + 3σ mismatch with the amplifier loop opened (%) | 32.1 | 24.0 | 38.0 | pump |
-| pulsed check, seed 1 at icp 31 and three vctrl (%) | 0.19 | 0.78 | 0.29 | pump |
-| pump switch turn-on (ps) | 7.2 | 9.2 | 6.5 | pump |
-| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 18.8 | 19.0 | 18.3 | trim |
-| current into the filter in the trim's high count against Icp at icp 4 (%) | −0.52 | −1.41 | −0.44 | trim |
+| Icp at icp 15 and 0.35 V, mean over 30 seeds (µA) | 15.7 | 14.9 | 19.0 | pump |
+| amplifier offset σ, dummy node less vctrl (mV) | 1.29 | 1.13 | 1.44 | pump |
+| mean + 3σ mismatch with the amplifier loop opened (%) | 32.0 | 24.1 | 37.5 | pump |
+| pulsed check, seed 1 at icp 31 and three vctrl (%) | 0.19 | 0.86 | 0.29 | pump |
+| pump switch turn-on (ps) | 7.0 | 9.2 | 6.3 | pump |
+| force path's share of the trim's drop, FORCE_SHARE (% of Icp·R) | 18.8 | 19.1 | 18.3 | trim |
+| current into the filter in the trim's high count against Icp at icp 4 (%) | −0.54 | −1.25 | −0.51 | trim |
 | lock_det threshold, fb leading and lagging (ps, to 2.5 ps) | 33.8, 36.2 | 38.7, 41.2 | 31.2, 31.2 | lockdet |
 | PFD reset pulse (ps) | 70.8 | 100.2 | 51.7 | lockdet |
 | divider input at 1.1 × band 0 and at band 31 (GHz) | 7.81, 1.31 | 6.11, 0.80 | 9.60, 2.16 | mmd |
-| band and icp of the cycles run, and its phase error after ten cycles from about −31 ps (ps) | 3, 10; −13.3 | 0, 8; −16.1 | 9, 13; −8.8 | cycles |
-| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 10; 4.53, 28.0 | 0, 7; 5.73, 32.0 | 9, 13; 0.82, 5.3 | settle |
-| the settling run's own aligned-edge run: reset pulse, turn-on, static error at its icp (ps), Icp (µA) | 70.5, 11.1, +0.65; 10.00 | 99.5, 15.5, −0.53; 8.56 | 51.5, 8.8, −0.26; 14.36 | settle |
-| the model bench's aligned-edge runs: static error at the N = 16 and N = 8 codes (ps) | +0.78, +0.73 | −0.53, −1.41 | −0.21, +1.07 | model |
+| band and icp of the cycles run, and its phase error after ten cycles from about −31 ps (ps) | 3, 10; −11.4 | 0, 9; −17.0 | 9, 12; −7.3 | cycles |
+| settling run: band, icp, model's final phase error and frequency error (ps, ppm) | 3, 10; 4.24, 24.8 | 0, 9; 5.18, 27.8 | 9, 12; 0.54, 3.9 | settle |
+| the settling run's own aligned-edge run: reset pulse, turn-on, static error at its icp (ps), Icp (µA) | 70.5, 11.0, +0.72; 10.53 | 99.5, 15.3, −0.39; 9.19 | 51.5, 8.8, −0.19; 15.42 | settle |
+| the model bench's aligned-edge runs: static error at the N = 16 and N = 8 codes (ps) | +0.77, +0.80 | −0.39, −1.83 | −0.19, +0.06 | model |
 | lane inputs on one phase as a capacitance (fF) | 1.08 | 0.95 | 1.27 | lanes |
 | ring at 5.0 GHz in the power run (mW) | 3.95 | | | power |
 
@@ -184,13 +185,15 @@ The least voltage across a vco_vi source is 0.15 to 0.18 V at the CI corners and
 0.2 V, and its least margin over vdssat is negative at ss (−0.067 V at the top of the range) and at ff with
 105 °C and 0.665 V (−0.052 V): the osc bench prints both and no row holds them; the tuning curves there are
 still level enough for kvco_spread (1.445 and 1.385). The overlap row at each process corner with the opposite passives, against the budget's 40%, is
-71.1% at ss and 61.8% at ff (`make crossings` on aee5214, under "Crossings" below).
+71.1% at ss and 61.8% at ff (`make crossings` on fda195f, under "Crossings" below).
 
 ### What is still open
 
 - The ring and converter draw 3.95 mW at tt against the plan's 1 to 3 mW for the ring (row ring_power holds
   only its lower end), for the converter's lower noise (`doc/failures.rst`, "Jitter of the V-I converter").
-- jitter_corners at ss reads 2.497 ps against 2.5 (0.1% margin), and jitter_vco_vi at tt 0.824 ps against 1.0.
+- jitter_corners at ss reads 2.464 ps against 2.5 (1.4% margin), and jitter_vco_vi at tt 0.840 ps against 1.0.
+- The bias's flatter current leaves the pump amplifier's tails 16% lower at ss and 105 °C, so amp_settle there
+  reads 127.3 ns against 150 (105.1 ns before), and 115.6 ns at ss and −20 °C (143.5 ns before).
 - vco_vi's sources have 0.15 to 0.18 V across them against the plan's 0.2 V, and leave saturation by up to
   67 mV at the top of the range at ss (osc bench, no row).
 - The tuning tables' 50 mV points read the trim's frequency step 0.4 to 1.1% under the counted one at ss; at
@@ -219,12 +222,13 @@ amplifier and core, and measures (Iup − Idn)/Icp at vctrl 0.2 to 0.5 V in 75 m
 At each vctrl the pump balances with both switches off, vgp is
 held, and the up and down currents are taken in turn. The balance is read 600 ns after the start from 0 V and 400 ns after each
 75 mV step, and vgp's move over the 50 ns before each reading is printed (balance_drift_uv) and held to 20 µV by
-the row pump_balance_settled. With the amplifier loop opened, vgp is held at the
+the row pump_balance_settled. A balance run that stops runs once more at a 1 ns largest step, as one seed of
+the doubled-wire run at ff needs. With the amplifier loop opened, vgp is held at the
 value that balances the mismatch-free pump at 0.35 V.
 
 ![Pump mismatch against vctrl at tt and icp 31, loop closed and opened](doc/plots/pump_mismatch_tt.png)
 
-Closing the amplifier loop takes the pump from 32.1% to 0.32% at tt. With the loop open, the sources'
+Closing the amplifier loop takes the pump from 32.0% to 0.33% at tt. With the loop open, the sources'
 random mismatch and their drift with vctrl stand in full; with it closed, what is left is the amplifier's
 offset (σ about 1.3 mV) times the sources' output conductance, and the switches. The plot is from the pump
 bench at tt.
@@ -259,15 +263,15 @@ The lock bench in the performance run gave (schematic, tt):
 
 | figure | limit | whole transistor loop |
 |---|---|---|
-| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.18 |
-| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 12.8 |
+| final_phase_error_ps, worst over the last 32 reference cycles | ≤ 10 ps | 2.36 |
+| freq_error_ppm, last 32 reference cycles | ≤ 50 ppm | 11.9 |
 | phase_ok_misses, last 32 reference cycles | 0 | 0 |
-| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 4.12 |
-| its own aligned-edge run: reset pulse, turn-on, static error at icp 10 (ps), and Icp (µA) | | 70.5, 11.1, +0.69; 10.00 |
+| model_error_pct, largest cycle-by-cycle difference from the sampled model | ≤ 20% of the step | 3.34 |
+| its own aligned-edge run: reset pulse, turn-on, static error at icp 10 (ps), and Icp (µA) | | 70.5, 11.0, +0.76; 10.52 |
 | band, icp, final vctrl | | 3, 10, 0.3459 V |
 
 The sampled model, built from the run's own tuning table and with Icp and the PFD's and pump's timing from
-its own aligned-edge run at icp 10 and the preset vctrl, follows the run within 4.1% of the 100 ps step in
+its own aligned-edge run at icp 10 and the preset vctrl, follows the run within 3.4% of the 100 ps step in
 every cycle. The plot is from this run.
 
 The run of the tree committed as 3ae8b59 had met the rows too (3.94 ps, 0.17 ppm), but its phase error
@@ -293,10 +297,11 @@ icp and the settled bias come from the same runs as in the lock bench. It runs 4
 step at a 4 ps largest step and reads the phase error at the detector's pins. The sampled model runs the
 same step from the run's first error with R, C1 and C2 from the netlist, and with Icp, the PFD's reset
 pulse, the pump's turn-on, the static error and lock_det's thresholds measured in the same run. In the
-performance run (schematic) the loop ended 4.61, 5.37 and 0.30 ps from the static error at tt, ss and ff, with
-the model within 1.19, 2.39 and 1.56% of the step in every cycle (1.39, 3.53 and 1.58% on 6e050bf, when the
-model took held figures). At tt and ss the loop is still settling at 400 ns, which shows as 28 and 31 ppm
-over the last 32 cycles. A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
+performance run (schematic) the loop ended 4.42, 4.84 and 0.54 ps from the static error at tt, ss and ff, with
+the model within 0.91, 2.64 and 1.83% of the step in every cycle (1.39, 3.53 and 1.58% on 6e050bf, when the
+model took held figures). At tt and ss the loop is still settling at 400 ns, which shows as 25 and 27 ppm
+over the last 32 cycles. A settling run whose operating point is not found at 10 Gohm on every node runs
+once more at 1 Gohm, as the doubled-wire run at ff needs (`doc/failures.rst`). A 350 ns run would have put tt at 7.4 ps and 43.9 ppm, read
 from the 500 ns runs that the 400 ns length was chosen on (`doc/failures.rst`).
 
 ## Calibration states
@@ -334,9 +339,9 @@ that the bench compares stops, all of them run again at 3 and then 1 Gohm by tra
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| forced_hold (mV) | ≤ 1 | 0.0027 | 0.00094 | 0.0026 |
-| vctrl − V(C1) in the trim's high count, 280 ns in (mV) | | 36.4 | 48.9 | 34.4 |
-| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, 700 ns in (%) | ≤ 5 | 0.52 | 1.42 | 0.44 |
+| forced_hold (mV) | ≤ 1 | 0.0021 | 0.00073 | 0.0021 |
+| vctrl − V(C1) in the trim's high count, 280 ns in (mV) | | 38.2 | 41.4 | 39.9 |
+| trim_drop: vctrl − V(C1) against Icp·R in the trim's high count, 700 ns in (%) | ≤ 5 | 0.54 | 1.27 | 0.50 |
 
 The earlier figures of 0.013, 0.0041 and 0.092 mV (CI of fef9759) were mostly the held run's integration
 error at its 1 ns step, not the clocks (`doc/failures.rst`).
@@ -359,9 +364,7 @@ bench's balance settled at every corner.
 
 `make crossings` runs the shortest bench of each block at the corners between them: ss at −20 °C, ff at
 105 °C and 0.665 V, and each process corner with the opposite passives (R and C at −20% at ss, +20% at ff).
-Its run on the tree committed as aee5214, whose cells and crossing benches are those of f4e09f5 (f4e09f5
-changes only the fallbacks of the settling and calibration-state runs, which no crossing run needed), gave
-(schematic):
+Its run on the tree committed as fda195f gave (schematic):
 
 | row | limit | ss, −20 °C | ff, 105 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
 |---|---|---|---|---|---|
@@ -369,30 +372,29 @@ changes only the fallbacks of the settling and calibration-state runs, which no 
 | range_high (GHz) | ≥ 5.0 | 5.88 | 7.10 | 5.56 | 8.73 |
 | band_overlap (%) | ≥ 25 | 63.8 | 74.2 | 71.1 | 61.8 |
 | kvco_spread | ≤ 1.5 | 1.419 | 1.385 | 1.449 | 1.274 |
-| pump_mismatch (% of Icp) | ≤ 3 | 0.24 | 0.86 | 1.37 | 0.27 |
-| icp_spread (%) | ≤ 5 | 3.45 | 2.13 | 2.15 | 3.48 |
-| amp_settle (ns) | ≤ 150 | 143.5 | 40.1 | 52.6 | 101.6 |
-| trim_drop (%) | ≤ 5 | 0.46 | 2.02 | 1.31 | 0.49 |
-| static_phase_error (ps) | ≤ 5 | 2.81 | 1.69 | 0.30 | 1.21 |
-| ref_spur (dBc) | ≤ −35 | −87.5 | −94.2 | −88.1 | −94.9 |
+| pump_mismatch (% of Icp) | ≤ 3 | 0.24 | 0.71 | 1.07 | 0.27 |
+| icp_spread (%) | ≤ 5 | 3.31 | 2.15 | 2.17 | 3.37 |
+| amp_settle (ns) | ≤ 150 | 115.6 | 48.6 | 59.7 | 86.0 |
+| trim_drop (%) | ≤ 5 | 0.49 | 1.90 | 1.22 | 0.55 |
+| static_phase_error (ps) | ≤ 5 | 2.94 | 1.94 | 0.30 | 1.21 |
+| ref_spur (dBc) | ≤ −35 | −88.3 | −95.1 | −87.4 | −94.2 |
 | phase_spacing (ps) | ≤ 4 | 2.12 | 2.24 | 2.34 | 1.97 |
 | mmd_count, lockdet_flags | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| pump_startup (ns) | ≤ 800 | 63.5 | 14.6 | 14.5 | 67.8 |
+| pump_startup (ns) | ≤ 800 | 73.5 | 13.7 | 17.5 | 60.7 |
 | force_level (%) | ≤ 1 | 0.020 | 0.140 | 0.585 | 0.248 |
 | force_count: at the first search count's start (%) | ≤ 1 | 0.49 | 0.140 | 0.586 | 0.417 |
-| pump_balance_settled (µV) | ≤ 20 | 5 | 1 | 1 | 1 |
+| pump_balance_settled (µV) | ≤ 20 | 1 | 1 | 1 | 1 |
 
 No row missed. The same runs took the crossing rows with both their own conditions and the passives:
-pump_mismatch_ss_cold read 0.28%, kvco_spread_ss_cold 1.416, force_level_ss_cold 0.32% and
-force_count_ss_cold 0.33% at ss with R and C −20% and −20 °C, and trim_drop_ff_hot 2.23% at ff with R and C
+pump_mismatch_ss_cold read 0.35%, kvco_spread_ss_cold 1.416, force_level_ss_cold 0.32% and
+force_count_ss_cold 0.33% at ss with R and C −20% and −20 °C, and trim_drop_ff_hot 2.09% at ff with R and C
 +20%, 105 °C and 0.665 V.
 
 Against the run of 3e02745 on the converter before (with the force bench's figures from f87dcfc), kvco_spread
 at ss and −20 °C fell from 1.573, unmet, to 1.419, and with R and C −20% rose from 1.32 to 1.449, the
 highest of the four: the complementary converter is flat where the old one bent at the cold slow end, and a
 little less flat at ss, 105 °C (`doc/failures.rst`, "Kvco spread at ss and −20 °C"). The static phase error
-at ss and −20 °C rose from 0.45 to 2.81 ps, at the N = 8 code (icp 9, band 7), where the spur bench took two
-aligned-edge runs; it is still under its 5 ps. range_high at ss with R and C −20% keeps 11.2% over 5.0 GHz
+at ss and −20 °C is 2.94 ps, under its 5 ps. range_high at ss with R and C −20% keeps 11.2% over 5.0 GHz
 (11.8% before), and range_low at ff, 105 °C and 0.665 V 31.6% under 2.5 GHz.
 
 The old force path, from 0 V, read 38.2% at the first count's start and 8.66% at 0.4 µs at ss and −20 °C, and
@@ -409,31 +411,31 @@ with `-D wires=double` and writes, against the single-wire run of `make signoff`
 (`doc/doubled.rst`), each row at its least doubled margin (`doc/doubled_worst.md`, below), and the
 datasheet's rows (`doc/doubled_rows.rst`).
 
-<!-- Generated by tools/doubled_table.py from the sign-off runs of f4e09f5: signoff run --release on a fresh clone (single wires) and signoff run -D wires=double in a work tree of the same commit: python3 tools/doubled_table.py /work/rel/build/signoff/diglane-single build/signoff/diglane-double --runs 'the sign-off runs of f4e09f5: signoff run --release on a fresh clone (single wires) and signoff run -D wires=double in a work tree of the same commit' --out doc/doubled_worst.md --markdown -->
+<!-- Generated by tools/doubled_table.py from the sign-off runs of 84532b0: signoff run --release on a fresh clone (single wires) and signoff run -D wires=double in a work tree of the same commit: python3 tools/doubled_table.py /tmp/rel/build/signoff/diglane-single build/signoff/diglane-double --runs 'the sign-off runs of 84532b0: signoff run --release on a fresh clone (single wires) and signoff run -D wires=double in a work tree of the same commit' --out doc/doubled_worst.md --markdown -->
 | row | where | limit | unit | single | doubled | margin single | margin doubled | change | status |
 |---|---|---|---|---|---|---|---|---|---|
 | range_low | ff | ≤ 2.5 | GHz | 2.158 | 2.154 | 0.342 | 0.3461 | 0.0041 | met |
 | range_high | ss | ≥ 5 | GHz | 5.555 | 5.46 | 0.5548 | 0.4595 | -0.0953 | met |
 | band_overlap | ss | ≥ 25 | % | 63.18 | 64.29 | 38.18 | 39.29 | 1.11 | met |
-| bandwidth_min | ss | ≥ 3 | MHz | 3.796 | 3.811 | 0.7959 | 0.8106 | 0.0147 | met |
-| bandwidth_max | ff | ≤ 7 | MHz | 5.303 | 5.257 | 1.697 | 1.743 | 0.0461 | met |
-| phase_margin | ff | ≥ 50 | deg | 55.38 | 55.41 | 5.376 | 5.415 | 0.039 | met |
-| jitter | ss | ≤ 4 | ps rms | 2.497 | 2.421 | 1.503 | 1.579 | 0.076 | met |
-| jitter_stretch | ss | ≤ 3 | ps rms | 2.497 | 2.421 | 0.503 | 0.579 | 0.076 | met (stretch) |
-| ref_spur | ss | ≤ -35 | dBc | -93.04 | -88.67 | 58.04 | 53.67 | -4.37 | met |
-| pump_mismatch | ss | ≤ 3 | % of Icp | 0.8068 | 0.807 | 2.193 | 2.193 | -0.0002 | met |
+| bandwidth_min | ss | ≥ 3 | MHz | 3.462 | 3.46 | 0.462 | 0.46 | -0.002 | met |
+| bandwidth_max | ff | ≤ 7 | MHz | 5.44 | 5.428 | 1.56 | 1.572 | 0.0122 | met |
+| phase_margin | ff | ≥ 50 | deg | 53.24 | 53.21 | 3.24 | 3.21 | -0.03 | met |
+| jitter | ss | ≤ 4 | ps rms | 2.464 | 2.46 | 1.536 | 1.54 | 0.004 | met |
+| jitter_stretch | ss | ≤ 3 | ps rms | 2.464 | 2.46 | 0.536 | 0.54 | 0.004 | met (stretch) |
+| ref_spur | tt | ≤ -35 | dBc | -91.84 | -88.28 | 56.84 | 53.28 | -3.56 | met |
+| pump_mismatch | ss | ≤ 3 | % of Icp | 0.6675 | 0.6665 | 2.333 | 2.333 | 0.001 | met |
 | phase_spacing | ss | ≤ 4 | ps | 2.337 | 2.615 | 1.663 | 1.385 | -0.2784 | met |
 | lock_time | ss | ≤ 20 | us | 16.46 | 16.46 | 3.542 | 3.542 | 0 | met |
-| lock_flag_frequency | ss | ≤ 50 | ppm | 0.0006 | 0.0013 | 50 | 50 | -0.0007 | met |
-| power | tt | ≤ 30 | mW | 5.002 | 5.483 | 25 | 24.52 | -0.481 | met |
-| lock_typical | tt | ≤ 10 | ps | 2.18 | 4.306 | 7.82 | 5.694 | -2.126 | met |
-| lock_typical_frequency | tt | ≤ 50 | ppm | 12.79 | 8.595 | 37.21 | 41.41 | 4.196 | met |
-| model_agreement_typical | tt | ≤ 20 | % of step | 4.122 | 3.019 | 15.88 | 16.98 | 1.103 | met |
-| lock_corners | ss | ≤ 10 | ps | 5.374 | 7.142 | 4.626 | 2.858 | -1.768 | met |
-| lock_corners_frequency | ss | ≤ 50 | ppm | 30.79 | 31.25 | 19.21 | 18.75 | -0.467 | met |
-| model_agreement | ss | ≤ 20 | % of step | 2.39 | 3.55 | 17.61 | 16.45 | -1.16 | met |
+| lock_flag_frequency | ss | ≤ 50 | ppm | 0.0007 | 0.0014 | 50 | 50 | -0.0007 | met |
+| power | tt | ≤ 30 | mW | 5.013 | 5.494 | 24.99 | 24.51 | -0.481 | met |
+| lock_typical | tt | ≤ 10 | ps | 2.356 | 4.419 | 7.644 | 5.581 | -2.063 | met |
+| lock_typical_frequency | tt | ≤ 50 | ppm | 11.86 | 11.4 | 38.14 | 38.6 | 0.459 | met |
+| model_agreement_typical | tt | ≤ 20 | % of step | 3.342 | 2.96 | 16.66 | 17.04 | 0.382 | met |
+| lock_corners | ss | ≤ 10 | ps | 4.838 | 7.124 | 5.162 | 2.876 | -2.286 | met |
+| lock_corners_frequency | ss | ≤ 50 | ppm | 26.61 | 33.3 | 23.39 | 16.7 | -6.686 | met |
+| model_agreement | ff | ≤ 20 | % of step | 1.83 | 3.81 | 18.17 | 16.19 | -1.98 | met |
 | lock_cycles_count | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
-| lock_cycles_correction | ss | ≥ 1 | % | 49.37 | 49.15 | 48.37 | 48.15 | -0.22 | met |
+| lock_cycles_correction | ss | ≥ 1 | % | 46.52 | 45.94 | 45.52 | 44.94 | -0.58 | met |
 | logic_bench | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | logic_cases | tt | ≥ 6 |  | 37 | 37 | 31 | 31 | 0 | met |
 | logic_reset | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
@@ -443,43 +445,46 @@ datasheet's rows (`doc/doubled_rows.rst`).
 | flow_hold | slow and fast | ≥ 0 | ns | 0.0219 | 0.0219 | 0.0219 | 0.0219 | 0 | met |
 | mmd_count | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | lockdet_flags | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
-| pump_startup | tt | ≤ 800 | ns | 44.5 | 44.53 | 755.5 | 755.5 | -0.03 | met |
-| static_phase_error | ss | ≤ 5 | ps | 0.3 | 2.32 | 4.7 | 2.68 | -2.02 | met |
-| icp_spread | ff | ≤ 5 | % | 3.441 | 3.441 | 1.559 | 1.559 | 0 | met |
-| pump_mismatch_budget | ss | ≤ 2.4 | % of Icp | 0.8068 | 0.807 | 1.593 | 1.593 | -0.0002 | met |
-| amp_settle | ss | ≤ 150 | ns | 105.1 | 105.1 | 44.88 | 44.88 | 0 | met |
+| pump_startup | tt | ≤ 800 | ns | 44.43 | 44.26 | 755.6 | 755.7 | 0.17 | met |
+| static_phase_error | ff | ≤ 5 | ps | 1.21 | 1.88 | 3.79 | 3.12 | -0.67 | met |
+| icp_spread | ff | ≤ 5 | % | 3.321 | 3.321 | 1.679 | 1.679 | 0.0001 | met |
+| pump_mismatch_budget | ss | ≤ 2.4 | % of Icp | 0.6675 | 0.6665 | 1.732 | 1.733 | 0.001 | met |
+| amp_settle | ss | ≤ 150 | ns | 127.3 | 127.3 | 22.68 | 22.68 | 0 | met |
 | amp_ringing | tt | ≤ 1 |  | 1 | 1 | 0 | 0 | 0 | met |
-| trim_drop | ss | ≤ 5 | % | 1.422 | 1.422 | 3.578 | 3.578 | -0.0003 | met |
-| forced_hold | ff | ≤ 1 | mV | 0.00255 | 0.00247 | 0.9974 | 0.9975 | 8e-05 | met |
+| trim_drop | ss | ≤ 5 | % | 1.266 | 1.266 | 3.734 | 3.734 | -0.0001 | met |
+| forced_hold | ff | ≤ 1 | mV | 0.00213 | 0.00205 | 0.9979 | 0.998 | 8e-05 | met |
 | force_level | ss | ≤ 1 | % | 0.1791 | 0.1791 | 0.8209 | 0.8209 | 0 | met |
 | force_count | ss | ≤ 1 | % | 0.5149 | 0.5154 | 0.4851 | 0.4846 | -0.0005 | met |
 | lock_flag_typical | tt | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met |
 | ring_power | tt | ≥ 1 | mW | 3.947 | 3.995 | 2.947 | 2.995 | 0.048 | met |
 | kvco_spread | ss | ≤ 1.5 |  | 1.445 | 1.487 | 0.055 | 0.013 | -0.042 | met |
 | lane_gates | tt | none | fF | 1.077 | 1.072 |  |  |  | printed |
-| pump_mismatch_open | tt | none | % of Icp | 32.14 | 32.14 |  |  |  | printed |
-| pump_mismatch_ss_cold | ss temp=-20 | ≤ 3 | % of Icp | 0.2378 | 0.2392 | 2.762 | 2.761 | -0.0014 | met |
+| pump_mismatch_open | tt | none | % of Icp | 32.02 | 32.02 |  |  |  | printed |
+| bandwidth_min_held | ss | ≥ 3 | MHz | 3.462 | 3.46 | 0.462 | 0.46 | -0.002 | met |
+| bandwidth_max_held | ff | ≤ 7 | MHz | 5.44 | 5.428 | 1.56 | 1.572 | 0.0122 | met |
+| phase_margin_held | ff | ≥ 50 | deg | 53.24 | 53.21 | 3.24 | 3.21 | -0.03 | met |
+| pump_mismatch_ss_cold | ss temp=-20 | ≤ 3 | % of Icp | 0.2446 | 0.2427 | 2.755 | 2.757 | 0.0019 | met |
 | kvco_spread_ss_cold | ss temp=-20 | ≤ 1.5 |  | 1.419 | 1.421 | 0.081 | 0.079 | -0.002 | met |
-| trim_drop_ff_hot | ff temp=105 vdd=0.665 | ≤ 5 | % | 2.024 | 2.024 | 2.976 | 2.976 | -0.0003 | met |
+| trim_drop_ff_hot | ff temp=105 vdd=0.665 | ≤ 5 | % | 1.9 | 1.9 | 3.1 | 3.1 | 0.0005 | met |
 | force_level_ss_cold | ss temp=-20 | ≤ 1 | % | 0.02 | 0.02 | 0.98 | 0.98 | 0 | met |
 | force_count_ss_cold | ss temp=-20 | ≤ 1 | % | 0.4856 | 0.4863 | 0.5144 | 0.5137 | -0.0007 | met |
-| pump_balance_settled | tt | ≤ 20 | uV | 1 | 1 | 19 | 19 | 0 | met |
-| jitter_vco_vi | tt | ≤ 1 | ps rms | 0.824 | 0.817 | 0.176 | 0.183 | 0.007 | met |
-| jitter_corners | ss | ≤ 2.5 | ps rms | 2.497 | 2.421 | 0.003 | 0.079 | 0.076 | met |
+| pump_balance_settled | ss | ≤ 20 | uV | 2 | 2 | 18 | 18 | 0 | met |
+| jitter_vco_vi | tt | ≤ 1 | ps rms | 0.84 | 0.832 | 0.16 | 0.168 | 0.008 | met |
+| jitter_corners | ss | ≤ 2.5 | ps rms | 2.464 | 2.46 | 0.036 | 0.04 | 0.004 | met |
 
 A margin is the distance inside the row's limit, in its unit; the change is the doubled margin less the
 single one. Every row is met with doubled wires. The largest moves are in the loop's settling (lock_corners at
-ss from 5.37 to 7.14 ps, and lock_typical at tt from 2.18 to 4.31 ps), in the static phase error (0.30 to
-2.32 ps at ss), in the reference spur (−93.0 to −88.7 dBc at ss) and in the power (5.00 to 5.48 mW).
+ss from 4.84 to 7.12 ps, and lock_typical at tt from 2.36 to 4.42 ps), in the static phase error (0.54 to
+1.83 ps at tt), in the reference spur (−91.8 to −88.3 dBc at tt) and in the power (5.01 to 5.49 mW).
 kvco_spread at ss rises from 1.445 to 1.487, 0.013 inside its 1.5, the least doubled margin of any row.
-range_high at ss falls from 5.55 to 5.46 GHz, and band 0 still covers 5.0 GHz. The jitter at ss falls from
-2.497 to 2.421 ps.
+range_high at ss falls from 5.55 to 5.46 GHz, and band 0 still covers 5.0 GHz. The bandwidth and margin
+rows, held cases included, move by under 0.02 MHz and 0.03°.
 
 The model, lock and settle benches measure the PFD's reset pulse, the pump's turn-on, the static phase error,
 lock_det's thresholds and Icp in their own run, so the doubled run's model rows follow its own figures: at ss
-the model bench measured a 116.9 ps reset pulse, 1.80 ps of static error at N = 16 and thresholds of 43.8 and
-51.2 ps with doubled wires, against 99.4 ps, −0.53 ps, 38.7 and 41.2 ps with single ones. model_agreement at ss
-reads 3.55% of the step against 2.39%. lock_time stays at 16.46 µs at ss, because lock is flagged at the end
+the model bench measured a 116.9 ps reset pulse, 1.26 ps of static error at N = 16 and thresholds of 43.8 and
+51.2 ps with doubled wires, against 99.4 ps, −0.39 ps, 38.7 and 41.2 ps with single ones. model_agreement at ss
+reads 3.75% of the step against 2.64%. lock_time stays at 16.46 µs at ss, because lock is flagged at the end
 of a 256-cycle window and the doubled loop locks in the same window.
 
 The first doubled-wire run, on 94998da, missed static_phase_error (5.42 ps at ss) and lockdet_flags (one wrong
@@ -547,14 +552,24 @@ under cocotb with the model):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_min: lowest crossover over every case (MHz) | ≥ 3 | 4.09 | 3.80 | 4.35 |
-| bandwidth_max: highest crossover (MHz) | ≤ 7 | 4.93 | 4.66 | 5.30 |
-| phase_margin: least margin (°) | ≥ 50 | 58.6 | 57.4 | 55.4 |
-| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3); project ≤ 2.5 | 1.97 | 2.50 (2.497) | 1.44 |
-| ring, vco_vi, pump and bias, filter resistor, reference (ps) | vco_vi ≤ 1.0 at tt | 1.22, 0.82, 0.72, 1.09, 0.07 | 1.69, 1.02, 0.79, 1.31, 0.07 | 0.87, 0.61, 0.54, 0.80, 0.08 |
+| bandwidth_min: lowest open-loop crossover over every case (MHz) | ≥ 3 | 3.58 | 3.46 | 3.66 |
+| bandwidth_max: highest crossover (MHz) | ≤ 7 | 5.33 | 5.06 | 5.44 |
+| phase_margin: least margin (°) | ≥ 50 | 58.2 | 56.5 | 53.2 |
+| trimmed and run at the corner's own temperature: crossover (MHz), least margin (°) | | 4.12 to 4.97, 58.6 | 3.73 to 4.57, 57.6 | 4.40 to 5.34, 55.5 |
+| trimmed at 105 °C, band and icp held, run at −20 °C | | 3.58 to 4.27, 58.3 | 3.46 to 4.32, 58.2 | 3.66 to 4.51, 53.2 |
+| trimmed at −20 °C, band and icp held, run at 105 °C | | 4.33 to 5.33, 58.2 | 3.95 to 5.06, 56.5 | 4.48 to 5.44, 55.7 |
+| jitter: rms from 10 kHz to 100 MHz at 5.0 GHz, estimate (ps) | ≤ 4 (stretch 3); project ≤ 2.5 | 2.01 | 2.46 (2.464) | 1.45 |
+| ring, vco_vi, pump and bias, filter resistor, reference (ps) | vco_vi ≤ 1.0 at tt | 1.24, 0.84, 0.75, 1.11, 0.07 | 1.64, 0.99, 0.88, 1.27, 0.07 | 0.88, 0.61, 0.56, 0.80, 0.08 |
 | lock_time: reset release to the lock flag, worst ratio, RTL and model (µs) | ≤ 20 | 15.59 | 16.46 | 15.59 |
-| lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.0006 | 0.000 |
-| cases judged | | 52 | 44 | 71 |
+| lock_flag_frequency: frequency error at the lock flag, worst ratio, model (ppm) | ≤ 50 | 0.000 | 0.0007 | 0.000 |
+| cases judged, at the corner's own temperature and held | | 54, 101 | 47, 92 | 62, 108 |
+
+The held cases set every corner's lowest and highest crossover. Over −20 to 105 °C, Icp at a held code rises
+1.3 to 1.5 times and the ring's local gain in the held band falls 1.2 to 1.35 times. At ss a loop trimmed at
+105 °C keeps 0.88 to 1.01 of its crossover at −20 °C, and at ff a loop trimmed at −20 °C keeps 0.97 to 1.06
+of it at 105 °C (each case against the same ratio, Icp scale and code at the trim's own temperature). Before bias_cgm's K side was made slvt, Icp rose 1.8 to 2.0 times,
+and the held cases read 2.54 MHz at ss, trimmed at 105 °C and run at −20 °C (`doc/failures.rst`,
+"Bandwidth out of range after a temperature swing at held codes").
 
 The plot is drawn from the model bench's spectrum at tt in the same run. Lock needs two good 256-cycle
 windows in a row, counted from loop closure. The first window still holds the loop's settling from the trim's
@@ -563,14 +578,15 @@ levels, so lock comes at the end of the third window at every ratio at tt and ff
 fails too. The frequency error at the flag is near zero because the flag needs 512 cycles of phase_ok,
 by which time the model's loop has settled; it is a figure of the model, not of the transistor loop.
 
-vco_vi's share at tt fell from 1.33 ps on the converter before to 0.82 ps, and the worst corner's total from
-2.69 to 2.50 ps at ss. The converter's fixed share and its controlled share each pass through a mirror of
+On f4e09f5, vco_vi's share at tt had fallen from 1.33 ps on the converter before to 0.82 ps, and the worst
+corner's total from 2.69 to 2.50 ps at ss. The converter's fixed share and its controlled share each pass through a mirror of
 ratio below 1 (0.67 and 0.76), so the noise of the diodes and of the 60 nm reference reaches the ring at that
 ratio, while the output devices' own noise stays; split by device at tt and 5 MHz, the output devices give
 49% of the converter's noise, the diodes 28%, the reference 15% and the controlled source 7% (a copy of the
 model with each device's noise switched off in turn, `doc/failures.rst`, "Jitter of the V-I converter"). The
 ring's share at ss rose from 1.61 to 1.69 ps and the filter resistor's from 1.23 to 1.31 ps, with the new
-Kvco. Before that, vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at
+Kvco. The bias of 90566ae raised the pump and bias share at ss from 0.79 to 0.88 ps, and the trim's code
+there from 8 to 9 at 5.0 GHz, with the ring's share at 1.64 ps and the total at 2.464 ps. Before that, vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at
 ss), when its reference branch was mirrored 1:24 into the ring's current.
 
 ## Control logic
@@ -635,7 +651,7 @@ with them on, and while cp_en is low the PFD gives no pulse, so lock_det reads p
 reaches the filter. Those files are generated by `make model-cases` from the model bench's runs in the
 performance run, each with the reset pulse, turn-on, static error and lock_det thresholds that the model bench
 measured in it. With these files the logic bench ran its 37 cases with no failure (`make logic`, by hand on
-f6f4f52). Its cases, each a pass or a fail:
+the tree committed as fda195f, with the corner files of its release run). Its cases, each a pass or a fail:
 
 | case | checked | result |
 |---|---|---|
@@ -655,7 +671,7 @@ rate the loop still tracks with about 15 ps of phase error, an estimate from its
 ratio and corner lock came 15.59 µs after the reset release, 16.46 µs at ss for N = 15 and 16, where the loop
 needs a third window (model and RTL, logic bench at tt). These lock times are from the model, not the
 transistor loop. The bench runs in about 1 CPU minute. The logic fault, the neighbour comparison reversed
-(`tests/faults/`), makes 27 of the 37 cases fail.
+(`tests/faults/`), makes 30 of the 37 cases fail (fault run of the performance run).
 
 The reset test (`benches/reset.py`, Icarus) drives every input, releases reset and samples every output bit at
 twelve cycles from 1 to 600 after the release: 456 bits checked, none unknown.

@@ -36,7 +36,7 @@ OPEN with all its rows in `signoff/pending`.
 
 | block | file | contents | FinFETs |
 |---|---|---|---|
-| bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up, K = 2 on an slvt K side against the lvt diode, so that its current holds a threshold step beside n·Vt·ln 2 and rises 1.3 to 1.5 times from −20 to 105 °C; its diode is the pump sinks' own reference | 15 |
+| bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up, K = 2 on an slvt K side against the lvt diode, so that its current holds a threshold step beside n·Vt·ln 2 and Icp at a code rises 1.3 to 1.5 times from −20 to 105 °C, not 1.8 to 2.0; its diode is the pump sinks' own reference | 15 |
 | cp_amp | xschem/cells/cp_amp.sch | balancing amplifier, inp the dummy node, inn vctrl, with its compensation | 29 |
 | cp_core | xschem/cells/cp_core.sch | steered sources, dummy node, 5-bit Icp (about 1 µA a step), vgp hold, trim path through R | 61 |
 | lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF; force holds C1's node at 0.36, 0.50 or 0.64 of vdd, each tap with an NMOS and a PMOS side so that it conducts from either rail | 41 |
@@ -196,8 +196,9 @@ still level enough for kvco_spread (1.445 and 1.385). The overlap row at each pr
   reads 127.3 ns against 150 (105.1 ns before), and 115.6 ns at ss and −20 °C (143.5 ns before).
 - vco_vi's sources have 0.15 to 0.18 V across them against the plan's 0.2 V, and leave saturation by up to
   67 mV at the top of the range at ss (osc bench, no row).
-- The tuning tables' 50 mV points read the trim's frequency step 0.4 to 1.1% under the counted one at ss; at
-  band 0 the 1.09% is over the 1% that tests/test_analog.py holds, and stands there as a listed miss (xfail).
+- The tuning tables' 50 mV points read the trim's frequency step 0.44 to 1.19% under the counted one at ss;
+  at bands 0 and 3 (1.19% and 1.00%) that is over the 1% that tests/test_analog.py holds, and both stand there
+  as listed misses (xfail).
 - Kvco/f in the locking band runs at 64 to 95 %/V against the plan's 65 %/V.
 - The model bench carries a trim's band and codes from one end of −20 to 105 °C to the other in the linear
   loop, at each corner's own process, supply and passives. A trim at the corner's own temperature (25 °C at
@@ -209,8 +210,9 @@ still level enough for kvco_spread (1.445 and 1.385). The overlap row at each pr
 - The two ff targets at N = 9 and N = 15 sit within a count of a tie between two bands, so the band that the
   RTL keeps there depends on the divider's phase at the start of each count; the model bench judges the band
   kept in its own run.
-- The calibration-state and settle benches stay over their CPU shares, and the flow bench at about 9 CPU
-  minutes against 6 ("Using it" below). At ff every calibration-state group runs down its ladder to 1 Gohm by
+- The calibration-state, settle and model benches stay over their CPU shares, and the flow bench at about 11 CPU
+  minutes against 6 ("Using it" below). In the two-core CI run the whole-loop run waited 14.8 minutes for
+  lock_det's thresholds at tt, which a bench at the lowest priority had started first. At ff every calibration-state group runs down its ladder to 1 Gohm by
   gear, about 8 CPU minutes there.
 - The fractional-N mode is not built. Its configuration, `signoff/fracn.toml`, includes its locked limits
   and runs in CI, and its rows stand in `signoff/pending` as `fracn:spec:*`.
@@ -567,9 +569,10 @@ under cocotb with the model):
 The held cases set every corner's lowest and highest crossover. Over −20 to 105 °C, Icp at a held code rises
 1.3 to 1.5 times and the ring's local gain in the held band falls 1.2 to 1.35 times. At ss a loop trimmed at
 105 °C keeps 0.88 to 1.01 of its crossover at −20 °C, and at ff a loop trimmed at −20 °C keeps 0.97 to 1.06
-of it at 105 °C (each case against the same ratio, Icp scale and code at the trim's own temperature). Before bias_cgm's K side was made slvt, Icp rose 1.8 to 2.0 times,
-and the held cases read 2.54 MHz at ss, trimmed at 105 °C and run at −20 °C (`doc/failures.rst`,
-"Bandwidth out of range after a temperature swing at held codes").
+of it at 105 °C (each case against the same ratio, Icp scale and code at the trim's own temperature).
+Before bias_cgm's K side was made slvt, Icp rose 1.8 to 2.0 times, and the held cases read 2.54 MHz at ss,
+trimmed at 105 °C and run at −20 °C (`doc/failures.rst`, "Bandwidth out of range after a temperature swing at
+held codes").
 
 The plot is drawn from the model bench's spectrum at tt in the same run. Lock needs two good 256-cycle
 windows in a row, counted from loop closure. The first window still holds the loop's settling from the trim's
@@ -751,14 +754,14 @@ cocotb), which the Makefile installs into `.venv`.
 | `make model-cases` | the logic bench's corner files from a model bench run (`MODEL_RUN`) |
 
 `bash .ci/run` installs what it uses and runs `make test`. Its run on a fresh clone of the tree committed as
-8881da9, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 66 min 2 s and ended
-in SIGNOFF PASS for diglane-single, with all 51 rows met and all four faults caught, and in SIGNOFF OPEN for
-fracn, all of whose rows are in `signoff/pending`. Its spec check took 54.3 minutes and the fault runs 11.2,
-and the 885 Python tests 17 s (one listed miss, xfail). The whole-loop run and the flow each keep a core at
+d667550, with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), took 85 min 23 s and ended
+in SIGNOFF PASS for diglane-single, with all 54 rows met and all four faults caught, and in SIGNOFF OPEN for
+fracn, all of whose rows are in `signoff/pending`. Its spec check took 67.2 minutes and the fault runs 17.4,
+and the 901 Python tests 21 s (two listed misses, xfail). The whole-loop run and the flow each keep a core at
 normal priority, and the other benches share what is left at the lowest priority and end after them, so the
-run's time is set by their sum. The run of 0a40f0a, on the converter before, had taken 61 min 57 s: the
-complementary converter's ring runs and the calibration-state bench's last rung at ff (1 Gohm by gear) added
-about 4 minutes.
+run's time is set by their sum. The run of 8881da9 had taken 66 min 2 s: the model bench's temperature ends
+add about 9 CPU minutes to the spec check and 9 more to the fault runs, whose phase-margin fault reruns the
+model bench at every corner, and the whole-loop run waited 14.8 minutes for lock_det's thresholds at tt (below).
 
 The CPU time of each bench at each corner (ngspice, Icarus and flow CPU that the bench prints; for the lock
 bench its wall time on its own core; the short benches that print none took under 0.5 CPU minutes a corner
@@ -767,29 +770,30 @@ counted in the bench that ran it, whichever asked first:
 
 | bench | CPU minutes at tt, ss, ff | share a corner |
 |---|---|---|
-| lock (tt only) | 25.4 wall: 23.5 in the lock run, 1.9 on its tuning, trim and shared inputs | 45 |
-| osc | 0.9, 1.1, 0.8; 1.2 at ss and −20 °C | 3 |
-| mmd | 1.3, 1.5, 1.2 (two periods after the first count and two runs at 5.0 GHz) | 2 |
-| pump | 0.9, 1.3, 0.9; 1.0 at ss and −20 °C | 3 |
-| phases | 0.7, 0.7, 0.7 | 2 |
-| spur | 0.9, 1.0, 0.9 | 2 |
-| lockdet | under 0.1, 0.5, 0.5 (the thresholds at tt ran in another bench first) | 1.5 |
-| calstates | 5.1, 4.2, 9.1 (six clocked runs of 300 ns with lock_det, four held runs, four settled biases; at ff every group down its ladder to 1 Gohm by gear) | 2 |
-| power (tt only) | 0.9 | 3 |
-| force | 0.12, 0.11, 0.12; 0.12 at ss and −20 °C | 0.5 |
+| lock (tt only) | 39.7 wall: 24.9 in the lock run, 14.8 before it, most of it waiting for lock_det's thresholds at tt, which a bench at the lowest priority had started first | 45 |
+| osc | 1.0, 1.2, 0.9; 1.3 at ss and −20 °C | 3 |
+| mmd | 1.4, 1.7, 1.3 (two periods after the first count and two runs at 5.0 GHz) | 2 |
+| pump | 1.0, 0.9, 1.0; 1.1 at ss and −20 °C | 3 |
+| phases | 0.7, 0.7, 0.8 | 2 |
+| spur | 1.0, 1.2, 1.1 | 2 |
+| lockdet | 0.5, 0.5, 0.5 | 1.5 |
+| calstates | 5.7, 5.4, 10.2 (six clocked runs of 300 ns with lock_det, four held runs, four settled biases; at ff every group down its ladder to 1 Gohm by gear) | 2 |
+| power (tt only) | 1.6 | 3 |
+| force | 0.13, 0.12, 0.13; 0.14 at ss and −20 °C | 0.5 |
 | startup, trim, lanes | not printed | 0.5 |
-| cycles | 3.1, 2.9, 3.3 | 4 |
-| model | 3.7, 2.6, 3.9 | 5 |
-| settle | 5.3, 5.4, 5.6 | 2 |
+| cycles | 4.1, 3.7, 4.3 | 4 |
+| model | 7.8, 5.2, 6.2 (the temperature ends: two at tt, one at ss and at ff) | 5 |
+| settle | 6.5, 6.8, 7.0 | 2 |
 | logic (tt only) | 0.6 | 1.5 |
 | reset (tt only) | under 0.1 | 0.5 |
-| flow (tt only) | 9.2 | 6 |
-| faults: trim and model benches at three corners each, the logic bench and the flow bench at tt | 11.2 on two cores in all | 25 in all |
+| flow (tt only) | 10.6 | 6 |
+| faults: trim and model benches at three corners each, the logic bench and the flow bench at tt | 17.4 on two cores in all | 25 in all |
 
-The settle bench is two and a half times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), the
-calibration-state bench two to four and a half times its share (lock_det's Newton iterations, `doc/failures.rst`,
-"Calibration-state bench over its CPU share", and the gear rung at ff), and the flow bench half again its
-share, most of it in the detailed router.
+The model bench is over its share at tt and ff by the runs at its temperature ends. The settle bench is over
+three times its share (its 400 ns at a 4 ps step, `doc/failures.rst`), the calibration-state bench nearly three
+to five times its share (lock_det's Newton iterations, `doc/failures.rst`, "Calibration-state bench over its
+CPU share", and the gear rung at ff), and the flow bench three quarters again its share, most of it in the
+detailed router.
 
 ## Repository
 

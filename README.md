@@ -18,7 +18,8 @@ every row of `signoff/diglane.toml` and `signoff/fracn.toml` against the specifi
 is the verdict, and only SIGNOFF PASS is signed off. The integer-N mode is signed off for release:
 `signoff run signoff/diglane.toml --release` on a fresh clone of the tree committed as fda195f ended in
 `SIGNOFF PASS diglane-single`, with all 54 rows met and all four faults caught; the commits after it change
-only documents. The doubled-wire run of fda195f (`-D wires=double`) ended in `SIGNOFF PASS diglane-double`. `signoff/pending` holds no row of the
+documents and the logic bench's corner files, with which the two-core CI run of d667550 ended SIGNOFF PASS
+too. The doubled-wire run of fda195f (`-D wires=double`) ended in `SIGNOFF PASS diglane-double`. `signoff/pending` holds no row of the
 diglane configuration. The fractional mode is not built, so `signoff run signoff/fracn.toml` ends in SIGNOFF
 OPEN with all its rows in `signoff/pending`.
 

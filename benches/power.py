@@ -13,9 +13,8 @@ from diglane import finfet, measure, ngspice, ring, top  # noqa: E402
 
 TARGET_HZ = 5.0e9
 RATIO = 16
-# The run starts at an en edge from the bias, pump and filter settled on their own, and the pump's supply dips
-# for about 5 ns after it as the bias starts again: with the bias of 90566ae it was back at 127 uA by 9.6 ns, and
-# a window from 4 ns had read 0.035 mW for the pump, against 0.089 mW settled.
+# The run starts at an en edge from the bias, pump and filter settled on their own, and the bias starts again
+# after it: the pump's supply dips and is back at its settled current by about 10 ns at tt.
 SETTLE = 12e-9      # en edge to a running ring and divider and a settled pump; the divider's first edge is near 6.3 ns
 CYCLES = 1           # whole reference cycles averaged, from the first divider edge after SETTLE
 PROBES = "wrdata waveforms.dat v(ref) v(fdiv) v(vctrl) v(phase_ok)"

@@ -486,9 +486,9 @@ def parse_held(text, transient=True):
 def run_static(folder, tag, netlist, vdd, open_vgp, seed=None):
     """([(code, loop, vctrl, Iup, Idn, dummy node less vctrl, vgp)], Icp, vgp's largest move over the DRIFT_WINDOW
     before a balanced reading) of the netlist, mismatch-free or with the draws of one seed."""
-    # With doubled wires at ff, seed 18's balance stopped with "timestep too small" on bias_cgm's enable inverter
-    # 2.3 ns into the supply ramp; the same deck at a 1 ns largest step ran through. A balance that stops runs once
-    # more so, in a deck of its own.
+    # A balance can stop with "timestep too small" on bias_cgm's enable inverter in the supply ramp (one seed of the
+    # doubled-wire run at ff); it runs once more at a 1 ns largest step, in a deck of its own. Only settled values
+    # are read from it.
     try:
         deck, stop = balance_deck(folder, tag, netlist, vdd, seed)
         balanced, bias = parse_balance(ngspice.run(deck, stop=stop))

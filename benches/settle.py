@@ -168,9 +168,9 @@ def main():
     settled = cpu_seconds()
     print(f"ngspice CPU bias {settled - measured:.0f} s", file=sys.stderr)
     switch, ref_delay, stop = hand_over()
-    # With doubled wires at ff the operating point at 10 Gohm failed (singular at lock_det's inner node), and found
-    # one at 1 Gohm, as the aligned-edge runs did. 1 Gohm at vctrl draws about 0.4 nA, 1.2 aC a cycle, under
-    # 0.1 ps of static error at that corner's Icp. A run that stops runs once more so, in a deck of its own.
+    # A run whose operating point is not found at 10 Gohm (the doubled-wire run at ff) runs once more at 1 Gohm, in
+    # a deck of its own, as the aligned-edge runs do. 1 Gohm at vctrl draws about 0.4 nA, 1.2 aC a cycle, under
+    # 0.1 ps of static error at that corner's Icp.
     try:
         (folder / "settle.sp").write_text(deck(header, netlist, band, points, icp, vctrl, stop, switch, ref_delay,
                                                bias, step=arguments.step))

@@ -6,9 +6,9 @@ reference it gives eight phases, 45° apart, at N × 312.5 MHz for N from 8 to 1
 312.5 MHz steps. It runs from one 0.7 V supply (±5%) from −20 to 105 °C. It calibrates itself after reset:
 a control logic block picks the ring oscillator's capacitor band, measures the loop's gain and sets the
 charge pump's current. The loop bandwidth, the open loop's unity-gain crossover, is then 3.7 to 5.3 MHz at
-the temperature of the calibration, and 3.5 to 5.4 MHz once the die has moved to the other end of −20 to
-105 °C with the band and current held, since a change of temperature does not start a new calibration (the
-model, over every ratio, corner and trim outcome). The lane block then sees lock high and eight phases at the
+the temperature of the calibration (each corner's own), and 3.5 to 5.4 MHz once the die has moved to the other
+end of −20 to 105 °C with the band and current held, since a change of temperature does not start a new
+calibration (the model, over every ratio, corner and trim outcome). The lane block then sees lock high and eight phases at the
 programmed rate.
 
 The loop is a tri-state PFD, a current-matched charge pump, a second-order RC filter with a ripple

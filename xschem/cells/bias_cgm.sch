@@ -10,7 +10,7 @@ C {opin.sym} -400 40 0 0 {name=p2 lab=ibias}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
 T {ibias is the gate of the diode N3/N4: the pump's sinks and the amplifier's tails mirror it directly} -400 240 0 0 0.25 0.25 {}
-T {constant-gm loop in weak inversion, K = 2 on an slvt K side, so I = (dVt + n Vt ln 2) / R1; the threshold step dVt of about 60 mV barely moves with temperature, so Icp rises 1.3 to 1.5 times from -20 to 105 C, not 1.9, against the ring gain's fall of 1.2 to 1.35} -400 270 0 0 0.25 0.25 {}
+T {constant-gm loop in weak inversion, K = 2 on an slvt K side, so I = (dVt + n Vt ln 2) / R1; the threshold step dVt of about 60 mV barely moves with temperature, so Icp at a code rises 1.3 to 1.5 times from -20 to 105 C, near the ring gain's fall of 1.2 to 1.35} -400 270 0 0 0.25 0.25 {}
 C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt nfin=1 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}

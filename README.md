@@ -37,7 +37,7 @@ OPEN with all its rows in `signoff/pending`.
 
 | block | file | contents | FinFETs |
 |---|---|---|---|
-| bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up, K = 2 on an slvt K side against the lvt diode, so that its current holds a threshold step beside n·Vt·ln 2 and Icp at a code rises 1.3 to 1.5 times from −20 to 105 °C, not 1.8 to 2.0; its diode is the pump sinks' own reference | 15 |
+| bias_cgm | xschem/cells/bias_cgm.sch | constant-gm reference with start-up, K = 2 on an slvt K side against the lvt diode, so that its current holds a threshold step beside n·Vt·ln 2 and Icp at a code rises 1.3 to 1.5 times from −20 to 105 °C; its diode is the pump sinks' own reference | 15 |
 | cp_amp | xschem/cells/cp_amp.sch | balancing amplifier, inp the dummy node, inn vctrl, with its compensation | 29 |
 | cp_core | xschem/cells/cp_core.sch | steered sources, dummy node, 5-bit Icp (about 1 µA a step), vgp hold, trim path through R | 61 |
 | lpf | xschem/cells/lpf.sch | R 10 kΩ, C1 13 pF, C2 0.9 pF; force holds C1's node at 0.36, 0.50 or 0.64 of vdd, each tap with an NMOS and a PMOS side so that it conducts from either rail | 41 |
@@ -193,8 +193,9 @@ still level enough for kvco_spread (1.445 and 1.385). The overlap row at each pr
 - The ring and converter draw 3.95 mW at tt against the plan's 1 to 3 mW for the ring (row ring_power holds
   only its lower end), for the converter's lower noise (`doc/failures.rst`, "Jitter of the V-I converter").
 - jitter_corners at ss reads 2.464 ps against 2.5 (1.4% margin), and jitter_vco_vi at tt 0.840 ps against 1.0.
-- The bias's flatter current leaves the pump amplifier's tails 16% lower at ss and 105 °C, so amp_settle there
-  reads 127.3 ns against 150 (105.1 ns before), and 115.6 ns at ss and −20 °C (143.5 ns before).
+- The bias's current varies little with temperature, so the pump amplifier's tails are about as low at ss and
+  105 °C as at ss and −20 °C: amp_settle reads 127.3 ns against 150 at ss and 105 °C, and 115.6 ns at ss and
+  −20 °C.
 - vco_vi's sources have 0.15 to 0.18 V across them against the plan's 0.2 V, and leave saturation by up to
   67 mV at the top of the range at ss (osc bench, no row).
 - The tuning tables' 50 mV points read the trim's frequency step 0.44 to 1.19% under the counted one at ss;
@@ -570,10 +571,8 @@ under cocotb with the model):
 The held cases set every corner's lowest and highest crossover. Over −20 to 105 °C, Icp at a held code rises
 1.3 to 1.5 times and the ring's local gain in the held band falls 1.2 to 1.35 times. At ss a loop trimmed at
 105 °C keeps 0.88 to 1.01 of its crossover at −20 °C, and at ff a loop trimmed at −20 °C keeps 0.97 to 1.06
-of it at 105 °C (each case against the same ratio, Icp scale and code at the trim's own temperature).
-Before bias_cgm's K side was made slvt, Icp rose 1.8 to 2.0 times, and the held cases read 2.54 MHz at ss,
-trimmed at 105 °C and run at −20 °C (`doc/failures.rst`, "Bandwidth out of range after a temperature swing at
-held codes").
+of it at 105 °C (each case against the same ratio, Icp scale and code at the trim's own temperature;
+`doc/failures.rst`, "Bandwidth out of range after a temperature swing at held codes").
 
 The plot is drawn from the model bench's spectrum at tt in the same run. Lock needs two good 256-cycle
 windows in a row, counted from loop closure. The first window still holds the loop's settling from the trim's
@@ -589,8 +588,7 @@ ratio, while the output devices' own noise stays; split by device at tt and 5 MH
 49% of the converter's noise, the diodes 28%, the reference 15% and the controlled source 7% (a copy of the
 model with each device's noise switched off in turn, `doc/failures.rst`, "Jitter of the V-I converter"). The
 ring's share at ss rose from 1.61 to 1.69 ps and the filter resistor's from 1.23 to 1.31 ps, with the new
-Kvco. The bias of 90566ae raised the pump and bias share at ss from 0.79 to 0.88 ps, and the trim's code
-there from 8 to 9 at 5.0 GHz, with the ring's share at 1.64 ps and the total at 2.464 ps. Before that, vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at
+Kvco. Before that, vco_vi's fixed share had been 83 to 87% of the jitter power (4.91 ps at tt and 5.44 ps at
 ss), when its reference branch was mirrored 1:24 into the ring's current.
 
 ## Control logic
@@ -760,9 +758,9 @@ in SIGNOFF PASS for diglane-single, with all 54 rows met and all four faults cau
 fracn, all of whose rows are in `signoff/pending`. Its spec check took 67.2 minutes and the fault runs 17.4,
 and the 901 Python tests 21 s (two listed misses, xfail). The whole-loop run and the flow each keep a core at
 normal priority, and the other benches share what is left at the lowest priority and end after them, so the
-run's time is set by their sum. The run of 8881da9 had taken 66 min 2 s: the model bench's temperature ends
-add about 9 CPU minutes to the spec check and 9 more to the fault runs, whose phase-margin fault reruns the
-model bench at every corner, and the whole-loop run waited 14.8 minutes for lock_det's thresholds at tt (below).
+run's time is set by their sum. The model bench's temperature ends take about 9 CPU minutes of the spec check
+and 9 of the fault runs, whose phase-margin fault reruns the model bench at every corner, and the whole-loop
+run waited 14.8 minutes for lock_det's thresholds at tt (below).
 
 The CPU time of each bench at each corner (ngspice, Icarus and flow CPU that the bench prints; for the lock
 bench its wall time on its own core; the short benches that print none took under 0.5 CPU minutes a corner
